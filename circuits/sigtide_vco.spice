@@ -3,7 +3,7 @@
 xcoil p n avss sigtide_coil
 xcore vreg avss ib p n sigtide_vco_core
 xvaractor p n vctrl vbias vreg avss sigtide_varactor
-xbank p n b0 b1 b2 b3 avdd avss sigtide_capbank
+xbank p n b0 b1 b2 b3 vreg avss sigtide_capbank
 
 * WIRE LOADS
 cw_p p avss 15f

@@ -210,7 +210,7 @@ def simulate(setup, name, deck, wave_file, vectors):
     wave_path.unlink(missing_ok=True)
     deck_path.write_text(deck)
 
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
     with log_path.open("w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
