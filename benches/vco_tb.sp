@@ -134,6 +134,8 @@ let done = vector(16)*0
 let amp_min = 10
 let amp_max = 0
 let gate_peak = 0
+let oxide_peak = 0
+let gswing_min = 10
 let ivco_max = 0
 foreach band $bands
   let b = $band
@@ -159,17 +161,26 @@ foreach band $bands
       meas tran pmin min v(p) from=15n to=20n
       meas tran pavg avg v(p) from=15n to=20n
       meas tran ireg avg i(vvreg) from=15n to=20n
-      meas tran gmax max v(xvco.xvaractor.gp) from=15n to=20n
-      meas tran gavg avg v(xvco.xvaractor.gp) from=15n to=20n
+      meas tran gpmax max v(xvco.xvaractor.gp) from=15n to=20n
+      meas tran gnmax max v(xvco.xvaractor.gn) from=15n to=20n
+      meas tran gpmin min v(xvco.xvaractor.gp) from=15n to=20n
+      let goxp = v(xvco.xvaractor.gp) - v(vctrl)
+      let goxn = v(xvco.xvaractor.gn) - v(vctrl)
+      meas tran oxp max goxp from=15n to=20n
+      meas tran oxn max goxn from=15n to=20n
       let freq = 11/(t11 - t0)
       let amp = (pmax - pmin)/2
+      let gswing = (gpmax - gpmin)/2
       let ivco = -ireg
-      let gpeak = vbias_dc + gmax - gavg
+      let gpeak = max(gpmax, gnmax)
+      let oxpeak = max(oxp, oxn)
       set fval = "$&freq"
       set aval = "$&amp"
       set cval = "$&pavg"
       set ival = "$&ivco"
       set gval = "$&gpeak"
+      set oval = "$&oxpeak"
+      set sval = "$&gswing"
       setplot const
       destroy all
       let fsweep[7*b + point] = $fval
@@ -177,7 +188,9 @@ foreach band $bands
       echo "amp_b{$band}_$vname = $aval"
       echo "cm_b{$band}_$vname = $cval"
       echo "ivco_b{$band}_$vname = $ival"
+      echo "gate_swing_b{$band}_$vname = $sval"
       echo "gate_peak_b{$band}_$vname = $gval"
+      echo "gate_oxide_peak_b{$band}_$vname = $oval"
       if $aval < amp_min
         let amp_min = $aval
       end
@@ -186,6 +199,12 @@ foreach band $bands
       end
       if $gval > gate_peak
         let gate_peak = $gval
+      end
+      if $oval > oxide_peak
+        let oxide_peak = $oval
+      end
+      if $sval < gswing_min
+        let gswing_min = $sval
       end
       if $ival > ivco_max
         let ivco_max = $ival
@@ -237,7 +256,9 @@ echo "range_low = $&range_low"
 echo "range_high = $&range_high"
 echo "amp_min = $&amp_min"
 echo "amp_max = $&amp_max"
+echo "gate_swing_min = $&gswing_min"
 echo "gate_peak_max = $&gate_peak"
+echo "gate_oxide_peak_max = $&oxide_peak"
 echo "ivco_max = $&ivco_max"
 
 * PUSHING FROM VREG IN THE LOCK BAND
@@ -268,6 +289,37 @@ end
 alter vvreg dc = 1.45
 let pushing = (fpush[1] - fpush[0])/0.1
 echo "pushing_vreg = $&pushing"
+
+* SWING TO FREQUENCY IN THE LOCK BAND
+* The tail current moves +-20% at fixed vreg, and the frequency is read against the swing.
+let fswing = vector(2)*0
+let aswing = vector(2)*0
+let k = 0
+foreach tailgain 0.8 1.2
+  alter fvco gain = $tailgain
+  tran 3.5p 20n 0 3.5p
+  let vd = v(p) - v(n)
+  meas tran t0 when vd=0 rise=1 td=15n
+  meas tran t11 when vd=0 rise=12 td=15n
+  meas tran pmax max v(p) from=15n to=20n
+  meas tran pmin min v(p) from=15n to=20n
+  let freq = 11/(t11 - t0)
+  let amp = (pmax - pmin)/2
+  set fval = "$&freq"
+  set aval = "$&amp"
+  setplot const
+  destroy all
+  let fswing[k] = $fval
+  let aswing[k] = $aval
+  let k = k + 1
+end
+alter fvco gain = 1
+let swing_to_freq = (fswing[1] - fswing[0])/(aswing[1] - aswing[0])
+let swing_low = aswing[0]
+let swing_high = aswing[1]
+echo "swing_low = $&swing_low"
+echo "swing_high = $&swing_high"
+echo "swing_to_freq = $&swing_to_freq"
 quit
 .endc
 

@@ -12,4 +12,10 @@ cw_vctrl vctrl avss 10f
 cw_vbias vbias avss 10f
 cw_ib ib avss 5f
 
+* ESTIMATED PARASITIC
+* The varactors' p-well to deep n-well junction, about 490 um2 and 90 um of well edge, at its
+* 0.65 V of reverse bias (vreg 1.45 V, vctrl 0.80 V). It stands in for the kit's pw2dn diode,
+* whose model misbehaves on vctrl (see sigtide_varactor).
+cw_pwell vctrl vreg 174f
+
 .ends sigtide_vco
