@@ -74,7 +74,6 @@ set vbval = "$&vbias_op"
 set ibval = "$&ib_op"
 setplot const
 destroy all
-let vbias_dc = $vbval
 echo "vbias = $vbval"
 echo "ib_vco = $ibval"
 
