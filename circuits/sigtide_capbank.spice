@@ -1,53 +1,77 @@
-.subckt sigtide_capbank p n b0 b1 b2 b3 avdd avss
+.subckt sigtide_capbank p n b0 b1 b2 b3 vreg avss
 
 * FIXED
-xcfix p n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
+
+* HOLD LEVEL
+* 9/13 of vreg, 1.00 V at 1.45 V, so an open switch's terminals swing about 0.3 to 1.75 V with the tank on them.
+* Equal segments keep the ratio over the resistor corners. With 4 pF the pole sits near 180 kHz,
+* so a code change that charges every bit's MIMs to the hold level takes about 5 us to settle.
+xrtop0 vreg top1 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrtop1 top1 top2 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrtop2 top2 top3 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrtop3 top3 hold avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot0 hold bot1 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot1 bot1 bot2 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot2 bot2 bot3 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot3 bot3 bot4 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot4 bot4 bot5 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot5 bot5 bot6 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot6 bot6 bot7 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot7 bot7 bot8 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrbot8 bot8 avss avss sky130_fd_pr__res_high_po_0p35 l=80
+xchold hold avss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * BIT DRIVERS
 * A high bit takes its capacitor out, so frequency rises with the band code.
-* The second inverter holds the open switch's terminals at avdd through the bias resistors.
+* The first inverter runs on vreg, so a b input from 1.8 V logic is at most 0.44 V above its PMOS source.
+* The second runs on the hold level and holds the open switch's terminals there through the bias resistors.
 xi0n on0 b0 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi0p on0 b0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi0p on0 b0 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh0n hold0 on0 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh0p hold0 on0 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh0p hold0 on0 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n on1 b1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1p on1 b1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1p on1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh1n hold1 on1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh1p hold1 on1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh1p hold1 on1 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2n on2 b2 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2p on2 b2 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2p on2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh2n hold2 on2 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh2p hold2 on2 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2p hold2 on2 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi3n on3 b3 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3p on3 b3 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi3p on3 b3 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh3n hold3 on3 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh3p hold3 on3 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh3p hold3 on3 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SWITCHED PAIRS
+* Sides are binary in area once the kit's 0.15 um edge growth is added. A switch gate reaches only vreg,
+* so the switches are 16 um a weight, which keeps code 0 at the Q it had with its gates on avdd.
 
 * BIT 0
-xcleft0 p left0 sky130_fd_pr__cap_mim_m3_1 w=6.23 l=6.23
-xcright0 right0 n sky130_fd_pr__cap_mim_m3_1 w=6.23 l=6.23
-xsw0 left0 on0 right0 avss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcleft0 p left0 sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
+xcright0 right0 n sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
+xsw0 left0 on0 right0 avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 xrleft0 left0 hold0 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright0 right0 hold0 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 1
-xcleft1 p left1 sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xcright1 right1 n sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xsw1 left1 on1 right1 avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03
+xcleft1 p left1 sky130_fd_pr__cap_mim_m3_1 w=8.89 l=8.89
+xcright1 right1 n sky130_fd_pr__cap_mim_m3_1 w=8.89 l=8.89
+xsw1 left1 on1 right1 avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
 xrleft1 left1 hold1 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright1 right1 hold1 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 2
-xcleft2 p left2 sky130_fd_pr__cap_mim_m3_1 w=12.46 l=12.46
-xcright2 right2 n sky130_fd_pr__cap_mim_m3_1 w=12.46 l=12.46
-xsw2 left2 on2 right2 avss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7.54 as=7.54 pd=55.77 ps=55.77
+xcleft2 p left2 sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63
+xcright2 right2 n sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63
+xsw2 left2 on2 right2 avss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93
 xrleft2 left2 hold2 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright2 right2 hold2 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 3
-xcleft3 p left3 sky130_fd_pr__cap_mim_m3_1 w=17.62 l=17.62
-xcright3 right3 n sky130_fd_pr__cap_mim_m3_1 w=17.62 l=17.62
-xsw3 left3 on3 right3 avss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=14.5 as=14.5 pd=107.3 ps=107.3
+xcleft3 p left3 sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92
+xcright3 right3 n sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92
+xsw3 left3 on3 right3 avss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=19.14 as=19.14 pd=141.57 ps=141.57
 xrleft3 left3 hold3 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright3 right3 hold3 avss sky130_fd_pr__res_high_po_0p35 l=19
 

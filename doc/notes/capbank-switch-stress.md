@@ -1,0 +1,38 @@
+# Bank switches over their oxide rating
+
+The first bank drove its switch gates and its hold level from avdd. An open switch had its gate at 0 V and both terminals held at avdd through the bias resistors, with the tank swing coupled onto them through the MIMs. The oscillator testbench saw 2.45 V from gate to terminal at tt in band 7 and 2.63 V at ff_cold in band 15 (schematic), against 1.98 V. The same drivers put avdd onto the tank, at -1.6 MHz/V at ss_hot in band 10 and +4.5 MHz/V at tt in band 15, worth about 3.9 ps of ripple jitter at ss_hot.
+
+## Fix
+
+- The bit inverters run on vreg. A b input from 1.8 V logic (up to 1.89 V) is then 0.44 V above the PMOS source at most, which keeps it off.
+- The open switches' terminals sit at a hold level of 9/13 of vreg (1.00 V at 1.45 V), from a res_high_po divider of equal segments and a 4 pF MIM inside the cell. The second inverter of each bit runs on that level. The terminals then swing between about 0.35 and 1.72 V, so the switch stays off and its oxide sees at most 1.72 V.
+- A closed switch has its gate at vreg and its terminals at 0 V. With 1.45 V of gate drive in place of 1.71 to 1.89 V, code 0 lost about a fifth of its Q (37.7 against 47.6 at tt, 23.9 against 28.7 at ss_hot). The switches were widened by a third (16 um a weight), and the MIMs and the fixed capacitor were resized so that the end codes keep their capacitance.
+
+## Results
+
+Bank alone, `signoff sim signoff/sigtide_capbank.toml capbank --schematic`, differential at 2.8 GHz:
+
+| corner | step between adjacent codes | Q, worst code | code 0 | code 15 |
+|---|---|---|---|---|
+| tt | 36.5 to 37.7 fF | 47.2 | 1252 fF | 699 fF |
+| ss_hot | 40.0 to 42.1 fF | 30.1 | 1411 fF | 785 fF |
+| ff_cold | 31.4 to 35.1 fF | 74.8 | 1101 fF | 618 fF |
+
+With the bank in the oscillator (short transient runs of the vco testbench's tank with the bank's vreg on a source of its own, bands 0, the lock band and 15, vctrl 0.80 V and 1.20 V, schematic), the largest voltage from gate to drain or source was:
+
+| corner | open switch | closed switch |
+|---|---|---|
+| tt | 1.69 V | 1.48 V |
+| ss_hot | 1.65 V | 1.50 V |
+| ff_cold | 1.72 V | 1.48 V |
+
+Every bit was within 0.04 V of these figures. The terminals of a closed switch dip to -0.05 V at worst, which leaves its junctions off.
+
+## Supply path left
+
+vreg still reaches the tank through the bank in two ways, measured as the frequency change between the bank's vreg at 1.40 and 1.50 V in the same runs:
+
+- The hold level sets the open switches' junction capacitance, so frequency rises with vreg (+7.0 MHz/V at tt in band 15, +7.7 MHz/V at ss_hot). The filter cuts this path about four times at 0.7 MHz.
+- The gate drive of the closed switches sets the bank's loss, and with it the tank swing, which the core turns into frequency. Frequency falls with vreg (-7.3 MHz/V at tt in band 0, -12.2 MHz/V at ss_hot). This path is not filtered, and it shrinks with the core's swing-to-frequency sensitivity.
+
+In the lock bands the two partly cancel: -2.7 MHz/V at tt in band 7, -2.7 MHz/V at ss_hot in band 10 and -1.4 MHz/V at ff_cold in band 4, per volt of vreg, which the LDO's rejection divides again before it reaches avdd.
