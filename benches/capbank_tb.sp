@@ -33,7 +33,6 @@ xdut p n b0 b1 b2 b3 vreg 0 sigtide_capbank
 
 .control
 set num_threads=1
-let freq = 2.8e9
 
 * DIFFERENTIAL ADMITTANCE OF EVERY CODE
 setplot const
@@ -80,13 +79,9 @@ let steps = 1e15*(cdiff[0,14] - cdiff[1,15])
 let step_min = minimum(steps)
 let step_max = maximum(steps)
 let q_min = minimum(qdiff)
-let c_max = 1e15*cdiff[0]
-let c_min = 1e15*cdiff[15]
 echo "step_min_ff = $&step_min"
 echo "step_max_ff = $&step_max"
 echo "q_min = $&q_min"
-echo "c_code0_total_ff = $&c_max"
-echo "c_code15_total_ff = $&c_min"
 .endc
 
 .end
