@@ -26,7 +26,11 @@ With the bank in the oscillator (short transient runs of the vco testbench's tan
 | ss_hot | 1.65 V | 1.50 V |
 | ff_cold | 1.72 V | 1.48 V |
 
-Every bit was within 0.04 V of these figures. The terminals of a closed switch dip to -0.05 V at worst, which leaves its junctions off.
+Every bit was within 0.04 V of these figures. The terminals of a closed switch dip to -0.05 V at worst, which leaves its junctions off. At the crossings the open switch saw 1.69 V (ss_cold) and 1.66 V (ff_hot). With vreg at 1.52 V, as the LDO gives it with vref 5% high, the hold rises to 1.07 V and the tank swing grows, and the open switch at ff_cold in band 15 saw 1.82 V.
+
+The same runs at tt put every band within 2.5 MHz of the frequency it had with the first bank, with 31.6 MHz of band step at 2.8 GHz.
+
+A code change that opens every bit at once charges their MIMs to the hold level from the filter capacitor. In a run of the bank alone with the tank nodes held at 0.72 V, the hold fell from 1.00 to 0.69 V and was back to 0.93 V 3 us later (tt, schematic). The open switches then sit lower, which eases their stress, and the frequency in the first microseconds after a band change reads a few MHz low.
 
 ## Supply path left
 
