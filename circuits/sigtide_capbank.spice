@@ -4,8 +4,8 @@
 xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
 
 * HOLD LEVEL
-* 9/13 of vreg, 1.00 V at 1.45 V, so an open switch's terminals swing about 0.3 to 1.75 V with the tank on them.
-* Equal segments keep the ratio over the resistor corners. With 4 pF the pole sits near 180 kHz,
+* 9/13 of vreg, 1.00 V at 1.45 V, so an open switch's terminals swing about 0.35 to 1.75 V with the tank on them.
+* Equal segments keep the ratio over the resistor corners. The 4 pF filter puts the pole near 190 kHz,
 * so a code change that charges every bit's MIMs to the hold level takes about 5 us to settle.
 xrtop0 vreg top1 avss sky130_fd_pr__res_high_po_0p35 l=80
 xrtop1 top1 top2 avss sky130_fd_pr__res_high_po_0p35 l=80
@@ -22,24 +22,33 @@ xrbot7 bot7 bot8 avss sky130_fd_pr__res_high_po_0p35 l=80
 xrbot8 bot8 avss avss sky130_fd_pr__res_high_po_0p35 l=80
 xchold hold avss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
+* DRIVE LEVEL
+* vreg through the same filter as the hold. The closed switches' gate voltage sets the bank's loss and, through
+* the tank swing, the frequency, against the opposite pull of the hold on the open switches' junctions.
+* With equal poles the two paths cancel in part at every ripple frequency, not only at DC.
+xrdrive0 vreg drive1 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrdrive1 drive1 drive2 avss sky130_fd_pr__res_high_po_0p35 l=80
+xrdrive2 drive2 drive avss sky130_fd_pr__res_high_po_0p35 l=80
+xcdrive drive avss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+
 * BIT DRIVERS
 * A high bit takes its capacitor out, so frequency rises with the band code.
-* The first inverter runs on vreg, so a b input from 1.8 V logic is at most 0.44 V above its PMOS source.
+* The first inverter runs on the drive level, so a b input from 1.8 V logic is at most 0.44 V above its PMOS source.
 * The second runs on the hold level and holds the open switch's terminals there through the bias resistors.
 xi0n on0 b0 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi0p on0 b0 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi0p on0 b0 drive drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh0n hold0 on0 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh0p hold0 on0 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n on1 b1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1p on1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1p on1 b1 drive drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh1n hold1 on1 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh1p hold1 on1 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2n on2 b2 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2p on2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2p on2 b2 drive drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh2n hold2 on2 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh2p hold2 on2 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi3n on3 b3 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3p on3 b3 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi3p on3 b3 drive drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh3n hold3 on3 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh3p hold3 on3 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

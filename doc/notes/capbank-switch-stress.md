@@ -6,7 +6,7 @@ The first bank drove its switch gates and its hold level from avdd. An open swit
 
 - The bit inverters run on vreg. A b input from 1.8 V logic (up to 1.89 V) is then 0.44 V above the PMOS source at most, which keeps it off.
 - The open switches' terminals sit at a hold level of 9/13 of vreg (1.00 V at 1.45 V), from a res_high_po divider of equal segments and a 4 pF MIM inside the cell. The second inverter of each bit runs on that level. The terminals then swing between about 0.35 and 1.72 V, so the switch stays off and its oxide sees at most 1.72 V.
-- A closed switch has its gate at vreg and its terminals at 0 V. With 1.45 V of gate drive in place of 1.71 to 1.89 V, code 0 lost about a fifth of its Q (37.7 against 47.6 at tt, 23.9 against 28.7 at ss_hot). The switches were widened by a third (16 um a weight), and the MIMs and the fixed capacitor were resized so that the end codes keep their capacitance.
+- A closed switch has its gate at vreg, through a filter described below, and its terminals at 0 V. With 1.45 V of gate drive in place of 1.71 to 1.89 V, code 0 lost about a fifth of its Q (37.7 against 47.6 at tt, 23.9 against 28.7 at ss_hot). The switches were widened by a third (16 um a weight), and the MIMs and the fixed capacitor were resized so that the end codes keep their capacitance.
 
 ## Results
 
@@ -34,9 +34,17 @@ A code change that opens every bit at once charges their MIMs to the hold level 
 
 ## Supply path left
 
-vreg still reaches the tank through the bank in two ways, measured as the frequency change between the bank's vreg at 1.40 and 1.50 V in the same runs:
+vreg still reaches the tank through the bank in two ways. Each was measured in the same runs as the frequency change between 1.40 and 1.50 V on that path alone, with the other held at 1.45 V:
 
-- The hold level sets the open switches' junction capacitance, so frequency rises with vreg (+7.0 MHz/V at tt in band 15, +7.7 MHz/V at ss_hot). The filter cuts this path about four times at 0.7 MHz.
-- The gate drive of the closed switches sets the bank's loss, and with it the tank swing, which the core turns into frequency. Frequency falls with vreg (-7.3 MHz/V at tt in band 0, -12.2 MHz/V at ss_hot). This path is not filtered, and it shrinks with the core's swing-to-frequency sensitivity.
+| corner, band | drive path | hold path | both |
+|---|---|---|---|
+| tt, band 7 | -5.3 MHz/V | +2.6 MHz/V | -2.8 MHz/V |
+| ss_hot, band 10 | -6.9 MHz/V | +4.3 MHz/V | -2.8 MHz/V |
+| ff_cold, band 4 | -2.6 MHz/V | +0.9 MHz/V | -1.4 MHz/V |
+| tt, band 15 | 0 | +7.1 MHz/V | +7.0 MHz/V |
+| ss_hot, band 0 | -12.3 MHz/V | 0 | -12.3 MHz/V |
 
-In the lock bands the two partly cancel: -2.7 MHz/V at tt in band 7, -2.7 MHz/V at ss_hot in band 10 and -1.4 MHz/V at ff_cold in band 4, per volt of vreg, which the LDO's rejection divides again before it reaches avdd.
+- The gate voltage of the closed switches sets the bank's loss, and with it the tank swing, which the core turns into frequency. Frequency falls as vreg rises. This path shrinks with the core's swing-to-frequency sensitivity.
+- The hold level sets the open switches' junction capacitance, so frequency rises with vreg.
+
+With the hold filtered and the drivers on bare vreg, the two paths cancelled at DC but not above the hold filter's pole, which left about -5.8 MHz/V at ss_hot in band 10 at 0.7 MHz, twice the DC figure. The bit inverters therefore run on a drive level that is vreg through a filter with the same pole (225 kohm and 4 pF). Both paths are then cut to about a fifth at 0.7 MHz (-0.6 MHz/V at ss_hot in band 10, -2.6 MHz/V in band 0), and the LDO's rejection divides that again before it reaches avdd. When every bit closes at once the drive level falls to 1.33 V and is back within 10 mV after 3 us (tt, bank alone).
