@@ -4,9 +4,9 @@ The first bank drove its switch gates and its hold level from avdd. An open swit
 
 ## Fix
 
-- The bit inverters run on vreg. A b input from 1.8 V logic (up to 1.89 V) is then 0.44 V above the PMOS source at most, which keeps it off.
+- The bit inverters run on vreg, through a filter described below. A b input from 1.8 V logic (up to 1.89 V) is then 0.44 V above the PMOS source at most, which keeps it off.
 - The open switches' terminals sit at a hold level of 9/13 of vreg (1.00 V at 1.45 V), from a res_high_po divider of equal segments and a 4 pF MIM inside the cell. The second inverter of each bit runs on that level. The terminals then swing between about 0.35 and 1.72 V, so the switch stays off and its oxide sees at most 1.72 V.
-- A closed switch has its gate at vreg, through a filter described below, and its terminals at 0 V. With 1.45 V of gate drive in place of 1.71 to 1.89 V, code 0 lost about a fifth of its Q (37.7 against 47.6 at tt, 23.9 against 28.7 at ss_hot). The switches were widened by a third (16 um a weight), and the MIMs and the fixed capacitor were resized so that the end codes keep their capacitance.
+- A closed switch has its gate at the inverter's supply and its terminals at 0 V. With 1.45 V of gate drive in place of 1.71 to 1.89 V, code 0 lost about a fifth of its Q (37.7 against 47.6 at tt, 23.9 against 28.7 at ss_hot). The switches were widened by a third (16 um a weight), and the MIMs and the fixed capacitor were resized so that the end codes keep their capacitance.
 
 ## Results
 
@@ -18,7 +18,7 @@ Bank alone, `signoff sim signoff/sigtide_capbank.toml capbank --schematic`, diff
 | ss_hot | 40.0 to 42.1 fF | 30.1 | 1411 fF | 785 fF |
 | ff_cold | 31.4 to 35.1 fF | 74.8 | 1101 fF | 618 fF |
 
-With the bank in the oscillator (short transient runs of the vco testbench's tank with the bank's vreg on a source of its own, bands 0, the lock band and 15, vctrl 0.80 V and 1.20 V, schematic), the largest voltage from gate to drain or source was:
+With the bank in the oscillator (24 ns transient runs of the vco testbench's tank and loads in a trial deck not kept in the project, with the bank's vreg on a source of its own, bands 0, the lock band and 15, vctrl 0.80 V and 1.20 V, schematic), the largest voltage from gate to drain or source was:
 
 | corner | open switch | closed switch |
 |---|---|---|
