@@ -1,7 +1,7 @@
 .subckt sigtide_capbank p n b0 b1 b2 b3 vreg avss
 
 * FIXED
-xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
+xcfix p n sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 
 * HOLD LEVEL
 * 9/13 of vreg, 1.00 V at 1.45 V, so an open switch's terminals swing about 0.35 to 1.75 V with the tank on them.

@@ -6,9 +6,10 @@ xcp p gp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcn n gn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * GATE BIAS
-* about 2.3 kohm, so the gate mean settles in about 10 ns
-xrp vbias gp avss sky130_fd_pr__res_high_po_0p35 l=2.5
-xrn vbias gn avss sky130_fd_pr__res_high_po_0p35 l=2.5
+* About 8.4 kohm. The resistor sits almost directly across the tank through the large coupling
+* capacitor, so below about 8 kohm the pair's Q falls under 10 at 1.20 V.
+xrp vbias gp avss sky130_fd_pr__res_high_po_0p35 l=9
+xrn vbias gn avss sky130_fd_pr__res_high_po_0p35 l=9
 
 * VARACTORS
 * source, drain and p-well all on vctrl, in deep n-well

@@ -8,7 +8,7 @@ The oscillator is a complementary cross-coupled LC oscillator on vreg. It has a 
 |---|---|---|
 | sigtide_coil | p n sub | 2 nH in series with 3.199 ohm (tc1 1.153e-3, tc2 -1.352e-6 from 27 C), 30 fF from each side to sub. Q is 12, 11 and 10 at -40, 27 and 125 C at 2.8 GHz |
 | sigtide_vco_core | vreg avss ib p n | nfet_01v8_lvt pair 40/0.15 um, pfet_01v8_lvt pair 120/0.35 um, nfet_01v8 tail 800/0.5 um mirrored 200:1 from a 4/0.5 um diode on ib, with a 50 kohm gate resistor |
-| sigtide_varactor | p n vctrl vbias vreg avss | 4.05 pF coupling MIM (45 um square) and a 2.3 kohm gate resistor a side, nfet_01v8 92/0.5 um varactor a side, kit ps2dn diode (avss to vreg) |
+| sigtide_varactor | p n vctrl vbias vreg avss | 4.05 pF coupling MIM (45 um square) and an 8.4 kohm gate resistor a side, nfet_01v8 92/0.5 um varactor a side, kit ps2dn diode (avss to vreg) |
 | sigtide_capbank | p n b0 b1 b2 b3 vreg avss | fixed MIM across the tank and four binary bits of series MIMs around an nfet_01v8 switch, driven from vreg |
 | sigtide_vbias | avdd avss ib vcal_mid vbias | replica nfet_01v8 200/0.5 um fed 20 uA from a PMOS mirror, source buffer (pfet_01v8_lvt pair, NMOS sink, Miller compensation), 625 kohm and 20.6 pF output filter (12 kHz at tt) |
 | sigtide_vco | avdd avss vreg vctrl vbias ib b0 b1 b2 b3 p n | coil, core, varactor and bank, with cw_* wire loads of 15 fF on p and n, 10 fF on vctrl and vbias, 5 fF on ib, and the estimated p-well junction cw_pwell of 174 fF from vctrl to vreg |
@@ -31,36 +31,36 @@ The p-well to deep n-well junction of the varactors is carried in sigtide_vco as
 
 ## Results
 
-From benches/vco_tb.sp (schematic, with the kit's ngspice settings), trap at a 3.5 ps maximum step, frequencies read from eleven cycles of v(p) - v(n) between 15 and 20 ns. The gate bias settles with a time constant of about 10 ns, and 35 ns runs moved the frequency by less than 0.3 MHz. vctrl is swept over 0.40 to 1.20 V in 7 points in band 0, the lock band and its neighbours, and band 15. Kvco is the mean slope over that range and its deviation is the largest departure of a segment slope from it. Swing-to-frequency is read in the lock band at 0.80 V with the tail's reference current moved by +-20% at vreg 1.45 V. Pushing is vreg 1.40 against 1.50 V in the same place. Each corner was run with the include line of the bench changed to that corner's header.
+From benches/vco_tb.sp (schematic, with the kit's ngspice settings), trap at a 3.5 ps maximum step, frequencies read from eleven cycles of v(p) - v(n) between 15 and 20 ns. The gate bias settles with a time constant of about 35 ns, and vbias recovers from its start-up kick through its 12 kHz filter, so these frequencies read 0.7 to 1.0 MHz low at tt and 1.8 to 2.7 MHz low at ss_hot against runs read at 115 to 120 ns (see the note on the varactor Q). Kvco is within 0.7 MHz/V of the longer runs. vctrl is swept over 0.40 to 1.20 V in 7 points in band 0, the lock band and its neighbours, and band 15. Kvco is the mean slope over that range and its deviation is the largest departure of a segment slope from it. Swing-to-frequency is read in the lock band at 0.80 V with the tail's reference current moved by +-20% at vreg 1.45 V. Pushing is vreg 1.40 against 1.50 V in the same place. Each corner was run with the include line of the bench changed to that corner's header.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | lock band (nearest 2.793 GHz at 0.80 V) | 7 | 11 | 3 |
-| vctrl for 2.793 GHz in that band | 0.82 V | 0.73 V | 0.76 V |
-| Kvco in that band | 80.7 MHz/V | 82.1 MHz/V | 78.4 MHz/V |
-| Kvco deviation in that band | 19% | 23% | 16% |
-| Kvco deviation in its neighbours | 19%, 18% | 24%, 22% | 17%, 16% |
-| Kvco deviation in band 0 and band 15 | 19%, 19% | 37%, 18% | 17%, 17% |
+| vctrl for 2.793 GHz in that band | 0.84 V | 0.75 V | 0.78 V |
+| Kvco in that band | 79.8 MHz/V | 81.1 MHz/V | 77.6 MHz/V |
+| Kvco deviation in that band | 17% | 25% | 16% |
+| Kvco deviation in its neighbours | 17%, 17% | 26%, 23% | 16%, 17% |
+| Kvco deviation in band 0 and band 15 | 20%, 18% | 39%, 20% | 17%, 17% |
 | band step at the lock band (0.80 V) | 31.4 MHz | 35.3 MHz | 27.9 MHz |
-| overlap with the lower and upper neighbours | 33.1, 33.3 MHz | 29.7, 31.3 MHz | 35.1, 34.5 MHz |
-| range, band 0 at 0.40 V to band 15 at 1.20 V | 2.567 to 3.120 GHz | 2.449 to 2.990 GHz | 2.688 to 3.246 GHz |
-| single-ended swing | 0.57 to 0.67 V | 0.37 to 0.57 V | 0.67 to 0.72 V |
-| smallest varactor gate swing | 0.53 V | 0.34 V | 0.62 V |
-| gate minus vctrl, largest | 1.57 V | 1.43 V | 1.65 V |
-| absolute gate peak, largest | 2.00 V | 1.86 V | 2.09 V |
-| core current from vreg, largest | 3.18 mA | 2.72 mA | 3.37 mA |
+| overlap with the lower and upper neighbours | 32.4, 32.6 MHz | 28.9, 30.5 MHz | 34.6, 33.9 MHz |
+| range, band 0 at 0.40 V to band 15 at 1.20 V | 2.566 to 3.117 GHz | 2.448 to 2.987 GHz | 2.687 to 3.244 GHz |
+| single-ended swing | 0.58 to 0.67 V | 0.38 to 0.58 V | 0.68 to 0.73 V |
+| smallest varactor gate swing | 0.53 V | 0.35 V | 0.62 V |
+| gate minus vctrl, largest | 1.60 V | 1.46 V | 1.68 V |
+| absolute gate peak, largest | 2.03 V | 1.89 V | 2.12 V |
+| core current from vreg, largest | 3.16 mA | 2.73 mA | 3.32 mA |
 | vbias | 1.341 V | 1.275 V | 1.385 V |
-| swing-to-frequency | -167 MHz/V | -136 MHz/V | -180 MHz/V |
-| pushing from vreg | -131 MHz/V | -117 MHz/V | -141 MHz/V |
-| CPU time of the bench | 2.0 min | 1.9 min | 1.9 min |
+| swing-to-frequency | -148 MHz/V | -118 MHz/V | -159 MHz/V |
+| pushing from vreg | -140 MHz/V | -125 MHz/V | -150 MHz/V |
+| CPU time of the bench | 1.7 min | 1.7 min | 1.7 min |
 
-The smallest swing and gate swing at ss_hot are in band 0. In the lock band at ss_hot the swing is 0.51 to 0.53 V.
+The smallest swing and gate swing at ss_hot are in band 0. In the lock band at ss_hot the swing is 0.52 to 0.53 V. Every band from 2.75 to 2.85 GHz is covered at each corner, with the lock band's neighbours overlapping it by 28.9 MHz or more.
 
 Each path from avdd to frequency at its worst frequency between 100 kHz and 1 MHz, per volt of avdd, estimated from these figures and the LDO's rejection with a 3 mA load (33.9, 29.6 and 35.6 dB at tt, ss_hot and ff_cold, from the note on the LDO):
 
 | path | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| core, through the LDO at 1 MHz (pushing times rejection) | 2.6 MHz/V | 3.9 MHz/V | 2.3 MHz/V |
+| core, through the LDO at 1 MHz (pushing times rejection) | 2.8 MHz/V | 4.1 MHz/V | 2.5 MHz/V |
 | p-well junction, through the LDO at 1 MHz (174 fF against C2, times Kvco) | 0.09 MHz/V | 0.14 MHz/V | 0.07 MHz/V |
 | vbias, at 100 kHz (6 mV/V at DC, 12 kHz filter, times Kvco) | 0.06 MHz/V | 0.06 MHz/V | 0.06 MHz/V |
 
@@ -68,9 +68,9 @@ The swing's own source is vreg, so it is the first row. The bank's path is measu
 
 ## Open items
 
-- Swing-to-frequency is -136 to -180 MHz/V against 100 (-231 MHz/V at ss_cold), and pushing from vreg -117 to -141 MHz/V (-162 MHz/V at ss_cold). The path from avdd through the LDO is 2.3 to 3.9 MHz/V against 0.7. With this pushing the LDO would need about 45 dB of rejection at 1 MHz at ss_hot.
-- Band 0 at ss_hot has 0.37 V of swing and a Kvco deviation of 37%, above the specification's 30%. The lock band there is at 23%. The bands between 1 and 9 at ss_hot are not swept by the bench.
-- The absolute gate peak reaches 2.09 V at ff_cold in band 15 at 1.20 V. No oxide sees more than 1.65 V there.
+- Swing-to-frequency is -118 to -159 MHz/V against 100, and pushing from vreg -125 to -150 MHz/V. The path from avdd through the LDO is 2.5 to 4.1 MHz/V against 0.7. With this pushing the LDO would need about 45 dB of rejection at 1 MHz at ss_hot.
+- Band 0 at ss_hot has 0.38 V of swing and a Kvco deviation of 39%, above the specification's 30%. The lock band there is at 25%. The bands between 1 and 9 at ss_hot are not swept by the bench.
+- The absolute gate peak reaches 2.12 V at ff_cold in band 15 at 1.20 V. No oxide sees more than 1.68 V there.
 - The crossings were run once with the same bench, not as sign-off rows (below).
 
 ## Crossings

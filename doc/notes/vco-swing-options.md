@@ -5,7 +5,7 @@ The swing sets two things at once. The varactor window needs about 0.5 V of gate
 ## Common parts of the trials
 
 - Core: nfet_01v8_lvt pair 40/0.15 um and pfet_01v8_lvt pair 120/0.35 um, the sizes chosen in the note on swing-to-frequency sensitivity.
-- Varactor: 4.05 pF coupling MIM (45 x 45 um), 2.3 kohm gate resistor and nfet_01v8 100/0.5 um a side, so the gate sees 0.94 of the tank swing. The built varactor is 92 um wide, which brings Kvco from 84 to 80 MHz/V.
+- Varactor: 4.05 pF coupling MIM (45 x 45 um), 2.3 kohm gate resistor and nfet_01v8 100/0.5 um a side, so the gate sees 0.94 of the tank swing. The built varactor is 92 um wide, which brings Kvco from 84 to 80 MHz/V, and has 8.4 kohm gate resistors to hold its Q above 10 (see the note on the varactor Q).
 - Window centre: vcal_mid raised to 0.85 V in the trial decks, which the built replica reproduces with a narrower device (see the design note).
 - Everything else as in benches/vco_tb.sp: vreg from a 1 ohm source, the CML, divider and retimer inputs on the tank, 20 ns runs read from 15 to 20 ns, trap at 3.5 ps.
 - Lock band: the band nearest 2.793 GHz at 0.80 V (8 at tt, 12 at ss_hot, 3 at ff_cold). Kvco and its deviation are taken over seven points from 0.40 to 1.20 V in that band.
