@@ -79,12 +79,12 @@ The same bench at the crossings of the specification's ranges (ss at -40 C and 1
 
 | figure | ss_cold | ff_hot |
 |---|---|---|
-| lock band, vctrl for 2.793 GHz | 10, 0.72 V | 4, 0.74 V |
-| Kvco and its deviation in the lock band | 84.5 MHz/V, 20% | 77.3 MHz/V, 19% |
-| largest Kvco deviation of the swept bands | 21% (band 0) | 21% (band 0) |
-| overlap with the lower and upper neighbours | 31.7, 32.0 MHz | 33.1, 35.2 MHz |
-| range | 2.472 to 3.036 GHz | 2.666 to 3.202 GHz |
-| single-ended swing | 0.55 to 0.67 V | 0.54 to 0.63 V |
-| gate minus vctrl, largest, and absolute gate peak | 1.65 V, 2.08 V | 1.44 V, 1.87 V |
-| swing-to-frequency | -231 MHz/V | -91 MHz/V |
-| pushing from vreg | -162 MHz/V | -94 MHz/V |
+| lock band, vctrl for 2.793 GHz | 10, 0.73 V | 4, 0.77 V |
+| Kvco and its deviation in the lock band | 83.5 MHz/V, 20% | 76.4 MHz/V, 21% |
+| largest Kvco deviation of the swept bands | 21% (band 0) | 23% (band 0) |
+| overlap with the lower and upper neighbours | 30.9, 31.2 MHz | 32.4, 34.5 MHz |
+| range | 2.472 to 3.034 GHz | 2.664 to 3.199 GHz |
+| single-ended swing | 0.56 to 0.67 V | 0.55 to 0.64 V |
+| gate minus vctrl, largest, and absolute gate peak | 1.67 V, 2.10 V | 1.47 V, 1.91 V |
+| swing-to-frequency | -214 MHz/V | -70 MHz/V |
+| pushing from vreg | -172 MHz/V | -103 MHz/V |

@@ -8,4 +8,4 @@ With 2 pF coupling capacitors and 120 um varactors, the vco bench measured a gat
 
 ## Gate minus vctrl
 
-The oxide of the varactor sees the gate minus vctrl, since source, drain and p-well are all on vctrl, so the 1.98 V rule is held on that difference and the absolute gate peak is printed beside it (Design review of the architecture, DR14). That freed the coupling to rise. The coupling capacitors are now 4.05 pF (45 um square) with 92 um varactors, so the gate sees 0.94 of the tank swing. The difference peaks at vctrl 0.40 V, where it is vbias minus 0.40 V plus the gate swing. Its largest values and the absolute peaks from the oscillator bench are in the design note. The absolute peak goes above 1.98 V at ff_cold in the upper bands, with no oxide above 1.66 V.
+The oxide of the varactor sees the gate minus vctrl, since source, drain and p-well are all on vctrl, so the 1.98 V rule is held on that difference and the absolute gate peak is printed beside it (Design review of the architecture, DR14). That freed the coupling to rise. The coupling capacitors are now 4.05 pF (45 um square) with 92 um varactors, so the gate sees 0.94 of the tank swing. The difference peaks at vctrl 0.40 V, where it is vbias minus 0.40 V plus the gate swing. Its largest values and the absolute peaks from the oscillator bench are in the design note. The absolute peak goes above 1.98 V at ff_cold, ss_cold and tt in the upper bands, with no oxide above 1.68 V.

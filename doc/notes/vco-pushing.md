@@ -17,5 +17,5 @@ The pair cannot shrink below nfet_01v8_lvt 40/0.15 um with pfet_01v8_lvt 120/0.3
 
 ## Open
 
-- The sensitivity is -136 to -180 MHz/V against 100 at tt, ss_hot and ff_cold and -231 MHz/V at ss_cold, and the pushing from vreg is -117 to -162 MHz/V. Through the LDO's 29.6 dB at ss_hot that is about 4 MHz per volt of avdd against 0.7.
+- The sensitivity is -118 to -159 MHz/V against 100 at tt, ss_hot and ff_cold and -214 MHz/V at ss_cold, and the pushing from vreg is -125 to -172 MHz/V. Through the LDO's 29.6 dB at ss_hot that is about 4 MHz per volt of avdd against 0.7.
 - The choices that were tried are compared in the note on how the oscillator swing is held. None meets 0.7 MHz/V with the LDO as it is.
