@@ -21,7 +21,7 @@ Every deck holding sigtide_varactor needs `.option abstol=1e-9`, because the kit
 
 ## Operation
 
-The tank is voltage-limited. Its swing is what the pair can drive between vreg and the tail, 0.57 to 0.67 V single-ended at tt, and the core draws 2.7 to 3.4 mA of the 4 mA the tail asks for. The choice of a voltage-limited tank over a current-limited one or an amplitude loop is explained in the note on how the oscillator swing is held.
+The tank is voltage-limited. Its swing is what the pair can drive between vreg and the tail, 0.58 to 0.67 V single-ended at tt, and the core draws 2.7 to 3.3 mA of the 4 mA the tail asks for. The choice of a voltage-limited tank over a current-limited one or an amplitude loop is explained in the note on how the oscillator swing is held.
 
 The gate sees 0.94 of the tank swing through 4.05 pF. The varactor is 92 um wide so that Kvco stays near 80 MHz/V at 2.8 GHz with that coupling. The replica runs at 0.1 uA/um, which puts vbias about 30 mV above the varactor's small-signal threshold. That offset centres the large-signal window, whose slope otherwise peaked near 0.65 V.
 
