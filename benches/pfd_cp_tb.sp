@@ -5,11 +5,13 @@ Sigtide PFD, charge pump and loop filter testbench
 .include circuits/sigtide_cp.spice
 .include circuits/sigtide_loop_filter.spice
 
+* The pump's supply is the low end of the range, where the Up/Dn mismatch budget is set.
+.param vpump=1.71
 .param phase=0 vhold=0.8 rhold=10 clk=1 pfd_on=1 cp_on=1 cal=0
 .param bit0=0 bit1=1 bit2=1 bit3=0
 
 * SUPPLIES AND BIAS
-vavdd avdd_s 0 {vdd}
+vavdd avdd_s 0 {vpump}
 ravdd avdd_s avdd 0.5
 vvreg vreg_s 0 1.45
 rvreg vreg_s vreg 0.5
@@ -36,22 +38,22 @@ rdivclk div_s div 50
 * CONTROLS
 vpfden pfd_en_s 0 {1.8*pfd_on}
 rpfden pfd_en_s pfd_en 1k
-vcpen cp_en_s 0 {vdd*cp_on}
+vcpen cp_en_s 0 {vpump*cp_on}
 rcpen cp_en_s cp_en 1k
-vcal cal_en_s 0 {vdd*cal}
+vcal cal_en_s 0 {vpump*cal}
 rcal cal_en_s cal_en 1k
 * Tap sequence mid, lo, hi, mid, which acts only while cal_en is high
-vsel0 sel0_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 6.1u 0 6.1001u {vdd})
+vsel0 sel0_s 0 pwl(0 {vpump} 100n {vpump} 100.1n 0 6.1u 0 6.1001u {vpump})
 rsel0 sel0_s cal_sel0 1k
-vsel1 sel1_s 0 pwl(0 0 3.1u 0 3.1001u {vdd} 6.1u {vdd} 6.1001u 0)
+vsel1 sel1_s 0 pwl(0 0 3.1u 0 3.1001u {vpump} 6.1u {vpump} 6.1001u 0)
 rsel1 sel1_s cal_sel1 1k
-vt0 t0_s 0 {vdd*bit0}
+vt0 t0_s 0 {vpump*bit0}
 rt0 t0_s t0 1k
-vt1 t1_s 0 {vdd*bit1}
+vt1 t1_s 0 {vpump*bit1}
 rt1 t1_s t1 1k
-vt2 t2_s 0 {vdd*bit2}
+vt2 t2_s 0 {vpump*bit2}
 rt2 t2_s t2 1k
-vt3 t3_s 0 {vdd*bit3}
+vt3 t3_s 0 {vpump*bit3}
 rt3 t3_s t3 1k
 
 * DEVICE UNDER TEST
@@ -73,6 +75,8 @@ rhold out hold {rhold}
 .control
 set num_threads=1
 let cycles = 2
+* Charge is read over the last two cycles of 136 ns, when the dump node has settled, and the two
+* cycles before are read as well to show it.
 
 * CHARGE PER CYCLE AGAINST PHASE AND OUTPUT LEVEL
 let k = 0
@@ -81,13 +85,16 @@ foreach level 0.4 0.8 1.2
   foreach lead -1 0 1
     alterparam phase = $lead
     reset
-    tran 10p 36n
-    meas tran qsum integ i(vhold) from=16n to=36n
+    tran 10p 136n
+    meas tran qsum integ i(vhold) from=116n to=136n
+    meas tran qprev integ i(vhold) from=96n to=116n
     let qcycle = qsum / cycles
+    let qearly = qprev / cycles
     set q$&k = $&qcycle
+    set p$&k = $&qearly
     if $lead = 0
-      meas tran wup trig v(up) val=0.725 rise=2 targ v(up) val=0.725 fall=2
-      meas tran wdn trig v(dn) val=0.725 rise=2 targ v(dn) val=0.725 fall=2
+      meas tran wup trig v(up) val=0.725 rise=12 targ v(up) val=0.725 fall=12
+      meas tran wdn trig v(dn) val=0.725 rise=12 targ v(dn) val=0.725 fall=12
       set wup$&k = $&wup
       set wdn$&k = $&wdn
     end
@@ -112,8 +119,8 @@ foreach code 0 15
   foreach lead -1 1
     alterparam phase = $lead
     reset
-    tran 10p 36n
-    meas tran qsum integ i(vhold) from=16n to=36n
+    tran 10p 136n
+    meas tran qsum integ i(vhold) from=116n to=136n
     let qcycle = qsum / cycles
     set qt$&k = $&qcycle
     let k = k + 1
@@ -128,8 +135,8 @@ alterparam bit3 = 0
 alterparam cp_on = 0
 alterparam phase = 1
 reset
-tran 10p 36n
-meas tran qsum integ i(vhold) from=16n to=36n
+tran 10p 136n
+meas tran qsum integ i(vhold) from=116n to=136n
 let qcycle = qsum / cycles
 set qoff = $&qcycle
 alterparam cp_on = 1
@@ -167,6 +174,9 @@ let icp_dn_ua_1p2 = ($q7 - $q6) / 1n / 1u
 let mismatch_pct_0p4 = 200 * (icp_up_ua_0p4 - icp_dn_ua_0p4) / (icp_up_ua_0p4 + icp_dn_ua_0p4)
 let mismatch_pct_0p8 = 200 * (icp_up_ua_0p8 - icp_dn_ua_0p8) / (icp_up_ua_0p8 + icp_dn_ua_0p8)
 let mismatch_pct_1p2 = 200 * (icp_up_ua_1p2 - icp_dn_ua_1p2) / (icp_up_ua_1p2 + icp_dn_ua_1p2)
+let icp_up_early_0p8 = ($p5 - $p4) / 1n / 1u
+let icp_dn_early_0p8 = ($p4 - $p3) / 1n / 1u
+let settle_pct = 100 * max(abs(icp_up_early_0p8 / icp_up_ua_0p8 - 1), abs(icp_dn_early_0p8 / icp_dn_ua_0p8 - 1))
 let mismatch_pct_max = max(abs(mismatch_pct_0p4), max(abs(mismatch_pct_0p8), abs(mismatch_pct_1p2)))
 let offset_fc_0p4 = $q1 / 1f
 let offset_fc_0p8 = $q4 / 1f
@@ -184,7 +194,7 @@ let q_disabled_fc = $qoff / 1f
 print icp_up_ua_0p4 icp_dn_ua_0p4 mismatch_pct_0p4
 print icp_up_ua_0p8 icp_dn_ua_0p8 mismatch_pct_0p8
 print icp_up_ua_1p2 icp_dn_ua_1p2 mismatch_pct_1p2
-print mismatch_pct_max
+print mismatch_pct_max settle_pct
 print offset_fc_0p4 offset_fc_0p8 offset_fc_1p2 offset_ps_0p8
 print pulse_up_ps pulse_dn_ps
 print icp_ua_code0 icp_ua_code6 icp_ua_code15 trim_ratio_code0 trim_ratio_code15

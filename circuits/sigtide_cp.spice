@@ -128,11 +128,11 @@ xmn_sdump dump g_ndump sn avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 a
 
 * REPLICA BUFFER
 * Two single-stage OTAs share the output, so the input range covers 0.40 to 1.20 V at 1.71 V.
-xmn_bna bn_d1 out bufn_tail avss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn_bna bn_d1 buf_in bufn_tail avss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn_bnb dump dump bufn_tail avss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmp_bna bn_d1 bn_d1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_bnb dump bn_d1 avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_bpa bp_d1 out bufp_tail avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmp_bpa bp_d1 buf_in bufp_tail avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xmp_bpb dump dump bufp_tail avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xmn_bpa bp_d1 bp_d1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_bpb dump bp_d1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -141,22 +141,33 @@ xc_dump2 dump avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_dump3 dump avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_dump4 dump avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+* BUFFER INPUT
+* The buffer follows out in normal operation and the selected tap in calibration.
+xmn_fb buf_in cal_en_b out avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_fb buf_in cal_en out avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_cin buf_in cal_en cal_b avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_cin buf_in cal_en_b cal_b avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * CALIBRATION MUX
-* cal_sel0 picks lo or mid, cal_sel1 then picks that or hi, and cal_en connects the result to out.
-* Code 3 gives hi. The three gates in series are wider than one would be, to keep the settling time.
+* cal_sel0 picks lo or mid and cal_sel1 then picks that or hi. Code 3 gives hi.
+* The taps see only the buffer's input gates. vcal_mid is the LDO's feedback tap, and a filter current
+* drawn from it moved vreg by 0.3 V.
 xmn_s0 s0_b cal_sel0 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp_s0 s0_b cal_sel0 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_s1 s1_b cal_sel1 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp_s1 s1_b cal_sel1 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_tglo cal_a s0_b vcal_lo avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmp_tglo cal_a cal_sel0 vcal_lo avdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xmn_tgmid cal_a cal_sel0 vcal_mid avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmp_tgmid cal_a s0_b vcal_mid avdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xmn_tga cal_b s1_b cal_a avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmp_tga cal_b cal_sel1 cal_a avdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xmn_tghi cal_b cal_sel1 vcal_hi avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmp_tghi cal_b s1_b vcal_hi avdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xmn_tgout out cal_en cal_b avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmp_tgout out cal_en_b cal_b avdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xmn_tglo cal_a s0_b vcal_lo avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_tglo cal_a cal_sel0 vcal_lo avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_tgmid cal_a cal_sel0 vcal_mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_tgmid cal_a s0_b vcal_mid avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_tga cal_b s1_b cal_a avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_tga cal_b cal_sel1 cal_a avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_tghi cal_b cal_sel1 vcal_hi avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_tghi cal_b s1_b vcal_hi avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CALIBRATION OUTPUT
+* The buffer drives out through this gate and charges the filter from avdd, not from the ladder.
+xmn_tgout out cal_en dump avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp_tgout out cal_en_b dump avdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 .ends sigtide_cp

@@ -1,0 +1,202 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import spur  # noqa: E402
+from characterize import BenchError, TARGET_HZ  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+F_REF = 100e6
+
+
+def uneven_time(stop_s, low_s=5e-12, high_s=40e-12, seed=3):
+    steps = np.random.default_rng(seed).uniform(low_s, high_s, int(stop_s / low_s) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop_s - low_s / 2], stop_s)
+
+
+def ripple(t, amplitude, phase=0.7, drift_v_per_s=2e5):
+    # 100 MHz tone on a drifting level, with second and third harmonics larger than the tone
+    w = 2 * math.pi * F_REF
+    return (0.8 + drift_v_per_s * t + amplitude * np.cos(w * t + phase)
+            + 3 * amplitude * np.cos(2 * w * t + 0.2) + 1.5 * amplitude * np.sin(3 * w * t))
+
+
+# TONE AMPLITUDE
+
+@pytest.mark.parametrize("amplitude", [2e-4, 1.3e-3])
+def test_tone_amplitude_known_answer(amplitude):
+    t = uneven_time(140e-9)
+    found = spur.tone_amplitude(t, ripple(t, amplitude), F_REF, 40e-9, 120e-9)
+    assert found == pytest.approx(amplitude, rel=0.01)
+
+
+def test_tone_amplitude_ignores_harmonics_and_ramp():
+    t = uneven_time(140e-9)
+    w = 2 * math.pi * F_REF
+    v = 0.8 + 1e6 * t + 1e-3 * np.cos(2 * w * t) + 1e-3 * np.cos(3 * w * t)
+    assert spur.tone_amplitude(t, v, F_REF, 40e-9, 120e-9) < 1e-6
+
+
+def test_tone_amplitude_is_not_the_peak_to_peak():
+    t = uneven_time(140e-9)
+    v = 0.8 + 1e-3 * np.sin(2 * math.pi * F_REF * t)
+    assert spur.tone_amplitude(t, v, F_REF, 40e-9, 120e-9) == pytest.approx(1e-3, rel=0.005)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (40e-9, 55e-9, "cycles"),
+    (40e-9, 150e-9, "outside the run"),
+    (80e-9, 40e-9, "empty window"),
+])
+def test_tone_amplitude_bad_window_raises(start, stop, message):
+    t = uneven_time(140e-9)
+    with pytest.raises(MeasureError, match=message):
+        spur.tone_amplitude(t, ripple(t, 1e-4), F_REF, start, stop)
+
+
+def test_tone_amplitude_sparse_samples_raise():
+    t = np.linspace(0, 140e-9, 60)
+    with pytest.raises(MeasureError, match="too few"):
+        spur.tone_amplitude(t, ripple(t, 1e-4), F_REF, 40e-9, 120e-9)
+
+
+def test_tone_amplitude_garbled_wave_raises():
+    t = uneven_time(140e-9)
+    v = ripple(t, 1e-4)
+    v[100] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        spur.tone_amplitude(t, v, F_REF, 40e-9, 120e-9)
+    with pytest.raises(MeasureError, match="time points"):
+        spur.tone_amplitude(t, v[:-1], F_REF, 40e-9, 120e-9)
+
+
+# WORST HALF
+
+def two_halves(first, second):
+    t = uneven_time(140e-9)
+    amplitude = np.where(t < 80e-9, first, second)
+    return t, 0.8 + amplitude * np.cos(2 * math.pi * F_REF * t)
+
+
+@pytest.mark.parametrize("first, second", [(2e-4, 5e-4), (5e-4, 2e-4)])
+def test_worst_half_takes_the_larger_in_either_order(first, second):
+    t, v = two_halves(first, second)
+    worst, halves = spur.worst_half(t, v, F_REF, 40e-9, 120e-9)
+    assert worst == pytest.approx(5e-4, rel=0.01)
+    assert halves[0] == pytest.approx(first, rel=0.01)
+    assert halves[1] == pytest.approx(second, rel=0.01)
+
+
+# SPUR
+
+def test_spur_known_answer():
+    # beta = 80 MHz/V x 2.5 mV / 100 MHz = 2e-3, so each sideband is 1e-3 of the carrier.
+    assert spur.spur_dbc(80e6, 2.5e-3) == pytest.approx(-60.0, abs=1e-9)
+    assert spur.spur_dbc(80e6, 5e-3) == pytest.approx(-60.0 + 20 * math.log10(2), abs=1e-9)
+    assert spur.spur_dbc(160e6, 2.5e-3, 200e6) == pytest.approx(-60.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(0.0, 1e-3), (-80e6, 1e-3), (80e6, 0.0), (80e6, float("nan")),
+                                              (float("inf"), 1e-3), (80e6, None)])
+def test_spur_rejects_bad_input(kvco, amplitude):
+    with pytest.raises(MeasureError):
+        spur.spur_dbc(kvco, amplitude)
+
+
+# LOCK POINT
+
+def test_lock_point_slope_at_the_crossing():
+    def frequency(volts):
+        return TARGET_HZ + 80e6 * (volts - 0.7) + 20e6 * (volts - 0.7) ** 2
+    points = [(v, frequency(v)) for v in (0.55, 0.80, 1.05)]
+    vctrl, slope = spur.lock_point(points)
+    assert vctrl == pytest.approx(0.7, abs=1e-6)
+    assert slope == pytest.approx(80e6, rel=1e-6)
+    assert spur.lock_point(points[::-1]) == pytest.approx((vctrl, slope))
+
+
+def test_lock_point_out_of_range_is_none():
+    points = [(v, TARGET_HZ + 80e6 * (v - 1.4)) for v in (0.55, 0.80, 1.05)]
+    assert spur.lock_point(points) is None
+
+
+# PHASE SEARCH
+
+def test_net_charge_zero_interpolates_with_sign():
+    assert spur.net_charge_zero(0, -1e-15, 20, 3e-15) == pytest.approx(5.0)
+    assert spur.net_charge_zero(0, 2e-15, 20, 6e-15) == pytest.approx(-10.0)
+    assert spur.net_charge_zero(20, 6e-15, -10, 0.0) == pytest.approx(-10.0)
+
+
+def test_net_charge_zero_flat_raises():
+    with pytest.raises(MeasureError, match="does not move"):
+        spur.net_charge_zero(0, 1e-15, 20, 1e-15)
+
+
+def search(offset_ps=-7.0, current_a=135e-6, bend=0.0, lock=None, early=1.0):
+    # Net charge in the window, linear in phase with a small square term
+    cycles = (spur.CHARGE_WINDOW_S[1] - spur.CHARGE_WINDOW_S[0]) * F_REF
+
+    def charge(phase_ps):
+        x = phase_ps - offset_ps
+        return cycles * current_a * 1e-12 * (x + bend * x * x)
+    step = spur.SEARCH_STEP_PS
+    found = spur.net_charge_zero(0, charge(0), step, charge(step))
+    return {"q_zero": charge(0), "q_step": charge(step), "q_lock": charge(found) if lock is None else lock,
+            "q_zero_early": charge(0) * early, "q_step_early": charge(step) * early, "phase_lock_ps": found,
+            "vreg_v": 1.45}
+
+
+def test_search_checks_figures():
+    checks = spur.search_checks(search())
+    assert checks["detector_gain_ua"] == pytest.approx(135.0, rel=1e-9)
+    assert checks["static_offset_ps"] == pytest.approx(-7.0, abs=1e-9)
+    assert abs(checks["residual_offset_ps"]) < 1e-9
+
+
+def test_search_checks_small_bend_passes_with_its_residual():
+    checks = spur.search_checks(search(offset_ps=12.0, bend=0.002))
+    assert checks["static_offset_ps"] == pytest.approx(12.0, abs=1.0)
+    assert 0 < abs(checks["residual_offset_ps"]) < spur.MAX_RESIDUAL_PS
+
+
+@pytest.mark.parametrize("figures, message", [
+    (search(current_a=-135e-6), "reversed"),
+    (search(lock=2 * 135e-6 * 3e-12), "net charge at the found phase"),
+    (search(lock=-2 * 135e-6 * 3e-12), "net charge at the found phase"),
+    (search(early=1.2), "moved"),
+    (search() | {"phase_lock_ps": 9.0}, "placed the divider"),
+])
+def test_search_checks_reject(figures, message):
+    with pytest.raises(BenchError, match=message):
+        spur.search_checks(figures)
+
+
+# LOG FIGURES
+
+LOG = """Circuit: Sigtide reference spur at tt
+q_zero               =  -1.2e-15 from=  5.6e-08 to=  9.6e-08
+q_zero = -1.2e-15
+q_step = 9.6e-15
+"""
+
+
+def test_read_figures_takes_the_echo_lines():
+    assert spur.read_figures(LOG, ("q_zero", "q_step")) == {"q_zero": -1.2e-15, "q_step": 9.6e-15}
+
+
+def test_read_figures_missing_raises():
+    with pytest.raises(MeasureError, match="missing.*q_lock"):
+        spur.read_figures(LOG, ("q_zero", "q_lock"))
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "nan", "-inf"])
+def test_read_figures_garbled_raises(value):
+    with pytest.raises(MeasureError):
+        spur.read_figures(LOG + f"q_lock = {value}\n", ("q_zero", "q_lock"))
