@@ -19,6 +19,7 @@ REFERENCE_HZ = characterize.REFERENCE_HZ
 # Net charge a cycle is read with vctrl held at the lock voltage at two divider phases, and a secant step
 # finds its zero. A third held run at that phase gives the residual.
 SEARCH_STEP_PS = 20
+GUESS_CURRENT_A = 135e-6     # nominal Icp, for the second phase only
 HOLD_STOP_S = 46e-9
 CHARGE_WINDOW_S = (26e-9, 46e-9)
 EARLY_WINDOW_S = (6e-9, 26e-9)
@@ -35,7 +36,8 @@ SPUR_VECTORS = {"vctrl": "v(vctrl)"}
 HARMONICS = 3
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-SEARCH_FIGURES = ("q_zero", "q_step", "q_lock", "q_zero_early", "q_step_early", "phase_lock_ps", "vreg_v")
+SEARCH_FIGURES = ("q_zero", "q_step", "q_lock", "q_zero_early", "q_step_early", "phase_step_ps", "phase_lock_ps",
+                  "vreg_v")
 
 
 # MEASUREMENT
@@ -255,6 +257,7 @@ def pump_deck(setup, vctrl_v):
     trim = {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(4)}
     levels = {"en": 1, "pfd_en": 1, "cp_en": 1, "cal_en": 0, "cal_sel0": 0, "cal_sel1": 0} | trim
     static = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in levels.items())
+    cycles = (CHARGE_WINDOW_S[1] - CHARGE_WINDOW_S[0]) * REFERENCE_HZ
     window = "from={:.4g} to={:.4g}".format(*CHARGE_WINDOW_S)
     early = "from={:.4g} to={:.4g}".format(*EARLY_WINDOW_S)
     return f"""Sigtide reference spur at {setup.corner}
@@ -325,8 +328,9 @@ set wr_vecnames
 set numdgt=12
 
 * NET CHARGE AGAINST DIVIDER PHASE
-* One secant step from phases 0 and {SEARCH_STEP_PS} ps. Measured values live in the plot of their run,
-* so each is kept in a variable.
+* The second phase is the zero expected at {GUESS_CURRENT_A * 1e6:.0f} uA, moved {SEARCH_STEP_PS} ps further out, so a secant
+* through the two readings lands between them at any corner. Measured values live in the plot of their
+* run, so each is kept in a variable.
 alterparam phase = 0
 reset
 tran {MAX_STEP_S:.3g} {HOLD_STOP_S:.4g} 0 {MAX_STEP_S:.3g}
@@ -334,15 +338,18 @@ meas tran q_zero integ i(vhold) {window}
 meas tran q_zero_early integ i(vhold) {early}
 set q_zero_value = $&q_zero
 set q_zero_early_value = $&q_zero_early
+let guess = -$q_zero_value / ({cycles:g} * {GUESS_CURRENT_A:g} * 1e-12)
+let phase_step_ps = guess + {SEARCH_STEP_PS} * (guess ge 0) - {SEARCH_STEP_PS} * (guess lt 0)
+set phase_step_value = $&phase_step_ps
 
-alterparam phase = {SEARCH_STEP_PS}
+alterparam phase = $phase_step_value
 reset
 tran {MAX_STEP_S:.3g} {HOLD_STOP_S:.4g} 0 {MAX_STEP_S:.3g}
 meas tran q_step integ i(vhold) {window}
 meas tran q_step_early integ i(vhold) {early}
 set q_step_value = $&q_step
 set q_step_early_value = $&q_step_early
-let phase_lock_ps = -$q_zero_value * {SEARCH_STEP_PS} / ($q_step_value - $q_zero_value)
+let phase_lock_ps = -$q_zero_value * $phase_step_value / ($q_step_value - $q_zero_value)
 set phase_lock_value = $&phase_lock_ps
 
 alterparam phase = $phase_lock_value
@@ -355,6 +362,7 @@ echo "q_step = $q_step_value"
 echo "q_lock = $&q_lock"
 echo "q_zero_early = $q_zero_early_value"
 echo "q_step_early = $q_step_early_value"
+echo "phase_step_ps = $phase_step_value"
 echo "phase_lock_ps = $phase_lock_value"
 echo "vreg_v = $&vreg_v"
 
@@ -380,20 +388,28 @@ def pump_at_lock(setup, vctrl_v):
     return figures, waves
 
 
+def step_phase(q_zero, cycles):
+    guess = -q_zero / (cycles * GUESS_CURRENT_A * 1e-12)
+    return guess + (SEARCH_STEP_PS if guess >= 0 else -SEARCH_STEP_PS)
+
+
 def search_checks(figures):
     cycles = (CHARGE_WINDOW_S[1] - CHARGE_WINDOW_S[0]) * REFERENCE_HZ
-    slope = (figures["q_step"] - figures["q_zero"]) / SEARCH_STEP_PS / cycles   # C a cycle per ps
-    early = (figures["q_step_early"] - figures["q_zero_early"]) / SEARCH_STEP_PS / cycles
+
+    # The deck's own arithmetic is checked, since ngspice keeps an old value where a step fails.
+    step = step_phase(figures["q_zero"], cycles)
+    lock = net_charge_zero(0.0, figures["q_zero"], step, figures["q_step"])
+    for name, expected in (("phase_step_ps", step), ("phase_lock_ps", lock)):
+        if abs(figures[name] - expected) > 1e-3 * max(1.0, abs(expected)):
+            raise BenchError(f"the deck placed the divider at {figures[name]:.4g} ps, not {expected:.4g} ps")
+
+    slope = (figures["q_step"] - figures["q_zero"]) / step / cycles   # C a cycle per ps
+    early = (figures["q_step_early"] - figures["q_zero_early"]) / step / cycles
     if not slope > 0:
         raise BenchError(f"net charge falls as the divider lags more ({slope:.4g} C/ps), so the detector is reversed")
     unsettled = 100 * abs(early / slope - 1)
     if unsettled > MAX_UNSETTLED_PCT:
         raise BenchError(f"net charge slope moved {unsettled:.3g}% between the two charge windows")
-
-    # The deck's own arithmetic is checked, since ngspice keeps an old value where a step fails.
-    lock = net_charge_zero(0.0, figures["q_zero"], SEARCH_STEP_PS, figures["q_step"])
-    if abs(figures["phase_lock_ps"] - lock) > 1e-3 * max(1.0, abs(lock)):
-        raise BenchError(f"the deck placed the divider at {figures['phase_lock_ps']:.4g} ps, not {lock:.4g} ps")
     residual_ps = figures["q_lock"] / cycles / slope
     if abs(residual_ps) > MAX_RESIDUAL_PS:
         raise BenchError(f"net charge at the found phase is {residual_ps:.3g} ps of pump current, over {MAX_RESIDUAL_PS} ps")

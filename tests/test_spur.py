@@ -146,11 +146,11 @@ def search(offset_ps=-7.0, current_a=135e-6, bend=0.0, lock=None, early=1.0):
     def charge(phase_ps):
         x = phase_ps - offset_ps
         return cycles * current_a * 1e-12 * (x + bend * x * x)
-    step = spur.SEARCH_STEP_PS
+    step = spur.step_phase(charge(0), cycles)
     found = spur.net_charge_zero(0, charge(0), step, charge(step))
     return {"q_zero": charge(0), "q_step": charge(step), "q_lock": charge(found) if lock is None else lock,
-            "q_zero_early": charge(0) * early, "q_step_early": charge(step) * early, "phase_lock_ps": found,
-            "vreg_v": 1.45}
+            "q_zero_early": charge(0) * early, "q_step_early": charge(step) * early, "phase_step_ps": step,
+            "phase_lock_ps": found, "vreg_v": 1.45}
 
 
 def test_search_checks_figures():
@@ -160,10 +160,20 @@ def test_search_checks_figures():
     assert abs(checks["residual_offset_ps"]) < 1e-9
 
 
-def test_search_checks_small_bend_passes_with_its_residual():
-    checks = spur.search_checks(search(offset_ps=12.0, bend=0.002))
-    assert checks["static_offset_ps"] == pytest.approx(12.0, abs=1.0)
-    assert 0 < abs(checks["residual_offset_ps"]) < spur.MAX_RESIDUAL_PS
+@pytest.mark.parametrize("offset_ps", [100.0, -100.0, 0.0])
+def test_search_checks_large_offset_with_a_bend(offset_ps):
+    # The slope moves 10% over 100 ps, as in a mismatch sample at tt, which left 4.8 ps of residual when
+    # the second phase was 20 ps.
+    checks = spur.search_checks(search(offset_ps=offset_ps, bend=0.0005))
+    assert checks["static_offset_ps"] == pytest.approx(offset_ps, abs=1.5)
+    assert abs(checks["residual_offset_ps"]) < 1.5
+
+
+def test_step_phase_lies_beyond_the_guess():
+    cycles = 2
+    assert spur.step_phase(-cycles * 135e-6 * 1e-12 * 50, cycles) == pytest.approx(70.0)
+    assert spur.step_phase(cycles * 135e-6 * 1e-12 * 50, cycles) == pytest.approx(-70.0)
+    assert spur.step_phase(0.0, cycles) == pytest.approx(20.0)
 
 
 @pytest.mark.parametrize("figures, message", [
@@ -172,6 +182,7 @@ def test_search_checks_small_bend_passes_with_its_residual():
     (search(lock=-2 * 135e-6 * 3e-12), "net charge at the found phase"),
     (search(early=1.2), "moved"),
     (search() | {"phase_lock_ps": 9.0}, "placed the divider"),
+    (search() | {"phase_step_ps": 9.0}, "placed the divider"),
 ])
 def test_search_checks_reject(figures, message):
     with pytest.raises(BenchError, match=message):
