@@ -101,7 +101,10 @@ let cal_error_mid_mv = (err_mid - mid_v) / 1m
 print vreg_0 vreg_up_mv vreg_down_mv vreg_shift_mv
 print vcal_mid_up_mv vcal_mid_down_mv
 print lo_v hi_v mid_v
-print cal_settle_lo_ns cal_settle_hi_ns cal_settle_mid_ns
+* One line each, so a tap that never settles hides no other figure.
+print cal_settle_lo_ns
+print cal_settle_hi_ns
+print cal_settle_mid_ns
 print cal_error_lo_mv cal_error_hi_mv cal_error_mid_mv
 .endc
 .end

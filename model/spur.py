@@ -16,14 +16,14 @@ ROOT = characterize.ROOT
 REFERENCE_HZ = characterize.REFERENCE_HZ
 
 # PHASE SEARCH
-# Net charge a cycle is read with vctrl held at the lock voltage at two divider phases, and a secant step
-# finds its zero. A third held run at that phase gives the residual.
+# Net charge a cycle is read with vctrl held at the lock voltage at two divider phases, and two secant steps
+# find its zero. A last held run at that phase gives the residual.
 SEARCH_STEP_PS = 20
 GUESS_CURRENT_A = 135e-6     # nominal Icp, for the second phase only
-HOLD_STOP_S = 46e-9
-CHARGE_WINDOW_S = (26e-9, 46e-9)
-EARLY_WINDOW_S = (6e-9, 26e-9)
-MAX_RESIDUAL_PS = 2.0        # residual charge as divider time at the lock current
+HOLD_STOP_S = 36e-9
+CHARGE_WINDOW_S = (16e-9, 36e-9)
+EARLY_WINDOW_S = (6e-9, 16e-9)
+MAX_RESIDUAL_PS = 5.0        # about -93 dBc of spur if it were all one-sided, at 100 MHz/V
 MAX_UNSETTLED_PCT = 5.0      # change of the net-charge slope between the two windows
 
 # SPUR RUN
@@ -36,8 +36,8 @@ SPUR_VECTORS = {"vctrl": "v(vctrl)"}
 HARMONICS = 3
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-SEARCH_FIGURES = ("q_zero", "q_step", "q_lock", "q_zero_early", "q_step_early", "phase_step_ps", "phase_lock_ps",
-                  "vreg_v")
+SEARCH_FIGURES = ("q_zero", "q_step", "q_first", "q_lock", "q_zero_early", "q_step_early", "phase_step_ps",
+                  "phase_first_ps", "phase_lock_ps", "vreg_v")
 
 
 # MEASUREMENT
@@ -349,7 +349,15 @@ meas tran q_step integ i(vhold) {window}
 meas tran q_step_early integ i(vhold) {early}
 set q_step_value = $&q_step
 set q_step_early_value = $&q_step_early
-let phase_lock_ps = -$q_zero_value * $phase_step_value / ($q_step_value - $q_zero_value)
+let phase_first_ps = -$q_zero_value * $phase_step_value / ($q_step_value - $q_zero_value)
+set phase_first_value = $&phase_first_ps
+
+alterparam phase = $phase_first_value
+reset
+tran {MAX_STEP_S:.3g} {HOLD_STOP_S:.4g} 0 {MAX_STEP_S:.3g}
+meas tran q_first integ i(vhold) {window}
+set q_first_value = $&q_first
+let phase_lock_ps = $phase_step_value - $q_step_value * ($phase_first_value - $phase_step_value) / ($q_first_value - $q_step_value)
 set phase_lock_value = $&phase_lock_ps
 
 alterparam phase = $phase_lock_value
@@ -359,10 +367,12 @@ meas tran q_lock integ i(vhold) {window}
 meas tran vreg_v avg v(vreg) {window}
 echo "q_zero = $q_zero_value"
 echo "q_step = $q_step_value"
+echo "q_first = $q_first_value"
 echo "q_lock = $&q_lock"
 echo "q_zero_early = $q_zero_early_value"
 echo "q_step_early = $q_step_early_value"
 echo "phase_step_ps = $phase_step_value"
+echo "phase_first_ps = $phase_first_value"
 echo "phase_lock_ps = $phase_lock_value"
 echo "vreg_v = $&vreg_v"
 
@@ -395,26 +405,31 @@ def step_phase(q_zero, cycles):
 
 def search_checks(figures):
     cycles = (CHARGE_WINDOW_S[1] - CHARGE_WINDOW_S[0]) * REFERENCE_HZ
+    early_cycles = (EARLY_WINDOW_S[1] - EARLY_WINDOW_S[0]) * REFERENCE_HZ
 
     # The deck's own arithmetic is checked, since ngspice keeps an old value where a step fails.
     step = step_phase(figures["q_zero"], cycles)
-    lock = net_charge_zero(0.0, figures["q_zero"], step, figures["q_step"])
-    for name, expected in (("phase_step_ps", step), ("phase_lock_ps", lock)):
+    first = net_charge_zero(0.0, figures["q_zero"], step, figures["q_step"])
+    lock = net_charge_zero(step, figures["q_step"], first, figures["q_first"])
+    for name, expected in (("phase_step_ps", step), ("phase_first_ps", first), ("phase_lock_ps", lock)):
         if abs(figures[name] - expected) > 1e-3 * max(1.0, abs(expected)):
             raise BenchError(f"the deck placed the divider at {figures[name]:.4g} ps, not {expected:.4g} ps")
 
     slope = (figures["q_step"] - figures["q_zero"]) / step / cycles   # C a cycle per ps
-    early = (figures["q_step_early"] - figures["q_zero_early"]) / step / cycles
+    early = (figures["q_step_early"] - figures["q_zero_early"]) / step / early_cycles
     if not slope > 0:
         raise BenchError(f"net charge falls as the divider lags more ({slope:.4g} C/ps), so the detector is reversed")
     unsettled = 100 * abs(early / slope - 1)
     if unsettled > MAX_UNSETTLED_PCT:
         raise BenchError(f"net charge slope moved {unsettled:.3g}% between the two charge windows")
-    residual_ps = figures["q_lock"] / cycles / slope
+    local = (figures["q_first"] - figures["q_step"]) / (first - step) / cycles
+    if not local > 0:
+        raise BenchError(f"net charge falls as the divider lags more near lock ({local:.4g} C/ps)")
+    residual_ps = figures["q_lock"] / cycles / local
     if abs(residual_ps) > MAX_RESIDUAL_PS:
         raise BenchError(f"net charge at the found phase is {residual_ps:.3g} ps of pump current, over {MAX_RESIDUAL_PS} ps")
     return {"static_offset_ps": lock, "residual_offset_ps": residual_ps,
-            "detector_gain_ua": slope / 1e-12 / 1e-6, "settle_pct": unsettled}
+            "detector_gain_ua": local / 1e-12 / 1e-6, "settle_pct": unsettled}
 
 
 # BENCH

@@ -146,10 +146,13 @@ def search(offset_ps=-7.0, current_a=135e-6, bend=0.0, lock=None, early=1.0):
     def charge(phase_ps):
         x = phase_ps - offset_ps
         return cycles * current_a * 1e-12 * (x + bend * x * x)
+    early_share = (spur.EARLY_WINDOW_S[1] - spur.EARLY_WINDOW_S[0]) * F_REF / cycles
     step = spur.step_phase(charge(0), cycles)
-    found = spur.net_charge_zero(0, charge(0), step, charge(step))
-    return {"q_zero": charge(0), "q_step": charge(step), "q_lock": charge(found) if lock is None else lock,
-            "q_zero_early": charge(0) * early, "q_step_early": charge(step) * early, "phase_step_ps": step,
+    first = spur.net_charge_zero(0, charge(0), step, charge(step))
+    found = spur.net_charge_zero(step, charge(step), first, charge(first))
+    return {"q_zero": charge(0), "q_step": charge(step), "q_first": charge(first),
+            "q_lock": charge(found) if lock is None else lock, "q_zero_early": charge(0) * early * early_share,
+            "q_step_early": charge(step) * early * early_share, "phase_step_ps": step, "phase_first_ps": first,
             "phase_lock_ps": found, "vreg_v": 1.45}
 
 
@@ -160,13 +163,13 @@ def test_search_checks_figures():
     assert abs(checks["residual_offset_ps"]) < 1e-9
 
 
-@pytest.mark.parametrize("offset_ps", [100.0, -100.0, 0.0])
-def test_search_checks_large_offset_with_a_bend(offset_ps):
-    # The slope moves 10% over 100 ps, as in a mismatch sample at tt, which left 4.8 ps of residual when
-    # the second phase was 20 ps.
-    checks = spur.search_checks(search(offset_ps=offset_ps, bend=0.0005))
-    assert checks["static_offset_ps"] == pytest.approx(offset_ps, abs=1.5)
-    assert abs(checks["residual_offset_ps"]) < 1.5
+@pytest.mark.parametrize("offset_ps, bend", [(100.0, 0.0005), (-100.0, 0.0005), (0.0, 0.0005), (-4800.0, 2e-5)])
+def test_search_checks_large_offset_with_a_bend(offset_ps, bend):
+    # A slope that moves 10% over 100 ps, as in a mismatch sample at tt, left 4.8 ps of residual after one
+    # secant step from 0 and 20 ps.
+    checks = spur.search_checks(search(offset_ps=offset_ps, bend=bend))
+    assert checks["static_offset_ps"] == pytest.approx(offset_ps, abs=0.5)
+    assert abs(checks["residual_offset_ps"]) < 0.5
 
 
 def test_step_phase_lies_beyond_the_guess():
@@ -178,11 +181,12 @@ def test_step_phase_lies_beyond_the_guess():
 
 @pytest.mark.parametrize("figures, message", [
     (search(current_a=-135e-6), "reversed"),
-    (search(lock=2 * 135e-6 * 3e-12), "net charge at the found phase"),
-    (search(lock=-2 * 135e-6 * 3e-12), "net charge at the found phase"),
+    (search(lock=2 * 135e-6 * 6e-12), "net charge at the found phase"),
+    (search(lock=-2 * 135e-6 * 6e-12), "net charge at the found phase"),
     (search(early=1.2), "moved"),
     (search() | {"phase_lock_ps": 9.0}, "placed the divider"),
     (search() | {"phase_step_ps": 9.0}, "placed the divider"),
+    (search() | {"phase_first_ps": 9.0}, "placed the divider"),
 ])
 def test_search_checks_reject(figures, message):
     with pytest.raises(BenchError, match=message):
