@@ -16,7 +16,7 @@ All runs use trap with at most 10 ps steps. With 50 ps steps the net charge at t
 
 ## Results
 
-Schematic, trim 6. The corners are from `signoff sim signoff/sigtide.toml spur --samples 0`, and the mismatch samples are the same command's runs at tt with mismatch on and seeds 1 to 10, one at a time.
+Schematic, trim 6. The corners are from `signoff sim signoff/sigtide.toml spur --samples 0`. The mismatch samples are `model/spur.py` at tt on signoff's tt header with its mismatch switch on and seeds 1 to 10, run one at a time. Seed 1 gave the same figures as signoff's own first sample.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -28,8 +28,21 @@ Schematic, trim 6. The corners are from `signoff sim signoff/sigtide.toml spur -
 | net charge slope near lock | 136.3 uA | 117.7 uA | 167.0 uA |
 | CPU time | 1.21 min | 1.09 min | 1.19 min |
 
-SAMPLES_TABLE
+Mismatch samples at tt, band 7:
 
-The spur stays more than 30 dB under the specification's -42 dBc and its -48 dBc stretch row at every corner and sample, without a bleed current. At lock the up and dn pulses overlap for about 600 ps, so what reaches vctrl is the difference of two nearly equal charges a few tens of picoseconds apart.
+| seed | ref_spur_dbc | V100 | Kvco | lock vctrl | static offset | CPU time |
+|---|---|---|---|---|---|---|
+| 1 | -80.8 | 175.4 uV | 104.3 MHz/V | 0.590 V | 30.8 ps | 1.17 min |
+| 2 | -98.5 | 30.0 uV | 79.3 MHz/V | 1.025 V | -18.6 ps | 1.49 min |
+| 3 | -104.8 | 13.9 uV | 82.5 MHz/V | 1.117 V | 16.0 ps | 1.54 min |
+| 4 | -76.4 | 246.5 uV | 122.4 MHz/V | 0.471 V | 98.4 ps | 1.27 min |
+| 5 | -84.7 | 117.4 uV | 99.7 MHz/V | 0.724 V | -3.3 ps | 1.57 min |
+| 6 | -83.8 | 95.3 uV | 135.3 MHz/V | 0.519 V | 53.2 ps | 1.39 min |
+| 7 | -90.3 | 75.5 uV | 81.3 MHz/V | 1.060 V | -27.3 ps | 1.38 min |
+| 8 | -77.4 | 194.5 uV | 139.3 MHz/V | 0.502 V | -41.9 ps | 1.64 min |
+| 9 | -124.5 | 1.5 uV | 80.9 MHz/V | 0.940 V | 6.9 ps | 1.36 min |
+| 10 | -102.8 | 10.1 uV | 142.6 MHz/V | 0.565 V | -66.8 ps | 1.82 min |
+
+The worst sample reads -76.4 dBc, 34 dB under the specification's -42 dBc and 28 dB under its -48 dBc stretch row, without a bleed current. The ten samples took 14.6 CPU minutes, about 1.4 a sample against the architecture's 1, and each corner about 1.2 against 2. At lock the up and dn pulses overlap for about 600 ps, so what reaches vctrl is the difference of two nearly equal charges at most about 100 ps apart.
 
 The lock vctrl of the samples spans 0.47 to 1.12 V in band 7, because mismatch moves the oscillator's frequency as well. The bench keeps the corner's band, as long as the target falls inside 0.45 to 1.15 V.
