@@ -16,7 +16,7 @@ All runs use trap with at most 10 ps steps. With 50 ps steps the net charge at t
 
 ## Results
 
-Schematic, trim 6. The corners are from `signoff sim signoff/sigtide.toml spur --samples 0`. The mismatch samples are `model/spur.py` at tt on signoff's tt header with its mismatch switch on and seeds 1 to 10, run one at a time. Seed 1 gave the same figures as signoff's own first sample.
+Schematic, trim 6. The corners are from `signoff sim signoff/sigtide.toml spur --samples 0`. The mismatch samples are `model/spur.py` at tt on signoff's tt header with its mismatch switch on and seeds 1 to 10, run one at a time. With seed 1 the oscillator gain matched signoff's own first sample to the last digit, so the mismatch draw is the same.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
