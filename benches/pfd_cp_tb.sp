@@ -199,7 +199,10 @@ print offset_fc_0p4 offset_fc_0p8 offset_fc_1p2 offset_ps_0p8
 print pulse_up_ps pulse_dn_ps
 print icp_ua_code0 icp_ua_code6 icp_ua_code15 trim_ratio_code0 trim_ratio_code15
 print sign_ok q_disabled_fc
-print cal_settle_lo_ns cal_settle_hi_ns cal_settle_mid_ns
+* One line each, so a tap that never settles hides no other figure.
+print cal_settle_lo_ns
+print cal_settle_hi_ns
+print cal_settle_mid_ns
 print cal_error_lo_mv cal_error_hi_mv cal_error_mid_mv cal_final_mid_mv
 .endc
 
