@@ -28,3 +28,5 @@ From benches/cal_tap_tb.sp, schematic. Settling is the time after the tap change
 | vctrl error 3 us after the change, lo / hi / mid | 7.8 / -3.9 / 1.0 mV | 12.4 / -7.1 / 1.2 mV | 7.3 / -2.4 / 1.6 mV |
 
 At ss_hot vctrl stays 12 mV above the lo tap, so it never enters the band there. The architecture's budget for calibration settling is 0.5 us, and it is met only on the step to mid at tt and ff_cold. The buffer is a single-stage pair of OTAs, and with the 18 kohm as its load its loop gain is about 10, so a tap step leaves about a tenth of itself on vctrl, decaying with the filter's own time constant (about 0.5 us). At lo only the p-input OTA has headroom, and at hi only the n-input one, which halves the gain there. Meeting 0.5 us needs a buffer with more gain in calibration, such as a second stage enabled by cal_en.
+
+benches/pfd_cp_tb.sp, whose taps are sources behind 2.5 kohm and whose pump runs on 1.71 V, gives the same picture (schematic). Settling to lo, hi and mid takes 1337, 1312 and 370 ns at tt and 879, 1010 and 279 ns at ff_cold. At ss_hot hi takes 1790 ns and mid 494 ns, and lo never comes within 10 mV of its tap.
