@@ -6,17 +6,32 @@ The loop has a low pole at the first-stage output, the output pole (200 pF MIM),
 
 We traded rejection for phase margin in the last step: going from 2.0 to 2.4 pF raised the margin at ff_cold and 7 mA from 42.5 to 45.3 deg and cost about 1 dB of rejection at 1 MHz.
 
-Results from benches/bias_ldo_tb.sp (schematic):
+Results from benches/bias_ldo_tb.sp at each corner (schematic, with the kit's ngspice settings):
 
 | corner, load | PSRR 1 MHz | PSRR 3 MHz | PSRR 50 MHz | unity gain | phase margin |
 |---|---|---|---|---|---|
-| tt, 3 mA | 33.9 dB | 27.2 dB | 19.4 dB | 24.5 MHz | 50.9 deg |
-| tt, 7 mA | 32.2 dB | 25.2 dB | 13.4 dB | 35.4 MHz | 52.9 deg |
-| ss_hot, 3 mA | 29.6 dB | 21.5 dB | 19.0 dB | 18.3 MHz | 57.7 deg |
-| ss_hot, 7 mA | 24.8 dB | 16.6 dB | 10.8 dB | 23.4 MHz | 71.3 deg |
-| ff_cold, 3 mA | 35.6 dB | 30.4 dB | 17.8 dB | 31.9 MHz | 46.9 deg |
-| ff_cold, 7 mA | 35.0 dB | 29.5 dB | 14.2 dB | 47.5 MHz | 45.3 deg |
+| tt, 3 mA | 33.7 dB | 26.5 dB | 19.8 dB | 22.4 MHz | 51.8 deg |
+| tt, 7 mA | 32.1 dB | 24.6 dB | 13.6 dB | 32.3 MHz | 54.7 deg |
+| ss_hot, 3 mA | 29.1 dB | 21.0 dB | 19.5 dB | 17.0 MHz | 58.3 deg |
+| ss_hot, 7 mA | 24.4 dB | 16.3 dB | 11.3 dB | 21.6 MHz | 72.4 deg |
+| ff_cold, 3 mA | 35.8 dB | 29.7 dB | 18.2 dB | 29.0 MHz | 48.0 deg |
+| ff_cold, 7 mA | 35.2 dB | 28.9 dB | 13.9 dB | 43.2 MHz | 47.5 deg |
 
-The rejection at 1 MHz is 1 to 3 dB short of 35 dB at tt and up to 10 dB short at ss_hot, where the pass device is close to triode at 1.71 V. The rejection at 3 MHz also falls short at ss_hot. The next step is a faster pass-gate drive (a source follower between the second stage and the gate, or a smaller pass device with a cascoded diode) so that the unity-gain frequency can rise without losing margin.
+The dropout at 7 mA is 64, 115 and 35 mV at tt, ss_hot and ff_cold, and the ladder's taps at 3 mA are 0.548 to 0.551, 0.798 to 0.801 and 1.047 to 1.051 V.
+
+The rejection at 1 MHz is 1 to 3 dB short of 35 dB at tt and up to 11 dB short at ss_hot, where the pass device is close to triode at 1.71 V. The rejection at 3 MHz also falls short at ss_hot.
+
+## Faster pass-gate drive
+
+Doubling the second stage and the gate diode together (xn5 60/0.5 um, xpd 120/0.35 um) moves the pole at the pass gate up and lets the compensation capacitor shrink. Runs of the bench's rejection and loop-gain sections (schematic):
+
+| variant | ss_hot 1 MHz, 3 / 7 mA | ff_cold phase margin, 3 / 7 mA |
+|---|---|---|
+| built, 2.4 pF | 29.1 / 24.4 dB | 48.0 / 47.5 deg |
+| doubled, 2.4 pF | not run | 49.7 / 48.4 deg |
+| doubled, 1.8 pF | 30.3 / 25.8 dB | 43.5 / 38.9 deg |
+| doubled, 1.2 pF | 32.0 / 27.8 dB | 31.6 / 23.9 deg |
+
+About 1 dB is all that can be had at ss_hot while ff_cold keeps 45 deg, for twice the second stage's current, so the change was not kept. The gate pole moves up with the diode's gm, but the loop gain at 1 MHz at ss_hot is held down by the pass device's low gm near triode, not by the compensation alone. A source follower between the second stage and the gate would leave the second stage's output at high impedance and make the loop three-stage, which needs its own compensation and was not built. About 40 dB at ss_hot with a 7 mA load is still open.
 
 Pass devices are two pfet_01v8_lvt of 800 um each, because the kit has no lvt PMOS bin wider than 1010 um.

@@ -54,22 +54,23 @@ From benches/vco_tb.sp (schematic, with the kit's ngspice settings), trap at a 3
 | pushing from vreg | -140 MHz/V | -125 MHz/V | -150 MHz/V |
 | CPU time of the bench | 1.7 min | 1.7 min | 1.7 min |
 
-The smallest swing and gate swing at ss_hot are in band 0. In the lock band at ss_hot the swing is 0.52 to 0.53 V. Every band from 2.75 to 2.85 GHz is covered at each corner, with the lock band's neighbours overlapping it by 28.9 MHz or more.
+The smallest swing and gate swing at ss_hot are in band 0. In the lock band at ss_hot the swing is 0.52 to 0.53 V. The same bench run over every band at ss_hot gives a Kvco deviation of 39% in band 0, falling by about 1.3 points a band to 30% in band 7 and 25% in band 11. The table is in the note on how the oscillator swing is held. Every band from 2.75 to 2.85 GHz is covered at each corner, with the lock band's neighbours overlapping it by 28.9 MHz or more.
 
-Each path from avdd to frequency at its worst frequency between 100 kHz and 1 MHz, per volt of avdd, estimated from these figures and the LDO's rejection with a 3 mA load (33.9, 29.6 and 35.6 dB at tt, ss_hot and ff_cold, from the note on the LDO):
+Each path from avdd to frequency at its worst frequency between 100 kHz and 1 MHz, per volt of avdd, estimated from these figures and the LDO's rejection at 1 MHz with a 3 mA load (33.7, 29.1 and 35.8 dB at tt, ss_hot and ff_cold, from the note on the LDO):
 
 | path | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| core, through the LDO at 1 MHz (pushing times rejection) | 2.8 MHz/V | 4.1 MHz/V | 2.5 MHz/V |
-| p-well junction, through the LDO at 1 MHz (174 fF against C2, times Kvco) | 0.09 MHz/V | 0.14 MHz/V | 0.07 MHz/V |
+| core, through the LDO at 1 MHz (pushing times rejection) | 2.9 MHz/V | 4.4 MHz/V | 2.4 MHz/V |
+| p-well junction, through the LDO at 1 MHz (174 fF against C2, times Kvco) | 0.09 MHz/V | 0.15 MHz/V | 0.07 MHz/V |
 | vbias, at 100 kHz (6 mV/V at DC, 12 kHz filter, times Kvco) | 0.06 MHz/V | 0.06 MHz/V | 0.06 MHz/V |
 
 The swing's own source is vreg, so it is the first row. The bank's path is measured on its own bench. The budget of 0.7 MHz/V is not met.
 
 ## Open items
 
-- Swing-to-frequency is -118 to -159 MHz/V against 100, and pushing from vreg -125 to -150 MHz/V. The path from avdd through the LDO is 2.5 to 4.1 MHz/V against 0.7. With this pushing the LDO would need about 45 dB of rejection at 1 MHz at ss_hot.
-- Band 0 at ss_hot has 0.38 V of swing and a Kvco deviation of 39%, above the specification's 30%. The lock band there is at 25%. The bands between 1 and 9 at ss_hot are not swept by the bench.
+- Swing-to-frequency is -118 to -159 MHz/V against 100, and pushing from vreg -125 to -150 MHz/V. The path from avdd through the LDO is 2.4 to 4.4 MHz/V against 0.7. With this pushing the LDO would need about 45 dB of rejection at 1 MHz at ss_hot, where it has 29.1 dB.
+- A p+ to n-well junction on the tank against vreg cancels part of the pushing (-52 MHz/V at tt and -101 MHz/V at ff_cold with all of xcfix replaced), but the kit diode stalls the transient and the cancellation needs more capacitance than the tank can spare. Faster drive of the LDO's pass gate gains about 1 dB at ss_hot within 45 deg of margin. Both are in the note on how the oscillator swing is held and were not kept.
+- Bands 0 to 7 at ss_hot have 0.38 to 0.47 V of swing and a Kvco deviation of 30.2 to 39%, above the specification's 30%. The bands that reach 2.75 to 2.85 GHz there (9 to 13) are at 22 to 27%.
 - The absolute gate peak reaches 2.12 V at ff_cold in band 15 at 1.20 V. No oxide sees more than 1.68 V there.
 - The crossings were run once with the same bench, not as sign-off rows (below).
 
