@@ -1,10 +1,11 @@
 .subckt sigtide_vco_core vreg avss ib p n
 
 * TAIL MIRROR
-* 1:200 from the 20 uA input, so the tail asks 4 mA; the tank is voltage-limited and draws 2.7 to 3.3 mA
+* The tail sits near 0.1 V in triode, so its width rather than the 1:500 ratio sets the core current.
+* It is wide so that the lowest bands at ss_hot, where the tank is current-limited, keep 0.45 V of swing.
 xdiode ib ib avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrgate ib gate avss sky130_fd_pr__res_high_po_0p35 l=48
-xtail tail gate avss avss sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=200 ad=116 as=117.2 pd=858 ps=866.6
+xtail tail gate avss avss sky130_fd_pr__nfet_01v8 w=2000 l=0.5 nf=500 ad=290 as=291.2 pd=2145 ps=2153.6
 
 * NMOS PAIR
 * The pair's gate capacitance moves with the swing, so it is kept as small as start-up allows.

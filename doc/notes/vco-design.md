@@ -7,7 +7,7 @@ The oscillator is a complementary cross-coupled LC oscillator on vreg. It has a 
 | cell | ports | contents |
 |---|---|---|
 | sigtide_coil | p n sub | 2 nH in series with 3.199 ohm (tc1 1.153e-3, tc2 -1.352e-6 from 27 C), 30 fF from each side to sub. Q is 12, 11 and 10 at -40, 27 and 125 C at 2.8 GHz |
-| sigtide_vco_core | vreg avss ib p n | nfet_01v8_lvt pair 40/0.15 um, pfet_01v8_lvt pair 120/0.35 um, nfet_01v8 tail 800/0.5 um mirrored 200:1 from a 4/0.5 um diode on ib, with a 50 kohm gate resistor |
+| sigtide_vco_core | vreg avss ib p n | nfet_01v8_lvt pair 40/0.15 um, pfet_01v8_lvt pair 120/0.35 um, nfet_01v8 tail 2000/0.5 um mirrored from a 4/0.5 um diode on ib, with a 50 kohm gate resistor |
 | sigtide_varactor | p n vctrl vbias vreg avss | 4.05 pF coupling MIM (45 um square) and an 8.4 kohm gate resistor a side, nfet_01v8 92/0.5 um varactor a side, kit ps2dn diode (avss to vreg) |
 | sigtide_capbank | p n b0 b1 b2 b3 vreg avss | fixed MIM across the tank and four binary bits of series MIMs around an nfet_01v8 switch, driven from vreg |
 | sigtide_vbias | avdd avss ib vcal_mid vbias | replica nfet_01v8 200/0.5 um fed 20 uA from a PMOS mirror, source buffer (pfet_01v8_lvt pair, NMOS sink, Miller compensation), 625 kohm and 20.6 pF output filter (12 kHz at tt) |
@@ -21,9 +21,11 @@ Every deck holding sigtide_varactor needs `.option abstol=1e-9`, because the kit
 
 ## Operation
 
-The tank is voltage-limited. Its swing is what the pair can drive between vreg and the tail, 0.58 to 0.67 V single-ended at tt, and the core draws 2.7 to 3.3 mA of the 4 mA the tail asks for. The choice of a voltage-limited tank over a current-limited one or an amplitude loop is explained in the note on how the oscillator swing is held.
+The tank is voltage-limited. Its swing is what the pair can drive between vreg and the tail, 0.61 to 0.70 V single-ended at tt. The tail sits near 0.1 V in triode, so its width sets the core current (3.1 to 3.6 mA over the corners), not the mirror ratio. The choice of a voltage-limited tank over a current-limited one or an amplitude loop is explained in the note on how the oscillator swing is held.
 
 The gate sees 0.94 of the tank swing through 4.05 pF. The varactor is 92 um wide so that Kvco stays near 80 MHz/V at 2.8 GHz with that coupling. The replica runs at 0.1 uA/um, which puts vbias about 30 mV above the varactor's small-signal threshold. That offset centres the large-signal window, whose slope otherwise peaked near 0.65 V.
+
+In the lowest bands at ss_hot the tank is current-limited instead, because its parallel resistance falls with the frequency and the loss of the closed bank switches. The tail was widened from 800 to 2000 um for those bands, which raised the swing in band 0 at ss_hot from 0.38 to 0.45 V and brought its Kvco deviation from 39% to 28%. Widening the bank switches by half gave only 0.41 V.
 
 The pair is as small as start-up in the lowest bands at ss_cold and ss_hot allows, because its gate-drain capacitance grows with the swing and moves the frequency (see the note on pushing and the note on the core at ss_cold).
 
@@ -36,31 +38,31 @@ From benches/vco_tb.sp (schematic, with the kit's ngspice settings), trap at a 3
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | lock band (nearest 2.793 GHz at 0.80 V) | 7 | 11 | 3 |
-| vctrl for 2.793 GHz in that band | 0.84 V | 0.75 V | 0.78 V |
-| Kvco in that band | 79.8 MHz/V | 81.1 MHz/V | 77.6 MHz/V |
-| Kvco deviation in that band | 17% | 25% | 16% |
-| Kvco deviation in its neighbours | 17%, 17% | 26%, 23% | 16%, 17% |
-| Kvco deviation in band 0 and band 15 | 20%, 18% | 39%, 20% | 17%, 17% |
-| band step at the lock band (0.80 V) | 31.4 MHz | 35.3 MHz | 27.9 MHz |
-| overlap with the lower and upper neighbours | 32.4, 32.6 MHz | 28.9, 30.5 MHz | 34.6, 33.9 MHz |
-| range, band 0 at 0.40 V to band 15 at 1.20 V | 2.566 to 3.117 GHz | 2.448 to 2.987 GHz | 2.687 to 3.244 GHz |
-| single-ended swing | 0.58 to 0.67 V | 0.38 to 0.58 V | 0.68 to 0.73 V |
-| smallest varactor gate swing | 0.53 V | 0.35 V | 0.62 V |
-| gate minus vctrl, largest | 1.60 V | 1.46 V | 1.68 V |
-| absolute gate peak, largest | 2.03 V | 1.89 V | 2.12 V |
-| core current from vreg, largest | 3.16 mA | 2.73 mA | 3.32 mA |
+| vctrl for 2.793 GHz in that band | 0.90 V | 0.80 V | 0.83 V |
+| Kvco in that band | 76.9 MHz/V | 78.1 MHz/V | 75.3 MHz/V |
+| Kvco deviation in that band | 20% | 20% | 17% |
+| Kvco deviation in its neighbours | 20%, 20% | 21%, 21% | 17%, 17% |
+| Kvco deviation in band 0 and band 15 | 20%, 20% | 28%, 21% | 17%, 17% |
+| band step at the lock band (0.80 V) | 31.4 MHz | 35.3 MHz | 27.8 MHz |
+| overlap with the lower and upper neighbours | 30.1, 30.2 MHz | 26.5, 27.9 MHz | 32.8, 32.0 MHz |
+| range, band 0 at 0.40 V to band 15 at 1.20 V | 2.562 to 3.111 GHz | 2.444 to 2.981 GHz | 2.684 to 3.238 GHz |
+| single-ended swing | 0.61 to 0.70 V | 0.45 to 0.61 V | 0.70 to 0.74 V |
+| smallest varactor gate swing | 0.57 V | 0.42 V | 0.64 V |
+| gate minus vctrl, largest | 1.60 V | 1.48 V | 1.69 V |
+| absolute gate peak, largest | 2.04 V | 1.91 V | 2.13 V |
+| core current from vreg, largest | 3.45 mA | 3.15 mA | 3.56 mA |
 | vbias | 1.341 V | 1.275 V | 1.385 V |
-| swing-to-frequency | -148 MHz/V | -118 MHz/V | -159 MHz/V |
-| pushing from vreg | -140 MHz/V | -125 MHz/V | -150 MHz/V |
-| CPU time of the bench | 1.7 min | 1.7 min | 1.7 min |
+| swing-to-frequency | -142 MHz/V | -107 MHz/V | -190 MHz/V |
+| pushing from vreg | -137 MHz/V | -120 MHz/V | -151 MHz/V |
+| run time of the bench, three corners at once | 2.1 min | 2.1 min | 2.1 min |
 
-The smallest swing and gate swing at ss_hot are in band 0. In the lock band at ss_hot the swing is 0.52 to 0.53 V. The same bench run over every band at ss_hot gives a Kvco deviation of 39% in band 0, falling by about 1.3 points a band to 30% in band 7 and 25% in band 11. The table is in the note on how the oscillator swing is held. Every band from 2.75 to 2.85 GHz is covered at each corner, with the lock band's neighbours overlapping it by 28.9 MHz or more.
+The smallest swing and gate swing at ss_hot are in band 0. In the lock band at ss_hot the swing is 0.57 V. The swing-to-frequency figure at ff_cold rests on 4 mV of swing change, because the tank there is hard against its voltage limit, and is the least certain of the three. Every band from 2.75 to 2.85 GHz is covered at each corner, with the lock band's neighbours overlapping it by 28.9 MHz or more.
 
 Each path from avdd to frequency at its worst frequency between 100 kHz and 1 MHz, per volt of avdd, estimated from these figures and the LDO's rejection at 1 MHz with a 3 mA load (33.7, 29.1 and 35.8 dB at tt, ss_hot and ff_cold, from the note on the LDO):
 
 | path | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| core, through the LDO at 1 MHz (pushing times rejection) | 2.9 MHz/V | 4.4 MHz/V | 2.4 MHz/V |
+| core, through the LDO at 1 MHz (pushing times rejection) | 2.8 MHz/V | 4.2 MHz/V | 2.5 MHz/V |
 | p-well junction, through the LDO at 1 MHz (174 fF against C2, times Kvco) | 0.09 MHz/V | 0.15 MHz/V | 0.07 MHz/V |
 | vbias, at 100 kHz (6 mV/V at DC, 12 kHz filter, times Kvco) | 0.06 MHz/V | 0.06 MHz/V | 0.06 MHz/V |
 
@@ -68,10 +70,10 @@ The swing's own source is vreg, so it is the first row. The bank's path is measu
 
 ## Open items
 
-- Swing-to-frequency is -118 to -159 MHz/V against 100, and pushing from vreg -125 to -150 MHz/V. The path from avdd through the LDO is 2.4 to 4.4 MHz/V against 0.7. With this pushing the LDO would need about 45 dB of rejection at 1 MHz at ss_hot, where it has 29.1 dB.
+- Swing-to-frequency is -107 to -190 MHz/V against 100, and pushing from vreg -120 to -151 MHz/V. The path from avdd through the LDO is 2.5 to 4.2 MHz/V against 0.7. With this pushing the LDO would need about 45 dB of rejection at 1 MHz at ss_hot, where it has 29.1 dB.
 - A p+ to n-well junction on the tank against vreg cancels part of the pushing (-52 MHz/V at tt and -101 MHz/V at ff_cold with all of xcfix replaced), but the kit diode stalls the transient and the cancellation needs more capacitance than the tank can spare. Faster drive of the LDO's pass gate gains about 1 dB at ss_hot within 45 deg of margin. Both are in the note on how the oscillator swing is held and were not kept.
-- Bands 0 to 7 at ss_hot have 0.38 to 0.47 V of swing and a Kvco deviation of 30.2 to 39%, above the specification's 30%. The bands that reach 2.75 to 2.85 GHz there (9 to 13) are at 22 to 27%.
-- The absolute gate peak reaches 2.12 V at ff_cold in band 15 at 1.20 V. No oxide sees more than 1.68 V there.
+- Every band at ss_hot is within the specification's 30% of Kvco deviation with the wider tail (20 to 28%), but bands 0 to 2 there are at 26 to 28% against the 25% aimed at.
+- The absolute gate peak reaches 2.13 V at ff_cold in band 15 at 1.20 V. No oxide sees more than 1.69 V there.
 - The crossings were run once with the same bench, not as sign-off rows (below).
 
 ## Crossings
@@ -80,12 +82,15 @@ The same bench at the crossings of the specification's ranges (ss at -40 C and 1
 
 | figure | ss_cold | ff_hot |
 |---|---|---|
-| lock band, vctrl for 2.793 GHz | 10, 0.73 V | 4, 0.77 V |
-| Kvco and its deviation in the lock band | 83.5 MHz/V, 20% | 76.4 MHz/V, 21% |
-| largest Kvco deviation of the swept bands | 21% (band 0) | 23% (band 0) |
-| overlap with the lower and upper neighbours | 30.9, 31.2 MHz | 32.4, 34.5 MHz |
-| range | 2.472 to 3.034 GHz | 2.664 to 3.199 GHz |
-| single-ended swing | 0.56 to 0.67 V | 0.55 to 0.64 V |
-| gate minus vctrl, largest, and absolute gate peak | 1.67 V, 2.10 V | 1.47 V, 1.91 V |
-| swing-to-frequency | -214 MHz/V | -70 MHz/V |
-| pushing from vreg | -172 MHz/V | -103 MHz/V |
+| lock band, vctrl for 2.793 GHz | 10, 0.79 V | 4, 0.80 V |
+| Kvco and its deviation in the lock band | 80.8 MHz/V, 21% | 73.2 MHz/V, 21% |
+| largest Kvco deviation of the swept bands | 23% (band 0) | 21% (band 4) |
+| overlap with the lower and upper neighbours | 28.7, 29.0 MHz | 29.8, 31.9 MHz |
+| range | 2.468 to 3.028 GHz | 2.662 to 3.194 GHz |
+| single-ended swing | 0.60 to 0.69 V | 0.59 to 0.68 V |
+| gate minus vctrl, largest, and absolute gate peak | 1.68 V, 2.11 V | 1.49 V, 1.92 V |
+| core current from vreg, largest | 2.91 mA | 4.17 mA |
+| swing-to-frequency | -219 MHz/V | -56 MHz/V |
+| pushing from vreg | -171 MHz/V | -98 MHz/V |
+
+Every band oscillates at ss_cold in the bench's scan at 0.80 V, and band 0 has 0.60 V of swing at 0.40 V.

@@ -90,7 +90,7 @@ What was seen:
 - The junction also lowers the swing-to-frequency sensitivity, because its capacitance near the trough falls as the swing grows, against the pair's rise.
 - 2700 um2 a side uses up the whole fixed capacitor and still leaves -52 MHz/V at tt and -101 MHz/V at ff_cold. Reaching +-20 MHz/V would take roughly twice that junction, more capacitance than the tank has to spare without shrinking the bank or the varactor, and so its tuning range.
 - The kit diode stalls the transient. Four of the eleven runs above (vreg 1.50 V at ss_hot, and the tail moved at tt and ff_cold) ran past their 10 min limit, against 7 s for the same run without the diode. This is the same kit diode structure that made false current on vctrl (see the note on the varactor's well diode). The figures that did finish cannot be checked over the bench's 55 runs a corner.
-- The same junction as the drain area of a pfet_01v8 4/0.15 um held off (gate, source and well on vreg, ad 2700 um2) gave 0.91 pF in an AC run at 0.65 V of reverse bias, 57% of the diode. In the oscillator run with xcfix at 5 um the tank came up at 3.76 GHz with 0.03 V of swing after 20 ns, far above what that capacitance predicts. This was not resolved.
+- The same junction as the drain area of a pfet_01v8 4/0.15 um held off (gate, source and well on vreg, ad 2700 um2) gave 0.91 pF in an AC run at 0.65 V of reverse bias, 57% of the diode. At 2.8 GHz the same device reads 0.23 pF with a Q of 0.4, because the model puts the drain's series resistance in front of that whole area on a 4 um device. In the oscillator run with xcfix at 5 um the tank came up at 3.76 GHz with 0.03 V of swing after 20 ns. A usable drain junction would have to be spread over thousands of um of gate width, whose gate capacitance on vreg then dominates, so this route was not taken further.
 - The diode model carries no well resistance, so the cost in Q is not in these figures. A drawn junction needs its well taps close to the p+ to keep its Q above the tank's.
 
 Attempt 2 is not kept, and the design stays with the voltage-limited tank chosen above.
@@ -112,11 +112,32 @@ Halving the compensation capacitor gains only 3 dB at ss_hot and costs 25 deg of
 
 ## Low bands at ss_hot
 
-Every band was swept at ss_hot with the bench on the built design (schematic). The swing and the Kvco deviation follow the band, because the tank is current-limited there and its parallel resistance falls with the frequency and with the loss of the closed bank switches.
+Every band was swept at ss_hot with the bench on the design with the 800 um tail (schematic). The swing and the Kvco deviation follow the band, because the tank is current-limited there and its parallel resistance falls with the frequency and with the loss of the closed bank switches.
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | swing at 0.40 V (V) | 0.38 | 0.39 | 0.41 | 0.42 | 0.43 | 0.44 | 0.46 | 0.47 | 0.49 | 0.50 | 0.51 | 0.52 | 0.53 | 0.55 | 0.56 | 0.57 |
 | Kvco deviation | 39% | 38% | 37% | 36% | 34% | 33% | 31% | 30% | 28% | 27% | 26% | 25% | 23% | 22% | 21% | 20% |
 
-Bands 0 to 7 at ss_hot are above the specification's 30%. The lock band at ss_hot is 11, and the bands that can lock at 2.75 to 2.85 GHz there are 9 to 13.
+With the 800 um tail, bands 0 to 7 at ss_hot were above the specification's 30%. The lock band at ss_hot is 11, and the bands that reach 2.75 to 2.85 GHz there are 9 to 13.
+
+We tried more current and less switch loss in band 0 at ss_hot, with the same bench limited to band 0 (schematic):
+
+| change | swing at 0.40 V | Kvco deviation | band step at the lock band |
+|---|---|---|---|
+| none (tail 800 um) | 0.38 V | 39% | 35.3 MHz |
+| bank switches 1.5 times wider | 0.41 V | 36% | 33.4 MHz |
+| tail 1200 um | 0.42 V | 33% | 35.3 MHz |
+| tail 1200 um and switches 1.5 times wider | 0.44 V | 30% | 33.4 MHz |
+| tail 1600 um | 0.44 V | 30% | 35.3 MHz |
+| tail 2000 um | 0.45 V | 28% | 35.3 MHz |
+
+Wider switches add their off capacitance to every band and shorten the band step, while the tail only adds current where the tank is current-limited. At tt and ff_cold the tank stays voltage-limited, and the 2000 um tail adds 0.3 mA and 0.01 to 0.03 V of swing there. We kept the 2000 um tail. With it, every band at ss_hot is swept below.
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| swing at 0.40 V (V) | 0.45 | 0.46 | 0.47 | 0.48 | 0.49 | 0.50 | 0.51 | 0.52 | 0.53 | 0.54 | 0.55 | 0.56 | 0.58 | 0.59 | 0.60 | 0.61 |
+| Kvco deviation | 28% | 27% | 26% | 25% | 24% | 23% | 21% | 20% | 20% | 20% | 21% | 20% | 21% | 21% | 21% | 21% |
+
+Bands 0 to 2 at ss_hot are still above the 25% aimed at, and every band is within the specification's 30%. With the wider tail the open bank switches at ff_cold saw at most 1.70 V from gate to terminal in band 15 at 1.20 V (1.81 V with vreg at 1.52 V), and the closed ones 1.47 V in band 0 at 0.40 V (20 ns runs, schematic).
+
