@@ -17,5 +17,6 @@ The pair cannot shrink below nfet_01v8_lvt 40/0.15 um with pfet_01v8_lvt 120/0.3
 
 ## Open
 
-- The sensitivity is -118 to -159 MHz/V against 100 at tt, ss_hot and ff_cold and -214 MHz/V at ss_cold, and the pushing from vreg is -125 to -172 MHz/V. Through the LDO's 29.6 dB at ss_hot that is about 4 MHz per volt of avdd against 0.7.
+- With the 2000 um tail the sensitivity is -142, -107 and -190 MHz/V at tt, ss_hot and ff_cold and -219 MHz/V at ss_cold, against 100, and the pushing from vreg is -98 to -171 MHz/V. Through the LDO's 29.1 dB at ss_hot that is about 4.2 MHz per volt of avdd against 0.7.
+- A p+ to n-well junction on the tank against vreg cancels part of the pushing, but not enough within the tank's spare capacitance, and the kit diode stalls the transient.
 - The choices that were tried are compared in the note on how the oscillator swing is held. None meets 0.7 MHz/V with the LDO as it is.
