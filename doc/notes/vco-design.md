@@ -21,7 +21,7 @@ Every deck holding sigtide_varactor needs `.option abstol=1e-9`, because the kit
 
 ## Operation
 
-The tank is voltage-limited. Its swing is what the pair can drive between vreg and the tail, 0.61 to 0.70 V single-ended at tt. The tail sits near 0.1 V in triode, so its width sets the core current (3.1 to 3.6 mA over the corners), not the mirror ratio. The choice of a voltage-limited tank over a current-limited one or an amplitude loop is explained in the note on how the oscillator swing is held.
+The tank is voltage-limited. Its swing is what the pair can drive between vreg and the tail, 0.61 to 0.70 V single-ended at tt. The tail sits near 0.1 V in triode, so its width sets the core current (2.9 mA at ss_cold to 4.2 mA at ff_hot), not the mirror ratio. The choice of a voltage-limited tank over a current-limited one or an amplitude loop is explained in the note on how the oscillator swing is held.
 
 The gate sees 0.94 of the tank swing through 4.05 pF. The varactor is 92 um wide so that Kvco stays near 80 MHz/V at 2.8 GHz with that coupling. The replica runs at 0.1 uA/um, which puts vbias about 30 mV above the varactor's small-signal threshold. That offset centres the large-signal window, whose slope otherwise peaked near 0.65 V.
 
