@@ -78,8 +78,19 @@ rp1 m1 p1 200
 rp2 m2 p2 200
 rp3 m3 p3 200
 
+* START STATE
+* Every buffer input is held at a rail and every dynamic node at the state that
+* follows. With the clocks at mid-rail the TSPC nodes float, and at ss_cold
+* neither gmin nor source stepping finds an operating point.
+.ic v(xbuf.ap)=0 v(xbuf.an)=0 v(xret.ap)=0 v(xret.an)={vreg_level}
+.ic v(xmmd.xcell1.q)=0 v(xmmd.xcell1.mb)={vdd}
+.ic v(xmmd.clk3)=0 v(xmmd.xcell2.mb)={vdd}
+.ic v(xmmd.clk4)=0 v(xmmd.xcell3.mb)={vdd}
+.ic v(xmmd.nc4)=0 v(xmmd.xcell4.mb)={vdd}
+.ic v(xret.qa)=0 v(q)=0 v(pfd_q)=0 v(b0)=0 v(b1)=0 v(b2)=0
+
 .option method=trap
-.tran 7p 30n
+.tran 7p 36n
 
 .control
 set num_threads=1
@@ -99,7 +110,7 @@ foreach ratio 16 24 27 28 31
   let b = floor(code/2)
   alter vs1 dc = b*vhigh
   alter vs0 dc = (code - 2*b)*vhigh
-  tran 7p 30n
+  tran 7p 36n
   let tq1 = 0
   let tq2 = 0
   meas tran tq2 when v(q)=vdiv rise=LAST
