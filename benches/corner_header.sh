@@ -10,6 +10,8 @@ case $corner in
   ff_cold) fet=ff; rc=low;  lib=res_low__cap_low;         temp=-40; vdd=1.89 ;;
   ss_cold) fet=ss; rc=high; lib=res_high__cap_high;       temp=-40; vdd=1.71 ;;
   ff_hot)  fet=ff; rc=low;  lib=res_low__cap_low;         temp=125; vdd=1.71 ;;
+  cold_high_rc) fet=tt; rc=high; lib=res_high__cap_high; temp=-40; vdd=1.8 ;;
+  hot_low_rc)   fet=tt; rc=low;  lib=res_low__cap_low;   temp=125; vdd=1.8 ;;
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
 
