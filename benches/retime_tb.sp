@@ -11,6 +11,7 @@ Sigtide retimer setup and hold distances at ratio 27
 .param fvco=2.8g
 .param vreg_level=1.45
 .csparam tvco={1/fvco}
+.csparam vlogic={vdd/2}
 
 * SUPPLIES
 vavdd avdd_src 0 {vdd}
@@ -44,6 +45,19 @@ cw_q q 0 10f
 xpfd q vreg vreg 0 0 vreg vreg pfd_q sky130_fd_sc_hd__dfrtp_1
 xlogbuf q 0 0 dvdd dvdd div_clk_tree sky130_fd_sc_hd__buf_2
 cw_tree div_clk_tree 0 20f
+xtreeflop div_clk_tree 0 0 0 dvdd dvdd tree_q sky130_fd_sc_hd__dfxtp_1
+
+* LOGIC BUFFER HELD AT THE Q LEVELS
+* Copies of the first logic buffer on their own dvdd source, with the input at
+* vreg and at 0 V, give the static current that the vreg swing costs on dvdd.
+vdvdd_high high_src 0 {vdd}
+vdvdd_low low_src 0 {vdd}
+vq_high q_high 0 {vreg_level}
+xbuf_high q_high 0 0 high_src high_src y_high sky130_fd_sc_hd__buf_2
+xbuf_low 0 0 0 low_src low_src y_low sky130_fd_sc_hd__buf_2
+vdvdd_sag sag_src 0 {vdd}
+vq_sag q_sag 0 {0.95*vreg_level} $ vreg with vref 5% low
+xbuf_sag q_sag 0 0 sag_src sag_src y_sag sky130_fd_sc_hd__buf_2
 
 * START STATE
 * Clocks at a rail and dynamic nodes set, so the operating point needs no stepping.
@@ -85,5 +99,36 @@ echo "clear_before_ps = $&clear_before_ps"
 echo "clear_after_ps = $&clear_after_ps"
 echo "q_delay_ps = $&q_delay_ps"
 echo "q_width_ps = $&q_width_ps"
+meas tran ck_high max v(xret.ck) from=10n to=21n
+meas tran ck_low min v(xret.ck) from=10n to=21n
+let ck_high_v = ck_high
+let ck_low_v = ck_low
+echo "ck_high_v = $&ck_high_v"
+echo "ck_low_v = $&ck_low_v"
+
+* FIRST LOGIC BUFFER ON DVDD
+meas tran tcr when v(div_clk_tree)=vlogic rise=1 td=tsmp
+meas tran tcf when v(div_clk_tree)=vlogic fall=1 td=tcr
+meas tran clk_high max v(div_clk_tree) from=tcr to=tcf
+meas tran clk_low min v(div_clk_tree) from=10n to=tcr
+meas tran ihigh avg i(vdvdd_high) from=10n to=21n
+meas tran ilow avg i(vdvdd_low) from=10n to=21n
+meas tran isag avg i(vdvdd_sag) from=10n to=21n
+let clk_rise_delay_ps = 1e12*(tcr - tqr)
+let clk_fall_delay_ps = 1e12*(tcf - tqf)
+let clk_width_ps = 1e12*(tcf - tcr)
+let clk_high_v = clk_high
+let clk_low_v = clk_low
+let buffer_static_high_ua = -1e6*ihigh
+let buffer_static_low_ua = -1e6*ilow
+let buffer_static_sag_ua = -1e6*isag
+echo "clk_rise_delay_ps = $&clk_rise_delay_ps"
+echo "clk_fall_delay_ps = $&clk_fall_delay_ps"
+echo "clk_width_ps = $&clk_width_ps"
+echo "clk_high_v = $&clk_high_v"
+echo "clk_low_v = $&clk_low_v"
+echo "buffer_static_high_ua = $&buffer_static_high_ua"
+echo "buffer_static_low_ua = $&buffer_static_low_ua"
+echo "buffer_static_sag_ua = $&buffer_static_sag_ua"
 .endc
 .end

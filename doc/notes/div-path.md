@@ -4,7 +4,7 @@ The divider path turns the tank swing into the divided clock div_clk. The divide
 
 ## Operation
 
-- Both buffers couple the tank through 50 fF MIM capacitors into inverters that bias themselves through about 37 kOhm of res_high_po. The divider buffer follows the inverter on inp with one driver. The retimer clock is taken from inn through three inverters, and the extra stage keeps the MMD output early in the sampling interval. The unused inverter of each buffer balances the tank load.
+- Both buffers couple the tank through 50 fF MIM capacitors into inverters that bias themselves through about 37 kOhm of res_high_po. The divider buffer follows the inverter on inp with one driver. The retimer clock is taken from inp through four inverters, so the sampling edge comes one stage after the MMD's own clock edge and the MMD output arrives early in the sampling interval. The unused inverter of each buffer balances the tank load.
 - Each 2/3 cell divides its clock by 2. When modin is high and p is 1 it holds its count output low for one extra clock at the edge that raises modout, so it divides by 3 once in that output cycle. The last cell has modin tied high, and the ratio is 16 + 8 p3 + 4 p2 + 2 p1 + p0.
 - The MMD output `out` is the first cell's modout, high for one VCO cycle once per division cycle.
 - The retimer samples `out` on the rising edge of its clock, which follows the rising tank crossing of `inp`. A sampling flop gives qa, and an output flop on the same clock gives q = `out` or qa, so q is high for two VCO cycles. The output flop's pull-down also needs qa low, which keeps q from dipping at the middle edge of its pulse.
