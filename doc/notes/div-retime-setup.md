@@ -9,3 +9,5 @@ The cause is the first stage of the TSPC flop. Its output node can only be pulle
 ## Fix
 
 The d input keeps a single minimum-length inverter, and the stage-1 PMOS of both retimer flops were widened from 1.5 um to 2.5 um. The d edge is left early in the interval on purpose, because the flop's hold requirement is small and its setup requirement is large. The setup and hold distances printed by benches/div_tb.sp are measured from the inverter output (node db) to the retimer clock (node ck) at half of vreg.
+
+At ss_cold this was still not enough. The note "Divider path at ss_cold" gives the flop's measured needs and the later changes (4 um first stages, the clock one stage later).
