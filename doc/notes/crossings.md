@@ -9,7 +9,7 @@ The sign-off corners put slow devices with low supply and heat, and fast devices
 | passives high, cold | tt | high | 1.8 | -40 | cold_high_rc |
 | passives low, hot | tt | low | 1.8 | 125 | hot_low_rc |
 
-The passive crossings keep the supply at its nominal value, so that only the resistor and capacitor corner moves against the transistors.
+The passive crossings keep the supply at its nominal value, so that only the resistor and capacitor corner moves against the transistors. `make headers` writes the first two, and the passive ones are written with `benches/corner_header.sh cold_high_rc > build/corners/cold_high_rc.spice` and the same for hot_low_rc. Each testbench is copied under build/ with only its corner include line changed.
 
 ## What was run
 
