@@ -18,6 +18,8 @@ The passive crossings keep the supply at its nominal value, so that only the res
 | divider path | benches/div_tb.sp | run | run | run | run |
 | CML buffer | benches/cml_tb.sp | run | run | run | run |
 | bias and LDO | benches/bias_ldo_tb.sp | run | run | run | run |
+| oscillator | benches/vco_tb.sp | run | run | run | run |
+| PFD, pump and filter | benches/pfd_cp_tb.sp | run | run | run | run |
 
 ## Divider path
 
@@ -73,3 +75,46 @@ Every case regulates and starts. These stay open, for the LDO's own notes:
 - The phase margin at 3 mA falls to 45.4 deg at hot_low_rc.
 - vreg is 1.474 V at 3 mA at ff_hot, 1.836 times vref. The taps rows (1.79 to 1.835, their own bench with the varactor bias connected) have not been run at the crossings.
 - The multiplier's own current spans 11.5 to 33.0 uA, a factor of 2.9, which the vref/R currents (17.9 to 22.1 uA) do not follow, as intended.
+
+## Oscillator
+
+The oscillator with its bank, varactors, LDO stand-in and vbias, over all 16 bands and seven vctrl points in the bands around the lock band.
+
+| figure | ss_cold | ff_hot | cold_high_rc | hot_low_rc |
+|---|---|---|---|---|
+| range over 16 bands (GHz) | 2.472 to 3.034 | 2.664 to 3.199 | 2.456 to 3.009 | 2.680 to 3.220 |
+| lock band, vctrl at 2.8 GHz (V) | 10, 0.733 | 4, 0.769 | 10, 0.975 | 3, 0.888 |
+| Kvco deviation, worst of the lock band and its neighbours (%) | 20.0 | 21.9 | 18.4 | 22.6 |
+| overlap of the lock band with its neighbours (MHz) | 30.9, 31.2 | 32.4, 34.5 | 28.0, 28.3 | 34.9, 34.0 |
+| tank amplitude (V) | 0.56 to 0.67 | 0.55 to 0.64 | 0.60 to 0.69 | 0.53 to 0.64 |
+| least varactor gate swing (V) | 0.52 | 0.50 | 0.56 | 0.48 |
+| largest gate to vctrl, oxide (V) | 1.668 | 1.475 | 1.679 | 1.479 |
+| largest absolute gate voltage (V) | 2.103 | 1.907 | 2.113 | 1.913 |
+| pushing from vreg (MHz/V) | -172 | -103 | -157 | -113 |
+| swing to frequency (MHz/V) | -214 | -70 | -190 | -100 |
+| CPU (s) | 88 | 89 | 86 | 92 |
+
+The range covers 2.75 to 2.85 GHz with overlapping bands, Kvco stays within 30% and the oxide within 1.98 V at every crossing. These stay open:
+
+- Pushing from vreg is -103 to -172 MHz/V against the 30 MHz/V of the architecture, as at the sign-off corners.
+- The swing-to-frequency sensitivity is -214 MHz/V at ss_cold and -190 MHz/V at cold_high_rc against 100 MHz/V, so the cold cases are where it must be cut.
+- The absolute gate voltage reaches 2.11 V when cold. The oxide rule is read on gate minus vctrl, which holds, and the absolute figure is printed beside it.
+
+## PFD, pump and filter
+
+| figure | ss_cold | ff_hot | cold_high_rc | hot_low_rc |
+|---|---|---|---|---|
+| Icp at trim 6 (uA) | 125.5 | 147.7 | 122.8 | 149.2 |
+| trim ratio at codes 0 and 15 | 0.700, 1.450 | 0.699, 1.457 | 0.700, 1.450 | 0.699, 1.455 |
+| Up/Dn mismatch at 0.4, 0.8, 1.2 V (%) | 0.95, 0.89, 1.69 | 5.14, 2.72, 2.57 | 0.77, 0.44, 1.27 | 2.82, 1.40, 1.50 |
+| offset at 0.8 V (ps) | 18.4 | 14.4 | 15.8 | 1.6 |
+| up and dn pulse at zero phase (ps) | 817, 824 | 470, 468 | 633, 634 | 567, 567 |
+| calibration settling lo, mid, hi (ns) | 1342, 444, 2813 | not reached, see below | 1279, 324, 1913 | not reached, see below |
+| calibration error lo, mid, hi at the read time (mV) | 18, 9, -87 | 34, 10, -19 | 17, 7, -38 | 26, 9, -21 |
+| CPU (s) | 340 | 331 | 408 | 349 |
+
+The pump's sign and trim range hold everywhere. These broke and are open:
+
+- Up/Dn mismatch is 5.14% at 0.4 V at ff_hot and 2.82% at hot_low_rc against the 2% of the architecture, which the random jitter budget assumes. It is under 2% at ss_cold and cold_high_rc (1.27% worst).
+- In calibration mode the filter never falls to the 0.56 V crossing of the low tap at ff_hot and hot_low_rc (0.584 and 0.576 V at the read time), so the testbench's settling measure fails there and prints no settling times.
+- The high tap settles in 2.8 us at ss_cold and is still 87 mV short at the read time, against the 0.5 us of the architecture.
