@@ -28,6 +28,8 @@ The sampling flop pulls its first stage up through the data and clock PMOS in se
 | ss, 1.71 V, 125 C | 120 | not reached |
 | ff, 1.89 V, -40 C | 100 | 35 |
 
+The hold at ss, 1.71 V and -40 C was swept before the first stages were widened, and the other figures after. A d edge that rises just after a clock edge is never taken by that edge in any of these sweeps.
+
 With the first-stage PMOS at 2.5 um the flop needed about 195 ps at ss_cold, and the bench gave 194 ps, with clock to q already 18 ps longer than normal. Two changes moved it clear:
 
 - The first-stage PMOS of both flops are 4 um, and the d inverter is 2 and 1 um, which brought the requirement at ss_cold to about 170 ps.
