@@ -21,6 +21,8 @@ The passive crossings keep the supply at its nominal value, so that only the res
 | oscillator | benches/vco_tb.sp | run | run | run | run |
 | PFD, pump and filter | benches/pfd_cp_tb.sp | run | run | run | run |
 
+Not run at the crossings: the closed loop, the calibration tap and taps testbenches, and the bank and varactor testbenches, whose switch stress at the crossings is in the note on the bank's switch stress.
+
 ## Divider path
 
 | figure | ss_cold | ff_hot | cold_high_rc | hot_low_rc |
@@ -83,7 +85,7 @@ The oscillator with its bank, varactors, LDO stand-in and vbias, over all 16 ban
 | figure | ss_cold | ff_hot | cold_high_rc | hot_low_rc |
 |---|---|---|---|---|
 | range over 16 bands (GHz) | 2.472 to 3.034 | 2.664 to 3.199 | 2.456 to 3.009 | 2.680 to 3.220 |
-| lock band, vctrl at 2.8 GHz (V) | 10, 0.733 | 4, 0.769 | 10, 0.975 | 3, 0.888 |
+| lock band, vctrl for 2.793 GHz (V) | 10, 0.733 | 4, 0.769 | 10, 0.975 | 3, 0.888 |
 | Kvco deviation, worst of the lock band and its neighbours (%) | 20.0 | 21.9 | 18.4 | 22.6 |
 | overlap of the lock band with its neighbours (MHz) | 30.9, 31.2 | 32.4, 34.5 | 28.0, 28.3 | 34.9, 34.0 |
 | tank amplitude (V) | 0.56 to 0.67 | 0.55 to 0.64 | 0.60 to 0.69 | 0.53 to 0.64 |
