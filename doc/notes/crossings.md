@@ -21,7 +21,7 @@ The passive crossings keep the supply at its nominal value, so that only the res
 | oscillator | benches/vco_tb.sp | run | run | run | run |
 | PFD, pump and filter | benches/pfd_cp_tb.sp | run | run | run | run |
 
-Not run at the crossings: the closed loop, the calibration tap and taps testbenches, and the bank and varactor testbenches, whose switch stress at the crossings is in the note on the bank's switch stress.
+Not run at the crossings: the closed loop, the calibration tap and taps testbenches, and the bank and varactor testbenches, whose switch stress at ss_cold and ff_hot is in the note on the bank's switch stress.
 
 ## Divider path
 
