@@ -111,12 +111,12 @@ The range covers 2.75 to 2.85 GHz with overlapping bands, Kvco stays within 30% 
 | Up/Dn mismatch at 0.4, 0.8, 1.2 V (%) | 0.95, 0.89, 1.69 | 5.14, 2.72, 2.57 | 0.77, 0.44, 1.27 | 2.82, 1.40, 1.50 |
 | offset at 0.8 V (ps) | 18.4 | 14.4 | 15.8 | 1.6 |
 | up and dn pulse at zero phase (ps) | 817, 824 | 470, 468 | 633, 634 | 567, 567 |
-| calibration settling lo, mid, hi (ns) | 1342, 444, 2813 | not reached, see below | 1279, 324, 1913 | not reached, see below |
+| calibration settling lo, mid, hi (ns) | 1342, 444, 2813 | not reached, 521, 906 | 1279, 324, 1913 | not reached, 452, 1029 |
 | calibration error lo, mid, hi at the read time (mV) | 18, 9, -87 | 34, 10, -19 | 17, 7, -38 | 26, 9, -21 |
-| CPU (s) | 340 | 331 | 408 | 349 |
+| CPU (s) | 340 | 372 | 408 | 396 |
 
 The pump's sign and trim range hold everywhere. These broke and are open:
 
 - Up/Dn mismatch is 5.14% at 0.4 V at ff_hot and 2.82% at hot_low_rc against the 2% of the architecture, which the random jitter budget assumes. It is under 2% at ss_cold and cold_high_rc (1.27% worst).
-- In calibration mode the filter never falls to the 0.56 V crossing of the low tap at ff_hot and hot_low_rc (0.584 and 0.576 V at the read time), so the testbench's settling measure fails there and prints no settling times.
+- In calibration mode the filter never falls to the 0.56 V crossing of the low tap at ff_hot and hot_low_rc (0.584 and 0.576 V at the read time), so the testbench prints no low-tap settling time there.
 - The high tap settles in 2.8 us at ss_cold and is still 87 mV short at the read time, against the 0.5 us of the architecture.
