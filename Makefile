@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 
 # Every ngspice run outside signoff reads the kit's settings that signoff's own start-up file sets.
 export SPICE_USERINIT_DIR := $(CURDIR)
-CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+CORNERS := tt ss_hot ff_cold ss_cold ff_hot cold_high_rc hot_low_rc
 
 .PHONY: all venv headers test loop signoff clean
 
