@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+# FREQUENCY PLAN
+REFERENCE_HZ = 100e6
+RATIO = 27.93
+OUTPUT_HZ = RATIO * REFERENCE_HZ
+
+# CALIBRATION
+NOMINAL_ICP_A = 135e-6
+NOMINAL_KVCO_HZ_PER_V = 80e6
+TRIM_BASE = 0.70             # factor at code 0
+TRIM_STEP = 0.05
+TRIM_CODES = 16
+CAL_TAPS_V = (0.55, 1.05)    # Kvco is counted between these two taps
+
+# SEARCH GRID
+GRID_LOW_HZ = 1e3
+GRID_HIGH_HZ = 1e10
+GRID_POINTS = 4001
+
+
+class LoopError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Loop:
+    icp_a: float
+    kvco_hz_per_v: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    ratio: float = RATIO
+
+    def __post_init__(self):
+        for name in ("icp_a", "kvco_hz_per_v", "r_ohm", "c1_f", "ratio"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise LoopError(f"{name} must be a positive number, not {value!r}")
+        if not (math.isfinite(self.c2_f) and self.c2_f >= 0):
+            raise LoopError(f"c2_f must be zero or positive, not {self.c2_f!r}")
+
+    # FILTER
+
+    @property
+    def zero_hz(self):
+        return 1 / (2 * math.pi * self.r_ohm * self.c1_f)
+
+    @property
+    def pole_hz(self):
+        if self.c2_f == 0:
+            return math.inf
+        return (self.c1_f + self.c2_f) / (2 * math.pi * self.r_ohm * self.c1_f * self.c2_f)
+
+    def filter_impedance(self, f_hz):
+        s = 2j * math.pi * np.asarray(f_hz, dtype=float)
+        series = self.c1_f * self.c2_f / (self.c1_f + self.c2_f)
+        return (1 + s * self.r_ohm * self.c1_f) / (s * (self.c1_f + self.c2_f) * (1 + s * self.r_ohm * series))
+
+    # TRANSFERS
+
+    def open_loop(self, f_hz):
+        # Pump Icp / 2pi A/rad, oscillator 2pi Kvco / s rad/s/V, divider 1 / N
+        s = 2j * math.pi * np.asarray(f_hz, dtype=float)
+        return self.icp_a * self.kvco_hz_per_v * self.filter_impedance(f_hz) / (self.ratio * s)
+
+    def closed_loop(self, f_hz):
+        # Reference to output phase, divided by N so that it is 1 at DC
+        gain = self.open_loop(f_hz)
+        return gain / (1 + gain)
+
+    def error_transfer(self, f_hz):
+        # Oscillator phase disturbance to output phase
+        return 1 / (1 + self.open_loop(f_hz))
+
+    def scaled(self, gain):
+        return replace(self, icp_a=self.icp_a * gain)
+
+    # FIGURES
+
+    def unity_gain_hz(self):
+        return _last_crossing(lambda f: np.abs(self.open_loop(f)), 1.0)
+
+    def phase_margin_deg(self):
+        f_unity = self.unity_gain_hz()
+        return 180 + math.degrees(float(np.angle(self.open_loop(f_unity))))
+
+    def bandwidth_hz(self):
+        return _last_crossing(lambda f: np.abs(self.closed_loop(f)), 1 / math.sqrt(2))
+
+
+def _last_crossing(magnitude, level):
+    # Highest frequency at which the magnitude falls through the level, found on a log grid
+    # and refined by bisection. A transfer with peaking crosses only once on the way down.
+    grid = np.logspace(math.log10(GRID_LOW_HZ), math.log10(GRID_HIGH_HZ), GRID_POINTS)
+    above = magnitude(grid) >= level
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if falls.size == 0:
+        raise LoopError(f"the transfer does not fall through {level:.4g} between {GRID_LOW_HZ:.3g} and {GRID_HIGH_HZ:.3g} Hz")
+    low, high = grid[falls[-1]], grid[falls[-1] + 1]
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) >= level:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# TRIM RULE
+
+def trim_factor(code):
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < TRIM_CODES):
+        raise LoopError(f"trim code {code!r} is not 0 to {TRIM_CODES - 1}")
+    return TRIM_BASE + TRIM_STEP * int(code)
+
+
+def trim_code(kvco_hz_per_v):
+    # The sequencer knows Icp only as its nominal value, so the code scales the nominal current by the
+    # ratio of nominal to measured Kvco, to the nearest step, held inside the trim range.
+    if not (math.isfinite(kvco_hz_per_v) and kvco_hz_per_v > 0):
+        raise LoopError(f"measured Kvco must be positive, not {kvco_hz_per_v!r}")
+    wanted = NOMINAL_KVCO_HZ_PER_V / kvco_hz_per_v
+    code = math.floor((wanted - TRIM_BASE) / TRIM_STEP + 0.5)
+    return min(TRIM_CODES - 1, max(0, code))
+
+
+def tap_kvco(f_low_hz, f_high_hz):
+    # Counted frequencies at the two taps over their nominal spacing, as the sequencer divides them
+    return (f_high_hz - f_low_hz) / (CAL_TAPS_V[1] - CAL_TAPS_V[0])
+
+
+# SUPPLY RIPPLE
+
+def ripple_jitter_pp_s(loop, f_hz, transfer_hz_per_v, amplitude_v, output_hz=OUTPUT_HZ):
+    # A frequency deviation S A sin(2 pi fm t) is a phase of S A / fm radians amplitude in open loop,
+    # cut by the error transfer, and is 2 S A |E| / (2 pi fm f0) seconds peak to peak at the output.
+    f_hz = np.asarray(f_hz, dtype=float)
+    transfer = np.abs(np.asarray(transfer_hz_per_v))
+    if f_hz.ndim != 1 or f_hz.size == 0 or transfer.shape != f_hz.shape:
+        raise LoopError(f"{f_hz.size} ripple frequencies against {transfer.size} transfer values")
+    if not (np.all(np.isfinite(f_hz)) and np.all(f_hz > 0) and np.all(np.isfinite(transfer))):
+        raise LoopError("ripple frequencies must be positive and the transfer finite")
+    if not amplitude_v > 0 or not output_hz > 0:
+        raise LoopError("ripple amplitude and output frequency must be positive")
+    phase_rad = transfer * amplitude_v / f_hz * np.abs(loop.error_transfer(f_hz))
+    return 2 * phase_rad / (2 * math.pi * output_hz)
+
+
+def worst(values, keys):
+    values = list(values)
+    if not values or len(values) != len(keys):
+        raise LoopError(f"{len(values)} values against {len(keys)} keys")
+    index = int(np.argmax(values))
+    return values[index], keys[index]
+
+
+# PARAMETER FILES
+
+FIELDS = {"icp_ua": 1e-6, "kvco_mhz_per_v": 1e6, "r_kohm": 1e3, "c1_pf": 1e-12, "c2_pf": 1e-12}
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, equals, value = (part.strip() for part in text.partition("="))
+        if not equals or name not in FIELDS:
+            raise LoopError(f"{path}:{number}: expected one of {', '.join(FIELDS)} = number, read {line.strip()!r}")
+        if name in values:
+            raise LoopError(f"{path}:{number}: {name} is given twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise LoopError(f"{path}:{number}: {value!r} is not a number") from None
+    missing = [name for name in FIELDS if name not in values]
+    if missing:
+        raise LoopError(f"{path}: no value for {', '.join(missing)}")
+    return Loop(values["icp_ua"] * FIELDS["icp_ua"], values["kvco_mhz_per_v"] * FIELDS["kvco_mhz_per_v"],
+                values["r_kohm"] * FIELDS["r_kohm"], values["c1_pf"] * FIELDS["c1_pf"], values["c2_pf"] * FIELDS["c2_pf"])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Bandwidth and phase margin of the linear loop.")
+    parser.add_argument("parameters", help="file of icp_ua, kvco_mhz_per_v, r_kohm, c1_pf and c2_pf, one per line")
+    options = parser.parse_args(arguments)
+    try:
+        loop = read_parameters(options.parameters)
+        lines = [
+            f"zero_mhz = {loop.zero_hz / 1e6:.6g}",
+            f"pole_mhz = {loop.pole_hz / 1e6:.6g}",
+            f"unity_gain_mhz = {loop.unity_gain_hz() / 1e6:.6g}",
+            f"phase_margin_deg = {loop.phase_margin_deg():.6g}",
+            f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.6g}",
+        ]
+    except LoopError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
