@@ -1,0 +1,448 @@
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import loop
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ("sigtide_vco", "sigtide_mmd", "sigtide_pll")
+PARENT_FILES = [ROOT / "circuits" / f"{parent}.spice" for parent in PARENTS]
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# OPERATING POINTS
+VCTRL_POINTS_V = (0.40, 0.80, 1.20)
+EDGE_GAIN = 0.70             # local Kvco at a band edge against the calibration average
+BUDGET_GAIN = 0.80           # the ripple budget reads the loop gain 20% low
+
+# PUMP RUN
+PUMP_LEAD_S = 1e-9           # reference ahead of and behind the divided clock
+PUMP_PERIOD_S = 1 / loop.REFERENCE_HZ
+PUMP_FIRST_EDGE_S = 2e-9
+PUMP_CYCLES = 10
+PUMP_WINDOW_CYCLES = 2       # two windows at the end: the earlier one checks the later
+PUMP_SETTLED = 0.003         # largest change of Icp between the two windows
+PUMP_STEP_S = 20e-12
+
+# FILTER FIT
+FILTER_SWEEP = "dec 20 10k 100meg"
+FILTER_FIT_ERROR = 0.01      # largest relative error of the fitted impedance
+
+# SUPPLY RIPPLE
+RIPPLE_AMPLITUDE_V = 0.02
+RIPPLE_LOW_HZ = 100e3
+RIPPLE_HIGH_HZ = 50e6
+RIPPLE_POINTS = 24
+
+LOG_ERROR = re.compile(
+    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|"
+    r"^too (few|many) parameters for subcircuit|no such vector", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    corner: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+# SETUP
+
+def setup_from_environment(environment):
+    corner = environment.get("SIGNOFF_CORNER", "tt")
+    if "SIGNOFF_DIR" in environment:
+        folder = Path(environment["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "dev" / "model" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} does not exist")
+
+    header = Path(environment.get("SIGNOFF_HEADER", ROOT / "build" / "corners" / f"{corner}.spice"))
+    if not header.is_file():
+        raise BenchError(f"model header {header} does not exist")
+
+    if "SIGNOFF_NETLIST" in environment:
+        netlist = Path(environment["SIGNOFF_NETLIST"])
+    else:
+        netlist = folder / "cells.spice"
+        leaves = [path for path in sorted((ROOT / "circuits").glob("sigtide_*.spice")) if path.stem not in PARENTS]
+        if not leaves:
+            raise BenchError("no leaf cells in circuits/")
+        netlist.write_text("".join(path.read_text().rstrip("\n") + "\n\n" for path in leaves))
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} does not exist")
+    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve())
+
+
+def includes(setup, parents=False):
+    lines = [f".include {setup.header}"]
+    if "sky130_fd_sc_hd.spice" not in setup.header.read_text():
+        lines.append(f".include {STANDARD_CELLS}")
+    lines.append(f".include {setup.netlist}")
+    if parents:
+        lines += [f".include {path}" for path in PARENT_FILES]
+    return "\n".join(lines)
+
+
+# SIMULATION
+
+def simulate(setup, name, deck, outputs):
+    deck_path = setup.folder / f"{name}.sp"
+    log_path = setup.folder / f"{name}.log"
+    for output in outputs:
+        (setup.folder / output).unlink(missing_ok=True)
+    deck_path.write_text(deck)
+
+    environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    with log_path.open("w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
+    if found := LOG_ERROR.search(text):
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise BenchError(f"ngspice reported {line!r}, see {log_path}")
+    return [setup.folder / output for output in outputs]
+
+
+def read_table(path, scale, names):
+    # wrdata with a single scale column: the scale's name, then one column a vector
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    expected = [scale, *names]
+    if not lines or lines[0].lower().split() != expected:
+        raise BenchError(f"{path}: header {lines[0].strip() if lines else ''!r}, expected {' '.join(expected)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != len(expected) or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}:{number}: expected {len(expected)} finite values, read {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} data rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: {scale} does not increase")
+    return {name: data[:, column] for column, name in enumerate(expected)}
+
+
+# FILTER
+
+FILTER_TABLE = "filter_{index}.txt"
+
+
+def filter_deck(setup, vctrl_v, table_file):
+    return f"""Sigtide loop filter impedance at {setup.corner}
+{includes(setup)}
+
+* The drive source reads the impedance, and its DC level sets the bias of both plates.
+vdrive drive 0 dc {vctrl_v:.4g} ac 1
+vsense drive vctrl 0
+xlf vctrl 0 sigtide_loop_filter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac {FILTER_SWEEP}
+let z = v(vctrl) / i(vsense)
+let z_real = real(z)
+let z_imag = imag(z)
+wrdata {table_file} z_real z_imag
+.endc
+.end
+"""
+
+
+def fit_filter(f_hz, impedance):
+    # Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 is linear in a = R C1, b = C1 + C2 and c = R C1 C2.
+    # Each equation is divided by |Y|, so every frequency counts by its relative error.
+    f_hz = np.asarray(f_hz, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if f_hz.size < 3 or impedance.shape != f_hz.shape or np.any(impedance == 0):
+        raise BenchError(f"filter fit needs three or more nonzero points, has {f_hz.size}")
+    omega = 2 * math.pi * f_hz
+    admittance = 1 / impedance
+    rows = np.stack([-1j * omega * admittance, 1j * omega, -(omega ** 2) + 0j], axis=1) / np.abs(admittance)[:, None]
+    target = admittance / np.abs(admittance)
+    scale = np.array([1e-7, 1e-11, 1e-18])
+    system = np.concatenate([rows.real, rows.imag]) * scale
+    solution, *_ = np.linalg.lstsq(system, np.concatenate([target.real, target.imag]), rcond=None)
+    a, b, c = solution * scale
+    if not (a > 0 and b > 0 and c > 0):
+        raise BenchError(f"the impedance is not that of R with C1 in parallel with C2 (fit {a:.3g}, {b:.3g}, {c:.3g})")
+    c2 = c / a
+    c1 = b - c2
+    if c1 <= 0:
+        raise BenchError(f"fitted C1 of {c1:.3g} F is not positive")
+    r = a / c1
+
+    model = loop.Loop(1.0, 1.0, r, c1, c2).filter_impedance(f_hz)
+    error = float(np.max(np.abs(model / impedance - 1)))
+    if error > FILTER_FIT_ERROR:
+        raise BenchError(f"the fitted filter is {100 * error:.2g}% off the simulated impedance")
+    return r, c1, c2, error
+
+
+def measure_filter(setup):
+    fits = {}
+    for index, vctrl in enumerate(VCTRL_POINTS_V):
+        name = FILTER_TABLE.format(index=index)
+        (path,) = simulate(setup, f"filter_{index}", filter_deck(setup, vctrl, name), [name])
+        table = read_table(path, "frequency", ["z_real", "z_imag"])
+        fits[vctrl] = fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
+    return fits
+
+
+# PUMP
+
+PUMP_WAVES = "pump_{index}.txt"
+PUMP_VECTORS = ["i(vhold)", "v(xcp.dump)"]
+
+
+def pump_deck(setup, trim_code, vctrl_v, lead_s, wave_file):
+    # Logic outputs are static levels through 1 kohm. The divided clock swings to vreg, as from the retimer.
+    bits = {f"t{index}": (trim_code >> index) & 1 for index in range(4)}
+    bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 1, "cp_en": 1, "ldo_en": 1}
+    levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
+    stop = PUMP_FIRST_EDGE_S + PUMP_CYCLES * PUMP_PERIOD_S
+    div_delay = PUMP_FIRST_EDGE_S + lead_s
+    return f"""Sigtide pump current at {setup.corner}
+{includes(setup)}
+
+* SUPPLY
+vavdd avdd_source 0 {{vdd}}
+ravdd avdd_source avdd 50m
+
+* STATIC LOGIC LEVELS
+vlogic_hi logic_hi 0 {{vdd}}
+vlogic_lo logic_lo 0 0
+{levels}
+
+* BIAS, REGULATOR AND VARACTOR BIAS
+* The tail inputs of the oscillator core and CML buffer are their diode devices.
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
+xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
+xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CLOCKS
+vref_source ref_source 0 pulse(0 {{vdd}} {PUMP_FIRST_EDGE_S:.6g} 100p 100p 4.9n {PUMP_PERIOD_S:.6g})
+rref ref_source ref_clk 50
+vdiv_source div_source 0 pulse(0 1.45 {div_delay:.6g} 100p 100p 4.9n {PUMP_PERIOD_S:.6g})
+rdiv div_source div_clk 50
+
+* DETECTOR, PUMP AND FILTER
+xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
++ vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
+xlf vctrl 0 sigtide_loop_filter
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_vctrl vctrl 0 20f
+cw_vref vref 0 20f
+cw_vcal_lo vcal_lo 0 10f
+cw_vcal_mid vcal_mid 0 15f
+cw_vcal_hi vcal_hi 0 10f
+
+* OUTPUT HOLD
+* The pump's charge is read from this source, so its resistance stays small.
+vhold hold 0 {vctrl_v:.4g}
+rhold vctrl hold 10
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {PUMP_STEP_S:.3g} {stop:.6g} 0 {PUMP_STEP_S:.3g}
+linearize {' '.join(PUMP_VECTORS)}
+wrdata {wave_file} {' '.join(PUMP_VECTORS)}
+.endc
+.end
+"""
+
+
+def cycle_windows():
+    # Windows start mid-cycle, between the pump's pulses, and end at the run's last mid-cycle point.
+    last = PUMP_FIRST_EDGE_S + (PUMP_CYCLES - 0.5) * PUMP_PERIOD_S
+    width = PUMP_WINDOW_CYCLES * PUMP_PERIOD_S
+    return [(last - 2 * width, last - width), (last - width, last)]
+
+
+def charge_per_cycle(waves, window):
+    t_start, t_stop = window
+    current = waves["i(vhold)"]
+    return measure.window_mean(waves["time"], current, t_start, t_stop) * PUMP_PERIOD_S
+
+
+def pump_current(ahead, behind, lead_s=PUMP_LEAD_S):
+    # Reference ahead pushes charge into the filter and behind pulls it out. Icp is the slope of the
+    # charge per cycle over the lead, read in two windows, and the later counts if it agrees.
+    figures = []
+    for window in cycle_windows():
+        q_ahead, q_behind = charge_per_cycle(ahead, window), charge_per_cycle(behind, window)
+        figures.append((q_ahead - q_behind) / (2 * lead_s))
+    earlier, later = figures
+    if not later > 0:
+        raise BenchError(f"the pump delivers {later * 1e6:.4g} uA, not a positive current, for a leading reference")
+    if abs(later - earlier) > PUMP_SETTLED * later:
+        raise BenchError(f"the pump has not settled: {earlier * 1e6:.4g} then {later * 1e6:.4g} uA")
+    return later
+
+
+def dump_drift_v(waves):
+    # Dump node change over the last window, sampled mid-cycle
+    t_start, t_stop = cycle_windows()[1]
+    return float(np.interp(t_stop, waves["time"], waves["v(xcp.dump)"]) - np.interp(t_start, waves["time"], waves["v(xcp.dump)"]))
+
+
+def measure_pump(setup, trim_code):
+    results = {}
+    index = 0
+    for vctrl in VCTRL_POINTS_V:
+        runs = []
+        for lead in (PUMP_LEAD_S, -PUMP_LEAD_S):
+            name = PUMP_WAVES.format(index=index)
+            (path,) = simulate(setup, f"pump_{index}", pump_deck(setup, trim_code, vctrl, lead, name), [name])
+            runs.append(measure.read_waves(path, PUMP_VECTORS))
+            index += 1
+        drift = max(abs(dump_drift_v(waves)) for waves in runs)
+        results[vctrl] = (pump_current(*runs), drift)
+    return results
+
+
+# REPORT
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def point_name(vctrl_v):
+    return f"{vctrl_v:.2f}".replace(".", "p")
+
+
+def figure_lines(figures):
+    lines = []
+    for name, value in figures:
+        value = float(value)
+        if not math.isfinite(value):
+            raise BenchError(f"{name} has no finite value")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+# OSCILLATOR GAIN
+
+KVCO_STEP_V = 0.05           # half the span of each local slope
+
+
+def kvco_volts():
+    # Both calibration taps, and a pair either side of every operating point
+    volts = set(loop.CAL_TAPS_V)
+    for vctrl in VCTRL_POINTS_V:
+        volts |= {round(vctrl - KVCO_STEP_V, 4), round(vctrl + KVCO_STEP_V, 4)}
+    return sorted(volts)
+
+
+def frequency_at(points, vctrl_v):
+    for volts, hertz in points:
+        if abs(volts - vctrl_v) < 1e-6:
+            return hertz
+    raise BenchError(f"no oscillator point at {vctrl_v:.3f} V among {[round(volts, 3) for volts, _ in points]}")
+
+
+def local_kvco(points, vctrl_v, step_v=KVCO_STEP_V):
+    low, high = frequency_at(points, vctrl_v - step_v), frequency_at(points, vctrl_v + step_v)
+    slope = (high - low) / (2 * step_v)
+    if not slope > 0:
+        raise BenchError(f"the oscillator does not tune up at {vctrl_v:.2f} V ({low / 1e9:.5f} to {high / 1e9:.5f} GHz)")
+    return slope
+
+
+def calibration_kvco(points):
+    kvco = loop.tap_kvco(frequency_at(points, loop.CAL_TAPS_V[0]), frequency_at(points, loop.CAL_TAPS_V[1]))
+    if not kvco > 0:
+        raise BenchError(f"the oscillator does not tune up between the taps ({kvco / 1e6:.4g} MHz/V)")
+    return kvco
+
+
+# LOOP FIGURES
+
+def operating_points(kvco_local, kvco_average, pump, filters):
+    # One loop at each vctrl point of the lock band, and one at each band edge with the gain
+    # EDGE_GAIN below the calibration average, with the pump and filter as measured there.
+    loops = {}
+    for vctrl in VCTRL_POINTS_V:
+        r, c1, c2 = filters[vctrl][:3]
+        loops[point_name(vctrl)] = loop.Loop(pump[vctrl], kvco_local[vctrl], r, c1, c2)
+    for vctrl in (VCTRL_POINTS_V[0], VCTRL_POINTS_V[-1]):
+        r, c1, c2 = filters[vctrl][:3]
+        loops[f"edge_{point_name(vctrl)}"] = loop.Loop(pump[vctrl], EDGE_GAIN * kvco_average, r, c1, c2)
+    return loops
+
+
+def budget_loop(filters):
+    # Loop gain 20% under the product that calibration aims at, with the filter at the band centre
+    r, c1, c2 = filters[VCTRL_POINTS_V[1]][:3]
+    return loop.Loop(BUDGET_GAIN * loop.NOMINAL_ICP_A, loop.NOMINAL_KVCO_HZ_PER_V, r, c1, c2)
+
+
+def ripple_frequencies():
+    return np.logspace(math.log10(RIPPLE_LOW_HZ), math.log10(RIPPLE_HIGH_HZ), RIPPLE_POINTS)
+
+
+def ripple_figures(loops, f_hz, transfer_hz_per_v):
+    # Worst over the loops at each frequency, then over frequency
+    jitter = np.max([loop.ripple_jitter_pp_s(case, f_hz, transfer_hz_per_v, RIPPLE_AMPLITUDE_V) for case in loops], axis=0)
+    worst, worst_f = loop.worst(jitter, list(f_hz))
+    return jitter, worst, worst_f
+
+
+def loop_figures(loops):
+    figures = []
+    for name, case in loops.items():
+        figures += [
+            (f"kvco_{name}_mhz_per_v", case.kvco_hz_per_v / 1e6),
+            (f"unity_gain_{name}_mhz", case.unity_gain_hz() / 1e6),
+            (f"bandwidth_{name}_mhz", case.bandwidth_hz() / 1e6),
+            (f"phase_margin_{name}_deg", case.phase_margin_deg()),
+        ]
+    for case in loops.values():
+        figures.append(("bandwidth_mhz", case.bandwidth_hz() / 1e6))
+    for case in loops.values():
+        figures.append(("phase_margin_deg", case.phase_margin_deg()))
+    return figures
+
+
+def write_parameters(path, case):
+    Path(path).write_text(
+        f"icp_ua = {case.icp_a * 1e6:.6g}\nkvco_mhz_per_v = {case.kvco_hz_per_v / 1e6:.6g}\n"
+        f"r_kohm = {case.r_ohm / 1e3:.6g}\nc1_pf = {case.c1_f * 1e12:.6g}\nc2_pf = {case.c2_f * 1e12:.6g}\n")

@@ -1,0 +1,219 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import loop  # noqa: E402
+import model_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def garble(tmp_path, name, change):
+    path = tmp_path / name
+    path.write_text("".join(line + "\n" for line in change((CASES / name).read_text().splitlines())))
+    return path
+
+
+# FILTER FIT
+
+def test_fit_recovers_an_ideal_filter_from_ngspice():
+    table = model_bench.read_table(CASES / "filter_ideal.txt", "frequency", ["z_real", "z_imag"])
+    r, c1, c2, error = model_bench.fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
+    assert r == pytest.approx(18e3, rel=1e-4)
+    assert c1 == pytest.approx(28e-12, rel=1e-4)
+    assert c2 == pytest.approx(3.1e-12, rel=1e-4)
+    assert error < 1e-4
+
+
+@pytest.mark.parametrize("r, c1, c2", [(18e3, 28e-12, 3.1e-12), (9e3, 3.1e-12, 28e-12), (30e3, 50e-12, 1e-12)])
+def test_fit_keeps_the_capacitors_apart(r, c1, c2):
+    f = np.logspace(4, 8, 41)
+    impedance = loop.Loop(1, 1, r, c1, c2).filter_impedance(f)
+    assert model_bench.fit_filter(f, impedance)[:3] == pytest.approx((r, c1, c2), rel=1e-6)
+
+
+def test_fit_rejects_a_plain_capacitor_and_a_poor_fit():
+    f = np.logspace(4, 8, 41)
+    with pytest.raises(BenchError):
+        model_bench.fit_filter(f, 1 / (2j * math.pi * f * 31e-12))
+    series_rc = 18e3 + 1 / (2j * math.pi * f * 28e-12) + 2e3 / (1 + 2j * math.pi * f * 2e3 * 1e-12)
+    with pytest.raises(BenchError):
+        model_bench.fit_filter(f, series_rc)
+
+
+def test_missing_filter_table(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        model_bench.read_table(tmp_path / "absent.txt", "frequency", ["z_real", "z_imag"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:5] + [lines[5].replace("e+04", "x+04", 1)] + lines[6:], "not a number"),
+    (lambda lines: lines[:5] + [lines[5].rsplit(None, 1)[0]] + lines[6:], "expected 3"),
+    (lambda lines: lines[:5] + [" ".join(lines[5].split()[:2] + ["nan"])] + lines[6:], "expected 3"),
+    (lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:], "does not increase"),
+    (lambda lines: [lines[0].replace("z_imag", "z_im")] + lines[1:], "header"),
+    (lambda lines: lines[:2], "1 data rows"),
+    (lambda lines: [], "header"),
+])
+def test_garbled_filter_table(tmp_path, change, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.read_table(garble(tmp_path, "filter_ideal.txt", change), "frequency", ["z_real", "z_imag"])
+
+
+# PUMP CURRENT
+
+def pump_waves(lead_s, up_a, down_a, reset_s=0.2e-9, drift_a=0.0, step_s=1e-12):
+    # Up for the lead plus the reset pulse, down for the reset pulse, or the other way for a lagging reference
+    period, first = model_bench.PUMP_PERIOD_S, model_bench.PUMP_FIRST_EDGE_S
+    t = np.arange(0, first + model_bench.PUMP_CYCLES * period + step_s / 2, step_s)
+    since = (t - first) % period
+    cycle = np.floor((t - first) / period)
+    up_for = reset_s + max(lead_s, 0)
+    down_for = reset_s + max(-lead_s, 0)
+    current = np.where((t >= first) & (since < up_for), up_a + drift_a * cycle, 0.0)
+    current -= np.where((t >= first) & (since < down_for), down_a, 0.0)
+    return {"time": t, "i(vhold)": current, "v(xcp.dump)": np.full(t.shape, 0.8)}
+
+
+def test_pump_current_is_the_mean_of_up_and_down():
+    lead = model_bench.PUMP_LEAD_S
+    ahead, behind = pump_waves(lead, 140e-6, 130e-6), pump_waves(-lead, 140e-6, 130e-6)
+    assert model_bench.pump_current(ahead, behind) == pytest.approx(135e-6, rel=2e-3)
+    assert model_bench.charge_per_cycle(ahead, model_bench.cycle_windows()[1]) == pytest.approx(
+        140e-6 * 1.2e-9 - 130e-6 * 0.2e-9, rel=2e-3)
+
+
+def test_pump_current_with_swapped_runs_fails():
+    lead = model_bench.PUMP_LEAD_S
+    with pytest.raises(BenchError, match="not a positive current"):
+        model_bench.pump_current(pump_waves(-lead, 135e-6, 135e-6), pump_waves(lead, 135e-6, 135e-6))
+
+
+def test_pump_current_still_moving_fails():
+    lead = model_bench.PUMP_LEAD_S
+    ahead = pump_waves(lead, 135e-6, 135e-6, drift_a=0.5e-6)
+    with pytest.raises(BenchError, match="not settled"):
+        model_bench.pump_current(ahead, pump_waves(-lead, 135e-6, 135e-6))
+
+
+def test_pump_windows_lie_inside_the_run_and_between_pulses():
+    (a_start, a_stop), (b_start, b_stop) = model_bench.cycle_windows()
+    period = model_bench.PUMP_PERIOD_S
+    assert a_stop == pytest.approx(b_start)
+    assert b_stop <= model_bench.PUMP_FIRST_EDGE_S + model_bench.PUMP_CYCLES * period
+    for edge in (a_start, a_stop, b_stop):
+        assert ((edge - model_bench.PUMP_FIRST_EDGE_S) % period) == pytest.approx(period / 2)
+
+
+# OSCILLATOR GAIN
+
+def tuning(volts, kvco_hz=80e6, bend_hz=30e6, centre_v=0.8):
+    return [(v, 2.793e9 + kvco_hz * (v - centre_v) + bend_hz * (v - centre_v) ** 2) for v in volts]
+
+
+def test_local_kvco_is_the_slope_at_each_point():
+    points = tuning(model_bench.kvco_volts())
+    for vctrl in model_bench.VCTRL_POINTS_V:
+        assert model_bench.local_kvco(points, vctrl) == pytest.approx(80e6 + 2 * 30e6 * (vctrl - 0.8), rel=1e-9)
+    assert model_bench.local_kvco(points[::-1], 0.40) == pytest.approx(56e6, rel=1e-9)
+
+
+def test_calibration_kvco_uses_the_taps():
+    points = tuning(model_bench.kvco_volts())
+    # Average slope of the curve between 0.55 and 1.05 V
+    assert model_bench.calibration_kvco(points) == pytest.approx(80e6 + 30e6 * (0.55 + 1.05 - 1.6), rel=1e-9)
+
+
+def test_kvco_points_cover_taps_and_both_sides():
+    volts = model_bench.kvco_volts()
+    assert volts == sorted(volts)
+    for needed in (0.35, 0.45, 0.55, 0.75, 0.85, 1.05, 1.15, 1.25):
+        assert any(abs(v - needed) < 1e-9 for v in volts)
+
+
+def test_kvco_fails_on_missing_point_and_falling_tuning():
+    points = tuning([0.35, 0.55, 0.75, 0.85, 1.05])
+    with pytest.raises(BenchError, match="no oscillator point at 0.45"):
+        model_bench.local_kvco(points, 0.40)
+    falling = tuning(model_bench.kvco_volts(), kvco_hz=-80e6, bend_hz=0)
+    with pytest.raises(BenchError, match="does not tune up"):
+        model_bench.local_kvco(falling, 0.80)
+    with pytest.raises(BenchError, match="does not tune up"):
+        model_bench.calibration_kvco(falling)
+    flat = tuning(model_bench.kvco_volts(), kvco_hz=0, bend_hz=0)
+    with pytest.raises(BenchError):
+        model_bench.local_kvco(flat, 0.80)
+
+
+# LOOP FIGURES
+
+FILTERS = {v: (18e3, 28e-12, 3.1e-12, 0.0) for v in model_bench.VCTRL_POINTS_V}
+
+
+def test_operating_points_take_their_own_figures():
+    kvco = {0.40: 60e6, 0.80: 80e6, 1.20: 100e6}
+    pump = {0.40: 130e-6, 0.80: 135e-6, 1.20: 140e-6}
+    loops = model_bench.operating_points(kvco, 90e6, pump, FILTERS)
+    assert list(loops) == ["0p40", "0p80", "1p20", "edge_0p40", "edge_1p20"]
+    assert loops["0p40"].kvco_hz_per_v == 60e6 and loops["0p40"].icp_a == 130e-6
+    assert loops["1p20"].kvco_hz_per_v == 100e6 and loops["1p20"].icp_a == 140e-6
+    assert loops["edge_0p40"].kvco_hz_per_v == pytest.approx(63e6)
+    assert loops["edge_1p20"].icp_a == 140e-6
+
+
+def test_loop_figures_print_every_point_under_the_row_names():
+    loops = model_bench.operating_points({v: 80e6 for v in FILTERS}, 80e6, {v: 135e-6 for v in FILTERS}, FILTERS)
+    figures = model_bench.loop_figures(loops)
+    bandwidths = [value for name, value in figures if name == "bandwidth_mhz"]
+    margins = [value for name, value in figures if name == "phase_margin_deg"]
+    assert len(bandwidths) == len(margins) == 5
+    assert bandwidths[1] == pytest.approx(1.62, abs=0.01)
+    assert bandwidths[3] == pytest.approx(1.18, abs=0.01)
+    assert margins[1] == pytest.approx(55.0, abs=0.1)
+
+
+def test_budget_loop_is_twenty_percent_under_the_nominal_product():
+    case = model_bench.budget_loop(FILTERS)
+    assert case.icp_a * case.kvco_hz_per_v == pytest.approx(0.8 * 135e-6 * 80e6)
+
+
+def test_ripple_frequencies_span_the_row():
+    f = model_bench.ripple_frequencies()
+    assert f.size >= 20 and f[0] == pytest.approx(100e3) and f[-1] == pytest.approx(50e6)
+    assert np.sum((f >= 0.5e6) & (f <= 1e6)) >= 3
+    assert np.allclose(np.diff(np.log(f)), np.log(f[1] / f[0]))
+
+
+def test_ripple_takes_the_worst_loop_and_frequency_in_either_order():
+    f = model_bench.ripple_frequencies()
+    transfer = np.full(f.shape, 0.7e6)
+    strong = loop.Loop(135e-6, 80e6, 18e3, 28e-12, 3.1e-12)
+    weak = strong.scaled(0.5)
+    one, worst_one, f_one = model_bench.ripple_figures([strong, weak], f, transfer)
+    two, worst_two, f_two = model_bench.ripple_figures([weak, strong], f, transfer)
+    assert np.array_equal(one, two) and worst_one == worst_two and f_one == f_two
+    each = [loop.ripple_jitter_pp_s(case, f, transfer, 0.02) for case in (strong, weak)]
+    assert np.allclose(one, np.maximum(*each))
+    assert worst_one == pytest.approx(max(each[0].max(), each[1].max()))
+    assert f_one == f[int(np.argmax(np.maximum(*each)))]
+    # The weaker loop corrects less of the low-frequency ripple, so it sets the worst case
+    assert worst_one == pytest.approx(each[1].max())
+
+
+def test_figure_lines_reject_a_missing_value():
+    assert model_bench.figure_lines([("bandwidth_mhz", 1.5)]) == ["bandwidth_mhz = 1.5"]
+    with pytest.raises(BenchError, match="bandwidth_mhz"):
+        model_bench.figure_lines([("bandwidth_mhz", math.nan)])
+
+
+def test_written_parameters_read_back(tmp_path):
+    case = loop.Loop(131.5e-6, 77.2e6, 17.9e3, 27.7e-12, 3.08e-12)
+    model_bench.write_parameters(tmp_path / "loop.txt", case)
+    again = loop.read_parameters(tmp_path / "loop.txt")
+    assert again.bandwidth_hz() == pytest.approx(case.bandwidth_hz(), rel=1e-5)
