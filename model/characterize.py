@@ -396,13 +396,16 @@ def figure_lines(figures):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Closed transistor loop at one corner.")
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--plot", help="PNG of the lock transient")
     options = parser.parse_args(arguments)
     environment = dict(os.environ)
     if options.corner:
         environment.setdefault("SIGNOFF_CORNER", options.corner)
+    if options.bench == "model":
+        import model_bench
+        return model_bench.main(environment)
     try:
         setup = setup_from_environment(environment)
         figures = run_loop(setup, options.plot)

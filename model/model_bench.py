@@ -11,6 +11,8 @@ import numpy as np
 
 import loop
 import measure
+import oscillator
+from characterize import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ("sigtide_vco", "sigtide_mmd", "sigtide_pll")
@@ -23,12 +25,11 @@ EDGE_GAIN = 0.70             # local Kvco at a band edge against the calibration
 BUDGET_GAIN = 0.80           # the ripple budget reads the loop gain 20% low
 
 # PUMP RUN
-PUMP_LEAD_S = 1e-9           # reference ahead of and behind the divided clock
+PUMP_LEAD_S = 1e-9           # reference ahead of and then behind the divided clock
 PUMP_PERIOD_S = 1 / loop.REFERENCE_HZ
 PUMP_FIRST_EDGE_S = 2e-9
 PUMP_CYCLES = 10
-PUMP_WINDOW_CYCLES = 2       # two windows at the end: the earlier one checks the later
-PUMP_SETTLED = 0.003         # largest change of Icp between the two windows
+PUMP_SETTLED = 0.003         # largest change of Icp between the last two pairs of cycles
 PUMP_STEP_S = 20e-12
 
 # FILTER FIT
@@ -45,10 +46,6 @@ LOG_ERROR = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|"
     r"^too (few|many) parameters for subcircuit|no such vector", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass
@@ -221,13 +218,23 @@ PUMP_WAVES = "pump_{index}.txt"
 PUMP_VECTORS = ["i(vhold)", "v(xcp.dump)"]
 
 
-def pump_deck(setup, trim_code, vctrl_v, lead_s, wave_file):
+def divider_edges(lead_s):
+    # The divided clock alternates behind and ahead of the reference by lead_s, so the dump node
+    # carries no average current and one run gives both slopes.
+    levels = ["0 0"]
+    for cycle in range(PUMP_CYCLES):
+        rise = PUMP_FIRST_EDGE_S + cycle * PUMP_PERIOD_S + (lead_s if cycle % 2 == 0 else -lead_s)
+        fall = rise + PUMP_PERIOD_S / 2
+        levels.append(f"{rise:.6g} 0 {rise + 100e-12:.6g} 1.45 {fall:.6g} 1.45 {fall + 100e-12:.6g} 0")
+    return "pwl(" + " ".join(levels) + ")"
+
+
+def pump_deck(setup, trim_code, vctrl_v, wave_file, lead_s=PUMP_LEAD_S):
     # Logic outputs are static levels through 1 kohm. The divided clock swings to vreg, as from the retimer.
     bits = {f"t{index}": (trim_code >> index) & 1 for index in range(4)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 1, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
     stop = PUMP_FIRST_EDGE_S + PUMP_CYCLES * PUMP_PERIOD_S
-    div_delay = PUMP_FIRST_EDGE_S + lead_s
     return f"""Sigtide pump current at {setup.corner}
 {includes(setup)}
 
@@ -251,7 +258,7 @@ xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.
 * CLOCKS
 vref_source ref_source 0 pulse(0 {{vdd}} {PUMP_FIRST_EDGE_S:.6g} 100p 100p 4.9n {PUMP_PERIOD_S:.6g})
 rref ref_source ref_clk 50
-vdiv_source div_source 0 pulse(0 1.45 {div_delay:.6g} 100p 100p 4.9n {PUMP_PERIOD_S:.6g})
+vdiv_source div_source 0 {divider_edges(lead_s)}
 rdiv div_source div_clk 50
 
 * DETECTOR, PUMP AND FILTER
@@ -288,26 +295,23 @@ wrdata {wave_file} {' '.join(PUMP_VECTORS)}
 """
 
 
-def cycle_windows():
-    # Windows start mid-cycle, between the pump's pulses, and end at the run's last mid-cycle point.
-    last = PUMP_FIRST_EDGE_S + (PUMP_CYCLES - 0.5) * PUMP_PERIOD_S
-    width = PUMP_WINDOW_CYCLES * PUMP_PERIOD_S
-    return [(last - 2 * width, last - width), (last - width, last)]
+def cycle_window(cycle):
+    # From mid-cycle to mid-cycle, between the pump's pulses
+    start = PUMP_FIRST_EDGE_S + (cycle - 0.5) * PUMP_PERIOD_S
+    return start, start + PUMP_PERIOD_S
 
 
-def charge_per_cycle(waves, window):
-    t_start, t_stop = window
-    current = waves["i(vhold)"]
-    return measure.window_mean(waves["time"], current, t_start, t_stop) * PUMP_PERIOD_S
+def charge_per_cycle(waves, cycle):
+    t_start, t_stop = cycle_window(cycle)
+    return measure.window_mean(waves["time"], waves["i(vhold)"], t_start, t_stop) * PUMP_PERIOD_S
 
 
-def pump_current(ahead, behind, lead_s=PUMP_LEAD_S):
-    # Reference ahead pushes charge into the filter and behind pulls it out. Icp is the slope of the
-    # charge per cycle over the lead, read in two windows, and the later counts if it agrees.
-    figures = []
-    for window in cycle_windows():
-        q_ahead, q_behind = charge_per_cycle(ahead, window), charge_per_cycle(behind, window)
-        figures.append((q_ahead - q_behind) / (2 * lead_s))
+def pump_current(waves, lead_s=PUMP_LEAD_S):
+    # Icp is the charge of a leading cycle less that of the lagging one after it, over twice the lead.
+    # The last two pairs are read, and the last counts if it agrees with the one before.
+    last = PUMP_CYCLES - 2 if PUMP_CYCLES % 2 == 0 else PUMP_CYCLES - 3
+    figures = [(charge_per_cycle(waves, first) - charge_per_cycle(waves, first + 1)) / (2 * lead_s)
+               for first in (last - 2, last)]
     earlier, later = figures
     if not later > 0:
         raise BenchError(f"the pump delivers {later * 1e6:.4g} uA, not a positive current, for a leading reference")
@@ -317,23 +321,20 @@ def pump_current(ahead, behind, lead_s=PUMP_LEAD_S):
 
 
 def dump_drift_v(waves):
-    # Dump node change over the last window, sampled mid-cycle
-    t_start, t_stop = cycle_windows()[1]
-    return float(np.interp(t_stop, waves["time"], waves["v(xcp.dump)"]) - np.interp(t_start, waves["time"], waves["v(xcp.dump)"]))
+    # Dump node change over the last two cycles, sampled mid-cycle
+    t_start = cycle_window(PUMP_CYCLES - 2)[0]
+    t_stop = cycle_window(PUMP_CYCLES - 1)[1]
+    dump = waves["v(xcp.dump)"]
+    return float(np.interp(t_stop, waves["time"], dump) - np.interp(t_start, waves["time"], dump))
 
 
 def measure_pump(setup, trim_code):
     results = {}
-    index = 0
-    for vctrl in VCTRL_POINTS_V:
-        runs = []
-        for lead in (PUMP_LEAD_S, -PUMP_LEAD_S):
-            name = PUMP_WAVES.format(index=index)
-            (path,) = simulate(setup, f"pump_{index}", pump_deck(setup, trim_code, vctrl, lead, name), [name])
-            runs.append(measure.read_waves(path, PUMP_VECTORS))
-            index += 1
-        drift = max(abs(dump_drift_v(waves)) for waves in runs)
-        results[vctrl] = (pump_current(*runs), drift)
+    for index, vctrl in enumerate(VCTRL_POINTS_V):
+        name = PUMP_WAVES.format(index=index)
+        (path,) = simulate(setup, f"pump_{index}", pump_deck(setup, trim_code, vctrl, name), [name])
+        waves = measure.read_waves(path, PUMP_VECTORS)
+        results[vctrl] = (pump_current(waves), dump_drift_v(waves))
     return results
 
 
@@ -372,23 +373,40 @@ def kvco_volts():
     return sorted(volts)
 
 
-def frequency_at(points, vctrl_v):
-    for volts, hertz in points:
-        if abs(volts - vctrl_v) < 1e-6:
-            return hertz
-    raise BenchError(f"no oscillator point at {vctrl_v:.3f} V among {[round(volts, 3) for volts, _ in points]}")
+def oscillator_points(setup):
+    # One run of the lock band through every level, read as (level asked, (vctrl reached, frequency))
+    band, _ = oscillator.find_band(setup, loop.OUTPUT_HZ)
+    volts = kvco_volts()
+    readings = oscillator.band_points(setup, band, volts)
+    if len(readings) != len(volts):
+        raise BenchError(f"{len(readings)} oscillator readings for {len(volts)} levels")
+    return band, list(zip(volts, readings))
+
+
+def reading_at(points, level_v):
+    for level, reading in points:
+        if abs(level - level_v) < 1e-6:
+            return reading
+    raise BenchError(f"no oscillator reading at {level_v:.3f} V among {[round(level, 3) for level, _ in points]}")
 
 
 def local_kvco(points, vctrl_v, step_v=KVCO_STEP_V):
-    low, high = frequency_at(points, vctrl_v - step_v), frequency_at(points, vctrl_v + step_v)
-    slope = (high - low) / (2 * step_v)
+    (v_low, f_low), (v_high, f_high) = reading_at(points, vctrl_v - step_v), reading_at(points, vctrl_v + step_v)
+    if not v_high - v_low > step_v:
+        raise BenchError(f"vctrl reached {v_low:.4f} and {v_high:.4f} V around {vctrl_v:.2f} V")
+    slope = (f_high - f_low) / (v_high - v_low)
     if not slope > 0:
-        raise BenchError(f"the oscillator does not tune up at {vctrl_v:.2f} V ({low / 1e9:.5f} to {high / 1e9:.5f} GHz)")
+        raise BenchError(f"the oscillator does not tune up at {vctrl_v:.2f} V ({f_low / 1e9:.5f} to {f_high / 1e9:.5f} GHz)")
     return slope
 
 
 def calibration_kvco(points):
-    kvco = loop.tap_kvco(frequency_at(points, loop.CAL_TAPS_V[0]), frequency_at(points, loop.CAL_TAPS_V[1]))
+    # Frequencies at exactly the two taps, interpolated between the readings, as the sequencer counts them
+    volts, hertz = (np.array(values) for values in zip(*sorted(reading for _, reading in points)))
+    low, high = loop.CAL_TAPS_V
+    if not (volts[0] <= low and high <= volts[-1]) or np.any(np.diff(volts) <= 0):
+        raise BenchError(f"oscillator readings from {volts[0]:.3f} to {volts[-1]:.3f} V do not span both taps in order")
+    kvco = loop.tap_kvco(float(np.interp(low, volts, hertz)), float(np.interp(high, volts, hertz)))
     if not kvco > 0:
         raise BenchError(f"the oscillator does not tune up between the taps ({kvco / 1e6:.4g} MHz/V)")
     return kvco
@@ -446,3 +464,56 @@ def write_parameters(path, case):
     Path(path).write_text(
         f"icp_ua = {case.icp_a * 1e6:.6g}\nkvco_mhz_per_v = {case.kvco_hz_per_v / 1e6:.6g}\n"
         f"r_kohm = {case.r_ohm / 1e3:.6g}\nc1_pf = {case.c1_f * 1e12:.6g}\nc2_pf = {case.c2_f * 1e12:.6g}\n")
+
+
+# BENCH
+
+def run(setup):
+    band, points = oscillator_points(setup)
+    kvco_average = calibration_kvco(points)
+    code = loop.trim_code(kvco_average)
+    kvco = {vctrl: local_kvco(points, vctrl) for vctrl in VCTRL_POINTS_V}
+
+    pump = measure_pump(setup, code)
+    filters = measure_filter(setup)
+    loops = operating_points(kvco, kvco_average, {vctrl: pump[vctrl][0] for vctrl in VCTRL_POINTS_V}, filters)
+    for name, case in loops.items():
+        write_parameters(setup.folder / f"loop_{name}.txt", case)
+
+    f_hz = ripple_frequencies()
+    transfer = supply_transfer(setup, f_hz)
+    ripple_loops = [loops[point_name(vctrl)] for vctrl in VCTRL_POINTS_V] + [budget_loop(filters)]
+    jitter, worst_jitter, worst_f = ripple_figures(ripple_loops, f_hz, transfer)
+
+    figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6), ("icp_trim", code)]
+    for vctrl in VCTRL_POINTS_V:
+        r, c1, c2, error = filters[vctrl]
+        name = point_name(vctrl)
+        figures += [
+            (f"icp_{name}_ua", pump[vctrl][0] * 1e6),
+            (f"dump_drift_{name}_mv", pump[vctrl][1] * 1e3),
+            (f"r_{name}_kohm", r / 1e3),
+            (f"c1_{name}_pf", c1 * 1e12),
+            (f"c2_{name}_pf", c2 * 1e12),
+            (f"filter_fit_error_{name}_pct", error * 100),
+        ]
+    centre = loops[point_name(VCTRL_POINTS_V[1])]
+    figures += [("zero_mhz", centre.zero_hz / 1e6), ("pole_mhz", centre.pole_hz / 1e6)]
+    figures += loop_figures(loops)
+    for f, transfer_value, value in zip(f_hz, transfer, jitter):
+        name = f"{f / 1e3:.0f}khz"
+        figures += [(f"supply_{name}_mhz_per_v", abs(transfer_value) / 1e6), (f"ripple_{name}_pp_ps", value * 1e12)]
+    figures += [("ripple_worst_mhz", worst_f / 1e6), ("ripple_jitter_pp_ps", worst_jitter * 1e12)]
+    return figures
+
+
+def main(environment):
+    try:
+        setup = setup_from_environment(environment)
+        figures = run(setup)
+        lines = figure_lines(figures + [("cpu_minutes", cpu_minutes())])
+    except (BenchError, loop.LoopError, measure.MeasureError, OSError) as error:
+        print(f"characterize model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -69,77 +69,103 @@ def test_garbled_filter_table(tmp_path, change, message):
 # PUMP CURRENT
 
 def pump_waves(lead_s, up_a, down_a, reset_s=0.2e-9, drift_a=0.0, step_s=1e-12):
-    # Up for the lead plus the reset pulse, down for the reset pulse, or the other way for a lagging reference
+    # Even cycles lead by lead_s and odd cycles lag by as much. Up rises on the reference edge and down
+    # on the divider edge, and both fall the reset time after the later of the two.
     period, first = model_bench.PUMP_PERIOD_S, model_bench.PUMP_FIRST_EDGE_S
     t = np.arange(0, first + model_bench.PUMP_CYCLES * period + step_s / 2, step_s)
-    since = (t - first) % period
-    cycle = np.floor((t - first) / period)
-    up_for = reset_s + max(lead_s, 0)
-    down_for = reset_s + max(-lead_s, 0)
-    current = np.where((t >= first) & (since < up_for), up_a + drift_a * cycle, 0.0)
-    current -= np.where((t >= first) & (since < down_for), down_a, 0.0)
+    cycle = np.floor((t - first) / period + 0.5)
+    reference = first + cycle * period
+    divider = reference + np.where(cycle % 2 == 0, lead_s, -lead_s)
+    end = np.maximum(reference, divider) + reset_s
+    started = cycle >= 0
+    current = np.where(started & (t >= reference) & (t < end), up_a + drift_a * cycle, 0.0)
+    current -= np.where(started & (t >= divider) & (t < end), down_a, 0.0)
     return {"time": t, "i(vhold)": current, "v(xcp.dump)": np.full(t.shape, 0.8)}
 
 
 def test_pump_current_is_the_mean_of_up_and_down():
-    lead = model_bench.PUMP_LEAD_S
-    ahead, behind = pump_waves(lead, 140e-6, 130e-6), pump_waves(-lead, 140e-6, 130e-6)
-    assert model_bench.pump_current(ahead, behind) == pytest.approx(135e-6, rel=2e-3)
-    assert model_bench.charge_per_cycle(ahead, model_bench.cycle_windows()[1]) == pytest.approx(
-        140e-6 * 1.2e-9 - 130e-6 * 0.2e-9, rel=2e-3)
+    waves = pump_waves(model_bench.PUMP_LEAD_S, 140e-6, 130e-6)
+    assert model_bench.pump_current(waves) == pytest.approx(135e-6, rel=2e-3)
+    assert model_bench.charge_per_cycle(waves, 4) == pytest.approx(140e-6 * 1.2e-9 - 130e-6 * 0.2e-9, rel=2e-3)
+    assert model_bench.charge_per_cycle(waves, 5) == pytest.approx(140e-6 * 0.2e-9 - 130e-6 * 1.2e-9, rel=2e-3)
 
 
-def test_pump_current_with_swapped_runs_fails():
-    lead = model_bench.PUMP_LEAD_S
+def test_pump_current_with_the_sign_swapped_fails():
     with pytest.raises(BenchError, match="not a positive current"):
-        model_bench.pump_current(pump_waves(-lead, 135e-6, 135e-6), pump_waves(lead, 135e-6, 135e-6))
+        model_bench.pump_current(pump_waves(-model_bench.PUMP_LEAD_S, 135e-6, 135e-6))
 
 
 def test_pump_current_still_moving_fails():
-    lead = model_bench.PUMP_LEAD_S
-    ahead = pump_waves(lead, 135e-6, 135e-6, drift_a=0.5e-6)
     with pytest.raises(BenchError, match="not settled"):
-        model_bench.pump_current(ahead, pump_waves(-lead, 135e-6, 135e-6))
+        model_bench.pump_current(pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, drift_a=1e-6))
 
 
 def test_pump_windows_lie_inside_the_run_and_between_pulses():
-    (a_start, a_stop), (b_start, b_stop) = model_bench.cycle_windows()
-    period = model_bench.PUMP_PERIOD_S
-    assert a_stop == pytest.approx(b_start)
-    assert b_stop <= model_bench.PUMP_FIRST_EDGE_S + model_bench.PUMP_CYCLES * period
-    for edge in (a_start, a_stop, b_stop):
-        assert ((edge - model_bench.PUMP_FIRST_EDGE_S) % period) == pytest.approx(period / 2)
+    period, first = model_bench.PUMP_PERIOD_S, model_bench.PUMP_FIRST_EDGE_S
+    for cycle in range(1, model_bench.PUMP_CYCLES):
+        start, stop = model_bench.cycle_window(cycle)
+        assert stop - start == pytest.approx(period)
+        assert start - (first + cycle * period) == pytest.approx(-period / 2)
+        assert stop <= first + model_bench.PUMP_CYCLES * period + 1e-15
+
+
+def test_divider_edges_alternate_around_the_reference():
+    text = model_bench.divider_edges(1e-9)
+    values = [float(value) for value in text[len("pwl("):-1].split()]
+    rises = values[2::8]
+    first, period = model_bench.PUMP_FIRST_EDGE_S, model_bench.PUMP_PERIOD_S
+    assert len(rises) == model_bench.PUMP_CYCLES
+    assert rises[0] == pytest.approx(first + 1e-9)
+    assert rises[1] == pytest.approx(first + period - 1e-9)
+    assert rises[2] == pytest.approx(first + 2 * period + 1e-9)
+    assert np.all(np.diff(values[::2]) >= 0)
+
+
+def test_dump_drift_reads_the_last_two_cycles():
+    waves = pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6)
+    waves["v(xcp.dump)"] = 0.8 + 1e-3 * waves["time"] / 1e-8
+    assert model_bench.dump_drift_v(waves) == pytest.approx(2e-3, rel=1e-6)
 
 
 # OSCILLATOR GAIN
 
-def tuning(volts, kvco_hz=80e6, bend_hz=30e6, centre_v=0.8):
-    return [(v, 2.793e9 + kvco_hz * (v - centre_v) + bend_hz * (v - centre_v) ** 2) for v in volts]
+def curve(v, kvco_hz=80e6, bend_hz=30e6, centre_v=0.8):
+    return 2.793e9 + kvco_hz * (v - centre_v) + bend_hz * (v - centre_v) ** 2
 
 
-def test_local_kvco_is_the_slope_at_each_point():
-    points = tuning(model_bench.kvco_volts())
+def tuning(levels, miss_v=0.0, **shape):
+    # The oscillator bench reads vctrl back, a little off the level asked for
+    return [(level, (level + miss_v, curve(level + miss_v, **shape))) for level in levels]
+
+
+@pytest.mark.parametrize("miss_v", [0.0, 0.004, -0.006])
+def test_local_kvco_is_the_slope_at_each_point(miss_v):
+    points = tuning(model_bench.kvco_volts(), miss_v)
     for vctrl in model_bench.VCTRL_POINTS_V:
-        assert model_bench.local_kvco(points, vctrl) == pytest.approx(80e6 + 2 * 30e6 * (vctrl - 0.8), rel=1e-9)
-    assert model_bench.local_kvco(points[::-1], 0.40) == pytest.approx(56e6, rel=1e-9)
+        expected = 80e6 + 2 * 30e6 * (vctrl + miss_v - 0.8)
+        assert model_bench.local_kvco(points, vctrl) == pytest.approx(expected, rel=1e-9)
+    assert model_bench.local_kvco(points[::-1], 0.40) == pytest.approx(56e6 + 60e6 * miss_v, rel=1e-9)
 
 
-def test_calibration_kvco_uses_the_taps():
-    points = tuning(model_bench.kvco_volts())
-    # Average slope of the curve between 0.55 and 1.05 V
-    assert model_bench.calibration_kvco(points) == pytest.approx(80e6 + 30e6 * (0.55 + 1.05 - 1.6), rel=1e-9)
+def test_calibration_kvco_is_the_average_between_the_taps():
+    # (f(1.05) - f(0.55)) / 0.5 of the quadratic, whatever vctrl the readings reached
+    expected = (curve(1.05) - curve(0.55)) / 0.5
+    for miss_v in (0.0, 0.01):
+        points = tuning(model_bench.kvco_volts(), miss_v, bend_hz=0)
+        assert model_bench.calibration_kvco(points) == pytest.approx(80e6, rel=1e-9)
+    assert model_bench.calibration_kvco(tuning(model_bench.kvco_volts())) == pytest.approx(expected, rel=2e-3)
 
 
-def test_kvco_points_cover_taps_and_both_sides():
+def test_kvco_levels_cover_taps_and_both_sides():
     volts = model_bench.kvco_volts()
     assert volts == sorted(volts)
     for needed in (0.35, 0.45, 0.55, 0.75, 0.85, 1.05, 1.15, 1.25):
         assert any(abs(v - needed) < 1e-9 for v in volts)
 
 
-def test_kvco_fails_on_missing_point_and_falling_tuning():
+def test_kvco_fails_on_missing_reading_and_falling_tuning():
     points = tuning([0.35, 0.55, 0.75, 0.85, 1.05])
-    with pytest.raises(BenchError, match="no oscillator point at 0.45"):
+    with pytest.raises(BenchError, match="no oscillator reading at 0.450"):
         model_bench.local_kvco(points, 0.40)
     falling = tuning(model_bench.kvco_volts(), kvco_hz=-80e6, bend_hz=0)
     with pytest.raises(BenchError, match="does not tune up"):
@@ -149,6 +175,27 @@ def test_kvco_fails_on_missing_point_and_falling_tuning():
     flat = tuning(model_bench.kvco_volts(), kvco_hz=0, bend_hz=0)
     with pytest.raises(BenchError):
         model_bench.local_kvco(flat, 0.80)
+
+
+def test_kvco_fails_when_vctrl_did_not_move_or_misses_a_tap():
+    stuck = [(level, (0.8, curve(level))) for level in model_bench.kvco_volts()]
+    with pytest.raises(BenchError, match="vctrl reached"):
+        model_bench.local_kvco(stuck, 0.80)
+    with pytest.raises(BenchError, match="span both taps"):
+        model_bench.calibration_kvco(tuning([0.60, 0.80, 1.00]))
+
+
+def test_oscillator_points_pair_levels_with_readings(monkeypatch):
+    monkeypatch.setattr(model_bench.oscillator, "find_band", lambda setup, target: (7, {7: target}))
+    monkeypatch.setattr(model_bench.oscillator, "band_points",
+                        lambda setup, band, volts: [(v + 0.002, curve(v + 0.002)) for v in volts])
+    band, points = model_bench.oscillator_points(None)
+    assert band == 7
+    assert [level for level, _ in points] == model_bench.kvco_volts()
+    assert points[0][1][0] == pytest.approx(0.352)
+    monkeypatch.setattr(model_bench.oscillator, "band_points", lambda setup, band, volts: [(0.8, 2.793e9)])
+    with pytest.raises(BenchError, match="readings"):
+        model_bench.oscillator_points(None)
 
 
 # LOOP FIGURES
