@@ -28,8 +28,9 @@ BUDGET_GAIN = 0.80           # the ripple budget reads the loop gain 20% low
 PUMP_LEAD_S = 1e-9           # reference ahead of and then behind the divided clock
 PUMP_PERIOD_S = 1 / loop.REFERENCE_HZ
 PUMP_FIRST_EDGE_S = 2e-9
-PUMP_CYCLES = 10
+PUMP_CYCLES = (10, 40)       # run lengths, the longer one only where the shorter has not settled
 PUMP_SETTLED = 0.003         # largest change of Icp between the last two pairs of cycles
+PUMP_DUMP_SETTLED_V = 1e-3   # largest dump node change over the last four cycles
 PUMP_STEP_S = 20e-12
 
 # FILTER FIT
@@ -218,23 +219,23 @@ PUMP_WAVES = "pump_{index}.txt"
 PUMP_VECTORS = ["i(vhold)", "v(xcp.dump)"]
 
 
-def divider_edges(lead_s):
+def divider_edges(lead_s, cycles):
     # The divided clock alternates behind and ahead of the reference by lead_s, so the dump node
     # carries no average current and one run gives both slopes.
     levels = ["0 0"]
-    for cycle in range(PUMP_CYCLES):
+    for cycle in range(cycles):
         rise = PUMP_FIRST_EDGE_S + cycle * PUMP_PERIOD_S + (lead_s if cycle % 2 == 0 else -lead_s)
         fall = rise + PUMP_PERIOD_S / 2
         levels.append(f"{rise:.6g} 0 {rise + 100e-12:.6g} 1.45 {fall:.6g} 1.45 {fall + 100e-12:.6g} 0")
     return "pwl(" + " ".join(levels) + ")"
 
 
-def pump_deck(setup, trim_code, vctrl_v, wave_file, lead_s=PUMP_LEAD_S):
+def pump_deck(setup, trim_code, vctrl_v, wave_file, cycles, lead_s=PUMP_LEAD_S):
     # Logic outputs are static levels through 1 kohm. The divided clock swings to vreg, as from the retimer.
     bits = {f"t{index}": (trim_code >> index) & 1 for index in range(4)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 1, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
-    stop = PUMP_FIRST_EDGE_S + PUMP_CYCLES * PUMP_PERIOD_S
+    stop = PUMP_FIRST_EDGE_S + cycles * PUMP_PERIOD_S
     return f"""Sigtide pump current at {setup.corner}
 {includes(setup)}
 
@@ -258,7 +259,7 @@ xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.
 * CLOCKS
 vref_source ref_source 0 pulse(0 {{vdd}} {PUMP_FIRST_EDGE_S:.6g} 100p 100p 4.9n {PUMP_PERIOD_S:.6g})
 rref ref_source ref_clk 50
-vdiv_source div_source 0 {divider_edges(lead_s)}
+vdiv_source div_source 0 {divider_edges(lead_s, cycles)}
 rdiv div_source div_clk 50
 
 * DETECTOR, PUMP AND FILTER
@@ -306,35 +307,46 @@ def charge_per_cycle(waves, cycle):
     return measure.window_mean(waves["time"], waves["i(vhold)"], t_start, t_stop) * PUMP_PERIOD_S
 
 
-def pump_current(waves, lead_s=PUMP_LEAD_S):
-    # Icp is the charge of a leading cycle less that of the lagging one after it, over twice the lead.
-    # The last two pairs are read, and the last counts if it agrees with the one before.
-    last = PUMP_CYCLES - 2 if PUMP_CYCLES % 2 == 0 else PUMP_CYCLES - 3
-    figures = [(charge_per_cycle(waves, first) - charge_per_cycle(waves, first + 1)) / (2 * lead_s)
-               for first in (last - 2, last)]
-    earlier, later = figures
-    if not later > 0:
-        raise BenchError(f"the pump delivers {later * 1e6:.4g} uA, not a positive current, for a leading reference")
-    if abs(later - earlier) > PUMP_SETTLED * later:
-        raise BenchError(f"the pump has not settled: {earlier * 1e6:.4g} then {later * 1e6:.4g} uA")
-    return later
+class PumpNotSettled(BenchError):
+    pass
 
 
-def dump_drift_v(waves):
-    # Dump node change over the last two cycles, sampled mid-cycle
-    t_start = cycle_window(PUMP_CYCLES - 2)[0]
-    t_stop = cycle_window(PUMP_CYCLES - 1)[1]
+def dump_drift_v(waves, cycles):
+    # Dump node change over the last four cycles, sampled mid-cycle
+    t_start = cycle_window(cycles - 4)[0]
+    t_stop = cycle_window(cycles - 1)[1]
     dump = waves["v(xcp.dump)"]
     return float(np.interp(t_stop, waves["time"], dump) - np.interp(t_start, waves["time"], dump))
+
+
+def pump_current(waves, cycles, lead_s=PUMP_LEAD_S):
+    # Icp is the charge of a leading cycle less that of the lagging one after it, over twice the lead.
+    # The last pair counts once the dump node has stopped and the pair before agrees with it.
+    last = cycles - 2 if cycles % 2 == 0 else cycles - 3
+    earlier, later = ((charge_per_cycle(waves, first) - charge_per_cycle(waves, first + 1)) / (2 * lead_s)
+                      for first in (last - 2, last))
+    if not later > 0:
+        raise BenchError(f"the pump delivers {later * 1e6:.4g} uA, not a positive current, for a leading reference")
+    drift = dump_drift_v(waves, cycles)
+    if abs(later - earlier) > PUMP_SETTLED * later or abs(drift) > PUMP_DUMP_SETTLED_V:
+        raise PumpNotSettled(f"the pump has not settled in {cycles} cycles: {earlier * 1e6:.4g} then "
+                             f"{later * 1e6:.4g} uA, dump node moving {drift * 1e3:.3g} mV")
+    return later, drift
 
 
 def measure_pump(setup, trim_code):
     results = {}
     for index, vctrl in enumerate(VCTRL_POINTS_V):
-        name = PUMP_WAVES.format(index=index)
-        (path,) = simulate(setup, f"pump_{index}", pump_deck(setup, trim_code, vctrl, name), [name])
-        waves = measure.read_waves(path, PUMP_VECTORS)
-        results[vctrl] = (pump_current(waves), dump_drift_v(waves))
+        for cycles in PUMP_CYCLES:
+            name = PUMP_WAVES.format(index=index)
+            deck = pump_deck(setup, trim_code, vctrl, name, cycles)
+            (path,) = simulate(setup, f"pump_{index}_{cycles}", deck, [name])
+            try:
+                results[vctrl] = (*pump_current(measure.read_waves(path, PUMP_VECTORS), cycles), cycles)
+                break
+            except PumpNotSettled:
+                if cycles == PUMP_CYCLES[-1]:
+                    raise
     return results
 
 
@@ -492,6 +504,7 @@ def run(setup):
         figures += [
             (f"icp_{name}_ua", pump[vctrl][0] * 1e6),
             (f"dump_drift_{name}_mv", pump[vctrl][1] * 1e3),
+            (f"pump_cycles_{name}", pump[vctrl][2]),
             (f"r_{name}_kohm", r / 1e3),
             (f"c1_{name}_pf", c1 * 1e12),
             (f"c2_{name}_pf", c2 * 1e12),

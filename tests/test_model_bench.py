@@ -68,11 +68,14 @@ def test_garbled_filter_table(tmp_path, change, message):
 
 # PUMP CURRENT
 
-def pump_waves(lead_s, up_a, down_a, reset_s=0.2e-9, drift_a=0.0, step_s=1e-12):
+CYCLES = model_bench.PUMP_CYCLES[0]
+
+
+def pump_waves(lead_s, up_a, down_a, cycles=CYCLES, reset_s=0.2e-9, drift_a=0.0, dump_v_per_s=0.0, step_s=1e-12):
     # Even cycles lead by lead_s and odd cycles lag by as much. Up rises on the reference edge and down
     # on the divider edge, and both fall the reset time after the later of the two.
     period, first = model_bench.PUMP_PERIOD_S, model_bench.PUMP_FIRST_EDGE_S
-    t = np.arange(0, first + model_bench.PUMP_CYCLES * period + step_s / 2, step_s)
+    t = np.arange(0, first + cycles * period + step_s / 2, step_s)
     cycle = np.floor((t - first) / period + 0.5)
     reference = first + cycle * period
     divider = reference + np.where(cycle % 2 == 0, lead_s, -lead_s)
@@ -80,51 +83,81 @@ def pump_waves(lead_s, up_a, down_a, reset_s=0.2e-9, drift_a=0.0, step_s=1e-12):
     started = cycle >= 0
     current = np.where(started & (t >= reference) & (t < end), up_a + drift_a * cycle, 0.0)
     current -= np.where(started & (t >= divider) & (t < end), down_a, 0.0)
-    return {"time": t, "i(vhold)": current, "v(xcp.dump)": np.full(t.shape, 0.8)}
+    return {"time": t, "i(vhold)": current, "v(xcp.dump)": 0.8 + dump_v_per_s * t}
 
 
 def test_pump_current_is_the_mean_of_up_and_down():
     waves = pump_waves(model_bench.PUMP_LEAD_S, 140e-6, 130e-6)
-    assert model_bench.pump_current(waves) == pytest.approx(135e-6, rel=2e-3)
+    icp, drift = model_bench.pump_current(waves, CYCLES)
+    assert icp == pytest.approx(135e-6, rel=2e-3)
+    assert drift == 0
     assert model_bench.charge_per_cycle(waves, 4) == pytest.approx(140e-6 * 1.2e-9 - 130e-6 * 0.2e-9, rel=2e-3)
     assert model_bench.charge_per_cycle(waves, 5) == pytest.approx(140e-6 * 0.2e-9 - 130e-6 * 1.2e-9, rel=2e-3)
 
 
 def test_pump_current_with_the_sign_swapped_fails():
     with pytest.raises(BenchError, match="not a positive current"):
-        model_bench.pump_current(pump_waves(-model_bench.PUMP_LEAD_S, 135e-6, 135e-6))
+        model_bench.pump_current(pump_waves(-model_bench.PUMP_LEAD_S, 135e-6, 135e-6), CYCLES)
 
 
 def test_pump_current_still_moving_fails():
-    with pytest.raises(BenchError, match="not settled"):
-        model_bench.pump_current(pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, drift_a=1e-6))
+    with pytest.raises(model_bench.PumpNotSettled, match="not settled"):
+        model_bench.pump_current(pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, drift_a=1e-6), CYCLES)
+    moving_dump = pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, dump_v_per_s=0.5e-3 / 10e-9)
+    with pytest.raises(model_bench.PumpNotSettled, match="dump node moving 2"):
+        model_bench.pump_current(moving_dump, CYCLES)
+
+
+def test_dump_drift_reads_the_last_four_cycles():
+    waves = pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, dump_v_per_s=0.1e-3 / 10e-9)
+    assert model_bench.dump_drift_v(waves, CYCLES) == pytest.approx(0.4e-3, rel=1e-6)
+
+
+def test_pump_falls_back_to_the_long_run_and_then_fails(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_simulate(setup, name, deck, outputs):
+        runs.append(name)
+        return [tmp_path / outputs[0]]
+
+    def fake_read(path, names):
+        cycles = int(runs[-1].rsplit("_", 1)[1])
+        settled = cycles == model_bench.PUMP_CYCLES[-1] and not failing
+        return pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, cycles=cycles, drift_a=0 if settled else 1e-6)
+
+    monkeypatch.setattr(model_bench, "simulate", fake_simulate)
+    monkeypatch.setattr(model_bench.measure, "read_waves", fake_read)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    setup = model_bench.Setup("tt", tmp_path, header, tmp_path / "cells.spice")
+    failing = False
+    results = model_bench.measure_pump(setup, 6)
+    assert runs == [f"pump_{index}_{cycles}" for index in range(3) for cycles in model_bench.PUMP_CYCLES]
+    assert all(value[0] == pytest.approx(135e-6, rel=2e-3) and value[2] == 40 for value in results.values())
+    failing = True
+    with pytest.raises(model_bench.PumpNotSettled):
+        model_bench.measure_pump(setup, 6)
 
 
 def test_pump_windows_lie_inside_the_run_and_between_pulses():
     period, first = model_bench.PUMP_PERIOD_S, model_bench.PUMP_FIRST_EDGE_S
-    for cycle in range(1, model_bench.PUMP_CYCLES):
+    for cycle in range(1, CYCLES):
         start, stop = model_bench.cycle_window(cycle)
         assert stop - start == pytest.approx(period)
         assert start - (first + cycle * period) == pytest.approx(-period / 2)
-        assert stop <= first + model_bench.PUMP_CYCLES * period + 1e-15
+        assert stop <= first + CYCLES * period + 1e-15
 
 
 def test_divider_edges_alternate_around_the_reference():
-    text = model_bench.divider_edges(1e-9)
+    text = model_bench.divider_edges(1e-9, CYCLES)
     values = [float(value) for value in text[len("pwl("):-1].split()]
     rises = values[2::8]
     first, period = model_bench.PUMP_FIRST_EDGE_S, model_bench.PUMP_PERIOD_S
-    assert len(rises) == model_bench.PUMP_CYCLES
+    assert len(rises) == CYCLES
     assert rises[0] == pytest.approx(first + 1e-9)
     assert rises[1] == pytest.approx(first + period - 1e-9)
     assert rises[2] == pytest.approx(first + 2 * period + 1e-9)
     assert np.all(np.diff(values[::2]) >= 0)
-
-
-def test_dump_drift_reads_the_last_two_cycles():
-    waves = pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6)
-    waves["v(xcp.dump)"] = 0.8 + 1e-3 * waves["time"] / 1e-8
-    assert model_bench.dump_drift_v(waves) == pytest.approx(2e-3, rel=1e-6)
 
 
 # OSCILLATOR GAIN
