@@ -154,6 +154,13 @@ def ripple_jitter_pp_s(loop, f_hz, transfer_hz_per_v, amplitude_v, output_hz=OUT
     return 2 * phase_rad / (2 * math.pi * output_hz)
 
 
+def delay_jitter_pp_s(delay_s_per_v, amplitude_v):
+    # An edge delay that follows the supply moves the output directly, outside the loop
+    if not (math.isfinite(delay_s_per_v) and amplitude_v > 0):
+        raise LoopError(f"delay sensitivity {delay_s_per_v!r} s/V or amplitude {amplitude_v!r} V is not usable")
+    return 2 * amplitude_v * abs(delay_s_per_v)
+
+
 def worst(values, keys):
     values = list(values)
     if not values or len(values) != len(keys):

@@ -12,6 +12,7 @@ import numpy as np
 import loop
 import measure
 import oscillator
+import supply
 from characterize import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -449,6 +450,14 @@ def ripple_frequencies():
     return np.logspace(math.log10(RIPPLE_LOW_HZ), math.log10(RIPPLE_HIGH_HZ), RIPPLE_POINTS)
 
 
+def supply_transfer(setup, f_hz):
+    # Open-loop avdd to frequency over every path, and the CML buffer's delay per volt of avdd
+    result = supply.transfer(setup, f_hz)
+    if not np.allclose(result.frequencies_hz, f_hz):
+        raise BenchError("the supply transfer came back at other frequencies")
+    return np.asarray(result.total), float(result.cml_delay_s_per_v)
+
+
 def ripple_figures(loops, f_hz, transfer_hz_per_v):
     # Worst over the loops at each frequency, then over frequency
     jitter = np.max([loop.ripple_jitter_pp_s(case, f_hz, transfer_hz_per_v, RIPPLE_AMPLITUDE_V) for case in loops], axis=0)
@@ -493,7 +502,7 @@ def run(setup):
         write_parameters(setup.folder / f"loop_{name}.txt", case)
 
     f_hz = ripple_frequencies()
-    transfer = supply_transfer(setup, f_hz)
+    transfer, cml_delay_s_per_v = supply_transfer(setup, f_hz)
     ripple_loops = [loops[point_name(vctrl)] for vctrl in VCTRL_POINTS_V] + [budget_loop(filters)]
     jitter, worst_jitter, worst_f = ripple_figures(ripple_loops, f_hz, transfer)
 
@@ -516,7 +525,10 @@ def run(setup):
     for f, transfer_value, value in zip(f_hz, transfer, jitter):
         name = f"{f / 1e3:.0f}khz"
         figures += [(f"supply_{name}_mhz_per_v", abs(transfer_value) / 1e6), (f"ripple_{name}_pp_ps", value * 1e12)]
-    figures += [("ripple_worst_mhz", worst_f / 1e6), ("ripple_jitter_pp_ps", worst_jitter * 1e12)]
+    # The CML buffer's share is printed beside the row, not in it.
+    cml_pp = loop.delay_jitter_pp_s(cml_delay_s_per_v, RIPPLE_AMPLITUDE_V)
+    figures += [("ripple_worst_mhz", worst_f / 1e6), ("ripple_jitter_pp_ps", worst_jitter * 1e12),
+                ("ripple_cml_pp_ps", cml_pp * 1e12), ("ripple_with_cml_pp_ps", (worst_jitter + cml_pp) * 1e12)]
     return figures
 
 

@@ -171,6 +171,14 @@ def test_ripple_rejects_bad_input():
         loop.ripple_jitter_pp_s(nominal, [1e6], [1e6], 0.0)
 
 
+def test_delay_jitter_is_twice_the_delay_swing():
+    # 3 ps/V at 20 mV amplitude swings the edge 60 fs each way
+    assert loop.delay_jitter_pp_s(3e-12, 0.02) == pytest.approx(120e-15)
+    assert loop.delay_jitter_pp_s(-3e-12, 0.02) == pytest.approx(120e-15)
+    with pytest.raises(LoopError):
+        loop.delay_jitter_pp_s(math.nan, 0.02)
+
+
 def test_worst_picks_the_largest_in_either_order():
     assert loop.worst([1.0, 3.0, 2.0], ["a", "b", "c"]) == (3.0, "b")
     assert loop.worst([2.0, 3.0, 1.0][::-1], ["c", "b", "a"]) == (3.0, "b")

@@ -270,6 +270,22 @@ def test_ripple_frequencies_span_the_row():
     assert np.allclose(np.diff(np.log(f)), np.log(f[1] / f[0]))
 
 
+def test_supply_transfer_checks_its_frequencies(monkeypatch):
+    f = model_bench.ripple_frequencies()
+
+    class Result:
+        frequencies_hz = f
+        total = np.full(f.shape, 0.5e6 + 0.2e6j)
+        cml_delay_s_per_v = -4e-12
+
+    monkeypatch.setattr(model_bench.supply, "transfer", lambda setup, frequencies: Result)
+    transfer, delay = model_bench.supply_transfer(None, f)
+    assert np.allclose(transfer, 0.5e6 + 0.2e6j) and delay == -4e-12
+    Result.frequencies_hz = f * 1.1
+    with pytest.raises(BenchError, match="other frequencies"):
+        model_bench.supply_transfer(None, f)
+
+
 def test_ripple_takes_the_worst_loop_and_frequency_in_either_order():
     f = model_bench.ripple_frequencies()
     transfer = np.full(f.shape, 0.7e6)
