@@ -133,7 +133,7 @@ def test_pump_falls_back_to_the_long_run_and_then_fails(monkeypatch, tmp_path):
     failing = False
     results = model_bench.measure_pump(setup, 6)
     assert runs == [f"pump_{index}_{cycles}" for index in range(3) for cycles in model_bench.PUMP_CYCLES]
-    assert all(value[0] == pytest.approx(135e-6, rel=2e-3) and value[2] == 40 for value in results.values())
+    assert all(value[0] == pytest.approx(135e-6, rel=2e-3) and value[2] == model_bench.PUMP_CYCLES[-1] for value in results.values())
     failing = True
     with pytest.raises(model_bench.PumpNotSettled):
         model_bench.measure_pump(setup, 6)
