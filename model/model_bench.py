@@ -44,6 +44,9 @@ RIPPLE_LOW_HZ = 100e3
 RIPPLE_HIGH_HZ = 50e6
 RIPPLE_POINTS = 24
 
+# The longest run, the pump's 30 cycles, takes about a CPU minute.
+RUN_TIMEOUT_S = 300
+
 LOG_ERROR = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|"
@@ -107,9 +110,12 @@ def simulate(setup, name, deck, outputs):
     deck_path.write_text(deck)
 
     environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    with log_path.open("w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        with log_path.open("w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment, timeout=RUN_TIMEOUT_S,
+                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck_path} ran over {RUN_TIMEOUT_S} s, see {log_path}") from None
     text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")

@@ -1,0 +1,39 @@
+# Linear loop model and its bench
+
+The model bench (`model/characterize.py model`) measures the loop's parameters on the transistor blocks at the corner it runs at, and model/loop.py turns them into the loop's bandwidth, phase margin and supply-ripple jitter. Under signoff every deck reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and outside it the headers in build/corners.
+
+## Loop equations
+
+The filter is R in series with C1, both in parallel with C2, so the zero is 1/(2 pi R C1) and the pole (C1 + C2)/(2 pi R C1 C2). The open-loop gain is
+
+    G(s) = Icp Kvco Z(s) / (N s)
+
+with Icp in A, Kvco in Hz/V and N = 27.93. Bandwidth is the highest frequency at which |G/(1 + G)| falls through 1/sqrt(2), and phase margin is 180 deg plus the phase of G where |G| falls through 1. Both are found on a log grid from 1 kHz to 10 GHz and refined by bisection. The nominal loop (135 uA, 80 MHz/V, 18 kohm, 28 pF, 3.1 pF) gives 1.00 MHz unity gain, 54.96 deg and 1.62 MHz, as the architecture's table has it.
+
+For supply ripple the oscillator's open-loop deviation S(f) per volt of avdd becomes a phase of S A / f radians, cut by the error transfer 1/(1 + G). At the output that is
+
+    J(f) = 2 S(f) A |1/(1 + G)| / (2 pi f f0)
+
+peak to peak, with A = 20 mV and f0 = 2.793 GHz.
+
+## Trim rule
+
+The sequencer counts the oscillator at the 0.55 V and 1.05 V taps and divides the difference by 0.5 V. It knows Icp only as 135 uA, so the trim factor is 80 MHz/V over the counted Kvco, rounded to the nearest 0.05 step and held inside 0.70 to 1.45 (codes 0 to 15). loop.trim_code holds this rule, and the model bench applies it to the Kvco it measures.
+
+## Measurements
+
+| parameter | how it is measured |
+|---|---|
+| lock band | oscillator.find_band, the band whose frequency at 0.80 V is nearest 2.793 GHz |
+| Kvco | one oscillator.band_points run of the lock band through 0.35 to 1.25 V. The local slope at 0.40, 0.80 and 1.20 V is taken between the readings 50 mV either side, over the vctrl that they reached. The calibration Kvco uses the frequencies at 0.55 and 1.05 V, interpolated between readings |
+| Icp | sigtide_pfd and sigtide_cp with sigtide_bias, sigtide_ldo and sigtide_vbias, the filter on the output, and the output held at 0.40, 0.80 and 1.20 V through 10 ohm. The divided clock alternates 1 ns behind and ahead of the reference, and Icp is the difference of the charges of the last two cycles over 2 ns (see the note on the pump current) |
+| R, C1, C2 | .ac of sigtide_loop_filter at 0.40, 0.80 and 1.20 V, fitted by linear least squares on the admittance. The fit must match the simulated impedance within 1% from 10 kHz to 100 MHz |
+| supply transfer | supply.transfer, the open-loop avdd-to-frequency transfer over every path, at 24 log-spaced frequencies from 100 kHz to 50 MHz |
+
+## Operating points
+
+Bandwidth and phase margin are printed under bandwidth_mhz and phase_margin_deg for five loops, and each value is held to the rows:
+- 0p40, 0p80 and 1p20 use the local Kvco, Icp and filter at that vctrl;
+- edge_0p40 and edge_1p20 use 0.7 times the calibration Kvco, a band edge whose local gain sits 30% under the average, with the pump and filter at that vctrl.
+
+The ripple jitter is the worst over frequency and over four loops: the three measured points and the budget's reading, 0.8 times 135 uA times 80 MHz/V with the filter at 0.80 V. The worst frequency and the figure at each frequency are printed as well. The CML buffer's delay per volt of avdd moves the output outside the loop, and its share (ripple_cml_pp_ps) and the sum with it (ripple_with_cml_pp_ps) are printed beside the row, not in it.
