@@ -313,3 +313,26 @@ def test_written_parameters_read_back(tmp_path):
     model_bench.write_parameters(tmp_path / "loop.txt", case)
     again = loop.read_parameters(tmp_path / "loop.txt")
     assert again.bandwidth_hz() == pytest.approx(case.bandwidth_hz(), rel=1e-5)
+
+
+# RUNS
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = "Broken deck\nx1 a 0 no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="ngspice"):
+        model_bench.simulate(setup, "broken", deck, ["none.txt"])
+
+
+def test_simulate_returns_its_outputs(tmp_path):
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = ("Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            "tran 1n 10n\nwrdata out.txt v(b)\n.endc\n.end\n")
+    (path,) = model_bench.simulate(setup, "divider", deck, ["out.txt"])
+    assert model_bench.measure.read_waves(path, ["v(b)"])["v(b)"][-1] == pytest.approx(0.5)
+
+
+def test_bench_exits_non_zero_without_a_header(tmp_path, capsys):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "absent.spice")}
+    assert model_bench.main(environment) == 1
+    assert "model header" in capsys.readouterr().err
