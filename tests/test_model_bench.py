@@ -336,3 +336,23 @@ def test_bench_exits_non_zero_without_a_header(tmp_path, capsys):
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "absent.spice")}
     assert model_bench.main(environment) == 1
     assert "model header" in capsys.readouterr().err
+
+
+def test_run_prints_every_row_figure(monkeypatch, tmp_path):
+    levels = model_bench.kvco_volts()
+    monkeypatch.setattr(model_bench, "oscillator_points", lambda setup: (7, [(v, (v, curve(v, bend_hz=0))) for v in levels]))
+    monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6, 1e-5, 10) for v in FILTERS})
+    monkeypatch.setattr(model_bench, "measure_filter", lambda setup: FILTERS)
+    monkeypatch.setattr(model_bench, "supply_transfer", lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12))
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    figures = model_bench.run(setup)
+    names = [name for name, _ in figures]
+    values = dict(figures)
+    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 5
+    assert names.count("ripple_jitter_pp_ps") == 1
+    assert len([name for name in names if name.startswith("ripple_") and name.endswith("khz_pp_ps")]) == 24
+    assert values["icp_trim"] == 6 and values["lock_band"] == 7
+    assert values["bandwidth_0p80_mhz"] == pytest.approx(1.62, abs=0.01)
+    assert values["ripple_cml_pp_ps"] == pytest.approx(0.2)
+    assert values["ripple_with_cml_pp_ps"] == pytest.approx(values["ripple_jitter_pp_ps"] + 0.2)
+    assert loop.read_parameters(tmp_path / "loop_edge_0p40.txt").kvco_hz_per_v == pytest.approx(56e6)
