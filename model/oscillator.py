@@ -1,0 +1,643 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import characterize
+import measure
+from characterize import BenchError, Setup
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENT_FILES = [ROOT / "circuits" / "sigtide_vco.spice", ROOT / "circuits" / "sigtide_mmd.spice"]
+
+# TUNING PLAN
+BANDS = 16
+VCTRL_RANGE_V = (0.40, 1.20)
+VCTRL_POINTS_V = tuple(0.40 + 0.80 * index / 6 for index in range(7))
+MAX_VCTRL_STEP_V = 0.80 / 6
+CAL_RATIO = 28               # divider during calibration
+TARGET_HZ = 2.793e9          # centre of the spread at ratio 27.93
+SPREAD_BAND_HZ = (2.75e9, 2.85e9)
+SPREAD_HZ = 14e6             # 0.5% down-spread
+COUNT_ERROR_HZ = 1.4e6       # one count of the 2048-cycle band comparison
+NOMINAL_STEP_HZ = 30e6
+
+# RUN
+MAX_STEP_S = 7e-12           # about 50 steps a cycle at 2.8 GHz
+START_S = 50e-9              # LDO recovery from the oscillator's start-up current
+SETTLE_S = 15e-9             # wait after each vctrl step
+READ_S = 3e-9                # read window, about 8 cycles
+EDGE_S = 100e-12
+VCTRL_SOURCE_OHM = 200
+LOGIC_OHM = 1e3
+
+# The gate bias filter of sigtide_vbias keeps the gate charge that each vctrl step moves, so vbias
+# climbs about 4 mV a step through a band. The source is set ahead by this much per volt of travel
+# until a band has been measured, then by what the last band needed.
+VBIAS_LEAD_PER_V = 0.042
+
+# SIDE RUNS
+FIXED_BAND = 8               # band of the drift and swing runs
+DRIFT_TEMPS_C = (-40.0, 125.0)
+SETTLE_CHECK_S = 45e-9       # long wait after one step, to measure the settling
+SETTLE_TOLERANCE_HZ = 0.1e6  # 1% of a 10 MHz step between points
+SETTLE_WINDOW_S = 1.5e-9
+PULL_OHM = 100e3             # draws about 8 uA from vcal_mid, so vreg rises about 35 mV
+PULL_SETTLE_S = 45e-9
+
+# EDGE DETECTION
+TANK_MIN_SWING_V = 0.1
+
+# OXIDE RATING
+OXIDE_MAX_V = 1.98
+
+SWITCH_NODES = [(f"on{bit}", f"left{bit}", f"right{bit}") for bit in range(4)]
+WAVES = "waves.txt"
+VECTORS = {
+    "tank_p": "v(tank_p)", "tank_n": "v(tank_n)", "vctrl": "v(vctrl)", "vbias": "v(vbias)", "vreg": "v(vreg)",
+    "gate_p": "v(xvco.xvaractor.gp)", "gate_n": "v(xvco.xvaractor.gn)", "out_p": "v(clk_out_p)",
+    "out_n": "v(clk_out_n)",
+} | {node: f"v(xvco.xbank.{node})" for nodes in SWITCH_NODES for node in nodes}
+
+
+@dataclass
+class Step:
+    band: int
+    vctrl_v: float           # level of the control source
+    start_s: float           # sources change here
+    read_start_s: float
+    read_stop_s: float
+    read: bool = True
+
+
+@dataclass
+class Reading:
+    band: int
+    vctrl_v: float           # static control voltage with the same gate-to-channel bias
+    frequency_hz: float
+    tank_amplitude_v: float
+    cml_swing_v: float       # single-ended peak to peak
+    vreg_v: float
+
+
+@dataclass
+class BandRun:
+    band: int
+    readings: list
+    varactor_oxide_v: float
+    varactor_gate_v: float
+    switch_stress_v: list = field(default_factory=list)
+
+
+# SCHEDULE
+
+def plan(requests, start_s=START_S, settle_s=SETTLE_S, read_s=READ_S):
+    """Lays (band, vctrl, read, wait) requests end to end. wait None is start_s first and settle_s after."""
+    steps = []
+    t = 0.0
+    for index, (band, vctrl_v, read, wait_s) in enumerate(requests):
+        if not 0 <= band < BANDS:
+            raise BenchError(f"band {band} is outside 0 to {BANDS - 1}")
+        if wait_s is None:
+            wait_s = start_s if index == 0 else settle_s
+        start = t
+        t += wait_s
+        steps.append(Step(band, float(vctrl_v), start, t, t + read_s, read))
+        t += read_s
+    if not steps:
+        raise BenchError("empty schedule")
+    return steps
+
+
+def walk(targets, lead_v=None):
+    """Source levels that reach every target from the first in steps no larger than MAX_VCTRL_STEP_V.
+    Returns (source level, index of the target or None) for each step."""
+    targets = [float(value) for value in targets]
+    if not targets or any(later <= earlier for earlier, later in zip(targets, targets[1:])):
+        raise BenchError(f"vctrl targets {targets} must rise")
+    if lead_v is None:
+        lead_v = [VBIAS_LEAD_PER_V * (value - targets[0]) for value in targets]
+    levels = []
+    for index, target in enumerate(targets):
+        if index:
+            gap = target - targets[index - 1]
+            count = math.ceil(gap / MAX_VCTRL_STEP_V - 1e-9)
+            for part in range(1, count):
+                between = targets[index - 1] + gap * part / count
+                lead = lead_v[index - 1] + (lead_v[index] - lead_v[index - 1]) * part / count
+                levels.append((between + lead, None))
+        levels.append((target + lead_v[index], index))
+    return levels
+
+
+def pwl(levels):
+    """PWL text of (time, level) changes with EDGE_S edges, starting at the first level."""
+    text = [f"0 {levels[0][1]}"]
+    previous = levels[0][1]
+    for time, level in levels[1:]:
+        if level == previous:
+            continue
+        text.append(f"{time:.6g} {previous} {time + EDGE_S:.6g} {level}")
+        previous = level
+    return "pwl(" + " ".join(text) + ")"
+
+
+# DECK
+
+def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=VECTORS, temperature_c=None, pull_s=None):
+    """The oscillator as it sits in the PLL, with its bias, LDO, gate bias and next stages, run through
+    the steps' band codes and control levels. pull_s draws current from vcal_mid from then on."""
+    changes = [(step.start_s, step) for step in steps]
+    vctrl = pwl([(time, f"{step.vctrl_v:.6g}") for time, step in changes])
+    band_sources = "\n".join(
+        f"vb{bit} b{bit}_source 0 " + pwl([(time, "{vdd}" if (step.band >> bit) & 1 else "0") for time, step in changes])
+        for bit in range(4))
+    band_inputs = "\n".join(f"rb{bit} b{bit}_source b{bit} {LOGIC_OHM:g}" for bit in range(4))
+    ratio = CAL_RATIO - 16
+    divider = "\n".join(f"rp{bit} {'logic_hi' if (ratio >> bit) & 1 else 'logic_lo'} p{bit} {LOGIC_OHM:g}"
+                        for bit in range(4))
+    parents = "\n".join(f".include {path}" for path in PARENT_FILES)
+    temperature = "" if temperature_c is None else f".temp {temperature_c:g}"
+    pull = "" if pull_s is None else (
+        "\n* VREG STEP\n* A resistor to ground from the LDO's feedback tap lifts vreg and leaves vbias alone.\n"
+        f"vpull pull_source 0 pwl(0 0.8 {pull_s:.6g} 0.8 {pull_s + EDGE_S:.6g} 0)\n"
+        f"rpull pull_source vcal_mid {PULL_OHM:g}\n")
+    stop_s = steps[-1].read_stop_s
+    saved = " ".join(vectors.values())
+    return f"""Sigtide oscillator at {setup.corner}
+.include {setup.header}
+.include {setup.netlist}
+{parents}
+{temperature}
+
+* SUPPLY
+vavdd avdd_source 0 {{vdd}}
+ravdd avdd_source avdd 50m
+
+* STATIC LOGIC LEVELS
+vlogic_hi logic_hi 0 {{vdd}}
+vlogic_lo logic_lo 0 0
+rldo_en logic_hi ldo_en {LOGIC_OHM:g}
+{divider}
+
+* BAND CODE
+{band_sources}
+{band_inputs}
+
+* CONTROL VOLTAGE
+* A stepped source through {VCTRL_SOURCE_OHM} ohm drives the loop filter.
+vctrl_source vctrl_source 0 {vctrl}
+rctrl vctrl_source vctrl {VCTRL_SOURCE_OHM}
+xlf vctrl 0 sigtide_loop_filter
+
+* BIAS AND REGULATOR
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
+xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
+xcp_bias ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pump's input diode
+{pull}
+* OSCILLATOR AND ITS LOADS
+xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+xcml avdd 0 tank_p tank_n ib_cml clk_out_p clk_out_n sigtide_cml
+cload_p clk_out_p 0 100f
+cload_n clk_out_n 0 100f
+xdivbuf avdd 0 tank_p tank_n mmd_clk sigtide_div_buffer
+xmmd avdd 0 mmd_clk p0 p1 p2 p3 mmd_out sigtide_mmd
+xretime vreg 0 tank_p tank_n mmd_out div_clk sigtide_div_retime
+
+* WIRE LOADS
+cw_tank_p tank_p 0 15f
+cw_tank_n tank_n 0 15f
+cw_vctrl vctrl 0 20f
+cw_vbias vbias 0 10f
+cw_mmd_clk mmd_clk 0 8f
+cw_mmd_out mmd_out 0 10f
+cw_div_clk div_clk 0 15f
+cw_vref vref 0 20f
+cw_vcal_lo vcal_lo 0 10f
+cw_vcal_mid vcal_mid 0 15f
+cw_vcal_hi vcal_hi 0 10f
+
+* START
+* The tank starts 10 mV apart, so the oscillator needs no noise to start.
+.ic v(tank_p)=0.715 v(tank_n)=0.705
+
+.option method=trap abstol=1e-9 klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {MAX_STEP_S:.3g} {stop_s:.6g} 0 {MAX_STEP_S:.3g}
+wrdata {wave_file} {saved}
+.endc
+.end
+"""
+
+
+# SETUP
+
+def setup_from_environment(environment):
+    corner = environment.get("SIGNOFF_CORNER", "tt")
+    if "SIGNOFF_DIR" in environment:
+        folder = Path(environment["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "dev" / "vco" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} does not exist")
+
+    header = Path(environment.get("SIGNOFF_HEADER", ROOT / "build" / "corners" / f"{corner}.spice"))
+    if not header.is_file():
+        raise BenchError(f"model header {header} does not exist")
+
+    if "SIGNOFF_NETLIST" in environment:
+        netlist = Path(environment["SIGNOFF_NETLIST"])
+    else:
+        netlist = folder / "cells.spice"
+        netlist.write_text(characterize.leaf_netlist(ROOT / "circuits"))
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} does not exist")
+    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve())
+
+
+# SIMULATION
+
+TEMPERATURE_LINE = re.compile(r"TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None):
+    deck = oscillator_deck(setup, steps, wave_file=WAVES, temperature_c=temperature_c, pull_s=pull_s)
+    waves = characterize.rename(characterize.simulate(setup, name, deck, WAVES, VECTORS), VECTORS)
+    if temperature_c is not None:
+        check_temperature((setup.folder / f"{name}.log").read_text(errors="replace"), temperature_c)
+    (setup.folder / WAVES).unlink(missing_ok=True)
+    return waves
+
+
+def check_temperature(log, temperature_c):
+    found = [float(value) for value in TEMPERATURE_LINE.findall(log)]
+    if not found:
+        raise BenchError("the log names no analysis temperature")
+    if any(abs(value - temperature_c) > 1e-6 for value in found):
+        raise BenchError(f"ngspice ran at {found[-1]:g} C, not {temperature_c:g} C")
+
+
+# MEASUREMENT
+
+def tank_edges(t, p, n):
+    difference = np.asarray(p, dtype=float) - np.asarray(n, dtype=float)
+    _, hysteresis = measure.logic_threshold(difference, TANK_MIN_SWING_V)
+    return measure.edge_times(t, difference, 0.0, rising=True, hysteresis=hysteresis)
+
+
+def window_frequency(t, p, n, t_start, t_stop):
+    t, p, n = (np.asarray(wave, dtype=float) for wave in (t, p, n))
+    keep = (t >= t_start - 1e-9) & (t <= t_stop + 1e-9)
+    edges = tank_edges(t[keep], p[keep], n[keep])
+    return 2.8e9 * (1 + 1e-6 * measure.freq_error_ppm(edges, t_start, t_stop, 2.8e9))
+
+
+def window_swing(t, v, t_start, t_stop):
+    """Peak to peak of v inside the window."""
+    t, v = measure._wave(t, v)
+    keep = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"fewer than two samples between {t_start:.4g} and {t_stop:.4g} s")
+    return float(v[keep].max() - v[keep].min())
+
+
+def read_step(waves, step, vbias_rest_v):
+    t = waves["time"]
+    start, stop = step.read_start_s, step.read_stop_s
+    vctrl = measure.window_mean(t, waves["vctrl"], start, stop)
+    vbias = measure.window_mean(t, waves["vbias"], start, stop)
+    amplitude = (window_swing(t, waves["tank_p"], start, stop) + window_swing(t, waves["tank_n"], start, stop)) / 4
+    return Reading(
+        band=step.band,
+        vctrl_v=vctrl - (vbias - vbias_rest_v),
+        frequency_hz=window_frequency(t, waves["tank_p"], waves["tank_n"], start, stop),
+        tank_amplitude_v=amplitude,
+        cml_swing_v=min(window_swing(t, waves["out_p"], start, stop), window_swing(t, waves["out_n"], start, stop)),
+        vreg_v=measure.window_mean(t, waves["vreg"], start, stop),
+    )
+
+
+def peak_difference(t, high, low, t_from):
+    """Largest |high - low| from t_from on. Either side can be a list of waves, taken pairwise with the other."""
+    t = np.asarray(t, dtype=float)
+    highs = high if isinstance(high, list) else [high]
+    lows = low if isinstance(low, list) else [low]
+    keep = t >= t_from
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"fewer than two samples after {t_from:.4g} s")
+    peak = 0.0
+    for one in highs:
+        for other in lows:
+            _, a, b = measure._wave(t, one, np.broadcast_to(np.asarray(other, dtype=float), t.shape))
+            peak = max(peak, float(np.max(np.abs(a[keep] - b[keep]))))
+    return peak
+
+
+def stress(waves, t_from):
+    t = waves["time"]
+    gates = [waves["gate_p"], waves["gate_n"]]
+    oxide = peak_difference(t, gates, waves["vctrl"], t_from)
+    gate = peak_difference(t, gates, np.zeros_like(t), t_from)
+    switches = [peak_difference(t, waves[on], [waves[left], waves[right], np.zeros_like(t)], t_from)
+                for on, left, right in SWITCH_NODES]
+    return oxide, gate, switches
+
+
+def kvco(points):
+    """Mean gain over the points' span, local gains between neighbours, and the largest deviation in %."""
+    volts, hertz = points_array(points, 3)
+    mean = (hertz[-1] - hertz[0]) / (volts[-1] - volts[0])
+    if mean <= 0:
+        raise measure.MeasureError(f"frequency does not rise over the band: mean gain {mean / 1e6:.4g} MHz/V")
+    local = np.diff(hertz) / np.diff(volts)
+    return mean, local, float(np.max(np.abs(local / mean - 1)) * 100)
+
+
+def points_array(points, minimum=2):
+    if len(points) < minimum:
+        raise measure.MeasureError(f"{len(points)} tuning points, {minimum} needed")
+    volts, hertz = (np.array(values, dtype=float) for values in zip(*points))
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+        raise measure.MeasureError("a tuning point is not finite")
+    if np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("tuning points are not in rising vctrl")
+    return volts, hertz
+
+
+def band_span(points):
+    _, hertz = points_array(points)
+    return float(hertz.min()), float(hertz.max())
+
+
+def check_bands(curves):
+    bands = sorted(curves)
+    if not bands or bands != list(range(bands[0], bands[0] + len(bands))) or len(bands) < 2:
+        raise measure.MeasureError(f"bands {bands} are not two or more adjacent codes")
+    return bands
+
+
+def overlaps(curves):
+    """Overlap of each band with the next code up, in Hz: top of the lower band less the bottom of the upper."""
+    bands = check_bands(curves)
+    return {(band, band + 1): band_span(curves[band])[1] - band_span(curves[band + 1])[0] for band in bands[:-1]}
+
+
+def spread_overlap(curves, window=SPREAD_BAND_HZ):
+    """Smallest overlap of adjacent bands that both reach into the window, or whose gap falls inside it."""
+    low, high = window
+    chosen = []
+    for (lower, upper), overlap in overlaps(curves).items():
+        lower_span, upper_span = band_span(curves[lower]), band_span(curves[upper])
+        both_in = all(span[1] >= low and span[0] <= high for span in (lower_span, upper_span))
+        gap_in = overlap < 0 and lower_span[1] < high and upper_span[0] > low
+        if both_in or gap_in:
+            chosen.append(overlap)
+    if not chosen:
+        raise measure.MeasureError(f"no adjacent bands reach into {low / 1e9:.4g} to {high / 1e9:.4g} GHz")
+    return min(chosen)
+
+
+def frequency_at(points, vctrl_v):
+    volts, hertz = points_array(points)
+    if not volts[0] - 1e-3 <= vctrl_v <= volts[-1] + 1e-3:
+        raise measure.MeasureError(f"vctrl {vctrl_v:.4g} V is outside the points, {volts[0]:.4g} to {volts[-1]:.4g} V")
+    return float(np.interp(vctrl_v, volts, hertz))
+
+
+def band_steps(curves, vctrl_v=0.80):
+    """Larger of the steps to each neighbouring band at vctrl_v, for every band."""
+    bands = check_bands(curves)
+    centre = {band: frequency_at(curves[band], vctrl_v) for band in bands}
+    steps = {}
+    for band in bands:
+        neighbours = [abs(centre[other] - centre[band]) for other in (band - 1, band + 1) if other in centre]
+        steps[band] = max(neighbours)
+    return steps
+
+
+def band_margins(curves, drift_hz):
+    """Range over the points less the band's need: its step, the spread and twice drift and count error."""
+    margins = {}
+    for band, step in band_steps(curves).items():
+        low, high = band_span(curves[band])
+        need = step + SPREAD_HZ + 2 * (abs(drift_hz) + COUNT_ERROR_HZ)
+        margins[band] = high - low - need
+    return margins
+
+
+def band_holding(centres, target_hz):
+    """Band whose frequency at 0.80 V is nearest the target, from {band: frequency at 0.80 V}."""
+    if not centres:
+        raise measure.MeasureError("no band frequencies to choose from")
+    if not all(math.isfinite(value) for value in centres.values()):
+        raise measure.MeasureError("a band frequency is not finite")
+    return min(sorted(centres), key=lambda band: abs(centres[band] - target_hz))
+
+
+def vctrl_for(points, target_hz):
+    """vctrl where the band reaches the target, by linear interpolation, or None outside its points."""
+    volts, hertz = points_array(points)
+    if np.any(np.diff(hertz) <= 0) or not hertz[0] <= target_hz <= hertz[-1]:
+        return None
+    return float(np.interp(target_hz, hertz, volts))
+
+
+def settle_time(times, frequencies, step_s, tolerance_hz=SETTLE_TOLERANCE_HZ):
+    """Time after step_s from which every reading stays within tolerance of the last one."""
+    times, frequencies = np.asarray(times, dtype=float), np.asarray(frequencies, dtype=float)
+    if times.size < 3 or times.shape != frequencies.shape or not np.all(np.isfinite(frequencies)):
+        raise measure.MeasureError("settling needs three or more finite readings")
+    if np.any(np.diff(times) <= 0) or times[0] <= step_s:
+        raise measure.MeasureError("settling readings must follow the step in rising time")
+    outside = np.flatnonzero(np.abs(frequencies - frequencies[-1]) > tolerance_hz)
+    if outside.size and outside[-1] >= times.size - 2:
+        raise measure.MeasureError("the frequency had not settled by the end of the run")
+    return float((times[outside[-1] + 1] if outside.size else times[0]) - step_s)
+
+
+def swing_sensitivity(before, after):
+    """Frequency change per volt of single-ended tank amplitude between two readings."""
+    change = after.tank_amplitude_v - before.tank_amplitude_v
+    if abs(change) < 1e-3:
+        raise measure.MeasureError(f"the swing moved only {change * 1e3:.3g} mV")
+    return (after.frequency_hz - before.frequency_hz) / change
+
+
+# RUNS
+
+def run_band(setup, band, targets=VCTRL_POINTS_V, lead_v=None, name=None):
+    levels = walk(targets, lead_v)
+    steps = plan([(band, level, index is not None, None) for level, index in levels])
+    waves = run_steps(setup, name or f"band{band}", steps)
+    vbias_rest = float(waves["vbias"][0])
+    readings = [read_step(waves, step, vbias_rest) for step in steps if step.read]
+    oxide, gate, switches = stress(waves, steps[0].read_start_s)
+    return BandRun(band, readings, oxide, gate, switches)
+
+
+def band_points(setup, band, vctrl_values):
+    """(vctrl, frequency) of one band at the setup's corner, read at each of the rising vctrl values."""
+    run = run_band(setup, band, vctrl_values, name=f"points_band{band}")
+    return [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings]
+
+
+def find_band(setup, target_hz=TARGET_HZ, first_band=FIXED_BAND, probes=6):
+    """Band holding the target nearest vctrl 0.80 V, found from single-point runs at 0.80 V."""
+    centres = {}
+    band = first_band
+    for _ in range(probes):
+        if band not in centres:
+            centres[band] = band_points(setup, band, [0.80])[0][1]
+        nearest = band_holding(centres, target_hz)
+        below = [other for other in centres if centres[other] <= target_hz]
+        above = [other for other in centres if centres[other] >= target_hz]
+        if below and above and max(below) + 1 >= min(above):
+            return nearest, centres
+        if nearest in (0, BANDS - 1) and (centres[nearest] > target_hz) == (nearest == 0):
+            return nearest, centres
+        move = round((target_hz - centres[nearest]) / NOMINAL_STEP_HZ) or (1 if target_hz > centres[nearest] else -1)
+        band = min(BANDS - 1, max(0, nearest + move))
+        while band in centres:
+            band += 1 if target_hz > centres[nearest] else -1
+            if not 0 <= band < BANDS:
+                return nearest, centres
+    raise BenchError(f"no band brackets {target_hz / 1e9:.4g} GHz after {probes} runs (bands {sorted(centres)})")
+
+
+def settle_run(setup, band=FIXED_BAND):
+    """Long wait after one vctrl step, then a vreg step, in one band at 0.80 V."""
+    before, target = VCTRL_POINTS_V[2], VCTRL_POINTS_V[3]
+    steps = plan([(band, before, True, None), (band, target, True, SETTLE_CHECK_S),
+                  (band, target, True, PULL_SETTLE_S)])
+    waves = run_steps(setup, "settle", steps, pull_s=steps[2].start_s)
+    t = waves["time"]
+
+    # Frequency in short windows from the step to the end of the long wait
+    step = steps[1]
+    times, frequencies = [], []
+    window = step.start_s + EDGE_S
+    while window + SETTLE_WINDOW_S <= step.read_stop_s + 1e-15:
+        frequencies.append(window_frequency(t, waves["tank_p"], waves["tank_n"], window, window + SETTLE_WINDOW_S))
+        times.append(window + SETTLE_WINDOW_S)
+        window += SETTLE_WINDOW_S
+    settle = settle_time(times, frequencies, step.start_s)
+
+    vbias_rest = float(waves["vbias"][0])
+    nominal, lifted = read_step(waves, steps[1], vbias_rest), read_step(waves, steps[2], vbias_rest)
+    return settle, nominal, lifted
+
+
+def drift(setup, band=FIXED_BAND):
+    frequencies = []
+    for temperature in DRIFT_TEMPS_C:
+        steps = plan([(band, 0.80, True, None)])
+        name = f"drift_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
+        waves = run_steps(setup, name, steps, temperature_c=temperature)
+        frequencies.append(read_step(waves, steps[0], float(waves["vbias"][0])).frequency_hz)
+    return frequencies[1] - frequencies[0]
+
+
+# BENCH
+
+def run_bench(setup):
+    runs = {}
+    lead = None
+    for band in range(BANDS):
+        runs[band] = run_band(setup, band, VCTRL_POINTS_V, lead)
+        reached = [reading.vctrl_v for reading in runs[band].readings]
+        previous = lead or [VBIAS_LEAD_PER_V * (value - VCTRL_POINTS_V[0]) for value in VCTRL_POINTS_V]
+        lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
+    curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
+
+    settle, nominal, lifted = settle_run(setup)
+    temperature_drift = drift(setup)
+    return figures(runs, curves, settle, nominal, lifted, temperature_drift)
+
+
+def figures(runs, curves, settle_s, nominal, lifted, drift_hz):
+    out = {}
+    out["f_low_ghz"] = band_span(curves[0])[0] / 1e9
+    out["f_high_ghz"] = band_span(curves[BANDS - 1])[1] / 1e9
+    out["overlap_mhz"] = spread_overlap(curves) / 1e6
+    deviations = {band: kvco(points) for band, points in curves.items()}
+    out["kvco_dev_pct"] = max(deviation for _, _, deviation in deviations.values())
+
+    # Settling and reach of the points
+    out["settle_ns"] = settle_s * 1e9
+    out["wait_ns"] = SETTLE_S * 1e9
+    every = [reading for run in runs.values() for reading in run.readings]
+    out["vctrl_low_v"] = min(reading.vctrl_v for reading in every)
+    out["vctrl_high_v"] = max(reading.vctrl_v for reading in every)
+
+    # Bands
+    for (lower, upper), overlap in overlaps(curves).items():
+        out[f"overlap_b{lower}_b{upper}_mhz"] = overlap / 1e6
+    for band, (mean, _, deviation) in deviations.items():
+        out[f"kvco_b{band}_mhz_per_v"] = mean / 1e6
+        out[f"kvco_dev_b{band}_pct"] = deviation
+    centres = {band: frequency_at(points, 0.80) for band, points in curves.items()}
+    lock = band_holding(centres, TARGET_HZ)
+    out["lock_band"] = lock
+    lock_vctrl = vctrl_for(curves[lock], TARGET_HZ)
+    if lock_vctrl is not None:
+        out["lock_vctrl_v"] = lock_vctrl
+
+    # Drift and band placement
+    out["drift_mhz"] = drift_hz / 1e6
+    margins = band_margins(curves, drift_hz)
+    for band, margin in margins.items():
+        out[f"band_margin_b{band}_mhz"] = margin / 1e6
+    out["band_margin_mhz"] = min(margins.values()) / 1e6
+
+    # Stress
+    out["varactor_oxide_v"] = max(run.varactor_oxide_v for run in runs.values())
+    out["varactor_gate_peak_v"] = max(run.varactor_gate_v for run in runs.values())
+    for bit in range(4):
+        out[f"switch{bit}_stress_v"] = max(run.switch_stress_v[bit] for run in runs.values())
+    out["switch_stress_v"] = max(out[f"switch{bit}_stress_v"] for bit in range(4))
+
+    # Swing
+    out["tank_amp_min_v"] = min(reading.tank_amplitude_v for reading in every)
+    out["tank_amp_max_v"] = max(reading.tank_amplitude_v for reading in every)
+    out["cml_swing_min_v"] = min(reading.cml_swing_v for reading in every)
+    out["cml_swing_max_v"] = max(reading.cml_swing_v for reading in every)
+    out["vreg_step_mv"] = (lifted.vreg_v - nominal.vreg_v) * 1e3
+    out["swing_step_mv"] = (lifted.tank_amplitude_v - nominal.tank_amplitude_v) * 1e3
+    out["swing_to_freq_mhz_per_v"] = swing_sensitivity(nominal, lifted) / 1e6
+    return out
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Oscillator bench at one corner.")
+    parser.add_argument("bench", choices=["vco"])
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    options = parser.parse_args(arguments)
+    environment = dict(os.environ)
+    if options.corner:
+        environment.setdefault("SIGNOFF_CORNER", options.corner)
+    try:
+        setup = setup_from_environment(environment)
+        results = run_bench(setup)
+        lines = characterize.figure_lines({f"{name}": float(value) for name, value in results.items()}
+                                          | {"cpu_minutes": characterize.cpu_minutes()})
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"oscillator {options.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
