@@ -30,26 +30,29 @@ NOMINAL_STEP_HZ = 30e6
 
 # RUN
 MAX_STEP_S = 7e-12           # about 50 steps a cycle at 2.8 GHz
-START_S = 50e-9              # LDO recovery from the oscillator's start-up current
-SETTLE_S = 15e-9             # wait after each vctrl step
-READ_S = 3e-9                # read window, about 8 cycles
+START_S = 40e-9              # LDO recovery from the oscillator's start-up current
+WAIT_S = (12e-9, 20e-9)      # range of the wait after each vctrl step, set from the measured settling
+READ_S = 2.5e-9              # read window, about 7 cycles
 EDGE_S = 100e-12
 VCTRL_SOURCE_OHM = 200
 LOGIC_OHM = 1e3
 
 # The gate bias filter of sigtide_vbias keeps the gate charge that each vctrl step moves, so vbias
-# climbs about 4 mV a step through a band. The source is set ahead by this much per volt of travel
-# until a band has been measured, then by what the last band needed.
-VBIAS_LEAD_PER_V = 0.042
+# climbs about 4 mV a step through a band. The source is set ahead by this much per volt of travel.
+VBIAS_LEAD_PER_V = 0.04
+
+# The core's tail mirror gate takes a few hundred ns to recover from the start-up, and the frequency
+# creeps up meanwhile (about 0.02 MHz/ns at tt). A run held at one vctrl gives the creep against time
+# since the start, as a quadratic fit, and it is taken off every band's readings.
 
 # SIDE RUNS
-FIXED_BAND = 8               # band of the drift and swing runs
+FIXED_BAND = 8               # band of the held, settling, swing and drift runs
 DRIFT_TEMPS_C = (-40.0, 125.0)
-SETTLE_CHECK_S = 45e-9       # long wait after one step, to measure the settling
-SETTLE_TOLERANCE_HZ = 0.1e6  # 1% of a 10 MHz step between points
-SETTLE_WINDOW_S = 1.5e-9
+SETTLE_CHECK_S = 30e-9       # long wait after one step, to measure the settling
+SETTLE_SHARE = 0.05          # settled: gate-to-channel bias within this share of the step
+SETTLE_CYCLES = 4
 PULL_OHM = 100e3             # draws about 8 uA from vcal_mid, so vreg rises about 35 mV
-PULL_SETTLE_S = 45e-9
+PULL_SETTLE_S = 30e-9
 
 # EDGE DETECTION
 TANK_MIN_SWING_V = 0.1
@@ -80,7 +83,9 @@ class Step:
 class Reading:
     band: int
     vctrl_v: float           # static control voltage with the same gate-to-channel bias
+    time_s: float            # middle of the read window
     frequency_hz: float
+    gate_bias_v: float       # cycle mean of the varactor gates less vctrl
     tank_amplitude_v: float
     cml_swing_v: float       # single-ended peak to peak
     vreg_v: float
@@ -97,7 +102,7 @@ class BandRun:
 
 # SCHEDULE
 
-def plan(requests, start_s=START_S, settle_s=SETTLE_S, read_s=READ_S):
+def plan(requests, start_s=START_S, settle_s=WAIT_S[0], read_s=READ_S):
     """Lays (band, vctrl, read, wait) requests end to end. wait None is start_s first and settle_s after."""
     steps = []
     t = 0.0
@@ -150,7 +155,7 @@ def pwl(levels):
 
 # DECK
 
-def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=VECTORS, temperature_c=None, pull_s=None):
+def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None):
     """The oscillator as it sits in the PLL, with its bias, LDO, gate bias and next stages, run through
     the steps' band codes and control levels. pull_s draws current from vcal_mid from then on."""
     changes = [(step.start_s, step) for step in steps]
@@ -169,7 +174,7 @@ def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=VECTORS, temperatu
         f"vpull pull_source 0 pwl(0 0.8 {pull_s:.6g} 0.8 {pull_s + EDGE_S:.6g} 0)\n"
         f"rpull pull_source vcal_mid {PULL_OHM:g}\n")
     stop_s = steps[-1].read_stop_s
-    saved = " ".join(vectors.values())
+    saved = " ".join((vectors or VECTORS).values())
     return f"""Sigtide oscillator at {setup.corner}
 .include {setup.header}
 .include {setup.netlist}
@@ -272,9 +277,10 @@ def setup_from_environment(environment):
 TEMPERATURE_LINE = re.compile(r"TEMP\s*=\s*([-+0-9.eE]+)")
 
 
-def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None):
-    deck = oscillator_deck(setup, steps, wave_file=WAVES, temperature_c=temperature_c, pull_s=pull_s)
-    waves = characterize.rename(characterize.simulate(setup, name, deck, WAVES, VECTORS), VECTORS)
+def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None):
+    vectors = vectors or VECTORS
+    deck = oscillator_deck(setup, steps, wave_file=WAVES, vectors=vectors, temperature_c=temperature_c, pull_s=pull_s)
+    waves = characterize.rename(characterize.simulate(setup, name, deck, WAVES, vectors), vectors)
     if temperature_c is not None:
         check_temperature((setup.folder / f"{name}.log").read_text(errors="replace"), temperature_c)
     (setup.folder / WAVES).unlink(missing_ok=True)
@@ -313,16 +319,29 @@ def window_swing(t, v, t_start, t_stop):
     return float(v[keep].max() - v[keep].min())
 
 
+def cycle_mean(t, y, edges):
+    """Mean of y over the whole cycles between the first and last edge."""
+    if len(edges) < 2:
+        raise measure.MeasureError(f"{len(edges)} edges, two needed for a cycle mean")
+    return measure.window_mean(t, y, edges[0], edges[-1])
+
+
 def read_step(waves, step, vbias_rest_v):
+    """One reading. vctrl is given as the static control voltage that puts the same mean gate-to-channel
+    bias on the varactors with vbias at rest, which takes out what is left of the gate's settling."""
     t = waves["time"]
     start, stop = step.read_start_s, step.read_stop_s
-    vctrl = measure.window_mean(t, waves["vctrl"], start, stop)
-    vbias = measure.window_mean(t, waves["vbias"], start, stop)
+    keep = (t >= start) & (t <= stop)
+    edges = tank_edges(t[keep], waves["tank_p"][keep], waves["tank_n"][keep])
+    vctrl = cycle_mean(t, waves["vctrl"], edges)
+    gate = (cycle_mean(t, waves["gate_p"], edges) + cycle_mean(t, waves["gate_n"], edges)) / 2
     amplitude = (window_swing(t, waves["tank_p"], start, stop) + window_swing(t, waves["tank_n"], start, stop)) / 4
     return Reading(
         band=step.band,
-        vctrl_v=vctrl - (vbias - vbias_rest_v),
+        vctrl_v=vbias_rest_v - (gate - vctrl),
+        time_s=(start + stop) / 2,
         frequency_hz=window_frequency(t, waves["tank_p"], waves["tank_n"], start, stop),
+        gate_bias_v=gate - vctrl,
         tank_amplitude_v=amplitude,
         cml_swing_v=min(window_swing(t, waves["out_p"], start, stop), window_swing(t, waves["out_n"], start, stop)),
         vreg_v=measure.window_mean(t, waves["vreg"], start, stop),
@@ -454,17 +473,32 @@ def vctrl_for(points, target_hz):
     return float(np.interp(target_hz, hertz, volts))
 
 
-def settle_time(times, frequencies, step_s, tolerance_hz=SETTLE_TOLERANCE_HZ):
+def settle_time(times, values, step_s, tolerance):
     """Time after step_s from which every reading stays within tolerance of the last one."""
-    times, frequencies = np.asarray(times, dtype=float), np.asarray(frequencies, dtype=float)
-    if times.size < 3 or times.shape != frequencies.shape or not np.all(np.isfinite(frequencies)):
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 3 or times.shape != values.shape or not np.all(np.isfinite(values)):
         raise measure.MeasureError("settling needs three or more finite readings")
     if np.any(np.diff(times) <= 0) or times[0] <= step_s:
         raise measure.MeasureError("settling readings must follow the step in rising time")
-    outside = np.flatnonzero(np.abs(frequencies - frequencies[-1]) > tolerance_hz)
+    outside = np.flatnonzero(np.abs(values - values[-1]) > tolerance)
     if outside.size and outside[-1] >= times.size - 2:
-        raise measure.MeasureError("the frequency had not settled by the end of the run")
+        raise measure.MeasureError("the reading had not settled by the end of the run")
     return float((times[outside[-1] + 1] if outside.size else times[0]) - step_s)
+
+
+def gate_settling(waves, step_before, step, cycles=SETTLE_CYCLES, share=SETTLE_SHARE):
+    """Settling time of the cycle-mean gate-to-channel bias after the step, to share of its change."""
+    t = waves["time"]
+    edges = tank_edges(t, waves["tank_p"], waves["tank_n"])
+    edges = edges[(edges >= step.start_s) & (edges <= step.read_stop_s)]
+    times, values = [], []
+    for first in range(0, edges.size - cycles, cycles):
+        group = edges[first:first + cycles + 1]
+        gate = (cycle_mean(t, waves["gate_p"], group) + cycle_mean(t, waves["gate_n"], group)) / 2
+        values.append(gate - cycle_mean(t, waves["vctrl"], group))
+        times.append(group[-1])
+    before = read_step(waves, step_before, 0.0).gate_bias_v
+    return settle_time(times, values, step.start_s, share * abs(values[-1] - before))
 
 
 def swing_sensitivity(before, after):
@@ -477,9 +511,14 @@ def swing_sensitivity(before, after):
 
 # RUNS
 
-def run_band(setup, band, targets=VCTRL_POINTS_V, lead_v=None, name=None):
+def band_requests(band, targets, lead_v=None, hold_v=None):
+    """Requests of a band run, or of a run on the same schedule held at hold_v."""
     levels = walk(targets, lead_v)
-    steps = plan([(band, level, index is not None, None) for level, index in levels])
+    return [(band, level if hold_v is None else hold_v, index is not None, None) for level, index in levels]
+
+
+def run_band(setup, band, targets=VCTRL_POINTS_V, lead_v=None, wait_s=WAIT_S[0], name=None):
+    steps = plan(band_requests(band, targets, lead_v), settle_s=wait_s)
     waves = run_steps(setup, name or f"band{band}", steps)
     vbias_rest = float(waves["vbias"][0])
     readings = [read_step(waves, step, vbias_rest) for step in steps if step.read]
@@ -487,9 +526,49 @@ def run_band(setup, band, targets=VCTRL_POINTS_V, lead_v=None, name=None):
     return BandRun(band, readings, oxide, gate, switches)
 
 
-def band_points(setup, band, vctrl_values):
+def held_run(setup, band, hold_v, hold_s, extra=(), pull=False, name="held"):
+    """Creep against time from a run held at hold_v for hold_s, read in back-to-back windows. Extra
+    requests follow, and pull lifts vreg at the last of them."""
+    count = max(3, math.ceil((hold_s - START_S) / READ_S))
+    requests = [(band, hold_v, True, None)] + [(band, hold_v, True, 0.0)] * (count - 1) + list(extra)
+    steps = plan(requests)
+    waves = run_steps(setup, name, steps, pull_s=steps[-1].start_s if pull else None)
+    held = [read_step(waves, step, 0.0) for step in steps[:count]]
+    return creep_fit([reading.time_s for reading in held], [reading.frequency_hz for reading in held]), waves, steps
+
+
+def creep_fit(times, frequencies):
+    """Quadratic through the held readings, as the frequency change since the first of them."""
+    times, frequencies = np.asarray(times, dtype=float), np.asarray(frequencies, dtype=float)
+    if times.size < 3 or times.shape != frequencies.shape or not np.all(np.isfinite(frequencies)):
+        raise measure.MeasureError("the creep fit needs three or more finite readings")
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("held readings are not in rising time")
+    fit = np.polynomial.Polynomial.fit(times, frequencies, 2)
+    first, last = times[0], times[-1]
+
+    def creep(t):
+        if not first - 1e-12 <= t <= last + 1e-12:
+            raise measure.MeasureError(f"{t:.4g} s is outside the held run, {first:.4g} to {last:.4g} s")
+        return float(fit(t) - fit(first))
+    return creep
+
+
+def take_creep(run, creep):
+    for reading in run.readings:
+        reading.frequency_hz -= creep(reading.time_s)
+    return run
+
+
+def schedule_length(targets, wait_s):
+    return plan(band_requests(0, targets), settle_s=wait_s)[-1].read_stop_s
+
+
+def band_points(setup, band, vctrl_values, wait_s=WAIT_S[1]):
     """(vctrl, frequency) of one band at the setup's corner, read at each of the rising vctrl values."""
-    run = run_band(setup, band, vctrl_values, name=f"points_band{band}")
+    hold = (vctrl_values[0] + vctrl_values[-1]) / 2
+    creep, _, _ = held_run(setup, band, hold, schedule_length(vctrl_values, wait_s), name=f"held_band{band}")
+    run = take_creep(run_band(setup, band, vctrl_values, wait_s=wait_s, name=f"points_band{band}"), creep)
     return [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings]
 
 
@@ -499,7 +578,8 @@ def find_band(setup, target_hz=TARGET_HZ, first_band=FIXED_BAND, probes=6):
     band = first_band
     for _ in range(probes):
         if band not in centres:
-            centres[band] = band_points(setup, band, [0.80])[0][1]
+            run = run_band(setup, band, [0.80], name=f"find_band{band}")
+            centres[band] = run.readings[0].frequency_hz
         nearest = band_holding(centres, target_hz)
         below = [other for other in centres if centres[other] <= target_hz]
         above = [other for other in centres if centres[other] >= target_hz]
@@ -516,27 +596,21 @@ def find_band(setup, target_hz=TARGET_HZ, first_band=FIXED_BAND, probes=6):
     raise BenchError(f"no band brackets {target_hz / 1e9:.4g} GHz after {probes} runs (bands {sorted(centres)})")
 
 
-def settle_run(setup, band=FIXED_BAND):
-    """Long wait after one vctrl step, then a vreg step, in one band at 0.80 V."""
-    before, target = VCTRL_POINTS_V[2], VCTRL_POINTS_V[3]
-    steps = plan([(band, before, True, None), (band, target, True, SETTLE_CHECK_S),
-                  (band, target, True, PULL_SETTLE_S)])
-    waves = run_steps(setup, "settle", steps, pull_s=steps[2].start_s)
-    t = waves["time"]
+def reference_run(setup, band=FIXED_BAND):
+    """Held run for the creep, then one vctrl step with a long wait, then a vreg step."""
+    hold, target = VCTRL_POINTS_V[3], VCTRL_POINTS_V[4]
+    extra = [(band, target, True, SETTLE_CHECK_S), (band, target, True, PULL_SETTLE_S)]
+    creep, waves, steps = held_run(setup, band, hold, schedule_length(VCTRL_POINTS_V, WAIT_S[1]), extra, pull=True)
+    before, step, lifted = steps[-3], steps[-2], steps[-1]
+    settle = gate_settling(waves, before, step)
 
-    # Frequency in short windows from the step to the end of the long wait
-    step = steps[1]
-    times, frequencies = [], []
-    window = step.start_s + EDGE_S
-    while window + SETTLE_WINDOW_S <= step.read_stop_s + 1e-15:
-        frequencies.append(window_frequency(t, waves["tank_p"], waves["tank_n"], window, window + SETTLE_WINDOW_S))
-        times.append(window + SETTLE_WINDOW_S)
-        window += SETTLE_WINDOW_S
-    settle = settle_time(times, frequencies, step.start_s)
-
+    # The creep goes on through the vreg step, so it is taken off at the rate of the last held reads.
     vbias_rest = float(waves["vbias"][0])
-    nominal, lifted = read_step(waves, steps[1], vbias_rest), read_step(waves, steps[2], vbias_rest)
-    return settle, nominal, lifted
+    nominal, lifted_reading = read_step(waves, step, vbias_rest), read_step(waves, lifted, vbias_rest)
+    middle = (before.read_start_s + before.read_stop_s) / 2
+    rate = (creep(middle) - creep(middle - 10e-9)) / 10e-9
+    lifted_reading.frequency_hz -= rate * (lifted_reading.time_s - nominal.time_s)
+    return creep, settle, nominal, lifted_reading
 
 
 def drift(setup, band=FIXED_BAND):
@@ -552,21 +626,26 @@ def drift(setup, band=FIXED_BAND):
 # BENCH
 
 def run_bench(setup):
+    creep, settle, nominal, lifted = reference_run(setup)
+    wait = max(WAIT_S[0], math.ceil(settle / 0.5e-9) * 0.5e-9)
+    if wait > WAIT_S[1]:
+        raise BenchError(f"the gate bias settles in {settle * 1e9:.3g} ns, longer than the {WAIT_S[1] * 1e9:.3g} ns allowed")
+
     runs = {}
     lead = None
     for band in range(BANDS):
-        runs[band] = run_band(setup, band, VCTRL_POINTS_V, lead)
+        runs[band] = take_creep(run_band(setup, band, VCTRL_POINTS_V, lead, wait), creep)
         reached = [reading.vctrl_v for reading in runs[band].readings]
         previous = lead or [VBIAS_LEAD_PER_V * (value - VCTRL_POINTS_V[0]) for value in VCTRL_POINTS_V]
         lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
     curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
 
-    settle, nominal, lifted = settle_run(setup)
     temperature_drift = drift(setup)
-    return figures(runs, curves, settle, nominal, lifted, temperature_drift)
+    last = max(reading.time_s for run in runs.values() for reading in run.readings)
+    return figures(runs, curves, settle, wait, creep(last), nominal, lifted, temperature_drift)
 
 
-def figures(runs, curves, settle_s, nominal, lifted, drift_hz):
+def figures(runs, curves, settle_s, wait_s, creep_hz, nominal, lifted, drift_hz):
     out = {}
     out["f_low_ghz"] = band_span(curves[0])[0] / 1e9
     out["f_high_ghz"] = band_span(curves[BANDS - 1])[1] / 1e9
@@ -576,7 +655,8 @@ def figures(runs, curves, settle_s, nominal, lifted, drift_hz):
 
     # Settling and reach of the points
     out["settle_ns"] = settle_s * 1e9
-    out["wait_ns"] = SETTLE_S * 1e9
+    out["wait_ns"] = wait_s * 1e9
+    out["creep_mhz"] = creep_hz / 1e6
     every = [reading for run in runs.values() for reading in run.readings]
     out["vctrl_low_v"] = min(reading.vctrl_v for reading in every)
     out["vctrl_high_v"] = max(reading.vctrl_v for reading in every)
