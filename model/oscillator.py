@@ -54,6 +54,11 @@ SETTLE_CYCLES = 4
 PULL_OHM = 100e3             # draws about 8 uA from vcal_mid, so vreg rises about 35 mV
 PULL_SETTLE_S = 30e-9
 
+# At tt and -40 C the operating point fails (gmin and source stepping both fail, and the transient
+# operating point had not converged after 6 CPU minutes). 1 Tohm from every node to ground lets it
+# converge, and both drift runs carry it so that they differ in temperature only.
+SHUNT_OHM = 1e12
+
 # EDGE DETECTION
 TANK_MIN_SWING_V = 0.1
 
@@ -155,7 +160,7 @@ def pwl(levels):
 
 # DECK
 
-def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None):
+def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=False):
     """The oscillator as it sits in the PLL, with its bias, LDO, gate bias and next stages, run through
     the steps' band codes and control levels. pull_s draws current from vcal_mid from then on."""
     changes = [(step.start_s, step) for step in steps]
@@ -169,11 +174,12 @@ def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_
                         for bit in range(4))
     parents = "\n".join(f".include {path}" for path in PARENT_FILES)
     temperature = "" if temperature_c is None else f".temp {temperature_c:g}"
+    options = "method=trap abstol=1e-9 klu" + (f" rshunt={SHUNT_OHM:g}" if shunt else "")
     pull = "" if pull_s is None else (
         "\n* VREG STEP\n* A resistor to ground from the LDO's feedback tap lifts vreg and leaves vbias alone.\n"
         f"vpull pull_source 0 pwl(0 0.8 {pull_s:.6g} 0.8 {pull_s + EDGE_S:.6g} 0)\n"
         f"rpull pull_source vcal_mid {PULL_OHM:g}\n")
-    stop_s = steps[-1].read_stop_s
+    stop_s = steps[-1].read_stop_s + 3 * MAX_STEP_S
     saved = " ".join((vectors or VECTORS).values())
     return f"""Sigtide oscillator at {setup.corner}
 .include {setup.header}
@@ -233,7 +239,7 @@ cw_vcal_hi vcal_hi 0 10f
 * The tank starts 10 mV apart, so the oscillator needs no noise to start.
 .ic v(tank_p)=0.715 v(tank_n)=0.705
 
-.option method=trap abstol=1e-9 klu
+.option {options}
 .control
 set num_threads=1
 set wr_singlescale
@@ -277,9 +283,10 @@ def setup_from_environment(environment):
 TEMPERATURE_LINE = re.compile(r"TEMP\s*=\s*([-+0-9.eE]+)")
 
 
-def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None):
+def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None, shunt=False):
     vectors = vectors or VECTORS
-    deck = oscillator_deck(setup, steps, wave_file=WAVES, vectors=vectors, temperature_c=temperature_c, pull_s=pull_s)
+    deck = oscillator_deck(setup, steps, wave_file=WAVES, vectors=vectors, temperature_c=temperature_c, pull_s=pull_s,
+                           shunt=shunt)
     waves = characterize.rename(characterize.simulate(setup, name, deck, WAVES, vectors), vectors)
     if temperature_c is not None:
         check_temperature((setup.folder / f"{name}.log").read_text(errors="replace"), temperature_c)
@@ -618,7 +625,7 @@ def drift(setup, band=FIXED_BAND):
     for temperature in DRIFT_TEMPS_C:
         steps = plan([(band, 0.80, True, None)])
         name = f"drift_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
-        waves = run_steps(setup, name, steps, temperature_c=temperature)
+        waves = run_steps(setup, name, steps, temperature_c=temperature, shunt=True)
         frequencies.append(read_step(waves, steps[0], float(waves["vbias"][0])).frequency_hz)
     return frequencies[1] - frequencies[0]
 
@@ -626,6 +633,7 @@ def drift(setup, band=FIXED_BAND):
 # BENCH
 
 def run_bench(setup):
+    temperature_drift = drift(setup)
     creep, settle, nominal, lifted = reference_run(setup)
     wait = max(WAIT_S[0], math.ceil(settle / 0.5e-9) * 0.5e-9)
     if wait > WAIT_S[1]:
@@ -639,8 +647,6 @@ def run_bench(setup):
         previous = lead or [VBIAS_LEAD_PER_V * (value - VCTRL_POINTS_V[0]) for value in VCTRL_POINTS_V]
         lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
     curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
-
-    temperature_drift = drift(setup)
     last = max(reading.time_s for run in runs.values() for reading in run.readings)
     return figures(runs, curves, settle, wait, creep(last), nominal, lifted, temperature_drift)
 

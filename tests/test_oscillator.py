@@ -95,14 +95,16 @@ def test_deck_holds_the_oscillator_in_place(tmp_path):
     assert f"vb1 b1_source 0 pwl(0 0 {start} 0 " in deck
     assert "vb2 b2_source 0 pwl(0 {vdd})" in deck
     assert "rpull pull_source vcal_mid" in deck and "pwl(0 0.8 8e-08 0.8" in deck
-    assert f"tran 7e-12 {steps[-1].read_stop_s:.6g} 0 7e-12" in deck
+    assert f"tran 7e-12 {steps[-1].read_stop_s + 21e-12:.6g} 0 7e-12" in deck
     assert "method=trap" in deck
 
 
 def test_deck_without_options_has_no_temperature_or_pull(tmp_path):
     setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice")
     deck = oscillator.oscillator_deck(setup, oscillator.plan([(0, 0.4, True, None)]))
-    assert ".temp" not in deck and "vpull" not in deck
+    assert ".temp" not in deck and "vpull" not in deck and "rshunt" not in deck
+    shunted = oscillator.oscillator_deck(setup, oscillator.plan([(0, 0.4, True, None)]), shunt=True)
+    assert ".option method=trap abstol=1e-9 klu rshunt=1e+12" in shunted.splitlines()
 
 
 def test_temperature_check_reads_the_log():

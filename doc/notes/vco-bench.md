@@ -1,0 +1,54 @@
+# Oscillator bench
+
+The vco bench (`model/oscillator.py vco`) measures the oscillator as it sits in the PLL and signs off the rows range_low, range_high, band_overlap and kvco_flatness, with three rows of the project's own for oxide stress and band placement. Every figure it prints comes from the schematic with estimated wire loads, unless a run of the extracted bank or varactor is named.
+
+## Deck
+
+The deck holds the blocks of sigtide_pll that the tank sees, with the same wire loads:
+
+| part | in the deck |
+|---|---|
+| supply | avdd from {vdd} through 50 mohm |
+| bias and regulator | sigtide_bias, sigtide_ldo and sigtide_vbias, ldo_en high through 1 kohm, vref and vcal_mid as in sigtide_pll; ib_cp ends in a diode like the pump's input |
+| oscillator | sigtide_vco (coil, core, varactors, bank), band bits through 1 kohm with 100 ps edges |
+| control voltage | a stepped source through 200 ohm onto sigtide_loop_filter |
+| next stages | sigtide_cml with 100 fF a side, sigtide_div_buffer into sigtide_mmd (p = 12, ratio 28, through 1 kohm), sigtide_div_retime on vreg |
+
+Each run starts from an operating point with the tank 10 mV apart, and runs trap with a 7 ps maximum step, about 50 steps a cycle at 2.8 GHz.
+
+## Schedule
+
+One transient is run for each band. vctrl starts at 0.40 V and is stepped up through the seven points to 1.20 V. The first point is read 40 ns after the start, which lets the LDO recover from the oscillator's start-up current, and every later point is read after a wait set from the measured settling of the varactor gate bias. A read window is 2.5 ns, about seven cycles, and the frequency is taken from the rising zero crossings of v(tank_p) - v(tank_n).
+
+Three effects set the schedule:
+
+- The varactor gate sits on the tank through its coupling capacitor and on vbias through 4 kohm, so after a vctrl step the gate-to-channel bias settles with a time constant of about 7 ns. A reference run in band 8 steps vctrl from 0.80 to 0.93 V, follows the cycle mean of the gates minus vctrl in four-cycle groups, and takes the time at which it stays within 5% of its change (vco.settle_ns). The wait is that time rounded up to 0.5 ns, at least 12 ns, and the bench fails if it would exceed 20 ns.
+- The gate bias filter of sigtide_vbias (625 kohm and 20.6 pF, 13 us) keeps the charge that each step moves through the gate resistors, so vbias climbs about 4 mV a step through a band. A reading therefore gives vctrl as the static control voltage with the same mean gate-to-channel bias and vbias at rest: vbias at the operating point less the gates' cycle mean plus vctrl. This also takes out what is left of the gate's settling. The source is set ahead of each point by what the previous band needed, so the readings land within a few mV of 0.40 to 1.20 V (vco.vctrl_low_v, vco.vctrl_high_v).
+- The core's tail mirror gate (44.6 kohm) recovers from the start-up over a few hundred ns, and the frequency creeps up meanwhile, about 0.02 MHz/ns at tt in band 8. The reference run holds band 8 at 0.80 V for as long as a band run lasts and reads it in back-to-back windows. A quadratic fit of that frequency against time gives the creep since the first read, which is taken off every reading of every band (vco.creep_mhz is the creep at the last read).
+
+## Side runs
+
+- Swing: at the end of the reference run, 100 kohm from vcal_mid to ground lifts vreg by about 35 mV, which leaves vbias alone. The swing-to-frequency sensitivity is the frequency change over the change of the single-ended tank amplitude, in band 8 at 0.93 V, with the creep taken off at its rate at that time.
+- Drift: two runs at -40 and 125 C (a `.temp` line after the corner header, which ngspice takes over the header's own; the bench checks the temperature in the log) in band 8 at 0.80 V, at the corner's process and supply.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | lowest frequency of band 0 and highest of band 15 over 0.40 to 1.20 V |
+| overlap_mhz | smallest overlap of adjacent bands that both reach into 2.75 to 2.85 GHz, or whose gap falls inside it |
+| overlap_bN_bM_mhz | overlap of each adjacent pair: top of the lower band less the bottom of the upper |
+| kvco_dev_pct | largest departure of a segment slope from its band's mean slope over 0.40 to 1.20 V, worst band |
+| kvco_bN_mhz_per_v, kvco_dev_bN_pct | mean gain and deviation of each band |
+| varactor_oxide_v, varactor_gate_peak_v | largest gate minus vctrl over the cycle, and largest absolute gate voltage, every band from the first read on |
+| switchN_stress_v, switch_stress_v | largest voltage from the gate of xbank.xswN to its left, right or body terminal |
+| tank_amp_min_v, tank_amp_max_v | single-ended tank amplitude, half the peak-to-peak of each side |
+| cml_swing_min_v, cml_swing_max_v | single-ended peak-to-peak at the CML outputs |
+| swing_to_freq_mhz_per_v | frequency change per volt of single-ended tank amplitude, vreg moved |
+| drift_mhz | frequency at 125 C less that at -40 C, band 8, 0.80 V |
+| band_margin_bN_mhz, band_margin_mhz | band range less the larger step to a neighbour at 0.80 V, the 14 MHz spread and twice the drift plus 1.4 MHz of count error |
+| lock_band, lock_vctrl_v | band whose 0.80 V frequency is nearest 2.793 GHz, and the vctrl of 2.793 GHz in it |
+| settle_ns, wait_ns, creep_mhz | settling of the gate bias, wait used after each step, creep at the last read |
+| cpu_minutes | CPU of the bench and its ngspice runs |
+
+Other benches import `oscillator_deck`, `band_points` (the vctrl and frequency of one band at given rising vctrl values, with its own held run for the creep) and `find_band` (the band holding a target nearest 0.80 V, from single reads at 0.80 V).
