@@ -25,7 +25,7 @@ The sequencer counts the oscillator at the 0.55 V and 1.05 V taps and divides th
 | parameter | how it is measured |
 |---|---|
 | lock band | oscillator.find_band, the band whose frequency at 0.80 V is nearest 2.793 GHz |
-| Kvco | one oscillator.band_points run of the lock band through 0.35 to 1.25 V. The local slope at 0.40, 0.80 and 1.20 V is taken between the readings 50 mV either side, over the vctrl that they reached. The calibration Kvco uses the frequencies at 0.55 and 1.05 V, interpolated between readings |
+| Kvco | oscillator.band_points of the lock band at 0.35 to 1.25 V, with the start-up creep taken off by its held run. The local slope at 0.40, 0.80 and 1.20 V is taken between the readings 50 mV either side, over the vctrl that they reached. The calibration Kvco uses the frequencies at 0.55 and 1.05 V, interpolated between readings |
 | Icp | sigtide_pfd and sigtide_cp with sigtide_bias, sigtide_ldo and sigtide_vbias, the filter on the output, and the output held at 0.40, 0.80 and 1.20 V through 10 ohm. The divided clock alternates 1 ns behind and ahead of the reference, and Icp is the difference of the charges of the last two cycles over 2 ns (see the note on the pump current) |
 | R, C1, C2 | .ac of sigtide_loop_filter at 0.40, 0.80 and 1.20 V, fitted by linear least squares on the admittance. The fit must match the simulated impedance within 1% from 10 kHz to 100 MHz |
 | supply transfer | supply.transfer, the open-loop avdd-to-frequency transfer over every path, at 24 log-spaced frequencies from 100 kHz to 50 MHz |
