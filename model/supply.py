@@ -160,7 +160,7 @@ def split_vco(text, moves, junction):
     out.append(f"vmove_vctrl vctrl_in vctrl dc {moves.get('vctrl', 0.0):.6g}")
     out.append(f"vmove_vbias vbias_in vbias dc {moves.get('vbias', 0.0):.6g}")
     out.append("vsense_ib ib ib_in dc 0")
-    out.append(f"imove_ib avss ib_in dc {moves.get('ib', 0.0):.6g}")
+    out.append(f"imove_ib avss ib_in dc {moves.get('ib', 0.0):.6g} ac 0")
     if junction:
         out.append("* The p-well junction is not in the schematic, so its capacitance at bias is added here.")
         out.append(f"cw_pwell vctrl_in vreg_xvaractor {JUNCTION_F:.4g}")
@@ -286,6 +286,10 @@ alter vavdd acmag=0
 alter @v.xpll.xvco.vmove_vreg_xvaractor[acmag]=1
 {sweep}
 wrdata ac_junction.txt v(xpll.xvco.vctrl_in)
+alter @v.xpll.xvco.vmove_vreg_xvaractor[acmag]=0
+alter @i.xpll.xvco.imove_ib[acmag]=1
+{sweep}
+wrdata ac_swing.txt i(v.xpll.xvco.vmove_vreg_xcore)
 .endc
 .end
 """
@@ -568,12 +572,13 @@ def sensitivities(setup, groups, base_stop_s=RUN_STOP_S):
 
 def ac_transfers(setup, groups):
     vectors = ac_vectors(groups)
-    _, log = simulate(setup, "ac", ac_deck(setup, groups), ["ac.txt", "ac_junction.txt"])
+    _, log = simulate(setup, "ac", ac_deck(setup, groups), ["ac.txt", "ac_junction.txt", "ac_swing.txt"])
     folder = setup.folder / "ac"
     data = read_complex(folder / "ac.txt", list(vectors.values()))
     junction = read_complex(folder / "ac_junction.txt", ["v(xpll.xvco.vctrl_in)"])
+    tail = read_complex(folder / "ac_swing.txt", ["i(v.xpll.xvco.vmove_vreg_xcore)"])["i(v.xpll.xvco.vmove_vreg_xcore)"]
     if not np.array_equal(data["frequency"], junction["frequency"]):
-        raise SupplyError("the two ac sweeps have different frequencies")
+        raise SupplyError("the ac sweeps have different frequencies")
     data = {role: data[name] for role, name in vectors.items()} | {"frequency": data["frequency"]}
     avdd = data["avdd"]
     if np.any(np.abs(avdd) < 0.5):
@@ -588,6 +593,12 @@ def ac_transfers(setup, groups):
             per_avdd[group] = np.mean([data[node] for node in nodes], axis=0) / avdd
     for group in (LOAD_GROUP, "vbias", "vctrl", CURRENT_PORT, "vreg"):
         per_avdd[group] = data[group] / avdd
+
+    # The tail reference reaches the tank through the core's own filter, so the ib current is weighted
+    # by the core's supply current per unit of ib, normalised to its value at the start of the sweep.
+    if abs(tail[0]) < 1:
+        raise SupplyError(f"the core draws {abs(tail[0]):.3g} A per A of ib, less than one")
+    per_avdd[CURRENT_PORT] = per_avdd[CURRENT_PORT] * tail / tail[0]
     junction_node = next(node for node, (_, name) in groups.items() if node == "vreg_xvaractor")
     per_avdd["junction"] = junction["v(xpll.xvco.vctrl_in)"] * data[junction_node] / avdd
     per_avdd["pump"] = per_avdd["vctrl"] - per_avdd["junction"]
