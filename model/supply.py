@@ -34,9 +34,7 @@ MAX_STEP_S = characterize.MAX_STEP_S
 # 20 kHz of run-to-run scatter in an 8 ns window.
 MOVE_V = {"core": 0.02, "vctrl": 0.02, "vbias": 0.02, "bank": 0.05, "vreg_other": 0.05, "vco_avdd": 0.05, "loads": 0.1}
 MOVE_A = 0.4e-6              # 2% of the 20 uA tail reference
-
-# The longest run takes about a CPU minute.
-RUN_TIMEOUT_S = 600
+RUN_TIMEOUT_S = 600          # the longest run takes under a CPU minute
 
 # DIRECT CHECK
 CHECK_HZ = 50e6
@@ -46,7 +44,6 @@ CHECK_START_S = 8e-9
 
 # REPORT
 REPORT_HZ = (100e3, 300e3, 700e3, 1e6, 3e6, 10e6, 20e6, 50e6)
-BUDGET_MHZ_PER_V = 0.7
 BUDGET_CORNER_HZ = 1e6
 AC_POINTS_PER_DECADE = 50
 AC_START_HZ = 10e3
@@ -61,20 +58,7 @@ OTHER_VREG_GROUP = "vreg_other"
 VCO_AVDD_GROUP = "vco_avdd"
 LOAD_INSTANCES = ("xcml", "xdivbuf", "xmmd", "xretime")
 LOAD_GROUP = "loads"
-VOLTAGE_PORTS = ("vctrl", "vbias")
 CURRENT_PORT = "ib"
-
-PATH_LABELS = {
-    "core": "oscillator core on vreg",
-    "swing": "tail reference (ib)",
-    "bank": "bank drivers and hold on vreg",
-    "vbias": "varactor gate bias",
-    "pump": "pump into vctrl",
-    "junction": "p-well junction into vctrl",
-    "vreg_other": "other oscillator leaves and retimer on vreg",
-    "vco_avdd": "oscillator leaves on avdd",
-    "loads": "CML, divider buffer and MMD on avdd",
-}
 
 PARENT_LINE = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
 
@@ -99,6 +83,7 @@ class Transfer:
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
+        raw = re.split(r"\s[$;]", raw, maxsplit=1)[0]
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         else:
@@ -144,6 +129,10 @@ def split_vco(text, moves, junction):
         name = tokens[0].lower()
         nodes = [token.lower() for token in tokens[first:stop]]
         renames = {"vctrl": "vctrl_in", "vbias": "vbias_in", "ib": "ib_in"}
+        if not name.startswith("x") and {"vctrl", "vreg"} <= set(nodes):
+            # A junction estimate between vctrl and vreg belongs to the varactor's supply node.
+            renames["vreg"] = "vreg_xvaractor"
+            junction = False
         if name.startswith("x"):
             for supply in ("vreg", "avdd"):
                 if supply in nodes:
@@ -721,12 +710,12 @@ def bench(setup):
         figures[f"total_{tag}_deg"] = math.degrees(cmath.phase(value))
         figures[f"ldo_rejection_{tag}_db"] = float(rejection_db(interpolate_complex(frequency, grid, per_avdd["vreg"]))[0])
 
-    inside = (grid >= REPORT_HZ[0]) & (grid <= REPORT_HZ[-1])
-    worst, worst_hz = worst_against_budget(grid[inside], total[inside] / 1e6)
+    span = np.geomspace(REPORT_HZ[0], REPORT_HZ[-1], 401)
+    low = np.geomspace(REPORT_HZ[0], BUDGET_CORNER_HZ, 101)
+    worst, worst_hz = worst_against_budget(span, interpolate_complex(span, grid, total) / 1e6)
     figures["worst_mhz_per_v"] = worst
     figures["worst_at_mhz"] = worst_hz / 1e6
-    low = (grid >= REPORT_HZ[0]) & (grid <= BUDGET_CORNER_HZ * 1.0001)
-    figures["ldo_rejection_worst_db"] = float(np.min(rejection_db(per_avdd["vreg"][low])))
+    figures["ldo_rejection_worst_db"] = float(np.min(rejection_db(interpolate_complex(low, grid, per_avdd["vreg"]))))
 
     direct, direct_vreg = direct_check(setup, groups, base)
     product = interpolate_complex(CHECK_HZ, grid, total)[0]
@@ -741,8 +730,7 @@ def bench(setup):
         vreg, dr7_grid, ratio = dropout_case(setup, groups, operating["v(xpll.vref)"])
         figures["dr7_vreg_v"] = vreg
         figures["dr7_rejection_1mhz_db"] = float(rejection_db(interpolate_complex(1e6, dr7_grid, ratio))[0])
-        low = (dr7_grid >= REPORT_HZ[0]) & (dr7_grid <= BUDGET_CORNER_HZ * 1.0001)
-        figures["dr7_rejection_worst_db"] = float(np.min(rejection_db(ratio[low])))
+        figures["dr7_rejection_worst_db"] = float(np.min(rejection_db(interpolate_complex(low, dr7_grid, ratio))))
     return figures
 
 

@@ -208,6 +208,14 @@ def test_every_oscillator_leaf_on_vreg_gets_its_own_node():
     assert not any(" vreg " in f" {line} " for line in body)
 
 
+def test_junction_estimate_in_the_oscillator_is_kept_and_not_doubled():
+    text = (ROOT / "circuits" / "sigtide_vco.spice").read_text().replace(
+        ".ends sigtide_vco", "cw_pwell vctrl vreg 174f\n.ends sigtide_vco")
+    split, _ = supply.split_vco(text, {}, True)
+    assert "cw_pwell vctrl_in vreg_xvaractor 174f" in split
+    assert split.count("cw_pwell") == 1 and "0.25" not in split and "2.5e-13" not in split
+
+
 def test_next_stages_move_on_their_own_supply():
     text = supply.split_pll((ROOT / "circuits" / "sigtide_pll.spice").read_text(), {"loads": 0.02})
     assert "vmove_xcml avdd_xcml avdd dc 0.02" in text
@@ -271,3 +279,26 @@ def test_ripple_response_of_a_stopped_oscillator_fails():
     stopped = dict(base, tank_p=np.zeros_like(t), tank_n=np.zeros_like(t))
     with pytest.raises((SupplyError, MeasureError)):
         supply.ripple_response(base, stopped, 50e6, 8e-9)
+
+
+# BENCH FAILURES
+
+def test_bench_without_model_header_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    assert supply.main(["--corner", "tt"]) == 1
+    assert "absent.spice" in capsys.readouterr().err
+
+
+def test_failed_simulation_raises(tmp_path):
+    setup = supply.characterize.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = "Broken deck\nv1 a 0 dc 1\nxmissing a 0 no_such_subcircuit\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SupplyError):
+        supply.simulate(setup, "broken", deck, ["waves.txt"])
+
+
+def test_inline_comments_do_not_count_as_nodes():
+    text = (ROOT / "circuits" / "sigtide_vco.spice").read_text().replace(
+        "xcore vreg avss ib p n sigtide_vco_core", "xcore vreg avss ib p n sigtide_vco_core $ tail on ib")
+    split, groups = supply.split_vco(text, {}, True)
+    assert "xcore vreg_xcore avss ib_in p n sigtide_vco_core" in split and "tail on" not in split
