@@ -44,3 +44,26 @@ The budget row supply_worst takes the sum's magnitude, divides it by the ripple 
 ## DR7
 
 At ss_hot the bench also runs the .ac with avdd at 1.69 V and the LDO's vref input 5% above the operating vref (through 1 kohm), and prints vreg and its rejection (dr7_vreg_v, dr7_rejection_1mhz_db, dr7_rejection_worst_db from 100 kHz to 1 MHz).
+
+## Results before the oscillator and bank redesign
+
+Schematic, from `model/supply.py --corner C` run outside signoff with the kit's settings, on the circuits of the first loop (vreg-driven bank without the filtered hold, first core). Figures are MHz per volt of avdd unless stated.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| oscillator at the bench point | 2.805 GHz, band 7 | 2.803 GHz, band 10 |
+| core sensitivity to vreg | -178.5 MHz/V | -155.6 MHz/V |
+| Kvco at 0.80 V | 94.4 MHz/V | 96.1 MHz/V |
+| varactor gate bias sensitivity | -95.5 MHz/V | -96.5 MHz/V |
+| bank sensitivity to vreg | -5.0 MHz/V | -5.5 MHz/V |
+| next stages on avdd | -0.29 MHz/V | +0.40 MHz/V |
+| LDO rejection at 100 kHz, 1 MHz | 41.4 dB, 35.2 dB | 36.0 dB, 30.7 dB |
+| core path at 1 MHz | 3.12 | 4.52 |
+| pump path at 100 kHz, 1 MHz | 0.24, 0.71 | 0.28, 0.87 |
+| sum at 100 kHz, 1 MHz | 1.65, 2.92 | 2.33, 3.68 |
+| worst against the budget (supply_worst) | 2.92 at 1 MHz | 3.68 at 1 MHz |
+| CML delay per volt of avdd | -1.8 ps/V | -2.2 ps/V |
+| 50 MHz check, direct against product | 4.00 at -27 deg, 4.43 at -34 deg | 7.65 at 123 deg, 0.61 at 89 deg |
+| DR7 (1.69 V, vref 5% high): vreg, rejection at 1 MHz | | 1.521 V, 23.2 dB |
+
+At ss_hot the 50 MHz check fails: the direct run's vreg carries 26.3 dB of rejection against 36.8 dB from the .ac, so near the LDO's unity-gain frequency the oscillating load is not the balanced core of the .ac. A diagnostic run of the same check at 10 MHz at ss_hot gave 22.4 MHz/V at 179 deg directly against 18.0 MHz/V at 176 deg from the product, with 16.7 dB of vreg rejection against 18.0 dB, so below 10 MHz the product reads about 20% low there.
