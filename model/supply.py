@@ -21,6 +21,7 @@ CIRCUITS = ROOT / "circuits"
 # OPERATING POINT
 VCTRL_V = 0.80               # lock band centre, held by the loop at DC
 RATIO_CODE = 12              # static ratio 28
+P_SET_S = 0.5e-9
 HOLD_HENRY = 100.0           # stands in for the loop at DC only, above 2 kHz it is open against the filter
 JUNCTION_F = 0.25e-12        # p-well to deep n-well of both varactors at bias, estimated
 
@@ -222,10 +223,19 @@ def pll_bench(setup, *, moves=None, avdd_source="{vdd}", vref_ldo_v=None, title=
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
 
     bits = {f"b{index}": (band(setup.corner) >> index) & 1 for index in range(4)}
-    bits |= {f"p{index}": (RATIO_CODE >> index) & 1 for index in range(4)}
     bits |= {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(4)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 0, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
+
+    # With p[3:0] at logic levels and no clock the MMD has no stable DC state at ff_cold, so the
+    # operating point is found with p at mid-supply, as the loop bench's logic leaves it, and p
+    # takes its levels at 0.5 ns.
+    ratio = []
+    for index in range(4):
+        level = "{vdd}" if (RATIO_CODE >> index) & 1 else "0"
+        ratio.append(f"vp{index} p{index}_source 0 pwl(0 {{vdd/2}} {P_SET_S:.3g} {{vdd/2}} {P_SET_S + 100e-12:.3g} {level})")
+        ratio.append(f"rp{index} p{index}_source p{index} 1k")
+    levels += "\n" + "\n".join(ratio)
     deck = f"""Sigtide supply bench, {title}, {setup.corner}
 .include {setup.header}
 {standard}
