@@ -31,7 +31,7 @@ NOMINAL_STEP_HZ = 30e6
 # RUN
 MAX_STEP_S = 7e-12           # about 50 steps a cycle at 2.8 GHz
 START_S = 40e-9              # LDO recovery from the oscillator's start-up current
-WAIT_S = (12e-9, 20e-9)      # range of the wait after each vctrl step, set from the measured settling
+WAIT_S = (12e-9, 14e-9)      # range of the wait after each vctrl step, set from the measured settling
 READ_S = 2.5e-9              # read window, about 7 cycles
 EDGE_S = 100e-12
 VCTRL_SOURCE_OHM = 200
@@ -51,6 +51,7 @@ DRIFT_TEMPS_C = (-40.0, 125.0)
 SETTLE_CHECK_S = 30e-9       # long wait after one step, to measure the settling
 SETTLE_SHARE = 0.05          # settled: gate-to-channel bias within this share of the step
 SETTLE_CYCLES = 4
+SETTLE_SKIP_S = 3e-9         # vctrl's own settling through the source and C2
 PULL_OHM = 100e3             # draws about 8 uA from vcal_mid, so vreg rises about 35 mV
 PULL_SETTLE_S = 30e-9
 
@@ -480,21 +481,53 @@ def vctrl_for(points, target_hz):
     return float(np.interp(target_hz, hertz, volts))
 
 
-def settle_time(times, values, step_s, tolerance):
-    """Time after step_s from which every reading stays within tolerance of the last one."""
+@dataclass
+class Settling:
+    tau_s: float             # time constant of the gate-to-channel bias after a step
+    settle_s: float          # time after the step to come within SETTLE_SHARE of the step
+    lag: float               # share of the step left at first_s
+    first_s: float           # time after the step of the first reading fitted
+
+    def lag_at(self, after_s):
+        return self.lag * math.exp(-(after_s - self.first_s) / self.tau_s)
+
+
+def exponential_fit(times, values):
+    """Least-squares fit of final + amplitude exp(-(t - t0) / tau), t0 the first time, tau from a
+    logarithmic grid of 0.5 to 500 ns."""
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
-    if times.size < 3 or times.shape != values.shape or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("settling needs three or more finite readings")
-    if np.any(np.diff(times) <= 0) or times[0] <= step_s:
-        raise measure.MeasureError("settling readings must follow the step in rising time")
-    outside = np.flatnonzero(np.abs(values - values[-1]) > tolerance)
-    if outside.size and outside[-1] >= times.size - 2:
-        raise measure.MeasureError("the reading had not settled by the end of the run")
-    return float((times[outside[-1] + 1] if outside.size else times[0]) - step_s)
+    if times.size < 4 or times.shape != values.shape or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("the fit needs four or more finite readings")
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("readings are not in rising time")
+    t = times - times[0]
+    best = None
+    for tau in np.geomspace(0.5e-9, 500e-9, 600):
+        basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        error = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(coefficients[0]), float(coefficients[1]), float(tau))
+    return best[1], best[2], best[3]
 
 
-def gate_settling(waves, step_before, step, cycles=SETTLE_CYCLES, share=SETTLE_SHARE):
-    """Settling time of the cycle-mean gate-to-channel bias after the step, to share of its change."""
+def settling_of(times, values, step_s, before, share=SETTLE_SHARE, skip_s=SETTLE_SKIP_S):
+    """Settling of readings after a step at step_s from the level before. The first skip_s, where
+    vctrl itself still moves, is left out of the fit."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    keep = times >= step_s + skip_s
+    final, amplitude, tau = exponential_fit(times[keep], values[keep])
+    step = abs(final - before)
+    if step <= 0:
+        raise measure.MeasureError("the step moved nothing")
+    first = float(times[keep][0]) - step_s
+    lag = abs(amplitude) / step
+    settle = first + (tau * math.log(lag / share) if lag > share else 0.0)
+    return Settling(tau, settle, lag, first)
+
+
+def gate_settling(waves, step_before, step, cycles=SETTLE_CYCLES):
+    """Settling of the cycle-mean gate-to-channel bias after the step, read in groups of cycles."""
     t = waves["time"]
     edges = tank_edges(t, waves["tank_p"], waves["tank_n"])
     edges = edges[(edges >= step.start_s) & (edges <= step.read_stop_s)]
@@ -503,9 +536,9 @@ def gate_settling(waves, step_before, step, cycles=SETTLE_CYCLES, share=SETTLE_S
         group = edges[first:first + cycles + 1]
         gate = (cycle_mean(t, waves["gate_p"], group) + cycle_mean(t, waves["gate_n"], group)) / 2
         values.append(gate - cycle_mean(t, waves["vctrl"], group))
-        times.append(group[-1])
+        times.append((group[0] + group[-1]) / 2)
     before = read_step(waves, step_before, 0.0).gate_bias_v
-    return settle_time(times, values, step.start_s, share * abs(values[-1] - before))
+    return settling_of(times, values, step.start_s, before)
 
 
 def swing_sensitivity(before, after):
@@ -634,10 +667,8 @@ def drift(setup, band=FIXED_BAND):
 
 def run_bench(setup):
     temperature_drift = drift(setup)
-    creep, settle, nominal, lifted = reference_run(setup)
-    wait = max(WAIT_S[0], math.ceil(settle / 0.5e-9) * 0.5e-9)
-    if wait > WAIT_S[1]:
-        raise BenchError(f"the gate bias settles in {settle * 1e9:.3g} ns, longer than the {WAIT_S[1] * 1e9:.3g} ns allowed")
+    creep, settling, nominal, lifted = reference_run(setup)
+    wait = min(WAIT_S[1], max(WAIT_S[0], math.ceil(settling.settle_s / 0.5e-9) * 0.5e-9))
 
     runs = {}
     lead = None
@@ -648,10 +679,10 @@ def run_bench(setup):
         lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
     curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
     last = max(reading.time_s for run in runs.values() for reading in run.readings)
-    return figures(runs, curves, settle, wait, creep(last), nominal, lifted, temperature_drift)
+    return figures(runs, curves, settling, wait, creep(last), nominal, lifted, temperature_drift)
 
 
-def figures(runs, curves, settle_s, wait_s, creep_hz, nominal, lifted, drift_hz):
+def figures(runs, curves, settling, wait_s, creep_hz, nominal, lifted, drift_hz):
     out = {}
     out["f_low_ghz"] = band_span(curves[0])[0] / 1e9
     out["f_high_ghz"] = band_span(curves[BANDS - 1])[1] / 1e9
@@ -660,8 +691,10 @@ def figures(runs, curves, settle_s, wait_s, creep_hz, nominal, lifted, drift_hz)
     out["kvco_dev_pct"] = max(deviation for _, _, deviation in deviations.values())
 
     # Settling and reach of the points
-    out["settle_ns"] = settle_s * 1e9
+    out["settle_ns"] = settling.settle_s * 1e9
+    out["gate_tau_ns"] = settling.tau_s * 1e9
     out["wait_ns"] = wait_s * 1e9
+    out["gate_lag_pct"] = settling.lag_at(wait_s + READ_S / 2) * 100
     out["creep_mhz"] = creep_hz / 1e6
     every = [reading for run in runs.values() for reading in run.readings]
     out["vctrl_low_v"] = min(reading.vctrl_v for reading in every)

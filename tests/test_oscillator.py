@@ -297,25 +297,34 @@ def test_find_band_searches_from_the_first_guess(monkeypatch):
     assert oscillator.find_band(None, 2.5e9, first_band=3)[0] == 0
 
 
-def test_settle_time_of_an_exponential():
-    times = np.arange(1, 31) * 1.5e-9
-    frequencies = 2.8e9 - 10e6 * np.exp(-times / 9e-9)
-    settle = oscillator.settle_time(times, frequencies, 0.0, 0.3e6)
-    assert settle == pytest.approx(9e-9 * np.log(10 / 0.3), abs=1.6e-9)
-    rising = 2.8e9 + 10e6 * np.exp(-times / 9e-9)
-    assert oscillator.settle_time(times, rising, 0.0, 0.3e6) == pytest.approx(settle)
+@pytest.mark.parametrize("tau_s, amplitude", [(7e-9, 0.02), (38e-9, -0.011)])
+def test_exponential_fit_of_a_known_decay(tau_s, amplitude):
+    times = 3e-9 + np.arange(30) * 1.4e-9
+    final, fitted_amplitude, tau = oscillator.exponential_fit(times, 0.5 + amplitude * np.exp(-(times - 3e-9) / tau_s))
+    assert final == pytest.approx(0.5, abs=1e-4)
+    assert fitted_amplitude == pytest.approx(amplitude, rel=0.02)
+    assert tau == pytest.approx(tau_s, rel=0.01)
 
 
-def test_settle_time_fails_when_still_moving():
-    times = np.arange(1, 11) * 1.5e-9
-    with pytest.raises(MeasureError, match="not settled"):
-        oscillator.settle_time(times, 2.8e9 + 1e15 * times, 0.0, 0.1e6)
+def test_exponential_fit_rejects_bad_readings():
     with pytest.raises(MeasureError):
-        oscillator.settle_time(times[:2], [2.8e9, 2.8e9], 0.0, 0.1e6)
+        oscillator.exponential_fit([1e-9, 2e-9, 3e-9], [0.5, 0.4, 0.3])
     with pytest.raises(MeasureError):
-        oscillator.settle_time(times, np.full(10, np.nan), 0.0, 0.1e6)
-    with pytest.raises(MeasureError, match="follow the step"):
-        oscillator.settle_time(times, 2.8e9 + np.zeros(10), 5e-9, 0.1e6)
+        oscillator.exponential_fit([1e-9, 3e-9, 2e-9, 4e-9], [0.5, 0.4, 0.3, 0.2])
+    with pytest.raises(MeasureError):
+        oscillator.exponential_fit([1e-9, 2e-9, 3e-9, 4e-9], [0.5, np.nan, 0.3, 0.2])
+
+
+def test_settling_beyond_the_readings():
+    # A slow gate: 8.7% of the step left after the step, 38 ns, read for 30 ns only
+    times = np.arange(1, 22) * 1.43e-9
+    step = -0.133
+    values = 0.5 + step + (-0.087 * step) * np.exp(-times / 38e-9)
+    settling = oscillator.settling_of(times, values, 0.0, before=0.5, share=0.05)
+    assert settling.tau_s == pytest.approx(38e-9, rel=0.02)
+    assert settling.settle_s == pytest.approx(38e-9 * np.log(0.087 / 0.05), rel=0.03)
+    assert settling.lag_at(12e-9) == pytest.approx(0.087 * np.exp(-12 / 38), rel=0.03)
+    assert oscillator.settling_of(times, values, 0.0, before=0.5, share=0.2).settle_s == pytest.approx(times[2])
 
 
 @pytest.mark.parametrize("direction", [1, -1])
@@ -331,10 +340,9 @@ def test_gate_settling_of_a_known_gate_bias(direction):
     waves["gate_n"] = waves["gate_n"] + offset
     before = oscillator.Step(8, 0.667, 0.0, 15e-9, 18e-9)
     step = oscillator.Step(8, 0.667 + step_v, 20e-9, 65e-9, 68e-9)
-    settle = oscillator.gate_settling(waves, before, step, share=0.05)
-    # Four-cycle groups read the settling late by up to about one and a half groups, never early.
-    expected = 7e-9 * np.log(0.2 / 0.05)
-    assert expected - 0.3e-9 <= settle <= expected + 2.2e-9
+    settling = oscillator.gate_settling(waves, before, step)
+    assert settling.tau_s == pytest.approx(7e-9, rel=0.03)
+    assert settling.settle_s == pytest.approx(7e-9 * np.log(0.2 / 0.05), abs=0.3e-9)
 
 
 def test_creep_fit_of_a_known_drift():

@@ -22,7 +22,7 @@ One transient is run for each band. vctrl starts at 0.40 V and is stepped up thr
 
 Three effects set the schedule:
 
-- The varactor gate sits on the tank through its coupling capacitor and on vbias through 4 kohm, so after a vctrl step the gate-to-channel bias settles with a time constant of about 7 ns. A reference run in band 8 steps vctrl from 0.80 to 0.93 V, follows the cycle mean of the gates minus vctrl in four-cycle groups, and takes the time at which it stays within 5% of its change (vco.settle_ns). The wait is that time rounded up to 0.5 ns, at least 12 ns, and the bench fails if it would exceed 20 ns.
+- The varactor gate sits on the tank through its coupling capacitor and on vbias through its gate resistor, so after a vctrl step the gate-to-channel bias settles with the time constant of that resistor and capacitor. A reference run in band 8 steps vctrl from 0.80 to 0.93 V and follows the cycle mean of the gates less vctrl in four-cycle groups. An exponential fit from 3 ns after the step on gives its time constant (vco.gate_tau_ns) and the time at which it comes within 5% of its change (vco.settle_ns), which the fit extrapolates when the run is shorter. The wait is that time rounded up to 0.5 ns, kept between 12 and 14 ns for CPU time, and vco.gate_lag_pct gives the share of the step still left in the middle of a read window.
 - The gate bias filter of sigtide_vbias (625 kohm and 20.6 pF, 13 us) keeps the charge that each step moves through the gate resistors, so vbias climbs about 4 mV a step through a band. A reading therefore gives vctrl as the static control voltage with the same mean gate-to-channel bias and vbias at rest: vbias at the operating point less the gates' cycle mean plus vctrl. This also takes out what is left of the gate's settling. The source is set ahead of each point by what the previous band needed, so the readings land within a few mV of 0.40 to 1.20 V (vco.vctrl_low_v, vco.vctrl_high_v).
 - The core's tail mirror gate (44.6 kohm) recovers from the start-up over a few hundred ns, and the frequency creeps up meanwhile, about 0.02 MHz/ns at tt in band 8. The reference run holds band 8 at 0.80 V for as long as a band run lasts and reads it in back-to-back windows. A quadratic fit of that frequency against time gives the creep since the first read, which is taken off every reading of every band (vco.creep_mhz is the creep at the last read).
 
@@ -48,7 +48,8 @@ Three effects set the schedule:
 | drift_mhz | frequency at 125 C less that at -40 C, band 8, 0.80 V |
 | band_margin_bN_mhz, band_margin_mhz | band range less the larger step to a neighbour at 0.80 V, the 14 MHz spread and twice the drift plus 1.4 MHz of count error |
 | lock_band, lock_vctrl_v | band whose 0.80 V frequency is nearest 2.793 GHz, and the vctrl of 2.793 GHz in it |
-| settle_ns, wait_ns, creep_mhz | settling of the gate bias, wait used after each step, creep at the last read |
+| settle_ns, gate_tau_ns, wait_ns, gate_lag_pct | settling of the gate bias to 5% of a step and its time constant, wait used after each step, and the share of the step left at the reads |
+| creep_mhz | creep taken off the last read of a band |
 | cpu_minutes | CPU of the bench and its ngspice runs |
 
 Other benches import `oscillator_deck`, `band_points` (the vctrl and frequency of one band at given rising vctrl values, with its own held run for the creep) and `find_band` (the band holding a target nearest 0.80 V, from single reads at 0.80 V).
