@@ -45,6 +45,8 @@ VBIAS_LEAD_PER_V = 0.04
 # creeps up meanwhile (about 0.02 MHz/ns at tt). A run held at one vctrl gives the creep against time
 # since the start, as a quadratic fit, and it is taken off every band's readings.
 
+SPAN_REACH_V = 0.02          # furthest a band's end point may fall short of 0.40 or 1.20 V
+
 # SIDE RUNS
 FIXED_BAND = 8               # band of the held, settling, swing and drift runs
 DRIFT_TEMPS_C = (-40.0, 125.0)
@@ -403,9 +405,19 @@ def points_array(points, minimum=2):
     return volts, hertz
 
 
-def band_span(points):
-    _, hertz = points_array(points)
-    return float(hertz.min()), float(hertz.max())
+def band_span(points, limits=VCTRL_RANGE_V, reach_v=SPAN_REACH_V):
+    """Frequencies at the ends of the compliance range, from the end segments of the points, which may
+    fall short of either end by up to reach_v."""
+    volts, hertz = points_array(points)
+    low, high = limits
+    if volts[0] > low + reach_v or volts[-1] < high - reach_v:
+        raise measure.MeasureError(f"points span {volts[0]:.4g} to {volts[-1]:.4g} V, not {low:g} to {high:g} V")
+    ends = []
+    for target in limits:
+        index = int(np.clip(np.searchsorted(volts, target) - 1, 0, volts.size - 2))
+        slope = (hertz[index + 1] - hertz[index]) / (volts[index + 1] - volts[index])
+        ends.append(float(hertz[index] + slope * (target - volts[index])))
+    return min(ends), max(ends)
 
 
 def check_bands(curves):

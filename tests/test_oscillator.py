@@ -230,6 +230,17 @@ def test_kvco_rejects_bad_points():
         oscillator.kvco([(0.4, 2.7e9), (0.8, np.nan), (1.2, 2.8e9)])
 
 
+def test_band_span_reads_the_compliance_range_ends():
+    points = [(v - 0.012, 2.7e9 + 80e6 * (v - 0.012 - 0.4)) for v in VOLTS]
+    assert oscillator.band_span(points) == pytest.approx((2.7e9, 2.764e9))
+    bent = [(0.4, 2.70e9), (0.8, 2.74e9), (1.2, 2.76e9)]
+    assert oscillator.band_span(bent) == pytest.approx((2.70e9, 2.76e9))
+    with pytest.raises(MeasureError, match="not 0.4 to 1.2"):
+        oscillator.band_span([(0.45, 2.7e9), (0.8, 2.73e9), (1.2, 2.76e9)])
+    with pytest.raises(MeasureError, match="not 0.4 to 1.2"):
+        oscillator.band_span([(0.4, 2.7e9), (0.8, 2.73e9), (1.15, 2.76e9)])
+
+
 def test_overlaps_of_each_pair():
     curves = bands_from([2.70e9, 2.73e9, 2.77e9])
     found = oscillator.overlaps(curves)

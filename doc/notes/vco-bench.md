@@ -23,7 +23,7 @@ One transient is run for each band. vctrl starts at 0.40 V and is stepped up thr
 Three effects set the schedule:
 
 - The varactor gate sits on the tank through its coupling capacitor and on vbias through its gate resistor, so after a vctrl step the gate-to-channel bias settles with the time constant of that resistor and capacitor. A reference run in band 8 steps vctrl from 0.80 to 0.93 V and follows the cycle mean of the gates less vctrl in four-cycle groups. An exponential fit from 3 ns after the step on gives its time constant (vco.gate_tau_ns) and the time at which it comes within 5% of its change (vco.settle_ns), which the fit extrapolates when the run is shorter. The wait is that time rounded up to 0.5 ns, kept between 12 and 14 ns for CPU time, and vco.gate_lag_pct gives the share of the step still left in the middle of a read window.
-- The gate bias filter of sigtide_vbias (625 kohm and 20.6 pF, 13 us) keeps the charge that each step moves through the gate resistors, so vbias climbs about 4 mV a step through a band. A reading therefore gives vctrl as the static control voltage with the same mean gate-to-channel bias and vbias at rest: vbias at the operating point less the gates' cycle mean plus vctrl. This also takes out what is left of the gate's settling. The source is set ahead of each point by what the previous band needed, so the readings land within a few mV of 0.40 to 1.20 V (vco.vctrl_low_v, vco.vctrl_high_v).
+- The gate bias filter of sigtide_vbias (625 kohm and 20.6 pF, 13 us) keeps the charge that each step moves through the gate resistors, so vbias climbs about 4 mV a step through a band. A reading therefore gives vctrl as the static control voltage with the same mean gate-to-channel bias and vbias at rest: vbias at the operating point less the gates' cycle mean plus vctrl. This also takes out what is left of the gate's settling. The source is set ahead of each point by what the previous band needed, so the readings land within a few mV of 0.40 to 1.20 V (vco.vctrl_low_v, vco.vctrl_high_v). A band's frequencies at 0.40 and 1.20 V are taken along its end segments, which may fall up to 20 mV short of either end.
 - The core's tail mirror gate (44.6 kohm) recovers from the start-up over a few hundred ns, and the frequency creeps up meanwhile, about 0.02 MHz/ns at tt in band 8. The reference run holds band 8 at 0.80 V for as long as a band run lasts and reads it in back-to-back windows. A quadratic fit of that frequency against time gives the creep since the first read, which is taken off every reading of every band (vco.creep_mhz is the creep at the last read).
 
 ## Side runs
@@ -35,7 +35,7 @@ Three effects set the schedule:
 
 | figure | meaning |
 |---|---|
-| f_low_ghz, f_high_ghz | lowest frequency of band 0 and highest of band 15 over 0.40 to 1.20 V |
+| f_low_ghz, f_high_ghz | frequency of band 0 at 0.40 V and of band 15 at 1.20 V |
 | overlap_mhz | smallest overlap of adjacent bands that both reach into 2.75 to 2.85 GHz, or whose gap falls inside it |
 | overlap_bN_bM_mhz | overlap of each adjacent pair: top of the lower band less the bottom of the upper |
 | kvco_dev_pct | largest departure of a segment slope from its band's mean slope over 0.40 to 1.20 V, worst band |
