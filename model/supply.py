@@ -158,7 +158,7 @@ def split_vco(text, moves, junction):
     return "\n".join(out), groups
 
 
-def split_pll(text, moves, vref_ldo_v=None):
+def split_pll(text, moves, vref_ldo_v=None, divider=True):
     ports, body = subckt_body(text, "sigtide_pll")
     out = [f".subckt sigtide_pll_split {' '.join(ports)}"]
     found = set()
@@ -177,6 +177,9 @@ def split_pll(text, moves, vref_ldo_v=None):
         if name == "xldo" and vref_ldo_v is not None:
             renames["vref"] = "vref_ldo"
         line = rename_nodes(stripped, renames)
+        if name == "xmmd" and not divider:
+            # A clocked divider has no DC state of its own, so the .ac copy ties its output low.
+            line = "rmmd_out mmd_out avss 1meg"
         if name == "xvco":
             line = re.sub(r"\bsigtide_vco\b", "sigtide_vco_split", line)
         out.append(line)
@@ -214,12 +217,12 @@ def band(corner):
     return characterize.PRESET_BANDS.get(corner, 8)
 
 
-def pll_bench(setup, *, moves=None, avdd_source="{vdd}", vref_ldo_v=None, title="operating point"):
+def pll_bench(setup, *, moves=None, avdd_source="{vdd}", vref_ldo_v=None, title="operating point", divider=True):
     moves = moves or {}
     netlist_text = setup.netlist.read_text()
     junction = not varactor_has_junction(netlist_text)
     vco, groups = split_vco((CIRCUITS / "sigtide_vco.spice").read_text(), moves, junction)
-    pll = split_pll((CIRCUITS / "sigtide_pll.spice").read_text(), moves, vref_ldo_v)
+    pll = split_pll((CIRCUITS / "sigtide_pll.spice").read_text(), moves, vref_ldo_v, divider)
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
 
     bits = {f"b{index}": (band(setup.corner) >> index) & 1 for index in range(4)}
@@ -267,7 +270,7 @@ cclock div_clk 0 2.5f
 
 def ac_deck(setup, groups, vref_ldo_v=None, avdd_v=None):
     source = f"dc {avdd_v if avdd_v is not None else '{vdd}'} ac 1"
-    deck, _ = pll_bench(setup, avdd_source=source, vref_ldo_v=vref_ldo_v, title="ac")
+    deck, _ = pll_bench(setup, avdd_source=source, vref_ldo_v=vref_ldo_v, title="ac", divider=False)
     saved = ac_vectors(groups)
     sweep = f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}"
     return deck + f"""

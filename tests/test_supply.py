@@ -302,3 +302,10 @@ def test_inline_comments_do_not_count_as_nodes():
         "xcore vreg avss ib p n sigtide_vco_core", "xcore vreg avss ib p n sigtide_vco_core $ tail on ib")
     split, groups = supply.split_vco(text, {}, True)
     assert "xcore vreg_xcore avss ib_in p n sigtide_vco_core" in split and "tail on" not in split
+
+
+def test_ac_copy_leaves_the_divider_out():
+    text = (ROOT / "circuits" / "sigtide_pll.spice").read_text()
+    assert "sigtide_mmd" in supply.split_pll(text, {})
+    ac = supply.split_pll(text, {}, divider=False)
+    assert "sigtide_mmd" not in ac and "rmmd_out mmd_out avss 1meg" in ac
