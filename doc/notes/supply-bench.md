@@ -9,7 +9,8 @@ The bench holds the oscillator path exactly as in sigtide_pll: avdd through 50 m
 The bench works on a copy of sigtide_pll and sigtide_vco made from the circuit files when it runs. In that copy every oscillator leaf gets its own supply node, and the next stages and the oscillator ports (vctrl, vbias, ib) are fed through a series source each, 0 V except when that group is moved. The copy adds two bench elements:
 
 - vctrl is held at 0.80 V at DC through 100 H, which stands for the loop at DC only. Above 2 kHz the filter alone holds vctrl, so the bench reports the open-loop deviation and the model applies the loop's error transfer.
-- The p-well to deep n-well junction of the varactors is not in the schematic (see loop-varactor-well-diode.md), so the copy adds its capacitance at bias, 0.25 pF from vctrl to the varactor's vreg pin, as an estimated parasitic. The copy drops this element once sigtide_varactor holds a junction between those pins.
+- The divider ratio bits are at mid-supply at the operating point and take their levels (ratio 28) at 0.5 ns. With the levels on them and no clock, sigtide_mmd has no DC state at ff_cold and the operating point did not converge. For the same reason the .ac copy leaves sigtide_mmd out and ties mmd_out low through 1 Mohm. The MMD sits on avdd and no .ac transfer of the bench runs through it.
+- The p-well to deep n-well junction of the varactors is not in the schematic (see loop-varactor-well-diode.md), so the copy adds its capacitance at bias, 0.25 pF from vctrl to the varactor's vreg pin, as an estimated parasitic. The copy adds nothing once sigtide_varactor or sigtide_vco holds an element between vctrl and vreg, and it then takes that element onto the varactor's vreg node.
 
 ## Method
 
