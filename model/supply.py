@@ -338,8 +338,13 @@ wrdata waves.txt {saved}
 
 # SIMULATION
 
+def run_folder(setup, name):
+    # The model bench shares its run folder, so every run here gets a prefixed folder of its own.
+    return setup.folder / f"supply_{name}"
+
+
 def simulate(setup, name, deck, outputs):
-    folder = setup.folder / name
+    folder = run_folder(setup, name)
     folder.mkdir(parents=True, exist_ok=True)
     run = characterize.Setup(setup.corner, folder, setup.header, setup.netlist)
     for output in outputs:
@@ -575,7 +580,7 @@ def sensitivities(setup, groups, base_stop_s=RUN_STOP_S):
 def ac_transfers(setup, groups):
     vectors = ac_vectors(groups)
     _, log = simulate(setup, "ac", ac_deck(setup, groups), ["ac.txt", "ac_junction.txt", "ac_swing.txt"])
-    folder = setup.folder / "ac"
+    folder = run_folder(setup, "ac")
     data = read_complex(folder / "ac.txt", list(vectors.values()))
     junction = read_complex(folder / "ac_junction.txt", ["v(xpll.xvco.vctrl_in)"])
     tail = read_complex(folder / "ac_swing.txt", ["i(v.xpll.xvco.vmove_vreg_xcore)"])["i(v.xpll.xvco.vmove_vreg_xcore)"]
@@ -685,7 +690,7 @@ def dropout_case(setup, groups, vref_v):
     deck = ac_deck(setup, groups, vref_ldo_v=1.05 * vref_v, avdd_v=1.69)
     _, log = simulate(setup, "dr7", deck, ["ac.txt", "ac_junction.txt"])
     vectors = ac_vectors(groups)
-    data = read_complex(setup.folder / "dr7" / "ac.txt", list(vectors.values()))
+    data = read_complex(run_folder(setup, "dr7") / "ac.txt", list(vectors.values()))
     vreg = op_values(log, ["v(xpll.vreg)"])["v(xpll.vreg)"]
     ratio = data["v(xpll.vreg)"] / data["v(avdd)"]
     return vreg, data["frequency"], ratio
