@@ -4,7 +4,7 @@ The supply bench (`model/supply.py`, bench supply in signoff/sigtide.toml) gives
 
 ## Circuit
 
-The bench holds the oscillator path exactly as in sigtide_pll: avdd through 50 mohm, sigtide_bias, sigtide_ldo, sigtide_vbias, the oscillator (coil, core, varactor, bank), sigtide_cml with 100 fF a side, sigtide_div_buffer into sigtide_mmd at ratio 28 and sigtide_div_retime, sigtide_pfd, sigtide_cp and sigtide_loop_filter. pfd_en is low, so up and dn are inactive and the pump is in tri-state with cp_en high. The band is the loop bench's preset band of the corner (7 at tt, 10 at ss_hot, 4 at ff_cold).
+The bench holds the oscillator path exactly as in sigtide_pll: avdd through 50 mohm, sigtide_bias, sigtide_ldo, sigtide_vbias, the oscillator (coil, core, varactor, bank), sigtide_cml with 100 fF a side, sigtide_div_buffer into sigtide_mmd at ratio 28 and sigtide_div_retime, sigtide_pfd, sigtide_cp and sigtide_loop_filter. pfd_en is low, so up and dn are inactive and the pump is in tri-state with cp_en high. The band is the one nearest 2.793 GHz at 0.80 V in the oscillator bench (7 at tt, 11 at ss_hot, 3 at ff_cold), and the bench prints the frequency it runs at.
 
 The bench works on a copy of sigtide_pll and sigtide_vco made from the circuit files when it runs. In that copy every oscillator leaf gets its own supply node, and the next stages and the oscillator ports (vctrl, vbias, ib) are fed through a series source each, 0 V except when that group is moved. The copy adds two bench elements:
 
