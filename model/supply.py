@@ -20,6 +20,7 @@ CIRCUITS = ROOT / "circuits"
 
 # OPERATING POINT
 VCTRL_V = 0.80               # lock band centre, held by the loop at DC
+LOCK_BANDS = {"tt": 7, "ss_hot": 11, "ff_cold": 3}   # nearest 2.793 GHz at 0.80 V, from the oscillator bench
 RATIO_CODE = 12              # static ratio 28
 P_SET_S = 0.5e-9
 HOLD_HENRY = 100.0           # stands in for the loop at DC only, above 2 kHz it is open against the filter
@@ -158,7 +159,7 @@ def split_vco(text, moves, junction):
     return "\n".join(out), groups
 
 
-def split_pll(text, moves, vref_ldo_v=None):
+def split_pll(text, moves, vref_ldo_v=None, divider=True):
     ports, body = subckt_body(text, "sigtide_pll")
     out = [f".subckt sigtide_pll_split {' '.join(ports)}"]
     found = set()
@@ -177,6 +178,9 @@ def split_pll(text, moves, vref_ldo_v=None):
         if name == "xldo" and vref_ldo_v is not None:
             renames["vref"] = "vref_ldo"
         line = rename_nodes(stripped, renames)
+        if name == "xmmd" and not divider:
+            # A clocked divider has no DC state of its own, so the .ac copy ties its output low.
+            line = "rmmd_out mmd_out avss 1meg"
         if name == "xvco":
             line = re.sub(r"\bsigtide_vco\b", "sigtide_vco_split", line)
         out.append(line)
@@ -211,15 +215,15 @@ def varactor_has_junction(netlist_text):
 # DECKS
 
 def band(corner):
-    return characterize.PRESET_BANDS.get(corner, 8)
+    return LOCK_BANDS.get(corner, 8)
 
 
-def pll_bench(setup, *, moves=None, avdd_source="{vdd}", vref_ldo_v=None, title="operating point"):
+def pll_bench(setup, *, moves=None, avdd_source="{vdd}", vref_ldo_v=None, title="operating point", divider=True):
     moves = moves or {}
     netlist_text = setup.netlist.read_text()
     junction = not varactor_has_junction(netlist_text)
     vco, groups = split_vco((CIRCUITS / "sigtide_vco.spice").read_text(), moves, junction)
-    pll = split_pll((CIRCUITS / "sigtide_pll.spice").read_text(), moves, vref_ldo_v)
+    pll = split_pll((CIRCUITS / "sigtide_pll.spice").read_text(), moves, vref_ldo_v, divider)
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
 
     bits = {f"b{index}": (band(setup.corner) >> index) & 1 for index in range(4)}
@@ -267,7 +271,7 @@ cclock div_clk 0 2.5f
 
 def ac_deck(setup, groups, vref_ldo_v=None, avdd_v=None):
     source = f"dc {avdd_v if avdd_v is not None else '{vdd}'} ac 1"
-    deck, _ = pll_bench(setup, avdd_source=source, vref_ldo_v=vref_ldo_v, title="ac")
+    deck, _ = pll_bench(setup, avdd_source=source, vref_ldo_v=vref_ldo_v, title="ac", divider=False)
     saved = ac_vectors(groups)
     sweep = f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}"
     return deck + f"""
@@ -335,8 +339,13 @@ wrdata waves.txt {saved}
 
 # SIMULATION
 
+def run_folder(setup, name):
+    # The model bench shares its run folder, so every run here gets a prefixed folder of its own.
+    return setup.folder / f"supply_{name}"
+
+
 def simulate(setup, name, deck, outputs):
-    folder = setup.folder / name
+    folder = run_folder(setup, name)
     folder.mkdir(parents=True, exist_ok=True)
     run = characterize.Setup(setup.corner, folder, setup.header, setup.netlist)
     for output in outputs:
@@ -572,7 +581,7 @@ def sensitivities(setup, groups, base_stop_s=RUN_STOP_S):
 def ac_transfers(setup, groups):
     vectors = ac_vectors(groups)
     _, log = simulate(setup, "ac", ac_deck(setup, groups), ["ac.txt", "ac_junction.txt", "ac_swing.txt"])
-    folder = setup.folder / "ac"
+    folder = run_folder(setup, "ac")
     data = read_complex(folder / "ac.txt", list(vectors.values()))
     junction = read_complex(folder / "ac_junction.txt", ["v(xpll.xvco.vctrl_in)"])
     tail = read_complex(folder / "ac_swing.txt", ["i(v.xpll.xvco.vmove_vreg_xcore)"])["i(v.xpll.xvco.vmove_vreg_xcore)"]
@@ -682,7 +691,7 @@ def dropout_case(setup, groups, vref_v):
     deck = ac_deck(setup, groups, vref_ldo_v=1.05 * vref_v, avdd_v=1.69)
     _, log = simulate(setup, "dr7", deck, ["ac.txt", "ac_junction.txt"])
     vectors = ac_vectors(groups)
-    data = read_complex(setup.folder / "dr7" / "ac.txt", list(vectors.values()))
+    data = read_complex(run_folder(setup, "dr7") / "ac.txt", list(vectors.values()))
     vreg = op_values(log, ["v(xpll.vreg)"])["v(xpll.vreg)"]
     ratio = data["v(xpll.vreg)"] / data["v(avdd)"]
     return vreg, data["frequency"], ratio
