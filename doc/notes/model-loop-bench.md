@@ -44,17 +44,19 @@ Figures from `signoff sim signoff/sigtide.toml model` at each corner, with the o
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lock band, calibration Kvco | | 6, 86.9 MHz/V | 10, 89.9 MHz/V | 1, no figure |
-| icp_trim, Icp at 0.80 V | | 4, 121.9 uA | 4, 103.2 uA | |
-| R, C1, C2 | | 17.99 kohm, 28.01 pF, 3.104 pF | 21.50 kohm, 31.39 pF, 3.478 pF | 15.06 kohm, 24.80 pF, 2.749 pF (filter deck alone) |
-| local Kvco at 0.40, 0.80, 1.20 V | | 56.3, 90.9, 51.6 MHz/V | 50.3, 96.4, 51.9 MHz/V | frequency falls from 1.15 to 1.25 V |
-| bandwidth at 0.40, 0.80, 1.20 V | 1.2 to 3.2 MHz | 1.08, 1.66, 1.00 MHz | 0.95, 1.71, 0.98 MHz | no figure |
-| bandwidth at the band edges, gain 30% under the average | 1.2 to 3.2 MHz | 1.16, 1.16 MHz | 1.16, 1.17 MHz | no figure |
-| phase margin, lowest of the five loops | 50 deg | 52.3 deg | 53.5 deg | no figure |
+| lock band, calibration Kvco | | 6, 86.9 MHz/V | 10, 89.9 MHz/V | 1, 59.0 MHz/V |
+| icp_trim, Icp at 0.80 V | | 4, 121.9 uA | 4, 103.2 uA | 13, 215.4 uA |
+| R, C1, C2 | | 17.99 kohm, 28.01 pF, 3.104 pF | 21.50 kohm, 31.39 pF, 3.478 pF | 15.06 kohm, 24.80 pF, 2.749 pF |
+| local Kvco at 0.40, 0.80, 1.20 V | | 56.3, 90.9, 51.6 MHz/V | 50.3, 96.4, 51.9 MHz/V | 84.7, 64.8, -38.0 MHz/V |
+| bandwidth at 0.40, 0.80, 1.20 V | 1.2 to 3.2 MHz | 1.08, 1.66, 1.00 MHz | 0.95, 1.71, 0.98 MHz | 2.30, 1.79 MHz, none at 1.20 V |
+| bandwidth at the band edges, gain 30% under the average | 1.2 to 3.2 MHz | 1.16, 1.16 MHz | 1.16, 1.17 MHz | 1.22 MHz at 0.40 V |
+| phase margin, lowest of the loops | 50 deg | 52.3 deg | 53.5 deg | 51.0 deg, none at 1.20 V |
 | ripple jitter, worst frequency | 4 ps | 8.56 ps at 0.51 MHz | 10.84 ps at 0.51 MHz | no figure |
-| CML buffer share, beside the row | | 0.06 ps | 0.08 ps | |
-| CPU time of the bench | | 7.1 min | 6.6 min | |
+| CML buffer share, beside the row | | 0.06 ps | 0.08 ps | no figure |
+| CPU time of the bench | | 7.1 min | 6.6 min | stopped at the Kvco check |
 
-The bandwidth row is missed at both corners that ran. Kvco peaks at the band centre and falls to 52 to 62% of the calibration average at 0.40 and 1.20 V, so the loop gain at the band edges is lower than the 30% that the plan allowed. Even a band edge with exactly 30% less gain gives 1.16 MHz with the nominal filter. The phase margin row is met everywhere.
+At ff_cold the bench stops with a failure, because the lock band's frequency falls above 1.07 V (2.7951 GHz at 1.065 V, 2.7941 GHz at 1.167 V, 2.7903 GHz at 1.267 V), so the loop has no negative feedback at 1.20 V. The ff_cold figures at 0.40 and 0.80 V in the table come from the bench's own functions run on those readings with the pump at code 13 and are not printed by the bench.
+
+The bandwidth row is missed at tt and ss_hot. Kvco peaks at the band centre and falls to 52 to 62% of the calibration average at 0.40 and 1.20 V, so the loop gain at the band edges is lower than the 30% that the plan allowed. Even a band edge with exactly 30% less gain gives 1.16 MHz with the nominal filter. The phase margin row is met everywhere.
 
 The ripple row is missed because the oscillator's open-loop transfer from avdd is 1.9 MHz/V (tt) and 2.4 MHz/V (ss_hot) at 0.5 MHz, against the 0.7 MHz/V of the budget. At tt the band centre alone gives 5.2 ps and the budget's gain (0.8 times the nominal product) 6.5 ps.
