@@ -1,0 +1,550 @@
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import loop
+import measure
+import oscillator
+import supply
+from characterize import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ("sigtide_vco", "sigtide_mmd", "sigtide_pll")
+PARENT_FILES = [ROOT / "circuits" / f"{parent}.spice" for parent in PARENTS]
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# OPERATING POINTS
+VCTRL_POINTS_V = (0.40, 0.80, 1.20)
+EDGE_GAIN = 0.70             # local Kvco at a band edge against the calibration average
+BUDGET_GAIN = 0.80           # the ripple budget reads the loop gain 20% low
+
+# PUMP RUN
+PUMP_LEAD_S = 1e-9           # reference ahead of and then behind the divided clock
+PUMP_PERIOD_S = 1 / loop.REFERENCE_HZ
+PUMP_FIRST_EDGE_S = 2e-9
+PUMP_CYCLES = (10, 30)       # run lengths, the longer one only where the shorter has not settled
+PUMP_SETTLED = 0.003         # largest change of Icp between the last two pairs of cycles
+PUMP_DUMP_SETTLED_V = 1e-3   # largest dump node change over the last four cycles
+PUMP_STEP_S = 20e-12
+
+# FILTER FIT
+FILTER_SWEEP = "dec 20 10k 100meg"
+FILTER_FIT_ERROR = 0.01      # largest relative error of the fitted impedance
+
+# SUPPLY RIPPLE
+RIPPLE_AMPLITUDE_V = 0.02
+RIPPLE_LOW_HZ = 100e3
+RIPPLE_HIGH_HZ = 50e6
+RIPPLE_POINTS = 24
+
+# The longest run, the pump's 30 cycles, takes about a CPU minute.
+RUN_TIMEOUT_S = 300
+
+LOG_ERROR = re.compile(
+    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|"
+    r"^too (few|many) parameters for subcircuit|no such vector", re.I | re.M)
+
+
+@dataclass
+class Setup:
+    corner: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+# SETUP
+
+def setup_from_environment(environment):
+    corner = environment.get("SIGNOFF_CORNER", "tt")
+    if "SIGNOFF_DIR" in environment:
+        folder = Path(environment["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "dev" / "model" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} does not exist")
+
+    header = Path(environment.get("SIGNOFF_HEADER", ROOT / "build" / "corners" / f"{corner}.spice"))
+    if not header.is_file():
+        raise BenchError(f"model header {header} does not exist")
+
+    if "SIGNOFF_NETLIST" in environment:
+        netlist = Path(environment["SIGNOFF_NETLIST"])
+    else:
+        netlist = folder / "cells.spice"
+        leaves = [path for path in sorted((ROOT / "circuits").glob("sigtide_*.spice")) if path.stem not in PARENTS]
+        if not leaves:
+            raise BenchError("no leaf cells in circuits/")
+        netlist.write_text("".join(path.read_text().rstrip("\n") + "\n\n" for path in leaves))
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} does not exist")
+    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve())
+
+
+def includes(setup, parents=False):
+    lines = [f".include {setup.header}"]
+    if "sky130_fd_sc_hd.spice" not in setup.header.read_text():
+        lines.append(f".include {STANDARD_CELLS}")
+    lines.append(f".include {setup.netlist}")
+    if parents:
+        lines += [f".include {path}" for path in PARENT_FILES]
+    return "\n".join(lines)
+
+
+# SIMULATION
+
+def simulate(setup, name, deck, outputs):
+    deck_path = setup.folder / f"{name}.sp"
+    log_path = setup.folder / f"{name}.log"
+    for output in outputs:
+        (setup.folder / output).unlink(missing_ok=True)
+    deck_path.write_text(deck)
+
+    environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    try:
+        with log_path.open("w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment, timeout=RUN_TIMEOUT_S,
+                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck_path} ran over {RUN_TIMEOUT_S} s, see {log_path}") from None
+    text = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
+    if found := LOG_ERROR.search(text):
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise BenchError(f"ngspice reported {line!r}, see {log_path}")
+    return [setup.folder / output for output in outputs]
+
+
+def read_table(path, scale, names):
+    # wrdata with a single scale column: the scale's name, then one column a vector
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    expected = [scale, *names]
+    if not lines or lines[0].lower().split() != expected:
+        raise BenchError(f"{path}: header {lines[0].strip() if lines else ''!r}, expected {' '.join(expected)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != len(expected) or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}:{number}: expected {len(expected)} finite values, read {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} data rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: {scale} does not increase")
+    return {name: data[:, column] for column, name in enumerate(expected)}
+
+
+# FILTER
+
+FILTER_TABLE = "filter_{index}.txt"
+
+
+def filter_deck(setup, vctrl_v, table_file):
+    return f"""Sigtide loop filter impedance at {setup.corner}
+{includes(setup)}
+
+* The drive source reads the impedance, and its DC level sets the bias of both plates.
+vdrive drive 0 dc {vctrl_v:.4g} ac 1
+vsense drive vctrl 0
+xlf vctrl 0 sigtide_loop_filter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac {FILTER_SWEEP}
+let z = v(vctrl) / i(vsense)
+let z_real = real(z)
+let z_imag = imag(z)
+wrdata {table_file} z_real z_imag
+.endc
+.end
+"""
+
+
+def fit_filter(f_hz, impedance):
+    # Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 is linear in a = R C1, b = C1 + C2 and c = R C1 C2.
+    # Each equation is divided by |Y|, so every frequency counts by its relative error.
+    f_hz = np.asarray(f_hz, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if f_hz.size < 3 or impedance.shape != f_hz.shape or np.any(impedance == 0):
+        raise BenchError(f"filter fit needs three or more nonzero points, has {f_hz.size}")
+    omega = 2 * math.pi * f_hz
+    admittance = 1 / impedance
+    rows = np.stack([-1j * omega * admittance, 1j * omega, -(omega ** 2) + 0j], axis=1) / np.abs(admittance)[:, None]
+    target = admittance / np.abs(admittance)
+    scale = np.array([1e-7, 1e-11, 1e-18])
+    system = np.concatenate([rows.real, rows.imag]) * scale
+    solution, *_ = np.linalg.lstsq(system, np.concatenate([target.real, target.imag]), rcond=None)
+    a, b, c = solution * scale
+    if not (a > 0 and b > 0 and c > 0):
+        raise BenchError(f"the impedance is not that of R with C1 in parallel with C2 (fit {a:.3g}, {b:.3g}, {c:.3g})")
+    c2 = c / a
+    c1 = b - c2
+    if c1 <= 0:
+        raise BenchError(f"fitted C1 of {c1:.3g} F is not positive")
+    r = a / c1
+
+    model = loop.Loop(1.0, 1.0, r, c1, c2).filter_impedance(f_hz)
+    error = float(np.max(np.abs(model / impedance - 1)))
+    if error > FILTER_FIT_ERROR:
+        raise BenchError(f"the fitted filter is {100 * error:.2g}% off the simulated impedance")
+    return r, c1, c2, error
+
+
+def measure_filter(setup):
+    fits = {}
+    for index, vctrl in enumerate(VCTRL_POINTS_V):
+        name = FILTER_TABLE.format(index=index)
+        (path,) = simulate(setup, f"filter_{index}", filter_deck(setup, vctrl, name), [name])
+        table = read_table(path, "frequency", ["z_real", "z_imag"])
+        fits[vctrl] = fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
+    return fits
+
+
+# PUMP
+
+PUMP_WAVES = "pump_{index}.txt"
+PUMP_VECTORS = ["i(vhold)", "v(xcp.dump)"]
+
+
+def divider_edges(lead_s, cycles):
+    # The divided clock alternates behind and ahead of the reference by lead_s, so the dump node
+    # carries no average current and one run gives both slopes.
+    levels = ["0 0"]
+    for cycle in range(cycles):
+        rise = PUMP_FIRST_EDGE_S + cycle * PUMP_PERIOD_S + (lead_s if cycle % 2 == 0 else -lead_s)
+        fall = rise + PUMP_PERIOD_S / 2
+        levels.append(f"{rise:.6g} 0 {rise + 100e-12:.6g} 1.45 {fall:.6g} 1.45 {fall + 100e-12:.6g} 0")
+    return "pwl(" + " ".join(levels) + ")"
+
+
+def pump_deck(setup, trim_code, vctrl_v, wave_file, cycles, lead_s=PUMP_LEAD_S):
+    # Logic outputs are static levels through 1 kohm. The divided clock swings to vreg, as from the retimer.
+    bits = {f"t{index}": (trim_code >> index) & 1 for index in range(4)}
+    bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 1, "cp_en": 1, "ldo_en": 1}
+    levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
+    stop = PUMP_FIRST_EDGE_S + cycles * PUMP_PERIOD_S
+    return f"""Sigtide pump current at {setup.corner}
+{includes(setup)}
+
+* SUPPLY
+vavdd avdd_source 0 {{vdd}}
+ravdd avdd_source avdd 50m
+
+* STATIC LOGIC LEVELS
+vlogic_hi logic_hi 0 {{vdd}}
+vlogic_lo logic_lo 0 0
+{levels}
+
+* BIAS, REGULATOR AND VARACTOR BIAS
+* The tail inputs of the oscillator core and CML buffer are their diode devices.
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
+xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
+xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CLOCKS
+vref_source ref_source 0 pulse(0 {{vdd}} {PUMP_FIRST_EDGE_S:.6g} 100p 100p 4.9n {PUMP_PERIOD_S:.6g})
+rref ref_source ref_clk 50
+vdiv_source div_source 0 {divider_edges(lead_s, cycles)}
+rdiv div_source div_clk 50
+
+* DETECTOR, PUMP AND FILTER
+xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
++ vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
+xlf vctrl 0 sigtide_loop_filter
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_vctrl vctrl 0 20f
+cw_vref vref 0 20f
+cw_vcal_lo vcal_lo 0 10f
+cw_vcal_mid vcal_mid 0 15f
+cw_vcal_hi vcal_hi 0 10f
+
+* OUTPUT HOLD
+* The pump's charge is read from this source, so its resistance stays small.
+vhold hold 0 {vctrl_v:.4g}
+rhold vctrl hold 10
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {PUMP_STEP_S:.3g} {stop:.6g} 0 {PUMP_STEP_S:.3g}
+linearize {' '.join(PUMP_VECTORS)}
+wrdata {wave_file} {' '.join(PUMP_VECTORS)}
+.endc
+.end
+"""
+
+
+def cycle_window(cycle):
+    # From mid-cycle to mid-cycle, between the pump's pulses
+    start = PUMP_FIRST_EDGE_S + (cycle - 0.5) * PUMP_PERIOD_S
+    return start, start + PUMP_PERIOD_S
+
+
+def charge_per_cycle(waves, cycle):
+    t_start, t_stop = cycle_window(cycle)
+    return measure.window_mean(waves["time"], waves["i(vhold)"], t_start, t_stop) * PUMP_PERIOD_S
+
+
+class PumpNotSettled(BenchError):
+    pass
+
+
+def dump_drift_v(waves, cycles):
+    # Dump node change over the last four cycles, sampled mid-cycle
+    t_start = cycle_window(cycles - 4)[0]
+    t_stop = cycle_window(cycles - 1)[1]
+    dump = waves["v(xcp.dump)"]
+    return float(np.interp(t_stop, waves["time"], dump) - np.interp(t_start, waves["time"], dump))
+
+
+def pump_current(waves, cycles, lead_s=PUMP_LEAD_S):
+    # Icp is the charge of a leading cycle less that of the lagging one after it, over twice the lead.
+    # The last pair counts once the dump node has stopped and the pair before agrees with it.
+    last = cycles - 2 if cycles % 2 == 0 else cycles - 3
+    earlier, later = ((charge_per_cycle(waves, first) - charge_per_cycle(waves, first + 1)) / (2 * lead_s)
+                      for first in (last - 2, last))
+    if not later > 0:
+        raise BenchError(f"the pump delivers {later * 1e6:.4g} uA, not a positive current, for a leading reference")
+    drift = dump_drift_v(waves, cycles)
+    if abs(later - earlier) > PUMP_SETTLED * later or abs(drift) > PUMP_DUMP_SETTLED_V:
+        raise PumpNotSettled(f"the pump has not settled in {cycles} cycles: {earlier * 1e6:.4g} then "
+                             f"{later * 1e6:.4g} uA, dump node moving {drift * 1e3:.3g} mV")
+    return later, drift
+
+
+def measure_pump(setup, trim_code):
+    results = {}
+    for index, vctrl in enumerate(VCTRL_POINTS_V):
+        for cycles in PUMP_CYCLES:
+            name = PUMP_WAVES.format(index=index)
+            deck = pump_deck(setup, trim_code, vctrl, name, cycles)
+            (path,) = simulate(setup, f"pump_{index}_{cycles}", deck, [name])
+            try:
+                results[vctrl] = (*pump_current(measure.read_waves(path, PUMP_VECTORS), cycles), cycles)
+                break
+            except PumpNotSettled:
+                if cycles == PUMP_CYCLES[-1]:
+                    raise
+    return results
+
+
+# REPORT
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def point_name(vctrl_v):
+    return f"{vctrl_v:.2f}".replace(".", "p")
+
+
+def figure_lines(figures):
+    lines = []
+    for name, value in figures:
+        value = float(value)
+        if not math.isfinite(value):
+            raise BenchError(f"{name} has no finite value")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+# OSCILLATOR GAIN
+
+KVCO_STEP_V = 0.05           # half the span of each local slope
+
+
+def kvco_volts():
+    # Both calibration taps, and a pair either side of every operating point
+    volts = set(loop.CAL_TAPS_V)
+    for vctrl in VCTRL_POINTS_V:
+        volts |= {round(vctrl - KVCO_STEP_V, 4), round(vctrl + KVCO_STEP_V, 4)}
+    return sorted(volts)
+
+
+def oscillator_points(setup):
+    # One run of the lock band through every level, read as (level asked, (vctrl reached, frequency))
+    band, _ = oscillator.find_band(setup, loop.OUTPUT_HZ)
+    volts = kvco_volts()
+    readings = oscillator.band_points(setup, band, volts)
+    if len(readings) != len(volts):
+        raise BenchError(f"{len(readings)} oscillator readings for {len(volts)} levels")
+    return band, list(zip(volts, readings))
+
+
+def reading_at(points, level_v):
+    for level, reading in points:
+        if abs(level - level_v) < 1e-6:
+            return reading
+    raise BenchError(f"no oscillator reading at {level_v:.3f} V among {[round(level, 3) for level, _ in points]}")
+
+
+def local_kvco(points, vctrl_v, step_v=KVCO_STEP_V):
+    (v_low, f_low), (v_high, f_high) = reading_at(points, vctrl_v - step_v), reading_at(points, vctrl_v + step_v)
+    if not v_high - v_low > step_v:
+        raise BenchError(f"vctrl reached {v_low:.4f} and {v_high:.4f} V around {vctrl_v:.2f} V")
+    slope = (f_high - f_low) / (v_high - v_low)
+    if not slope > 0:
+        raise BenchError(f"the oscillator does not tune up at {vctrl_v:.2f} V ({f_low / 1e9:.5f} to {f_high / 1e9:.5f} GHz)")
+    return slope
+
+
+def calibration_kvco(points):
+    # Frequencies at exactly the two taps, interpolated between the readings, as the sequencer counts them
+    volts, hertz = (np.array(values) for values in zip(*sorted(reading for _, reading in points)))
+    low, high = loop.CAL_TAPS_V
+    if not (volts[0] <= low and high <= volts[-1]) or np.any(np.diff(volts) <= 0):
+        raise BenchError(f"oscillator readings from {volts[0]:.3f} to {volts[-1]:.3f} V do not span both taps in order")
+    kvco = loop.tap_kvco(float(np.interp(low, volts, hertz)), float(np.interp(high, volts, hertz)))
+    if not kvco > 0:
+        raise BenchError(f"the oscillator does not tune up between the taps ({kvco / 1e6:.4g} MHz/V)")
+    return kvco
+
+
+# LOOP FIGURES
+
+def operating_points(kvco_local, kvco_average, pump, filters):
+    # One loop at each vctrl point of the lock band, and one at each band edge with the gain
+    # EDGE_GAIN below the calibration average, with the pump and filter as measured there.
+    loops = {}
+    for vctrl in VCTRL_POINTS_V:
+        r, c1, c2 = filters[vctrl][:3]
+        loops[point_name(vctrl)] = loop.Loop(pump[vctrl], kvco_local[vctrl], r, c1, c2)
+    for vctrl in (VCTRL_POINTS_V[0], VCTRL_POINTS_V[-1]):
+        r, c1, c2 = filters[vctrl][:3]
+        loops[f"edge_{point_name(vctrl)}"] = loop.Loop(pump[vctrl], EDGE_GAIN * kvco_average, r, c1, c2)
+    return loops
+
+
+def budget_loop(filters):
+    # Loop gain 20% under the product that calibration aims at, with the filter at the band centre
+    r, c1, c2 = filters[VCTRL_POINTS_V[1]][:3]
+    return loop.Loop(BUDGET_GAIN * loop.NOMINAL_ICP_A, loop.NOMINAL_KVCO_HZ_PER_V, r, c1, c2)
+
+
+def ripple_frequencies():
+    return np.logspace(math.log10(RIPPLE_LOW_HZ), math.log10(RIPPLE_HIGH_HZ), RIPPLE_POINTS)
+
+
+def supply_transfer(setup, f_hz):
+    # Open-loop avdd to frequency over every path, and the CML buffer's delay per volt of avdd
+    result = supply.transfer(setup, f_hz)
+    if not np.allclose(result.frequencies_hz, f_hz):
+        raise BenchError("the supply transfer came back at other frequencies")
+    return np.asarray(result.total), float(result.cml_delay_s_per_v)
+
+
+def ripple_figures(loops, f_hz, transfer_hz_per_v):
+    # Worst over the loops at each frequency, then over frequency
+    jitter = np.max([loop.ripple_jitter_pp_s(case, f_hz, transfer_hz_per_v, RIPPLE_AMPLITUDE_V) for case in loops], axis=0)
+    worst, worst_f = loop.worst(jitter, list(f_hz))
+    return jitter, worst, worst_f
+
+
+def loop_figures(loops):
+    figures = []
+    for name, case in loops.items():
+        figures += [
+            (f"kvco_{name}_mhz_per_v", case.kvco_hz_per_v / 1e6),
+            (f"unity_gain_{name}_mhz", case.unity_gain_hz() / 1e6),
+            (f"bandwidth_{name}_mhz", case.bandwidth_hz() / 1e6),
+            (f"phase_margin_{name}_deg", case.phase_margin_deg()),
+        ]
+    for case in loops.values():
+        figures.append(("bandwidth_mhz", case.bandwidth_hz() / 1e6))
+    for case in loops.values():
+        figures.append(("phase_margin_deg", case.phase_margin_deg()))
+    return figures
+
+
+def write_parameters(path, case):
+    Path(path).write_text(
+        f"icp_ua = {case.icp_a * 1e6:.6g}\nkvco_mhz_per_v = {case.kvco_hz_per_v / 1e6:.6g}\n"
+        f"r_kohm = {case.r_ohm / 1e3:.6g}\nc1_pf = {case.c1_f * 1e12:.6g}\nc2_pf = {case.c2_f * 1e12:.6g}\n")
+
+
+# BENCH
+
+def run(setup):
+    band, points = oscillator_points(setup)
+    kvco_average = calibration_kvco(points)
+    code = loop.trim_code(kvco_average)
+    kvco = {vctrl: local_kvco(points, vctrl) for vctrl in VCTRL_POINTS_V}
+
+    pump = measure_pump(setup, code)
+    filters = measure_filter(setup)
+    loops = operating_points(kvco, kvco_average, {vctrl: pump[vctrl][0] for vctrl in VCTRL_POINTS_V}, filters)
+    for name, case in loops.items():
+        write_parameters(setup.folder / f"loop_{name}.txt", case)
+
+    f_hz = ripple_frequencies()
+    transfer, cml_delay_s_per_v = supply_transfer(setup, f_hz)
+    ripple_loops = [loops[point_name(vctrl)] for vctrl in VCTRL_POINTS_V] + [budget_loop(filters)]
+    jitter, worst_jitter, worst_f = ripple_figures(ripple_loops, f_hz, transfer)
+
+    figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6), ("icp_trim", code)]
+    for vctrl in VCTRL_POINTS_V:
+        r, c1, c2, error = filters[vctrl]
+        name = point_name(vctrl)
+        figures += [
+            (f"icp_{name}_ua", pump[vctrl][0] * 1e6),
+            (f"dump_drift_{name}_mv", pump[vctrl][1] * 1e3),
+            (f"pump_cycles_{name}", pump[vctrl][2]),
+            (f"r_{name}_kohm", r / 1e3),
+            (f"c1_{name}_pf", c1 * 1e12),
+            (f"c2_{name}_pf", c2 * 1e12),
+            (f"filter_fit_error_{name}_pct", error * 100),
+        ]
+    centre = loops[point_name(VCTRL_POINTS_V[1])]
+    figures += [("zero_mhz", centre.zero_hz / 1e6), ("pole_mhz", centre.pole_hz / 1e6)]
+    figures += loop_figures(loops)
+    for f, transfer_value, value in zip(f_hz, transfer, jitter):
+        name = f"{f / 1e3:.0f}khz"
+        figures += [(f"supply_{name}_mhz_per_v", abs(transfer_value) / 1e6), (f"ripple_{name}_pp_ps", value * 1e12)]
+    # The CML buffer's share is printed beside the row, not in it.
+    cml_pp = loop.delay_jitter_pp_s(cml_delay_s_per_v, RIPPLE_AMPLITUDE_V)
+    figures += [("ripple_worst_mhz", worst_f / 1e6), ("ripple_jitter_pp_ps", worst_jitter * 1e12),
+                ("ripple_cml_pp_ps", cml_pp * 1e12), ("ripple_with_cml_pp_ps", (worst_jitter + cml_pp) * 1e12)]
+    return figures
+
+
+def main(environment):
+    try:
+        setup = setup_from_environment(environment)
+        figures = run(setup)
+        lines = figure_lines(figures + [("cpu_minutes", cpu_minutes())])
+    except (BenchError, loop.LoopError, measure.MeasureError, OSError) as error:
+        print(f"characterize model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

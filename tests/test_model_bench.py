@@ -1,0 +1,358 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import loop  # noqa: E402
+import model_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def garble(tmp_path, name, change):
+    path = tmp_path / name
+    path.write_text("".join(line + "\n" for line in change((CASES / name).read_text().splitlines())))
+    return path
+
+
+# FILTER FIT
+
+def test_fit_recovers_an_ideal_filter_from_ngspice():
+    table = model_bench.read_table(CASES / "filter_ideal.txt", "frequency", ["z_real", "z_imag"])
+    r, c1, c2, error = model_bench.fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
+    assert r == pytest.approx(18e3, rel=1e-4)
+    assert c1 == pytest.approx(28e-12, rel=1e-4)
+    assert c2 == pytest.approx(3.1e-12, rel=1e-4)
+    assert error < 1e-4
+
+
+@pytest.mark.parametrize("r, c1, c2", [(18e3, 28e-12, 3.1e-12), (9e3, 3.1e-12, 28e-12), (30e3, 50e-12, 1e-12)])
+def test_fit_keeps_the_capacitors_apart(r, c1, c2):
+    f = np.logspace(4, 8, 41)
+    impedance = loop.Loop(1, 1, r, c1, c2).filter_impedance(f)
+    assert model_bench.fit_filter(f, impedance)[:3] == pytest.approx((r, c1, c2), rel=1e-6)
+
+
+def test_fit_rejects_a_plain_capacitor_and_a_poor_fit():
+    f = np.logspace(4, 8, 41)
+    with pytest.raises(BenchError):
+        model_bench.fit_filter(f, 1 / (2j * math.pi * f * 31e-12))
+    series_rc = 18e3 + 1 / (2j * math.pi * f * 28e-12) + 2e3 / (1 + 2j * math.pi * f * 2e3 * 1e-12)
+    with pytest.raises(BenchError):
+        model_bench.fit_filter(f, series_rc)
+
+
+def test_missing_filter_table(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        model_bench.read_table(tmp_path / "absent.txt", "frequency", ["z_real", "z_imag"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:5] + [lines[5].replace("e+04", "x+04", 1)] + lines[6:], "not a number"),
+    (lambda lines: lines[:5] + [lines[5].rsplit(None, 1)[0]] + lines[6:], "expected 3"),
+    (lambda lines: lines[:5] + [" ".join(lines[5].split()[:2] + ["nan"])] + lines[6:], "expected 3"),
+    (lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:], "does not increase"),
+    (lambda lines: [lines[0].replace("z_imag", "z_im")] + lines[1:], "header"),
+    (lambda lines: lines[:2], "1 data rows"),
+    (lambda lines: [], "header"),
+])
+def test_garbled_filter_table(tmp_path, change, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.read_table(garble(tmp_path, "filter_ideal.txt", change), "frequency", ["z_real", "z_imag"])
+
+
+# PUMP CURRENT
+
+CYCLES = model_bench.PUMP_CYCLES[0]
+
+
+def pump_waves(lead_s, up_a, down_a, cycles=CYCLES, reset_s=0.2e-9, drift_a=0.0, dump_v_per_s=0.0, step_s=1e-12):
+    # Even cycles lead by lead_s and odd cycles lag by as much. Up rises on the reference edge and down
+    # on the divider edge, and both fall the reset time after the later of the two.
+    period, first = model_bench.PUMP_PERIOD_S, model_bench.PUMP_FIRST_EDGE_S
+    t = np.arange(0, first + cycles * period + step_s / 2, step_s)
+    cycle = np.floor((t - first) / period + 0.5)
+    reference = first + cycle * period
+    divider = reference + np.where(cycle % 2 == 0, lead_s, -lead_s)
+    end = np.maximum(reference, divider) + reset_s
+    started = cycle >= 0
+    current = np.where(started & (t >= reference) & (t < end), up_a + drift_a * cycle, 0.0)
+    current -= np.where(started & (t >= divider) & (t < end), down_a, 0.0)
+    return {"time": t, "i(vhold)": current, "v(xcp.dump)": 0.8 + dump_v_per_s * t}
+
+
+def test_pump_current_is_the_mean_of_up_and_down():
+    waves = pump_waves(model_bench.PUMP_LEAD_S, 140e-6, 130e-6)
+    icp, drift = model_bench.pump_current(waves, CYCLES)
+    assert icp == pytest.approx(135e-6, rel=2e-3)
+    assert drift == 0
+    assert model_bench.charge_per_cycle(waves, 4) == pytest.approx(140e-6 * 1.2e-9 - 130e-6 * 0.2e-9, rel=2e-3)
+    assert model_bench.charge_per_cycle(waves, 5) == pytest.approx(140e-6 * 0.2e-9 - 130e-6 * 1.2e-9, rel=2e-3)
+
+
+def test_pump_current_with_the_sign_swapped_fails():
+    with pytest.raises(BenchError, match="not a positive current"):
+        model_bench.pump_current(pump_waves(-model_bench.PUMP_LEAD_S, 135e-6, 135e-6), CYCLES)
+
+
+def test_pump_current_still_moving_fails():
+    with pytest.raises(model_bench.PumpNotSettled, match="not settled"):
+        model_bench.pump_current(pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, drift_a=1e-6), CYCLES)
+    moving_dump = pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, dump_v_per_s=0.5e-3 / 10e-9)
+    with pytest.raises(model_bench.PumpNotSettled, match="dump node moving 2"):
+        model_bench.pump_current(moving_dump, CYCLES)
+
+
+def test_dump_drift_reads_the_last_four_cycles():
+    waves = pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, dump_v_per_s=0.1e-3 / 10e-9)
+    assert model_bench.dump_drift_v(waves, CYCLES) == pytest.approx(0.4e-3, rel=1e-6)
+
+
+def test_pump_falls_back_to_the_long_run_and_then_fails(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_simulate(setup, name, deck, outputs):
+        runs.append(name)
+        return [tmp_path / outputs[0]]
+
+    def fake_read(path, names):
+        cycles = int(runs[-1].rsplit("_", 1)[1])
+        settled = cycles == model_bench.PUMP_CYCLES[-1] and not failing
+        return pump_waves(model_bench.PUMP_LEAD_S, 135e-6, 135e-6, cycles=cycles, drift_a=0 if settled else 1e-6)
+
+    monkeypatch.setattr(model_bench, "simulate", fake_simulate)
+    monkeypatch.setattr(model_bench.measure, "read_waves", fake_read)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    setup = model_bench.Setup("tt", tmp_path, header, tmp_path / "cells.spice")
+    failing = False
+    results = model_bench.measure_pump(setup, 6)
+    assert runs == [f"pump_{index}_{cycles}" for index in range(3) for cycles in model_bench.PUMP_CYCLES]
+    assert all(value[0] == pytest.approx(135e-6, rel=2e-3) and value[2] == model_bench.PUMP_CYCLES[-1] for value in results.values())
+    failing = True
+    with pytest.raises(model_bench.PumpNotSettled):
+        model_bench.measure_pump(setup, 6)
+
+
+def test_pump_windows_lie_inside_the_run_and_between_pulses():
+    period, first = model_bench.PUMP_PERIOD_S, model_bench.PUMP_FIRST_EDGE_S
+    for cycle in range(1, CYCLES):
+        start, stop = model_bench.cycle_window(cycle)
+        assert stop - start == pytest.approx(period)
+        assert start - (first + cycle * period) == pytest.approx(-period / 2)
+        assert stop <= first + CYCLES * period + 1e-15
+
+
+def test_divider_edges_alternate_around_the_reference():
+    text = model_bench.divider_edges(1e-9, CYCLES)
+    values = [float(value) for value in text[len("pwl("):-1].split()]
+    rises = values[2::8]
+    first, period = model_bench.PUMP_FIRST_EDGE_S, model_bench.PUMP_PERIOD_S
+    assert len(rises) == CYCLES
+    assert rises[0] == pytest.approx(first + 1e-9)
+    assert rises[1] == pytest.approx(first + period - 1e-9)
+    assert rises[2] == pytest.approx(first + 2 * period + 1e-9)
+    assert np.all(np.diff(values[::2]) >= 0)
+
+
+# OSCILLATOR GAIN
+
+def curve(v, kvco_hz=80e6, bend_hz=30e6, centre_v=0.8):
+    return 2.793e9 + kvco_hz * (v - centre_v) + bend_hz * (v - centre_v) ** 2
+
+
+def tuning(levels, miss_v=0.0, **shape):
+    # The oscillator bench reads vctrl back, a little off the level asked for
+    return [(level, (level + miss_v, curve(level + miss_v, **shape))) for level in levels]
+
+
+@pytest.mark.parametrize("miss_v", [0.0, 0.004, -0.006])
+def test_local_kvco_is_the_slope_at_each_point(miss_v):
+    points = tuning(model_bench.kvco_volts(), miss_v)
+    for vctrl in model_bench.VCTRL_POINTS_V:
+        expected = 80e6 + 2 * 30e6 * (vctrl + miss_v - 0.8)
+        assert model_bench.local_kvco(points, vctrl) == pytest.approx(expected, rel=1e-9)
+    assert model_bench.local_kvco(points[::-1], 0.40) == pytest.approx(56e6 + 60e6 * miss_v, rel=1e-9)
+
+
+def test_calibration_kvco_is_the_average_between_the_taps():
+    # (f(1.05) - f(0.55)) / 0.5 of the quadratic, whatever vctrl the readings reached
+    expected = (curve(1.05) - curve(0.55)) / 0.5
+    for miss_v in (0.0, 0.01):
+        points = tuning(model_bench.kvco_volts(), miss_v, bend_hz=0)
+        assert model_bench.calibration_kvco(points) == pytest.approx(80e6, rel=1e-9)
+    assert model_bench.calibration_kvco(tuning(model_bench.kvco_volts())) == pytest.approx(expected, rel=2e-3)
+
+
+def test_kvco_levels_cover_taps_and_both_sides():
+    volts = model_bench.kvco_volts()
+    assert volts == sorted(volts)
+    for needed in (0.35, 0.45, 0.55, 0.75, 0.85, 1.05, 1.15, 1.25):
+        assert any(abs(v - needed) < 1e-9 for v in volts)
+
+
+def test_kvco_fails_on_missing_reading_and_falling_tuning():
+    points = tuning([0.35, 0.55, 0.75, 0.85, 1.05])
+    with pytest.raises(BenchError, match="no oscillator reading at 0.450"):
+        model_bench.local_kvco(points, 0.40)
+    falling = tuning(model_bench.kvco_volts(), kvco_hz=-80e6, bend_hz=0)
+    with pytest.raises(BenchError, match="does not tune up"):
+        model_bench.local_kvco(falling, 0.80)
+    with pytest.raises(BenchError, match="does not tune up"):
+        model_bench.calibration_kvco(falling)
+    flat = tuning(model_bench.kvco_volts(), kvco_hz=0, bend_hz=0)
+    with pytest.raises(BenchError):
+        model_bench.local_kvco(flat, 0.80)
+
+
+def test_kvco_fails_when_vctrl_did_not_move_or_misses_a_tap():
+    stuck = [(level, (0.8, curve(level))) for level in model_bench.kvco_volts()]
+    with pytest.raises(BenchError, match="vctrl reached"):
+        model_bench.local_kvco(stuck, 0.80)
+    with pytest.raises(BenchError, match="span both taps"):
+        model_bench.calibration_kvco(tuning([0.60, 0.80, 1.00]))
+
+
+def test_oscillator_points_pair_levels_with_readings(monkeypatch):
+    monkeypatch.setattr(model_bench.oscillator, "find_band", lambda setup, target: (7, {7: target}))
+    monkeypatch.setattr(model_bench.oscillator, "band_points",
+                        lambda setup, band, volts: [(v + 0.002, curve(v + 0.002)) for v in volts])
+    band, points = model_bench.oscillator_points(None)
+    assert band == 7
+    assert [level for level, _ in points] == model_bench.kvco_volts()
+    assert points[0][1][0] == pytest.approx(0.352)
+    monkeypatch.setattr(model_bench.oscillator, "band_points", lambda setup, band, volts: [(0.8, 2.793e9)])
+    with pytest.raises(BenchError, match="readings"):
+        model_bench.oscillator_points(None)
+
+
+# LOOP FIGURES
+
+FILTERS = {v: (18e3, 28e-12, 3.1e-12, 0.0) for v in model_bench.VCTRL_POINTS_V}
+
+
+def test_operating_points_take_their_own_figures():
+    kvco = {0.40: 60e6, 0.80: 80e6, 1.20: 100e6}
+    pump = {0.40: 130e-6, 0.80: 135e-6, 1.20: 140e-6}
+    loops = model_bench.operating_points(kvco, 90e6, pump, FILTERS)
+    assert list(loops) == ["0p40", "0p80", "1p20", "edge_0p40", "edge_1p20"]
+    assert loops["0p40"].kvco_hz_per_v == 60e6 and loops["0p40"].icp_a == 130e-6
+    assert loops["1p20"].kvco_hz_per_v == 100e6 and loops["1p20"].icp_a == 140e-6
+    assert loops["edge_0p40"].kvco_hz_per_v == pytest.approx(63e6)
+    assert loops["edge_1p20"].icp_a == 140e-6
+
+
+def test_loop_figures_print_every_point_under_the_row_names():
+    loops = model_bench.operating_points({v: 80e6 for v in FILTERS}, 80e6, {v: 135e-6 for v in FILTERS}, FILTERS)
+    figures = model_bench.loop_figures(loops)
+    bandwidths = [value for name, value in figures if name == "bandwidth_mhz"]
+    margins = [value for name, value in figures if name == "phase_margin_deg"]
+    assert len(bandwidths) == len(margins) == 5
+    assert bandwidths[1] == pytest.approx(1.62, abs=0.01)
+    assert bandwidths[3] == pytest.approx(1.18, abs=0.01)
+    assert margins[1] == pytest.approx(55.0, abs=0.1)
+
+
+def test_budget_loop_is_twenty_percent_under_the_nominal_product():
+    case = model_bench.budget_loop(FILTERS)
+    assert case.icp_a * case.kvco_hz_per_v == pytest.approx(0.8 * 135e-6 * 80e6)
+
+
+def test_ripple_frequencies_span_the_row():
+    f = model_bench.ripple_frequencies()
+    assert f.size >= 20 and f[0] == pytest.approx(100e3) and f[-1] == pytest.approx(50e6)
+    assert np.sum((f >= 0.5e6) & (f <= 1e6)) >= 3
+    assert np.allclose(np.diff(np.log(f)), np.log(f[1] / f[0]))
+
+
+def test_supply_transfer_checks_its_frequencies(monkeypatch):
+    f = model_bench.ripple_frequencies()
+
+    class Result:
+        frequencies_hz = f
+        total = np.full(f.shape, 0.5e6 + 0.2e6j)
+        cml_delay_s_per_v = -4e-12
+
+    monkeypatch.setattr(model_bench.supply, "transfer", lambda setup, frequencies: Result)
+    transfer, delay = model_bench.supply_transfer(None, f)
+    assert np.allclose(transfer, 0.5e6 + 0.2e6j) and delay == -4e-12
+    Result.frequencies_hz = f * 1.1
+    with pytest.raises(BenchError, match="other frequencies"):
+        model_bench.supply_transfer(None, f)
+
+
+def test_ripple_takes_the_worst_loop_and_frequency_in_either_order():
+    f = model_bench.ripple_frequencies()
+    transfer = np.full(f.shape, 0.7e6)
+    strong = loop.Loop(135e-6, 80e6, 18e3, 28e-12, 3.1e-12)
+    weak = strong.scaled(0.5)
+    one, worst_one, f_one = model_bench.ripple_figures([strong, weak], f, transfer)
+    two, worst_two, f_two = model_bench.ripple_figures([weak, strong], f, transfer)
+    assert np.array_equal(one, two) and worst_one == worst_two and f_one == f_two
+    each = [loop.ripple_jitter_pp_s(case, f, transfer, 0.02) for case in (strong, weak)]
+    assert np.allclose(one, np.maximum(*each))
+    assert worst_one == pytest.approx(max(each[0].max(), each[1].max()))
+    assert f_one == f[int(np.argmax(np.maximum(*each)))]
+    # The weaker loop corrects less of the low-frequency ripple, so it sets the worst case
+    assert worst_one == pytest.approx(each[1].max())
+
+
+def test_figure_lines_reject_a_missing_value():
+    assert model_bench.figure_lines([("bandwidth_mhz", 1.5)]) == ["bandwidth_mhz = 1.5"]
+    with pytest.raises(BenchError, match="bandwidth_mhz"):
+        model_bench.figure_lines([("bandwidth_mhz", math.nan)])
+
+
+def test_written_parameters_read_back(tmp_path):
+    case = loop.Loop(131.5e-6, 77.2e6, 17.9e3, 27.7e-12, 3.08e-12)
+    model_bench.write_parameters(tmp_path / "loop.txt", case)
+    again = loop.read_parameters(tmp_path / "loop.txt")
+    assert again.bandwidth_hz() == pytest.approx(case.bandwidth_hz(), rel=1e-5)
+
+
+# RUNS
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = "Broken deck\nx1 a 0 no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="ngspice"):
+        model_bench.simulate(setup, "broken", deck, ["none.txt"])
+
+
+def test_simulate_returns_its_outputs(tmp_path):
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = ("Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            "tran 1n 10n\nwrdata out.txt v(b)\n.endc\n.end\n")
+    (path,) = model_bench.simulate(setup, "divider", deck, ["out.txt"])
+    assert model_bench.measure.read_waves(path, ["v(b)"])["v(b)"][-1] == pytest.approx(0.5)
+
+
+def test_bench_exits_non_zero_without_a_header(tmp_path, capsys):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "absent.spice")}
+    assert model_bench.main(environment) == 1
+    assert "model header" in capsys.readouterr().err
+
+
+def test_run_prints_every_row_figure(monkeypatch, tmp_path):
+    levels = model_bench.kvco_volts()
+    monkeypatch.setattr(model_bench, "oscillator_points", lambda setup: (7, [(v, (v, curve(v, bend_hz=0))) for v in levels]))
+    monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6, 1e-5, 10) for v in FILTERS})
+    monkeypatch.setattr(model_bench, "measure_filter", lambda setup: FILTERS)
+    monkeypatch.setattr(model_bench, "supply_transfer", lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12))
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    figures = model_bench.run(setup)
+    names = [name for name, _ in figures]
+    values = dict(figures)
+    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 5
+    assert names.count("ripple_jitter_pp_ps") == 1
+    assert len([name for name in names if name.startswith("ripple_") and name.endswith("khz_pp_ps")]) == 24
+    assert values["icp_trim"] == 6 and values["lock_band"] == 7
+    assert values["bandwidth_0p80_mhz"] == pytest.approx(1.62, abs=0.01)
+    assert values["ripple_cml_pp_ps"] == pytest.approx(0.2)
+    assert values["ripple_with_cml_pp_ps"] == pytest.approx(values["ripple_jitter_pp_ps"] + 0.2)
+    assert loop.read_parameters(tmp_path / "loop_edge_0p40.txt").kvco_hz_per_v == pytest.approx(56e6)
