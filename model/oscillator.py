@@ -57,9 +57,9 @@ SETTLE_SKIP_S = 3e-9         # vctrl's own settling through the source and C2
 PULL_OHM = 100e3             # draws about 8 uA from vcal_mid, so vreg rises about 35 mV
 PULL_SETTLE_S = 30e-9
 
-# At tt and -40 C the operating point fails (gmin and source stepping both fail, and the transient
-# operating point had not converged after 6 CPU minutes). 1 Tohm from every node to ground lets it
-# converge, and both drift runs carry it so that they differ in temperature only.
+# At -40 C (tt and ff) the operating point fails: gmin and source stepping both fail, and the transient
+# operating point had not converged after 6 CPU minutes. 1 Tohm from every node to ground lets it
+# converge, and every run carries it so that runs differ in their conditions only.
 SHUNT_OHM = 1e12
 
 # EDGE DETECTION
@@ -163,7 +163,7 @@ def pwl(levels):
 
 # DECK
 
-def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=False):
+def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=True):
     """The oscillator as it sits in the PLL, with its bias, LDO, gate bias and next stages, run through
     the steps' band codes and control levels. pull_s draws current from vcal_mid from then on."""
     changes = [(step.start_s, step) for step in steps]
@@ -286,7 +286,7 @@ def setup_from_environment(environment):
 TEMPERATURE_LINE = re.compile(r"TEMP\s*=\s*([-+0-9.eE]+)")
 
 
-def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None, shunt=False):
+def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None, shunt=True):
     vectors = vectors or VECTORS
     deck = oscillator_deck(setup, steps, wave_file=WAVES, vectors=vectors, temperature_c=temperature_c, pull_s=pull_s,
                            shunt=shunt)
@@ -670,7 +670,7 @@ def drift(setup, band=FIXED_BAND):
     for temperature in DRIFT_TEMPS_C:
         steps = plan([(band, 0.80, True, None)])
         name = f"drift_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
-        waves = run_steps(setup, name, steps, temperature_c=temperature, shunt=True)
+        waves = run_steps(setup, name, steps, temperature_c=temperature)
         frequencies.append(read_step(waves, steps[0], float(waves["vbias"][0])).frequency_hz)
     return frequencies[1] - frequencies[0]
 

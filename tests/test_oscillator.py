@@ -102,9 +102,10 @@ def test_deck_holds_the_oscillator_in_place(tmp_path):
 def test_deck_without_options_has_no_temperature_or_pull(tmp_path):
     setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice")
     deck = oscillator.oscillator_deck(setup, oscillator.plan([(0, 0.4, True, None)]))
-    assert ".temp" not in deck and "vpull" not in deck and "rshunt" not in deck
-    shunted = oscillator.oscillator_deck(setup, oscillator.plan([(0, 0.4, True, None)]), shunt=True)
-    assert ".option method=trap abstol=1e-9 klu rshunt=1e+12" in shunted.splitlines()
+    assert ".temp" not in deck and "vpull" not in deck
+    assert ".option method=trap abstol=1e-9 klu rshunt=1e+12" in deck.splitlines()
+    bare = oscillator.oscillator_deck(setup, oscillator.plan([(0, 0.4, True, None)]), shunt=False)
+    assert "rshunt" not in bare
 
 
 def test_temperature_check_reads_the_log():
