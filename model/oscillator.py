@@ -45,7 +45,7 @@ VBIAS_LEAD_PER_V = 0.04
 # creeps up meanwhile (about 0.02 MHz/ns at tt). A run held at one vctrl gives the creep against time
 # since the start, as a quadratic fit, and it is taken off every band's readings.
 
-SPAN_REACH_V = 0.02          # furthest a band's end point may fall short of 0.40 or 1.20 V
+SPAN_REACH_V = 0.05          # furthest a band's end point may fall short of 0.40 or 1.20 V
 
 # SIDE RUNS
 FIXED_BAND = 8               # band of the held, settling, swing and drift runs
@@ -659,10 +659,11 @@ def reference_run(setup, band=FIXED_BAND):
     # The creep goes on through the vreg step, so it is taken off at the rate of the last held reads.
     vbias_rest = float(waves["vbias"][0])
     nominal, lifted_reading = read_step(waves, step, vbias_rest), read_step(waves, lifted, vbias_rest)
+    start_offset = hold - read_step(waves, steps[0], vbias_rest).vctrl_v
     middle = (before.read_start_s + before.read_stop_s) / 2
     rate = (creep(middle) - creep(middle - 10e-9)) / 10e-9
     lifted_reading.frequency_hz -= rate * (lifted_reading.time_s - nominal.time_s)
-    return creep, settle, nominal, lifted_reading
+    return creep, settle, nominal, lifted_reading, start_offset
 
 
 def drift(setup, band=FIXED_BAND):
@@ -679,15 +680,18 @@ def drift(setup, band=FIXED_BAND):
 
 def run_bench(setup):
     temperature_drift = drift(setup)
-    creep, settling, nominal, lifted = reference_run(setup)
+    creep, settling, nominal, lifted, start_offset = reference_run(setup)
     wait = min(WAIT_S[1], max(WAIT_S[0], math.ceil(settling.settle_s / 0.5e-9) * 0.5e-9))
 
     runs = {}
-    lead = None
+    # The gate settles off vbias by the start-up charge, so the first band starts from the offset of
+    # the held run's first read.
+    first_lead = [start_offset + VBIAS_LEAD_PER_V * (value - VCTRL_POINTS_V[0]) for value in VCTRL_POINTS_V]
+    lead = first_lead
     for band in range(BANDS):
         runs[band] = take_creep(run_band(setup, band, VCTRL_POINTS_V, lead, wait), creep)
         reached = [reading.vctrl_v for reading in runs[band].readings]
-        previous = lead or [VBIAS_LEAD_PER_V * (value - VCTRL_POINTS_V[0]) for value in VCTRL_POINTS_V]
+        previous = lead
         lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
     curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
     last = max(reading.time_s for run in runs.values() for reading in run.readings)

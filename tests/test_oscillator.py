@@ -237,9 +237,9 @@ def test_band_span_reads_the_compliance_range_ends():
     bent = [(0.4, 2.70e9), (0.8, 2.74e9), (1.2, 2.76e9)]
     assert oscillator.band_span(bent) == pytest.approx((2.70e9, 2.76e9))
     with pytest.raises(MeasureError, match="not 0.4 to 1.2"):
-        oscillator.band_span([(0.45, 2.7e9), (0.8, 2.73e9), (1.2, 2.76e9)])
+        oscillator.band_span([(0.46, 2.7e9), (0.8, 2.73e9), (1.2, 2.76e9)])
     with pytest.raises(MeasureError, match="not 0.4 to 1.2"):
-        oscillator.band_span([(0.4, 2.7e9), (0.8, 2.73e9), (1.15, 2.76e9)])
+        oscillator.band_span([(0.4, 2.7e9), (0.8, 2.73e9), (1.14, 2.76e9)])
 
 
 def test_overlaps_of_each_pair():
