@@ -53,3 +53,35 @@ Three effects set the schedule:
 | cpu_minutes | CPU of the bench and its ngspice runs |
 
 Other benches import `oscillator_deck`, `band_points` (the vctrl and frequency of one band at given rising vctrl values, with its own held run for the creep) and `find_band` (the band holding a target nearest 0.80 V, from single reads at 0.80 V).
+
+## Results
+
+From `signoff sim signoff/sigtide.toml vco --corner C` on the schematic with estimated wire loads, after the oscillator and bank redesigns were merged. The CPU time is over 6 minutes a corner, because the divider path is about 70% of each step's cost and every band needs its own start, and the bench's time-out is 90 minutes.
+
+| figure | unit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| range_low, band 0 at 0.40 V | GHz | 2.5837 | 2.4680 | 2.7029 |
+| range_high, band 15 at 1.20 V | GHz | 3.1483 | 3.0220 | 3.2717 |
+| band_overlap, pairs in 2.75 to 2.85 GHz | MHz | 31.9 | 28.4 | 34.2 |
+| kvco_flatness, worst band | % | 21.7 | 32.1 | 19.7 |
+| vco_varactor_oxide, gate minus vctrl | V | 1.542 | 1.395 | 1.625 |
+| varactor gate, absolute peak | V | 2.007 | 1.858 | 2.093 |
+| vco_switch_oxide, worst switch | V | 1.623 | 1.547 | 1.661 |
+| vco_band_margin, worst band | MHz | -68.5 | -73.1 | -65.8 |
+| drift, band 8 at 0.80 V, 125 less -40 C | MHz | -40.2 | -40.2 | -41.2 |
+| band holding 2.793 GHz nearest 0.80 V |  | 6 | 10 | 2 |
+| vctrl of 2.793 GHz in that band | V | 0.937 | 0.812 | 0.881 |
+| Kvco, band 0 | MHz/V | 68.4 | 62.6 | 73.9 |
+| Kvco, band 15 | MHz/V | 103.7 | 93.0 | 113.8 |
+| overlap, bands 0 and 1 | MHz | 29.5 | 24.8 | 34.2 |
+| tank amplitude, single-ended, least | V | 0.574 | 0.383 | 0.670 |
+| tank amplitude, single-ended, most | V | 0.669 | 0.576 | 0.720 |
+| CML single-ended peak to peak, least | V | 0.384 | 0.383 | 0.379 |
+| swing to frequency, vreg moved, band 8 at 0.93 V | MHz/V | -251 | -190 | -312 |
+| gate bias settling to 5% of a step | ns | 3.6 | 3.9 | 3.6 |
+| gate bias time constant | ns | 11.4 | 9.7 | 14.5 |
+| wait after each step | ns | 12.0 | 12.0 | 12.0 |
+| creep taken off the last read | MHz | 0.97 | 2.00 | 0.50 |
+| CPU of the bench | min | 16.6 | 14.9 | 18.9 |
+
+The band_margin row is missed at every corner and kvco_flatness at ss_hot in band 0 (see the note on band margin). The absolute gate peak passes 1.98 V at tt and ff_cold, while the oxide sees the gate less vctrl, at most 1.63 V.
