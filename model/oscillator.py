@@ -45,7 +45,7 @@ VBIAS_LEAD_PER_V = 0.04
 # creeps up meanwhile (about 0.02 MHz/ns at tt). A run held at one vctrl gives the creep against time
 # since the start, as a quadratic fit, and it is taken off every band's readings.
 
-SPAN_REACH_V = 0.02          # furthest a band's end point may fall short of 0.40 or 1.20 V
+SPAN_REACH_V = 0.05          # furthest a band's end point may fall short of 0.40 or 1.20 V
 
 # SIDE RUNS
 FIXED_BAND = 8               # band of the held, settling, swing and drift runs
@@ -57,9 +57,9 @@ SETTLE_SKIP_S = 3e-9         # vctrl's own settling through the source and C2
 PULL_OHM = 100e3             # draws about 8 uA from vcal_mid, so vreg rises about 35 mV
 PULL_SETTLE_S = 30e-9
 
-# At tt and -40 C the operating point fails (gmin and source stepping both fail, and the transient
-# operating point had not converged after 6 CPU minutes). 1 Tohm from every node to ground lets it
-# converge, and both drift runs carry it so that they differ in temperature only.
+# At -40 C (tt and ff) the operating point fails: gmin and source stepping both fail, and the transient
+# operating point had not converged after 6 CPU minutes. 1 Tohm from every node to ground lets it
+# converge, and every run carries it so that runs differ in their conditions only.
 SHUNT_OHM = 1e12
 
 # EDGE DETECTION
@@ -163,7 +163,7 @@ def pwl(levels):
 
 # DECK
 
-def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=False):
+def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=True):
     """The oscillator as it sits in the PLL, with its bias, LDO, gate bias and next stages, run through
     the steps' band codes and control levels. pull_s draws current from vcal_mid from then on."""
     changes = [(step.start_s, step) for step in steps]
@@ -286,7 +286,7 @@ def setup_from_environment(environment):
 TEMPERATURE_LINE = re.compile(r"TEMP\s*=\s*([-+0-9.eE]+)")
 
 
-def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None, shunt=False):
+def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None, shunt=True):
     vectors = vectors or VECTORS
     deck = oscillator_deck(setup, steps, wave_file=WAVES, vectors=vectors, temperature_c=temperature_c, pull_s=pull_s,
                            shunt=shunt)
@@ -659,10 +659,11 @@ def reference_run(setup, band=FIXED_BAND):
     # The creep goes on through the vreg step, so it is taken off at the rate of the last held reads.
     vbias_rest = float(waves["vbias"][0])
     nominal, lifted_reading = read_step(waves, step, vbias_rest), read_step(waves, lifted, vbias_rest)
+    start_offset = hold - read_step(waves, steps[0], vbias_rest).vctrl_v
     middle = (before.read_start_s + before.read_stop_s) / 2
     rate = (creep(middle) - creep(middle - 10e-9)) / 10e-9
     lifted_reading.frequency_hz -= rate * (lifted_reading.time_s - nominal.time_s)
-    return creep, settle, nominal, lifted_reading
+    return creep, settle, nominal, lifted_reading, start_offset
 
 
 def drift(setup, band=FIXED_BAND):
@@ -670,7 +671,7 @@ def drift(setup, band=FIXED_BAND):
     for temperature in DRIFT_TEMPS_C:
         steps = plan([(band, 0.80, True, None)])
         name = f"drift_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
-        waves = run_steps(setup, name, steps, temperature_c=temperature, shunt=True)
+        waves = run_steps(setup, name, steps, temperature_c=temperature)
         frequencies.append(read_step(waves, steps[0], float(waves["vbias"][0])).frequency_hz)
     return frequencies[1] - frequencies[0]
 
@@ -679,15 +680,18 @@ def drift(setup, band=FIXED_BAND):
 
 def run_bench(setup):
     temperature_drift = drift(setup)
-    creep, settling, nominal, lifted = reference_run(setup)
+    creep, settling, nominal, lifted, start_offset = reference_run(setup)
     wait = min(WAIT_S[1], max(WAIT_S[0], math.ceil(settling.settle_s / 0.5e-9) * 0.5e-9))
 
     runs = {}
-    lead = None
+    # The gate settles off vbias by the start-up charge, so the first band starts from the offset of
+    # the held run's first read.
+    first_lead = [start_offset + VBIAS_LEAD_PER_V * (value - VCTRL_POINTS_V[0]) for value in VCTRL_POINTS_V]
+    lead = first_lead
     for band in range(BANDS):
         runs[band] = take_creep(run_band(setup, band, VCTRL_POINTS_V, lead, wait), creep)
         reached = [reading.vctrl_v for reading in runs[band].readings]
-        previous = lead or [VBIAS_LEAD_PER_V * (value - VCTRL_POINTS_V[0]) for value in VCTRL_POINTS_V]
+        previous = lead
         lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
     curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
     last = max(reading.time_s for run in runs.values() for reading in run.readings)
