@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,32 +18,56 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # FREQUENCY PLAN
 REFERENCE_HZ = 100e6
+REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
 RATIO = 27.93
 TARGET_HZ = RATIO * REFERENCE_HZ
+CAL_RATIO_P = 12             # ratio 28 with the modulator off, as in calibration
 
-# LOOP RUN
-LOOP_START_S = 60e-9         # phase detector enabled, modulator running
-START_DIVIDER_LAG_S = 1e-9   # divider edge behind the reference at the start
-OPEN_STOP_S = LOOP_START_S + 2 / REFERENCE_HZ
-LOOP_STOP_S = 2.5e-6
-SETTLED_S = 1e-6             # frequency and power window at the end of the run
+# START OF BOTH LOOP RUNS
+# The phase detector is enabled at the start time, and the first reference edge is placed this long
+# after the next divided edge, so the loop starts with the divider ahead.
+START_LEAD_S = 0.3e-9
+
+# SETTLING RUN
+SETTLE_START_S = 120e-9     # the modulator has left its start-up sequence
+SETTLE_STOP_S = 1.8e-6
+SETTLE_MAX_STEP_S = 50e-12   # d_osc integrates f(vctrl) over each step, 0.2 ppm at this step
+SETTLED_S = 1e-6             # frequency and preset windows at the end of the run
 DRIFT_WINDOW_S = 0.5e-6
 PHASE_CYCLES = 32
 
+# TRANSISTOR RUN IN LOCK
+LOCK_START_S = 120e-9        # the modulator has left its start-up sequence
+LOCK_CYCLES = 10
+LOCK_STOP_S = LOCK_START_S + (LOCK_CYCLES + 1.5) * REFERENCE_PERIOD_S
+MODULUS_RANGE = (24, 31)     # divider ratios the modulator can ask for
+
+# CALIBRATION
+CAL_TAPS = {0: 0.55, 1: 0.80, 2: 1.05}
+SEARCH_TAP = 1
+BANDS = 16
+CAL_SETTLE_S = 40e-9         # varactor gate bias settled
+CAL_WINDOW_S = 10e-9
+CAL_STOP_S = CAL_SETTLE_S + CAL_WINDOW_S
+VCTRL_RANGE_V = (0.45, 1.15)
+
 # WAVE FILES
 # The decks write these vectors with wrdata, in this order, after time.
-OPEN_WAVES = "open.txt"
-OPEN_VECTORS = {"div": "v(div_clk)"}
-LOOP_WAVES = "loop.txt"
-LOOP_VECTORS = {
+CAL_WAVES = "tune.txt"
+CAL_VECTORS = {"out_p": "v(clk_out_p)", "out_n": "v(clk_out_n)", "vctrl": "v(xpll.vctrl)", "vreg": "v(xpll.vreg)"}
+LOCK_WAVES = "lock.txt"
+LOCK_VECTORS = {
     "out_p": "v(clk_out_p)",
     "out_n": "v(clk_out_n)",
     "vctrl": "v(xpll.vctrl)",
+    "c1": "v(xpll.xlf.c1_top)",
     "ref": "v(ref_clk)",
     "div": "v(div_clk)",
     "avdd": "v(avdd_source)",
     "avdd_current": "i(vavdd)",
 }
+SETTLE_WAVES = "settle.txt"
+SETTLE_VECTORS = {"vctrl": "v(vctrl)", "ref": "v(ref_clk)", "div": "v(div_clk)"}
 SUPPLIES = (("avdd", "avdd_current"),)  # voltage and current of each supply source
 
 # EDGE DETECTION
@@ -53,7 +78,7 @@ PARENTS = ("sigtide_vco", "sigtide_mmd", "sigtide_pll")
 LOG_ERROR = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|"
-    r"^too (few|many) parameters for subcircuit|no such vector", re.I | re.M)
+    r"^too (few|many) parameters for subcircuit|no such vector|failed!", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -66,6 +91,13 @@ class Setup:
     folder: Path
     header: Path
     netlist: Path
+    vdd: float
+
+
+@dataclass
+class Preset:
+    band: int
+    vctrl_v: float
 
 
 # DECKS
@@ -78,52 +110,113 @@ TRIM_CODE = 6                # 1.0x pump current
 MAX_STEP_S = 7e-12           # 50 steps an oscillator cycle
 
 
-@dataclass
-class Preset:
-    band: int
-    vctrl_v: float
+def includes(setup, parents=True):
+    standard = "" if setup.header.read_text().find("sky130_fd_sc_hd.spice") >= 0 else f".include {STANDARD_CELLS}"
+    lines = [f".include {setup.header}", standard, f".include {setup.netlist}"]
+    if parents:
+        lines += [f".include {path}" for path in PARENT_FILES]
+    return "\n".join(line for line in lines if line)
 
 
-def pll_deck(setup, *, band, vctrl_v, stop_s, wave_file, vectors, cal_select=None, start_s=None,
-             reference_phase_s=0.0):
-    # Logic outputs are static levels through 1 kohm, except p[3:0], which come from the RTL in d_cosim,
-    # and pfd_en, which rises at start_s.
-    vdd = f"{{vdd}}"
+def static_levels(band, cal_select):
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits |= {f"t{index}": (TRIM_CODE >> index) & 1 for index in range(4)}
     cal = cal_select is not None
     bits |= {"cal_en": int(cal), "cal_sel0": (cal_select or 0) & 1, "cal_sel1": ((cal_select or 0) >> 1) & 1,
              "cp_en": 1, "ldo_en": 1}
-    levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
-    if start_s is None or cal:
-        enable = "vpfd_en pfd_en_source 0 0"
-    else:
-        enable = f"vpfd_en pfd_en_source 0 pwl(0 0 {start_s:.6g} 0 {start_s + 100e-12:.6g} {vdd})"
-    delay = reference_phase_s - 50e-12
-    while delay < 0:
-        delay += 1 / REFERENCE_HZ
-    standard = "" if setup.header.read_text().find("sky130_fd_sc_hd.spice") >= 0 else f".include {STANDARD_CELLS}"
-    parents = "\n".join(f".include {path}" for path in PARENT_FILES)
+    return "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
+
+
+def enable_source(start_s):
+    if start_s is None:
+        return "vpfd_en pfd_en_source 0 0"
+    return f"vpfd_en pfd_en_source 0 pwl(0 0 {start_s:.6g} 0 {start_s + 100e-12:.6g} {{vdd}})"
+
+
+def start_control(vdd, threshold_v, max_step_s, stop_s, start_s, saved, wave_file):
+    # The reference stays low until the first divided edge after the phase detector is enabled, and
+    # its first edge is then placed START_LEAD_S after that divided edge.
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+stop when time > {start_s + 0.2e-9:.6g}
+tran {max_step_s:.3g} {stop_s:.6g} 0 {max_step_s:.3g}
+delete all
+stop when v(div_clk) < {threshold_v:.4g}
+resume
+delete all
+stop when v(div_clk) > {threshold_v:.4g}
+resume
+meas tran divided_edge when v(div_clk)={threshold_v:.4g} rise=LAST
+let reference_delay = divided_edge + {START_LEAD_S - 50e-12:.6g}
+alter @vref_source[pulse] = [ 0 {vdd:.4g} $&reference_delay 100p 100p 4.9n 10n ]
+delete all
+resume
+* The co-simulation repeats time points, so the waves are written on the uniform step grid.
+linearize {saved}
+wrdata {wave_file} {saved}
+.endc"""
+
+
+def pll_deck(setup, *, band, stop_s, wave_file, vectors, vctrl_v=None, cal_select=None, start_s=None, vreg_v=None):
+    # Logic outputs are static levels through 1 kohm, except pfd_en, which rises at start_s, and p[3:0],
+    # which come from the RTL in d_cosim when the loop runs and stay at ratio 28 in calibration.
     saved = " ".join(vectors.values())
+    if start_s is None:
+        control = f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {MAX_STEP_S:.3g} {stop_s:.6g} 0 {MAX_STEP_S:.3g}
+linearize {saved}
+wrdata {wave_file} {saved}
+.endc"""
+        reference = f"vref_source ref_source 0 pulse(0 {{vdd}} 0 100p 100p 4.9n 10n)"
+    else:
+        control = start_control(setup.vdd, vreg_v / 2, MAX_STEP_S, stop_s, start_s, saved, wave_file)
+        reference = f"vref_source ref_source 0 pulse(0 {{vdd}} {stop_s:.6g} 100p 100p 4.9n 10n)"
+
+    if cal_select is not None:
+        divider = "\n".join(f"rp{index} {'logic_hi' if (CAL_RATIO_P >> index) & 1 else 'logic_lo'} p{index} 1k"
+                            for index in range(4))
+    else:
+        divider = f"""* The RTL runs in Icarus on the divided clock, loaded as by one buffer input of the logic, and its
+* p[3:0] reach the divider through 1 kohm with 100 ps edges, as the logic's output cells would drive them.
+cclock div_clk 0 2.5f
+vreset reset_source 0 pwl(0 0 5n 0 5.1n {{vdd}})
+rreset reset_source rst_n 1k
+aadc [div_clk rst_n] [d_clk d_rst_n] adc_logic
+.model adc_logic adc_bridge in_low=0.7 in_high=0.7 rise_delay=1p fall_delay=1p
+adivctl [d_rst_n d_clk] [d_p3 d_p2 d_p1 d_p0] divctl
+.model divctl d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=400p
+adac [d_p3 d_p2 d_p1 d_p0] [pl3 pl2 pl1 pl0] dac_logic
+.model dac_logic dac_bridge out_low=0 out_high={setup.vdd:.4g} out_undef={setup.vdd / 2:.4g} t_rise=100p t_fall=100p
+rp0 pl0 p0 1k
+rp1 pl1 p1 1k
+rp2 pl2 p2 1k
+rp3 pl3 p3 1k"""
+
+    # In calibration the operating point puts the filter on the selected tap, so no .ic holds vctrl there.
+    preset = "" if vctrl_v is None else f"v(xpll.vctrl)={vctrl_v:.5f} v({FILTER_NODE})={vctrl_v:.5f} "
     return f"""Sigtide loop at {setup.corner}
-.include {setup.header}
-{standard}
-.include {setup.netlist}
-{parents}
+{includes(setup)}
 
 * SUPPLIES
-vavdd avdd_source 0 {vdd}
+vavdd avdd_source 0 {{vdd}}
 ravdd avdd_source avdd 50m
 
 * REFERENCE
-vref_source ref_source 0 pulse(0 {vdd} {delay:.6g} 100p 100p 4.9n 10n)
+{reference}
 rref ref_source ref_clk 50
 
 * STATIC LOGIC LEVELS
-vlogic_hi logic_hi 0 {vdd}
+vlogic_hi logic_hi 0 {{vdd}}
 vlogic_lo logic_lo 0 0
-{levels}
-{enable}
+{static_levels(band, cal_select)}
+{enable_source(start_s)}
 rpfd_en pfd_en_source pfd_en 1k
 
 * DEVICE UNDER TEST
@@ -133,37 +226,107 @@ cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
 
 * DIVIDER CONTROL
-* The RTL runs in Icarus on the divided clock, loaded as by one buffer input of the logic, and its
-* p[3:0] reach the divider through 1 kohm with 100 ps edges, as the logic's output cells would drive them.
-cclock div_clk 0 2.5f
-vreset reset_source 0 pwl(0 0 5n 0 5.1n {vdd})
-rreset reset_source rst_n 1k
-aadc [div_clk rst_n] [d_clk d_rst_n] adc_logic
-.model adc_logic adc_bridge in_low=0.7 in_high=0.7 rise_delay=1p fall_delay=1p
-adivctl [d_rst_n d_clk] [d_p3 d_p2 d_p1 d_p0] divctl
-.model divctl d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=400p
-adac [d_p3 d_p2 d_p1 d_p0] [pl3 pl2 pl1 pl0] dac_logic
-.model dac_logic dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
-rp0 pl0 p0 1k
-rp1 pl1 p1 1k
-rp2 pl2 p2 1k
-rp3 pl3 p3 1k
+{divider}
 
 * PRESET
 * The tank starts 10 mV apart, a few mA in the coil, so the oscillator needs no noise to start.
-.ic v(xpll.vctrl)={vctrl_v:.5f} v({FILTER_NODE})={vctrl_v:.5f} v(xpll.tank_p)=0.715 v(xpll.tank_n)=0.705
+.ic {preset}v(xpll.tank_p)=0.715 v(xpll.tank_n)=0.705
 
 .option method=trap abstol=1e-9 klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-tran {MAX_STEP_S:.3g} {stop_s:.6g} 0 {MAX_STEP_S:.3g}
-* The co-simulation repeats time points, so the waves are written on the uniform step grid.
-linearize {saved}
-wrdata {wave_file} {saved}
-.endc
+{control}
+.end
+"""
+
+
+def tuning_expression(points, node):
+    # Piecewise-linear f(vctrl) through the calibration points, extended linearly past both ends
+    (v1, f1), (v2, f2), (v3, f3) = sorted(points)
+    low = f"{f1:.9g} + (v({node}) - {v1:.6g})*{(f2 - f1) / (v2 - v1):.9g}"
+    high = f"{f2:.9g} + (v({node}) - {v2:.6g})*{(f3 - f2) / (v3 - v2):.9g}"
+    return f"(v({node}) < {v2:.6g} ? {low} : {high})"
+
+
+def settling_deck(setup, *, points, vctrl_v, vreg_v, stop_s, wave_file, vectors, start_s):
+    # Bias, regulator, detector, pump and filter are the transistor blocks with the wire loads of
+    # sigtide_pll. The oscillator and MMD are one d_osc running at f(vctrl)/(16 + p), with f(vctrl)
+    # the curve measured through the calibration path.
+    saved = " ".join(vectors.values())
+    threshold = setup.vdd / 2
+    modulus = " + ".join(f"{1 << index}*(v(pl{index}) > {threshold:.4g} ? 1 : 0)" for index in range(4))
+    return f"""Sigtide settling run at {setup.corner}
+{includes(setup, parents=False)}
+
+* SUPPLIES
+vavdd avdd_source 0 {{vdd}}
+ravdd avdd_source avdd 50m
+
+* REFERENCE
+vref_source ref_source 0 pulse(0 {{vdd}} {stop_s:.6g} 100p 100p 4.9n 10n)
+rref ref_source ref_clk 50
+
+* STATIC LOGIC LEVELS
+vlogic_hi logic_hi 0 {{vdd}}
+vlogic_lo logic_lo 0 0
+{static_levels(0, None)}
+{enable_source(start_s)}
+rpfd_en pfd_en_source pfd_en 1k
+
+* TRANSISTOR BLOCKS
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
+xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
+xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
++ vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
+xlf vctrl 0 sigtide_loop_filter
+
+* LOADS OF THE BEHAVIOURAL BLOCKS
+* Input devices of the oscillator and CML tail mirrors, and about the oscillator's current on vreg
+xib_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xib_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+rvreg_load vreg 0 330
+
+* WIRE LOADS
+cw_vctrl vctrl 0 30f
+cw_vbias vbias 0 20f
+cw_div_clk div_clk 0 15f
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_vref vref 0 20f
+cw_vcal_lo vcal_lo 0 10f
+cw_vcal_mid vcal_mid 0 15f
+cw_vcal_hi vcal_hi 0 10f
+
+* OSCILLATOR AND DIVIDER
+* The d_cosim cannot step back when ngspice rejects a time step, so the 2.8 GHz clock never enters it.
+* p changes 400 ps after each divided edge, so the first 400 ps of a cycle run at the previous
+* ratio. That error is a first difference of 1/(16 + p), and it cancels in the mean phase.
+bdivided divided_hz 0 v = {tuning_expression(points, "vctrl")}/(16 + {modulus})/100meg
+avco divided_hz div divider_osc
+.model divider_osc d_osc cntl_array=[0 2] freq_array=[0 200e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p
+adiv [div] [div_level] div_bridge
+.model div_bridge dac_bridge out_low=0 out_high={vreg_v:.4g} out_undef={vreg_v / 2:.4g} t_rise=50p t_fall=50p
+rdiv div_level div_clk 1k
+
+* DIVIDER CONTROL
+cclock div_clk 0 2.5f
+vreset reset_source 0 pwl(0 0 5n 0 5.1n {{vdd}})
+rreset reset_source rst_n 1k
+aadc [div_clk rst_n] [d_clk d_rst_n] adc_logic
+.model adc_logic adc_bridge in_low={vreg_v / 2:.4g} in_high={vreg_v / 2:.4g} rise_delay=1p fall_delay=1p
+adivctl [d_rst_n d_clk] [d_p3 d_p2 d_p1 d_p0] divctl
+.model divctl d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=400p
+adac [d_p3 d_p2 d_p1 d_p0] [pl3 pl2 pl1 pl0] dac_logic
+.model dac_logic dac_bridge out_low=0 out_high={setup.vdd:.4g} out_undef={setup.vdd / 2:.4g} t_rise=100p t_fall=100p
+
+* PRESET
+.ic v(vctrl)={vctrl_v:.5f} v(xlf.c1_top)={vctrl_v:.5f}
+
+.option method=trap abstol=1e-9 klu
+{start_control(setup.vdd, vreg_v / 2, SETTLE_MAX_STEP_S, stop_s, start_s, saved, wave_file)}
 .end
 """
 
@@ -191,14 +354,37 @@ def setup_from_environment(environment):
         netlist.write_text(leaf_netlist(ROOT / "circuits"))
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} does not exist")
-    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve())
+    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve(), corner_vdd(environment, header))
 
 
-def leaf_netlist(circuits):
-    leaves = [path for path in sorted(circuits.glob("sigtide_*.spice")) if path.stem not in PARENTS]
-    if not leaves:
-        raise BenchError(f"no leaf cells in {circuits}")
-    return "".join(path.read_text().rstrip("\n") + "\n\n" for path in leaves)
+def corner_vdd(environment, header):
+    if "SIGNOFF_VDD" in environment:
+        text = environment["SIGNOFF_VDD"]
+    else:
+        found = re.search(r"^\s*\.param\s+vdd\s*=\s*(\S+)", header.read_text(), re.I | re.M)
+        if not found:
+            raise BenchError(f"{header} sets no vdd")
+        text = found.group(1)
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"corner supply {text!r} is not a number") from None
+    if not 1.0 < vdd < 2.5:
+        raise BenchError(f"corner supply {vdd} V is out of range")
+    return vdd
+
+
+def leaf_netlist(circuits, config=ROOT / "signoff" / "sigtide.toml"):
+    # Same cells in the same order as the loop bench of the sign-off configuration, so a run outside
+    # signoff simulates the same netlist.
+    benches = tomllib.loads(config.read_text()).get("bench", [])
+    cells = next((bench.get("cell", []) for bench in benches if bench.get("name") == "loop"), [])
+    if not cells:
+        raise BenchError(f"{config} lists no cells for the loop bench")
+    paths = [circuits / f"{cell}.spice" for cell in cells]
+    if missing := [str(path) for path in paths if not path.is_file()]:
+        raise BenchError(f"missing cells: {', '.join(missing)}")
+    return "\n".join(["* The cells of bench loop", *(path.read_text() for path in paths)])
 
 
 # SIMULATION
@@ -220,7 +406,7 @@ def simulate(setup, name, deck, wave_file, vectors):
     if found := LOG_ERROR.search(text):
         line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
         raise BenchError(f"ngspice reported {line!r}, see {log_path}")
-    return measure.read_waves(wave_path, list(vectors.values()))
+    return rename(measure.read_waves(wave_path, list(vectors.values())), vectors)
 
 
 def rename(waves, vectors):
@@ -240,48 +426,78 @@ def output_edges(t, out_p, out_n):
     return measure.edge_times(t, output, 0.0, rising=True, hysteresis=hysteresis)
 
 
-def reference_phase(open_waves):
-    div_edges = logic_edges(open_waves["time"], open_waves["div"])
-    return measure.reference_phase_s(div_edges, LOOP_START_S, 1 / REFERENCE_HZ, START_DIVIDER_LAG_S)
-
-
-def loop_figures(waves, stop_s):
-    t = waves["time"]
+def check_stop(t, stop_s):
     if abs(t[-1] - stop_s) > 1e-3 * stop_s:
         raise BenchError(f"the run ended at {t[-1]:.4g} s, not {stop_s:.4g} s")
+
+
+def settling_figures(waves, stop_s, points):
+    t = waves["time"]
+    check_stop(t, stop_s)
     t_end = t[-1]
     t_settled = t_end - SETTLED_S
 
     # Last microsecond only, so start-up levels set no threshold
-    keep = t >= t_settled - 2 / REFERENCE_HZ
+    keep = t >= t_settled - 2 * REFERENCE_PERIOD_S
     late = {role: wave[keep] for role, wave in waves.items()}
-    out_edges = output_edges(late["time"], late["out_p"], late["out_n"])
     ref_edges = logic_edges(late["time"], late["ref"])
     div_edges = logic_edges(late["time"], late["div"])
+    divided = np.count_nonzero((div_edges > t_settled) & (div_edges <= t_end))
+    if abs(divided - SETTLED_S * REFERENCE_HZ) > 1:
+        raise BenchError(f"{divided} divided edges in the last {SETTLED_S:.3g} s, so the divider did not run")
 
-    power = measure.power_mw(t, [waves[current] for _, current in SUPPLIES],
-                             [waves[voltage] for voltage, _ in SUPPLIES], t_settled, t_end)
+    volts, hertz = zip(*sorted(points))
+    frequency = measure.curve_mean_hz(t, waves["vctrl"], volts, hertz, t_settled, t_end)
     return {
-        "freq_error_ppm": abs(measure.freq_error_ppm(out_edges, t_settled, t_end, TARGET_HZ)),
+        "freq_error_ppm": abs((frequency / TARGET_HZ - 1) * 1e6),
         "phase_error_ps": abs(measure.phase_error_ps(ref_edges, div_edges, PHASE_CYCLES, t_end=t_end)),
         "vctrl_drift_mv": measure.vctrl_drift_mv(t, waves["vctrl"], t_end, DRIFT_WINDOW_S),
-        "power_mw": power,
+        "locked_vctrl_v": measure.window_mean(t, waves["vctrl"], t_settled, t_end),
     }
 
 
-# PRESET
-# The preset band and vctrl come from the oscillator measured through the pump's calibration path, which
-# forces vctrl to the LDO taps, exactly as the sequencer does before it closes the loop.
+def lock_figures(waves, stop_s, start_s):
+    # Ten reference cycles on transistors from lock: the divider must give one edge a reference cycle,
+    # each of the modulator's ratios, and the pump must move C1 against the phase error.
+    t = waves["time"]
+    check_stop(t, stop_s)
+    ref_edges = logic_edges(t, waves["ref"])
+    div_edges = logic_edges(t, waves["div"])
+    ref_edges = ref_edges[ref_edges > start_s]
+    if ref_edges.size < LOCK_CYCLES + 1:
+        raise BenchError(f"{ref_edges.size} reference edges after the start, {LOCK_CYCLES + 1} needed")
+    window = ref_edges[:LOCK_CYCLES + 1]
 
-PRESET_BANDS = {"tt": 7, "ss_hot": 10, "ff_cold": 4}
-BAND_STEP_HZ = 30e6           # frequency change for one band code up
-CAL_TAPS = {0: 0.55, 1: 0.80, 2: 1.05}
-CAL_STOP_S = 20e-9
-CAL_WINDOW_S = 10e-9
-CAL_WAVES = "tune.txt"
-CAL_VECTORS = {"out_p": "v(clk_out_p)", "out_n": "v(clk_out_n)", "vctrl": "v(xpll.vctrl)"}
-VCTRL_RANGE_V = (0.45, 1.15)
+    count = measure.divided_count(window, div_edges)
+    keep = t >= window[0] - REFERENCE_PERIOD_S
+    out_edges = output_edges(t[keep], waves["out_p"][keep], waves["out_n"][keep])
+    inside = div_edges[(div_edges >= window[0] - REFERENCE_PERIOD_S / 2) & (div_edges < window[-1] - REFERENCE_PERIOD_S / 2)]
+    moduli = measure.cycles_per_period(out_edges, inside)
+    offset_ps = measure.phase_error_ps(window[:-1], div_edges, LOCK_CYCLES)
+    c1_step_mv = (np.interp(window[-1], t, waves["c1"]) - np.interp(window[0], t, waves["c1"])) * 1e3
 
+    if count != LOCK_CYCLES:
+        raise BenchError(f"{count} divided edges in {LOCK_CYCLES} reference cycles")
+    if moduli.min() < MODULUS_RANGE[0] or moduli.max() > MODULUS_RANGE[1]:
+        raise BenchError(f"divided periods of {moduli.min()} to {moduli.max()} output cycles, outside {MODULUS_RANGE}")
+    if not measure.corrects(offset_ps, c1_step_mv):
+        raise BenchError(f"C1 moved {c1_step_mv:+.3g} mV against a divider lag of {offset_ps:+.4g} ps")
+
+    power = measure.power_mw(t, [waves[current] for _, current in SUPPLIES],
+                             [waves[voltage] for voltage, _ in SUPPLIES], window[0], window[-1])
+    offset_ppm = measure.freq_error_ppm(out_edges, window[0], window[-1], TARGET_HZ)
+    return {
+        "power_mw": power,
+        "lock_freq_offset_ppm": offset_ppm,
+        "lock_divided_edges": count,
+        "lock_lag_ps": offset_ps,
+        "lock_c1_step_mv": c1_step_mv,
+    }
+
+
+# CALIBRATION
+# The band and the preset vctrl come from the oscillator measured through the pump's calibration path,
+# with the divider held at 28 and the modulator off, as the sequencer does before it closes the loop.
 
 def output_frequency(waves, t_start, t_stop):
     keep = waves["time"] >= t_start
@@ -289,17 +505,26 @@ def output_frequency(waves, t_start, t_stop):
     return TARGET_HZ * (1 + 1e-6 * measure.freq_error_ppm(edges, t_start, t_stop, TARGET_HZ))
 
 
-def tuning_points(setup, band):
-    points = []
-    for tap, nominal in CAL_TAPS.items():
-        deck = pll_deck(setup, band=band, vctrl_v=nominal, stop_s=CAL_STOP_S, wave_file=CAL_WAVES,
-                        vectors=CAL_VECTORS, cal_select=tap)
-        waves = rename(simulate(setup, f"tune_band{band}_tap{tap}", deck, CAL_WAVES, CAL_VECTORS), CAL_VECTORS)
-        t_stop = waves["time"][-1]
-        t_start = t_stop - CAL_WINDOW_S
-        vctrl = measure.window_mean(waves["time"], waves["vctrl"], t_start, t_stop)
-        points.append((vctrl, output_frequency(waves, t_start, t_stop)))
-    return points
+def tuning_point(setup, band, tap):
+    deck = pll_deck(setup, band=band, stop_s=CAL_STOP_S, wave_file=CAL_WAVES, vectors=CAL_VECTORS, cal_select=tap)
+    waves = simulate(setup, f"tune_band{band}_tap{tap}", deck, CAL_WAVES, CAL_VECTORS)
+    check_stop(waves["time"], CAL_STOP_S)
+    t_stop = waves["time"][-1]
+    t_start = t_stop - CAL_WINDOW_S
+    vctrl = measure.window_mean(waves["time"], waves["vctrl"], t_start, t_stop)
+    vreg = measure.window_mean(waves["time"], waves["vreg"], t_start, t_stop)
+    return vctrl, output_frequency(waves, t_start, t_stop), vreg
+
+
+def search_band(frequency_of):
+    # Binary search from the top bit for the highest band at or below the target, then the nearer of
+    # that band and the one above.
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if frequency_of(code | bit) <= TARGET_HZ:
+            code |= bit
+    candidates = [band for band in (code, code + 1) if band < BANDS]
+    return min(candidates, key=lambda band: abs(frequency_of(band) - TARGET_HZ))
 
 
 def preset_vctrl(points):
@@ -312,47 +537,54 @@ def preset_vctrl(points):
     return min(inside, key=lambda root: abs(root - 0.8)) if inside else None
 
 
-def preset(setup):
-    band = PRESET_BANDS.get(setup.corner, 8)
-    tried = []
-    for _ in range(3):
-        points = tuning_points(setup, band)
-        tried.append(band)
-        vctrl = preset_vctrl(points)
-        if vctrl is not None:
-            kvco = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
-            return Preset(band, vctrl), kvco
-        centre = points[1][1]
-        move = round((TARGET_HZ - centre) / BAND_STEP_HZ)
-        band = min(15, max(0, band + (move or (1 if TARGET_HZ < centre else -1) * (1 if BAND_STEP_HZ < 0 else -1))))
-        if band in tried:
-            break
-    raise BenchError(f"no band reaches {TARGET_HZ / 1e9:.4f} GHz inside vctrl {VCTRL_RANGE_V} (bands tried {tried})")
+def calibrate(setup, point_of=None):
+    point_of = point_of or (lambda band, tap: tuning_point(setup, band, tap))
+    measured = {}
+
+    def point(band, tap):
+        if (band, tap) not in measured:
+            measured[band, tap] = point_of(band, tap)
+        return measured[band, tap]
+
+    band = search_band(lambda code: point(code, SEARCH_TAP)[1])
+    taps = [point(band, tap) for tap in sorted(CAL_TAPS)]
+    points = [(vctrl, hertz) for vctrl, hertz, _ in taps]
+    vctrl = preset_vctrl(points)
+    if vctrl is None:
+        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9:.4f} GHz inside vctrl {VCTRL_RANGE_V}: {points}")
+    kvco = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+    vreg = float(np.mean([vreg for _, _, vreg in taps]))
+    return Preset(band, vctrl), points, kvco, vreg
 
 
-# LOOP RUN
+# LOOP BENCH
 
 def run_loop(setup, plot=None):
     # d_cosim runs on with dead outputs when its vvp file is missing, so look first.
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing: run make cosim")
-    chosen, kvco = preset(setup)
+    chosen, points, kvco, vreg = calibrate(setup)
 
-    deck = pll_deck(setup, band=chosen.band, vctrl_v=chosen.vctrl_v, stop_s=OPEN_STOP_S, wave_file=OPEN_WAVES,
-                    vectors=OPEN_VECTORS)
-    open_waves = simulate(setup, "open", deck, OPEN_WAVES, OPEN_VECTORS)
-    phase = reference_phase(rename(open_waves, OPEN_VECTORS))
-
-    deck = pll_deck(setup, band=chosen.band, vctrl_v=chosen.vctrl_v, stop_s=LOOP_STOP_S, wave_file=LOOP_WAVES,
-                    vectors=LOOP_VECTORS, start_s=LOOP_START_S, reference_phase_s=phase)
-    waves = rename(simulate(setup, "loop", deck, LOOP_WAVES, LOOP_VECTORS), LOOP_VECTORS)
-    figures = loop_figures(waves, LOOP_STOP_S)
+    deck = settling_deck(setup, points=points, vctrl_v=chosen.vctrl_v, vreg_v=vreg, stop_s=SETTLE_STOP_S,
+                         wave_file=SETTLE_WAVES, vectors=SETTLE_VECTORS, start_s=SETTLE_START_S)
+    waves = simulate(setup, "settle", deck, SETTLE_WAVES, SETTLE_VECTORS)
+    settled = settling_figures(waves, SETTLE_STOP_S, points)
     if plot:
-        plot_lock(waves, plot, setup.corner)
-    return figures | {"preset_band": chosen.band, "preset_vctrl_v": chosen.vctrl_v, "kvco_mhz_per_v": kvco / 1e6}
+        plot_lock(waves, plot, setup.corner, SETTLE_START_S)
+
+    deck = pll_deck(setup, band=chosen.band, vctrl_v=settled["locked_vctrl_v"], stop_s=LOCK_STOP_S,
+                    wave_file=LOCK_WAVES, vectors=LOCK_VECTORS, start_s=LOCK_START_S, vreg_v=vreg)
+    locked = lock_figures(simulate(setup, "lock", deck, LOCK_WAVES, LOCK_VECTORS), LOCK_STOP_S, LOCK_START_S)
+
+    return settled | locked | {
+        "preset_error_mv": abs(chosen.vctrl_v - settled["locked_vctrl_v"]) * 1e3,
+        "preset_band": chosen.band,
+        "preset_vctrl_v": chosen.vctrl_v,
+        "kvco_mhz_per_v": kvco / 1e6,
+    }
 
 
-def plot_lock(waves, path, corner):
+def plot_lock(waves, path, corner, start_s):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -360,13 +592,13 @@ def plot_lock(waves, path, corner):
     t = waves["time"]
     ref_edges = logic_edges(t, waves["ref"])
     div_edges = logic_edges(t, waves["div"])
-    offsets = [(div_edges[np.argmin(abs(div_edges - edge))] - edge) for edge in ref_edges[ref_edges > LOOP_START_S]]
+    compared = ref_edges[ref_edges > start_s]
+    offsets = [(div_edges[np.argmin(abs(div_edges - edge))] - edge) for edge in compared]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    step = max(1, len(t) // 20000)
-    top.plot(t[::step] * 1e6, waves["vctrl"][::step], linewidth=0.6)
+    top.plot(t * 1e6, waves["vctrl"], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Closed transistor loop at {corner}, ratio {RATIO}")
-    bottom.plot(ref_edges[ref_edges > LOOP_START_S] * 1e6, np.array(offsets) * 1e12, ".", markersize=2)
+    top.set_title(f"Settling run at {corner}, ratio {RATIO}, oscillator and divider behavioural")
+    bottom.plot(compared * 1e6, np.array(offsets) * 1e12, ".", markersize=2)
     bottom.set_ylabel("divider lag (ps)")
     bottom.set_xlabel("time (us)")
     for axes in (top, bottom):
@@ -395,10 +627,10 @@ def figure_lines(figures):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Closed transistor loop at one corner.")
+    parser = argparse.ArgumentParser(description="Closed loop at one corner: calibration, settling run, transistor run in lock.")
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
-    parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--plot", help="PNG of the settling run")
     options = parser.parse_args(arguments)
     environment = dict(os.environ)
     if options.corner:

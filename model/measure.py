@@ -177,3 +177,49 @@ def power_mw(t, i_supply, v_supply, t_start, t_stop):
         voltage = np.broadcast_to(np.asarray(voltage, dtype=float), current.shape)
         total += window_mean(t, voltage * -current, t_start, t_stop)
     return total * 1e3
+
+
+def curve_mean_hz(t, vctrl, volts, hertz, t_start, t_stop):
+    # Mean frequency of an oscillator that follows a piecewise-linear f(vctrl), extended linearly past its
+    # end points as d_osc does.
+    volts, hertz = np.asarray(volts, dtype=float), np.asarray(hertz, dtype=float)
+    if volts.ndim != 1 or volts.size < 2 or volts.shape != hertz.shape:
+        raise MeasureError(f"a tuning curve needs two or more points, got {volts.size} and {hertz.size}")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))) or np.any(np.diff(volts) <= 0):
+        raise MeasureError("tuning curve voltages must be finite and rising")
+    t, vctrl = _wave(t, vctrl)
+    frequency = np.interp(vctrl, volts, hertz)
+    below, above = vctrl < volts[0], vctrl > volts[-1]
+    frequency[below] = hertz[0] + (vctrl[below] - volts[0]) * (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    frequency[above] = hertz[-1] + (vctrl[above] - volts[-1]) * (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    return window_mean(t, frequency, t_start, t_stop)
+
+
+# LOCK CHECKS
+
+def divided_count(ref_edges, div_edges):
+    # Divided edges in the reference cycles between the first and last reference edge, each cycle taken
+    # from half a period before its reference edge, so an edge near either end is counted once.
+    ref_edges, div_edges = _edges(ref_edges), _edges(div_edges)
+    if ref_edges.size < 2:
+        raise MeasureError(f"{ref_edges.size} reference edges, two needed for a window")
+    half = float(np.median(np.diff(ref_edges))) / 2
+    return int(np.count_nonzero((div_edges >= ref_edges[0] - half) & (div_edges < ref_edges[-1] - half)))
+
+
+def cycles_per_period(out_edges, div_edges):
+    out_edges, div_edges = _edges(out_edges), _edges(div_edges)
+    if div_edges.size < 2:
+        raise MeasureError(f"{div_edges.size} divided edges, two needed for a period")
+    if out_edges.size == 0 or out_edges[0] > div_edges[0] or out_edges[-1] < div_edges[-1]:
+        raise MeasureError("output edges do not cover the divided periods")
+    return np.diff(np.searchsorted(out_edges, div_edges))
+
+
+def corrects(lag_ps, c1_step_mv, min_lag_ps=20.0):
+    # A lagging divider must raise C1 and a leading one lower it, since frequency rises with vctrl.
+    if not (math.isfinite(lag_ps) and math.isfinite(c1_step_mv)):
+        raise MeasureError("lag and C1 step must be finite")
+    if abs(lag_ps) < min_lag_ps:
+        raise MeasureError(f"a lag of {lag_ps:.3g} ps is too small to show the sign of the correction")
+    return lag_ps * c1_step_mv > 0

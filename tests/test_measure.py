@@ -241,34 +241,166 @@ def test_power_rejects_bad_supplies():
         measure.power_mw(t, [current], [1.8], 1e-6, 2e-6)
 
 
-# LOOP FIGURES
+# TUNING CURVE
 
-def synthetic_loop(stop_s=2.5e-6):
-    t = uneven_time(stop_s, 4e-12, 10e-12, seed=11)
-    output = 0.2 * np.sin(2 * np.pi * TARGET_HZ * (1 + 50e-6) * t)
+CURVE = ([0.55, 0.80, 1.05], [2.77e9, 2.79e9, 2.815e9])
+
+
+@pytest.mark.parametrize("volts, hertz", [(0.55, 2.77e9), (0.675, 2.78e9), (0.90, 2.8e9), (0.30, 2.75e9), (1.25, 2.835e9)])
+def test_curve_mean_inside_and_past_the_ends(volts, hertz):
+    t = uneven_time(1e-6, 5e-12, 40e-12)
+    assert measure.curve_mean_hz(t, np.full(t.size, volts), *CURVE, 0, 1e-6) == pytest.approx(hertz, rel=1e-9)
+
+
+def test_curve_mean_is_time_weighted():
+    t = np.array([0.0, 0.25e-6, 0.25e-6 + 1e-15, 1e-6])
+    vctrl = np.array([0.55, 0.55, 1.05, 1.05])
+    assert measure.curve_mean_hz(t, vctrl, *CURVE, 0, 1e-6) == pytest.approx(0.25 * 2.77e9 + 0.75 * 2.815e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("volts, hertz", [([0.8, 0.55, 1.05], [2.79e9, 2.77e9, 2.815e9]), ([0.8], [2.79e9]),
+                                          ([0.55, 0.8], [2.77e9, np.nan])])
+def test_curve_mean_rejects_bad_curve(volts, hertz):
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="curve"):
+        measure.curve_mean_hz(t, np.full(11, 0.8), volts, hertz, 0, 1e-6)
+
+
+# LOCK CHECKS
+
+def test_divided_count_takes_each_cycle_once():
+    ref = np.arange(11) * 10e-9 + 100e-9
+    assert measure.divided_count(ref, ref - 0.3e-9) == 10
+    assert measure.divided_count(ref, ref + 4.9e-9) == 10
+    assert measure.divided_count(ref, np.delete(ref + 1e-9, 4)) == 9
+    extra = np.sort(np.concatenate((ref + 1e-9, [143e-9])))
+    assert measure.divided_count(ref, extra) == 11
+
+
+def test_divided_count_needs_a_window():
+    with pytest.raises(MeasureError, match="two needed"):
+        measure.divided_count([100e-9], [100e-9])
+    with pytest.raises(MeasureError, match="do not increase"):
+        measure.divided_count([110e-9, 100e-9], [105e-9])
+
+
+def test_cycles_per_period_counts_output_edges():
+    ratios = [27, 29, 24, 31, 28]
+    period = 1 / 2.8e9
+    out_edges = np.arange(sum(ratios) + 20) * period + 3e-12
+    div_edges = out_edges[np.cumsum([5] + ratios)] - 1e-12
+    assert list(measure.cycles_per_period(out_edges, div_edges)) == ratios
+    assert list(measure.cycles_per_period(out_edges, div_edges[::-1][::-1])) == ratios
+
+
+def test_cycles_per_period_needs_covering_edges():
+    out_edges = np.arange(100) * 0.36e-9
+    with pytest.raises(MeasureError, match="cover"):
+        measure.cycles_per_period(out_edges[10:], [1e-9, 11e-9])
+    with pytest.raises(MeasureError, match="two needed"):
+        measure.cycles_per_period(out_edges, [1e-9])
+
+
+@pytest.mark.parametrize("lag_ps, step_mv, right", [(300, 12, True), (-300, -12, True), (300, -12, False),
+                                                      (-300, 12, False)])
+def test_correction_sign(lag_ps, step_mv, right):
+    assert measure.corrects(lag_ps, step_mv) is right
+
+
+def test_correction_needs_a_lag():
+    with pytest.raises(MeasureError, match="too small"):
+        measure.corrects(5, 12)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.corrects(300, float("nan"))
+
+
+# SETTLING RUN
+
+def square(t, period, delay, high=1.8):
+    return high / 2 + high / 2 * np.tanh(20 * np.sin(2 * np.pi * (t - delay) / period))
+
+
+def synthetic_settling(stop_s=1.8e-6, vctrl_end=0.675, slope_v_per_s=1e3, lag_s=30e-12):
+    t = uneven_time(stop_s, 20e-12, 50e-12, seed=11)
+    return {
+        "time": t,
+        "vctrl": vctrl_end - slope_v_per_s * (stop_s - t),
+        "ref": square(t, 10e-9, 0),
+        "div": square(t, 10e-9, lag_s, 1.45),
+    }
+
+
+def test_settling_figures_known_answers():
+    figures = characterize.settling_figures(synthetic_settling(), 1.8e-6, list(zip(*CURVE)))
+    # mean vctrl 0.675 - 0.5 mV, on the 80 MHz/V segment
+    hertz = 2.78e9 - 0.0005 * 80e6
+    assert figures["freq_error_ppm"] == pytest.approx(abs(hertz / characterize.TARGET_HZ - 1) * 1e6, abs=0.5)
+    assert figures["phase_error_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["vctrl_drift_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["locked_vctrl_v"] == pytest.approx(0.6745, abs=1e-6)
+
+
+def test_settling_figures_need_the_divider():
+    waves = synthetic_settling()
+    waves["div"] = np.where(waves["time"] > 1.2e-6, 0.0, waves["div"])
+    with pytest.raises(characterize.BenchError, match="divided edges"):
+        characterize.settling_figures(waves, 1.8e-6, list(zip(*CURVE)))
+
+
+def test_settling_figures_reject_short_run():
+    with pytest.raises(characterize.BenchError, match="ended"):
+        characterize.settling_figures(synthetic_settling(1.5e-6), 1.8e-6, list(zip(*CURVE)))
+
+
+# TRANSISTOR RUN IN LOCK
+
+def synthetic_lock(lag_s=-0.3e-9, c1_slope=-1.2e5, stop_s=265e-9, start_s=150e-9):
+    t = np.arange(0, stop_s, 5e-12)
+    period = 1 / characterize.TARGET_HZ
+    output = 0.2 * np.sin(2 * np.pi * t / period)
+    ref_wave = np.where(t > start_s + 0.5e-9, square(t, 10e-9, 1e-9), 0.0)
+    divided = np.arange(1e-9 + lag_s, stop_s, 10e-9)
+    div_wave = np.zeros(t.size)
+    for edge in divided:
+        div_wave[(t >= edge) & (t < edge + 4e-9)] = 1.45
     return {
         "time": t,
         "out_p": 0.9 + output,
         "out_n": 0.9 - output,
-        "vctrl": 0.8 - 1e3 * t,
-        "ref": 0.9 + 0.9 * np.tanh(20 * np.sin(2 * np.pi * 100e6 * t)),
-        "div": 0.725 + 0.725 * np.tanh(20 * np.sin(2 * np.pi * 100e6 * (t - 30e-12))),
+        "vctrl": np.full(t.size, 0.67),
+        "c1": 0.67 + c1_slope * np.clip(t - start_s, 0, None),
+        "ref": ref_wave,
+        "div": div_wave,
         "avdd": np.full(t.size, 1.8),
-        "avdd_current": np.full(t.size, -10e-3),
+        "avdd_current": np.full(t.size, -9e-3),
     }
 
 
-def test_loop_figures_known_answers():
-    figures = characterize.loop_figures(synthetic_loop(), 2.5e-6)
-    assert figures["freq_error_ppm"] == pytest.approx(50, abs=1)
-    assert figures["phase_error_ps"] == pytest.approx(30, abs=0.5)
-    assert figures["vctrl_drift_mv"] == pytest.approx(0.5, abs=1e-6)
-    assert figures["power_mw"] == pytest.approx(18, rel=1e-9)
+def test_lock_figures_known_answers():
+    figures = characterize.lock_figures(synthetic_lock(), 265e-9, 150e-9)
+    assert figures["lock_divided_edges"] == 10
+    assert figures["lock_lag_ps"] == pytest.approx(-300, abs=5)
+    assert figures["lock_c1_step_mv"] == pytest.approx(-12, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(16.2, rel=1e-6)
+    assert figures["lock_freq_offset_ppm"] == pytest.approx(0, abs=2)
 
 
-def test_loop_figures_reject_short_run():
-    with pytest.raises(characterize.BenchError, match="ended"):
-        characterize.loop_figures(synthetic_loop(2.0e-6), 2.5e-6)
+def test_lock_figures_lagging_divider():
+    figures = characterize.lock_figures(synthetic_lock(lag_s=0.25e-9, c1_slope=0.8e5), 265e-9, 150e-9)
+    assert figures["lock_lag_ps"] == pytest.approx(250, abs=5)
+    assert figures["lock_c1_step_mv"] == pytest.approx(8, abs=0.1)
+
+
+def test_lock_figures_refuse_a_wrong_correction():
+    with pytest.raises(characterize.BenchError, match="against"):
+        characterize.lock_figures(synthetic_lock(c1_slope=1.2e5), 265e-9, 150e-9)
+
+
+def test_lock_figures_refuse_a_missing_divided_edge():
+    waves = synthetic_lock()
+    waves["div"] = np.where((waves["time"] > 199e-9) & (waves["time"] < 206e-9), 0.0, waves["div"])
+    with pytest.raises(characterize.BenchError, match="divided edges in 10"):
+        characterize.lock_figures(waves, 265e-9, 150e-9)
 
 
 def test_figure_lines():
@@ -284,3 +416,33 @@ def test_bench_fails_without_header(tmp_path, monkeypatch, capsys):
     assert characterize.main(["loop"]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "absent.spice" in captured.err
+
+
+# SETUP
+
+def test_leaf_netlist_follows_the_bench(tmp_path):
+    (tmp_path / "sigtide_b.spice").write_text(".subckt sigtide_b a\n.ends\n")
+    (tmp_path / "sigtide_a.spice").write_text(".subckt sigtide_a a\n.ends\n")
+    config = tmp_path / "sigtide.toml"
+    config.write_text('[[bench]]\nname = "taps"\n\n[[bench]]\nname = "loop"\ncell = ["sigtide_b", "sigtide_a"]\n')
+    text = characterize.leaf_netlist(tmp_path, config)
+    assert text.index("sigtide_b a") < text.index("sigtide_a a")
+    config.write_text('[[bench]]\nname = "loop"\ncell = ["sigtide_b", "sigtide_c"]\n')
+    with pytest.raises(characterize.BenchError, match="sigtide_c"):
+        characterize.leaf_netlist(tmp_path, config)
+    config.write_text('[[bench]]\nname = "taps"\n')
+    with pytest.raises(characterize.BenchError, match="no cells"):
+        characterize.leaf_netlist(tmp_path, config)
+
+
+def test_corner_vdd(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.temp 125\n.param vdd=1.71\n")
+    assert characterize.corner_vdd({}, header) == pytest.approx(1.71)
+    assert characterize.corner_vdd({"SIGNOFF_VDD": "1.89"}, header) == pytest.approx(1.89)
+    for bad in ("fast", "18"):
+        with pytest.raises(characterize.BenchError):
+            characterize.corner_vdd({"SIGNOFF_VDD": bad}, header)
+    header.write_text("* no supply\n")
+    with pytest.raises(characterize.BenchError, match="no vdd"):
+        characterize.corner_vdd({}, header)

@@ -10,6 +10,7 @@ import characterize  # noqa: E402
 from characterize import BenchError  # noqa: E402
 
 TARGET_HZ = characterize.TARGET_HZ
+BAND_STEP_HZ = 30e6
 
 
 def curve(volts, offset_v, kvco_hz=80e6, bend_hz=10e6):
@@ -42,33 +43,84 @@ def test_preset_vctrl_rejects_falling_tuning():
         characterize.preset_vctrl(points_of(lambda v: curve(v, 0.80, kvco_hz=-80e6, bend_hz=0)))
 
 
-# BAND CHOICE
+# BAND SEARCH
 
-def fake_oscillator(step_hz, band_of_target):
-    def tuning_points(setup, band):
-        return points_of(lambda v: curve(v, 0.80 - (band - band_of_target) * step_hz / 80e6, bend_hz=0))
-    return tuning_points
+def band_frequencies(centre_of_band_zero_hz, step_hz=BAND_STEP_HZ):
+    return {band: centre_of_band_zero_hz + band * step_hz for band in range(16)}
 
 
-class Setup:
-    corner = "tt"
+@pytest.mark.parametrize("above_hz, expected", [(-12e6, 7), (-18e6, 8), (12e6, 7), (18e6, 6)])
+def test_search_takes_the_nearer_band(above_hz, expected):
+    # Band 7 sits above_hz above the target at 0.80 V.
+    frequencies = band_frequencies(TARGET_HZ + above_hz - 7 * BAND_STEP_HZ)
+    asked = []
+    band = characterize.search_band(lambda code: asked.append(code) or frequencies[code])
+    assert band == expected
+    assert len(set(asked)) <= 5
 
 
-@pytest.mark.parametrize("band_of_target", [3, 7, 11])
-def test_preset_moves_towards_the_target_band(monkeypatch, band_of_target):
-    monkeypatch.setattr(characterize, "tuning_points", fake_oscillator(characterize.BAND_STEP_HZ, band_of_target))
-    monkeypatch.setitem(characterize.PRESET_BANDS, "tt", 7)
-    chosen, kvco = characterize.preset(Setup())
-    assert chosen.band == band_of_target
-    assert chosen.vctrl_v == pytest.approx(0.80, abs=1e-6)
-    assert kvco == pytest.approx(80e6, rel=1e-6)
+@pytest.mark.parametrize("offset_hz, expected", [(-600e6, 15), (600e6, 0)])
+def test_search_stops_at_the_end_bands(offset_hz, expected):
+    frequencies = band_frequencies(TARGET_HZ + offset_hz - 7 * BAND_STEP_HZ)
+    assert characterize.search_band(frequencies.__getitem__) == expected
 
 
-def test_preset_fails_when_no_band_reaches(monkeypatch):
-    monkeypatch.setattr(characterize, "tuning_points", fake_oscillator(characterize.BAND_STEP_HZ, 40))
-    monkeypatch.setitem(characterize.PRESET_BANDS, "tt", 7)
-    with pytest.raises(BenchError):
-        characterize.preset(Setup())
+def test_search_follows_binary_order():
+    frequencies = band_frequencies(TARGET_HZ - 11.1 * BAND_STEP_HZ)
+    asked = []
+    characterize.search_band(lambda code: asked.append(code) or frequencies[code])
+    assert asked[:4] == [8, 12, 10, 11]
+
+
+# CALIBRATION
+
+def fake_oscillator(band_at_target, kvco_hz=85e6):
+    # Tuning point (vctrl, frequency, vreg) of a band whose 0.80 V frequency steps 30 MHz a code.
+    def point_of(band, tap):
+        volts = characterize.CAL_TAPS[tap] + 0.002
+        hertz = TARGET_HZ + (band - band_at_target) * BAND_STEP_HZ + kvco_hz * (volts - 0.75)
+        return volts, hertz, 1.45
+    return point_of
+
+
+@pytest.mark.parametrize("band_at_target", [3, 9])
+def test_calibrate_presets_band_and_vctrl(band_at_target):
+    chosen, points, kvco, vreg = characterize.calibrate(None, fake_oscillator(band_at_target))
+    assert chosen.band == band_at_target
+    assert chosen.vctrl_v == pytest.approx(0.75, abs=1e-6)
+    assert kvco == pytest.approx(85e6, rel=1e-6)
+    assert [volts for volts, _ in points] == pytest.approx([0.552, 0.802, 1.052])
+    assert vreg == pytest.approx(1.45)
+
+
+def test_calibrate_fails_when_no_band_reaches():
+    with pytest.raises(BenchError, match="does not reach"):
+        characterize.calibrate(None, fake_oscillator(40))
+
+
+def test_calibrate_measures_each_point_once():
+    calls = []
+    oscillator = fake_oscillator(6)
+    characterize.calibrate(None, lambda band, tap: calls.append((band, tap)) or oscillator(band, tap))
+    assert len(calls) == len(set(calls))
+    assert sum(tap != characterize.SEARCH_TAP for _, tap in calls) == 2
+
+
+# BEHAVIOURAL TUNING CURVE
+
+def spice_to_python(expression):
+    condition, high_and_low = expression[1:-1].split(" ? ")
+    low, high = high_and_low.split(" : ")
+    return f"({low}) if ({condition}) else ({high})"
+
+
+@pytest.mark.parametrize("volts", [0.3, 0.6, 0.8, 0.95, 1.3])
+def test_tuning_expression_matches_the_measure(volts):
+    points = [(0.80, 2.79e9), (0.55, 2.77e9), (1.05, 2.815e9)]
+    expression = spice_to_python(characterize.tuning_expression(points, "vctrl")).replace("v(vctrl)", repr(volts))
+    t = np.array([0.0, 1.0])
+    expected = characterize.measure.curve_mean_hz(t, np.full(2, volts), *zip(*sorted(points)), 0.0, 1.0)
+    assert eval(expression) == pytest.approx(expected, rel=1e-9)
 
 
 # OUTPUT FREQUENCY
