@@ -30,7 +30,7 @@ START_LEAD_S = 0.3e-9
 
 # SETTLING RUN
 SETTLE_START_S = 120e-9     # the modulator has left its start-up sequence
-SETTLE_STOP_S = 1.8e-6
+SETTLE_STOP_S = 2.0e-6
 SETTLE_MAX_STEP_S = 50e-12   # d_osc integrates f(vctrl) over each step, 0.2 ppm at this step
 SETTLED_S = 1e-6             # frequency and preset windows at the end of the run
 DRIFT_WINDOW_S = 0.5e-6
@@ -457,8 +457,8 @@ def settling_figures(waves, stop_s, points):
 
 
 def lock_figures(waves, stop_s, start_s):
-    # Ten reference cycles on transistors from lock: the divider must give one edge a reference cycle,
-    # each of the modulator's ratios, and the pump must move C1 against the phase error.
+    # Ten reference cycles on transistors from lock: the divider must give one edge a reference cycle and
+    # each of the modulator's ratios, and every cycle's pump pulse must step vctrl against its lag.
     t = waves["time"]
     check_stop(t, stop_s)
     ref_edges = logic_edges(t, waves["ref"])
@@ -475,13 +475,15 @@ def lock_figures(waves, stop_s, start_s):
     moduli = measure.cycles_per_period(out_edges, inside)
     offset_ps = measure.phase_error_ps(window[:-1], div_edges, LOCK_CYCLES)
     c1_step_mv = (np.interp(window[-1], t, waves["c1"]) - np.interp(window[0], t, waves["c1"])) * 1e3
+    lags, steps = measure.pump_steps(t, waves["vctrl"], window[:-1], div_edges)
+    wrong = measure.wrong_corrections(lags, steps)
 
     if count != LOCK_CYCLES:
         raise BenchError(f"{count} divided edges in {LOCK_CYCLES} reference cycles")
     if moduli.min() < MODULUS_RANGE[0] or moduli.max() > MODULUS_RANGE[1]:
         raise BenchError(f"divided periods of {moduli.min()} to {moduli.max()} output cycles, outside {MODULUS_RANGE}")
-    if not measure.corrects(offset_ps, c1_step_mv):
-        raise BenchError(f"C1 moved {c1_step_mv:+.3g} mV against a divider lag of {offset_ps:+.4g} ps")
+    if wrong:
+        raise BenchError(f"vctrl stepped against the divider lag in {wrong} of {LOCK_CYCLES} reference cycles")
 
     power = measure.power_mw(t, [waves[current] for _, current in SUPPLIES],
                              [waves[voltage] for voltage, _ in SUPPLIES], window[0], window[-1])
@@ -492,6 +494,7 @@ def lock_figures(waves, stop_s, start_s):
         "lock_divided_edges": count,
         "lock_lag_ps": offset_ps,
         "lock_c1_step_mv": c1_step_mv,
+        "lock_judged_cycles": int(np.count_nonzero(np.abs(lags) >= 100e-12)),
     }
 
 

@@ -216,10 +216,31 @@ def cycles_per_period(out_edges, div_edges):
     return np.diff(np.searchsorted(out_edges, div_edges))
 
 
-def corrects(lag_ps, c1_step_mv, min_lag_ps=20.0):
-    # A lagging divider must raise C1 and a leading one lower it, since frequency rises with vctrl.
-    if not (math.isfinite(lag_ps) and math.isfinite(c1_step_mv)):
-        raise MeasureError("lag and C1 step must be finite")
-    if abs(lag_ps) < min_lag_ps:
-        raise MeasureError(f"a lag of {lag_ps:.3g} ps is too small to show the sign of the correction")
-    return lag_ps * c1_step_mv > 0
+def pump_steps(t, vctrl, ref_edges, div_edges, window_s=2.5e-9, settle_s=1e-9):
+    # Divider lag at each reference edge and the step of mean vctrl across the pump's pulse: from a
+    # window that ends before the earlier edge to one that starts settle_s after the later. Window means
+    # remove the oscillator's ripple on vctrl.
+    t, vctrl = _wave(t, vctrl)
+    ref_edges, div_edges = _edges(ref_edges), _edges(div_edges)
+    if div_edges.size == 0 or ref_edges.size == 0:
+        raise MeasureError(f"{ref_edges.size} reference and {div_edges.size} divided edges")
+    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, max(div_edges.size - 1, 1))
+    before, after = div_edges[np.minimum(index - 1, div_edges.size - 1)], div_edges[np.minimum(index, div_edges.size - 1)]
+    nearest = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    lags = nearest - ref_edges
+    first, last = np.minimum(ref_edges, nearest), np.maximum(ref_edges, nearest)
+    steps = [window_mean(t, vctrl, end + settle_s, end + settle_s + window_s)
+             - window_mean(t, vctrl, start - 0.2e-9 - window_s, start - 0.2e-9) for start, end in zip(first, last)]
+    return lags, np.array(steps)
+
+
+def wrong_corrections(lags, steps, min_lag_s=100e-12, min_cycles=4):
+    # Cycles whose vctrl step has the wrong sign for the lag, since frequency rises with vctrl. Cycles
+    # with a lag under min_lag_s are left out, because the pump's offset can outweigh them.
+    lags, steps = np.asarray(lags, dtype=float), np.asarray(steps, dtype=float)
+    if lags.shape != steps.shape or not (np.all(np.isfinite(lags)) and np.all(np.isfinite(steps))):
+        raise MeasureError("lags and steps must be finite and of one length")
+    judged = np.abs(lags) >= min_lag_s
+    if np.count_nonzero(judged) < min_cycles:
+        raise MeasureError(f"{np.count_nonzero(judged)} cycles with a lag of {min_lag_s:.3g} s or more, {min_cycles} needed")
+    return int(np.count_nonzero(judged & (lags * steps <= 0)))

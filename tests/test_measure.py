@@ -301,17 +301,51 @@ def test_cycles_per_period_needs_covering_edges():
         measure.cycles_per_period(out_edges, [1e-9])
 
 
-@pytest.mark.parametrize("lag_ps, step_mv, right", [(300, 12, True), (-300, -12, True), (300, -12, False),
-                                                      (-300, 12, False)])
-def test_correction_sign(lag_ps, step_mv, right):
-    assert measure.corrects(lag_ps, step_mv) is right
+def stepped_vctrl(t, ref_edges, lags, volts_per_s=30e6, wrong=()):
+    # vctrl with a step after each pump pulse and the oscillator's ripple on it
+    vctrl = 0.66 + 0.007 * np.sin(2 * np.pi * 2.793e9 * t)
+    for index, (edge, lag) in enumerate(zip(ref_edges, lags)):
+        sign = -1 if index in wrong else 1
+        vctrl += sign * volts_per_s * lag * (t > max(edge, edge + lag) + 0.3e-9)
+    return vctrl
 
 
-def test_correction_needs_a_lag():
-    with pytest.raises(MeasureError, match="too small"):
-        measure.corrects(5, 12)
+PUMP_REFS = 100e-9 + np.arange(10) * 10e-9
+PUMP_LAGS = np.array([-300, 440, 101, -239, 136, 155, -188, -169, 207, -136]) * 1e-12
+
+
+def test_pump_steps_follow_each_lag():
+    t = np.arange(0, 210e-9, 5e-12)
+    lags, steps = measure.pump_steps(t, stepped_vctrl(t, PUMP_REFS, PUMP_LAGS), PUMP_REFS, PUMP_REFS + PUMP_LAGS)
+    assert lags == pytest.approx(PUMP_LAGS, abs=1e-15)
+    assert steps == pytest.approx(30e6 * PUMP_LAGS, abs=0.3e-3)
+    assert measure.wrong_corrections(lags, steps) == 0
+
+
+def test_pump_steps_find_wrong_cycles():
+    t = np.arange(0, 210e-9, 5e-12)
+    vctrl = stepped_vctrl(t, PUMP_REFS, PUMP_LAGS, wrong=(1, 6))
+    lags, steps = measure.pump_steps(t, vctrl, PUMP_REFS, PUMP_REFS + PUMP_LAGS)
+    assert measure.wrong_corrections(lags, steps) == 2
+
+
+def test_pump_steps_need_edges_and_run():
+    t = np.arange(0, 210e-9, 5e-12)
+    vctrl = stepped_vctrl(t, PUMP_REFS, PUMP_LAGS)
+    with pytest.raises(MeasureError, match="divided edges"):
+        measure.pump_steps(t, vctrl, PUMP_REFS, [])
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.pump_steps(t[t < 180e-9], vctrl[t < 180e-9], PUMP_REFS, PUMP_REFS + PUMP_LAGS)
+
+
+def test_small_lags_are_not_judged():
+    lags = np.array([30, -40, 250, -300, 120, 160]) * 1e-12
+    steps = np.array([-1, 1, 7, -9, 3, 5]) * 1e-3
+    assert measure.wrong_corrections(lags, steps) == 0
+    with pytest.raises(MeasureError, match="4 needed"):
+        measure.wrong_corrections(lags[:4], steps[:4])
     with pytest.raises(MeasureError, match="finite"):
-        measure.corrects(300, float("nan"))
+        measure.wrong_corrections(lags, np.append(steps[:-1], np.nan))
 
 
 # SETTLING RUN
@@ -354,7 +388,7 @@ def test_settling_figures_reject_short_run():
 
 # TRANSISTOR RUN IN LOCK
 
-def synthetic_lock(lag_s=-0.3e-9, c1_slope=-1.2e5, stop_s=265e-9, start_s=150e-9):
+def synthetic_lock(lag_s=-0.3e-9, c1_slope=-1.2e5, stop_s=265e-9, start_s=150e-9, wrong=()):
     t = np.arange(0, stop_s, 5e-12)
     period = 1 / characterize.TARGET_HZ
     output = 0.2 * np.sin(2 * np.pi * t / period)
@@ -367,7 +401,7 @@ def synthetic_lock(lag_s=-0.3e-9, c1_slope=-1.2e5, stop_s=265e-9, start_s=150e-9
         "time": t,
         "out_p": 0.9 + output,
         "out_n": 0.9 - output,
-        "vctrl": np.full(t.size, 0.67),
+        "vctrl": stepped_vctrl(t, divided - lag_s, np.full(divided.size, lag_s), wrong=wrong),
         "c1": 0.67 + c1_slope * np.clip(t - start_s, 0, None),
         "ref": ref_wave,
         "div": div_wave,
@@ -392,8 +426,8 @@ def test_lock_figures_lagging_divider():
 
 
 def test_lock_figures_refuse_a_wrong_correction():
-    with pytest.raises(characterize.BenchError, match="against"):
-        characterize.lock_figures(synthetic_lock(c1_slope=1.2e5), 265e-9, 150e-9)
+    with pytest.raises(characterize.BenchError, match="against the divider lag in 1 of"):
+        characterize.lock_figures(synthetic_lock(wrong=(17,)), 265e-9, 150e-9)
 
 
 def test_lock_figures_refuse_a_missing_divided_edge():

@@ -1,8 +1,21 @@
 # Loop simulation time
 
-The first closed-loop decks ran at about 1.4 s of CPU for each ns of loop time at tt, so the 2.5 us run would have taken close to an hour against the bench's 45 minute time-out.
+The loop bench must finish in 15 CPU minutes a corner, and its `minutes` in signoff/sigtide.toml is at least three times what it takes, so that a machine 1.8 times slower still passes. The first bench, a 2.5 us transistor loop from a 1 ns phase error, took 23 to 33 CPU minutes a corner in clean-clone sign-off runs, and on a machine with 2.0 GHz Xeon cores it had not finished after its 45 minutes.
 
-- Cause: device evaluation. In a 20 ns run at tt, ngspice took about 3,000 accepted steps (the 7 ps maximum step), five Newton iterations a step and 1.1 ms to load the matrix for each iteration, which is about 2.2 us for each of some 500 MOSFETs. The solver and the co-simulation were small beside it.
-- Fixes: the loop decks use KLU (15 s instead of 19 s for a 10 ns run), the charge pump went from 160 to 104 MOSFETs and the PFD from 54 to 42 (cp-device-count), the divider path from 196 to 165 (div-device-count), and the bench drives p[3:0] through resistors instead of five kit buffers. Looser tolerances (reltol 2e-3 or 3e-3, vntol 1e-5) saved less than 10% and were not kept, and device bypass made the run 17 times slower.
-- Result: the whole bench, with its three calibration-mode runs and the open-loop run, took 28.0 minutes at tt and 29.6 at ff_cold (`signoff sim signoff/sigtide.toml loop`, schematic), nearly all of it in the 2.5 us transient.
-- Two later runs of the whole sign-off on clean clones took 27.5 and 31.4 CPU minutes at tt, 23.1 and 27.4 at ss_hot and 29.7 and 33.3 at ff_cold, with identical figures. The second run shared the machine with other jobs. The tt run therefore sits at the 30 minute line of the plan, within the 45 minute time-out of the bench. The next saving would come from a leaner charge pump (104 MOSFETs, a fifth of the loop) or a shorter settling run once the loop is faster.
+## What a step costs
+
+The whole transistor PLL has about 414 MOSFETs. It runs at the 7 ps maximum step (50 steps an oscillator cycle), with about four Newton iterations a step and about 1 ms to load the matrix for each iteration, so device evaluation sets the cost. A 150 ns calibration-mode run at tt took 22,421 accepted and 2,367 rejected steps, 93,729 iterations and 96 s of load time out of 143 s.
+
+- The clean-clone sign-off runs took about 0.64 CPU seconds for each ns of loop time at tt.
+- On the shared 8-core machine, under a load of about 8, the same deck took 1.3 to 1.5 CPU seconds a ns (68 s for a 50 ns calibration run, 142 s for 100 ns). CPU time therefore doubles when the machine is full, and every figure below says which it was.
+- Driving p[3:0] from fixed levels instead of the co-simulated RTL changed a 20 ns run from 36.3 to 37.3 s, so d_cosim adds nothing measurable.
+- Looser tolerances saved less than 10% in earlier runs, and device bypass made the run 17 times slower. KLU is kept.
+
+## Why a single run does not fit
+
+The lock rows need 1 us of settled loop after the pull-in. With an accurate preset and a 0.3 ns start, the loop itself pulls in within about 0.5 us. The transistor oscillator does not settle that fast. After a cold start its frequency at fixed vctrl rises by about 5 MHz over the first 500 ns and is still moving (loop-preset), which vctrl must follow. For the vctrl drift row to stay under 5 mV, the two 0.5 us windows must begin about 600 ns after the start, so a single run needs about 1.6 us of loop. That is about 17 CPU minutes at 0.64 s a ns before any calibration, and over 35 on the shared machine. The bench therefore uses the two-run method (loop-two-run).
+
+## Cost of the bench
+
+| part | simulated | CPU, tt | CPU, ss_hot |
+|---|---|---|---|
