@@ -28,7 +28,7 @@ include benches/behavioural.mk
 test: all
 	$(PYTHON) -m pytest tests -q
 
-# CLOSED TRANSISTOR LOOP AT TT
+# LOOP BENCH AT TT
 loop: all
 	$(PYTHON) model/characterize.py loop --corner tt --plot doc/plots/lock_tt.png
 

@@ -46,7 +46,7 @@ MODULUS_RANGE = (24, 31)     # divider ratios the modulator can ask for
 CAL_TAPS = {0: 0.55, 1: 0.80, 2: 1.05}
 SEARCH_TAP = 1
 BANDS = 16
-CAL_SETTLE_S = 40e-9         # varactor gate bias settled
+CAL_SETTLE_S = 30e-9         # varactor gate bias settled
 CAL_WINDOW_S = 10e-9
 CAL_STOP_S = CAL_SETTLE_S + CAL_WINDOW_S
 VCTRL_RANGE_V = (0.45, 1.15)
@@ -281,10 +281,10 @@ xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
 xlf vctrl 0 sigtide_loop_filter
 
 * LOADS OF THE BEHAVIOURAL BLOCKS
-* Input devices of the oscillator and CML tail mirrors, and about the oscillator's current on vreg
+* Input devices of the oscillator and CML tail mirrors, and about 3 mA of oscillator core on vreg
 xib_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xib_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-rvreg_load vreg 0 330
+rvreg_load vreg 0 470
 
 * WIRE LOADS
 cw_vctrl vctrl 0 30f

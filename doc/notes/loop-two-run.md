@@ -6,9 +6,9 @@ The loop bench (`model/characterize.py loop`) closes the loop by the two-run met
 
 | run | what is simulated | length | figures |
 |---|---|---|---|
-| calibration | whole transistor PLL, pump in calibration mode on one tap, divider held at 28 | 50 ns, read over the last 10 ns | preset_band, preset_vctrl_v, kvco_mhz_per_v |
-| settling | transistor bias, LDO, vbias, PFD, pump and filter; oscillator and divider behavioural; divider control RTL | 1.8 us, loop closed at 120 ns | freq_error_ppm, phase_error_ps, vctrl_drift_mv, locked_vctrl_v, preset_error_mv |
-| in lock | whole transistor PLL with the divider control RTL, started at locked_vctrl_v | 235 ns, loop closed at 120 ns | power_mw, lock_divided_edges, lock_lag_ps, lock_c1_step_mv, lock_freq_offset_ppm |
+| calibration | whole transistor PLL, pump in calibration mode on one tap, divider held at 28 | 40 ns, read over the last 10 ns | preset_band, preset_vctrl_v, kvco_mhz_per_v |
+| settling | transistor bias, LDO, vbias, PFD, pump and filter; oscillator and divider behavioural; divider control RTL | 2.0 us, loop closed at 120 ns | freq_error_ppm, phase_error_ps, vctrl_drift_mv, locked_vctrl_v, preset_error_mv |
+| in lock | whole transistor PLL with the divider control RTL, started at locked_vctrl_v | 235 ns, loop closed at 120 ns | power_mw, lock_divided_edges, lock_judged_cycles, lock_lag_ps, lock_c1_step_mv, lock_freq_offset_ppm |
 
 Both loop runs close the loop the same way. The phase detector is enabled at 120 ns, the deck stops on the next divided edge, and the first reference edge is placed 0.3 ns after it, so the divider starts 0.3 ns ahead.
 
@@ -16,11 +16,11 @@ Both loop runs close the loop the same way. The phase detector is enabled at 120
 
 The band is chosen by the rule of the sequencer. A binary search from the top bit at the 0.80 V tap finds the highest band whose frequency is at or below 2.793 GHz (ratio 27.93), and the nearer of that band and the one above is taken. That band is then measured at the 0.55 and 1.05 V taps. The preset vctrl is the root of a quadratic through the three points, and Kvco is the slope between the outer two. Each point takes its own run, four to five for the search and two for the taps.
 
-Each calibration run starts from its operating point with the filter on the selected tap, so no current flows through the transmission gate. The frequency and the mean vctrl are read from 40 to 50 ns, after the varactor gate bias has settled (loop-preset).
+Each calibration run starts from its operating point with the filter on the selected tap, so no current flows through the transmission gate. The frequency and the mean vctrl are read from 30 to 40 ns, after the varactor gate bias has settled (loop-preset).
 
 ## Settling run
 
-The oscillator and the divider are one d_osc whose frequency is f(vctrl)/(16 + p). f(vctrl) is the piecewise-linear curve through the three calibration points, extended linearly past the outer two, and p comes from the divider control RTL in d_cosim, clocked by the divided clock as in the transistor deck. The divided clock reaches the transistor PFD at the vreg level of the calibration runs. The omitted blocks are replaced by their loads: the input devices of the oscillator and CML tail mirrors, and 330 ohm on vreg for the oscillator current.
+The oscillator and the divider are one d_osc whose frequency is f(vctrl)/(16 + p). f(vctrl) is the piecewise-linear curve through the three calibration points, extended linearly past the outer two, and p comes from the divider control RTL in d_cosim, clocked by the divided clock as in the transistor deck. The divided clock reaches the transistor PFD at the vreg level of the calibration runs. The omitted blocks are replaced by their loads: the input devices of the oscillator and CML tail mirrors, and 470 ohm on vreg for the oscillator core's 3 mA.
 
 The output frequency over the last microsecond is the time average of f(vctrl), which is exactly what d_osc integrates. The run fails unless 100 divided edges (plus or minus one) fall in that microsecond.
 
@@ -31,9 +31,9 @@ Not in the settling run: the varactor and well capacitance on vctrl, the oscilla
 The whole transistor PLL runs from locked_vctrl_v in the preset band. Over the first ten reference cycles after the phase detector is enabled it must show:
 - exactly one divided edge in each reference cycle (lock_divided_edges = 10),
 - 24 to 31 output cycles in each divided period, the range of the modulator,
-- a change of C1 whose sign follows the mean divider lag, that is, C1 falls while the divider leads.
+- in every cycle whose divider lag is 100 ps or more either way, a step of vctrl with the sign of the lag, so that a lagging divider speeds the oscillator up and a leading one slows it down. At least four cycles must be judged (lock_judged_cycles).
 
-The bench fails on any of the three. The power row is read over the same ten cycles.
+The bench fails on any of the three. The step is the mean vctrl over 2.5 ns after the later of the two edges (plus 1 ns) less the mean over 2.5 ns before the earlier one, which removes the 14 mV of oscillator ripple on vctrl. The modulator moves the divided edge by a few hundred ps from cycle to cycle, so most cycles are judged. The mean lag over the ten cycles is printed, but it is not judged, because the modulator's phase over ten cycles outweighs the 0.3 ns start. The power row is read over the same ten cycles.
 
 ## Results
 
