@@ -105,14 +105,6 @@ def logic_threshold(v, min_swing_v, hysteresis_share=0.1):
     return float(v.max() + v.min()) / 2, hysteresis_share * swing
 
 
-def reference_phase_s(div_edges, t_after, period_s, divider_lag_s):
-    div_edges = _edges(div_edges)
-    later = div_edges[div_edges - divider_lag_s > t_after]
-    if later.size == 0:
-        raise MeasureError(f"no divider edge after {t_after:.4g} s to place the reference on")
-    return float((later[0] - divider_lag_s) % period_s)
-
-
 # FIGURES
 
 def freq_error_ppm(out_edges_p, t_start, t_stop, f_target):

@@ -173,19 +173,6 @@ def test_phase_error_needs_edges():
         measure.phase_error_ps(REFERENCE_EDGES[::-1], REFERENCE_EDGES)
 
 
-@pytest.mark.parametrize("lag_s", [1e-9, -1e-9])
-def test_reference_phase_sets_start_error(lag_s):
-    period = 10e-9
-    div_edges = 3e-9 + np.arange(40) * 10.2e-9
-    phase = measure.reference_phase_s(div_edges, 100e-9, period, lag_s)
-    assert 0 <= phase < period
-    first = phase + np.ceil((100e-9 - phase) / period) * period
-    nearest = div_edges[np.argmin(np.abs(div_edges - first))]
-    assert nearest - first == pytest.approx(lag_s, abs=1e-15)
-    with pytest.raises(MeasureError, match="no divider edge"):
-        measure.reference_phase_s(div_edges, 1e-6, period, lag_s)
-
-
 # CONTROL VOLTAGE
 
 @pytest.mark.parametrize("slope_v_per_s", [4e3, -4e3])
