@@ -21,7 +21,6 @@ REFERENCE_HZ = 100e6
 REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
 RATIO = 27.93
 TARGET_HZ = RATIO * REFERENCE_HZ
-CAL_RATIO_P = 12             # ratio 28 with the modulator off, as in calibration
 
 # START OF BOTH LOOP RUNS
 # The phase detector is enabled at the start time, and the first reference edge is placed this long
@@ -162,7 +161,7 @@ wrdata {wave_file} {saved}
 
 def pll_deck(setup, *, band, stop_s, wave_file, vectors, vctrl_v=None, cal_select=None, start_s=None, vreg_v=None):
     # Logic outputs are static levels through 1 kohm, except pfd_en, which rises at start_s, and p[3:0],
-    # which come from the RTL in d_cosim when the loop runs and stay at ratio 28 in calibration.
+    # which come from the RTL in d_cosim.
     saved = " ".join(vectors.values())
     if start_s is None:
         control = f""".control
@@ -179,14 +178,12 @@ wrdata {wave_file} {saved}
         control = start_control(setup.vdd, vreg_v / 2, MAX_STEP_S, stop_s, start_s, saved, wave_file)
         reference = f"vref_source ref_source 0 pulse(0 {{vdd}} {stop_s:.6g} 100p 100p 4.9n 10n)"
 
-    if cal_select is not None:
-        divider = "\n".join(f"rp{index} {'logic_hi' if (CAL_RATIO_P >> index) & 1 else 'logic_lo'} p{index} 1k"
-                            for index in range(4))
-    else:
-        divider = f"""* The RTL runs in Icarus on the divided clock, loaded as by one buffer input of the logic, and its
+    # In calibration divider control is held in reset, which is ratio 28 with the modulator off.
+    reset = "0" if cal_select is not None else f"pwl(0 0 5n 0 5.1n {{vdd}})"
+    divider = f"""* The RTL runs in Icarus on the divided clock, loaded as by one buffer input of the logic, and its
 * p[3:0] reach the divider through 1 kohm with 100 ps edges, as the logic's output cells would drive them.
 cclock div_clk 0 2.5f
-vreset reset_source 0 pwl(0 0 5n 0 5.1n {{vdd}})
+vreset reset_source 0 {reset}
 rreset reset_source rst_n 1k
 aadc [div_clk rst_n] [d_clk d_rst_n] adc_logic
 .model adc_logic adc_bridge in_low=0.7 in_high=0.7 rise_delay=1p fall_delay=1p
@@ -199,8 +196,11 @@ rp1 pl1 p1 1k
 rp2 pl2 p2 1k
 rp3 pl3 p3 1k"""
 
-    # In calibration the operating point puts the filter on the selected tap, so no .ic holds vctrl there.
-    preset = "" if vctrl_v is None else f"v(xpll.vctrl)={vctrl_v:.5f} v({FILTER_NODE})={vctrl_v:.5f} "
+    # In calibration the filter starts at the tap's nominal voltage. Without it the operating point
+    # fails to converge in some bands at ff_cold.
+    if vctrl_v is None:
+        vctrl_v = CAL_TAPS[cal_select]
+    preset = f"v(xpll.vctrl)={vctrl_v:.5f} v({FILTER_NODE})={vctrl_v:.5f} "
     return f"""Sigtide loop at {setup.corner}
 {includes(setup)}
 

@@ -16,7 +16,7 @@ Both loop runs close the loop the same way. The phase detector is enabled at 120
 
 The band is chosen by the rule of the sequencer. A binary search from the top bit at the 0.80 V tap finds the highest band whose frequency is at or below 2.793 GHz (ratio 27.93), and the nearer of that band and the one above is taken. That band is then measured at the 0.55 and 1.05 V taps. The preset vctrl is the root of a quadratic through the three points, and Kvco is the slope between the outer two. Each point takes its own run, four to five for the search and two for the taps.
 
-Each calibration run starts from its operating point with the filter on the selected tap, so no current flows through the transmission gate. The frequency and the mean vctrl are read from 30 to 40 ns, after the varactor gate bias has settled (loop-preset).
+Each calibration run starts with the filter at the tap's nominal voltage, since the operating point does not converge without it in some bands at ff_cold. The frequency and the mean vctrl are read from 30 to 40 ns, after the varactor gate bias has settled (loop-preset).
 
 ## Settling run
 
