@@ -579,8 +579,11 @@ def run_loop(setup, plot=None):
                     wave_file=LOCK_WAVES, vectors=LOCK_VECTORS, start_s=LOCK_START_S, vreg_v=vreg)
     locked = lock_figures(simulate(setup, "lock", deck, LOCK_WAVES, LOCK_VECTORS), LOCK_STOP_S, LOCK_START_S)
 
+    # The transistor oscillator's frequency offset in lock, as a vctrl error of the preset
+    drift_mv = locked["lock_freq_offset_ppm"] * 1e-6 * TARGET_HZ / kvco * 1e3
     return settled | locked | {
         "preset_error_mv": abs(chosen.vctrl_v - settled["locked_vctrl_v"]) * 1e3,
+        "lock_preset_error_mv": drift_mv,
         "preset_band": chosen.band,
         "preset_vctrl_v": chosen.vctrl_v,
         "kvco_mhz_per_v": kvco / 1e6,
