@@ -40,6 +40,7 @@ LOCK_START_S = 120e-9        # the modulator has left its start-up sequence
 LOCK_CYCLES = 10
 LOCK_STOP_S = LOCK_START_S + (LOCK_CYCLES + 1.5) * REFERENCE_PERIOD_S
 MODULUS_RANGE = (24, 31)     # divider ratios the modulator can ask for
+JUDGED_LAG_S = 100e-12       # smallest lag whose correction is judged
 
 # CALIBRATION
 CAL_TAPS = {0: 0.55, 1: 0.80, 2: 1.05}
@@ -476,7 +477,7 @@ def lock_figures(waves, stop_s, start_s):
     offset_ps = measure.phase_error_ps(window[:-1], div_edges, LOCK_CYCLES)
     c1_step_mv = (np.interp(window[-1], t, waves["c1"]) - np.interp(window[0], t, waves["c1"])) * 1e3
     lags, steps = measure.pump_steps(t, waves["vctrl"], window[:-1], div_edges)
-    wrong = measure.wrong_corrections(lags, steps)
+    wrong = measure.wrong_corrections(lags, steps, JUDGED_LAG_S)
 
     if count != LOCK_CYCLES:
         raise BenchError(f"{count} divided edges in {LOCK_CYCLES} reference cycles")
@@ -494,7 +495,7 @@ def lock_figures(waves, stop_s, start_s):
         "lock_divided_edges": count,
         "lock_lag_ps": offset_ps,
         "lock_c1_step_mv": c1_step_mv,
-        "lock_judged_cycles": int(np.count_nonzero(np.abs(lags) >= 100e-12)),
+        "lock_judged_cycles": int(np.count_nonzero(np.abs(lags) >= JUDGED_LAG_S)),
     }
 
 
