@@ -46,9 +46,10 @@ JUDGED_LAG_S = 100e-12       # smallest lag whose correction is judged
 CAL_TAPS = {0: 0.55, 1: 0.80, 2: 1.05}
 SEARCH_TAP = 1
 BANDS = 16
-CAL_SETTLE_S = 30e-9         # varactor gate bias settled
-CAL_WINDOW_S = 10e-9
-CAL_STOP_S = CAL_SETTLE_S + CAL_WINDOW_S
+# The band search only compares bands 30 MHz apart, so it reads early. The three points of the chosen
+# band are read after the varactor gate bias settles, about three of its 35 ns time constants.
+SEARCH_READ_S = (20e-9, 25e-9)
+TAP_READ_S = (80e-9, 90e-9)
 VCTRL_RANGE_V = (0.45, 1.15)
 
 # WAVE FILES
@@ -509,12 +510,11 @@ def output_frequency(waves, t_start, t_stop):
     return TARGET_HZ * (1 + 1e-6 * measure.freq_error_ppm(edges, t_start, t_stop, TARGET_HZ))
 
 
-def tuning_point(setup, band, tap):
-    deck = pll_deck(setup, band=band, stop_s=CAL_STOP_S, wave_file=CAL_WAVES, vectors=CAL_VECTORS, cal_select=tap)
+def tuning_point(setup, band, tap, read_s):
+    t_start, t_stop = read_s
+    deck = pll_deck(setup, band=band, stop_s=t_stop, wave_file=CAL_WAVES, vectors=CAL_VECTORS, cal_select=tap)
     waves = simulate(setup, f"tune_band{band}_tap{tap}", deck, CAL_WAVES, CAL_VECTORS)
-    check_stop(waves["time"], CAL_STOP_S)
-    t_stop = waves["time"][-1]
-    t_start = t_stop - CAL_WINDOW_S
+    check_stop(waves["time"], t_stop)
     vctrl = measure.window_mean(waves["time"], waves["vctrl"], t_start, t_stop)
     vreg = measure.window_mean(waves["time"], waves["vreg"], t_start, t_stop)
     return vctrl, output_frequency(waves, t_start, t_stop), vreg
@@ -542,16 +542,16 @@ def preset_vctrl(points):
 
 
 def calibrate(setup, point_of=None):
-    point_of = point_of or (lambda band, tap: tuning_point(setup, band, tap))
-    measured = {}
+    point_of = point_of or (lambda band, tap, read_s: tuning_point(setup, band, tap, read_s))
+    searched = {}
 
-    def point(band, tap):
-        if (band, tap) not in measured:
-            measured[band, tap] = point_of(band, tap)
-        return measured[band, tap]
+    def search_point(band):
+        if band not in searched:
+            searched[band] = point_of(band, SEARCH_TAP, SEARCH_READ_S)
+        return searched[band]
 
-    band = search_band(lambda code: point(code, SEARCH_TAP)[1])
-    taps = [point(band, tap) for tap in sorted(CAL_TAPS)]
+    band = search_band(lambda code: search_point(code)[1])
+    taps = [point_of(band, tap, TAP_READ_S) for tap in sorted(CAL_TAPS)]
     points = [(vctrl, hertz) for vctrl, hertz, _ in taps]
     vctrl = preset_vctrl(points)
     if vctrl is None:

@@ -74,12 +74,13 @@ def test_search_follows_binary_order():
 
 # CALIBRATION
 
-def fake_oscillator(band_at_target, kvco_hz=85e6):
-    # Tuning point (vctrl, frequency, vreg) of a band whose 0.80 V frequency steps 30 MHz a code.
-    def point_of(band, tap):
+def fake_oscillator(band_at_target, kvco_hz=85e6, early_hz=-2e6):
+    # Tuning point (vctrl, frequency, vreg) of a band whose 0.80 V frequency steps 30 MHz a code, read
+    # early_hz off when read before the gate bias settles
+    def point_of(band, tap, read_s):
         volts = characterize.CAL_TAPS[tap] + 0.002
         hertz = TARGET_HZ + (band - band_at_target) * BAND_STEP_HZ + kvco_hz * (volts - 0.75)
-        return volts, hertz, 1.45
+        return volts, hertz + (early_hz if read_s == characterize.SEARCH_READ_S else 0), 1.45
     return point_of
 
 
@@ -98,12 +99,17 @@ def test_calibrate_fails_when_no_band_reaches():
         characterize.calibrate(None, fake_oscillator(40))
 
 
-def test_calibrate_measures_each_point_once():
+def test_calibrate_reads_the_taps_settled():
     calls = []
     oscillator = fake_oscillator(6)
-    characterize.calibrate(None, lambda band, tap: calls.append((band, tap)) or oscillator(band, tap))
-    assert len(calls) == len(set(calls))
-    assert sum(tap != characterize.SEARCH_TAP for _, tap in calls) == 2
+    characterize.calibrate(None, lambda band, tap, read_s: calls.append((band, tap, read_s)) or oscillator(band, tap, read_s))
+    search = [call for call in calls if call[2] == characterize.SEARCH_READ_S]
+    settled = [call for call in calls if call[2] == characterize.TAP_READ_S]
+    assert len(search) == len(set(search)) <= 5
+    assert all(tap == characterize.SEARCH_TAP for _, tap, _ in search)
+    assert sorted(tap for _, tap, _ in settled) == sorted(characterize.CAL_TAPS)
+    assert {band for band, _, _ in settled} == {6}
+    assert characterize.SEARCH_READ_S[1] < characterize.TAP_READ_S[0]
 
 
 # BEHAVIOURAL TUNING CURVE

@@ -6,7 +6,7 @@ The loop bench (`model/characterize.py loop`) closes the loop by the two-run met
 
 | run | what is simulated | length | figures |
 |---|---|---|---|
-| calibration | whole transistor PLL, pump in calibration mode on one tap, divider held at 28 | 40 ns, read over the last 10 ns | preset_band, preset_vctrl_v, kvco_mhz_per_v |
+| calibration | whole transistor PLL, pump in calibration mode on one tap, divider control held in reset (ratio 28) | 25 ns for the search, read from 20 ns; 90 ns for the three points, read from 80 ns | preset_band, preset_vctrl_v, kvco_mhz_per_v |
 | settling | transistor bias, LDO, vbias, PFD, pump and filter; oscillator and divider behavioural; divider control RTL | 2.0 us, loop closed at 120 ns | freq_error_ppm, phase_error_ps, vctrl_drift_mv, locked_vctrl_v, preset_error_mv |
 | in lock | whole transistor PLL with the divider control RTL, started at locked_vctrl_v | 235 ns, loop closed at 120 ns | power_mw, lock_divided_edges, lock_judged_cycles, lock_lag_ps, lock_c1_step_mv, lock_freq_offset_ppm, lock_preset_error_mv |
 
@@ -14,9 +14,9 @@ Both loop runs close the loop the same way. The phase detector is enabled at 120
 
 ## Calibration
 
-The band is chosen by the rule of the sequencer. A binary search from the top bit at the 0.80 V tap finds the highest band whose frequency is at or below 2.793 GHz (ratio 27.93), and the nearer of that band and the one above is taken. That band is then measured at the 0.55 and 1.05 V taps. The preset vctrl is the root of a quadratic through the three points, and Kvco is the slope between the outer two. Each point takes its own run, four to five for the search and two for the taps.
+The band is chosen by the rule of the sequencer. A binary search from the top bit at the 0.80 V tap finds the highest band whose frequency is at or below 2.793 GHz (ratio 27.93), and the nearer of that band and the one above is taken. The chosen band is then measured again at all three taps, 0.55, 0.80 and 1.05 V. The preset vctrl is the root of a quadratic through those three points, and Kvco is the slope between the outer two. Each point takes its own run from the operating point, four or five for the search and three for the taps, so no run carries a band change, whose bank hold level settles in microseconds.
 
-Each calibration run starts with the filter at the tap's nominal voltage, since the operating point does not converge without it in some bands at ff_cold. The frequency and the mean vctrl are read from 30 to 40 ns, after the varactor gate bias has settled (loop-preset).
+The search compares bands 30 MHz apart, so its runs read over 20 to 25 ns. The three points of the chosen band are read over 80 to 90 ns, about three time constants of the varactor gate bias (loop-preset). Each calibration run starts with the filter at the tap's nominal voltage, since the operating point does not converge without it in some bands at ff_cold.
 
 ## Settling run
 
