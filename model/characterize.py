@@ -180,7 +180,8 @@ wrdata {wave_file} {saved}
         control = start_control(setup.vdd, vreg_v / 2, MAX_STEP_S, stop_s, start_s, saved, wave_file)
         reference = f"vref_source ref_source 0 pulse(0 {{vdd}} {stop_s:.6g} 100p 100p 4.9n 10n)"
 
-    # In calibration divider control is held in reset, which is ratio 28 with the modulator off.
+    # In calibration divider control is held in reset, which is ratio 28 with the modulator off. p[3:0]
+    # then sit at mid-supply during the operating point, without which it failed in band 4 at ff_cold.
     reset = "0" if cal_select is not None else f"pwl(0 0 5n 0 5.1n {{vdd}})"
     divider = f"""* The RTL runs in Icarus on the divided clock, loaded as by one buffer input of the logic, and its
 * p[3:0] reach the divider through 1 kohm with 100 ps edges, as the logic's output cells would drive them.
@@ -198,8 +199,7 @@ rp1 pl1 p1 1k
 rp2 pl2 p2 1k
 rp3 pl3 p3 1k"""
 
-    # In calibration the filter starts at the tap's nominal voltage. Without it the operating point
-    # fails to converge in some bands at ff_cold.
+    # In calibration the filter starts at the tap's nominal voltage.
     if vctrl_v is None:
         vctrl_v = CAL_TAPS[cal_select]
     preset = f"v(xpll.vctrl)={vctrl_v:.5f} v({FILTER_NODE})={vctrl_v:.5f} "
