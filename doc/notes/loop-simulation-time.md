@@ -13,7 +13,7 @@ The whole transistor PLL has about 414 MOSFETs. It runs at the 7 ps maximum step
 
 ## Why a single run does not fit
 
-The lock rows need 1 us of settled loop after the pull-in. With an accurate preset and a 0.3 ns start, the loop itself pulls in within about 0.5 us. The transistor oscillator does not settle that fast. After a cold start its frequency at fixed vctrl rises by about 5 MHz over the first 500 ns and is still moving (loop-preset), which vctrl must follow. For the vctrl drift row to stay under 5 mV, the two 0.5 us windows must begin about 600 ns after the start, so a single run needs about 1.6 us of loop. That is about 17 CPU minutes at 0.64 s a ns before any calibration, and over 35 on the shared machine. The bench therefore uses the two-run method (loop-two-run).
+The lock rows need 1 us of settled loop after the pull-in. With an accurate preset and a 0.3 ns start, the loop itself pulls in within about 0.5 us. The transistor oscillator does not settle that fast. After a cold start its frequency at fixed vctrl rises by about 5 MHz over the first 500 ns and is still moving (see the note Preset read before the oscillator settles), which vctrl must follow. For the vctrl drift row to stay under 5 mV, the two 0.5 us windows must begin about 600 ns after the start, so a single run needs about 1.6 us of loop. That is about 17 CPU minutes at 0.64 s a ns before any calibration, and over 35 on the shared machine. The bench therefore uses the two-run method (see the note Loop bench in two runs).
 
 ## Cost of the bench
 

@@ -1,6 +1,6 @@
 # Loop bench in two runs
 
-The loop bench (`model/characterize.py loop`) closes the loop by the two-run method of the specification. A single transistor run that meets the lock rows does not fit in 15 CPU minutes a corner (see loop-simulation-time). Every run is on the schematic with the wire loads of sigtide_pll, at the corner that signoff or `--corner` gives.
+The loop bench (`model/characterize.py loop`) closes the loop by the two-run method of the specification. A single transistor run that meets the lock rows does not fit in 15 CPU minutes a corner (see the note Loop simulation time). Every run is on the schematic with the wire loads of sigtide_pll, at the corner that signoff or `--corner` gives.
 
 ## Runs
 
@@ -16,7 +16,7 @@ Both loop runs close the loop the same way. The phase detector is enabled at 120
 
 The band is chosen by the rule of the sequencer. A binary search from the top bit at the 0.80 V tap finds the highest band whose frequency is at or below 2.793 GHz (ratio 27.93), and the nearer of that band and the one above is taken. The chosen band is then measured again at all three taps, 0.55, 0.80 and 1.05 V. The preset vctrl is the root of a quadratic through those three points, and Kvco is the slope between the outer two. Each point takes its own run from the operating point, four or five for the search and three for the taps, so no run carries a band change, whose bank hold level settles in microseconds.
 
-The search compares bands 30 MHz apart, so its runs read over 20 to 25 ns. The three points of the chosen band are read over 80 to 90 ns, about three time constants of the varactor gate bias (loop-preset). Divider control stays in reset through each calibration run, which holds the ratio at 28 with the modulator off. With p[3:0] tied to fixed levels instead, the operating point did not converge in band 4 at ff_cold (gmin and source stepping failed, and the transient operating point ran for over 5 CPU minutes).
+The search compares bands 30 MHz apart, so its runs read over 20 to 25 ns. The three points of the chosen band are read over 80 to 90 ns, about three time constants of the varactor gate bias (see the note Preset read before the oscillator settles). Divider control stays in reset through each calibration run, which holds the ratio at 28 with the modulator off. With p[3:0] tied to fixed levels instead, the operating point did not converge in band 4 at ff_cold (gmin and source stepping failed, and the transient operating point ran for over 5 CPU minutes).
 
 ## Settling run
 
@@ -24,7 +24,7 @@ The oscillator and the divider are one d_osc whose frequency is f(vctrl)/(16 + p
 
 The output frequency over the last microsecond is the time average of f(vctrl), which is exactly what d_osc integrates. The run fails unless 100 divided edges (plus or minus one) fall in that microsecond.
 
-Not in the settling run: the varactor and well capacitance on vctrl, the oscillator's noise and supply pushing, the retimer's delay, and the slow drift of the transistor oscillator after the calibration read (loop-preset).
+Not in the settling run: the varactor and well capacitance on vctrl, the oscillator's noise and supply pushing, the retimer's delay, and the slow drift of the transistor oscillator after the calibration read (see the note Preset read before the oscillator settles).
 
 ## Run in lock
 
