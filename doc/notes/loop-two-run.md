@@ -10,7 +10,7 @@ The loop bench (`model/characterize.py loop`) closes the loop by the two-run met
 | settling | transistor bias, LDO, vbias, PFD, pump and filter; oscillator and divider behavioural; divider control RTL | 2.0 us, loop closed at 120 ns | freq_error_ppm, phase_error_ps, vctrl_drift_mv, locked_vctrl_v, preset_error_mv |
 | in lock | whole transistor PLL with the divider control RTL, started at locked_vctrl_v | 235 ns, loop closed at 120 ns | power_mw, lock_divided_edges, lock_judged_cycles, lock_lag_ps, lock_c1_step_mv, lock_freq_offset_ppm, lock_preset_error_mv |
 
-Both loop runs close the loop the same way. The phase detector is enabled at 120 ns, the deck stops on the next divided edge, and the first reference edge is placed 0.3 ns after it, so the divider starts 0.3 ns ahead.
+Both loop runs close the loop the same way. The phase detector is enabled at 120 ns, the deck stops on the next divided edge, and the first reference edge is placed 0.3 ns after it, so the divider starts 0.3 ns ahead. The stop and the `alter` of the reference source replace the separate open-loop run of the first bench. ngspice logs the first stop of each transistor deck as "Too many iterations without convergence" followed by "tran simulation interrupted". A 30 ns deck at tt stopped at 20.2 ns and resumed differed from the same deck run straight through by at most 1.6 mV on clk_out_p and 0.12 mV on vctrl (schematic), so the stop does not disturb the run.
 
 ## Calibration
 
