@@ -515,6 +515,8 @@ def tuning_point(setup, band, tap, read_s):
     deck = pll_deck(setup, band=band, stop_s=t_stop, wave_file=CAL_WAVES, vectors=CAL_VECTORS, cal_select=tap)
     waves = simulate(setup, f"tune_band{band}_tap{tap}", deck, CAL_WAVES, CAL_VECTORS)
     check_stop(waves["time"], t_stop)
+    # The written grid can end a rounding step short of the stop time.
+    t_start, t_stop = t_start - (t_stop - waves["time"][-1]), waves["time"][-1]
     vctrl = measure.window_mean(waves["time"], waves["vctrl"], t_start, t_stop)
     vreg = measure.window_mean(waves["time"], waves["vreg"], t_start, t_stop)
     return vctrl, output_frequency(waves, t_start, t_stop), vreg
