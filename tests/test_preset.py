@@ -145,3 +145,15 @@ def test_output_frequency_known_sine(hertz):
 def test_output_frequency_needs_cycles_in_window():
     with pytest.raises(characterize.measure.MeasureError):
         characterize.output_frequency(differential_output(2.793e9, stop_s=12e-9), 11.9e-9, 12e-9)
+
+
+def test_tuning_point_reads_to_the_last_written_point(monkeypatch, tmp_path):
+    read_s = characterize.TAP_READ_S
+    waves = differential_output(2.8e9, stop_s=read_s[1] - 1e-15, step_s=3e-12)
+    waves |= {"vctrl": np.full(waves["time"].size, 0.801), "vreg": np.full(waves["time"].size, 1.45)}
+    monkeypatch.setattr(characterize, "simulate", lambda *arguments: waves)
+    setup = characterize.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    vctrl, hertz, vreg = characterize.tuning_point(setup, 7, 1, read_s)
+    assert (vctrl, vreg) == pytest.approx((0.801, 1.45))
+    assert hertz == pytest.approx(2.8e9, rel=2e-6)
