@@ -17,5 +17,13 @@ The lock rows need 1 us of settled loop after the pull-in. With an accurate pres
 
 ## Cost of the bench
 
-| part | simulated | CPU, tt | CPU, ss_hot |
+The bench prints its own CPU time (cpu_minutes, ngspice and Python together). About two thirds of it is transistor time: 395 ns of calibration runs and the 235 ns run in lock, at 7 ps steps. The 2.0 us settling run costs about as much as 200 ns of the transistor deck.
+
+| corner | cpu_minutes | machine load | run |
 |---|---|---|---|
+| tt | 13.47 | about 3 to 8 on 8 cores | `signoff sim signoff/sigtide.toml loop --corner tt`, schematic |
+| tt | 13.40 | the same, run beside it | `make loop`, schematic |
+| ss_hot | SSHOT_CPU | SSHOT_LOAD | `signoff sim signoff/sigtide.toml loop --corner ss_hot`, schematic |
+| ff_cold | FFCOLD_CPU | FFCOLD_LOAD | `signoff sim signoff/sigtide.toml loop --corner ff_cold`, schematic |
+
+The bench's `minutes` is 60, at least three times the largest of these. At the 0.64 s a ns of the quiet clean-clone runs the same bench would take about 7 minutes.
