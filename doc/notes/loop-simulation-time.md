@@ -23,7 +23,7 @@ The bench prints its own CPU time (cpu_minutes, ngspice and Python together). Ab
 |---|---|---|---|
 | tt | 13.47 | about 3 to 8 on 8 cores | `signoff sim signoff/sigtide.toml loop --corner tt`, schematic |
 | tt | 13.40 | the same, run beside it | `make loop`, schematic |
-| ss_hot | SSHOT_CPU | SSHOT_LOAD | `signoff sim signoff/sigtide.toml loop --corner ss_hot`, schematic |
-| ff_cold | FFCOLD_CPU | FFCOLD_LOAD | `signoff sim signoff/sigtide.toml loop --corner ff_cold`, schematic |
+| ss_hot | 10.66 | about 5, beside the ff_cold run | `signoff sim signoff/sigtide.toml loop --corner ss_hot`, schematic |
+| ff_cold | 13.26 | about 5, beside the ss_hot run | `signoff sim signoff/sigtide.toml loop --corner ff_cold`, schematic |
 
 The bench's `minutes` is 60, at least three times the largest of these. At the 0.64 s a ns of the quiet clean-clone runs the same bench would take about 7 minutes.

@@ -37,5 +37,21 @@ The bench fails on any of the three. The step is the mean vctrl over 2.5 ns afte
 
 ## Results
 
-| figure | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|
+From `signoff sim signoff/sigtide.toml loop` at each corner, schematic, after the oscillator with 0.94 varactor coupling and the bank on vreg were merged. `make loop` at tt printed the same figures as signoff to the last digit, except cpu_minutes.
+
+| figure | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| freq_error_ppm | 100 | 36.6 | 26.7 | 32.2 | settling |
+| phase_error_ps | 100 | 1.81 | 26.8 | 13.9 | settling |
+| vctrl_drift_mv | 5 | 1.28 | 0.52 | 1.76 | settling |
+| preset_error_mv | 30 | 2.17 | 0.68 | 1.64 | calibration and settling |
+| power_mw | 50 (tt) | 15.19 | 12.84 | 17.69 | in lock |
+| preset band, preset_vctrl_v | | 6, 0.942 V | 10, 0.820 V | 2, 0.882 V | calibration |
+| kvco_mhz_per_v | | 87.3 | 91.1 | 83.3 | calibration |
+| locked_vctrl_v | | 0.944 | 0.820 | 0.884 | settling |
+| lock_divided_edges, lock_judged_cycles | 10, at least 4 | 10, 10 | 10, 10 | 10, 10 | in lock |
+| lock_freq_offset_ppm | | 662 | 877 | -2038 | in lock |
+| lock_preset_error_mv | | 21.2 | 26.9 | -68.3 | in lock |
+| cpu_minutes | 15 | 13.47 | 10.66 | 13.26 | whole bench |
+
+Every lock row is met at every corner. The run in lock shows how far the transistor oscillator has moved from its calibration read by 120 to 220 ns: 21 mV of vctrl at tt, 27 mV at ss_hot and -68 mV at ff_cold. Against a transistor loop, the preset would therefore miss the 30 mV of the preset row at ff_cold, and the row as printed does not show it.
