@@ -105,14 +105,6 @@ def logic_threshold(v, min_swing_v, hysteresis_share=0.1):
     return float(v.max() + v.min()) / 2, hysteresis_share * swing
 
 
-def reference_phase_s(div_edges, t_after, period_s, divider_lag_s):
-    div_edges = _edges(div_edges)
-    later = div_edges[div_edges - divider_lag_s > t_after]
-    if later.size == 0:
-        raise MeasureError(f"no divider edge after {t_after:.4g} s to place the reference on")
-    return float((later[0] - divider_lag_s) % period_s)
-
-
 # FIGURES
 
 def freq_error_ppm(out_edges_p, t_start, t_stop, f_target):
@@ -177,3 +169,70 @@ def power_mw(t, i_supply, v_supply, t_start, t_stop):
         voltage = np.broadcast_to(np.asarray(voltage, dtype=float), current.shape)
         total += window_mean(t, voltage * -current, t_start, t_stop)
     return total * 1e3
+
+
+def curve_mean_hz(t, vctrl, volts, hertz, t_start, t_stop):
+    # Mean frequency of an oscillator that follows a piecewise-linear f(vctrl), extended linearly past its
+    # end points as d_osc does.
+    volts, hertz = np.asarray(volts, dtype=float), np.asarray(hertz, dtype=float)
+    if volts.ndim != 1 or volts.size < 2 or volts.shape != hertz.shape:
+        raise MeasureError(f"a tuning curve needs two or more points, got {volts.size} and {hertz.size}")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))) or np.any(np.diff(volts) <= 0):
+        raise MeasureError("tuning curve voltages must be finite and rising")
+    t, vctrl = _wave(t, vctrl)
+    frequency = np.interp(vctrl, volts, hertz)
+    below, above = vctrl < volts[0], vctrl > volts[-1]
+    frequency[below] = hertz[0] + (vctrl[below] - volts[0]) * (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    frequency[above] = hertz[-1] + (vctrl[above] - volts[-1]) * (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    return window_mean(t, frequency, t_start, t_stop)
+
+
+# LOCK CHECKS
+
+def divided_count(ref_edges, div_edges):
+    # Divided edges in the reference cycles between the first and last reference edge, each cycle taken
+    # from half a period before its reference edge, so an edge near either end is counted once.
+    ref_edges, div_edges = _edges(ref_edges), _edges(div_edges)
+    if ref_edges.size < 2:
+        raise MeasureError(f"{ref_edges.size} reference edges, two needed for a window")
+    half = float(np.median(np.diff(ref_edges))) / 2
+    return int(np.count_nonzero((div_edges >= ref_edges[0] - half) & (div_edges < ref_edges[-1] - half)))
+
+
+def cycles_per_period(out_edges, div_edges):
+    out_edges, div_edges = _edges(out_edges), _edges(div_edges)
+    if div_edges.size < 2:
+        raise MeasureError(f"{div_edges.size} divided edges, two needed for a period")
+    if out_edges.size == 0 or out_edges[0] > div_edges[0] or out_edges[-1] < div_edges[-1]:
+        raise MeasureError("output edges do not cover the divided periods")
+    return np.diff(np.searchsorted(out_edges, div_edges))
+
+
+def pump_steps(t, vctrl, ref_edges, div_edges, window_s=2.5e-9, settle_s=1e-9):
+    # Divider lag at each reference edge and the step of mean vctrl across the pump's pulse: from a
+    # window that ends before the earlier edge to one that starts settle_s after the later. Window means
+    # remove the oscillator's ripple on vctrl.
+    t, vctrl = _wave(t, vctrl)
+    ref_edges, div_edges = _edges(ref_edges), _edges(div_edges)
+    if div_edges.size == 0 or ref_edges.size == 0:
+        raise MeasureError(f"{ref_edges.size} reference and {div_edges.size} divided edges")
+    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, max(div_edges.size - 1, 1))
+    before, after = div_edges[np.minimum(index - 1, div_edges.size - 1)], div_edges[np.minimum(index, div_edges.size - 1)]
+    nearest = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    lags = nearest - ref_edges
+    first, last = np.minimum(ref_edges, nearest), np.maximum(ref_edges, nearest)
+    steps = [window_mean(t, vctrl, end + settle_s, end + settle_s + window_s)
+             - window_mean(t, vctrl, start - 0.2e-9 - window_s, start - 0.2e-9) for start, end in zip(first, last)]
+    return lags, np.array(steps)
+
+
+def wrong_corrections(lags, steps, min_lag_s=100e-12, min_cycles=4):
+    # Cycles whose vctrl step has the wrong sign for the lag, since frequency rises with vctrl. Cycles
+    # with a lag under min_lag_s are left out, because the pump's offset can outweigh them.
+    lags, steps = np.asarray(lags, dtype=float), np.asarray(steps, dtype=float)
+    if lags.shape != steps.shape or not (np.all(np.isfinite(lags)) and np.all(np.isfinite(steps))):
+        raise MeasureError("lags and steps must be finite and of one length")
+    judged = np.abs(lags) >= min_lag_s
+    if np.count_nonzero(judged) < min_cycles:
+        raise MeasureError(f"{np.count_nonzero(judged)} cycles with a lag of {min_lag_s:.3g} s or more, {min_cycles} needed")
+    return int(np.count_nonzero(judged & (lags * steps <= 0)))

@@ -278,7 +278,7 @@ def setup_from_environment(environment):
         netlist.write_text(characterize.leaf_netlist(ROOT / "circuits"))
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} does not exist")
-    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve())
+    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve(), characterize.corner_vdd(environment, header))
 
 
 # SIMULATION

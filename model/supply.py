@@ -347,7 +347,7 @@ def run_folder(setup, name):
 def simulate(setup, name, deck, outputs):
     folder = run_folder(setup, name)
     folder.mkdir(parents=True, exist_ok=True)
-    run = characterize.Setup(setup.corner, folder, setup.header, setup.netlist)
+    run = characterize.Setup(setup.corner, folder, setup.header, setup.netlist, setup.vdd)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     deck_path = folder / f"{name}.sp"

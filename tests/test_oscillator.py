@@ -74,7 +74,7 @@ def test_pwl_edges_follow_each_change():
 # DECK
 
 def test_deck_holds_the_oscillator_in_place(tmp_path):
-    setup = Setup("ss_hot", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    setup = Setup("ss_hot", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.71)
     steps = oscillator.plan([(5, 0.3, False, None), (5, 0.4, True, None), (6, 0.4, True, None)])
     deck = oscillator.oscillator_deck(setup, steps, temperature_c=-40, pull_s=80e-9)
     lines = deck.splitlines()
@@ -100,7 +100,7 @@ def test_deck_holds_the_oscillator_in_place(tmp_path):
 
 
 def test_deck_without_options_has_no_temperature_or_pull(tmp_path):
-    setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice")
+    setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.8)
     deck = oscillator.oscillator_deck(setup, oscillator.plan([(0, 0.4, True, None)]))
     assert ".temp" not in deck and "vpull" not in deck
     assert ".option method=trap abstol=1e-9 klu rshunt=1e+12" in deck.splitlines()

@@ -291,7 +291,7 @@ def test_bench_without_model_header_exits_non_zero(tmp_path, monkeypatch, capsys
 
 
 def test_failed_simulation_raises(tmp_path):
-    setup = supply.characterize.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    setup = supply.characterize.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     deck = "Broken deck\nv1 a 0 dc 1\nxmissing a 0 no_such_subcircuit\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SupplyError):
         supply.simulate(setup, "broken", deck, ["waves.txt"])
