@@ -290,7 +290,7 @@ def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=No
     vectors = vectors or VECTORS
     deck = oscillator_deck(setup, steps, wave_file=WAVES, vectors=vectors, temperature_c=temperature_c, pull_s=pull_s,
                            shunt=shunt)
-    waves = characterize.rename(characterize.simulate(setup, name, deck, WAVES, vectors), vectors)
+    waves = characterize.simulate(setup, name, deck, WAVES, vectors)
     if temperature_c is not None:
         check_temperature((setup.folder / f"{name}.log").read_text(errors="replace"), temperature_c)
     (setup.folder / WAVES).unlink(missing_ok=True)

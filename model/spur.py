@@ -14,6 +14,9 @@ from characterize import BenchError
 
 ROOT = characterize.ROOT
 REFERENCE_HZ = characterize.REFERENCE_HZ
+FIRST_BAND = 8
+BAND_STEP_HZ = 30e6          # frequency change for one band code up
+BAND_TRIES = 4
 
 # PHASE SEARCH
 # Net charge a cycle is read with vctrl held at the lock voltage at two divider phases, and two secant steps
@@ -234,16 +237,19 @@ def tuning_points(setup, band):
 
 
 def oscillator_gain(setup):
-    band = characterize.PRESET_BANDS.get(setup.corner, 8)
+    # Start in the middle band and move by the measured offset over one band step, so two or three
+    # runs find the band that holds the target.
+    band = FIRST_BAND
     tried = []
-    for _ in range(3):
+    for _ in range(BAND_TRIES):
         points = tuning_points(setup, band)
         tried.append(band)
         found = lock_point(points)
         if found is not None:
             return band, *found
         centre = points[1][1]
-        band = min(15, max(0, band + (1 if centre < characterize.TARGET_HZ else -1)))
+        move = round((characterize.TARGET_HZ - centre) / BAND_STEP_HZ) or (1 if centre < characterize.TARGET_HZ else -1)
+        band = min(15, max(0, band + move))
         if band in tried:
             break
     raise BenchError(f"no band reaches {characterize.TARGET_HZ / 1e9:.4f} GHz in vctrl {characterize.VCTRL_RANGE_V} "
