@@ -444,7 +444,7 @@ def run_spur(setup):
     band, vctrl, kvco = oscillator_gain(setup)
     search, waves = pump_at_lock(setup, vctrl)
     checks = search_checks(search)
-    t, v = waves["time"], waves[SPUR_VECTORS["vctrl"]]
+    t, v = waves["time"], waves["vctrl"]
     if abs(t[-1] - SPUR_STOP_S) > 1e-3 * SPUR_STOP_S:
         raise BenchError(f"the spur run ended at {t[-1]:.4g} s, not {SPUR_STOP_S:.4g} s")
     amplitude, halves = worst_half(t, v, REFERENCE_HZ, SPUR_START_S, SPUR_STOP_S)
