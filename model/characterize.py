@@ -335,12 +335,12 @@ adac [d_p3 d_p2 d_p1 d_p0] [pl3 pl2 pl1 pl0] dac_logic
 
 # SETUP
 
-def setup_from_environment(environment):
+def setup_from_environment(environment, bench="loop"):
     corner = environment.get("SIGNOFF_CORNER", "tt")
     if "SIGNOFF_DIR" in environment:
         folder = Path(environment["SIGNOFF_DIR"])
     else:
-        folder = ROOT / "build" / "dev" / "loop" / corner
+        folder = ROOT / "build" / "dev" / bench / corner
         folder.mkdir(parents=True, exist_ok=True)
     if not folder.is_dir():
         raise BenchError(f"run folder {folder} does not exist")

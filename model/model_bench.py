@@ -4,7 +4,6 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,8 @@ import loop
 import measure
 import oscillator
 import supply
-from characterize import BenchError
+import characterize
+from characterize import BenchError, Setup
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ("sigtide_vco", "sigtide_mmd", "sigtide_pll")
@@ -53,41 +53,10 @@ LOG_ERROR = re.compile(
     r"^too (few|many) parameters for subcircuit|no such vector", re.I | re.M)
 
 
-@dataclass
-class Setup:
-    corner: str
-    folder: Path
-    header: Path
-    netlist: Path
-
-
 # SETUP
 
 def setup_from_environment(environment):
-    corner = environment.get("SIGNOFF_CORNER", "tt")
-    if "SIGNOFF_DIR" in environment:
-        folder = Path(environment["SIGNOFF_DIR"])
-    else:
-        folder = ROOT / "build" / "dev" / "model" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-    if not folder.is_dir():
-        raise BenchError(f"run folder {folder} does not exist")
-
-    header = Path(environment.get("SIGNOFF_HEADER", ROOT / "build" / "corners" / f"{corner}.spice"))
-    if not header.is_file():
-        raise BenchError(f"model header {header} does not exist")
-
-    if "SIGNOFF_NETLIST" in environment:
-        netlist = Path(environment["SIGNOFF_NETLIST"])
-    else:
-        netlist = folder / "cells.spice"
-        leaves = [path for path in sorted((ROOT / "circuits").glob("sigtide_*.spice")) if path.stem not in PARENTS]
-        if not leaves:
-            raise BenchError("no leaf cells in circuits/")
-        netlist.write_text("".join(path.read_text().rstrip("\n") + "\n\n" for path in leaves))
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} does not exist")
-    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve())
+    return characterize.setup_from_environment(environment, "model")
 
 
 def includes(setup, parents=False):

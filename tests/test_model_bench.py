@@ -129,7 +129,7 @@ def test_pump_falls_back_to_the_long_run_and_then_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench.measure, "read_waves", fake_read)
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
-    setup = model_bench.Setup("tt", tmp_path, header, tmp_path / "cells.spice")
+    setup = model_bench.Setup("tt", tmp_path, header, tmp_path / "cells.spice", 1.8)
     failing = False
     results = model_bench.measure_pump(setup, 6)
     assert runs == [f"pump_{index}_{cycles}" for index in range(3) for cycles in model_bench.PUMP_CYCLES]
@@ -318,14 +318,14 @@ def test_written_parameters_read_back(tmp_path):
 # RUNS
 
 def test_simulate_fails_on_an_ngspice_error(tmp_path):
-    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     deck = "Broken deck\nx1 a 0 no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n"
     with pytest.raises(BenchError, match="ngspice"):
         model_bench.simulate(setup, "broken", deck, ["none.txt"])
 
 
 def test_simulate_returns_its_outputs(tmp_path):
-    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     deck = ("Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\n"
             "tran 1n 10n\nwrdata out.txt v(b)\n.endc\n.end\n")
     (path,) = model_bench.simulate(setup, "divider", deck, ["out.txt"])
@@ -344,7 +344,7 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6, 1e-5, 10) for v in FILTERS})
     monkeypatch.setattr(model_bench, "measure_filter", lambda setup: FILTERS)
     monkeypatch.setattr(model_bench, "supply_transfer", lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12))
-    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     figures = model_bench.run(setup)
     names = [name for name, _ in figures]
     values = dict(figures)
