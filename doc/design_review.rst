@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked from the
 requirements and the plan alone. A second reading of the plan and the specification later added three
 cases (R1 to R3 below). The first transistor loop was then reviewed, which gave DR11 to DR25, and the
-block work that followed found F1 to F5. Each finding keeps its failing case, its severity, the fix taken and the test or run
+block work that followed found F1 to F6. Each finding keeps its failing case, its severity, the fix taken and the test or run
 that covers it. A test that is not built yet stands in ``signoff/pending`` under the key given here.
 
 .. list-table::
@@ -207,8 +207,8 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - As DR11. An amplitude loop's settled state gave 25 to 41% Kvco deviation, because a near-sinusoidal
        gate spends less of the cycle at its extremes than the clipped one of the voltage-limited tank.
        A wider tail (2000 um) brought the low bands at ss_hot to 28% at most in the block testbench.
-     - Oscillator bench, row ``kvco_flatness`` (pending), and the tuning curves of the note on the fold
-       at ff_cold.
+     - Oscillator bench, row ``kvco_flatness``: 21.0, 25.9 and 17.5% at tt, ss_hot and ff_cold (worst
+       band), met.
    * - DR21
      - At 320 MHz per volt of swing, whatever holds the swing is a frequency input: a tail reference's
        thermal noise is worth 1 to 2.5 ps rms, a plain PMOS output moves the swing 10 to 20 MHz per volt
@@ -250,13 +250,15 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - ``make loop`` and ``signoff sim signoff/sigtide.toml loop --corner tt`` printed the same figures
        on the same commit (only the CPU time differed).
    * - F1
-     - At ff_cold the lock band's frequency peaks near 1.1 V and falls above it (-26 MHz/V at 1.18 V),
-       because the varactor gate's lowest point reaches the device's accumulation side. A lock near the
-       top of the range would reverse the loop's gain.
-     - high
-     - None yet (note on the tuning fold at ff_cold).
-     - Oscillator bench, row ``kvco_flatness``, and the model bench at ff_cold, which stops on a gain that
-       does not rise (pending ``sigtide:spec:kvco_flatness``, ``sigtide:spec:bandwidth``).
+     - A 19-point sweep of the lock band with the model bench's reading function shows the gain falling
+       to about 55 MHz/V at 0.40 and 1.20 V at tt and ss_hot and turning negative above 1.1 V at ff_cold,
+       while the oscillator bench on the same circuit reads 17.5 to 26% deviation with no falling
+       segment. vbias holds the charge of every vctrl step and climbs about 4 mV a step, which the
+       oscillator bench corrects and the sweep does not.
+     - medium
+     - None yet (note on long tuning sweeps). The model's band-edge gains and bandwidths are suspect
+       until the sweep places its readings as the oscillator bench does.
+     - Model bench at 0.40 and 1.20 V against the oscillator bench (pending ``model_kvco_sweep``).
    * - F2
      - In calibration mode the pump's transmission gate fed the loop filter from the selected tap, so
        vreg swung +290 and -347 mV at each tap change at tt.
@@ -286,3 +288,9 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - The direct run is printed beside the product. The 100 kHz to 1 MHz figures, which set the row,
        come from the product alone.
      - Supply bench (note on the supply bench).
+   * - F6
+     - In the spur bench's ten mismatch samples at tt, vreg spans 1.24 to 1.76 V, so vref moves about 15%
+       with device mismatch, which moves the taps, the window centre and every vref/R current with it.
+     - high
+     - None yet. The bandgap's offset has not been analysed.
+     - The spur bench's mismatch samples print vreg (pending ``vref_mismatch``).

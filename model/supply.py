@@ -36,7 +36,7 @@ MAX_STEP_S = characterize.MAX_STEP_S
 # 20 kHz of run-to-run scatter in an 8 ns window.
 MOVE_V = {"core": 0.02, "vctrl": 0.02, "vbias": 0.02, "bank": 0.05, "vreg_other": 0.05, "vco_avdd": 0.05, "loads": 0.1}
 MOVE_A = 0.4e-6              # 2% of the 20 uA tail reference
-RUN_TIMEOUT_S = 600          # the longest run takes under a CPU minute
+RUN_TIMEOUT_S = 300          # the longest run takes under a CPU minute
 
 # DIRECT CHECK
 CHECK_HZ = 50e6

@@ -1,8 +1,8 @@
 # Sigtide
 
-Sigtide is a fractional-N charge-pump PLL, delivered as hard IP for SKY130 at 1.8 V. It multiplies a 100 MHz reference to 2.786 to 2.8 GHz with an LC oscillator and is meant to apply a 0.5% down-spread in a 31.25 kHz triangle for a serial-link transmitter. Every analog block is hand-written SPICE on the kit's devices, and the whole loop locks in ngspice with the divider-clock logic running as RTL beside it.
+Sigtide is a fractional-N charge-pump PLL, delivered as hard IP for SKY130 at 1.8 V. It multiplies a 100 MHz reference to 2.786 to 2.8 GHz with an LC oscillator and is meant to apply a 0.5% down-spread in a 31.25 kHz triangle for a serial-link transmitter. Every analog block is hand-written SPICE on the kit's devices. The loop is judged on transistors at three corners through calibration, a settling run and a run in lock, with the divider-clock logic running as RTL beside it.
 
-The oscillator tunes with large-swing nfet_01v8 inversion varactors in deep n-well. Their gates take the full tank swing, so the cycle-averaged tank capacitance moves linearly with vctrl although the C-V curve is a step. The p-well, source and drain sit on vctrl, so the threshold has no body effect, and the gate bias is vcal_mid plus the threshold of a deep n-well replica, which keeps the tuning window centred over process and temperature.
+The oscillator tunes with large-swing nfet_01v8 inversion varactors in deep n-well. Their gates take the full tank swing, so the cycle-averaged tank capacitance moves linearly with vctrl although the C-V curve is a step. The p-well, source and drain sit on vctrl, so the threshold has no body effect, and the gate bias is vcal_mid plus the threshold of a deep n-well replica, which keeps the tuning window centred over process and temperature. The gates see 0.94 of the tank swing through 4.05 pF MIM capacitors. The tank is voltage-limited on vreg, and the 4-bit bank's drivers and the hold level of its open switches (9/13 of vreg, filtered) are on vreg too, so no switch sees more than about 1.7 V.
 
 ```
 ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, varactors, 4-bit bank) -> CML -> clk_out_p/n
@@ -18,43 +18,36 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-The closed-loop rows come from the loop bench (`model/characterize.py loop`), which measures the oscillator through the pump's calibration path, presets the band and vctrl, and then runs the whole transistor loop at ratio 27.93 with the MASH acting, from a 1 ns phase error, for 2.5 us. Every figure below is from the schematic with estimated wire loads. Nothing is extracted yet, and the model does not exist yet.
+Every figure below is from the schematic with estimated wire loads. Nothing is extracted yet, and the real-number model, the noise budget and the ref_clk logic do not exist yet. The rows are judged by `signoff run` on the configurations in signoff/, and the figures are from the run of `.ci/run` named in the last column, on the commit that holds this README.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| lock frequency error, last 1 us | 100 ppm | 24.8 ppm | 41.5 ppm | 2.5 ppm | loop bench, schematic |
-| lock phase offset, last 32 cycles | 100 ps | 39.0 ps | 35.9 ps | 36.0 ps | loop bench, schematic |
-| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.22 mV | 1.72 mV | 0.17 mV | loop bench, schematic |
-| power at lock | 50 mW (tt) | 16.2 mW | 14.2 mW | 18.8 mW | loop bench, schematic |
-| preset band, vctrl | | band 7, 0.663 V | band 10, 0.690 V | band 4, 0.589 V | loop bench, schematic |
-| Kvco at the preset, 0.55 to 1.05 V | | 88.3 MHz/V | 89.6 MHz/V | 88.4 MHz/V | loop bench, schematic |
-| CPU time of the loop bench, two CI runs | 45 min time-out | 27.5, 31.4 min | 23.1, 27.4 min | 29.7, 33.3 min | loop bench |
+@ROWS@
 
-The figures are from `signoff run signoff/sigtide.toml`, run whole by `.ci/run` on a clean clone, where every lock row and the power row were met at every corner they name. Two clean-clone runs of `.ci/run` gave the same figures to the last digit. The loop bench took 23 to 33 CPU minutes a corner, with the three corners in parallel, so tt and ff_cold sit at or over the 30 minutes per corner of the plan, though well inside the bench's 45 minute time-out. Nearly all of it is the 2.5 us transient, about 470 MOSFETs at 7 ps steps with about five Newton iterations a step (doc/notes/loop-simulation-time.md). The same work took about 4 minutes more in the second run, when other jobs shared the machine.
+Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
+- The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing. Through the LDO's 29 to 36 dB of rejection that is 2 to 2.9 MHz per volt of avdd, and 20 mV of avdd ripple near 0.5 MHz gives about 9 to 11 ps peak-to-peak against 4. Three ways of holding the swing, a vreg-biased junction on the tank and a faster LDO pass gate were tried (doc/notes/vco-swing-options.md).
+- The model bench reads Kvco at 0.40 and 1.20 V from a long sweep in which vbias climbs with every step, and finds 0.56 to 0.65 of the calibration average there, so its bandwidth at the band edges is about 1.0 MHz, and at ff_cold it finds no rising gain at 1.20 V. The oscillator bench, which corrects for the climb, reads 17.5 to 26% of deviation. Which is right is not settled (doc/notes/vco-tuning-sweep.md).
+- The frequency at fixed vctrl moves about 40 MHz from -40 to 125 C, so no band meets the placement need of step + 14 MHz + 2 x (drift + 1.4 MHz).
 
-The preset vctrl is taken from 20 ns oscillator runs in calibration mode, and at tt the loop settled about 80 mV below it, about 7 MHz (0.25%) of initial frequency error on top of the 1 ns phase error. The loop pulls in from there within about 0.3 us.
+The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
 
-Two rows of the project's own hold the calibration taps with the varactor bias connected (`benches/vbias_tap_tb.sp`, schematic). vreg is 1.816 times vref at tt and 1.815 to 1.818 over the three corners (limits 1.79 to 1.835), and vcal_hi is 1.315 to 1.316 times vref (limits 1.295 to 1.33), from `signoff sim signoff/sigtide.toml taps`.
+Block testbench figures, schematic, run with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
 
-The other rows of the specification (oscillator range and gain, bandwidth and phase margin, jitter, spur, spread, model agreement, logic and flow) have no bench yet and stand in `signoff/pending` with their reasons.
+| block | figure | tt | ss_hot | ff_cold | testbench |
+|---|---|---|---|---|---|
+| oscillator | Kvco and deviation in the lock band | 76.9 MHz/V, 20% | 78.1 MHz/V, 20% (28% in band 0) | 75.3 MHz/V, 17% | benches/vco_tb.sp |
+| oscillator | range over 16 bands | 2.562 to 3.111 GHz | 2.444 to 2.981 GHz | 2.684 to 3.238 GHz | benches/vco_tb.sp |
+| oscillator | pushing from vreg | -137 MHz/V | -120 MHz/V | -151 MHz/V | benches/vco_tb.sp |
+| oscillator | swing-to-frequency | -142 MHz/V | -107 MHz/V | -190 MHz/V | benches/vco_tb.sp |
+| oscillator | core current from vreg | 3.45 mA | 3.15 mA | 3.56 mA | benches/vco_tb.sp |
+| LDO | rejection at 1 MHz, 3 and 7 mA | 33.7, 32.1 dB | 29.1, 24.4 dB | 35.8, 35.2 dB | benches/bias_ldo_tb.sp |
+| LDO | phase margin at 3 and 7 mA | 51.8, 54.7 deg | 58.3, 72.4 deg | 48.0, 47.5 deg | benches/bias_ldo_tb.sp |
+| pump | Icp at trim 6, worst Up/Dn mismatch at 1.71 V | 135.3 uA, 1.23% | 114.0 uA, 2.35% | 160.5 uA, 1.47% | benches/pfd_cp_tb.sp |
+| divider | retimer setup and hold | 275, 155 ps | 214, 211 ps | 312, 118 ps | benches/div_tb.sp |
+| CML | single-ended swing into 100 fF at 2.85 GHz | 404 mV | 407 mV | 398 mV | benches/cml_tb.sp |
+| bank | largest open and closed switch gate-to-terminal voltage | 1.69, 1.48 V | 1.65, 1.50 V | 1.72, 1.48 V | short oscillator runs (doc/notes/capbank-switch-stress.md) |
 
-Block testbench figures, all from the schematic at tt unless stated. The oscillator rows at tt were run again after the p-well diode was taken out of sigtide_varactor, and the ss_hot and ff_cold oscillator figures are from before that change:
-
-| block | figure | value | testbench |
-|---|---|---|---|
-| oscillator | Kvco in the lock band, deviation over 0.40 to 1.20 V | 79.4 MHz/V, 24% (50% at ss_hot, before the well-diode change) | benches/vco_tb.sp |
-| oscillator | band step, range over 16 bands | 29.5 MHz, 2.563 to 3.104 GHz | benches/vco_tb.sp |
-| oscillator | pushing from vreg | -187 MHz/V | benches/vco_tb.sp |
-| oscillator | varactor gate peak, worst corner | 1.969 V at ff_cold | benches/vco_tb.sp |
-| bias | vref at tt, ss_hot, ff_cold | 0.802, 0.800, 0.799 V | benches/bias_ldo_tb.sp |
-| LDO | vreg at 3 and 7 mA | 1.458, 1.455 V | benches/bias_ldo_tb.sp |
-| LDO | PSRR at 1 MHz, 7 mA | 32.2 dB (24.8 dB at ss_hot) | benches/bias_ldo_tb.sp |
-| LDO | dropout at 7 mA, ss_hot | 100 mV | benches/bias_ldo_tb.sp |
-| pump | Icp at trim 6, worst Up/Dn mismatch | 134.9 uA, 1.61% (2.20% at ss_hot) | benches/pfd_cp_tb.sp |
-| divider | retimer setup and hold distance, worst corner | 152 ps setup at ss_hot, 165 ps hold at ff_cold | benches/div_tb.sp |
-| CML | single-ended swing into 100 fF at 2.85 GHz | 420 mV | benches/cml_tb.sp |
-
-The block figures that miss the architecture's budgets (pushing, Kvco flatness at ss_hot, LDO rejection, pump mismatch at ss_hot, calibration settling) are recorded in doc/notes/ with their causes.
+The crossings (ss at -40 C, ff at 125 C and 1.71 V, tt devices cold with high R and C and hot with low R and C) were run once with each block's testbench, and doc/notes/crossings.md has the table of what held and what did not.
 
 ## Getting started
 
@@ -65,13 +58,25 @@ make loop    # builds the Python environment and the co-simulation model, then r
 make test    # builds the same and runs the project's tests
 ```
 
-`make loop` takes about 30 CPU minutes. It prints the loop figures and writes doc/plots/lock_tt.png, the control voltage and the divider lag of the lock transient. The PNG in the tree is generated: it was drawn by the same code (plot_lock in model/characterize.py) from the wave file of the tt run in the results table. `make loop-behavioural` runs the same loop on behavioural blocks, which is how it was first closed.
+`make loop` takes about 12 CPU minutes. It prints the loop bench's figures and writes doc/plots/lock_tt.png, the control voltage and the divider lag of the settling run. The PNG in the tree is generated: it was drawn by plot_lock in model/characterize.py from the tt settling run of `make loop`, which printed the same figures as `signoff sim signoff/sigtide.toml loop --corner tt` on the same commit. Every ngspice run outside signoff reads the project's .spiceinit, which holds the kit's settings that signoff's own start-up file sets. `make loop-behavioural` runs the same loop on behavioural blocks, which is how it was first closed.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machines, and is judged by `signoff run signoff/sigtide.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run. CI (`.ci/run`) builds everything from source, runs `make test`, runs signoff whole and prints that list.
 
-`signoff/sigtide.limits.toml` is the specification's table of rows, copied unchanged. `signoff/sigtide.toml` includes it, lists the leaf cells and defines the loop bench with a 45 minute time-out.
+The configurations are signoff/sigtide.toml (kind models: every row of the specification and our own rows), signoff/sigtide_capbank.toml and signoff/sigtide_varactor.toml (kind analog: the drawn blocks' own rows, judged on the schematic until the layouts exist). Each includes its limits file, copied unchanged from the specification. CI prints its total CPU time, which is held to 180 core-minutes.
+
+| bench | what it runs | rows |
+|---|---|---|
+| vco | model/oscillator.py: the oscillator with its LDO, bias, vbias and real next stages, 16 bands of 7 points | range_low, range_high, band_overlap, kvco_flatness, vco_varactor_oxide, vco_switch_oxide, vco_band_margin |
+| supply | model/supply.py: avdd to frequency through every path, from measured sensitivities and .ac transfers | supply_worst |
+| model | model/characterize.py model: Icp at the calibrated trim, Kvco in the lock band, the filter, the supply transfer, and the linear loop of model/loop.py | bandwidth, phase_margin, ripple_jitter |
+| spur | model/spur.py: PFD, pump and filter at lock with their static offset, Kvco from a short run, ten mismatch samples | ref_spur, ref_spur_mismatch |
+| loop | model/characterize.py loop: calibration, settling run, ten cycles in lock | lock rows, power, loop_preset |
+| retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |
+| taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
+
+One circuit fault (tests/faults/cp_dump_switch_source.patch) puts the pump's up dump switch on avdd and must fail ref_spur.
 
 ## Layout
 
@@ -80,6 +85,6 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | circuits/ | one subcircuit a file: the fifteen leaf cells and the parents sigtide_vco, sigtide_mmd and sigtide_pll |
 | rtl/ | divider-clock logic: MASH 1-1-1 (sigtide_mash), divider control (sigtide_divctl) and the co-simulation wrapper |
 | benches/ | block testbenches, the behavioural loop and the corner headers for runs outside signoff |
-| model/ | the loop bench (characterize.py) and its measurements (measure.py) |
-| tests/ | measurement and preset tests, Icarus testbenches of the RTL |
+| model/ | the loop and model benches (characterize.py, model_bench.py, loop.py), the oscillator, supply and spur benches, and the shared measurements (measure.py) |
+| tests/ | tests of every measurement and of the loop equations, Icarus testbenches of the RTL, the circuit fault patch |
 | doc/ | design review table, notes on each design failure met, plots |
