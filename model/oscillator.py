@@ -258,27 +258,7 @@ wrdata {wave_file} {saved}
 # SETUP
 
 def setup_from_environment(environment):
-    corner = environment.get("SIGNOFF_CORNER", "tt")
-    if "SIGNOFF_DIR" in environment:
-        folder = Path(environment["SIGNOFF_DIR"])
-    else:
-        folder = ROOT / "build" / "dev" / "vco" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-    if not folder.is_dir():
-        raise BenchError(f"run folder {folder} does not exist")
-
-    header = Path(environment.get("SIGNOFF_HEADER", ROOT / "build" / "corners" / f"{corner}.spice"))
-    if not header.is_file():
-        raise BenchError(f"model header {header} does not exist")
-
-    if "SIGNOFF_NETLIST" in environment:
-        netlist = Path(environment["SIGNOFF_NETLIST"])
-    else:
-        netlist = folder / "cells.spice"
-        netlist.write_text(characterize.leaf_netlist(ROOT / "circuits"))
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} does not exist")
-    return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve(), characterize.corner_vdd(environment, header))
+    return characterize.setup_from_environment(environment, "vco")
 
 
 # SIMULATION
