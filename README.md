@@ -18,11 +18,32 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. Nothing is extracted yet, and the real-number model, the noise budget and the ref_clk logic do not exist yet. The rows are judged by `signoff run` on the configurations in signoff/, and the figures are from the run of `.ci/run` named in the last column, on the commit that holds this README.
+Every figure below is from the schematic with estimated wire loads. Nothing is extracted yet, and the real-number model, the noise budget and the ref_clk logic do not exist yet. The rows are judged by `signoff run` on the configurations in signoff/. The figures below are from one run of `.ci/run` on a clean clone of the commit before this README was written, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. At ff_cold the supply measurement's oscillator run with the core's vreg moved timed out, so the supply and model benches printed nothing there.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-@ROWS@
+| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.579 | 2.463 | 2.698 | vco |
+| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.141 | 3.014 | 3.264 | vco |
+| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.9 | 26.8 | 32.3 | vco |
+| kvco_flatness, worst band | at most 30% | 21.0 | 25.9 | 17.5 | vco |
+| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.567 | 1.429 | 1.647 | vco |
+| vco_switch_oxide (own) | at most 1.98 V | 1.640 | 1.569 | 1.674 | vco |
+| vco_band_margin (own) | at least 0 MHz | **-69.0** | **-74.1** | **-63.5** | vco |
+| supply_worst (own) | at most 0.7 MHz/V | **2.41** | **3.25** | **no figure** | supply |
+| bandwidth, lowest of 5 operating points | 1.2 to 3.2 MHz | **1.01** | **0.94** | **no figure** | model |
+| phase_margin, lowest of 5 operating points | at least 50 deg | 52.3 | 53.6 | **no figure** | model |
+| ripple_jitter, worst of 24 frequencies | at most 4 ps | **9.1** | **11.3** | **no figure** | model |
+| ref_spur | at most -42 dBc | -100.4 | -99.6 | -104.5 | spur |
+| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -75.4 | | | spur |
+| lock frequency error, last 1 us | 100 ppm | 36.2 | 32.4 | 36.9 | loop, settling run |
+| lock phase offset, last 32 cycles | 100 ps | 4.5 | 28.3 | 14.6 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows | 5 mV | 1.26 | 0.93 | 2.28 | loop, settling run |
+| loop_preset, preset against locked vctrl (own) | 30 mV | 2.2 | 1.9 | 2.0 | loop, calibration and settling |
+| power at lock | 50 mW (tt) | 15.8 | 13.6 | 18.4 | loop, run in lock |
+| preset band, vctrl |  | 7, 0.648 V | 10, 0.894 V | 2, 0.956 V | loop, calibration |
+| transistor oscillator against the preset, in lock |  | 6.7 mV, 206 ppm | 11.8 mV, 366 ppm | -73.3 mV, -2102 ppm | loop, run in lock |
+| CPU minutes of the loop bench |  | 13.6 | 12.3 | 14.9 | loop |
+| CPU minutes of the oscillator bench |  | 17.3 | 16.6 | 18.9 | vco |
 
 Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
 - The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing. Through the LDO's 29 to 36 dB of rejection that is 2 to 2.9 MHz per volt of avdd, and 20 mV of avdd ripple near 0.5 MHz gives about 9 to 11 ps peak-to-peak against 4. Three ways of holding the swing, a vreg-biased junction on the tank and a faster LDO pass gate were tried (doc/notes/vco-swing-options.md).
