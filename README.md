@@ -97,7 +97,7 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 | retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |
 | taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
 
-One circuit fault (tests/faults/cp_dump_switch_source.patch) puts the pump's up dump switch on avdd and must fail ref_spur.
+Two circuit faults are planted by signoff in a copy of the project. tests/faults/retime_clock_from_inn.patch wires the retimer's clock chain from inn through one inverter fewer and must fail retime_setup. tests/faults/cp_dump_switch_source.patch puts the pump's up dump switch on avdd and must fail ref_spur, but the spur bench now stops on the reversed detector instead of printing a failing figure, so it is listed in `signoff/pending` as not caught. The last clean-clone run of `.ci/run` ended in SIGNOFF OPEN on all three configurations and took 155 CPU minutes in all, against the 180 that CI allows.
 
 ## Layout
 
