@@ -760,12 +760,8 @@ def main(arguments=None):
     environment = dict(os.environ)
     if options.corner:
         environment.setdefault("SIGNOFF_CORNER", options.corner)
-    if "SIGNOFF_DIR" not in environment:
-        folder = ROOT / "build" / "dev" / "supply" / environment.get("SIGNOFF_CORNER", "tt")
-        folder.mkdir(parents=True, exist_ok=True)
-        environment["SIGNOFF_DIR"] = str(folder)
     try:
-        setup = setup_from_environment(environment)
+        setup = setup_from_environment(environment, "supply")
         figures = bench(setup)
         lines = characterize.figure_lines({name: float(value) for name, value in figures.items()}
                                           | {"cpu_minutes": characterize.cpu_minutes()})
