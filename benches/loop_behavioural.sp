@@ -4,9 +4,9 @@ Behavioural fractional-N loop at 2.793 GHz, MASH and divider control RTL in d_co
 * builds build/behavioural/loop_digital.vvp and runs this deck.
 
 .param icp = 135u
-.param r_filter = 18k
-.param c1 = 28p
-.param c2 = 3.1p
+.param r_filter = 27k
+.param c1 = 18p
+.param c2 = 1.7p
 .param kvco = 80meg
 .param f_center = 2.793g
 .param v_center = 0.8

@@ -15,10 +15,10 @@ rvbias vbias_source vbias 1k
 xcvbias vbias 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * CONTROL VOLTAGE
-* Held through the loop filter's 18 kohm, with its C2 on the node
+* Held through the loop filter's 27 kohm, with its 0.8 pF C2 on the node
 vvctrl vctrl_source 0 0.8
-rvctrl vctrl_source vctrl 18k
-xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
+rvctrl vctrl_source vctrl 27k
+xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * TANK DRIVE
 * Antiphase sources of 25 ohm a side hold both tank nodes at the oscillator's common mode.

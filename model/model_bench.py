@@ -35,8 +35,12 @@ PUMP_DUMP_SETTLED_V = 1e-3   # largest dump node change over the last four cycle
 PUMP_STEP_S = 20e-12
 
 # FILTER FIT
-FILTER_SWEEP = "dec 20 10k 100meg"
+# The varactor's gate resistor and coupling capacitor put a corner of their own into the control node,
+# which bends it by more than 1% above about 8 MHz, so the fit stops at 5 MHz: above the filter's pole
+# at every corner and three times the highest unity gain.
+FILTER_SWEEP = "dec 20 10k 5meg"
 FILTER_FIT_ERROR = 0.01      # largest relative error of the fitted impedance
+SHUNT_OHM = 1e11             # 100 Gohm from every node to ground lets the operating point converge at ff_cold
 
 # SUPPLY RIPPLE
 RIPPLE_AMPLITUDE_V = 0.02
@@ -125,15 +129,45 @@ def read_table(path, scale, names):
 FILTER_TABLE = "filter_{index}.txt"
 
 
-def filter_deck(setup, vctrl_v, table_file):
-    return f"""Sigtide loop filter impedance at {setup.corner}
-{includes(setup)}
+def filter_deck(setup, vctrl_v, table_file, band):
+    # vctrl's impedance as the loop sees it: the filter, the oscillator with its varactors, well and
+    # wiring in the lock band, and the pump in tri-state, each biased by its own blocks.
+    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+    bits |= {f"t{index}": 0 for index in range(4)}
+    bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 0, "cp_en": 1, "ldo_en": 1}
+    levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
+    return f"""Sigtide control node impedance at {setup.corner}
+{includes(setup, parents=True)}
 
-* The drive source reads the impedance, and its DC level sets the bias of both plates.
+* SUPPLY AND STATIC LOGIC LEVELS
+* pfd_en low holds up and dn inactive, so the pump is in tri-state.
+vavdd avdd_source 0 {{vdd}}
+ravdd avdd_source avdd 50m
+vlogic_hi logic_hi 0 {{vdd}}
+vlogic_lo logic_lo 0 0
+{levels}
+rref ref_clk 0 50
+rdiv div_clk 0 50
+
+* BLOCKS ON VCTRL
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
+xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
+xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
++ vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
+xlf vctrl 0 sigtide_loop_filter
+cw_vctrl vctrl 0 20f
+cw_tank_p tank_p 0 15f
+cw_tank_n tank_n 0 15f
+
+* The drive source reads the impedance, and its DC level sets the control voltage.
 vdrive drive 0 dc {vctrl_v:.4g} ac 1
 vsense drive vctrl 0
-xlf vctrl 0 sigtide_loop_filter
 
+.option klu rshunt={SHUNT_OHM:g}
 .control
 set num_threads=1
 set wr_singlescale
@@ -179,11 +213,11 @@ def fit_filter(f_hz, impedance):
     return r, c1, c2, error
 
 
-def measure_filter(setup):
+def measure_filter(setup, band):
     fits = {}
     for index, vctrl in enumerate(VCTRL_POINTS_V):
         name = FILTER_TABLE.format(index=index)
-        (path,) = simulate(setup, f"filter_{index}", filter_deck(setup, vctrl, name), [name])
+        (path,) = simulate(setup, f"filter_{index}", filter_deck(setup, vctrl, name, band), [name])
         table = read_table(path, "frequency", ["z_real", "z_imag"])
         fits[vctrl] = fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
     return fits
@@ -362,10 +396,15 @@ def kvco_volts():
 
 
 def oscillator_points(setup):
-    # One run of the lock band through every level, read as (level asked, (vctrl reached, frequency))
+    # The lock band read at every level in a run of its own, each on the same schedule from start-up,
+    # so the start-up creep and the gate's start-up charge are the same in every reading and drop out
+    # of each slope. A long sweep instead lifts vbias with every step and bends its top down.
     band, _ = oscillator.find_band(setup, loop.OUTPUT_HZ)
     volts = kvco_volts()
-    readings = oscillator.band_points(setup, band, volts)
+    readings = []
+    for level in volts:
+        run = oscillator.run_band(setup, band, [level], name=f"kvco_band{band}_{point_name(level)}")
+        readings += [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings]
     if len(readings) != len(volts):
         raise BenchError(f"{len(readings)} oscillator readings for {len(volts)} levels")
     return band, list(zip(volts, readings))
@@ -471,7 +510,7 @@ def run(setup):
     kvco = {vctrl: local_kvco(points, vctrl) for vctrl in VCTRL_POINTS_V}
 
     pump = measure_pump(setup, code)
-    filters = measure_filter(setup)
+    filters = measure_filter(setup, band)
     loops = operating_points(kvco, kvco_average, {vctrl: pump[vctrl][0] for vctrl in VCTRL_POINTS_V}, filters)
     for name, case in loops.items():
         write_parameters(setup.folder / f"loop_{name}.txt", case)

@@ -37,6 +37,9 @@ MAX_STEP_S = characterize.MAX_STEP_S
 MOVE_V = {"core": 0.02, "vctrl": 0.02, "vbias": 0.02, "bank": 0.05, "vreg_other": 0.05, "vco_avdd": 0.05, "loads": 0.1}
 MOVE_A = 0.4e-6              # 2% of the 20 uA tail reference
 RUN_TIMEOUT_S = 300          # the longest run takes under a CPU minute
+# 100 Gohm from every node to ground. With 1 Tohm no operating point of the whole path is found at
+# ff_cold and the transient's own start ran past the time-out; 100 Gohm draws at most 18 pA a node.
+SHUNT_OHM = 1e11
 
 # DIRECT CHECK
 CHECK_HZ = 50e6
@@ -275,7 +278,7 @@ def ac_deck(setup, groups, vref_ldo_v=None, avdd_v=None):
     saved = ac_vectors(groups)
     sweep = f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}"
     return deck + f"""
-.option klu rshunt=1e12
+.option klu rshunt={SHUNT_OHM:g}
 .control
 set num_threads=1
 set wr_singlescale
@@ -324,7 +327,7 @@ def transient_deck(setup, groups, moves, stop_s, avdd_source="{vdd}", title="run
 * The tank starts 10 mV apart, so the oscillator needs no noise to start.
 .ic v(xpll.tank_p)=0.715 v(xpll.tank_n)=0.705
 
-.option method=trap abstol=1e-9 klu rshunt=1e12
+.option method=trap abstol=1e-9 klu rshunt={SHUNT_OHM:g}
 .control
 set num_threads=1
 set wr_singlescale

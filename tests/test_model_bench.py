@@ -1,6 +1,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -218,15 +219,22 @@ def test_kvco_fails_when_vctrl_did_not_move_or_misses_a_tap():
         model_bench.calibration_kvco(tuning([0.60, 0.80, 1.00]))
 
 
-def test_oscillator_points_pair_levels_with_readings(monkeypatch):
+def test_oscillator_points_read_each_level_in_a_run_of_its_own(monkeypatch):
+    runs = []
+
+    def run_band(setup, band, targets, name):
+        runs.append((band, list(targets), name))
+        return SimpleNamespace(readings=[SimpleNamespace(vctrl_v=v + 0.002, frequency_hz=curve(v + 0.002)) for v in targets])
     monkeypatch.setattr(model_bench.oscillator, "find_band", lambda setup, target: (7, {7: target}))
-    monkeypatch.setattr(model_bench.oscillator, "band_points",
-                        lambda setup, band, volts: [(v + 0.002, curve(v + 0.002)) for v in volts])
+    monkeypatch.setattr(model_bench.oscillator, "run_band", run_band)
     band, points = model_bench.oscillator_points(None)
     assert band == 7
     assert [level for level, _ in points] == model_bench.kvco_volts()
+    assert [targets for _, targets, _ in runs] == [[v] for v in model_bench.kvco_volts()]
+    assert len({name for _, _, name in runs}) == len(runs)
     assert points[0][1][0] == pytest.approx(0.352)
-    monkeypatch.setattr(model_bench.oscillator, "band_points", lambda setup, band, volts: [(0.8, 2.793e9)])
+    monkeypatch.setattr(model_bench.oscillator, "run_band",
+                        lambda setup, band, targets, name: SimpleNamespace(readings=[]))
     with pytest.raises(BenchError, match="readings"):
         model_bench.oscillator_points(None)
 
@@ -342,7 +350,7 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     levels = model_bench.kvco_volts()
     monkeypatch.setattr(model_bench, "oscillator_points", lambda setup: (7, [(v, (v, curve(v, bend_hz=0))) for v in levels]))
     monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6, 1e-5, 10) for v in FILTERS})
-    monkeypatch.setattr(model_bench, "measure_filter", lambda setup: FILTERS)
+    monkeypatch.setattr(model_bench, "measure_filter", lambda setup, band: FILTERS)
     monkeypatch.setattr(model_bench, "supply_transfer", lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12))
     setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     figures = model_bench.run(setup)
