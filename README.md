@@ -18,27 +18,27 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. Nothing is extracted yet, and the real-number model, the noise budget and the ref_clk logic do not exist yet. The rows are judged by `signoff run` on the configurations in signoff/. The figures below are from one run of `.ci/run` on a clean clone of the commit before this README was written, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. At ff_cold the supply measurement's oscillator run with the core's vreg moved timed out, so the supply and model benches printed nothing there.
+Every figure below is from the schematic with estimated wire loads. Nothing is extracted yet, and the real-number model, the noise budget and the ref_clk logic do not exist yet. The rows are judged by `signoff run` on the configurations in signoff/. The figures below are from one run of `.ci/run` on a clean clone of the commit before this README was written, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
 | range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.579 | 2.463 | 2.698 | vco |
 | range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.141 | 3.014 | 3.264 | vco |
 | band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.9 | 26.8 | 32.3 | vco |
-| kvco_flatness, worst band | at most 30% | 21.0 | 25.9 | 17.5 | vco |
+| kvco_flatness, worst band | at most 30% | 24.3 | 28.2 | 21.5 | vco |
 | vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.567 | 1.429 | 1.647 | vco |
 | vco_switch_oxide (own) | at most 1.98 V | 1.640 | 1.569 | 1.674 | vco |
 | vco_band_margin (own) | at least 0 MHz | **-69.0** | **-74.1** | **-63.5** | vco |
-| supply_worst (own) | at most 0.7 MHz/V | **2.41** | **3.25** | **no figure** | supply |
-| bandwidth, lowest of 5 operating points | 1.2 to 3.2 MHz | **1.01** | **0.94** | **no figure** | model |
-| phase_margin, lowest of 5 operating points | at least 50 deg | 52.3 | 53.6 | **no figure** | model |
-| ripple_jitter, worst of 24 frequencies | at most 4 ps | **9.1** | **11.3** | **no figure** | model |
-| ref_spur | at most -42 dBc | -100.4 | -99.6 | -104.5 | spur |
-| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -75.4 | | | spur |
-| lock frequency error, last 1 us | 100 ppm | 36.2 | 32.4 | 36.9 | loop, settling run |
-| lock phase offset, last 32 cycles | 100 ps | 4.5 | 28.3 | 14.6 | loop, settling run |
-| lock vctrl drift, last two 0.5 us windows | 5 mV | 1.26 | 0.93 | 2.28 | loop, settling run |
-| loop_preset, preset against locked vctrl (own) | 30 mV | 2.2 | 1.9 | 2.0 | loop, calibration and settling |
+| supply_worst (own) | at most 0.7 MHz/V | **2.09** | **2.78** | **1.97** | supply |
+| bandwidth, 5 operating points | 1.2 to 3.2 MHz | 1.43 to 2.51 | 1.38 to 2.52 | 1.5 to 2.5 | model |
+| phase_margin, lowest of 5 operating points | at least 50 deg | 55.6 | 54.1 | 53.8 | model |
+| ripple_jitter, worst of 24 frequencies | at most 4 ps | **5.5** | **6.9** | **5.2** | model |
+| ref_spur | at most -42 dBc | -91.4 | -92.6 | -96.6 | spur |
+| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -65.3 | | | spur |
+| lock frequency error, last 1 us | 100 ppm | 26.8 | 22.6 | 27.4 | loop, settling run |
+| lock phase offset, last 32 cycles | 100 ps | 5.0 | 24.0 | 14.2 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.27 | 0.19 | 0.35 | loop, settling run |
+| loop_preset, preset against locked vctrl (own) | 30 mV | 2.4 | 2.0 | 2.7 | loop, calibration and settling |
 | power at lock | 50 mW (tt) | 15.8 | 13.6 | 18.4 | loop, run in lock |
 | preset band, vctrl |  | 7, 0.648 V | 10, 0.894 V | 2, 0.956 V | loop, calibration |
 | transistor oscillator against the preset, in lock |  | 6.7 mV, 206 ppm | 11.8 mV, 366 ppm | -73.3 mV, -2102 ppm | loop, run in lock |
@@ -47,7 +47,7 @@ Every figure below is from the schematic with estimated wire loads. Nothing is e
 
 Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
 - The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing. Through the LDO's 29 to 36 dB of rejection that is 2 to 2.9 MHz per volt of avdd, and 20 mV of avdd ripple near 0.5 MHz gives about 9 to 11 ps peak-to-peak against 4. Three ways of holding the swing, a vreg-biased junction on the tank and a faster LDO pass gate were tried (doc/notes/vco-swing-options.md).
-- The model bench reads Kvco at 0.40 and 1.20 V from a long sweep in which vbias climbs with every step, and finds 0.56 to 0.65 of the calibration average there, so its bandwidth at the band edges is about 1.0 MHz, and at ff_cold it finds no rising gain at 1.20 V. The oscillator bench, which corrects for the climb, reads 17.5 to 26% of deviation. Which is right is not settled (doc/notes/vco-tuning-sweep.md).
+- The oscillator's gain at the band ends is 0.55 to 0.75 of the calibration average, read a level a run by the model bench. The loop filter is now 27 kohm, 18 pF and 0.8 pF, 1.5 times the first loop gain, and the model bench fits the control node with the oscillator and pump on it (doc/notes/loop-bandwidth.md).
 - The frequency at fixed vctrl moves about 40 MHz from -40 to 125 C, so no band meets the placement need of step + 14 MHz + 2 x (drift + 1.4 MHz).
 
 The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
@@ -97,7 +97,7 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 | retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |
 | taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
 
-Two circuit faults are planted by signoff in a copy of the project. tests/faults/retime_clock_from_inn.patch wires the retimer's clock chain from inn through one inverter fewer and must fail retime_setup. tests/faults/cp_dump_switch_source.patch puts the pump's up dump switch on avdd and must fail ref_spur, but the spur bench now stops on the reversed detector instead of printing a failing figure, so it is listed in `signoff/pending` as not caught. The last clean-clone run of `.ci/run` ended in SIGNOFF OPEN on all three configurations and took 155 CPU minutes in all, against the 180 that CI allows.
+Two circuit faults are planted by signoff in a copy of the project. tests/faults/retime_clock_from_inn.patch wires the retimer's clock chain from inn through one inverter fewer and must fail retime_setup. tests/faults/cp_dump_switch_source.patch puts the pump's up dump switch on avdd and must fail ref_spur; it is caught (-23.8 dBc at ss_hot). The last clean-clone run of `.ci/run`, on the commit that widened the loop, took 114 CPU minutes in all, against the 180 that CI allows; it ended SIGNOFF OPEN on sigtide_capbank and sigtide_varactor and SIGNOFF FAIL on sigtide only because the pending row of the then uncaught pump fault was stale, a row removed after that run.
 
 ## Layout
 
