@@ -70,6 +70,7 @@ OXIDE_MAX_V = 1.98
 
 SWITCH_NODES = [(f"on{bit}", f"left{bit}", f"right{bit}") for bit in range(4)]
 WAVES = "waves.txt"
+CURVES = "curves.txt"
 VECTORS = {
     "tank_p": "v(tank_p)", "tank_n": "v(tank_n)", "vctrl": "v(vctrl)", "vbias": "v(vbias)", "vreg": "v(vreg)",
     "gate_p": "v(xvco.xvaractor.gp)", "gate_n": "v(xvco.xvaractor.gn)", "out_p": "v(clk_out_p)",
@@ -674,8 +675,17 @@ def run_bench(setup):
         previous = lead
         lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
     curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
+    write_curves(setup.folder / CURVES, setup.corner, curves, temperature_drift)
     last = max(reading.time_s for run in runs.values() for reading in run.readings)
     return figures(runs, curves, settling, wait, creep(last), nominal, lifted, temperature_drift)
+
+
+def write_curves(path, corner, curves, drift_hz):
+    # The tuning curves as read, for the model's oscillator fit
+    lines = [f"# oscillator bench at {corner}: band, vctrl (V), frequency (Hz); drift -40 to 125 C {drift_hz:.6g} Hz"]
+    for band, points in curves.items():
+        lines += [f"{band} {vctrl:.6f} {hertz:.9g}" for vctrl, hertz in points]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def figures(runs, curves, settling, wait_s, creep_hz, nominal, lifted, drift_hz):
