@@ -7,6 +7,8 @@ module sigtide_divctl (
     input  logic [4:0]  cfg_integer,   // cfg_* held from cfg_req rise to cfg_ack rise
     input  logic [23:0] cfg_fraction,
     input  logic        cfg_mod_en,
+    input  logic        cfg_spread_en = 1'b0,   // the profile replaces cfg_fraction
+    input  logic [12:0] cfg_spread_step = '0,
     output logic [3:0]  p
 );
 
@@ -17,6 +19,9 @@ module sigtide_divctl (
     logic [4:0]        integer_part;
     logic [23:0]       fraction;
     logic              mod_en;
+    logic              spread_en;
+    logic [12:0]       spread_step;
+    logic [23:0]       profile_fraction;
     logic signed [3:0] carry_sum;
     logic signed [6:0] ratio;
 
@@ -42,6 +47,8 @@ module sigtide_divctl (
             integer_part <= RESET_INTEGER;
             fraction     <= '0;
             mod_en       <= 1'b0;
+            spread_en    <= 1'b0;
+            spread_step  <= '0;
         end else begin
             req_meta <= cfg_req;
             req_sync <= req_meta;
@@ -50,16 +57,27 @@ module sigtide_divctl (
                 integer_part <= cfg_integer;
                 fraction     <= cfg_fraction;
                 mod_en       <= cfg_mod_en;
+                spread_en    <= cfg_spread_en;
+                spread_step  <= cfg_spread_step;
             end
         end
     end
+
+    // SPREAD PROFILE
+    sigtide_profile profile (
+        .div_clk  (div_clk),
+        .rst_n    (rst_sync_n),
+        .enable   (spread_en && mod_en),
+        .step     (spread_step),
+        .fraction (profile_fraction)
+    );
 
     // MODULATOR
     sigtide_mash #(.WIDTH(24)) mash (
         .clk       (div_clk),
         .rst_n     (rst_sync_n),
         .enable    (mod_en),
-        .fraction  (fraction),
+        .fraction  (spread_en ? profile_fraction : fraction),
         .carry_sum (carry_sum)
     );
 
