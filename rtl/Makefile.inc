@@ -3,6 +3,7 @@ RTL_SOURCES   := rtl/sigtide_mash.sv rtl/sigtide_profile.sv rtl/sigtide_divctl.s
 LOGIC_SOURCES := $(RTL_SOURCES) rtl/sigtide_sync.sv rtl/sigtide_lock_detect.sv \
                  rtl/sigtide_registers.sv rtl/sigtide_sequencer.sv rtl/sigtide_logic.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/sigtide_loop_cosim.sv
+BENCH_SOURCES := $(LOGIC_SOURCES) rtl/sigtide_loop_cosim.sv
 RTL_BENCHES   := $(sort $(wildcard tests/rtl/tb_*.sv))
 
 IVERILOG ?= iverilog
@@ -28,9 +29,9 @@ $(COSIM_DIR)/sigtide_loop_cosim.vvp: $(COSIM_SOURCES) $(COSIM_DIR)/timescale.f
 
 # ICARUS TESTBENCHES
 # Every bench prints one VERDICT line and a MISS line for each failed check.
-$(RTL_TEST_DIR)/%.vvp: tests/rtl/%.sv tests/rtl/bench_checks.svh $(COSIM_SOURCES)
+$(RTL_TEST_DIR)/%.vvp: tests/rtl/%.sv tests/rtl/bench_checks.svh $(BENCH_SOURCES)
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -I tests/rtl -s $* -o $@ $< $(COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I tests/rtl -s $* -o $@ $< $(BENCH_SOURCES)
 
 rtl-test: $(RTL_BENCHES:tests/rtl/%.sv=$(RTL_TEST_DIR)/%.vvp)
 	@status=0; \
