@@ -19,7 +19,7 @@ module sigtide_divctl (
     logic [4:0]        integer_part;
     logic [23:0]       fraction;
     logic              mod_en;
-    logic              spread_en;
+    logic              spread_en, spread_run;
     logic [12:0]       spread_step;
     logic [23:0]       profile_fraction;
     logic signed [3:0] carry_sum;
@@ -48,8 +48,10 @@ module sigtide_divctl (
             fraction     <= '0;
             mod_en       <= 1'b0;
             spread_en    <= 1'b0;
+            spread_run   <= 1'b0;
             spread_step  <= '0;
         end else begin
+            spread_run <= spread_en && mod_en;
             req_meta <= cfg_req;
             req_sync <= req_meta;
             cfg_ack  <= req_sync;
@@ -64,10 +66,12 @@ module sigtide_divctl (
     end
 
     // SPREAD PROFILE
+    // The profile starts a cycle after the step is taken, so that it starts
+    // from the centre of the new step, which is the fraction in use.
     sigtide_profile profile (
         .div_clk  (div_clk),
         .rst_n    (rst_sync_n),
-        .enable   (spread_en && mod_en),
+        .enable   (spread_run),
         .step     (spread_step),
         .fraction (profile_fraction)
     );
@@ -77,7 +81,7 @@ module sigtide_divctl (
         .clk       (div_clk),
         .rst_n     (rst_sync_n),
         .enable    (mod_en),
-        .fraction  (spread_en ? profile_fraction : fraction),
+        .fraction  (spread_run ? profile_fraction : fraction),
         .carry_sum (carry_sum)
     );
 

@@ -97,8 +97,8 @@ module sigtide_sequencer (
     logic [20:0] target_low, target_centre, target_high;
 
     // MEASURED RATIOS
-    // Counts and targets are compared as ratios in units of 2^-13, since a
-    // count c over 2048 cycles at ratio 28 is the ratio 28 c / 2048.
+    // Counts and targets are compared as ratios in units of 2^-11, so a count
+    // c over 2048 cycles at ratio 28 is simply 28 c.
     logic [11:0]        window_count;
     logic [20:0]        measured, measured_short;
     logic [20:0]        compare_error;
@@ -306,9 +306,9 @@ module sigtide_sequencer (
                     if (window_count >= SKIPPED_EDGES) begin
                         spread_cal      <= spread_en;
                         centre_fraction <= spread_en ? centre_of : fraction;
-                        target_low      <= 21'd221184 + 21'((spread_en ? low_of : fraction) >> 11);
-                        target_centre   <= 21'd221184 + 21'((spread_en ? centre_of : fraction) >> 11);
-                        target_high     <= 21'd221184 + 21'((spread_en ? TOP_FRACTION : fraction) >> 11);
+                        target_low      <= 21'd55296 + 21'((spread_en ? low_of : fraction) >> 13);
+                        target_centre   <= 21'd55296 + 21'((spread_en ? centre_of : fraction) >> 13);
+                        target_high     <= 21'd55296 + 21'((spread_en ? TOP_FRACTION : fraction) >> 13);
                         search          <= '0;
                         bit_index       <= 2'd3;
                         state           <= SEARCH_STEP;

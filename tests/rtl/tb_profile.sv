@@ -11,7 +11,25 @@ module tb_profile;
     logic [12:0] step = 13'(STEP);
     logic [23:0] fraction;
 
+    // Divider control with the spread, configured once
+    logic       cfg_req = 1'b0;
+    logic       cfg_ack;
+    logic [3:0] p;
+
     `include "bench_checks.svh"
+
+    sigtide_divctl divctl (
+        .div_clk         (div_clk),
+        .rst_n           (rst_n),
+        .cfg_req         (cfg_req),
+        .cfg_ack         (cfg_ack),
+        .cfg_integer     (5'd27),
+        .cfg_fraction    (24'(TOP - 800 * STEP)),
+        .cfg_mod_en      (1'b1),
+        .cfg_spread_en   (1'b1),
+        .cfg_spread_step (13'(STEP)),
+        .p               (p)
+    );
 
     sigtide_profile dut (
         .div_clk  (div_clk),
@@ -78,6 +96,34 @@ module tb_profile;
         check(fraction == TOP - 800 * 1000, "restop_at_centre", $sformatf("fraction %0d", fraction));
         enable = 1'b1;
         run_triangles(1000, "step_1000");
+
+        // SPREAD THROUGH THE DIVIDER CONTROL
+        // The step arrives with the enable, and the profile must still start
+        // from the centre rather than from the top.
+        cfg_req = 1'b1;
+        wait (cfg_ack);
+        @(negedge div_clk);
+        cfg_req = 1'b0;
+        wait (divctl.spread_run);
+        @(negedge div_clk);
+        check(divctl.profile.fraction == TOP - 800 * STEP, "divctl_spread_starts_at_centre",
+              $sformatf("fraction %0d", divctl.profile.fraction));
+        @(negedge div_clk);
+        check(divctl.profile.fraction == TOP - 801 * STEP, "divctl_spread_first_step_down",
+              $sformatf("fraction %0d", divctl.profile.fraction));
+        begin
+            longint sum;
+            real    mean, expected;
+            sum = 0;
+            for (int n = 0; n < 3 * 3200; n++) begin
+                @(negedge div_clk);
+                sum += 16 + p;
+            end
+            mean = real'(sum) / (3 * 3200);
+            expected = 27.0 + real'(TOP - 800 * STEP) / 16777216.0;
+            check(mean > expected - 0.001 && mean < expected + 0.001, "divctl_spread_mean",
+                  $sformatf("mean ratio %0.5f, expected %0.5f", mean, expected));
+        end
 
         verdict("tb_profile");
         $finish;

@@ -1,0 +1,305 @@
+// Self-checking testbench of the whole logic around a behavioural oscillator and loop.
+`timescale 1ns/1fs
+module tb_sequencer;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n = 1'b1;   // falls in every case, so the reset is an event
+    logic        div_clk = 1'b0;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [5:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        lock, lol;
+    logic [3:0]  band, p, icp_trim;
+    logic        cal_en;
+    logic [1:0]  cal_sel;
+    logic        pfd_en, cp_en, ldo_en, vco_en;
+
+    // OSCILLATOR AND LOOP MODEL
+    real band_base  = 2560.0;   // MHz at 0.80 V in band 0
+    real band_step  = 30.0;     // MHz a code
+    real kvco_low   = 80.0;     // MHz/V below 0.80 V
+    real kvco_high  = 80.0;     // MHz/V above 0.80 V
+    bit  dead       = 1'b0;
+    bit  skip_edge  = 1'b0;     // one divided edge lost in lock
+    bit  never_lock = 1'b0;     // closed loop runs 1% fast
+    real period;                // ns, open loop
+
+    `include "bench_checks.svh"
+
+    sigtide_logic dut (
+        .ref_clk (ref_clk), .rst_n (rst_n), .div_clk (div_clk),
+        .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr),
+        .pwdata (pwdata), .prdata (prdata), .pready (pready),
+        .lock (lock), .lol (lol), .band (band), .p (p), .icp_trim (icp_trim),
+        .cal_en (cal_en), .cal_sel (cal_sel), .pfd_en (pfd_en), .cp_en (cp_en),
+        .ldo_en (ldo_en), .vco_en (vco_en)
+    );
+
+    always #5 ref_clk = ~ref_clk;
+
+    function automatic real tap_voltage(input logic [1:0] select);
+        return select == 2'd0 ? 0.55 : select == 2'd1 ? 0.80 : 1.05;
+    endfunction
+
+    function automatic real frequency(input logic [3:0] code, input real vctrl);
+        real slope = vctrl < 0.8 ? kvco_low : kvco_high;
+        return band_base + band_step * code + slope * (vctrl - 0.8);
+    endfunction
+
+    // vctrl that the loop needs for a ratio, in the present band
+    function automatic real vctrl_for(input real ratio);
+        real offset = ratio * 100.0 - frequency(band, 0.8);
+        return 0.8 + offset / (offset < 0.0 ? kvco_low : kvco_high);
+    endfunction
+
+    // In the closed loop the model is an ideal lock: one divided edge a
+    // reference cycle, 0.3 ns after its rising edge.
+    initial forever begin
+        if (vco_en !== 1'b1 || ldo_en !== 1'b1 || dead) begin
+            #1;
+        end else if (pfd_en && cp_en && !cal_en && !never_lock) begin
+            @(posedge ref_clk);
+            #0.3;
+            if (skip_edge) begin
+                skip_edge = 1'b0;
+            end else begin
+                div_clk = 1'b1;
+                div_clk <= #4 1'b0;
+            end
+        end else begin
+            period = (16 + p) * 1000.0 / frequency(band, cal_en ? tap_voltage(cal_sel) : 0.8);
+            if (!cal_en) period = 10.0 / 1.01;
+            #(period / 2) div_clk = 1'b1;
+            #(period / 2) div_clk = 1'b0;
+        end
+    end
+
+    // APB
+    task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
+        @(negedge ref_clk);
+        psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = address; pwdata = data;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        @(negedge ref_clk);
+        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    task automatic apb_read(input logic [5:0] address, output logic [31:0] data);
+        @(negedge ref_clk);
+        psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = address;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        data = prdata;
+        @(negedge ref_clk);
+        psel = 1'b0; penable = 1'b0;
+    endtask
+
+    // CASE SET-UP
+    localparam int BIAS_WAIT  = 64;
+    localparam int CAL_BOUND  = 40000;   // reference cycles to cal_done or cal_fail
+
+    logic [31:0] status;
+    int          cycles;
+
+    task automatic start(input bit spread, input bit auto_cal);
+        rst_n = 1'b0;
+        repeat (3) @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (3) @(negedge ref_clk);
+        apb_write(6'h10, BIAS_WAIT);
+        apb_write(6'h00, {29'd0, spread, auto_cal, 1'b1});
+    endtask
+
+    task automatic wait_end(output int waited);
+        waited = 0;
+        while (!dut.cal_done && !dut.cal_fail && waited < CAL_BOUND) begin
+            @(posedge ref_clk);
+            waited++;
+        end
+        apb_read(6'h04, status);
+    endtask
+
+    task automatic expect_fail(input logic [3:0] cause, input string name);
+        wait_end(cycles);
+        check(status[3] && status[7:4] == cause, {name, "_cause"},
+              $sformatf("cal_fail %b cause %0d after %0d cycles", status[3], status[7:4], cycles));
+        check(!pfd_en && !cp_en && cal_en, {name, "_loop_open"},
+              $sformatf("pfd_en %b cp_en %b cal_en %b", pfd_en, cp_en, cal_en));
+    endtask
+
+    task automatic expect_lock(input string name);
+        wait_end(cycles);
+        check(status[2] && !status[3] && lock, {name, "_locked"},
+              $sformatf("cal_done %b cal_fail %b cause %0d lock %b after %0d cycles",
+                        status[2], status[3], status[7:4], lock, cycles));
+        $display("INFO %s band %0d icp_trim %0d after %0d cycles", name, band, icp_trim, cycles);
+    endtask
+
+    task automatic expect_vctrl_range(input real low_ratio, input real high_ratio, input string name);
+        real low = vctrl_for(low_ratio), high = vctrl_for(high_ratio);
+        check(low >= 0.40 && low <= 1.20 && high >= 0.40 && high <= 1.20, {name, "_vctrl_range"},
+              $sformatf("band %0d needs %0.3f to %0.3f V", band, low, high));
+    endtask
+
+    task automatic mean_ratio(input int cycles_counted, output real ratio);
+        longint sum = 0;
+        for (int n = 0; n < cycles_counted; n++) begin
+            @(negedge div_clk);
+            sum += 16 + p;
+        end
+        ratio = real'(sum) / cycles_counted;
+    endtask
+
+    real ratio, fixed_ratio, centre_ratio;
+    int  lol_seen, bias_seen;
+
+    initial begin
+        fixed_ratio  = 27.0 + 15602811.0 / 16777216.0;
+        centre_ratio = 27.0 + (16777215.0 - 800.0 * 1468.0) / 16777216.0;
+
+        // NOMINAL, SPREAD ON
+        start(1'b1, 1'b1);
+        expect_lock("nominal");
+        check(band == 8, "nominal_band", $sformatf("band %0d", band));
+        check(icp_trim >= 5 && icp_trim <= 7, "nominal_trim", $sformatf("icp_trim %0d", icp_trim));
+        expect_vctrl_range(centre_ratio - 0.07, 28.0, "nominal");
+        repeat (200) @(posedge ref_clk);
+        check(dut.divctl.spread_en, "nominal_spread_running", "profile not enabled in lock");
+        mean_ratio(3 * 3200, ratio);
+        check(ratio > centre_ratio - 0.002 && ratio < centre_ratio + 0.002, "nominal_spread_mean",
+              $sformatf("mean ratio %0.5f, centre %0.5f", ratio, centre_ratio));
+
+        // SPREAD OFF, FIXED FRACTION
+        start(1'b0, 1'b1);
+        expect_lock("fixed");
+        check(!dut.divctl.spread_en, "fixed_no_spread", "profile enabled with spread off");
+        mean_ratio(4096, ratio);
+        check(ratio > fixed_ratio - 0.002 && ratio < fixed_ratio + 0.002, "fixed_mean",
+              $sformatf("mean ratio %0.5f", ratio));
+
+        // TARGET MIDWAY BETWEEN TWO BANDS
+        band_base = 2808.0 - 8 * 30.0;
+        start(1'b1, 1'b1);
+        expect_lock("midway");
+        check(band == 7 || band == 8, "midway_band", $sformatf("band %0d", band));
+        expect_vctrl_range(centre_ratio - 0.07, 28.0, "midway");
+
+        // TRIM FOR THE HALF THAT HOLDS THE SPREAD, BOTH ORDERS
+        // The half slope is 11 counts at 60 MHz/V, so one count in either
+        // tap moves the code between 10 and 15. The other half would give 2.
+        band_base = 2785.0 - 8 * 30.0;
+        kvco_low  = 100.0;
+        kvco_high = 60.0;
+        start(1'b1, 1'b1);
+        expect_lock("upper_half");
+        check(band == 8 && icp_trim >= 10 && icp_trim <= 15, "upper_half_trim",
+              $sformatf("band %0d icp_trim %0d", band, icp_trim));
+        band_base = 2801.0 - 8 * 30.0;
+        kvco_low  = 60.0;
+        kvco_high = 100.0;
+        start(1'b1, 1'b1);
+        expect_lock("lower_half");
+        check(band == 8 && icp_trim >= 10 && icp_trim <= 15, "lower_half_trim",
+              $sformatf("band %0d icp_trim %0d", band, icp_trim));
+        kvco_low  = 110.0;
+        kvco_high = 110.0;
+        start(1'b1, 1'b1);
+        expect_lock("high_kvco");
+        check(icp_trim <= 1, "high_kvco_trim", $sformatf("icp_trim %0d", icp_trim));
+        band_base = 2560.0;
+        kvco_low  = 80.0;
+        kvco_high = 80.0;
+
+        // DEAD OSCILLATOR
+        dead = 1'b1;
+        start(1'b1, 1'b1);
+        expect_fail(4'd1, "dead");
+        check(cycles < 3 * BIAS_WAIT + 1000, "dead_bounded", $sformatf("%0d cycles", cycles));
+        dead = 1'b0;
+
+        // KVCO OUT OF RANGE
+        kvco_low  = 30.0;
+        kvco_high = 30.0;
+        start(1'b1, 1'b1);
+        expect_fail(4'd4, "low_kvco");
+        kvco_low  = 80.0;
+        kvco_high = 80.0;
+
+        // NO BAND FITS: ALL BANDS SLOW, THEN TARGET BETWEEN WIDE STEPS
+        band_base = 2000.0;
+        start(1'b1, 1'b1);
+        expect_fail(4'd3, "all_slow");
+        check(band == 15, "all_slow_band", $sformatf("band %0d", band));
+        band_base = 2793.0 - 60.0 - 7 * 120.0;
+        band_step = 120.0;
+        kvco_low  = 60.0;
+        kvco_high = 60.0;
+        start(1'b1, 1'b1);
+        expect_fail(4'd3, "wide_steps");
+        check(dut.sequencer.tried_neighbour, "wide_steps_neighbour_tried", "neighbour not tried");
+        band_base = 2560.0;
+        band_step = 30.0;
+        kvco_low  = 80.0;
+        kvco_high = 80.0;
+
+        // HANDSHAKE TIME-OUT
+        start(1'b1, 1'b1);
+        force dut.cfg_ack = 1'b0;
+        expect_fail(4'd2, "handshake");
+        release dut.cfg_ack;
+
+        // NO LOCK IN THE LOCK WAIT
+        never_lock = 1'b1;
+        start(1'b0, 1'b1);
+        expect_fail(4'd5, "no_lock");
+        never_lock = 1'b0;
+
+        // LOSS OF LOCK WITH AUTO-CALIBRATION: RESTART WITHOUT THE BIAS WAITS
+        start(1'b1, 1'b1);
+        expect_lock("relock_first");
+        skip_edge = 1'b1;
+        lol_seen = 0;
+        bias_seen = 0;
+        for (int n = 0; n < 200; n++) begin
+            @(posedge ref_clk);
+            if (lol) lol_seen++;
+        end
+        check(lol_seen > 0 && !lock && cal_en && !pfd_en, "relock_lol_and_open",
+              $sformatf("lol seen %0d cycles, lock %b cal_en %b pfd_en %b",
+                        lol_seen, lock, cal_en, pfd_en));
+        cycles = 0;
+        while (!lock && cycles < CAL_BOUND) begin
+            @(posedge ref_clk);
+            cycles++;
+            if (!ldo_en || !vco_en || dut.sequencer.state == dut.sequencer.BIAS) bias_seen++;
+        end
+        repeat (200) @(posedge ref_clk);
+        check(lock && dut.cal_done, "relock_locked", $sformatf("lock %b after %0d cycles", lock, cycles));
+        check(bias_seen == 0, "relock_no_bias_wait", $sformatf("%0d cycles powered down", bias_seen));
+        check(lol, "relock_lol_sticky", "lol cleared without a write");
+        apb_write(6'h04, 32'h2);
+        repeat (2) @(posedge ref_clk);
+        check(!lol, "relock_lol_cleared", "lol still set after the write");
+
+        // LOSS OF LOCK WITHOUT AUTO-CALIBRATION
+        start(1'b0, 1'b0);
+        expect_lock("manual_first");
+        skip_edge = 1'b1;
+        repeat (200) @(posedge ref_clk);
+        check(lol && !cal_en && pfd_en && dut.sequencer.state == dut.sequencer.RUN,
+              "manual_stays_closed", $sformatf("lol %b cal_en %b pfd_en %b", lol, cal_en, pfd_en));
+
+        // DISABLE
+        apb_write(6'h00, 32'h0);
+        repeat (4) @(posedge ref_clk);
+        check(!ldo_en && !vco_en && !pfd_en && !cp_en && !cal_en && !lock, "disable_powers_down",
+              $sformatf("ldo %b vco %b pfd %b cp %b cal %b lock %b",
+                        ldo_en, vco_en, pfd_en, cp_en, cal_en, lock));
+
+        verdict("tb_sequencer");
+        $finish;
+    end
+
+endmodule
