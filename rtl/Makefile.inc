@@ -42,3 +42,20 @@ rtl-test: $(RTL_BENCHES:tests/rtl/%.sv=$(RTL_TEST_DIR)/%.vvp)
 	    grep -q '^VERDICT .* PASS' $$log || status=1; \
 	done; \
 	exit $$status
+
+# RESET BENCH
+# Prints the single figure line on stdout and nothing else.
+RESET_DIR ?= build/reset-bench
+
+.PHONY: reset-bench
+
+$(RESET_DIR)/reset_bench.vvp: tests/rtl/reset_bench.sv $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -s reset_bench -o $@ $< $(LOGIC_SOURCES) 1>&2
+
+reset-bench: $(RESET_DIR)/reset_bench.vvp
+	@$(VVP) -n $< > $(RESET_DIR)/reset_bench.log 2>&1; status=$$?; \
+	if [ $$status -ne 0 ] || ! grep -qE '^unknown_outputs = [0-9]+$$' $(RESET_DIR)/reset_bench.log; then \
+	    cat $(RESET_DIR)/reset_bench.log 1>&2; exit 1; \
+	fi; \
+	grep -E '^unknown_outputs = [0-9]+$$' $(RESET_DIR)/reset_bench.log
