@@ -99,6 +99,67 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 
 Two circuit faults are planted by signoff in a copy of the project. tests/faults/retime_clock_from_inn.patch wires the retimer's clock chain from inn through one inverter fewer and must fail retime_setup. tests/faults/cp_dump_switch_source.patch puts the pump's up dump switch on avdd and must fail ref_spur; it is caught (-23.8 dBc at ss_hot). The last clean-clone run of `.ci/run`, on the commit that widened the loop, took 114 CPU minutes in all, against the 180 that CI allows; it ended SIGNOFF OPEN on sigtide_capbank and sigtide_varactor and SIGNOFF FAIL on sigtide only because the pending row of the then uncaught pump fault was stale, a row removed after that run.
 
+## Logic
+
+sigtide_logic (rtl/sigtide_logic.sv) holds the reference-clock logic (sequencer, band search, Kvco measurement, pump trim, lock detection and the APB registers) and the divided-clock logic (divider control, MASH 1-1-1 and the triangle profile). Every output is a register and is known after reset, with div_clk running or stopped, which `make reset-bench` checks.
+
+| port | direction | width | domain | meaning |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | 100 MHz reference |
+| rst_n | in | 1 | | asynchronous reset, released on ref_clk and on div_clk inside |
+| div_clk | in | 1 | | divided clock, at most 117 MHz |
+| psel, penable, pwrite | in | 1 each | ref_clk | APB control |
+| paddr | in | 6 | ref_clk | byte address, 32-bit registers at multiples of 4 |
+| pwdata, prdata | in, out | 32 | ref_clk | APB data |
+| pready | out | 1 | ref_clk | high in every access phase, no wait states |
+| lock | out | 1 | ref_clk | 16 successive windows of 32 reference cycles with exactly 32 divided cycles |
+| lol | out | 1 | ref_clk | sticky loss of lock |
+| band | out | 4 | ref_clk | capacitor bank code, a higher code is a higher frequency |
+| p | out | 4 | div_clk | MMD modulus 16 + p |
+| icp_trim | out | 4 | ref_clk | Icp = 135 uA x (0.70 + 0.05 x icp_trim) |
+| cal_en, cal_sel | out | 1, 2 | ref_clk | pump off and vctrl on a tap (0: 0.55 V, 1: 0.80 V, 2: 1.05 V) |
+| pfd_en, cp_en, ldo_en, vco_en | out | 1 each | ref_clk | block enables |
+
+Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted at the three taps. Its range over 0.40 to 1.20 V is extrapolated from the 0.55 and 1.05 V counts, and it is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside it. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the spread centre. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
+
+Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that the half slope spans about 15 counts, so one count of error in either tap moves icp_trim by one or two codes.
+
+| cause | meaning |
+|---|---|
+| 0 | none |
+| 1 | dead oscillator: no divided edge within 255 reference cycles, a zero count, or a handshake time-out with no divided edge |
+| 2 | handshake time-out with the divided clock running (127 reference cycles for each phase) |
+| 3 | no band holds both ends of the spread, after the neighbour was tried |
+| 4 | Kvco outside KVCO_LIMITS, or a tap half without a positive slope |
+| 5 | no lock within LOCK_WAIT reference cycles of closing the loop |
+
+| register | address | field | bits | reset | access | meaning |
+|---|---|---|---|---|---|---|
+| CTRL | 0x00 | enable | 0 | 0 | RW | start the sequence, clear to power down |
+| | | auto_cal | 1 | 1 | RW | recalibrate after a loss of lock |
+| | | spread_en | 2 | 0 | RW | down-spread once locked |
+| STATUS | 0x04 | lock | 0 | 0 | RO | lock output |
+| | | lol | 1 | 0 | RO, W1C | sticky loss of lock, cleared by writing 1 |
+| | | cal_done | 2 | 0 | RO | loop closed and locked |
+| | | cal_fail | 3 | 0 | RO | calibration failed |
+| | | cause | 7:4 | 0 | RO | cause code |
+| | | state | 12:8 | 0 | RO | sequencer state |
+| | | band | 19:16 | 8 | RO | band output |
+| | | icp_trim | 23:20 | 6 | RO | trim output |
+| FRACTION | 0x08 | fraction | 23:0 | 15602811 | RW | fixed fraction with the spread off (ratio 27.93) |
+| SPREAD_STEP | 0x0C | step | 12:0 | 1468 | RW | fraction step a divided cycle, 1600 steps a ramp, top at 0xFFFFFF |
+| BIAS_WAIT | 0x10 | cycles | 15:0 | 8192 | RW | bias wait in reference cycles, taken twice at start-up |
+| SETTLE_WAIT | 0x14 | cycles | 15:0 | 256 | RW | wait after each tap or band change |
+| LOCK_WAIT | 0x18 | cycles | 15:0 | 16384 | RW | time-out for lock after the loop closes |
+| DRIFT_MARGIN | 0x1C | counts | 5:0 | 4 | RW | margin at each spread end in counts of the 2048-cycle window |
+| KVCO_LIMITS | 0x20 | min | 7:0 | 20 | RW | lowest 0.55-to-1.05 V count difference |
+| | | max | 15:8 | 42 | RW | highest count difference |
+| TAP_COUNTS | 0x24 | low | 11:0 | 0 | RO | count at 0.55 V of the last band counted |
+| | | high | 23:12 | 0 | RO | count at 1.05 V |
+| MID_COUNT | 0x28 | mid | 11:0 | 0 | RO | count at 0.80 V |
+
+One count of the 2048-cycle window is 1.37 MHz at the oscillator. The DRIFT_MARGIN reset is the drift after calibration (3 MHz) plus the count error (1.4 MHz), rounded up. The oscillator bench measures about 40 MHz of drift from -40 to 125 C at fixed vctrl, which that margin does not cover. KVCO_LIMITS reset to the range the trim can correct (29.26 counts nominal, over 1.45 and 0.70).
+
 ## Layout
 
 | folder | contents |
