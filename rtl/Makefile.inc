@@ -1,6 +1,9 @@
 # RTL SOURCES AND TOOLS
-RTL_SOURCES   := rtl/sigtide_mash.sv rtl/sigtide_divctl.sv
+RTL_SOURCES   := rtl/sigtide_mash.sv rtl/sigtide_profile.sv rtl/sigtide_divctl.sv
+LOGIC_SOURCES := $(RTL_SOURCES) rtl/sigtide_sync.sv rtl/sigtide_lock_detect.sv \
+                 rtl/sigtide_registers.sv rtl/sigtide_sequencer.sv rtl/sigtide_logic.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/sigtide_loop_cosim.sv
+BENCH_SOURCES := $(LOGIC_SOURCES) rtl/sigtide_loop_cosim.sv
 RTL_BENCHES   := $(sort $(wildcard tests/rtl/tb_*.sv))
 
 IVERILOG ?= iverilog
@@ -26,9 +29,9 @@ $(COSIM_DIR)/sigtide_loop_cosim.vvp: $(COSIM_SOURCES) $(COSIM_DIR)/timescale.f
 
 # ICARUS TESTBENCHES
 # Every bench prints one VERDICT line and a MISS line for each failed check.
-$(RTL_TEST_DIR)/%.vvp: tests/rtl/%.sv tests/rtl/bench_checks.svh $(COSIM_SOURCES)
+$(RTL_TEST_DIR)/%.vvp: tests/rtl/%.sv tests/rtl/bench_checks.svh $(BENCH_SOURCES)
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -I tests/rtl -s $* -o $@ $< $(COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I tests/rtl -s $* -o $@ $< $(BENCH_SOURCES)
 
 rtl-test: $(RTL_BENCHES:tests/rtl/%.sv=$(RTL_TEST_DIR)/%.vvp)
 	@status=0; \
@@ -39,3 +42,20 @@ rtl-test: $(RTL_BENCHES:tests/rtl/%.sv=$(RTL_TEST_DIR)/%.vvp)
 	    grep -q '^VERDICT .* PASS' $$log || status=1; \
 	done; \
 	exit $$status
+
+# RESET BENCH
+# Prints the single figure line on stdout and nothing else.
+RESET_DIR ?= build/reset-bench
+
+.PHONY: reset-bench
+
+$(RESET_DIR)/reset_bench.vvp: tests/rtl/reset_bench.sv $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -s reset_bench -o $@ $< $(LOGIC_SOURCES) 1>&2
+
+reset-bench: $(RESET_DIR)/reset_bench.vvp
+	@$(VVP) -n $< > $(RESET_DIR)/reset_bench.log 2>&1; status=$$?; \
+	if [ $$status -ne 0 ] || ! grep -qE '^unknown_outputs = [0-9]+$$' $(RESET_DIR)/reset_bench.log; then \
+	    cat $(RESET_DIR)/reset_bench.log 1>&2; exit 1; \
+	fi; \
+	grep -E '^unknown_outputs = [0-9]+$$' $(RESET_DIR)/reset_bench.log
