@@ -11,8 +11,8 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
          div_clk <- retimer <- MMD 16..31 (cell 1 TSPC) <- divider buffer <-+
             |                   ^ p[3:0]
             v                   |
-  logic on div_clk: MASH 1-1-1 and divider control (built); triangle profile (not built)
-  logic on ref_clk: sequencer, band search, Kvco measure, lock detect, registers (not built)
+  logic on div_clk: MASH 1-1-1, triangle profile, divider control
+  logic on ref_clk: sequencer, band search, Kvco measure, lock detect, registers
   bias: beta multiplier, vref, tail currents; LDO: vreg and the calibration taps; vbias: varactor gate bias
 ```
 
@@ -165,7 +165,7 @@ One count of the 2048-cycle window is 1.37 MHz at the oscillator. The DRIFT_MARG
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file: the fifteen leaf cells and the parents sigtide_vco, sigtide_mmd and sigtide_pll |
-| rtl/ | divider-clock logic: MASH 1-1-1 (sigtide_mash), divider control (sigtide_divctl) and the co-simulation wrapper |
+| rtl/ | sigtide_logic and its modules: sequencer, lock detector, registers, profile generator, MASH 1-1-1, divider control, and the co-simulation wrapper |
 | benches/ | block testbenches, the behavioural loop and the corner headers for runs outside signoff |
 | model/ | the loop and model benches (characterize.py, model_bench.py, loop.py), the oscillator, supply and spur benches, and the shared measurements (measure.py) |
 | tests/ | tests of every measurement and of the loop equations, Icarus testbenches of the RTL, the circuit fault patch |
