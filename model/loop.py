@@ -132,6 +132,15 @@ def trim_code(kvco_hz_per_v):
     return min(TRIM_CODES - 1, max(0, code))
 
 
+def half_kvco(f_low_hz, f_mid_hz, f_high_hz, f_target_hz):
+    # Slope of the tap half that holds the target, as the sequencer trims for the gain where the
+    # spread will sit rather than for the average between the outer taps
+    mid_v = (CAL_TAPS_V[0] + CAL_TAPS_V[1]) / 2
+    if f_target_hz > f_mid_hz:
+        return (f_high_hz - f_mid_hz) / (CAL_TAPS_V[1] - mid_v)
+    return (f_mid_hz - f_low_hz) / (mid_v - CAL_TAPS_V[0])
+
+
 def tap_kvco(f_low_hz, f_high_hz):
     # Counted frequencies at the two taps over their nominal spacing, as the sequencer divides them
     return (f_high_hz - f_low_hz) / (CAL_TAPS_V[1] - CAL_TAPS_V[0])

@@ -385,6 +385,9 @@ def figure_lines(figures):
 # OSCILLATOR GAIN
 
 KVCO_STEP_V = 0.05           # half the span of each local slope
+CAL_MID_V = 0.80
+SPREAD_TOP_HZ = 28.0 * loop.REFERENCE_HZ      # fraction at 0xFFFFFF, to 0.06 ppm
+SPREAD_BOTTOM_HZ = 27.86 * loop.REFERENCE_HZ  # 0.5% below the top
 
 
 def kvco_volts():
@@ -439,6 +442,24 @@ def calibration_kvco(points):
     return kvco
 
 
+def tap_frequencies(points):
+    # Frequencies at the three calibration taps, interpolated between the readings
+    volts, hertz = (np.array(values) for values in zip(*sorted(reading for _, reading in points)))
+    return [float(np.interp(level, volts, hertz)) for level in (loop.CAL_TAPS_V[0], CAL_MID_V, loop.CAL_TAPS_V[1])]
+
+
+def spread_end(points, f_hz):
+    # vctrl where the lock band gives f_hz, and the slope of the readings' segment that holds it
+    volts, hertz = (np.array(values) for values in zip(*sorted(reading for _, reading in points)))
+    if not hertz[0] <= f_hz <= hertz[-1]:
+        raise BenchError(f"the lock band spans {hertz[0] / 1e9:.5f} to {hertz[-1] / 1e9:.5f} GHz, "
+                         f"not the spread end at {f_hz / 1e9:.5f} GHz")
+    vctrl = float(np.interp(f_hz, hertz, volts))
+    segment = min(max(int(np.searchsorted(volts, vctrl)), 1), volts.size - 1)
+    slope = (hertz[segment] - hertz[segment - 1]) / (volts[segment] - volts[segment - 1])
+    return vctrl, float(slope)
+
+
 # LOOP FIGURES
 
 def operating_points(kvco_local, kvco_average, pump, filters):
@@ -451,6 +472,19 @@ def operating_points(kvco_local, kvco_average, pump, filters):
     for vctrl in (VCTRL_POINTS_V[0], VCTRL_POINTS_V[-1]):
         r, c1, c2 = filters[vctrl][:3]
         loops[f"edge_{point_name(vctrl)}"] = loop.Loop(pump[vctrl], EDGE_GAIN * kvco_average, r, c1, c2)
+    return loops
+
+
+def spread_loops(points, pump, filters):
+    # The loop at both ends of the down-spread in the lock band, with the pump current interpolated
+    # to each end's vctrl and the filter fitted at the nearest point
+    loops = {}
+    for name, f_hz in (("spread_top", SPREAD_TOP_HZ), ("spread_bottom", SPREAD_BOTTOM_HZ)):
+        vctrl, kvco = spread_end(points, f_hz)
+        icp = float(np.interp(vctrl, VCTRL_POINTS_V, [pump[level] for level in VCTRL_POINTS_V]))
+        nearest = min(VCTRL_POINTS_V, key=lambda level: abs(level - vctrl))
+        r, c1, c2 = filters[nearest][:3]
+        loops[name] = (vctrl, loop.Loop(icp, kvco, r, c1, c2))
     return loops
 
 
@@ -506,12 +540,16 @@ def write_parameters(path, case):
 def run(setup):
     band, points = oscillator_points(setup)
     kvco_average = calibration_kvco(points)
-    code = loop.trim_code(kvco_average)
+    kvco_trim = loop.half_kvco(*tap_frequencies(points), loop.OUTPUT_HZ)
+    code = loop.trim_code(kvco_trim)
     kvco = {vctrl: local_kvco(points, vctrl) for vctrl in VCTRL_POINTS_V}
 
     pump = measure_pump(setup, code)
     filters = measure_filter(setup, band)
-    loops = operating_points(kvco, kvco_average, {vctrl: pump[vctrl][0] for vctrl in VCTRL_POINTS_V}, filters)
+    currents = {vctrl: pump[vctrl][0] for vctrl in VCTRL_POINTS_V}
+    loops = operating_points(kvco, kvco_average, currents, filters)
+    ends = spread_loops(points, currents, filters)
+    loops |= {name: case for name, (_, case) in ends.items()}
     for name, case in loops.items():
         write_parameters(setup.folder / f"loop_{name}.txt", case)
 
@@ -520,7 +558,9 @@ def run(setup):
     ripple_loops = [loops[point_name(vctrl)] for vctrl in VCTRL_POINTS_V] + [budget_loop(filters)]
     jitter, worst_jitter, worst_f = ripple_figures(ripple_loops, f_hz, transfer)
 
-    figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6), ("icp_trim", code)]
+    figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6),
+               ("kvco_trim_mhz_per_v", kvco_trim / 1e6), ("icp_trim", code)]
+    figures += [(f"vctrl_{name}_v", vctrl) for name, (vctrl, _) in ends.items()]
     for vctrl in VCTRL_POINTS_V:
         r, c1, c2, error = filters[vctrl]
         name = point_name(vctrl)

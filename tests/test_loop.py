@@ -215,3 +215,18 @@ def test_command_line(capsys, tmp_path):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["bandwidth_mhz"]) == pytest.approx(1.62, abs=0.02)
     assert loop.main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_half_kvco_takes_the_half_that_holds_the_target():
+    low, mid, high = 2.770e9, 2.790e9, 2.800e9   # 80 MHz/V below the middle tap, 40 MHz/V above it
+    assert loop.half_kvco(low, mid, high, 2.785e9) == pytest.approx(80e6)
+    assert loop.half_kvco(low, mid, high, 2.795e9) == pytest.approx(40e6)
+
+
+def test_half_kvco_trim_matches_the_sequencer_rule():
+    # The sequencer counts n while 5852 >= slope (10 n + 135), slope in counts a 0.5 V at 1.37 MHz a count
+    count_hz = 28 * loop.REFERENCE_HZ / 2048
+    for slope in (15, 20, 29, 33, 42):
+        kvco = slope * count_hz / 0.5
+        sequencer = sum(1 for n in range(1, 16) if slope * (10 * n + 135) <= 5852)
+        assert loop.trim_code(kvco) == sequencer

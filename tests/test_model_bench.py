@@ -356,7 +356,8 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     figures = model_bench.run(setup)
     names = [name for name, _ in figures]
     values = dict(figures)
-    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 5
+    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 7
+    assert values["vctrl_spread_bottom_v"] < values["vctrl_spread_top_v"]
     assert names.count("ripple_jitter_pp_ps") == 1
     assert len([name for name in names if name.startswith("ripple_") and name.endswith("khz_pp_ps")]) == 24
     assert values["icp_trim"] == 6 and values["lock_band"] == 7
@@ -364,3 +365,33 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     assert values["ripple_cml_pp_ps"] == pytest.approx(0.2)
     assert values["ripple_with_cml_pp_ps"] == pytest.approx(values["ripple_jitter_pp_ps"] + 0.2)
     assert loop.read_parameters(tmp_path / "loop_edge_0p40.txt").kvco_hz_per_v == pytest.approx(56e6)
+
+
+def linear_band(levels, slope_hz_per_v=80e6):
+    return [(v, (v, 2.793e9 + slope_hz_per_v * (v - 0.80))) for v in levels]
+
+
+def test_spread_end_finds_vctrl_and_slope_of_each_end():
+    points = linear_band(model_bench.kvco_volts())
+    top = model_bench.spread_end(points, model_bench.SPREAD_TOP_HZ)
+    bottom = model_bench.spread_end(points, model_bench.SPREAD_BOTTOM_HZ)
+    assert top[0] == pytest.approx(0.8875, abs=1e-6) and top[1] == pytest.approx(80e6)
+    assert bottom[0] == pytest.approx(0.7125, abs=1e-6) and bottom[1] == pytest.approx(80e6)
+
+
+def test_spread_end_takes_the_local_segment():
+    # 40 MHz/V below 0.80 V and 120 MHz/V above it
+    points = [(v, (v, 2.793e9 + (40e6 if v < 0.80 else 120e6) * (v - 0.80))) for v in (0.35, 0.55, 0.80, 1.05, 1.25)]
+    assert model_bench.spread_end(points, 2.799e9)[1] == pytest.approx(120e6)
+    assert model_bench.spread_end(points, 2.787e9)[1] == pytest.approx(40e6)
+
+
+def test_spread_end_outside_the_band_fails():
+    points = linear_band(model_bench.kvco_volts(), slope_hz_per_v=5e6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.spread_end(points, model_bench.SPREAD_TOP_HZ)
+
+
+def test_tap_frequencies_read_the_three_taps():
+    low, mid, high = model_bench.tap_frequencies(linear_band(model_bench.kvco_volts()))
+    assert (low, mid, high) == pytest.approx((2.773e9, 2.793e9, 2.813e9))
