@@ -23,6 +23,7 @@ build/corners/%.spice: benches/corner_header.sh
 
 include rtl/Makefile.inc
 include benches/behavioural.mk
+include model/Makefile.inc
 
 # TESTS
 test: all

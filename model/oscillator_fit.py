@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 16
+POINTS_PER_BAND = 7
+DRIFT_SPAN_C = 165.0          # -40 to 125 C
+INDUCTANCE_H = 2e-9           # differential coil
+# The curves fix only Cfix + Cmin and Cmax - Cmin. Cmin is put at (Cmax - Cmin) / 1.3, the 2.3 ratio
+# of the varactor bench on the schematic.
+VARACTOR_RATIO = 2.3
+CURVE_HEADER = re.compile(r"^#.*drift -40 to 125 C (\S+) Hz\s*$")
+
+# NOMINAL LOOP PARAMETERS AT EACH CORNER
+# Pump factor, mismatch, LDO rejection (1 MHz, 3 mA) and pushing are the block testbench figures of the
+# schematic at that corner. R and C are the nominal 27 kohm, 18 pF and 0.8 pF scaled by the kit's
+# nominal spread of res_high_po and cap_mim_m3_1 at that corner, not by a measurement.
+CORNERS = {
+    "tt":      {"temperature_c": 27.0,  "avdd_v": 1.80, "icp_ua": 135.3, "mismatch": 0.0123, "rejection_db": 33.7,
+                "pushing_mhz_per_v": -137.0, "r_scale": 1.00, "c_scale": 1.00},
+    "ss_hot":  {"temperature_c": 125.0, "avdd_v": 1.71, "icp_ua": 114.0, "mismatch": 0.0235, "rejection_db": 29.1,
+                "pushing_mhz_per_v": -120.0, "r_scale": 1.14, "c_scale": 1.11},
+    "ff_cold": {"temperature_c": -40.0, "avdd_v": 1.89, "icp_ua": 160.5, "mismatch": 0.0147, "rejection_db": 35.8,
+                "pushing_mhz_per_v": -151.0, "r_scale": 0.86, "c_scale": 0.89},
+}
+TRIM_6_FACTOR = 0.70 + 0.05 * 6
+FILTER = {"r_ohm": 27e3, "c1_f": 18e-12, "c2_f": 0.8e-12}
+FIXED = {
+    "pfd_reset_delay_s": 200e-12,
+    "cal_tap_0_v": 0.55,
+    "cal_tap_1_v": 0.80,
+    "cal_tap_2_v": 1.05,
+    "cal_resistance_ohm": 3e3,       # tap of the ladder and transmission gate, assumed
+    "ldo_vreg_v": 1.45,
+    "ripple_amplitude_v": 0.0,
+    "ripple_frequency_hz": 1e6,
+}
+
+
+class FitError(Exception):
+    pass
+
+
+# TWO-ELLIPSE PERIOD
+# Tuning characteristic of an LC oscillator with large-swing MOS varactors, Chinese Journal of
+# Semiconductors, vol. 26, section 3, eqs. 7 to 14, as in model/sigtide_model_oscillator.sv.
+def period_s(inductance_h, c_high, c_low, a_min, d):
+    d = np.asarray(d, dtype=float)
+    t_max = 2 * math.pi * math.sqrt(inductance_h * c_high)
+    t_min = 2 * math.pi * math.sqrt(inductance_h * c_low)
+    a_max = a_min * math.sqrt(c_high / c_low)
+    below = np.clip(d, -a_min, 0.0)
+    above = np.clip(d, 0.0, a_max)
+    a_low = np.sqrt(below ** 2 + c_high / c_low * (a_min ** 2 - below ** 2))
+    a_high = np.sqrt(above ** 2 + c_low / c_high * (a_max ** 2 - above ** 2))
+    lower = t_max / 2 + t_max / math.pi * np.arcsin(np.clip(-below / a_min, -1, 1)) \
+        + t_min / 2 - t_min / math.pi * np.arcsin(np.clip(-below / a_low, -1, 1))
+    upper = t_min / 2 + t_min / math.pi * np.arcsin(np.clip(above / a_max, -1, 1)) \
+        + t_max / 2 - t_max / math.pi * np.arcsin(np.clip(above / a_high, -1, 1))
+    return np.where(d <= -a_min, t_max, np.where(d >= a_max, t_min, np.where(d <= 0, lower, upper)))
+
+
+@dataclass
+class Band:
+    c_fixed_f: float
+    amplitude_v: float
+    centre_v: float
+
+
+@dataclass
+class Oscillator:
+    inductance_h: float
+    c_var_min_f: float
+    c_var_max_f: float
+    bands: list
+
+    def frequency_hz(self, band, vctrl):
+        b = self.bands[band]
+        return 1 / period_s(self.inductance_h, b.c_fixed_f + self.c_var_max_f, b.c_fixed_f + self.c_var_min_f,
+                            b.amplitude_v, np.asarray(vctrl, dtype=float) - b.centre_v)
+
+
+# CURVES FILE
+
+def read_curves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise FitError(f"{path} is empty")
+    header = CURVE_HEADER.match(lines[0])
+    if not header:
+        raise FitError(f"{path}: the first line holds no drift from -40 to 125 C: {lines[0]!r}")
+    drift_hz = parse_number(header.group(1), path, 1)
+    curves = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or not re.fullmatch(r"\d+", fields[0]):
+            raise FitError(f"{path} line {number} is not 'band vctrl frequency': {line!r}")
+        band = int(fields[0])
+        vctrl, hertz = parse_number(fields[1], path, number), parse_number(fields[2], path, number)
+        if band >= BANDS:
+            raise FitError(f"{path} line {number}: band {band} outside 0..{BANDS - 1}")
+        if not (0.0 <= vctrl <= 2.0 and 1e8 < hertz < 1e11):
+            raise FitError(f"{path} line {number}: vctrl {vctrl} V or frequency {hertz} Hz out of range")
+        curves.setdefault(band, []).append((vctrl, hertz))
+    for band in range(BANDS):
+        found = len(curves.get(band, []))
+        if found != POINTS_PER_BAND:
+            raise FitError(f"{path}: band {band} has {found} points, not {POINTS_PER_BAND}")
+    return drift_hz, {band: sorted(curves[band]) for band in range(BANDS)}
+
+
+def parse_number(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FitError(f"{path} line {number}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise FitError(f"{path} line {number}: {text!r} is not finite")
+    return value
+
+
+# LEAST SQUARES
+# Parameters in pF and V: per band Cfix + Cmin, amplitude and centre, and one varactor span for all
+# bands, by Levenberg-Marquardt on the frequency error in MHz.
+
+def unpack(x):
+    span_f = x[0] * 1e-12
+    c_var_min = span_f / (VARACTOR_RATIO - 1)
+    bands = [Band(x[1 + 3 * band] * 1e-12 - c_var_min, x[2 + 3 * band], x[3 + 3 * band]) for band in range(BANDS)]
+    return Oscillator(INDUCTANCE_H, c_var_min, c_var_min + span_f, bands)
+
+
+def residuals_mhz(x, curves):
+    oscillator = unpack(x)
+    errors = []
+    for band, points in curves.items():
+        volts, hertz = np.array(points).T
+        errors.append((oscillator.frequency_hz(band, volts) - hertz) / 1e6)
+    return np.concatenate(errors)
+
+
+def first_guess(curves):
+    # Window about 0.6 V each side of the band's middle reading, Kvco at the centre about 1.25 times
+    # the end-to-end slope
+    spans, x = [], [0.0]
+    for band in range(BANDS):
+        volts, hertz = np.array(curves[band]).T
+        middle = hertz[len(hertz) // 2]
+        slope = (hertz[-1] - hertz[0]) / (volts[-1] - volts[0])
+        c_total = 1 / ((2 * math.pi * middle) ** 2 * INDUCTANCE_H)
+        # df/f = -dC/(2C), and the window of 1.2 V carries the whole span
+        span = 2 * c_total * 1.25 * slope * 1.2 / middle
+        spans.append(span)
+        x += [(c_total - span / 2) * 1e12, 0.6, float(volts[len(volts) // 2])]
+    x[0] = float(np.median(spans)) * 1e12
+    # The first guess of Cfix + Cmin leaves room for the span below each band's middle.
+    for band in range(BANDS):
+        x[1 + 3 * band] = float(1 / ((2 * math.pi * curves[band][3][1]) ** 2 * INDUCTANCE_H) * 1e12 - x[0] / 2)
+    return np.array(x)
+
+
+def levenberg_marquardt(function, x, iterations=200, tolerance=1e-12):
+    damping = 1e-3
+    error = function(x)
+    cost = float(error @ error)
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, x.size))
+        for index in range(x.size):
+            step = 1e-6 * max(abs(x[index]), 1e-3)
+            shifted = x.copy()
+            shifted[index] += step
+            jacobian[:, index] = (function(shifted) - error) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while True:
+            try:
+                delta = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            except np.linalg.LinAlgError:
+                damping *= 10
+                continue
+            trial = x + delta
+            trial_error = function(trial)
+            trial_cost = float(trial_error @ trial_error)
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                improvement = cost - trial_cost
+                x, error, cost = trial, trial_error, trial_cost
+                damping = max(damping / 3, 1e-12)
+                break
+            damping *= 4
+            if damping > 1e12:
+                return x, error
+        if improvement <= tolerance * max(cost, 1e-30):
+            break
+    return x, error
+
+
+def fit(curves):
+    x, error = levenberg_marquardt(lambda values: residuals_mhz(values, curves), first_guess(curves))
+    oscillator = unpack(x)
+    if oscillator.c_var_min_f <= 0 or any(b.c_fixed_f <= 0 or b.amplitude_v <= 0 for b in oscillator.bands):
+        raise FitError("the fit ended with a capacitance or an amplitude that is not positive")
+    worst = np.abs(error).reshape(BANDS, POINTS_PER_BAND).max(axis=1)
+    return oscillator, worst
+
+
+# PARAMETER FILE
+
+def parameter_lines(oscillator, drift_hz, corner):
+    loop = CORNERS[corner]
+    values = {
+        "osc_inductance_h": oscillator.inductance_h,
+        "osc_c_var_min_f": oscillator.c_var_min_f,
+        "osc_c_var_max_f": oscillator.c_var_max_f,
+    }
+    for band, b in enumerate(oscillator.bands):
+        values[f"osc_c_fixed_f_{band}"] = b.c_fixed_f
+        values[f"osc_amplitude_v_{band}"] = b.amplitude_v
+        values[f"osc_centre_v_{band}"] = b.centre_v
+    values |= {
+        "osc_temperature_c": loop["temperature_c"],
+        "osc_drift_hz_per_c": drift_hz / DRIFT_SPAN_C,
+        "osc_pushing_hz_per_v": loop["pushing_mhz_per_v"] * 1e6,
+        "cp_current_factor": loop["icp_ua"] * 1e-6 / (135e-6 * TRIM_6_FACTOR),
+        "cp_mismatch": loop["mismatch"],
+        "filter_r_ohm": FILTER["r_ohm"] * loop["r_scale"],
+        "filter_c1_f": FILTER["c1_f"] * loop["c_scale"],
+        "filter_c2_f": FILTER["c2_f"] * loop["c_scale"],
+        "avdd_v": loop["avdd_v"],
+        "ldo_rejection_db": loop["rejection_db"],
+    } | FIXED
+    return [f"{name} {value:.9g}" for name, value in values.items()]
+
+
+def write_parameters(path, oscillator, worst_mhz, drift_hz, corner, command, source):
+    header = [
+        "# Generated by model/oscillator_fit.py, do not edit.",
+        f"# Command: {command}",
+        f"# Run: {source}",
+        f"# Corner {corner}; worst fit error {worst_mhz.max():.3f} MHz (band {int(worst_mhz.argmax())}).",
+        "# Oscillator terms are fitted to the oscillator bench's curves (schematic). Pump factor, mismatch,",
+        "# LDO rejection and pushing are the schematic block testbench figures at this corner, and R, C1",
+        "# and C2 the nominal filter scaled by the kit's nominal resistor and capacitor spread.",
+    ]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(header + parameter_lines(oscillator, drift_hz, corner)) + "\n")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Fit the model's two-ellipse oscillator to the oscillator bench's curves.")
+    parser.add_argument("curves", help="curves.txt of an oscillator bench run")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--source", default=None, help="run named in the file's header (default: the curves path)")
+    options = parser.parse_args(arguments)
+    try:
+        drift_hz, curves = read_curves(options.curves)
+        oscillator, worst = fit(curves)
+    except FitError as error:
+        print(f"oscillator_fit: {error}", file=sys.stderr)
+        return 1
+    command = shlex.join(["model/oscillator_fit.py", *(arguments if arguments is not None else sys.argv[1:])])
+    write_parameters(options.out, oscillator, worst, drift_hz, options.corner, command, options.source or options.curves)
+    for band in range(BANDS):
+        b = oscillator.bands[band]
+        print(f"band {band:2d}: Cfix {b.c_fixed_f * 1e12:.4f} pF, amplitude {b.amplitude_v:.3f} V, "
+              f"centre {b.centre_v:.3f} V, worst {worst[band]:.3f} MHz")
+    print(f"varactor {oscillator.c_var_min_f * 1e12:.4f} to {oscillator.c_var_max_f * 1e12:.4f} pF")
+    print(f"worst_fit_error_mhz = {worst.max():.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

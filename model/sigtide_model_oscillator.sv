@@ -1,0 +1,115 @@
+// LC oscillator with large-swing MOS varactors, period by two-ellipse interpolation.
+`timescale 1ps / 1fs
+
+module sigtide_model_oscillator (
+    input  logic       enable,
+    input  logic [3:0] band,
+    input  real        vctrl,
+    input  real        vreg,
+    input  real        temperature_c,
+    output logic       clk,
+    output real        frequency_hz
+);
+
+    import sigtide_model_pkg::*;
+
+    localparam real PI = 3.14159265358979323846;
+
+    real inductance_h, c_var_min_f, c_var_max_f;
+    real c_fixed_f[BANDS], amplitude_v[BANDS], centre_v[BANDS];
+    real temperature_fit_c, drift_hz_per_c, pushing_hz_per_v, vreg_nominal_v;
+    bit  ready = 1'b0;
+
+    initial begin
+        load();
+        inductance_h      = get("osc_inductance_h");
+        c_var_min_f       = get("osc_c_var_min_f");
+        c_var_max_f       = get("osc_c_var_max_f");
+        for (int index = 0; index < BANDS; index++) begin
+            c_fixed_f[index]   = get($sformatf("osc_c_fixed_f_%0d", index));
+            amplitude_v[index] = get($sformatf("osc_amplitude_v_%0d", index));
+            centre_v[index]    = get($sformatf("osc_centre_v_%0d", index));
+        end
+        temperature_fit_c = get("osc_temperature_c");
+        drift_hz_per_c    = get("osc_drift_hz_per_c");
+        pushing_hz_per_v  = get("osc_pushing_hz_per_v");
+        vreg_nominal_v    = get("ldo_vreg_v");
+        if (inductance_h <= 0 || c_var_min_f <= 0 || c_var_max_f <= c_var_min_f)
+            $fatal(1, "sigtide_model_oscillator: needs L > 0 and 0 < Cmin < Cmax");
+        ready = 1'b1;
+    end
+
+    // TWO-ELLIPSE PERIOD
+    // Tuning characteristic of an LC oscillator with large-swing MOS varactors, Chinese Journal of
+    // Semiconductors, vol. 26, section 3. The tank capacitance is c_high while the swing is above the
+    // effective control voltage and c_low below it. Each side is a sinusoid, an ellipse in the (v, i)
+    // plane, and voltage and current are continuous where they meet. The ellipse that holds the swing's
+    // centre keeps the amplitude it has alone, a_min with c_high and a_max with c_low. With
+    // d = vctrl - centre:
+    //   T_max = 2 pi sqrt(L c_high),  T_min = 2 pi sqrt(L c_low)                    (8), (9)
+    //   a_max / a_min = sqrt(c_high / c_low)                                        (10)
+    //   d <= -a_min:       T = T_max
+    //   -a_min < d <= 0:   a_low^2 = d^2 + (c_high / c_low) (a_min^2 - d^2)           (11)
+    //                      T = T_max / 2 + (T_max / pi) asin(-d / a_min)
+    //                        + T_min / 2 - (T_min / pi) asin(-d / a_low)            (12)
+    //   0 < d < a_max:     a_high^2 = d^2 + (c_low / c_high) (a_max^2 - d^2)          (13)
+    //                      T = T_min / 2 + (T_min / pi) asin(d / a_max)
+    //                        + T_max / 2 - (T_max / pi) asin(d / a_high)            (14)
+    //   d >= a_max:        T = T_min
+    function automatic real period_s(input real l_h, input real c_high, input real c_low,
+                                     input real a_min, input real d);
+        real t_max, t_min, a_max, a_low, a_high;
+        t_max = 2.0 * PI * $sqrt(l_h * c_high);
+        t_min = 2.0 * PI * $sqrt(l_h * c_low);
+        a_max = a_min * $sqrt(c_high / c_low);
+        if (d <= -a_min)
+            return t_max;
+        if (d >= a_max)
+            return t_min;
+        if (d <= 0.0) begin
+            a_low = $sqrt(d * d + c_high / c_low * (a_min * a_min - d * d));
+            return t_max / 2.0 + t_max / PI * $asin(-d / a_min) + t_min / 2.0 - t_min / PI * $asin(-d / a_low);
+        end
+        a_high = $sqrt(d * d + c_low / c_high * (a_max * a_max - d * d));
+        return t_min / 2.0 + t_min / PI * $asin(d / a_max) + t_max / 2.0 - t_max / PI * $asin(d / a_high);
+    endfunction
+
+    function automatic real frequency_now();
+        int  code;
+        real tank_hz;
+        code = band;
+        tank_hz = 1.0 / period_s(inductance_h, c_fixed_f[code] + c_var_max_f, c_fixed_f[code] + c_var_min_f,
+                                 amplitude_v[code], vctrl - centre_v[code]);
+        return tank_hz + drift_hz_per_c * (temperature_c - temperature_fit_c)
+                       + pushing_hz_per_v * (vreg - vreg_nominal_v);
+    endfunction
+
+    // CLOCK
+    // Each cycle takes its period from the inputs at its start. Edges are placed against the summed
+    // cycle times, so the 1 fs rounding of each delay never accumulates into phase.
+    real next_ps;
+
+    initial begin
+        clk = 1'b0;
+        frequency_hz = 0.0;
+    end
+
+    always begin
+        wait (ready && enable === 1'b1);
+        next_ps = $realtime;
+        while (enable === 1'b1) begin
+            frequency_hz = frequency_now();
+            if (!(frequency_hz > 1e6))
+                $fatal(1, "sigtide_model_oscillator: frequency %g Hz in band %0d at vctrl %g V",
+                       frequency_hz, band, vctrl);
+            clk = 1'b0;
+            next_ps += 0.5e12 / frequency_hz;
+            #(next_ps - $realtime) clk = 1'b1;
+            next_ps += 0.5e12 / frequency_hz;
+            #(next_ps - $realtime);
+        end
+        clk = 1'b0;
+        frequency_hz = 0.0;
+    end
+
+endmodule
