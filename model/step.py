@@ -140,7 +140,7 @@ def normalised_rms_pct(t_model, v_model, t_transistor, v_transistor, window, fin
     final = reference[t >= stop - final_s].mean()
     model = np.interp(t, t_model, v_model)
     spread = rms(t, reference - final)
-    if spread <= 0:
+    if spread < 1e-6:
         raise StepError("the transistor response does not move in the window")
     return 100 * rms(t, model - reference) / spread
 

@@ -1,0 +1,127 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import oscillator_fit as fit  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VOLTS = [0.40 + 0.80 * index / 6 for index in range(7)]
+HEADER = "# oscillator bench at tt: band, vctrl (V), frequency (Hz); drift -40 to 125 C -4.125e+07 Hz"
+
+
+def synthetic():
+    # Bands 34 MHz apart from 2.59 GHz, a varactor span of 0.08 pF, amplitude and centre moving with band
+    span = 0.08e-12
+    c_var_min = span / (fit.VARACTOR_RATIO - 1)
+    bands = []
+    for band in range(fit.BANDS):
+        c_total = 1 / ((2 * math.pi * (2.59e9 + 34e6 * band)) ** 2 * fit.INDUCTANCE_H)
+        bands.append(fit.Band(c_total - c_var_min - span / 2, 0.46 + 0.006 * band, 0.78 - 0.003 * band))
+    return fit.Oscillator(fit.INDUCTANCE_H, c_var_min, c_var_min + span, bands)
+
+
+def curves_text(oscillator, header=HEADER):
+    lines = [header]
+    for band in range(fit.BANDS):
+        for volts, hertz in zip(VOLTS, oscillator.frequency_hz(band, VOLTS)):
+            lines.append(f"{band} {volts:.6f} {hertz:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_period_of_the_reference_check_case():
+    # 10 nH, 4 pF and 1 pF at 0.5 V: 0.7958 GHz below the window, 1.5915 GHz above it, and the mean
+    # period half way
+    d = np.array([-0.6, -0.5, 0.0, 1.0, 1.2])
+    hertz = 1 / fit.period_s(10e-9, 4e-12, 1e-12, 0.5, d)
+    assert hertz / 1e9 == pytest.approx([0.7958, 0.7958, 1.0610, 1.5915, 1.5915], rel=2e-4)
+    # Swapping Cmax and Cmin would turn the curve over.
+    assert np.all(np.diff(1 / fit.period_s(10e-9, 4e-12, 1e-12, 0.5, np.linspace(-0.5, 1.0, 11))) > 0)
+
+
+def test_period_is_continuous_across_the_centre():
+    d = np.array([-1e-9, 0.0, 1e-9])
+    periods = fit.period_s(2e-9, 1.7e-12, 1.6e-12, 0.5, d)
+    assert periods == pytest.approx(periods[1], rel=1e-8)
+
+
+def test_synthetic_curves_come_back(tmp_path):
+    truth = synthetic()
+    path = tmp_path / "curves.txt"
+    path.write_text(curves_text(truth))
+    drift_hz, curves = fit.read_curves(path)
+    assert drift_hz == pytest.approx(-41.25e6)
+    oscillator, worst = fit.fit(curves)
+    assert worst.max() < 0.001
+    assert oscillator.c_var_max_f - oscillator.c_var_min_f == pytest.approx(0.08e-12, rel=1e-4)
+    for got, expected in zip(oscillator.bands, truth.bands):
+        assert got.c_fixed_f == pytest.approx(expected.c_fixed_f, rel=1e-5)
+        assert got.amplitude_v == pytest.approx(expected.amplitude_v, rel=1e-3)
+        assert got.centre_v == pytest.approx(expected.centre_v, abs=1e-4)
+
+
+def test_parameter_file_is_complete_and_scaled(tmp_path):
+    truth = synthetic()
+    path = tmp_path / "ss_hot.txt"
+    fit.write_parameters(path, truth, np.full(fit.BANDS, 0.1), -41.25e6, "ss_hot", "command", "run")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    required = {line.split()[0] for line in (CASES / "model_two_ellipse.txt").read_text().splitlines()
+                if line and not line.startswith("#")}
+    assert set(values) == required
+    assert values["osc_drift_hz_per_c"] == pytest.approx(-41.25e6 / 165)
+    assert values["filter_r_ohm"] == pytest.approx(27e3 * 1.14)
+    assert values["filter_c1_f"] == pytest.approx(18e-12 * 1.11)
+    assert values["filter_c2_f"] == pytest.approx(0.8e-12 * 1.11)
+    assert values["cp_current_factor"] == pytest.approx(114.0 / 135.0)
+    assert values["osc_temperature_c"] == 125
+
+
+@pytest.mark.parametrize("change", ["missing", "empty", "no drift", "garbled number", "short band", "extra field",
+                                    "band 16", "negative frequency"])
+def test_missing_or_garbled_curves_fail(tmp_path, change):
+    text = curves_text(synthetic())
+    lines = text.splitlines()
+    if change == "empty":
+        text = ""
+    elif change == "no drift":
+        text = "\n".join(["# oscillator bench at tt"] + lines[1:])
+    elif change == "garbled number":
+        text = text.replace(lines[5], lines[5].replace(".", ",", 1))
+    elif change == "short band":
+        text = "\n".join(lines[:-1])
+    elif change == "extra field":
+        text = text.replace(lines[9], lines[9] + " 1")
+    elif change == "band 16":
+        text = text + "16 0.8 2.8e9\n"
+    elif change == "negative frequency":
+        text = text.replace(lines[3], lines[3].split()[0] + " 0.6 -2.8e9")
+    path = tmp_path / "curves.txt"
+    if change != "missing":
+        path.write_text(text)
+    with pytest.raises(fit.FitError):
+        fit.read_curves(path)
+    assert fit.main([str(path), "--corner", "tt", "--out", str(tmp_path / "out.txt")]) == 1
+    assert not (tmp_path / "out.txt").exists()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_bench_curves_fit_within_half_a_megahertz(corner):
+    # The oscillator bench's own curves at each corner, as the committed fits used them
+    _, curves = fit.read_curves(CASES / f"oscillator_curves_{corner}.txt")
+    oscillator, worst = fit.fit(curves)
+    assert worst.max() < 0.5
+    committed = {}
+    for line in (ROOT / "model" / "fits" / f"{corner}.txt").read_text().splitlines():
+        if not line.startswith("#"):
+            name, value = line.split()
+            committed[name] = float(value)
+    assert committed["osc_c_fixed_f_7"] == pytest.approx(oscillator.bands[7].c_fixed_f, rel=1e-6)
