@@ -18,10 +18,20 @@ model-test: venv
 	$(PYTHON) -m pytest -q tests/test_model_sv.py tests/test_oscillator_fit.py tests/test_step.py
 
 # FITS FROM THE OSCILLATOR BENCH
-# FIT_RUNS holds one run folder a corner, fit_vco_<corner>, each with a curves.txt below it.
-model-fits: venv
+# model-curves copies curves.txt from one run folder a corner (FIT_RUNS/fit_vco_<corner>, made by
+# signoff sim of the vco bench with --out there) into tests/cases, and model-fits refits from those copies.
+FIT_SOURCE = signoff sim signoff/sigtide.toml vco --corner $$corner --out build/signoff/fit_vco_$$corner, on main after 22ce9dc
+
+.PHONY: model-curves
+model-curves:
 	for corner in tt ss_hot ff_cold; do \
 	    curves=$$(find $(FIT_RUNS)/fit_vco_$$corner -name curves.txt | head -n 1); \
 	    test -n "$$curves" || { echo "no curves.txt under $(FIT_RUNS)/fit_vco_$$corner"; exit 1; }; \
-	    $(PYTHON) model/oscillator_fit.py $$curves --corner $$corner --out model/fits/$$corner.txt || exit 1; \
+	    cp $$curves tests/cases/oscillator_curves_$$corner.txt || exit 1; \
+	done
+
+model-fits: venv
+	for corner in tt ss_hot ff_cold; do \
+	    $(PYTHON) model/oscillator_fit.py tests/cases/oscillator_curves_$$corner.txt --corner $$corner \
+	        --out model/fits/$$corner.txt --source "$(FIT_SOURCE)" || exit 1; \
 	done

@@ -157,6 +157,8 @@ module sigtide_model #(
     real        frequency_hz;     // oscillator frequency of the current cycle
     real        ratio_mean;       // mean modulus over the last ERROR_CYCLES divided cycles
     real        divided_error_ppm;
+    logic [23:0] fraction;        // what the modulator runs at, the triangle when spreading
+    real        ratio;            // integer part plus that fraction
 
     // LOGIC
     sigtide_logic logic_core (
@@ -182,6 +184,11 @@ module sigtide_model #(
         .ldo_en   (ldo_en),
         .vco_en   (vco_en)
     );
+
+    // Read from inside the logic for testbenches, so these names follow divider control's own.
+    assign fraction = logic_core.divctl.mash.fraction;
+    always @(fraction, logic_core.divctl.integer_part)
+        ratio = logic_core.divctl.integer_part + fraction / 16777216.0;
 
     // ANALOG BLOCKS
     sigtide_model_supply supply (

@@ -1,7 +1,9 @@
 // Multi-modulus divider, 16 + p oscillator cycles a divided cycle.
 `timescale 1ps / 1fs
 
-module sigtide_model_mmd (
+module sigtide_model_mmd #(
+    parameter int FIRST_EDGES = 28   // oscillator edges up to the first divided edge
+) (
     input  logic       clk,       // oscillator
     input  logic [3:0] p,         // driven after each divided edge
     output logic       div_clk,
@@ -18,7 +20,7 @@ module sigtide_model_mmd (
     bit unknown_reported = 1'b0;
 
     initial begin
-        count   = 1;
+        count   = 29 - FIRST_EDGES;
         modulus = 28;
         div_clk = 1'b0;
     end

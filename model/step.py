@@ -115,9 +115,11 @@ def read_wave(path):
 
 # COMPARISON
 # rms(model - transistor) over the window, over the rms of the transistor's deviation from its mean
-# over the last final_s of the window, in percent
+# over the last final_s of the window, in percent. With average_s both responses are first averaged
+# over a sliding span (one reference period takes off the pump's kicks within each cycle), and the
+# window shrinks by half the span at each end.
 
-def normalised_rms_pct(t_model, v_model, t_transistor, v_transistor, window, final_s):
+def normalised_rms_pct(t_model, v_model, t_transistor, v_transistor, window, final_s, average_s=None):
     start, stop = window
     t_model, v_model, t_transistor, v_transistor = (np.asarray(a, dtype=float) for a in
                                                     (t_model, v_model, t_transistor, v_transistor))
@@ -130,19 +132,33 @@ def normalised_rms_pct(t_model, v_model, t_transistor, v_transistor, window, fin
             raise StepError(f"the {name} response's time does not rise")
         if t[0] > start + 1e-15 or t[-1] < stop - 1e-15:
             raise StepError(f"the {name} response covers {t[0]:.4g} to {t[-1]:.4g} s, not the window {start:.4g} to {stop:.4g} s")
+    if average_s is not None:
+        if not (0 < average_s < (stop - start) / 4):
+            raise StepError(f"averaging span {average_s} s does not fit the window")
+        start, stop = start + average_s / 2, stop - average_s / 2
     if not (0 < final_s < stop - start):
         raise StepError(f"final span {final_s} s does not fit the window")
 
     keep = (t_transistor >= start) & (t_transistor <= stop)
-    t, reference = t_transistor[keep], v_transistor[keep]
+    t = t_transistor[keep]
     if t.size < 10:
         raise StepError("fewer than 10 transistor samples in the window")
+    if average_s is None:
+        reference, model = v_transistor[keep], np.interp(t, t_model, v_model)
+    else:
+        reference = sliding_mean(t_transistor, v_transistor, t, average_s)
+        model = sliding_mean(t_model, v_model, t, average_s)
     final = reference[t >= stop - final_s].mean()
-    model = np.interp(t, t_model, v_model)
     spread = rms(t, reference - final)
     if spread < 1e-6:
         raise StepError("the transistor response does not move in the window")
     return 100 * rms(t, model - reference) / spread
+
+
+def sliding_mean(t, v, at, span):
+    # Mean over [at - span/2, at + span/2] from the running integral of the piecewise-linear wave
+    integral = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))])
+    return (np.interp(at + span / 2, t, integral) - np.interp(at - span / 2, t, integral)) / span
 
 
 def rms(t, v):
@@ -169,6 +185,7 @@ def main(arguments=None):
     compare.add_argument("--start", type=float, default=120e-9)
     compare.add_argument("--stop", type=float, default=2e-6)
     compare.add_argument("--final", type=float, default=1e-6)
+    compare.add_argument("--average", type=float, default=None, help="sliding mean span in s, none by default")
     options = parser.parse_args(arguments)
     try:
         if options.command == "run":
@@ -179,7 +196,7 @@ def main(arguments=None):
             print(f"{len(t)} samples in {Path(options.folder) / 'step_model.txt'}")
         else:
             error = normalised_rms_pct(*read_wave(options.model), *read_wave(options.transistor),
-                                       (options.start, options.stop), options.final)
+                                       (options.start, options.stop), options.final, options.average)
             print(f"step_error_pct = {error:.4g}")
     except (StepError, ValueError, OSError) as error:
         print(f"step: {error}", file=sys.stderr)

@@ -3,12 +3,13 @@
 
 module step_oscillator (
     input  real  vctrl,
-    output logic clk
+    output logic clk,
+    output real  frequency_hz
 );
 
     // Piecewise-linear f(vctrl) through three calibration points, extended past both ends
     real volts[3], hertz[3];
-    real next_ps, frequency_hz;
+    real next_ps;
     bit  ready = 1'b0;
 
     function automatic real frequency_now();
@@ -57,6 +58,7 @@ module step_tb;
     localparam real REFERENCE_HIGH_PS = 5000.0;
 
     logic       ref_clk = 1'b0, div_clk, osc_clk, rst_n, pfd_en = 1'b0;
+    real        frequency_hz;
     logic [3:0] p, icp_trim;
     logic       up, dn;
     int         modulus;
@@ -67,11 +69,15 @@ module step_tb;
 
     // LOOP CORE
     step_oscillator oscillator (
-        .vctrl (vctrl),
-        .clk   (osc_clk)
+        .vctrl        (vctrl),
+        .clk          (osc_clk),
+        .frequency_hz (frequency_hz)
     );
 
-    sigtide_model_mmd mmd (
+    // The first divided edge comes half a cycle in, after the reset release, as in the settling run.
+    // The modulator's sequence then meets the first reference edge at the same cycle, which a
+    // comparison sample by sample needs.
+    sigtide_model_mmd #(.FIRST_EDGES(15)) mmd (
         .clk     (osc_clk),
         .p       (p),
         .div_clk (div_clk),

@@ -40,6 +40,20 @@ def test_response_scaled_by_one_and_a_half_is_fifty_percent_off():
     assert step.normalised_rms_pct(t, v, t, scaled, WINDOW, 1e-6) == pytest.approx(100 / 3, rel=1e-9)
 
 
+def test_sliding_mean_takes_off_ripple_of_its_own_period():
+    # A 20 mV ripple at the 10 ns reference period is the whole difference without the mean and none of
+    # it with the mean over 10 ns.
+    t, v = transistor()
+    rippled = v + 0.02 * np.sin(2 * np.pi * t / 10e-9)
+    assert step.normalised_rms_pct(t, rippled, t, v, WINDOW, 1e-6) > 10
+    assert step.normalised_rms_pct(t, rippled, t, v, WINDOW, 1e-6, average_s=10e-9) < 0.01
+    final = v[t >= WINDOW[1] - 1e-6].mean()
+    scaled = final + 1.5 * (v - final)
+    assert step.normalised_rms_pct(t, scaled, t, v, WINDOW, 1e-6, average_s=10e-9) == pytest.approx(50.0, abs=0.5)
+    with pytest.raises(step.StepError):
+        step.normalised_rms_pct(t, v, t, v, WINDOW, 1e-6, average_s=1e-6)
+
+
 def test_model_on_its_own_grid_is_interpolated():
     t, v = transistor()
     coarse = np.arange(0, 2.0e-6 + 1e-12, 1e-9)

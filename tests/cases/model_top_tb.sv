@@ -64,8 +64,8 @@ module model_top_tb;
         repeat (10) @(posedge ref_clk);
         apb_write(6'h00, control);
         #((stop_us * 1e6) - $realtime);
-        $display("END %.3f us lock %0d lol %0d vctrl %.4f V frequency %.6f GHz band %0d trim %0d failures %0d",
-                 $realtime * 1e-6, lock, lol, dut.vctrl, dut.frequency_hz * 1e-9, dut.band, dut.icp_trim,
+        $display("END %.3f us lock %0d lol %0d vctrl %.4f V frequency %.6f GHz ratio %.6f band %0d trim %0d failures %0d",
+                 $realtime * 1e-6, lock, lol, dut.vctrl, dut.frequency_hz * 1e-9, dut.ratio, dut.band, dut.icp_trim,
                  dut.assertion_failures);
         $finish;
     end
