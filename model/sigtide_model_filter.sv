@@ -12,7 +12,7 @@ module sigtide_model_filter (
 
     import sigtide_model_pkg::*;
 
-    real r_ohm, c1_f, c2_f, tap_v[3], tap_ohm;
+    real r_ohm, c1_f, c2_f, tap_v[3], tap_ohm, rail_v;
 
     // STATE
     // Inputs as applied since last_ps, so that an input change is first integrated at its old value
@@ -28,6 +28,7 @@ module sigtide_model_filter (
         tap_v[1] = get("cal_tap_1_v");
         tap_v[2] = get("cal_tap_2_v");
         tap_ohm  = get("cal_resistance_ohm");
+        rail_v   = get("avdd_v");
         if (r_ohm <= 0 || c1_f <= 0 || c2_f <= 0 || tap_ohm <= 0)
             $fatal(1, "sigtide_model_filter: R, C1, C2 and the tap resistance must be positive");
         vctrl = 0.0;
@@ -79,6 +80,12 @@ module sigtide_model_filter (
             vctrl = x_end + k0 * u2 + k1 * (a11 * u2 + a12 * u1);
             c1_v  = x_end + k0 * u1 + k1 * (a21 * u2 + a22 * u1);
         end
+
+        // The pump cannot drive its output past either rail.
+        if (vctrl < 0.0)
+            vctrl = 0.0;
+        else if (vctrl > rail_v)
+            vctrl = rail_v;
     endtask
 
     task automatic apply_inputs();

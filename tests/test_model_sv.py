@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -244,3 +245,25 @@ def test_whole_model_runs_300_us_inside_a_minute(tmp_path):
     assert "END 300.000 us" in done.stdout
     assert "sigtide_model:" in done.stdout and "assertion failures" in done.stdout
     assert cpu_s < 60, f"{cpu_s:.1f} s of CPU"
+
+
+def test_assertions_count_each_forced_fault(tmp_path):
+    # Clean start to lock at tt, with the logic's lock, p and the lock time limit forced in turn
+    logic = RTL / "sigtide_logic.sv"
+    assert logic.is_file(), f"{logic} is missing"
+    vvp = build(tmp_path, "model_assertions_tb",
+                [*MODEL_SOURCES, *sorted(RTL.glob("*.sv")), CASES / "model_assertions_tb.sv"])
+    done = run(vvp, f"+params={ROOT / 'model' / 'fits' / 'tt.txt'}")
+    assert "TIMEOUT" not in done.stdout and "LOCKED" in done.stdout
+    counts = {line.split()[1]: list(map(int, line.split()[2:])) for line in done.stdout.splitlines()
+              if line.startswith("COUNTS ")}
+    # modulus, vctrl, lock time, false lock; each step adds only its own kind
+    vctrl = counts["vctrl"]
+    assert vctrl[1] > 0 and vctrl[0] == vctrl[2] == vctrl[3] == 0
+    false_lock = counts["false_lock"]
+    assert false_lock[3] > 0 and false_lock[:3] == vctrl[:3]
+    locked = counts["lock"]
+    assert locked[2] == 1 and locked[0] == 0 and locked[1] == vctrl[1] and locked[3] == false_lock[3]
+    assert counts["modulus"][0] > 0
+    summary = re.search(r"sigtide_model: (\d+) assertion failures", done.stdout)
+    assert summary and int(summary.group(1)) >= sum(counts["modulus"])
