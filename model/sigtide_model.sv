@@ -250,7 +250,8 @@ module sigtide_model #(
             assert (modulus >= 24 && modulus <= 31)
             else begin
                 ratio_failures++;
-                $display("ASSERTION %0t ps: modulus %0d outside 24..31 with the loop closed", $realtime, modulus);
+                $display("ASSERTION %.3f us: modulus %0d outside 24..31 with the loop closed",
+                         $realtime * 1e-6, modulus);
             end
 
     always @(posedge ref_clk)
@@ -258,7 +259,7 @@ module sigtide_model #(
             assert (vctrl >= 0.40 && vctrl <= 1.20)
             else begin
                 vctrl_failures++;
-                $display("ASSERTION %0t ps: vctrl %.4f V outside 0.40..1.20 V in lock", $realtime, vctrl);
+                $display("ASSERTION %.3f us: vctrl %.4f V outside 0.40..1.20 V in lock", $realtime * 1e-6, vctrl);
             end
 
     // Lock time, from the loop closing
@@ -275,7 +276,8 @@ module sigtide_model #(
             assert (0)
             else begin
                 lock_time_failures++;
-                $display("ASSERTION %0t ps: no lock %.1f us after the loop closed", $realtime, LOCK_TIME_S * 1e6);
+                $display("ASSERTION %.3f us: no lock %.1f us after the loop closed",
+                         $realtime * 1e-6, LOCK_TIME_S * 1e6);
             end
             lock_late_reported = 1'b1;
         end
@@ -314,7 +316,7 @@ module sigtide_model #(
                 assert (divided_error_ppm < LOCK_ERROR_PPM && divided_error_ppm > -LOCK_ERROR_PPM)
                 else begin
                     false_lock_failures++;
-                    $display("ASSERTION %0t ps: lock with the output %.0f ppm off its target", $realtime,
+                    $display("ASSERTION %.3f us: lock with the output %.0f ppm off its target", $realtime * 1e-6,
                              divided_error_ppm);
                 end
         end

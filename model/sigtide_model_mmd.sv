@@ -30,7 +30,7 @@ module sigtide_model_mmd #(
             if (!$isunknown(p))
                 modulus <= 16 + p;
             else if (!unknown_reported) begin
-                $display("sigtide_model_mmd: %0t ps: p is unknown, modulus %0d kept", $realtime, modulus);
+                $display("sigtide_model_mmd: %.3f us: p is unknown, modulus %0d kept", $realtime * 1e-6, modulus);
                 unknown_reported = 1'b1;
             end
         end
