@@ -65,12 +65,12 @@ model/step_tb.sv runs the detector, pump, filter and MMD of the model with the d
 
 The settling run's vctrl is mostly the modulator's kicks, 10 to 20 mV rms within each reference cycle, because the preset is within a few mV of lock and the phase error is 0.3 ns. We ran the loop bench's calibration and settling run once at tt outside signoff (band 7, preset 0.639 V, 6.4 CPU minutes) and compared the model's run from the same start:
 
-| model C2 | error, sample by sample | error, both averaged over 10 ns |
+| model filter | error, sample by sample | error, both averaged over 10 ns |
 |---|---|---|
-| 0.80 pF (nominal filter) | 42.2% | 29.0% |
-| 1.05 pF | 27.5% | 14.3% |
+| nominal, 27 kohm, 18 pF, 0.80 pF | 42.2% | 29.0% |
+| the settling run's control node, 27.27 kohm, 18.16 pF, 1.006 pF | 29.3% | 16.6% |
 
-The transistor kicks are about 0.75 of the model's and decay more slowly, as a control node about 0.25 pF larger than C2 would give (the pump's output and the wire load). After each down pulse the transistor node also steps back up by about 7 mV within 1 ns, which the ideal pump does not do. The means over each 0.1 us agree within 10 mV from 0.2 us on.
+The second row's filter is the model bench's control-node fit (.ac at 0.64 V) with the oscillator taken off and the 30 fF wire load of the settling run, so the node holds the filter, the pump in tri-state and the wire, as in the settling run. Its C2 is 0.2 pF over the drawn capacitor, mostly the pump's output. With the nominal C2 the model's kicks are about 1.3 times the transistor's and decay faster. After each down pulse the transistor node also steps back up by about 7 mV within 1 ns, which the ideal pump does not do. The means over each 0.1 us agree within 10 mV from 0.2 us on.
 
 ## Speed
 
