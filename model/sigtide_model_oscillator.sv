@@ -42,8 +42,8 @@ module sigtide_model_oscillator (
     // TWO-ELLIPSE PERIOD
     // Tuning characteristic of an LC oscillator with large-swing MOS varactors, Chinese Journal of
     // Semiconductors, vol. 26, section 3. The tank capacitance is c_high while the swing is above the
-    // effective control voltage and c_low below it. Each side is a sinusoid, an ellipse in the (v, i)
-    // plane, and voltage and current are continuous where they meet. The ellipse that holds the swing's
+    // effective control voltage and c_low below it. Each side is a sinusoid (7), an ellipse in the
+    // (v, i) plane, and voltage and current are continuous where they meet. The ellipse that holds the swing's
     // centre keeps the amplitude it has alone, a_min with c_high and a_max with c_low. With
     // d = vctrl - centre:
     //   T_max = 2 pi sqrt(L c_high),  T_min = 2 pi sqrt(L c_low)                    (8), (9)

@@ -3,13 +3,12 @@
 
 module step_oscillator (
     input  real  vctrl,
-    output logic clk,
-    output real  frequency_hz
+    output logic clk
 );
 
     // Piecewise-linear f(vctrl) through three calibration points, extended past both ends
     real volts[3], hertz[3];
-    real next_ps;
+    real next_ps, frequency_hz;
     bit  ready = 1'b0;
 
     function automatic real frequency_now();
@@ -58,7 +57,6 @@ module step_tb;
     localparam real REFERENCE_HIGH_PS = 5000.0;
 
     logic       ref_clk = 1'b0, div_clk, osc_clk, rst_n, pfd_en = 1'b0;
-    real        frequency_hz;
     logic [3:0] p, icp_trim;
     logic       up, dn;
     int         modulus;
@@ -69,9 +67,8 @@ module step_tb;
 
     // LOOP CORE
     step_oscillator oscillator (
-        .vctrl        (vctrl),
-        .clk          (osc_clk),
-        .frequency_hz (frequency_hz)
+        .vctrl (vctrl),
+        .clk   (osc_clk)
     );
 
     // The first divided edge comes half a cycle in, after the reset release, as in the settling run.
