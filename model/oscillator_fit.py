@@ -152,22 +152,20 @@ def residuals_mhz(x, curves):
 
 
 def first_guess(curves):
-    # Window about 0.6 V each side of the band's middle reading, Kvco at the centre about 1.25 times
-    # the end-to-end slope
-    spans, x = [], [0.0]
+    # From each band's middle reading and end-to-end slope: df/f = -dC/(2C), with the whole span
+    # spread over a window of about 1.2 V and the centre's gain 1.25 times the average
+    middles, spans = [], []
     for band in range(BANDS):
         volts, hertz = np.array(curves[band]).T
         middle = hertz[len(hertz) // 2]
         slope = (hertz[-1] - hertz[0]) / (volts[-1] - volts[0])
         c_total = 1 / ((2 * math.pi * middle) ** 2 * INDUCTANCE_H)
-        # df/f = -dC/(2C), and the window of 1.2 V carries the whole span
-        span = 2 * c_total * 1.25 * slope * 1.2 / middle
-        spans.append(span)
-        x += [(c_total - span / 2) * 1e12, 0.6, float(volts[len(volts) // 2])]
-    x[0] = float(np.median(spans)) * 1e12
-    # The first guess of Cfix + Cmin leaves room for the span below each band's middle.
-    for band in range(BANDS):
-        x[1 + 3 * band] = float(1 / ((2 * math.pi * curves[band][3][1]) ** 2 * INDUCTANCE_H) * 1e12 - x[0] / 2)
+        middles.append((c_total, float(volts[len(volts) // 2])))
+        spans.append(2 * c_total * 1.25 * slope * 1.2 / middle)
+    span = float(np.median(spans))
+    x = [span * 1e12]
+    for c_total, centre in middles:
+        x += [(c_total - span / 2) * 1e12, 0.6, centre]
     return np.array(x)
 
 
