@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import step
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -76,6 +77,7 @@ OUTPUT_MIN_SWING_V = 0.1
 LOGIC_MIN_SWING_V = 0.5
 
 PARENTS = ("sigtide_vco", "sigtide_mmd", "sigtide_pll")
+FITS = ROOT / "model" / "fits"
 LOG_ERROR = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|"
@@ -578,18 +580,50 @@ def run_loop(setup, plot=None):
     if plot:
         plot_lock(waves, plot, setup.corner, SETTLE_START_S)
 
+    agreement = model_step(setup, points, chosen.vctrl_v, waves)
+
     deck = pll_deck(setup, band=chosen.band, vctrl_v=settled["locked_vctrl_v"], stop_s=LOCK_STOP_S,
                     wave_file=LOCK_WAVES, vectors=LOCK_VECTORS, start_s=LOCK_START_S, vreg_v=vreg)
     locked = lock_figures(simulate(setup, "lock", deck, LOCK_WAVES, LOCK_VECTORS), LOCK_STOP_S, LOCK_START_S)
 
     # The transistor oscillator's frequency offset in lock, as a vctrl error of the preset
     drift_mv = locked["lock_freq_offset_ppm"] * 1e-6 * TARGET_HZ / kvco * 1e3
-    return settled | locked | {
+    return settled | locked | agreement | {
         "preset_error_mv": abs(chosen.vctrl_v - settled["locked_vctrl_v"]) * 1e3,
         "lock_preset_error_mv": drift_mv,
         "preset_band": chosen.band,
         "preset_vctrl_v": chosen.vctrl_v,
         "kvco_mhz_per_v": kvco / 1e6,
+    }
+
+
+def model_step(setup, points, vctrl_v, waves):
+    # The model from the same start as the settling run: the preset vctrl, the same phase lead, the
+    # same modulator sequence, the oscillator curve through the same three points, and the pump
+    # current and control node measured here. The row compares the two responses averaged over one
+    # reference period, since within a cycle vctrl follows the pump pulse's own shape.
+    import model_bench
+
+    pump = model_bench.measure_pump(setup, TRIM_CODE)
+    levels = sorted(pump)
+    icp = float(np.interp(vctrl_v, levels, [pump[level][0] for level in levels]))
+    r, c1, c2, _ = model_bench.measure_node(setup, vctrl_v)
+    measured = {"cp_current_factor": icp / (135e-6 * (0.70 + 0.05 * TRIM_CODE)),
+                "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2}
+    parameters = setup.folder / "step_parameters.txt"
+    step.write_parameters(FITS / f"{setup.corner}.txt", measured, parameters)
+    t_model, v_model = step.run_step(setup.folder / "step", parameters, points, vctrl_v,
+                                     start_s=SETTLE_START_S, stop_s=SETTLE_STOP_S, step_s=SETTLE_MAX_STEP_S,
+                                     lead_s=START_LEAD_S, trim=TRIM_CODE)
+    window = (SETTLE_START_S, SETTLE_STOP_S)
+    compare = (t_model, v_model, waves["time"], waves["vctrl"], window, SETTLED_S)
+    return {
+        "step_error_pct": step.normalised_rms_pct(*compare, average_s=REFERENCE_PERIOD_S),
+        "step_error_sampled_pct": step.normalised_rms_pct(*compare),
+        "step_icp_ua": icp * 1e6,
+        "step_node_r_kohm": r / 1e3,
+        "step_node_c1_pf": c1 * 1e12,
+        "step_node_c2_pf": c2 * 1e12,
     }
 
 
@@ -651,7 +685,7 @@ def main(arguments=None):
         setup = setup_from_environment(environment)
         figures = run_loop(setup, options.plot)
         lines = figure_lines({name: float(value) for name, value in figures.items()} | {"cpu_minutes": cpu_minutes()})
-    except (BenchError, measure.MeasureError, OSError) as error:
+    except (BenchError, measure.MeasureError, OSError, step.StepError) as error:
         print(f"characterize {options.bench}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -11,6 +11,8 @@ import numpy as np
 import loop
 import measure
 import oscillator
+import oscillator_fit
+import step
 import supply
 import characterize
 from characterize import BenchError, Setup
@@ -129,13 +131,17 @@ def read_table(path, scale, names):
 FILTER_TABLE = "filter_{index}.txt"
 
 
-def filter_deck(setup, vctrl_v, table_file, band):
+def filter_deck(setup, vctrl_v, table_file, band, oscillator=True):
     # vctrl's impedance as the loop sees it: the filter, the oscillator with its varactors, well and
-    # wiring in the lock band, and the pump in tri-state, each biased by its own blocks.
+    # wiring in the lock band, and the pump in tri-state, each biased by its own blocks. Without the
+    # oscillator it is the node of the loop bench's settling run, whose oscillator is behavioural.
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits |= {f"t{index}": 0 for index in range(4)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 0, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
+    oscillator_lines = """xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+cw_tank_p tank_p 0 15f
+cw_tank_n tank_n 0 15f"""
     return f"""Sigtide control node impedance at {setup.corner}
 {includes(setup, parents=True)}
 
@@ -154,14 +160,12 @@ xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+{oscillator_lines if oscillator else ""}
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
 xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
-cw_vctrl vctrl 0 20f
-cw_tank_p tank_p 0 15f
-cw_tank_n tank_n 0 15f
+cw_vctrl vctrl 0 {"20f" if oscillator else "30f"}
 
 * The drive source reads the impedance, and its DC level sets the control voltage.
 vdrive drive 0 dc {vctrl_v:.4g} ac 1
@@ -211,6 +215,14 @@ def fit_filter(f_hz, impedance):
     if error > FILTER_FIT_ERROR:
         raise BenchError(f"the fitted filter is {100 * error:.2g}% off the simulated impedance")
     return r, c1, c2, error
+
+
+def measure_node(setup, vctrl_v):
+    # The settling run's control node: pump in tri-state, filter and wiring, no varactors
+    name = "node.txt"
+    (path,) = simulate(setup, "node", filter_deck(setup, vctrl_v, name, 0, oscillator=False), [name])
+    table = read_table(path, "frequency", ["z_real", "z_imag"])
+    return fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
 
 
 def measure_filter(setup, band):
@@ -535,6 +547,25 @@ def write_parameters(path, case):
         f"r_kohm = {case.r_ohm / 1e3:.6g}\nc1_pf = {case.c1_f * 1e12:.6g}\nc2_pf = {case.c2_f * 1e12:.6g}\n")
 
 
+# REAL-NUMBER MODEL AT THE CORNER
+# The corner's committed fit of all 16 bands, with the lock band fitted again to this bench's
+# readings, and the pump current and the filter as measured here.
+
+MODEL_PARAMETERS = "model_parameters.txt"
+
+
+def model_parameters(setup, band, points, icp_a, code, filter_rc):
+    base = characterize.FITS / f"{setup.corner}.txt"
+    values = step.read_parameters(base)
+    refit, worst_hz = oscillator_fit.refit_band(values, band, [reading for _, reading in points])
+    r, c1, c2 = filter_rc
+    measured = refit | {"cp_current_factor": icp_a / (loop.NOMINAL_ICP_A * loop.trim_factor(code)),
+                        "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2}
+    path = setup.folder / MODEL_PARAMETERS
+    step.write_parameters(base, measured, path)
+    return path, worst_hz
+
+
 # BENCH
 
 def run(setup):
@@ -553,6 +584,9 @@ def run(setup):
     for name, case in loops.items():
         write_parameters(setup.folder / f"loop_{name}.txt", case)
 
+    centre = VCTRL_POINTS_V[1]
+    parameters, band_fit_mhz = model_parameters(setup, band, points, pump[centre][0], code, filters[centre][:3])
+
     f_hz = ripple_frequencies()
     transfer, cml_delay_s_per_v = supply_transfer(setup, f_hz)
     ripple_loops = [loops[point_name(vctrl)] for vctrl in VCTRL_POINTS_V] + [budget_loop(filters)]
@@ -561,6 +595,7 @@ def run(setup):
     figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6),
                ("kvco_trim_mhz_per_v", kvco_trim / 1e6), ("icp_trim", code)]
     figures += [(f"vctrl_{name}_v", vctrl) for name, (vctrl, _) in ends.items()]
+    figures += [("model_band_fit_error_mhz", band_fit_mhz)]
     for vctrl in VCTRL_POINTS_V:
         r, c1, c2, error = filters[vctrl]
         name = point_name(vctrl)

@@ -213,6 +213,25 @@ def fit(curves):
     return oscillator, worst
 
 
+def refit_band(values, band, points):
+    # One band's fixed capacitance, amplitude and centre fitted again to other readings, with the
+    # coil and the varactor span of the parameter file
+    names = [f"osc_c_fixed_f_{band}", f"osc_amplitude_v_{band}", f"osc_centre_v_{band}"]
+    inductance, c_low, c_high = values["osc_inductance_h"], values["osc_c_var_min_f"], values["osc_c_var_max_f"]
+    volts, hertz = np.array(sorted(points), dtype=float).T
+    if volts.size < 3:
+        raise FitError(f"band {band} needs three or more readings, has {volts.size}")
+
+    def residual(x):
+        return (1 / period_s(inductance, x[0] * 1e-12 + c_high, x[0] * 1e-12 + c_low, x[1], volts - x[2]) - hertz) / 1e6
+
+    start = np.array([values[names[0]] * 1e12, values[names[1]], values[names[2]]])
+    x, error = levenberg_marquardt(residual, start)
+    if x[0] <= 0 or x[1] <= 0:
+        raise FitError(f"the refit of band {band} ended with a capacitance or an amplitude that is not positive")
+    return dict(zip(names, (x[0] * 1e-12, x[1], x[2]))), float(np.abs(error).max())
+
+
 # PARAMETER FILE
 
 def parameter_lines(oscillator, drift_hz, corner):

@@ -125,3 +125,23 @@ def test_bench_curves_fit_within_half_a_megahertz(corner):
             name, value = line.split()
             committed[name] = float(value)
     assert committed["osc_c_fixed_f_7"] == pytest.approx(oscillator.bands[7].c_fixed_f, rel=1e-6)
+
+
+def test_refit_band_recovers_a_shifted_band():
+    values = {"osc_inductance_h": 2e-9, "osc_c_var_min_f": 64e-15, "osc_c_var_max_f": 147e-15,
+              "osc_c_fixed_f_7": 1.50e-12, "osc_amplitude_v_7": 0.51, "osc_centre_v_7": 0.75}
+    truth = fit.Oscillator(2e-9, 64e-15, 147e-15, [fit.Band(1.52e-12, 0.48, 0.70)] * 8)
+    volts = [0.35, 0.45, 0.55, 0.75, 0.85, 1.05, 1.15, 1.25]
+    points = list(zip(volts, truth.frequency_hz(7, volts)))
+    fitted, worst = fit.refit_band(values, 7, points)
+    assert worst < 0.01
+    assert fitted["osc_c_fixed_f_7"] == pytest.approx(1.52e-12, rel=1e-3)
+    assert fitted["osc_amplitude_v_7"] == pytest.approx(0.48, rel=1e-2)
+    assert fitted["osc_centre_v_7"] == pytest.approx(0.70, abs=5e-3)
+
+
+def test_refit_band_needs_three_readings():
+    values = {"osc_inductance_h": 2e-9, "osc_c_var_min_f": 64e-15, "osc_c_var_max_f": 147e-15,
+              "osc_c_fixed_f_0": 1.7e-12, "osc_amplitude_v_0": 0.5, "osc_centre_v_0": 0.76}
+    with pytest.raises(fit.FitError):
+        fit.refit_band(values, 0, [(0.4, 2.6e9), (1.2, 2.66e9)])
