@@ -113,29 +113,41 @@ def fit_triangle(times_s, frequencies, period_s):
     if len(times_s) < 100 or times_s[-1] - times_s[0] < 1.5 * period_s:
         raise SpreadError("fewer than one and a half triangles of samples")
 
-    # Coarse start on a grid of 1/400 of the period, then start and period refined in turn
+    # Coarse start on a grid of 1/400 of the period, kept to a down-spread (a triangle and its
+    # inverse half a period later fit alike), then start and period refined in turn. The start is
+    # taken at the top nearest the middle of the record, so that the period turns about it.
+    def residual(start, period):
+        error, _, depth = fit_at(times_s, frequencies, start, period)
+        return error if depth > 0 else math.inf
+
     starts = times_s[0] + period_s * np.arange(400) / 400
-    start = min(starts, key=lambda value: fit_at(times_s, frequencies, value, period_s)[0])
+    start = min(starts, key=lambda value: residual(value, period_s))
+    middle = (times_s[0] + times_s[-1]) / 2
+    start += round((middle - start) / period_s) * period_s
     step = period_s / 400
-    for _ in range(3):
-        start = golden(lambda value: fit_at(times_s, frequencies, value, period_s)[0],
-                       start - step, start + step)
-        period_s = golden(lambda value: fit_at(times_s, frequencies, start, value)[0],
-                          period_s * 0.99, period_s * 1.01)
-        step /= 4
+    for _ in range(6):
+        start = golden(lambda value: residual(value, period_s), start - step, start + step)
+        period_s = golden(lambda value: residual(start, value), period_s * 0.99, period_s * 1.01)
+        step /= 2
     _, top, depth = fit_at(times_s, frequencies, start, period_s)
     return top, depth, start, period_s
 
 
 def measure(times_s, frequencies, period_s=TRIANGLE_CYCLES * REF_PERIOD_S):
-    """Depth relative to the top and the worst error against the fitted triangle, both in %."""
+    """Depth relative to the top and the worst error against the fitted triangle, both in %.
+
+    The error is also given averaged over 32 reference cycles (one lock window), which leaves the
+    triangle's own error without most of the modulator's noise.
+    """
     top, depth, start, period_s = fit_triangle(times_s, frequencies, period_s)
     if not depth > 0:
         raise SpreadError(f"fitted depth {depth:g} Hz is not a down-spread")
     ideal = top + depth * triangle_shape(np.asarray(times_s), start, period_s)
-    error = np.max(np.abs(np.asarray(frequencies) - ideal))
+    error = np.asarray(frequencies) - ideal
+    smoothed = np.convolve(error, np.ones(32) / 32, "valid")
     return {"spread_depth_pct": 100.0 * depth / top,
-            "spread_tracking_pct": 100.0 * error / depth,
+            "spread_tracking_pct": 100.0 * np.max(np.abs(error)) / depth,
+            "spread_tracking_32_cycles_pct": 100.0 * np.max(np.abs(smoothed)) / depth,
             "spread_top_hz": top,
             "spread_period_us": period_s * 1e6}
 

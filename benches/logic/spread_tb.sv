@@ -82,12 +82,14 @@ module spread_tb;
     endfunction
 
     // VCTRL RANGE
+    // Sampled while lock is asserted, as the model's own assertion is, so that the swing of a
+    // recalibration's acquisition is left out.
     bit  watching = 1'b0;
     real vctrl_low = 10.0, vctrl_high = -10.0;
     int  recalibrations = 0;
 
     always @(ref_clk)
-        if (watching) begin
+        if (watching && lock === 1'b1) begin
             if (dut.vctrl < vctrl_low)  vctrl_low = dut.vctrl;
             if (dut.vctrl > vctrl_high) vctrl_high = dut.vctrl;
         end
@@ -116,16 +118,16 @@ module spread_tb;
         end
     endtask
 
-    always @(posedge lock)
-        if (locked_ps < 0.0)
-            locked_ps = $realtime;
-
     // RUN
     int          out, triangles, bias_wait;
     string       path, mode;
     logic [31:0] status;
     real         enabled_ps, locked_ps = -1.0;
     bit          started;
+
+    always @(posedge lock)
+        if (locked_ps < 0.0)
+            locked_ps = $realtime;
 
     initial begin
         rst_n = 1'b0;
