@@ -24,6 +24,7 @@ build/corners/%.spice: benches/corner_header.sh
 include rtl/Makefile.inc
 include benches/behavioural.mk
 include model/Makefile.inc
+include benches/logic/Makefile.inc
 
 # TESTS
 test: all
