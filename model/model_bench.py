@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import budget
 import loop
 import measure
 import oscillator
@@ -543,6 +544,9 @@ def run(setup):
     cml_pp = loop.delay_jitter_pp_s(cml_delay_s_per_v, RIPPLE_AMPLITUDE_V)
     figures += [("ripple_worst_mhz", worst_f / 1e6), ("ripple_jitter_pp_ps", worst_jitter * 1e12),
                 ("ripple_cml_pp_ps", cml_pp * 1e12), ("ripple_with_cml_pp_ps", (worst_jitter + cml_pp) * 1e12)]
+
+    # Random jitter, estimated from device noise and simulated sensitivities, worst of the loops
+    figures += budget.run(setup, band, points, code, loops)
     return figures
 
 
