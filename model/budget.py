@@ -782,7 +782,8 @@ def run(setup, band, points, trim_code, loops):
 
     figures = []
     for name in names:
-        figures.append((f"rj_{name}_ps", results[name]["total"] * 1e12))
+        figures += [(f"rj_{name}_ps", results[name]["total"] * 1e12), (f"rj_mash_{name}_ps", results[name]["mash"] * 1e12),
+                    (f"rj_ldo_{name}_ps", results[name]["ldo"] * 1e12)]
     for term in ("mash", "folding", "pump", "oscillator", "ldo", "reference"):
         figures.append((f"rj_{term}_ps", worst[term] * 1e12))
     figures += [

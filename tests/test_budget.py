@@ -307,3 +307,26 @@ def test_lock_level_from_readings_either_way():
     assert budget.lock_level(list(reversed(points)), 2.793e9) == pytest.approx(0.7875)
     with pytest.raises(BudgetError):
         budget.lock_level([(0.75, (0.75, 2.8e9)), (0.85, (0.85, 2.79e9))], 2.793e9)
+
+
+# FIGURES
+
+def fake_sources(f_hz):
+    ldo = 1e-17 / f_hz ** 2
+    sources = budget.Sources(loop.OUTPUT_HZ, np.array([0.0, 0.5]), np.array([1.0, -1.0]), 1e-3 * ldo, ldo,
+                             0 * f_hz, 0.02, 0.0, -120e6, 0.036)
+    return sources, {"static_mismatch": 0.003, "edge_stage_s": 0.0, "edge_slope": 3e10, "vctrl_lock_v": 0.8}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_run_takes_the_worst_loop_either_order(monkeypatch, tmp_path, reverse):
+    # The narrower loop cuts the regulator's noise less, so it is the worst for this source
+    monkeypatch.setattr(budget, "measure_sources", lambda setup, band, points, code, f_hz: fake_sources(f_hz))
+    cases = [("narrow", NOMINAL.scaled(0.6)), ("wide", NOMINAL.scaled(1.5))]
+    loops = dict(reversed(cases) if reverse else cases)
+    values = dict(budget.run(None, 7, [], 6, loops))
+    assert values["rj_narrow_ps"] > values["rj_wide_ps"]
+    assert values["rj_ps"] == values["rj_narrow_ps"]
+    assert values["rj_ldo_ps"] == values["rj_ldo_narrow_ps"]
+    assert values["rj_mash_ps"] == values["rj_mash_narrow_ps"] < values["rj_mash_wide_ps"]
+    assert values["rj_worst_bandwidth_mhz"] == pytest.approx(NOMINAL.scaled(0.6).bandwidth_hz() / 1e6)
