@@ -45,6 +45,7 @@ EDGE_NOISE_SWEEP = "dec 10 1k 100g"
 KICKS = 30
 KICK_SPACING_CYCLES = 12
 KICK_SKIP_CYCLES = 6         # left out after each kick while the amplitude recovers
+MAX_PHASE_GAP = 0.2          # largest share of the cycle between neighbouring kick phases
 KICK_CHARGE_C = 20e-15
 KICK_WIDTH_S = 4e-12
 KICK_EDGE_S = 1e-12
@@ -248,6 +249,10 @@ def impulse_sensitivity(edge_times, kick_times, kick_charge_c, skip_cycles=KICK_
         before = offset_before + period_before * (index - first_before)
         after = offset_after + period_after * (index - first_after)
         delays.append((after - before) / kick_charge_c)
+    spread = np.sort(np.array(phases) % 1.0)
+    widest = max(np.max(np.diff(spread), initial=0.0), spread[0] + 1 - spread[-1])
+    if widest > MAX_PHASE_GAP:
+        raise BudgetError(f"the kicks leave {widest:.2f} of the cycle unsampled")
     return np.array(phases), np.array(delays), fits
 
 

@@ -102,6 +102,14 @@ def test_isf_sign_follows_the_kick():
     assert np.all(budget.impulse_sensitivity(edges, kicks, -20e-15)[1] == pytest.approx(-10.0))
 
 
+def test_isf_needs_kicks_over_the_whole_cycle():
+    period = 357e-12
+    edges = period * np.arange(300, dtype=float)
+    kicks = period * (20 + 20 * np.arange(10) + 0.3)
+    with pytest.raises(BudgetError, match="unsampled"):
+        budget.impulse_sensitivity(edges, kicks, 20e-15)
+
+
 def test_isf_needs_edges_between_kicks():
     edges, kicks, _ = synthetic_edges(lambda phase: 1.0, spacing=3)
     with pytest.raises(BudgetError, match="edges between kicks"):
@@ -330,3 +338,20 @@ def test_run_takes_the_worst_loop_either_order(monkeypatch, tmp_path, reverse):
     assert values["rj_ldo_ps"] == values["rj_ldo_narrow_ps"]
     assert values["rj_mash_ps"] == values["rj_mash_narrow_ps"] < values["rj_mash_wide_ps"]
     assert values["rj_worst_bandwidth_mhz"] == pytest.approx(NOMINAL.scaled(0.6).bandwidth_hz() / 1e6)
+
+
+def test_pushing_from_a_known_vreg_step():
+    # The period shortens by 0.1% when vreg rises 36 mV, so the oscillator gains f0 / 1000 / 0.036 per volt
+    period, pull_s, stop_s = 357e-12, 60e-9, 95e-9
+    before = np.arange(0, pull_s, period)
+    after = before[-1] + period * 0.999 * np.arange(1, int((stop_s - before[-1]) / (period * 0.999)))
+    edges = np.concatenate([before, after])
+    kicks = period * (20 + 12 * np.arange(10) + np.arange(10) / 10 + 0.05)
+    fits = budget.segment_fits(edges[edges < pull_s], kicks, period)
+    t = np.linspace(0, stop_s, 20001)
+    waves = {"time": t, "vreg": 1.45 + 0.036 * (t >= pull_s)}
+    push, step = budget.pushing(waves, fits, edges, pull_s, stop_s)
+    assert step == pytest.approx(0.036, rel=1e-3)
+    assert push == pytest.approx((1 / (0.999 * period) - 1 / period) / 0.036, rel=1e-3)
+    waves["vreg"] = 1.45 - 0.036 * (t >= pull_s)
+    assert budget.pushing(waves, fits, edges, pull_s, stop_s)[0] == pytest.approx(-push, rel=1e-3)
