@@ -156,6 +156,7 @@ def main(argv=None):
     parser.add_argument("--model-dir", default=str(ROOT / "model"))
     parser.add_argument("--case", action="append", choices=sorted(CASES), help="run only these")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a case run has a failed check")
     args = parser.parse_args(argv)
     names = args.case or list(CASES)
 
@@ -176,7 +177,8 @@ def main(argv=None):
     for name, (_, failures) in results.items():
         if failures:
             print(f"miss_{name} = 1")
-    return 0
+    missed = any(failures for _, failures in results.values())
+    return 1 if args.strict and missed else 0
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ import loop
 import measure
 import oscillator
 import oscillator_fit
+import spread
 import step
 import supply
 import characterize
@@ -622,6 +623,10 @@ def run(setup):
 
     # Random jitter, estimated from device noise and simulated sensitivities, worst of the loops
     figures += budget.run(setup, band, points, code, loops)
+
+    # Spread, lock time from cold start and the cold-then-hot case, on the real-number model with
+    # the logic, from the parameters measured here
+    figures += list(spread.run_spread(setup.folder / "spread", parameters).items())
     return figures
 
 
@@ -630,7 +635,8 @@ def main(environment):
         setup = setup_from_environment(environment)
         figures = run(setup)
         lines = figure_lines(figures + [("cpu_minutes", cpu_minutes())])
-    except (BenchError, loop.LoopError, measure.MeasureError, OSError) as error:
+    except (BenchError, loop.LoopError, measure.MeasureError, OSError, spread.SpreadError, step.StepError,
+            oscillator_fit.FitError) as error:
         print(f"characterize model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

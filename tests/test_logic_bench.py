@@ -74,3 +74,12 @@ def test_register_case_runs(tmp_path, capsys):
 def test_missing_model_fails(tmp_path):
     assert logic_bench.main(["--out", str(tmp_path), "--case", "registers",
                              "--model-dir", str(tmp_path / "nomodel")]) != 0
+
+
+def test_strict_exit_follows_the_failed_checks(monkeypatch, capsys):
+    monkeypatch.setattr(logic_bench, "run", lambda out, model_dir, names, jobs: {"lock_tt": (10, 2), "no_band": (5, 0)})
+    assert logic_bench.main(["--case", "lock_tt", "--case", "no_band"]) == 0
+    assert logic_bench.main(["--case", "lock_tt", "--case", "no_band", "--strict"]) == 1
+    assert "miss_lock_tt = 1" in capsys.readouterr().out.splitlines()
+    monkeypatch.setattr(logic_bench, "run", lambda out, model_dir, names, jobs: {"lock_tt": (10, 0)})
+    assert logic_bench.main(["--case", "lock_tt", "--strict"]) == 0

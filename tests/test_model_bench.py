@@ -352,6 +352,8 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6, 1e-5, 10) for v in FILTERS})
     monkeypatch.setattr(model_bench, "measure_filter", lambda setup, band: FILTERS)
     monkeypatch.setattr(model_bench, "supply_transfer", lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12))
+    monkeypatch.setattr(model_bench.budget, "run", lambda setup, band, points, code, loops: [("rj_ps", 1.0)])
+    monkeypatch.setattr(model_bench.spread, "run_spread", lambda folder, parameters: {"spread_depth_pct": 0.5})
     setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     figures = model_bench.run(setup)
     names = [name for name, _ in figures]
@@ -361,6 +363,8 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     assert names.count("ripple_jitter_pp_ps") == 1
     assert len([name for name in names if name.startswith("ripple_") and name.endswith("khz_pp_ps")]) == 24
     assert values["icp_trim"] == 6 and values["lock_band"] == 7
+    assert values["rj_ps"] == 1.0 and values["spread_depth_pct"] == 0.5
+    assert (tmp_path / model_bench.MODEL_PARAMETERS).is_file()
     assert values["bandwidth_0p80_mhz"] == pytest.approx(1.62, abs=0.01)
     assert values["ripple_cml_pp_ps"] == pytest.approx(0.2)
     assert values["ripple_with_cml_pp_ps"] == pytest.approx(values["ripple_jitter_pp_ps"] + 0.2)
