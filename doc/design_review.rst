@@ -30,8 +30,11 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
        bias moves the window centre and a part calibrated cold loses its lock point when hot.
      - high
      - ``sigtide_vbias`` sets the gate bias to vcal_mid plus the threshold of a deep n-well replica.
-     - Oscillator rows at ss_hot and ff_cold and a model case calibrated at -40 C and run at 125 C
-       (pending ``dr2_temperature_drift``).
+     - Oscillator rows at ss_hot and ff_cold. The logic bench's case ``cold_then_hot`` and the model
+       bench's ``dr2_vctrl_low_v`` and ``dr2_vctrl_high_v`` calibrate the model at -40 C and run it at
+       125 C with the spread on. Both are built and fail: the oscillator's 40 MHz of drift at fixed
+       vctrl takes vctrl to 1.71 to 1.89 V (note on the cold-then-hot run, row ``logic_bench``
+       pending).
    * - DR3
      - A gate bias taken from vreg pushes at about Kvco, and even 30 MHz/V of pushing with 26 dB of PSRR
        gives 3.8 to 5.1 ps peak-to-peak at the worst ripple frequency.
@@ -47,15 +50,18 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - medium
      - Bandwidth lowered to 1.63 MHz, loop gain held within 20% by the Kvco measurement and the 4-bit
        pump trim, pump mismatch held to 2%.
-     - budget.py per corner and its MASH term against a 24-bit MASH spectrum (pending
-       ``dr4_jitter_budget``).
+     - model/budget.py prints every term at every corner in the model bench (row ``random_jitter``,
+       pending), and tests/test_budget.py checks its MASH term against the divided-edge error of a
+       24-bit MASH 1-1-1 sequence at 0.93 through the same loop (within 1%, test allows 15%).
    * - DR5
      - One count of the 256-cycle band search is 10.9 MHz, so the chosen band can leave the spread's far
        end outside the pump compliance range without tripping cal_fail.
      - medium
      - Best band and both neighbours compared over 2048 cycles, a band accepted only if both spread ends
        plus the drift margin fit its measured range.
-     - Logic bench cases with the target between two bands (pending ``dr5_band_placement``).
+     - Logic bench cases ``midway_tt``, ``midway_ss_hot`` and ``midway_ff_cold`` put the spread centre
+       midway between two bands' 0.80 V frequencies at each corner's fit and hold vctrl inside 0.40 to
+       1.20 V over a whole triangle (all three pass).
    * - DR6
      - Tail currents from the beta multiplier move 2.1 to 8.2 mA, so the tank becomes current-limited and
        the CML swing spans 305 to 558 mV.
@@ -75,8 +81,9 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - medium
      - Divider control resets to ratio 28 with the modulator off, every wait has a ref_clk time-out, a zero
        count is a failure.
-     - The reset value is checked by the Icarus test of ``sigtide_divctl``. The dead-oscillator logic case
-       is not built yet (pending ``dr8_dead_oscillator``).
+     - The reset value is checked by the Icarus test of ``sigtide_divctl``. The logic bench's
+       ``dead_oscillator`` case ends in cal_fail with cause 1 within 984 reference cycles, and
+       ``no_band`` in cal_fail with cause 3 (both pass).
    * - DR9
      - The loop bench redoes its block measurements before a 25-minute transistor run and meets the 30
        minute default time-out.
@@ -231,8 +238,10 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - medium
      - The pump is trimmed for the gain where the spread sits, or the trim target is lowered to centre
        the expected gain range.
-     - Not built: the model bench trims for the taps' average, as the first rule does (pending
-       ``dr23_trim_at_lock``).
+     - The sequencer trims for the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds
+       the spread centre, and the model bench uses the same rule. It prints bandwidth, phase margin and
+       the MASH term at both ends of the spread in the lock band (``bandwidth_spread_top_mhz``,
+       ``rj_mash_spread_top_ps`` and the bottom's).
    * - DR24
      - The plan's CPU table summed to 183 core-minutes before the drawn blocks, and a 1 ns phase error
        needs about 1.9 us of loop.

@@ -607,7 +607,7 @@ def model_step(setup, points, vctrl_v, waves):
     pump = model_bench.measure_pump(setup, TRIM_CODE)
     levels = sorted(pump)
     icp = float(np.interp(vctrl_v, levels, [pump[level][0] for level in levels]))
-    r, c1, c2, _ = model_bench.measure_node(setup, vctrl_v)
+    r, c1, c2, node_error = model_bench.measure_node(setup, vctrl_v)
     measured = {"cp_current_factor": icp / (135e-6 * (0.70 + 0.05 * TRIM_CODE)),
                 "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2}
     parameters = setup.folder / "step_parameters.txt"
@@ -624,6 +624,7 @@ def model_step(setup, points, vctrl_v, waves):
         "step_node_r_kohm": r / 1e3,
         "step_node_c1_pf": c1 * 1e12,
         "step_node_c2_pf": c2 * 1e12,
+        "step_node_fit_error_pct": node_error * 100,
     }
 
 

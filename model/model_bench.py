@@ -44,6 +44,9 @@ PUMP_STEP_S = 20e-12
 # at every corner and three times the highest unity gain.
 FILTER_SWEEP = "dec 20 10k 5meg"
 FILTER_FIT_ERROR = 0.01      # largest relative error of the fitted impedance
+# Without the varactors the resistor's own spread capacitance shows, 1.0% off at ss_hot. The node
+# feeds only the step comparison, whose row allows 20%.
+NODE_FIT_ERROR = 0.02
 SHUNT_OHM = 1e11             # 100 Gohm from every node to ground lets the operating point converge at ff_cold
 
 # SUPPLY RIPPLE
@@ -189,7 +192,7 @@ wrdata {table_file} z_real z_imag
 """
 
 
-def fit_filter(f_hz, impedance):
+def fit_filter(f_hz, impedance, tolerance=FILTER_FIT_ERROR):
     # Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 is linear in a = R C1, b = C1 + C2 and c = R C1 C2.
     # Each equation is divided by |Y|, so every frequency counts by its relative error.
     f_hz = np.asarray(f_hz, dtype=float)
@@ -214,7 +217,7 @@ def fit_filter(f_hz, impedance):
 
     model = loop.Loop(1.0, 1.0, r, c1, c2).filter_impedance(f_hz)
     error = float(np.max(np.abs(model / impedance - 1)))
-    if error > FILTER_FIT_ERROR:
+    if error > tolerance:
         raise BenchError(f"the fitted filter is {100 * error:.2g}% off the simulated impedance")
     return r, c1, c2, error
 
@@ -224,7 +227,7 @@ def measure_node(setup, vctrl_v):
     name = "node.txt"
     (path,) = simulate(setup, "node", filter_deck(setup, vctrl_v, name, 0, oscillator=False), [name])
     table = read_table(path, "frequency", ["z_real", "z_imag"])
-    return fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
+    return fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"], NODE_FIT_ERROR)
 
 
 def measure_filter(setup, band):

@@ -399,3 +399,12 @@ def test_spread_end_outside_the_band_fails():
 def test_tap_frequencies_read_the_three_taps():
     low, mid, high = model_bench.tap_frequencies(linear_band(model_bench.kvco_volts()))
     assert (low, mid, high) == pytest.approx((2.773e9, 2.793e9, 2.813e9))
+
+
+def test_fit_filter_takes_its_tolerance():
+    f = np.logspace(4, 6.7, 40)
+    exact = loop.Loop(1.0, 1.0, 27e3, 18e-12, 1.7e-12).filter_impedance(f)
+    bent = exact * (1 + 0.015 * np.sin(np.linspace(0, 3, f.size)))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_filter(f, bent)
+    assert model_bench.fit_filter(f, bent, tolerance=0.05)[0] == pytest.approx(27e3, rel=0.05)
