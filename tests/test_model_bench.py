@@ -404,7 +404,7 @@ def test_tap_frequencies_read_the_three_taps():
 def test_fit_filter_takes_its_tolerance():
     f = np.logspace(4, 6.7, 40)
     exact = loop.Loop(1.0, 1.0, 27e3, 18e-12, 1.7e-12).filter_impedance(f)
-    bent = exact * (1 + 0.015 * np.sin(np.linspace(0, 3, f.size)))
+    bent = exact * (1 + 0.03 * np.sin(np.linspace(0, 3, f.size)))   # 1.7% off after the fit
     with pytest.raises(model_bench.BenchError):
         model_bench.fit_filter(f, bent)
-    assert model_bench.fit_filter(f, bent, tolerance=0.05)[0] == pytest.approx(27e3, rel=0.05)
+    assert model_bench.fit_filter(f, bent, tolerance=model_bench.NODE_FIT_ERROR)[0] == pytest.approx(27e3, rel=0.05)
