@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 REF_PERIOD_S = 10e-9
 TRIANGLE_CYCLES = 3200          # reference cycles of one triangle in lock
 TRIANGLES = 2                   # whole triangles measured
+LOWPASS_MULTIPLE = 60           # corner of the informative low-pass, in modulation rates
 
 MODEL_FILES = ["sigtide_model.sv", "sigtide_model_oscillator.sv", "sigtide_model_mmd.sv",
                "sigtide_model_pfd_cp.sv", "sigtide_model_filter.sv", "sigtide_model_supply.sv"]
@@ -133,11 +134,36 @@ def fit_triangle(times_s, frequencies, period_s):
     return top, depth, start, period_s
 
 
+def lowpass(values, corner_hz, sample_hz):
+    """Second-order Butterworth low-pass by the bilinear transform.
+
+    It starts settled on the mean of the first 32 samples, so that neither an offset nor the
+    noise of the first sample sets off a transient.
+    """
+    values = np.asarray(values, dtype=float)
+    if not (values.ndim == 1 and values.size > 0 and 0 < corner_hz < sample_hz / 2):
+        raise SpreadError(f"low-pass at {corner_hz:g} Hz of {values.size} samples at {sample_hz:g} Hz")
+    k = math.tan(math.pi * corner_hz / sample_hz)
+    norm = 1 / (1 + math.sqrt(2) * k + k * k)
+    b0 = k * k * norm
+    a1 = 2 * (k * k - 1) * norm
+    a2 = (1 - math.sqrt(2) * k + k * k) * norm
+    out = np.empty_like(values)
+    x1 = x2 = y1 = y2 = float(np.mean(values[:32]))
+    for index, x in enumerate(values):
+        y = b0 * (x + 2 * x1 + x2) - a1 * y1 - a2 * y2
+        x2, x1, y2, y1 = x1, x, y1, y
+        out[index] = y
+    return out
+
+
 def measure(times_s, frequencies, period_s=TRIANGLE_CYCLES * REF_PERIOD_S):
     """Depth relative to the top and the worst error against the fitted triangle, both in %.
 
-    The error is also given averaged over 32 reference cycles (one lock window), which leaves the
-    triangle's own error without most of the modulator's noise.
+    The error is also given averaged over 32 reference cycles (one lock window), and after a
+    second-order low-pass at 60 times the modulation rate. Both leave the triangle's own error
+    without most of the modulator's noise and are printed for information only. The low-pass acts
+    on the error, so the lag it would give the triangle itself is not counted.
     """
     top, depth, start, period_s = fit_triangle(times_s, frequencies, period_s)
     if not depth > 0:
@@ -145,9 +171,12 @@ def measure(times_s, frequencies, period_s=TRIANGLE_CYCLES * REF_PERIOD_S):
     ideal = top + depth * triangle_shape(np.asarray(times_s), start, period_s)
     error = np.asarray(frequencies) - ideal
     smoothed = np.convolve(error, np.ones(32) / 32, "valid")
+    sample_hz = 1 / float(np.median(np.diff(times_s)))
+    filtered = lowpass(error, LOWPASS_MULTIPLE / period_s, sample_hz)
     return {"spread_depth_pct": 100.0 * depth / top,
             "spread_tracking_pct": 100.0 * np.max(np.abs(error)) / depth,
             "spread_tracking_32_cycles_pct": 100.0 * np.max(np.abs(smoothed)) / depth,
+            "spread_tracking_lowpass_pct": 100.0 * np.max(np.abs(filtered)) / depth,
             "spread_top_hz": top,
             "spread_period_us": period_s * 1e6}
 

@@ -65,6 +65,53 @@ def test_smoothed_tracking_of_a_lag():
     assert figures["spread_tracking_32_cycles_pct"] == pytest.approx(5.0, abs=0.4)
 
 
+# LOW-PASS FIGURE
+
+def test_lowpass_keeps_a_slow_tone():
+    times = samples()
+    frequencies = triangle(times, 14e6) + 0.7e6 * np.sin(2 * np.pi * 100e3 * times)
+    figures = spread.measure(times, frequencies)
+    assert figures["spread_tracking_pct"] == pytest.approx(5.0, abs=1.5)
+    assert figures["spread_tracking_lowpass_pct"] == pytest.approx(figures["spread_tracking_pct"], rel=0.06)
+
+
+def test_lowpass_halves_power_at_its_corner():
+    # 60 modulation rates of a 32 us triangle is 1.875 MHz, where a Butterworth gives 1 / sqrt(2)
+    times = samples()
+    frequencies = triangle(times, 14e6) + 1.4e6 * np.sin(2 * np.pi * 1.875e6 * times)
+    figures = spread.measure(times, frequencies)
+    assert figures["spread_tracking_pct"] == pytest.approx(10.0, abs=0.3)
+    assert figures["spread_tracking_lowpass_pct"] == pytest.approx(10.0 / np.sqrt(2), abs=0.4)
+
+
+def test_lowpass_removes_cycle_to_cycle_noise():
+    times = samples()
+    # Brought in over 5 us, so that the filter's response to the first samples stays small
+    ramp = np.minimum(np.arange(times.size) / 500, 1.0)
+    frequencies = triangle(times, 14e6) + 2.8e6 * ramp * (-1.0) ** np.arange(times.size)
+    figures = spread.measure(times, frequencies)
+    assert figures["spread_tracking_pct"] == pytest.approx(20.0, abs=0.5)
+    assert figures["spread_tracking_lowpass_pct"] < 0.2
+
+
+@pytest.mark.parametrize("order", [(0.7e6, -1.4e6), (-1.4e6, 0.7e6)])
+def test_lowpass_takes_the_worst_of_either_sign(order):
+    # Steps of 4 us settle through the filter, which overshoots a step by about 4%
+    times = samples()
+    frequencies = triangle(times, 14e6)
+    frequencies[1000:1400] += order[0]
+    frequencies[4000:4400] += order[1]
+    figures = spread.measure(times, frequencies)
+    assert figures["spread_tracking_pct"] == pytest.approx(10.0, abs=1.5)
+    assert figures["spread_tracking_lowpass_pct"] == pytest.approx(figures["spread_tracking_pct"], rel=0.06)
+
+
+@pytest.mark.parametrize("corner_hz, values", [(0.0, [1.0, 2.0]), (60e6, [1.0, 2.0]), (1e6, [])])
+def test_lowpass_refuses_a_bad_corner_or_no_samples(corner_hz, values):
+    with pytest.raises(spread.SpreadError):
+        spread.lowpass(values, corner_hz, 100e6)
+
+
 # PHASE TO FREQUENCY
 
 def test_frequency_from_phase():
