@@ -41,7 +41,7 @@ A modulator step moves the divided edge by up to about two oscillator periods (0
 
 With the unity gain held, Icp Kvco R is fixed, so the kick goes as 1 / (R C2), that is as the pole frequency times (C1 + C2) / C1. The error can only fall by moving the pole down, and the phase margin limits that. Kvco spans 1.85 to 1 over the lock band, so the unity gain does too, and the pole must stay above about 1.2 times the highest unity gain for 50 deg. A zero far below the lowest unity gain (large C1) buys the rest of the margin.
 
-A grid over the pump scale (0.25 to 8), R (3 to 120 kohm), C1 (4 to 400 pF) and C2 (0 to 12.8 pF of MIM), with model/loop.py's equations at the seven tt points, found no design with every bandwidth from 1.2 to 3.2 MHz and every margin of at least 50 deg whose kick is under 0.41 of the filter as built. Every design near that bound has C1 of 60 pF or more. So a second-order passive filter can cut the per-cycle error to about 0.4 times, which is 6 to 8% at tt and ff_cold when C2 carries the node's 0.87 pF, and 13 to 19% when it does not.
+A grid over the pump scale (0.25 to 8), R (3 to 120 kohm), C1 (4 to 400 pF) and C2 (0 to 12.8 pF of MIM), with model/loop.py's equations at the seven tt points (a scratch script, not in the tree), found no design with every bandwidth from 1.2 to 3.2 MHz and every margin of at least 50 deg whose kick is under 0.41 of the filter as built. Every design near that bound has C1 of 60 pF or more. So a second-order passive filter can cut the per-cycle error to about 0.4 times, which is 6 to 8% at tt and ff_cold when C2 carries the node's 0.87 pF, and 13 to 19% when it does not.
 
 ## Result and open points
 
