@@ -18,20 +18,21 @@ INDUCTANCE_H = 2e-9           # differential coil
 VARACTOR_RATIO = 2.3
 CURVE_HEADER = re.compile(r"^#.*drift -40 to 125 C (\S+) Hz\s*$")
 
-# NOMINAL LOOP PARAMETERS AT EACH CORNER
+# LOOP PARAMETERS AT EACH CORNER
 # Pump factor, mismatch, LDO rejection (1 MHz, 3 mA) and pushing are the block testbench figures of the
-# schematic at that corner. R and C are the nominal 27 kohm, 18 pF and 0.8 pF scaled by the kit's
-# nominal spread of res_high_po and cap_mim_m3_1 at that corner, not by a measurement.
+# schematic at that corner. R, C1 and C2 are the control node as the model bench fits it at 0.80 V in
+# the lock band, with the varactors, well, pump and wiring on it (signoff sim signoff/sigtide.toml
+# model --corner C --out build/signoff/m_C, on commit eadf6ff), so C2 holds about 0.9 pF besides the
+# MIM part.
 CORNERS = {
     "tt":      {"temperature_c": 27.0,  "avdd_v": 1.80, "icp_ua": 135.3, "mismatch": 0.0123, "rejection_db": 33.7,
-                "pushing_mhz_per_v": -137.0, "r_scale": 1.00, "c_scale": 1.00},
+                "pushing_mhz_per_v": -137.0, "r_kohm": 27.09, "c1_pf": 18.15, "c2_pf": 1.666},
     "ss_hot":  {"temperature_c": 125.0, "avdd_v": 1.71, "icp_ua": 114.0, "mismatch": 0.0235, "rejection_db": 29.1,
-                "pushing_mhz_per_v": -120.0, "r_scale": 1.14, "c_scale": 1.11},
+                "pushing_mhz_per_v": -120.0, "r_kohm": 32.46, "c1_pf": 20.34, "c2_pf": 1.770},
     "ff_cold": {"temperature_c": -40.0, "avdd_v": 1.89, "icp_ua": 160.5, "mismatch": 0.0147, "rejection_db": 35.8,
-                "pushing_mhz_per_v": -151.0, "r_scale": 0.86, "c_scale": 0.89},
+                "pushing_mhz_per_v": -151.0, "r_kohm": 22.62, "c1_pf": 16.07, "c2_pf": 1.574},
 }
 TRIM_6_FACTOR = 0.70 + 0.05 * 6
-FILTER = {"r_ohm": 27e3, "c1_f": 18e-12, "c2_f": 0.8e-12}
 FIXED = {
     "pfd_reset_delay_s": 200e-12,
     "cal_tap_0_v": 0.55,
@@ -251,9 +252,9 @@ def parameter_lines(oscillator, drift_hz, corner):
         "osc_pushing_hz_per_v": loop["pushing_mhz_per_v"] * 1e6,
         "cp_current_factor": loop["icp_ua"] * 1e-6 / (135e-6 * TRIM_6_FACTOR),
         "cp_mismatch": loop["mismatch"],
-        "filter_r_ohm": FILTER["r_ohm"] * loop["r_scale"],
-        "filter_c1_f": FILTER["c1_f"] * loop["c_scale"],
-        "filter_c2_f": FILTER["c2_f"] * loop["c_scale"],
+        "filter_r_ohm": loop["r_kohm"] * 1e3,
+        "filter_c1_f": loop["c1_pf"] * 1e-12,
+        "filter_c2_f": loop["c2_pf"] * 1e-12,
         "avdd_v": loop["avdd_v"],
         "ldo_rejection_db": loop["rejection_db"],
     } | FIXED
@@ -268,7 +269,7 @@ def write_parameters(path, oscillator, worst_mhz, drift_hz, corner, command, sou
         f"# Corner {corner}; worst fit error {worst_mhz.max():.3f} MHz (band {int(worst_mhz.argmax())}).",
         "# Oscillator terms are fitted to the oscillator bench's curves (schematic). Pump factor, mismatch,",
         "# LDO rejection and pushing are the schematic block testbench figures at this corner, and R, C1",
-        "# and C2 the nominal filter scaled by the kit's nominal resistor and capacitor spread.",
+        "# and C2 the control node as the model bench fits it (schematic, see CORNERS in the script).",
     ]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(header + parameter_lines(oscillator, drift_hz, corner)) + "\n")

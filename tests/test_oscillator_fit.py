@@ -65,7 +65,7 @@ def test_synthetic_curves_come_back(tmp_path):
         assert got.centre_v == pytest.approx(expected.centre_v, abs=1e-4)
 
 
-def test_parameter_file_is_complete_and_scaled(tmp_path):
+def test_parameter_file_is_complete_with_the_corner_node(tmp_path):
     truth = synthetic()
     path = tmp_path / "ss_hot.txt"
     fit.write_parameters(path, truth, np.full(fit.BANDS, 0.1), -41.25e6, "ss_hot", "command", "run")
@@ -78,9 +78,9 @@ def test_parameter_file_is_complete_and_scaled(tmp_path):
                 if line and not line.startswith("#")}
     assert set(values) == required
     assert values["osc_drift_hz_per_c"] == pytest.approx(-41.25e6 / 165)
-    assert values["filter_r_ohm"] == pytest.approx(27e3 * 1.14)
-    assert values["filter_c1_f"] == pytest.approx(18e-12 * 1.11)
-    assert values["filter_c2_f"] == pytest.approx(0.8e-12 * 1.11)
+    assert values["filter_r_ohm"] == pytest.approx(32.46e3)
+    assert values["filter_c1_f"] == pytest.approx(20.34e-12)
+    assert values["filter_c2_f"] == pytest.approx(1.770e-12)
     assert values["cp_current_factor"] == pytest.approx(114.0 / 135.0)
     assert values["osc_temperature_c"] == 125
 
