@@ -1,7 +1,5 @@
 import math
-import os
 import resource
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -300,25 +298,7 @@ def includes(setup, parents=()):
 
 
 def simulate(setup, name, deck, outputs):
-    deck_path = setup.folder / f"{name}.sp"
-    log_path = setup.folder / f"{name}.log"
-    for output in outputs:
-        (setup.folder / output).unlink(missing_ok=True)
-    deck_path.write_text(deck)
-    environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    try:
-        with log_path.open("w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment, timeout=RUN_TIMEOUT_S,
-                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    except subprocess.TimeoutExpired:
-        raise BudgetError(f"{deck_path} ran over {RUN_TIMEOUT_S} s, see {log_path}") from None
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BudgetError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
-    if found := characterize.LOG_ERROR.search(text):
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-        raise BudgetError(f"ngspice reported {line!r}, see {log_path}")
-    return text
+    return characterize.run_ngspice(setup.folder, name, deck, outputs, RUN_TIMEOUT_S, BudgetError)
 
 
 def read_columns(path, names, scale="frequency"):

@@ -393,24 +393,33 @@ def leaf_netlist(circuits, config=ROOT / "signoff" / "sigtide.toml"):
 
 # SIMULATION
 
-def simulate(setup, name, deck, wave_file, vectors):
-    deck_path = setup.folder / f"{name}.sp"
-    log_path = setup.folder / f"{name}.log"
-    wave_path = setup.folder / wave_file
-    wave_path.unlink(missing_ok=True)
+def run_ngspice(folder, name, deck, outputs=(), timeout_s=None, error=BenchError):
+    # One batch run in folder with the project's .spiceinit and one thread; returns the log's text.
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     deck_path.write_text(deck)
 
     environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    with log_path.open("w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        with log_path.open("w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment, timeout=timeout_s,
+                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    except subprocess.TimeoutExpired:
+        raise error(f"{deck_path} ran over {timeout_s} s, see {log_path}") from None
     text = log_path.read_text(errors="replace")
     if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
+        raise error(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
     if found := LOG_ERROR.search(text):
         line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-        raise BenchError(f"ngspice reported {line!r}, see {log_path}")
-    return rename(measure.read_waves(wave_path, list(vectors.values())), vectors)
+        raise error(f"ngspice reported {line!r}, see {log_path}")
+    return text
+
+
+def simulate(setup, name, deck, wave_file, vectors):
+    run_ngspice(setup.folder, name, deck, [wave_file])
+    return rename(measure.read_waves(setup.folder / wave_file, list(vectors.values())), vectors)
 
 
 def rename(waves, vectors):

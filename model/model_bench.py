@@ -2,7 +2,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -83,25 +82,7 @@ def includes(setup, parents=False):
 # SIMULATION
 
 def simulate(setup, name, deck, outputs):
-    deck_path = setup.folder / f"{name}.sp"
-    log_path = setup.folder / f"{name}.log"
-    for output in outputs:
-        (setup.folder / output).unlink(missing_ok=True)
-    deck_path.write_text(deck)
-
-    environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    try:
-        with log_path.open("w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment, timeout=RUN_TIMEOUT_S,
-                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck_path} ran over {RUN_TIMEOUT_S} s, see {log_path}") from None
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
-    if found := LOG_ERROR.search(text):
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-        raise BenchError(f"ngspice reported {line!r}, see {log_path}")
+    characterize.run_ngspice(setup.folder, name, deck, outputs, RUN_TIMEOUT_S)
     return [setup.folder / output for output in outputs]
 
 

@@ -4,7 +4,6 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -351,25 +350,7 @@ def simulate(setup, name, deck, outputs):
     folder = run_folder(setup, name)
     folder.mkdir(parents=True, exist_ok=True)
     run = characterize.Setup(setup.corner, folder, setup.header, setup.netlist, setup.vdd)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    try:
-        with log_path.open("w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment, timeout=RUN_TIMEOUT_S,
-                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    except subprocess.TimeoutExpired:
-        raise SupplyError(f"{deck_path} ran over {RUN_TIMEOUT_S} s, see {log_path}") from None
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SupplyError(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
-    if found := characterize.LOG_ERROR.search(text):
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-        raise SupplyError(f"ngspice reported {line!r}, see {log_path}")
-    return run, text
+    return run, characterize.run_ngspice(folder, name, deck, outputs, RUN_TIMEOUT_S, SupplyError)
 
 
 # MEASUREMENT
