@@ -97,23 +97,25 @@ def shifted_parameters(source, target, extra_f):
     return target
 
 
-def build(out, model_dir):
+def build(out, model_dir, top="logic_tb", error=BenchError):
+    # The model, the logic and one testbench of benches/logic, which include model_bus.svh from there
+    benches = ROOT / "benches" / "logic"
     sources = [Path(model_dir) / name for name in MODEL_FILES]
     sources += [ROOT / "rtl" / name for name in LOGIC_FILES]
-    sources.append(ROOT / "benches" / "logic" / "logic_tb.sv")
+    sources.append(benches / f"{top}.sv")
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
-        raise BenchError("missing sources: " + " ".join(missing))
+        raise error("missing sources: " + " ".join(missing))
     iverilog = shutil.which("iverilog")
     if not iverilog:
-        raise BenchError("iverilog not found")
-    image = out / "logic_tb.vvp"
-    result = subprocess.run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_tb",
+        raise error("iverilog not found")
+    image = Path(out) / f"{top}.vvp"
+    result = subprocess.run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-I", str(benches), "-s", top,
                              "-o", str(image), *map(str, sources)],
                             capture_output=True, text=True)
-    (out / "build.log").write_text(result.stdout + result.stderr)
+    (Path(out) / f"build_{top}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not image.is_file():
-        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+        raise error("iverilog failed:\n" + result.stdout + result.stderr)
     return image
 
 

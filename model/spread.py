@@ -10,17 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+import logic_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 REF_PERIOD_S = 10e-9
 TRIANGLE_CYCLES = 3200          # reference cycles of one triangle in lock
 TRIANGLES = 2                   # whole triangles measured
 LOWPASS_MULTIPLE = 60           # corner of the informative low-pass, in modulation rates
-
-MODEL_FILES = ["sigtide_model.sv", "sigtide_model_oscillator.sv", "sigtide_model_mmd.sv",
-               "sigtide_model_pfd_cp.sv", "sigtide_model_filter.sv", "sigtide_model_supply.sv"]
-LOGIC_FILES = ["sigtide_mash.sv", "sigtide_profile.sv", "sigtide_divctl.sv", "sigtide_sync.sv",
-               "sigtide_lock_detect.sv", "sigtide_registers.sv", "sigtide_sequencer.sv",
-               "sigtide_logic.sv"]
 
 
 class SpreadError(Exception):
@@ -183,19 +179,7 @@ def measure(times_s, frequencies, period_s=TRIANGLE_CYCLES * REF_PERIOD_S):
 
 # MODEL RUNS
 def build(folder, model_dir):
-    sources = [Path(model_dir) / name for name in MODEL_FILES]
-    sources += [ROOT / "rtl" / name for name in LOGIC_FILES]
-    sources.append(ROOT / "benches" / "logic" / "spread_tb.sv")
-    missing = [str(path) for path in sources if not path.is_file()]
-    if missing:
-        raise SpreadError("missing sources: " + " ".join(missing))
-    image = folder / "spread_tb.vvp"
-    result = subprocess.run([shutil.which("iverilog") or "iverilog", "-g2012", "-Wall", "-Wno-timescale",
-                             "-s", "spread_tb", "-o", str(image), *map(str, sources)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SpreadError("iverilog failed:\n" + result.stdout + result.stderr)
-    return image
+    return logic_bench.build(folder, model_dir, "spread_tb", SpreadError)
 
 
 def simulate(image, folder, parameters, mode, record):

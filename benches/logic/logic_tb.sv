@@ -42,29 +42,7 @@ module logic_tb;
     localparam int DEAD_FAIL_CYCLES = 600;    // past both bias waits and the settle wait
     localparam int TRIANGLE_DIVIDED = 2 * RAMP_STEPS;
 
-    logic        ref_clk = 1'b0, rst_n;
-    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [5:0]  paddr = '0;
-    logic [31:0] pwdata = '0, prdata;
-    logic        pready, lock, lol;
-    real         temperature_c;
-
-    sigtide_model dut (
-        .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
-        .psel          (psel),
-        .penable       (penable),
-        .pwrite        (pwrite),
-        .paddr         (paddr),
-        .pwdata        (pwdata),
-        .prdata        (prdata),
-        .pready        (pready),
-        .lock          (lock),
-        .lol           (lol),
-        .temperature_c (temperature_c)
-    );
-
-    always #5000 ref_clk = !ref_clk;
+    `include "model_bus.svh"
 
     // CHECKS
     string case_name;
@@ -82,36 +60,6 @@ module logic_tb;
         $finish;
     endtask
 
-    // APB
-    task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
-        @(posedge ref_clk);
-        psel   <= 1'b1;
-        pwrite <= 1'b1;
-        paddr  <= address;
-        pwdata <= data;
-        @(posedge ref_clk);
-        penable <= 1'b1;
-        @(posedge ref_clk);
-        psel    <= 1'b0;
-        penable <= 1'b0;
-        pwrite  <= 1'b0;
-    endtask
-
-    bit access_ready;
-
-    task automatic apb_read(input logic [5:0] address, output logic [31:0] data);
-        @(posedge ref_clk);
-        psel   <= 1'b1;
-        pwrite <= 1'b0;
-        paddr  <= address;
-        @(posedge ref_clk);
-        penable <= 1'b1;
-        @(posedge ref_clk);
-        access_ready = pready;
-        data = prdata;
-        psel    <= 1'b0;
-        penable <= 1'b0;
-    endtask
 
     // CYCLE COUNTS
     int cycle = 0;
