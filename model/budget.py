@@ -302,29 +302,7 @@ def simulate(setup, name, deck, outputs):
 
 
 def read_columns(path, names, scale="frequency"):
-    """wrdata table with a single scale column; every value finite and the scale rising."""
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    expected = [scale, *(name.lower() for name in names)]
-    if not lines or lines[0].lower().split() != expected:
-        raise BudgetError(f"{path}: header {lines[0].strip() if lines else ''!r}, expected {' '.join(expected)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise BudgetError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != len(expected) or not all(map(math.isfinite, values)):
-            raise BudgetError(f"{path}:{number}: expected {len(expected)} finite values, read {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BudgetError(f"{path}: {len(rows)} data rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BudgetError(f"{path}: {scale} does not rise")
-    return {name: data[:, column] for column, name in enumerate([scale, *names])}
+    return characterize.read_table(path, scale, names, BudgetError)
 
 
 def read_spectrum(path):

@@ -417,6 +417,33 @@ def run_ngspice(folder, name, deck, outputs=(), timeout_s=None, error=BenchError
     return text
 
 
+def read_table(path, scale, names, error=BenchError):
+    # wrdata with a single scale column: the scale's name, then one column a vector, every value
+    # finite and the scale rising
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    expected = [scale, *(name.lower() for name in names)]
+    if not lines or lines[0].lower().split() != expected:
+        raise error(f"{path}: header {lines[0].strip() if lines else ''!r}, expected {' '.join(expected)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != len(expected) or not all(map(math.isfinite, values)):
+            raise error(f"{path}:{number}: expected {len(expected)} finite values, read {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise error(f"{path}: {len(rows)} data rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise error(f"{path}: {scale} does not rise")
+    return {name: data[:, column] for column, name in enumerate([scale, *names])}
+
+
 def simulate(setup, name, deck, wave_file, vectors):
     run_ngspice(setup.folder, name, deck, [wave_file])
     return rename(measure.read_waves(setup.folder / wave_file, list(vectors.values())), vectors)

@@ -87,29 +87,7 @@ def simulate(setup, name, deck, outputs):
 
 
 def read_table(path, scale, names):
-    # wrdata with a single scale column: the scale's name, then one column a vector
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    expected = [scale, *names]
-    if not lines or lines[0].lower().split() != expected:
-        raise BenchError(f"{path}: header {lines[0].strip() if lines else ''!r}, expected {' '.join(expected)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != len(expected) or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}:{number}: expected {len(expected)} finite values, read {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: {scale} does not increase")
-    return {name: data[:, column] for column, name in enumerate(expected)}
+    return characterize.read_table(path, scale, names)
 
 
 # FILTER

@@ -57,7 +57,7 @@ def test_missing_filter_table(tmp_path):
     (lambda lines: lines[:5] + [lines[5].replace("e+04", "x+04", 1)] + lines[6:], "not a number"),
     (lambda lines: lines[:5] + [lines[5].rsplit(None, 1)[0]] + lines[6:], "expected 3"),
     (lambda lines: lines[:5] + [" ".join(lines[5].split()[:2] + ["nan"])] + lines[6:], "expected 3"),
-    (lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:], "does not increase"),
+    (lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:], "does not rise"),
     (lambda lines: [lines[0].replace("z_imag", "z_im")] + lines[1:], "header"),
     (lambda lines: lines[:2], "1 data rows"),
     (lambda lines: [], "header"),
