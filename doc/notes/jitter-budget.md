@@ -58,3 +58,24 @@ The regulator term alone misses the row. vreg carries about 230 nV/rtHz at 1 MHz
 - a smaller pushing from vreg, which the oscillator's swing work already aims at (note on how the oscillator swing is held).
 
 With both, the regulator term scales to about 0.2 ps. The modulator then sets the worst point instead. The loop was widened to 1.5 times the first gain for the band-end gain sag (note on the loop bandwidth), so at the band centre it runs at 2.5 MHz, above the 1.97 MHz that the architecture's budget allowed, and the modulator gives 2.28 ps there at ff_cold on its own. The row needs the centre bandwidth back under about 2 MHz as well, for instance by trimming the pump for the gain at the lock point rather than at the taps' average.
+
+## Attempts
+
+A low-pass on vref at the LDO's input pair (1.7 Mohm of res_high_po and 9.8 pF of MIM, about 9.5 kHz at tt) with a start-up bypass was tried in commit c860673 and reverted in the next. It took the regulator term out of the way at tt and ss_hot, but at ff_cold the bypass's slow ramp node stopped the oscillator decks from finding their operating point (note on the LDO reference filter). The LDO is as it was before.
+
+The figures below are from `signoff sim signoff/sigtide.toml model` on the commit before the attempt (run folders dev_ldo_base_model_tt, dev_ldo_base_model_ss_hot and dev_ldo_base_model_ff_cold, run in a copy of the tree at that commit) and on commit c860673 (dev_ldo_model_tt and dev_ldo_model_ss_hot). The ff_cold run with the filter was stopped in its Kvco decks and gave no figures. Terms are at the worst operating point, which moved to the widest loop (vctrl 0.80 V) with the filter.
+
+| figure | tt before | tt filter | ss_hot before | ss_hot filter | ff_cold before |
+|---|---|---|---|---|---|
+| mash, ps | 1.09 | 1.81 | 0.87 | 1.60 | 1.56 |
+| folding, ps | 0.40 | 0.50 | 0.39 | 0.51 | 0.44 |
+| pump, ps | 0.74 | 0.90 | 0.75 | 0.96 | 0.67 |
+| oscillator, ps | 0.53 | 0.30 | 0.44 | 0.24 | 0.58 |
+| ldo, ps | 3.76 | 0.41 | 4.02 | 0.46 | 3.97 |
+| reference, ps | 0.11 | 0.14 | 0.19 | 0.25 | 0.08 |
+| rj_ps (limit 2.0) | **4.04** | **2.15** | **4.23** | **2.02** | **4.38** |
+| bandwidth at the worst point, MHz | 1.36 | 2.39 | 1.38 | 2.53 | 1.56 |
+| regulator through pushing at 1 MHz, dBc/Hz | -93.7 | -107.7 | -94.1 | -106.7 | -90.9 |
+| ripple_jitter, ps (limit 4) | **5.75** | 3.20 | **6.91** | **5.99** | **4.93** |
+
+Bandwidth and phase margin did not move (tt 1.36 to 2.39 MHz and 54.6 deg, ss_hot 1.39 to 2.53 MHz and 54.1 deg, both runs). The vreg noise at 1 MHz at ss_hot fell from 230 to 54 nV/rtHz, and from 1490 to 137 nV/rtHz at 100 kHz (the regulator deck of the budget run by hand with the vbias load). With the filter the modulator sets the row, as predicted above, and the row is missed by 0.15 ps at tt and 0.02 ps at ss_hot. The filter also removes the supply ripple that vref carries, so supply_worst at ss_hot fell from 2.78 to 2.21 MHz/V (dev_ldo_base_supply_ss_hot, dev_ldo_supply_ss_hot).
