@@ -24,8 +24,14 @@ xdvco ib_vco_d ib_vco_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16
 xdcml ib_cml_d ib_cml_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdvb ib_vbias_d ib_vbias_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* The probe is 0 V in normal runs. It carries the loop-gain stimulus and the 5% vref offset of the low-supply case.
+* The probe is 0 V in normal runs. It carries the 5% vref offset of the low-supply case.
 vprobe vref_b vref dc 0 ac 0
+
+* LOOP-GAIN STIMULUS
+* Behind the LDO's reference filter a stimulus on vref is down to about 1e-4 at the unity-gain
+* frequency, so it goes onto the filtered node itself. The capacitor is 1 uF only for the loop-gain run.
+vinj inj 0 dc 0 ac 0
+cinj inj xldo.vref_quiet 1f
 
 * LDO
 vmldo ib_ldo ib_ldo_l 0
@@ -92,11 +98,12 @@ foreach ma 3 7
   meas ac psrr_50m find rej at=50e6
 
 * LOOP GAIN
-* The stimulus sits between vref and the amplifier input, so vcal_mid/vref = T/(1+T).
+* The stimulus sits on the amplifier input, so vcal_mid/vref_quiet = T/(1+T).
   alter vdd ac = 0
-  alter vprobe ac = 1
+  alter cinj c = 1u
+  alter vinj ac = 1
   ac dec 40 1e4 1e9
-  let h = v(vcal_mid)/v(vref)
+  let h = v(vcal_mid)/v(xldo.vref_quiet)
   let t = h/(1-h)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
@@ -105,7 +112,8 @@ foreach ma 3 7
   meas ac loop_phase find tph when tdb=0
   let phase_margin = 180 + loop_phase
   print phase_margin
-  alter vprobe ac = 0
+  alter vinj ac = 0
+  alter cinj c = 1f
 end
 
 * LOW SUPPLY WITH VREF 5% HIGH, 7 mA
@@ -149,11 +157,15 @@ print ib_vco_0v4 ib_vco_1v2
 
 * START-UP
 * Supply ramps in 2 us, en rises at 4 us. Settling is to 1% of the operating point at 3 mA.
+* The sequencer starts calibration 16640 reference cycles after en, at 170.4 us here.
 alter iref dc = 27.75u
 op
 set vref_final = "$&v(vref)"
 set vreg_final = "$&v(vreg)"
-tran 5n 30u
+tran 5n 180u 0 100n
+meas tran vreg_cal find v(vreg) at=170.4u
+let vreg_cal_error = vreg_cal - $vreg_final
+print vreg_cal_error
 meas tran vref_off find v(vref) at=3.9u
 meas tran vreg_off find v(vreg) at=3.9u
 meas tran idd_off find i(vdd) at=3.9u

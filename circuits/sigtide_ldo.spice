@@ -14,8 +14,25 @@ xnb1 pb ib avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.5
 xpb0 pb pb avdd avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
 xpb1 tail pb avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=4.64 ps=21.22  $ 40 uA, wide for a low saturation voltage
 
+* REFERENCE FILTER
+* vref carries most of vreg's noise near 1 MHz, so the amplifier takes it through a low-pass with its
+* corner at about 9.5 kHz at tt, 7.3 kHz at ss_hot and 12.5 kHz at ff_cold. The sequencer enables the
+* bias and the LDO at the start of its first bias wait, so vreg has about 166 us, over seven time
+* constants at ss_hot, before calibration (doc/notes/ldo-vref-filter.md).
+xrq0 vref rq1 avss sky130_fd_pr__res_high_po_0p35 l=170  $ ten units of about 170 kohm, 1.7 Mohm, 190 nV/rtHz at 125 C below the corner
+xrq1 rq1 rq2 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq2 rq2 rq3 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq3 rq3 rq4 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq4 rq4 rq5 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq5 rq5 rq6 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq6 rq6 rq7 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq7 rq7 rq8 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq8 rq8 rq9 avss sky130_fd_pr__res_high_po_0p35 l=170
+xrq9 rq9 vref_quiet avss sky130_fd_pr__res_high_po_0p35 l=170
+xcq vref_quiet avss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, about 30 times the input gate, so the pair's kickback is lost in it
+
 * FIRST STAGE
-xp1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9  $ body on the tail, see the note on vref kickback
+xp1 d1 vref_quiet tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9  $ body on the tail, see the note on vref kickback
 xp2 x vcal_mid tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9  $ feedback side
 xn1 d1 d1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 x d1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -208,18 +208,20 @@ module sigtide_sequencer (
             case (state)
 
                 // POWER-UP
+                // The bias and the LDO share ldo_en, so they start with the
+                // wait, and the LDO's filtered reference settles inside it.
                 IDLE: begin
                     cal_fail <= 1'b0;
                     cause    <= CAUSE_NONE;
+                    ldo_en   <= 1'b1;
+                    cal_en   <= 1'b1;
+                    cal_sel  <= TAP_MID;
                     timer    <= bias_wait;
                     state    <= BIAS;
                 end
 
                 BIAS: begin
                     if (timer == 16'd0) begin
-                        ldo_en  <= 1'b1;
-                        cal_en  <= 1'b1;
-                        cal_sel <= TAP_MID;
                         timer   <= settle_wait;
                         state   <= LDO;
                     end else begin
