@@ -61,21 +61,23 @@ With both, the regulator term scales to about 0.2 ps. The modulator then sets th
 
 ## Attempts
 
-A low-pass on vref at the LDO's input pair (1.7 Mohm of res_high_po and 9.8 pF of MIM, about 9.5 kHz at tt) with a start-up bypass was tried in commit c860673 and reverted in the next. It took the regulator term out of the way at tt and ss_hot, but at ff_cold the bypass's slow ramp node stopped the oscillator decks from finding their operating point (note on the LDO reference filter). The LDO is as it was before.
+1. Trim at the lock point. The sequencer and the model bench now trim the pump for the slope of the tap half that holds the spread centre, not the average between the outer taps (DR23). With the loops of that rule the sum moved from 3.87, 4.23 and 4.53 ps (first budget runs, average rule) to 4.04, 4.23 and 4.38 ps at tt, ss_hot and ff_cold, because the regulator term still set it.
+2. Reference filter in the LDO. A low-pass on vref at the LDO's input pair (1.7 Mohm of res_high_po and 9.8 pF of MIM, about 9.5 kHz at tt) takes most of vref's noise off vreg (note on the LDO reference filter). A first version with a start-up bypass was taken out because the oscillator decks lost their operating point at ff_cold. The kept version has no bypass, and the sequencer enables the bias and the LDO at the start of its first bias wait instead.
+3. Loop gain lowered. The model bench's seven loops at each corner (run folders m_tt, m_ss_hot and m_ff_cold) were scaled by 0.9, 0.8 and 0.7 in model/loop.py to see whether a lower trim target brings the modulator term down while the band-edge loops keep 1.2 MHz. At ff_cold the modulator term at the widest loop is 2.28, 2.02 and 1.76 ps, while the narrowest loop falls to 1.43, 1.29 and 1.16 MHz, and at tt 0.8 already gives 1.11 MHz. No common gain meets both, because the oscillator's gain still spans about 1.85 to 1 over the band and the trim sees only the three taps.
 
-The figures below are from `signoff sim signoff/sigtide.toml model` on the commit before the attempt (run folders dev_ldo_base_model_tt, dev_ldo_base_model_ss_hot and dev_ldo_base_model_ff_cold, run in a copy of the tree at that commit) and on commit c860673 (dev_ldo_model_tt and dev_ldo_model_ss_hot). The ff_cold run with the filter was stopped in its Kvco decks and gave no figures. Terms are at the worst operating point, which moved to the widest loop (vctrl 0.80 V) with the filter.
+The figures below are from `signoff sim signoff/sigtide.toml model`, schematic, before the filter (run folders m_tt, m_ss_hot and m_ff_cold, on commit eadf6ff) and with it (f_model_tt, f_model_ss_hot and f_model_ff_cold, on the commit that added it). With the filter the worst point moves to the widest loop, at the band centre or the top of the spread.
 
-| figure | tt before | tt filter | ss_hot before | ss_hot filter | ff_cold before |
-|---|---|---|---|---|---|
-| mash, ps | 1.09 | 1.81 | 0.87 | 1.60 | 1.56 |
-| folding, ps | 0.40 | 0.50 | 0.39 | 0.51 | 0.44 |
-| pump, ps | 0.74 | 0.90 | 0.75 | 0.96 | 0.67 |
-| oscillator, ps | 0.53 | 0.30 | 0.44 | 0.24 | 0.58 |
-| ldo, ps | 3.76 | 0.41 | 4.02 | 0.46 | 3.97 |
-| reference, ps | 0.11 | 0.14 | 0.19 | 0.25 | 0.08 |
-| rj_ps (limit 2.0) | **4.04** | **2.15** | **4.23** | **2.02** | **4.38** |
-| bandwidth at the worst point, MHz | 1.36 | 2.39 | 1.38 | 2.53 | 1.56 |
-| regulator through pushing at 1 MHz, dBc/Hz | -93.7 | -107.7 | -94.1 | -106.7 | -90.9 |
-| ripple_jitter, ps (limit 4) | **5.75** | 3.20 | **6.91** | **5.99** | **4.93** |
+| figure | tt before | tt filter | ss_hot before | ss_hot filter | ff_cold before | ff_cold filter |
+|---|---|---|---|---|---|---|
+| mash, ps | 1.09 | 1.81 | 0.87 | 1.60 | 1.56 | 2.55 |
+| folding, ps | 0.40 | 0.50 | 0.39 | 0.51 | 0.44 | 0.51 |
+| pump, ps | 0.74 | 0.90 | 0.75 | 0.96 | 0.67 | 0.77 |
+| oscillator, ps | 0.53 | 0.30 | 0.44 | 0.24 | 0.58 | 0.36 |
+| ldo, ps | 3.76 | 0.41 | 4.02 | 0.46 | 3.97 | 0.44 |
+| reference, ps | 0.11 | 0.14 | 0.19 | 0.25 | 0.08 | 0.09 |
+| rj_ps (limit 2.0) | **4.04** | **2.15** | **4.23** | **2.02** | **4.38** | **2.77** |
+| bandwidth at the worst point, MHz | 1.36 | 2.39 | 1.38 | 2.53 | 1.56 | 2.41 |
+| regulator through pushing at 1 MHz, dBc/Hz | -93.7 | -107.7 | -94.1 | -106.7 | -90.9 | -106.4 |
+| ripple_jitter, ps (limit 4) | **5.75** | 3.17 | **6.91** | **5.96** | **4.93** | 2.36 |
 
-Bandwidth and phase margin did not move (tt 1.36 to 2.39 MHz and 54.6 deg, ss_hot 1.39 to 2.53 MHz and 54.1 deg, both runs). The vreg noise at 1 MHz at ss_hot fell from 230 to 54 nV/rtHz, and from 1490 to 137 nV/rtHz at 100 kHz (the regulator deck of the budget run by hand with the vbias load). With the filter the modulator sets the row, as predicted above, and the row is missed by 0.15 ps at tt and 0.02 ps at ss_hot. The filter also removes the supply ripple that vref carries, so supply_worst at ss_hot fell from 2.78 to 2.21 MHz/V (dev_ldo_base_supply_ss_hot, dev_ldo_supply_ss_hot).
+The row is still missed, by 0.15 ps at tt, 0.02 ps at ss_hot and 0.77 ps at ff_cold, and the modulator sets it now. The loop was widened to 1.5 times the first gain for the band-end gain sag (note on the loop bandwidth), so it runs at 2.4 to 2.6 MHz at the band centre, where the modulator alone gives 2.55 ps at ff_cold. The row needs the centre bandwidth under about 2 MHz while the band ends keep 1.2 MHz, which needs a flatter oscillator gain or a trim that sees the gain at the lock point itself.
