@@ -51,17 +51,16 @@ module model_assertions_tb;
         rst_n = 1'b0;
         temperature_c = sigtide_model_pkg::get("osc_temperature_c");
         #20000 rst_n = 1'b1;
-        repeat (10) @(posedge ref_clk);
-        apb_write(6'h00, 32'd3);
 
-        // vctrl is 0 V before the LDO starts.
+        // vctrl is 0 V before the sequence starts the LDO.
         #(10e6 - $realtime);
         force dut.lock = 1'b1;
         #1e6 release dut.lock;
         report("vctrl");
+        apb_write(6'h00, 32'd3);
 
-        // Band search runs at ratio 28, far from the reference in most bands.
-        @(posedge dut.cal_en);
+        // The second bias wait runs at ratio 28, far from the reference in most bands.
+        @(posedge dut.vco_en);
         #30e6;
         force dut.lock = 1'b1;
         #2e6 release dut.lock;
