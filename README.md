@@ -18,39 +18,63 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. Nothing is extracted yet, and the real-number model, the noise budget and the ref_clk logic do not exist yet. The rows are judged by `signoff run` on the configurations in signoff/. The figures below are from one run of `.ci/run` on a clean clone of the commit before this README was written, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`.
+Every transistor figure below is from the schematic with estimated wire loads, and nothing is extracted yet. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit CI_COMMIT, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.579 | 2.463 | 2.698 | vco |
-| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.141 | 3.014 | 3.264 | vco |
-| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.9 | 26.8 | 32.3 | vco |
-| kvco_flatness, worst band | at most 30% | 24.3 | 28.2 | 21.5 | vco |
-| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.567 | 1.429 | 1.647 | vco |
-| vco_switch_oxide (own) | at most 1.98 V | 1.640 | 1.569 | 1.674 | vco |
-| vco_band_margin (own) | at least 0 MHz | **-69.0** | **-74.1** | **-63.5** | vco |
-| supply_worst (own) | at most 0.7 MHz/V | **2.09** | **2.78** | **1.97** | supply |
-| bandwidth, 5 operating points | 1.2 to 3.2 MHz | 1.43 to 2.51 | 1.38 to 2.52 | 1.5 to 2.5 | model |
-| phase_margin, lowest of 5 operating points | at least 50 deg | 55.6 | 54.1 | 53.8 | model |
-| ripple_jitter, worst of 24 frequencies | at most 4 ps | **5.5** | **6.9** | **5.2** | model |
-| ref_spur | at most -42 dBc | -91.4 | -92.6 | -96.6 | spur |
-| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -65.3 | | | spur |
+| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.579 | 2.463 | 2.698 | vco, schematic |
+| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.141 | 3.014 | 3.264 | vco, schematic |
+| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.9 | 26.8 | 32.3 | vco, schematic |
+| kvco_flatness, worst band | at most 30% | 24.3 | 28.2 | 21.5 | vco, schematic |
+| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.567 | 1.429 | 1.647 | vco, schematic |
+| vco_switch_oxide (own) | at most 1.98 V | 1.640 | 1.569 | 1.674 | vco, schematic |
+| vco_band_margin (own) | at least 0 MHz | **-69.0** | **-74.1** | **-63.5** | vco, schematic |
+| supply_worst (own) | at most 0.7 MHz/V | **1.28** | **2.20** | **0.99** | supply, schematic |
+| bandwidth, 7 operating points | 1.2 to 3.2 MHz | 1.36 to 2.39 | 1.39 to 2.53 | 1.56 to 2.59 | model, loop.py on measured blocks |
+| phase_margin, lowest of 7 operating points | at least 50 deg | 54.6 | 54.1 | 54.1 | model, loop.py on measured blocks |
+| random_jitter, worst operating point | at most 2 ps | **2.15** | **2.02** | **2.77** | model, budget.py (estimate) |
+| ripple_jitter, worst of 24 frequencies | at most 4 ps | 3.17 | **5.96** | 2.36 | model, loop.py with the supply transfer |
+| spread_depth | 0.45 to 0.55% | 0.501 | 0.501 | 0.501 | model, real-number model with the logic |
+| spread_tracking, read over each reference cycle | at most 10% | **15.9** | **14.2** | **20.5** | model, real-number model with the logic |
+| ref_spur | at most -42 dBc | -91.4 | -92.6 | -96.6 | spur, schematic |
+| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -65.3 | | | spur, schematic |
 | lock frequency error, last 1 us | 100 ppm | 26.8 | 22.6 | 27.4 | loop, settling run |
 | lock phase offset, last 32 cycles | 100 ps | 5.0 | 24.0 | 14.2 | loop, settling run |
 | lock vctrl drift, last two 0.5 us windows | 5 mV | 0.27 | 0.19 | 0.35 | loop, settling run |
+| model_agreement, step response averaged over a reference period | at most 20% | 16.7 | 13.3 | 14.1 | loop, settling run and model |
 | loop_preset, preset against locked vctrl (own) | 30 mV | 2.4 | 2.0 | 2.7 | loop, calibration and settling |
 | power at lock | 50 mW (tt) | 15.8 | 13.6 | 18.4 | loop, run in lock |
+| logic_bench, failed checks | 0 | **4** | | | logic, one case of 12 missed |
+| logic_cases | at least 5 | 12 | | | logic |
+| reset_known, unknown outputs after reset | 0 | 0 | | | reset |
 | preset band, vctrl |  | 7, 0.648 V | 10, 0.894 V | 2, 0.956 V | loop, calibration |
-| transistor oscillator against the preset, in lock |  | 6.7 mV, 206 ppm | 11.8 mV, 366 ppm | -73.3 mV, -2102 ppm | loop, run in lock |
-| CPU minutes of the loop bench |  | 13.6 | 12.3 | 14.9 | loop |
+| lock time from enable, both bias waits included |  | 331 us | 332 us | 331 us | model, real-number model with the logic |
+| vctrl when calibrated at -40 C and run at 125 C |  | **0.77 to 1.80 V** | **0.77 to 1.71 V** | **0.63 to 1.89 V** | model (DR2 case) |
+| CPU minutes of the loop bench |  | 10.3 | | | loop |
+| CPU minutes of the model bench |  | 7.5 | 7.1 | 8.1 | model |
 | CPU minutes of the oscillator bench |  | 17.3 | 16.6 | 18.9 | vco |
 
+The bandwidth and phase margin rows take seven loops at each corner: the lock band's gain at 0.40, 0.80 and 1.20 V, both band edges at 0.7 of the calibration average (a band edge with 30% less gain must still give 1.2 MHz), and both ends of the spread. The pump is trimmed as the sequencer trims it, for the slope of the tap half that holds the spread centre.
+
 Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
-- The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing. Through the LDO's 29 to 36 dB of rejection that is 2 to 2.9 MHz per volt of avdd, and 20 mV of avdd ripple near 0.5 MHz gives about 9 to 11 ps peak-to-peak against 4. Three ways of holding the swing, a vreg-biased junction on the tank and a faster LDO pass gate were tried (doc/notes/vco-swing-options.md).
-- The oscillator's gain at the band ends is 0.55 to 0.75 of the calibration average, read a level a run by the model bench. The loop filter is now 27 kohm, 18 pF and 0.8 pF, 1.5 times the first loop gain, and the model bench fits the control node with the oscillator and pump on it (doc/notes/loop-bandwidth.md).
-- The frequency at fixed vctrl moves about 40 MHz from -40 to 125 C, so no band meets the placement need of step + 14 MHz + 2 x (drift + 1.4 MHz).
+- Random jitter. A low-pass on vref inside the LDO took the regulator's term from about 4 ps to 0.4 ps (doc/notes/ldo-vref-filter.md), and the MASH 1-1-1 term now sets the row. The loop runs at 2.4 to 2.6 MHz at the band centre, because it was widened for the band-end gain sag, and there the modulator alone gives 2.55 ps at ff_cold (doc/notes/jitter-budget.md, three attempts).
+- Ripple jitter at ss_hot and the supply row. The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing, and the LDO rejects 30 dB at 1 MHz and 21 dB at 3 MHz at ss_hot (doc/notes/vco-swing-options.md).
+- Spread tracking. Read over each reference cycle, each modulator step kicks the oscillator by about Kvco Icp Tvco / C2 within the cycle. The model meets the row with half the pump current and a larger filter, or a four times larger C2, both without margin and not tried on transistors (doc/notes/spread-tracking.md). Averaged over 32 reference cycles the error is 1.2 to 1.4% of the depth.
+- The frequency at fixed vctrl moves about 40 MHz from -40 to 125 C. No band meets the placement need of step + 14 MHz + 2 x (drift + 1.4 MHz), and a loop calibrated cold leaves the compliance range when hot, which is the logic bench's one missed case (doc/notes/logic-cold-then-hot.md).
 
 The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
+
+The loop bench then runs the real-number model's loop from the same start (the preset vctrl, the same 0.3 ns phase lead, the same modulator sequence from the RTL, the oscillator curve through the same three points) with the pump current and the control node that it measures at the corner, and compares the two vctrl responses. Within each reference cycle vctrl follows the pump pulse's own shape, so the row compares the responses averaged over one reference period. Sample by sample the difference is 29.4% at tt.
+
+### Model beside the transistors
+
+| figure | model | transistors | runs |
+|---|---|---|---|
+| lock band at tt, ss_hot, ff_cold | 7, 10, 2 | 7, 10, 2 | logic bench lock cases (committed fits); loop bench calibration |
+| vctrl in lock at tt, ss_hot, ff_cold | 0.649, 0.875, 0.941 V | 0.642, 0.889, 0.946 V | logic bench lock cases; loop bench settling run |
+| icp_trim at tt, ss_hot, ff_cold | 3, 4, 7 | 4, 5, 7 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
+| oscillator curve, worst error of the fit | 0.13, 0.29, 0.13 MHz | 16 bands of 7 points | model/fits from the vco bench |
+| vctrl step response, normalised rms difference | 16.7, 13.3, 14.1% | | loop bench, row model_agreement |
 
 Block testbench figures, schematic, run with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
 
@@ -61,7 +85,7 @@ Block testbench figures, schematic, run with the project's .spiceinit (the kit's
 | oscillator | pushing from vreg | -137 MHz/V | -120 MHz/V | -151 MHz/V | benches/vco_tb.sp |
 | oscillator | swing-to-frequency | -142 MHz/V | -107 MHz/V | -190 MHz/V | benches/vco_tb.sp |
 | oscillator | core current from vreg | 3.45 mA | 3.15 mA | 3.56 mA | benches/vco_tb.sp |
-| LDO | rejection at 1 MHz, 3 and 7 mA | 33.7, 32.1 dB | 29.1, 24.4 dB | 35.8, 35.2 dB | benches/bias_ldo_tb.sp |
+| LDO | rejection at 1 MHz, 3 and 7 mA, with the reference filter | 35.6, 33.6 dB | 29.9, 24.9 dB | 38.9, 38.0 dB | benches/bias_ldo_tb.sp |
 | LDO | phase margin at 3 and 7 mA | 51.8, 54.7 deg | 58.3, 72.4 deg | 48.0, 47.5 deg | benches/bias_ldo_tb.sp |
 | pump | Icp at trim 6, worst Up/Dn mismatch at 1.71 V | 135.3 uA, 1.23% | 114.0 uA, 2.35% | 160.5 uA, 1.47% | benches/pfd_cp_tb.sp |
 | divider | retimer setup and hold | 275, 155 ps | 214, 211 ps | 312, 118 ps | benches/div_tb.sp |
@@ -81,6 +105,8 @@ make test    # builds the same and runs the project's tests
 
 `make loop` takes about 12 CPU minutes. It prints the loop bench's figures and writes doc/plots/lock_tt.png, the control voltage and the divider lag of the settling run. The PNG in the tree is generated: it was drawn by plot_lock in model/characterize.py from the tt settling run of `make loop`, which printed the same figures as `signoff sim signoff/sigtide.toml loop --corner tt` on the same commit. Every ngspice run outside signoff reads the project's .spiceinit, which holds the kit's settings that signoff's own start-up file sets. `make loop-behavioural` runs the same loop on behavioural blocks, which is how it was first closed.
 
+The logic and the model have make targets of their own: `make rtl-test` (Icarus testbenches of the RTL), `make reset-bench`, `make logic-bench` (the twelve cases around the real-number model, about 2.5 CPU minutes), `make spread SPREAD_CORNER=tt` (the model from cold start with the spread on, from a committed fit) and `make model-fits` (the committed fits again from the oscillator bench's curves in tests/cases).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machines, and is judged by `signoff run signoff/sigtide.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run. CI (`.ci/run`) builds everything from source, runs `make test`, runs signoff whole and prints that list.
@@ -91,13 +117,24 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 |---|---|---|
 | vco | model/oscillator.py: the oscillator with its LDO, bias, vbias and real next stages, 16 bands of 7 points | range_low, range_high, band_overlap, kvco_flatness, vco_varactor_oxide, vco_switch_oxide, vco_band_margin |
 | supply | model/supply.py: avdd to frequency through every path, from measured sensitivities and .ac transfers | supply_worst |
-| model | model/characterize.py model: Icp at the calibrated trim, Kvco in the lock band, the filter, the supply transfer, and the linear loop of model/loop.py | bandwidth, phase_margin, ripple_jitter |
+| model | model/characterize.py model: Icp at the calibrated trim, Kvco in the lock band, the control node, the supply transfer, the linear loop of model/loop.py, the noise budget of model/budget.py, and the real-number model with the logic from cold start with the spread on (model/spread.py) | bandwidth, phase_margin, random_jitter, ripple_jitter, spread_depth, spread_tracking |
 | spur | model/spur.py: PFD, pump and filter at lock with their static offset, Kvco from a short run, ten mismatch samples | ref_spur, ref_spur_mismatch |
-| loop | model/characterize.py loop: calibration, settling run, ten cycles in lock | lock rows, power, loop_preset |
+| loop | model/characterize.py loop: calibration, settling run, ten cycles in lock, and the model's step response from the same start (model/step.py) | lock rows, power, loop_preset, model_agreement |
 | retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |
 | taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
+| logic | model/logic_bench.py: twelve self-checking cases of sigtide_logic closed around the real-number model (benches/logic/logic_tb.sv) | logic_bench, logic_cases |
+| reset | `make reset-bench`: Icarus run of sigtide_logic through reset, with div_clk running, never started and stopped | reset_known |
 
-Two circuit faults are planted by signoff in a copy of the project. tests/faults/retime_clock_from_inn.patch wires the retimer's clock chain from inn through one inverter fewer and must fail retime_setup. tests/faults/cp_dump_switch_source.patch puts the pump's up dump switch on avdd and must fail ref_spur; it is caught (-23.8 dBc at ss_hot). The last clean-clone run of `.ci/run`, on the commit that widened the loop, took 114 CPU minutes in all, against the 180 that CI allows; it ended SIGNOFF OPEN on sigtide_capbank and sigtide_varactor and SIGNOFF FAIL on sigtide only because the pending row of the then uncaught pump fault was stale, a row removed after that run.
+Four faults are planted by signoff in a copy of the project, each a patch whose first lines say it is a deliberate test bug:
+
+| patch | slip | must fail |
+|---|---|---|
+| tests/faults/retime_clock_from_inn.patch | the retimer's clock chain taken from inn through one inverter fewer | retime_setup |
+| tests/faults/cp_dump_switch_source.patch | the pump's up dump switch on avdd | ref_spur |
+| tests/faults/loop_filter_segment_bypass.patch | the fourth segment of the zero resistor ends on C1, so the resistor is 18 kohm | phase_margin (49.6 deg at tt, model bench) |
+| tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
+
+The last clean-clone run of `.ci/run` is described under Results.
 
 ## Logic
 
@@ -166,7 +203,7 @@ One count of the 2048-cycle window is 1.37 MHz at the oscillator. The DRIFT_MARG
 |---|---|
 | circuits/ | one subcircuit a file: the fifteen leaf cells and the parents sigtide_vco, sigtide_mmd and sigtide_pll |
 | rtl/ | sigtide_logic and its modules: sequencer, lock detector, registers, profile generator, MASH 1-1-1, divider control, and the co-simulation wrapper |
-| benches/ | block testbenches, the behavioural loop and the corner headers for runs outside signoff |
-| model/ | the loop and model benches (characterize.py, model_bench.py, loop.py), the oscillator, supply and spur benches, and the shared measurements (measure.py) |
-| tests/ | tests of every measurement and of the loop equations, Icarus testbenches of the RTL, the circuit fault patch |
+| benches/ | block testbenches, the behavioural loop, the logic bench and spread testbenches around the model (benches/logic), and the corner headers for runs outside signoff |
+| model/ | the loop and model benches (characterize.py, model_bench.py, loop.py), the oscillator, supply and spur benches, the noise budget (budget.py), the real-number model (sigtide_model*.sv) with its oscillator fit and the committed corner fits (fits/), the step and spread runs, the logic bench's runner and the shared measurements (measure.py) |
+| tests/ | tests of every measurement, of the loop equations and of the model, Icarus testbenches of the RTL, the fault patches |
 | doc/ | design review table, notes on each design failure met, plots |
