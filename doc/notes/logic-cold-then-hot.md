@@ -3,3 +3,9 @@
 The logic bench's cold_then_hot case and the cold_hot run of model/spread.py calibrate the model at -40 C on the tt fit with the spread on, then warm it to 125 C at 1 C every 0.2 us. The model's oscillator drifts -0.24 MHz/C, so the band chosen cold (band 6, lock near 0.79 V) falls about 40 MHz by 125 C. That is more than the band's 29 MHz from 0.80 to 1.20 V, and vctrl runs to 1.71 to 1.80 V while lock is still asserted. A window then misses its count, lol is set, and with auto_cal the sequencer calibrates again at the new temperature and locks.
 
 The DRIFT_MARGIN reset of 4 counts (5.5 MHz) covers the 3 MHz of drift in the band placement budget, not the 40 MHz that the oscillator bench measures over temperature. No fix is in the logic yet. The cause is the oscillator's frequency drift at fixed vctrl, which is the open vco_band_margin row, and the case stays in the logic bench as a listed miss until that drift is cut or the margin is raised to cover it.
+
+## Attempts
+
+1. DRIFT_MARGIN at the measured drift. With 29 counts (40 MHz over 1.37 MHz a count) written before enable, every calibration ends in cal_fail with cause 3, no band fits, at the tt fit (lock_tt and cold_then_hot) and at the ss_hot fit (lock_ss_hot). A copy of benches/logic/logic_tb.sv with that one register write was run outside the project (not committed). A band spans about 60 MHz over 0.40 to 1.20 V, and the spread's 14 MHz plus twice 40 MHz does not fit in it.
+
+No second or third attempt has been made. The drift is the oscillator's (row vco_band_margin), and the logic cannot hold vctrl inside the compliance range over 165 C without a band change while locked, which the architecture does not have.
