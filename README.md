@@ -18,17 +18,17 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-Every transistor figure below is from the schematic with estimated wire loads, and nothing is extracted yet. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit CI_COMMIT, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`.
+Every transistor figure below is from the schematic with estimated wire loads, and nothing is extracted yet. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit 425a49b, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
 | range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.579 | 2.463 | 2.698 | vco, schematic |
-| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.141 | 3.014 | 3.264 | vco, schematic |
-| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.9 | 26.8 | 32.3 | vco, schematic |
-| kvco_flatness, worst band | at most 30% | 24.3 | 28.2 | 21.5 | vco, schematic |
-| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.567 | 1.429 | 1.647 | vco, schematic |
-| vco_switch_oxide (own) | at most 1.98 V | 1.640 | 1.569 | 1.674 | vco, schematic |
-| vco_band_margin (own) | at least 0 MHz | **-69.0** | **-74.1** | **-63.5** | vco, schematic |
+| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.141 | 3.014 | 3.265 | vco, schematic |
+| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.8 | 26.8 | 32.1 | vco, schematic |
+| kvco_flatness, worst band | at most 30% | 24.3 | 28.2 | 21.6 | vco, schematic |
+| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.558 | 1.424 | 1.633 | vco, schematic |
+| vco_switch_oxide (own) | at most 1.98 V | 1.642 | 1.571 | 1.676 | vco, schematic |
+| vco_band_margin (own) | at least 0 MHz | **-70.3** | **-74.8** | **-65.2** | vco, schematic |
 | supply_worst (own) | at most 0.7 MHz/V | **1.28** | **2.20** | **0.99** | supply, schematic |
 | bandwidth, 7 operating points | 1.2 to 3.2 MHz | 1.36 to 2.39 | 1.39 to 2.53 | 1.56 to 2.59 | model, loop.py on measured blocks |
 | phase_margin, lowest of 7 operating points | at least 50 deg | 54.6 | 54.1 | 54.1 | model, loop.py on measured blocks |
@@ -37,22 +37,23 @@ Every transistor figure below is from the schematic with estimated wire loads, a
 | spread_depth | 0.45 to 0.55% | 0.501 | 0.501 | 0.501 | model, real-number model with the logic |
 | spread_tracking, read over each reference cycle | at most 10% | **15.9** | **14.2** | **20.5** | model, real-number model with the logic |
 | ref_spur | at most -42 dBc | -91.4 | -92.6 | -96.6 | spur, schematic |
-| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -65.3 | | | spur, schematic |
-| lock frequency error, last 1 us | 100 ppm | 26.8 | 22.6 | 27.4 | loop, settling run |
-| lock phase offset, last 32 cycles | 100 ps | 5.0 | 24.0 | 14.2 | loop, settling run |
-| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.27 | 0.19 | 0.35 | loop, settling run |
-| model_agreement, step response averaged over a reference period | at most 20% | 16.7 | 13.3 | 14.1 | loop, settling run and model |
-| loop_preset, preset against locked vctrl (own) | 30 mV | 2.4 | 2.0 | 2.7 | loop, calibration and settling |
+| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -69.2 | | | spur, schematic |
+| lock frequency error, last 1 us | 100 ppm | 27.6 | 22.1 | 26.5 | loop, settling run |
+| lock phase offset, last 32 cycles | 100 ps | 5.3 | 24.3 | 14.5 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.19 | 0.43 | 0.26 | loop, settling run |
+| model_agreement, step response averaged over a reference period | at most 20% | 16.6 | 13.4 | 14.1 | loop, settling run and model |
+| loop_preset, preset against locked vctrl (own) | 30 mV | 2.5 | 2.0 | 2.6 | loop, calibration and settling |
 | power at lock | 50 mW (tt) | 15.8 | 13.6 | 18.4 | loop, run in lock |
 | logic_bench, failed checks | 0 | **4** | | | logic, one case of 12 missed |
 | logic_cases | at least 5 | 12 | | | logic |
 | reset_known, unknown outputs after reset | 0 | 0 | | | reset |
-| preset band, vctrl |  | 7, 0.648 V | 10, 0.894 V | 2, 0.956 V | loop, calibration |
-| lock time from enable, both bias waits included |  | 331 us | 332 us | 331 us | model, real-number model with the logic |
+| preset band, vctrl |  | 7, 0.639 V | 10, 0.887 V | 2, 0.944 V | loop, calibration |
+| transistor oscillator against the preset, in lock |  | 13.1 mV, 400 ppm | 13.7 mV, 424 ppm | -123 mV, -3564 ppm | loop, run in lock |
+| lock time from enable, both bias waits included |  | 331 us | 331 us | 331 us | model, real-number model with the logic |
 | vctrl when calibrated at -40 C and run at 125 C |  | **0.77 to 1.80 V** | **0.77 to 1.71 V** | **0.63 to 1.89 V** | model (DR2 case) |
-| CPU minutes of the loop bench |  | 10.3 | | | loop |
-| CPU minutes of the model bench |  | 7.5 | 7.1 | 8.1 | model |
-| CPU minutes of the oscillator bench |  | 17.3 | 16.6 | 18.9 | vco |
+| CPU minutes of the loop bench |  | 10.8 | 9.7 | 11.8 | loop |
+| CPU minutes of the model bench |  | 8.6 | 8.4 | 9.1 | model |
+| CPU minutes of the oscillator bench |  | 14.5 | 12.8 | 15.6 | vco |
 
 The bandwidth and phase margin rows take seven loops at each corner: the lock band's gain at 0.40, 0.80 and 1.20 V, both band edges at 0.7 of the calibration average (a band edge with 30% less gain must still give 1.2 MHz), and both ends of the spread. The pump is trimmed as the sequencer trims it, for the slope of the tap half that holds the spread centre.
 
@@ -64,7 +65,7 @@ Rows still missed stand in `signoff/pending` with their best figure and reason. 
 
 The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
 
-The loop bench then runs the real-number model's loop from the same start (the preset vctrl, the same 0.3 ns phase lead, the same modulator sequence from the RTL, the oscillator curve through the same three points) with the pump current and the control node that it measures at the corner, and compares the two vctrl responses. Within each reference cycle vctrl follows the pump pulse's own shape, so the row compares the responses averaged over one reference period. Sample by sample the difference is 29.4% at tt.
+The loop bench then runs the real-number model's loop from the same start (the preset vctrl, the same 0.3 ns phase lead, the same modulator sequence from the RTL, the oscillator curve through the same three points) with the pump current and the control node that it measures at the corner, and compares the two vctrl responses. Within each reference cycle vctrl follows the pump pulse's own shape, so the row compares the responses averaged over one reference period. Sample by sample the difference is 29.4, 26.5 and 27.9% at tt, ss_hot and ff_cold.
 
 ### Model beside the transistors
 
@@ -74,7 +75,7 @@ The loop bench then runs the real-number model's loop from the same start (the p
 | vctrl in lock at tt, ss_hot, ff_cold | 0.649, 0.875, 0.941 V | 0.642, 0.889, 0.946 V | logic bench lock cases; loop bench settling run |
 | icp_trim at tt, ss_hot, ff_cold | 3, 4, 7 | 4, 5, 7 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
 | oscillator curve, worst error of the fit | 0.13, 0.29, 0.13 MHz | 16 bands of 7 points | model/fits from the vco bench |
-| vctrl step response, normalised rms difference | 16.7, 13.3, 14.1% | | loop bench, row model_agreement |
+| vctrl step response, normalised rms difference | 16.6, 13.4, 14.1% | | loop bench, row model_agreement |
 
 Block testbench figures, schematic, run with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
 
@@ -134,7 +135,7 @@ Four faults are planted by signoff in a copy of the project, each a patch whose 
 | tests/faults/loop_filter_segment_bypass.patch | the fourth segment of the zero resistor ends on C1, so the resistor is 18 kohm | phase_margin (49.6 deg at tt, model bench) |
 | tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
 
-The last clean-clone run of `.ci/run` is described under Results.
+The last clean-clone run of `.ci/run`, on commit 425a49b, passed its 456 tests, ended SIGNOFF OPEN on sigtide, sigtide_capbank and sigtide_varactor with all four faults caught, and took 161.3 CPU minutes in all, against the 180 that CI allows.
 
 ## Logic
 
