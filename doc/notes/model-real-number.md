@@ -70,6 +70,8 @@ The settling run's vctrl is mostly the modulator's kicks, 10 to 20 mV rms within
 | nominal, 27 kohm, 18 pF, 0.80 pF | 42.2% | 29.0% |
 | the settling run's control node, 27.27 kohm, 18.16 pF, 1.006 pF | 29.3% | 16.6% |
 
+The loop bench now makes this comparison at every corner. It measures the pump current at its trim and the settling run's control node itself (model_bench.measure_node), and the row model_agreement takes the responses averaged over one reference period. The clean-clone CI run on commit 425a49b gave 16.6, 13.4 and 14.1% at tt, ss_hot and ff_cold (29.4, 26.5 and 27.9% sample by sample).
+
 The second row's filter is the model bench's control-node fit (.ac at 0.64 V) with the oscillator taken off and the 30 fF wire load of the settling run, so the node holds the filter, the pump in tri-state and the wire, as in the settling run. Its C2 is 0.2 pF over the drawn capacitor, mostly the pump's output. With the nominal C2 the model's kicks are about 1.3 times the transistor's and decay faster. After each down pulse the transistor node also steps back up by about 7 mV within 1 ns, which the ideal pump does not do. The means over each 0.1 us agree within 10 mV from 0.2 us on.
 
 ## Speed
