@@ -41,7 +41,7 @@ A plain text file of `name value` lines, given by `+params=FILE`. A '#' starts a
 | ldo_rejection_db | dB | avdd to vreg rejection, flat |
 | ripple_amplitude_v, ripple_frequency_hz | V, Hz | avdd ripple, can be changed during a run |
 
-model/fits/{tt,ss_hot,ff_cold}.txt are complete files written by model/oscillator_fit.py (`make model-fits` reruns it). The tank terms come from the oscillator bench's tuning curves (the copies in tests/cases/oscillator_curves_*.txt). The curves fix only the fixed capacitance plus Cmin and the varactor span, so Cmin is put at the span over 1.3, the varactor's own 2.3 ratio. L is the coil's 2 nH. The drift is the bench's -40 to 125 C figure over 165 C. The pump factor, mismatch, LDO rejection and pushing are the block testbench figures at the corner, and R, C1 and C2 are the nominal 27 kohm, 18 pF and 0.8 pF scaled by the kit's nominal spread, not measured. The tap resistance of 3 kohm is an assumption.
+model/fits/{tt,ss_hot,ff_cold}.txt are complete files written by model/oscillator_fit.py (`make model-fits` reruns it). The tank terms come from the oscillator bench's tuning curves (the copies in tests/cases/oscillator_curves_*.txt). The curves fix only the fixed capacitance plus Cmin and the varactor span, so Cmin is put at the span over 1.3, the varactor's own 2.3 ratio. L is the coil's 2 nH. The drift is the bench's -40 to 125 C figure over 165 C. The pump factor, mismatch, LDO rejection and pushing are the block testbench figures at the corner, and R, C1 and C2 are the control node as the model bench fits it at 0.80 V in the lock band, with the varactors, well, pump and wiring on it (run folders m_tt, m_ss_hot and m_ff_cold, on commit eadf6ff). The tap resistance of 3 kohm is an assumption.
 
 | corner | worst fit error | varactor Cmin to Cmax | amplitude | centre |
 |---|---|---|---|---|

@@ -10,7 +10,7 @@ The row is read per reference cycle, as the measurement defines it, so it is mis
 
 Each attempt is a copy of a corner's fit file in tests/cases/spread_attempts/NAME/ with the pump factor and the filter changed, run by model/spread.py, and seven loop files of the tt operating points run by model/loop.py. The operating points are those of a tt model bench run on the filter as built (Icp 121.8 to 122.2 uA at trim 4, Kvco 48.3 to 88.6 MHz/V, fitted R, C1 and C2), with the change applied to R, C1 and the MIM part of C2.
 
-The committed fits carry only the MIM part of C2 (0.8 pF at tt). The model bench hands the spread run the C2 it fits at the control node, which is 0.87 pF larger at 0.80 V at tt because the varactors, the p-well junction and the pump sit there. The copies add those 0.87 pF at every corner. The ff_cold node was not fitted here, so that figure is assumed for it.
+The committed fits carried only the MIM part of C2 (0.8 pF at tt) when these attempts were run; they now carry the control node that the model bench fits (1.67, 1.77 and 1.57 pF at tt, ss_hot and ff_cold). The model bench hands the spread run the C2 it fits at the control node, which is 0.87 pF larger at 0.80 V at tt because the varactors, the p-well junction and the pump sit there. The copies add those 0.87 pF at every corner. The ff_cold node was not fitted here, so that figure is assumed for it.
 
 ```
 build/venv/bin/python model/spread.py tests/cases/spread_attempts/NAME/CORNER.txt --out build/track/run_NAME_CORNER
