@@ -8,4 +8,6 @@ The DRIFT_MARGIN reset of 4 counts (5.5 MHz) covers the 3 MHz of drift in the ba
 
 1. DRIFT_MARGIN at the measured drift. With 29 counts (40 MHz over 1.37 MHz a count) written before enable, every calibration ends in cal_fail with cause 3, no band fits, at the tt fit (lock_tt and cold_then_hot) and at the ss_hot fit (lock_ss_hot). A copy of benches/logic/logic_tb.sv with that one register write was run outside the project (not committed). A band spans about 60 MHz over 0.40 to 1.20 V, and the spread's 14 MHz plus twice 40 MHz does not fit in it.
 
-No second or third attempt has been made. The drift is the oscillator's (row vco_band_margin), and the logic cannot hold vctrl inside the compliance range over 165 C without a band change while locked, which the architecture does not have.
+2. Less drift in the model. The same case on copies of the tt fit with the oscillator's drift at a half and at a quarter of the measured figure (20 and 10 MHz over 165 C) still fails: vctrl reaches 1.23 V while warming at a half, and at a quarter the hot triangle runs from 0.98 to 1.26 V. A band is accepted with 5.5 MHz of margin at each spread end, so the drift after calibration must stay inside the placement budget's 3 MHz, or the margin must grow by the drift, which attempt 1 shows no band can give.
+
+No third attempt has been made. The drift is the oscillator's (row vco_band_margin), and the logic cannot hold vctrl inside the compliance range over 165 C without a band change while locked, which the architecture does not have.
