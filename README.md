@@ -135,7 +135,7 @@ Four faults are planted by signoff in a copy of the project, each a patch whose 
 | tests/faults/loop_filter_segment_bypass.patch | the fourth segment of the zero resistor ends on C1, so the resistor is 18 kohm | phase_margin (49.6 deg at tt, model bench) |
 | tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
 
-The last clean-clone run of `.ci/run`, on commit 425a49b, passed its 456 tests, ended SIGNOFF OPEN on sigtide, sigtide_capbank and sigtide_varactor with all four faults caught, and took 161.3 CPU minutes in all, against the 180 that CI allows.
+The last clean-clone runs of `.ci/run`, on commits 425a49b and fdcf19d, passed their 456 tests, ended SIGNOFF OPEN on sigtide, sigtide_capbank and sigtide_varactor with all four faults caught, gave the same figures, and took 161.3 and 146.6 CPU minutes in all, against the 180 that CI allows.
 
 ## Logic
 
