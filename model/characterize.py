@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+import loop
 import measure
 import step
 
@@ -644,7 +645,7 @@ def model_step(setup, points, vctrl_v, waves):
     levels = sorted(pump)
     icp = float(np.interp(vctrl_v, levels, [pump[level][0] for level in levels]))
     r, c1, c2, node_error = model_bench.measure_node(setup, vctrl_v)
-    measured = {"cp_current_factor": icp / (135e-6 * (0.70 + 0.05 * TRIM_CODE)),
+    measured = {"cp_current_factor": icp / (loop.NOMINAL_ICP_A * loop.trim_factor(TRIM_CODE)),
                 "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2}
     parameters = setup.folder / "step_parameters.txt"
     step.write_parameters(FITS / f"{setup.corner}.txt", measured, parameters)

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -56,11 +55,6 @@ RIPPLE_POINTS = 24
 
 # The longest run, the pump's 30 cycles, takes about a CPU minute.
 RUN_TIMEOUT_S = 300
-
-LOG_ERROR = re.compile(
-    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|"
-    r"^too (few|many) parameters for subcircuit|no such vector", re.I | re.M)
 
 
 # SETUP
@@ -548,8 +542,8 @@ def run(setup):
     for name, case in loops.items():
         write_parameters(setup.folder / f"loop_{name}.txt", case)
 
-    centre = VCTRL_POINTS_V[1]
-    parameters, band_fit_mhz = model_parameters(setup, band, points, pump[centre][0], code, filters[centre][:3])
+    middle = VCTRL_POINTS_V[1]
+    parameters, band_fit_mhz = model_parameters(setup, band, points, pump[middle][0], code, filters[middle][:3])
 
     f_hz = ripple_frequencies()
     transfer, cml_delay_s_per_v = supply_transfer(setup, f_hz)
