@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 export SPICE_USERINIT_DIR := $(CURDIR)
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot cold_high_rc hot_low_rc
 
-.PHONY: all venv headers test loop signoff clean
+.PHONY: all venv headers test loop signoff datasheet clean
 
 all: venv headers cosim
 
@@ -36,6 +36,12 @@ loop: all
 
 signoff: all
 	signoff run signoff/sigtide.toml
+
+# DATASHEET TABLE AND PLOTS
+# Drawn from the run folders that signoff run leaves in build/signoff, so run it on every
+# configuration first (as .ci/run does).
+datasheet: venv
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

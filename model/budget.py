@@ -54,6 +54,7 @@ VREG_READ_S = 5e-9
 CORE_CURRENT_A = 3.5e-3      # load on the LDO in its noise run, the core's current from vreg
 
 RUN_TIMEOUT_S = 300
+PHASE_NOISE = "phase_noise.txt"   # each source at the worst operating point, for the datasheet
 
 
 class BudgetError(BenchError):
@@ -604,21 +605,37 @@ class Sources:
     vreg_step_v: float
 
 
-def loop_terms(case, sources, f_hz, folding_psd, mash_psd):
-    """Jitter terms in seconds rms for one loop operating point."""
+def output_psds(case, sources, f_hz, folding_psd, mash_psd):
+    """Excess time density of each source at the output, in s^2/Hz, for one loop operating point."""
     low = np.abs(case.closed_loop(f_hz)) ** 2
     high = np.abs(case.error_transfer(f_hz)) ** 2
     per_charge = 1 / (case.icp_a * loop.REFERENCE_HZ) ** 2
-    terms = {
-        "mash": integrated_rms(f_hz, low * mash_psd),
-        "folding": integrated_rms(f_hz, low * folding_psd),
-        "pump": integrated_rms(f_hz, low * sources.pump_current_psd * per_charge),
-        "oscillator": integrated_rms(f_hz, high * sources.oscillator_time_psd),
-        "ldo": integrated_rms(f_hz, high * sources.ldo_time_psd),
-        "reference": integrated_rms(f_hz, low * sampled_white_psd(sources.edge_sigma_s, loop.REFERENCE_HZ)),
+    return {
+        "mash": low * mash_psd,
+        "folding": low * folding_psd,
+        "pump": low * sources.pump_current_psd * per_charge,
+        "oscillator": high * sources.oscillator_time_psd,
+        "ldo": high * sources.ldo_time_psd,
+        "reference": low * sampled_white_psd(sources.edge_sigma_s, loop.REFERENCE_HZ),
     }
+
+
+def loop_terms(case, sources, f_hz, folding_psd, mash_psd):
+    """Jitter terms in seconds rms for one loop operating point."""
+    psds = output_psds(case, sources, f_hz, folding_psd, mash_psd)
+    terms = {name: integrated_rms(f_hz, psd) for name, psd in psds.items()}
     terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
     return terms
+
+
+def write_phase_noise(path, f_hz, psds, f0_hz):
+    """Single-sideband phase noise of each source in dBc/Hz, a wrdata-style table with a frequency scale."""
+    names = list(psds)
+    rows = np.column_stack([f_hz] + [10 * np.log10(psds[name] * (2 * math.pi * f0_hz) ** 2 / 2) for name in names])
+    if not np.all(np.isfinite(rows)):
+        raise BudgetError("a source's output phase noise is not finite")
+    lines = [" ".join(["frequency"] + names)] + [" ".join(f"{value:.8g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def modulator_psds(f_hz, vco_period_s, mismatch):
@@ -742,6 +759,8 @@ def run(setup, band, points, trim_code, loops):
     names = list(results)
     _, worst_name = loop.worst([results[name]["total"] for name in names], names)
     worst = results[worst_name]
+    write_phase_noise(setup.folder / PHASE_NOISE, f_hz,
+                      output_psds(loops[worst_name], sources, f_hz, folding_psd, mash_psd), sources.f0_hz)
 
     figures = []
     for name in names:

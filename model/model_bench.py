@@ -52,6 +52,7 @@ RIPPLE_AMPLITUDE_V = 0.02
 RIPPLE_LOW_HZ = 100e3
 RIPPLE_HIGH_HZ = 50e6
 RIPPLE_POINTS = 24
+RIPPLE_TABLE = "ripple.txt"      # for the datasheet
 
 # The longest run, the pump's 30 cycles, takes about a CPU minute.
 RUN_TIMEOUT_S = 300
@@ -483,6 +484,15 @@ def ripple_figures(loops, f_hz, transfer_hz_per_v):
     return jitter, worst, worst_f
 
 
+def write_ripple(path, f_hz, transfer_hz_per_v, jitter_s):
+    """Supply transfer and worst ripple jitter at each frequency, a table with a frequency scale."""
+    rows = np.column_stack([f_hz, np.abs(transfer_hz_per_v) / 1e6, np.asarray(jitter_s) * 1e12])
+    if not np.all(np.isfinite(rows)) or len(rows) < 2:
+        raise BenchError("the ripple table has no finite rows")
+    lines = ["frequency transfer_mhz_per_v ripple_pp_ps"] + [" ".join(f"{value:.8g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def loop_figures(loops):
     figures = []
     for name, case in loops.items():
@@ -549,6 +559,7 @@ def run(setup):
     transfer, cml_delay_s_per_v = supply_transfer(setup, f_hz)
     ripple_loops = [loops[point_name(vctrl)] for vctrl in VCTRL_POINTS_V] + [budget_loop(filters)]
     jitter, worst_jitter, worst_f = ripple_figures(ripple_loops, f_hz, transfer)
+    write_ripple(setup.folder / RIPPLE_TABLE, f_hz, transfer, jitter)
 
     figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6),
                ("kvco_trim_mhz_per_v", kvco_trim / 1e6), ("icp_trim", code)]

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -37,6 +38,27 @@ def test_white_phase_noise_of_known_level():
     assert budget.integrated_rms(f, time_psd) == pytest.approx(expected, rel=1e-9)
     assert expected == pytest.approx(0.5695e-12, rel=1e-3)
     assert budget.phase_noise_dbc(f, time_psd, f0, 1e6) == pytest.approx(-120.0, abs=1e-9)
+
+
+def test_phase_noise_table_gives_each_source_in_dbc(tmp_path):
+    # -120 dBc/Hz as an excess time density, and twice that density 3 dB higher
+    import characterize
+    f = budget.band_grid(50)
+    f0 = loop.OUTPUT_HZ
+    level = np.full_like(f, 2e-12) / (2 * math.pi * f0) ** 2
+    path = tmp_path / "phase_noise.txt"
+    budget.write_phase_noise(path, f, {"pump": level, "mash": 2 * level}, f0)
+    table = characterize.read_table(path, "frequency", ["pump", "mash"])
+    assert table["frequency"] == pytest.approx(f, rel=1e-7)
+    assert table["pump"] == pytest.approx(np.full_like(f, -120.0), abs=1e-6)
+    assert table["mash"] == pytest.approx(np.full_like(f, -120.0 + 10 * math.log10(2)), abs=1e-6)
+
+
+def test_phase_noise_table_refuses_a_zero_density(tmp_path):
+    f = budget.band_grid(10)
+    with pytest.raises(BudgetError):
+        budget.write_phase_noise(tmp_path / "phase_noise.txt", f, {"pump": np.zeros_like(f)}, loop.OUTPUT_HZ)
+    assert not (tmp_path / "phase_noise.txt").exists()
 
 
 def test_flat_spectrum_through_a_first_order_low_pass():
@@ -322,7 +344,7 @@ def test_lock_level_from_readings_either_way():
 def fake_sources(f_hz):
     ldo = 1e-17 / f_hz ** 2
     sources = budget.Sources(loop.OUTPUT_HZ, np.array([0.0, 0.5]), np.array([1.0, -1.0]), 1e-3 * ldo, ldo,
-                             0 * f_hz, 0.02, 0.0, -120e6, 0.036)
+                             np.full_like(f_hz, 1e-30), 0.02, 1e-16, -120e6, 0.036)
     return sources, {"static_mismatch": 0.003, "edge_stage_s": 0.0, "edge_slope": 3e10, "vctrl_lock_v": 0.8}
 
 
@@ -332,12 +354,19 @@ def test_run_takes_the_worst_loop_either_order(monkeypatch, tmp_path, reverse):
     monkeypatch.setattr(budget, "measure_sources", lambda setup, band, points, code, f_hz: fake_sources(f_hz))
     cases = [("narrow", NOMINAL.scaled(0.6)), ("wide", NOMINAL.scaled(1.5))]
     loops = dict(reversed(cases) if reverse else cases)
-    values = dict(budget.run(None, 7, [], 6, loops))
+    values = dict(budget.run(SimpleNamespace(folder=tmp_path), 7, [], 6, loops))
     assert values["rj_narrow_ps"] > values["rj_wide_ps"]
     assert values["rj_ps"] == values["rj_narrow_ps"]
     assert values["rj_ldo_ps"] == values["rj_ldo_narrow_ps"]
     assert values["rj_mash_ps"] == values["rj_mash_narrow_ps"] < values["rj_mash_wide_ps"]
     assert values["rj_worst_bandwidth_mhz"] == pytest.approx(NOMINAL.scaled(0.6).bandwidth_hz() / 1e6)
+
+    # The phase noise table is the worst loop's: its regulator column integrates to that loop's term
+    import characterize
+    names = ["mash", "folding", "pump", "oscillator", "ldo", "reference"]
+    table = characterize.read_table(tmp_path / budget.PHASE_NOISE, "frequency", names)
+    ldo_time = 2 * 10 ** (table["ldo"] / 10) / (2 * math.pi * loop.OUTPUT_HZ) ** 2
+    assert budget.integrated_rms(table["frequency"], ldo_time) * 1e12 == pytest.approx(values["rj_ldo_ps"], rel=1e-4)
 
 
 def test_pushing_from_a_known_vreg_step():

@@ -408,3 +408,21 @@ def test_fit_filter_takes_its_tolerance():
     with pytest.raises(model_bench.BenchError):
         model_bench.fit_filter(f, bent)
     assert model_bench.fit_filter(f, bent, tolerance=model_bench.NODE_FIT_ERROR)[0] == pytest.approx(27e3, rel=0.05)
+
+
+# RIPPLE TABLE
+
+def test_ripple_table_in_natural_units(tmp_path):
+    import characterize
+    f = np.array([100e3, 1e6, 10e6])
+    path = tmp_path / "ripple.txt"
+    model_bench.write_ripple(path, f, np.array([0.5e6, -2.0e6, 4.0e6]), np.array([1e-12, 3.5e-12, 0.25e-12]))
+    table = characterize.read_table(path, "frequency", ["transfer_mhz_per_v", "ripple_pp_ps"])
+    assert table["transfer_mhz_per_v"] == pytest.approx([0.5, 2.0, 4.0], abs=1e-9)
+    assert table["ripple_pp_ps"] == pytest.approx([1.0, 3.5, 0.25], abs=1e-9)
+
+
+def test_ripple_table_refuses_a_missing_value(tmp_path):
+    f = np.array([100e3, 1e6])
+    with pytest.raises(BenchError):
+        model_bench.write_ripple(tmp_path / "ripple.txt", f, np.array([1e6, np.nan]), np.array([1e-12, 1e-12]))

@@ -1,0 +1,91 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+RIPPLE = {"name": "ripple_jitter", "figure": "model.ripple_jitter_pp_ps", "max": 4.0, "unit": "ps"}
+MARGIN = {"name": "phase_margin", "figure": "model.phase_margin_deg", "min": 50, "unit": "deg"}
+BANDWIDTH = {"name": "bandwidth", "figure": "model.bandwidth_mhz", "min": 1.2, "max": 3.2, "unit": "MHz"}
+
+
+# VALUES
+
+def test_values_grouped_by_row():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert sorted(values) == ["bandwidth", "phase_margin", "ripple_jitter"]
+    assert values["ripple_jitter"][1] == (5.96, "ss_hot", "schematic")
+
+
+def test_missing_values_file(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit,netlist\nripple_jitter,tt,fast,ps,schematic\n",
+    "row,where,value,unit,netlist\nripple_jitter,tt,nan,ps,schematic\n",
+    "name,corner,figure\nripple_jitter,tt,3.1\n",
+    "row,where,value,unit,netlist\n",
+])
+def test_garbled_values_file(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(path)
+
+
+# WORST READING
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_under_a_max_and_over_a_min_either_order(reverse):
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    ripple = values["ripple_jitter"][::-1] if reverse else values["ripple_jitter"]
+    margin = values["phase_margin"][::-1] if reverse else values["phase_margin"]
+    assert datasheet.worst(RIPPLE, ripple) == (5.96, "ss_hot", "schematic")
+    assert datasheet.worst(MARGIN, margin) == (54.1, "ss_hot", "extracted")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_a_window_is_nearest_an_edge(reverse):
+    # 1.36 MHz is 0.16 from its floor, 2.59 MHz is 0.61 from its ceiling
+    readings = [(1.36, "tt", "schematic"), (2.59, "ff_cold", "schematic")]
+    assert datasheet.worst(BANDWIDTH, readings[::-1] if reverse else readings)[0] == 1.36
+    readings = [(1.9, "tt", "schematic"), (3.1, "ff_cold", "schematic")]
+    assert datasheet.worst(BANDWIDTH, readings[::-1] if reverse else readings)[0] == 3.1
+
+
+def test_rows_say_met_missed_and_their_source():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    rows = {row[0]: row for row in datasheet.row_lines({"ripple_jitter": RIPPLE, "phase_margin": MARGIN}, values)}
+    assert rows["ripple_jitter"][1:] == ("at most 4 ps", "5.96", "ss_hot", "model, blocks schematic", "model", "**missed**")
+    assert rows["phase_margin"][2:] == ("54.1", "ss_hot", "model, blocks extracted", "model", "met")
+
+
+def test_a_row_without_a_value_fails():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    with pytest.raises(DatasheetError):
+        datasheet.row_lines({"spread_depth": {"name": "spread_depth", "figure": "model.spread_depth_pct", "min": 0.45}}, values)
+
+
+# TUNING CURVES
+
+def test_curves_read_as_band_vctrl_frequency():
+    rows = datasheet.read_curves(CASES / "oscillator_curves_tt.txt")
+    assert rows[0] == (0, 0.398987, 2.57898476e9)
+    assert len({row[0] for row in rows}) == 16
+
+
+def test_garbled_curves(tmp_path):
+    path = tmp_path / "curves.txt"
+    path.write_text("# header\n0 0.4\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_curves(path)
+    path.write_text("# only a header\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_curves(path)
