@@ -69,6 +69,7 @@ IMPLANT_DIFF = 0.125
 NWELL_DIFF = 0.20
 GATE_EXTENSION = 0.13
 CONTACT_GATE = 0.08  # contact to gate edge; the strip between fingers is 0.33 wide
+BAR_GAP = 0.16  # diffusion to the gate bar, which puts its contacts 0.235 from P+ diffusion
 
 MIM_METAL3 = 0.20  # bottom plate around capm
 MIM_METAL4 = 0.195  # top plate inside capm
@@ -237,7 +238,7 @@ def mosfet(canvas, kind, x, y, w, l, nf, gate_side="top"):
     strip = 2 * CONTACT_GATE + LICON
     pitch = l + strip
     end = LICON / 2 + DIFF_LICON
-    width = 2 * end + nf * pitch - strip + LICON
+    width = 2 * end + nf * pitch
     diffusion = canvas.rect("diff", x, y, x + width, y + finger)
     implant = "nsdm" if kind == "nfet" else "psdm"
 
@@ -253,9 +254,9 @@ def mosfet(canvas, kind, x, y, w, l, nf, gate_side="top"):
     # GATES AND BAR
     bar_height = LICON + 2 * POLY_LICON
     if gate_side == "top":
-        bar_bottom = y + finger + 0.11
+        bar_bottom = y + finger + BAR_GAP
     else:
-        bar_bottom = y - 0.11 - bar_height
+        bar_bottom = y - BAR_GAP - bar_height
     bar_top = bar_bottom + bar_height
     for index in range(nf):
         gate_left = centers[index] + LICON / 2 + CONTACT_GATE

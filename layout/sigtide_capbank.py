@@ -1,0 +1,305 @@
+"""Draw sigtide_capbank, the oscillator's 4-bit MIM bank of circuits/sigtide_capbank.spice."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import sky130 as kit  # noqa: E402
+from sky130 import Box  # noqa: E402
+
+OUTPUT = "build/gds/sigtide_capbank.gds"
+
+# SCHEMATIC SIZES
+BIT_SIDES = [6.24, 8.89, 12.63, 17.92]  # each MIM of a pair, w = l
+BIT_FINGERS = [4, 8, 16, 32]  # switch fingers of 4 um
+FINGER_WIDTH = 4.0
+FIXED_SIDE = 20.3
+FILTER_SIDE = 44.6
+BIAS_LENGTH = 19.0
+DIVIDER_LENGTH = 80.0
+GATE_LENGTH = 0.15
+DRIVER_NFET = 1.0
+DRIVER_PFET = 2.0
+
+# FLOORPLAN (um, y = 0 on the bank's middle line, the n side mirrors the p side)
+CAP_TOP = 30.0  # outer edge of every bit's capm
+BUS_INNER = 31.0
+BUS_OUTER = 35.0
+SWITCH_BUS = (4.0, 4.8)  # met2 joining one side's strips
+BIAS_START = 6.5  # inner end of a bias resistor's body
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+CLEARANCE = 1.5  # between columns, above capm's 1.34 to unrelated met3
+
+
+def track_y(net, bit):
+    """Met3 tracks on the middle line, holds below and gates above."""
+    index = bit if net == "hold" else 4 + bit
+    return -2.8 + TRACK_PITCH * index
+
+
+def mirror(box, lower):
+    return Box(box.left, -box.top, box.right, -box.bottom) if lower else box
+
+
+def pad(x, y, half_width=0.25, half_height=0.25):
+    return Box(x - half_width, y - half_height, x + half_width, y + half_height)
+
+
+# BANK
+
+def draw_fixed(canvas, left):
+    capm_left = left + kit.MIM_METAL3
+    cap = kit.mim(canvas, capm_left, CAP_TOP - FIXED_SIDE, FIXED_SIDE, FIXED_SIDE)
+    canvas.rect("met4", cap.top.left, CAP_TOP - 1.0, cap.top.right, BUS_INNER + 0.5)
+
+    # Bottom plate down to the n bus
+    strap = canvas.rect("met3", left, -BUS_OUTER, left + 4.0, cap.bottom.bottom + 0.1)
+    kit.stack(canvas, Box(strap.left + 0.3, -BUS_OUTER + 0.3, strap.right - 0.3, -BUS_INNER - 0.3), "met3", "met4")
+    return cap.bottom.right
+
+
+def draw_column(canvas, left, bit, track_starts):
+    side = BIT_SIDES[bit]
+    fingers = BIT_FINGERS[bit]
+    switch_width = fingers * (GATE_LENGTH + 0.33) + 0.29
+    capm_left = left + kit.MIM_METAL3
+    switch_left = kit.snap(capm_left + (side - switch_width) / 2)
+    resistor_x = kit.snap(left + side + 2 * kit.MIM_METAL3 + 2.0)
+    gate_x = kit.snap(switch_left + switch_width + 0.6)
+    bus_low, bus_high = SWITCH_BUS
+
+    # SWITCH
+    switch = kit.mosfet(canvas, "nfet", switch_left, -FINGER_WIDTH / 2, FINGER_WIDTH * fingers,
+                        GATE_LENGTH, fingers, gate_side="top")
+    switch_right = switch.diffusion.right
+    kit.tap(canvas, Box(switch_left - 0.9, -2.0, switch_left - 0.4, 2.0), "p", top="li")
+
+    # STRIPS TO THE SIDE BUSES
+    for lower, strips in ((False, switch.sources), (True, switch.drains)):
+        for strip in strips:
+            center = strip.center[0]
+            canvas.box("met1", mirror(Box(strip.left, 0.0, strip.right, bus_high), lower))
+            kit.stack(canvas, mirror(Box(center - 0.2, bus_low, center + 0.2, bus_high), lower), "met1", "met2")
+        kit.stack(canvas, mirror(Box(switch_left, bus_low, switch_right, bus_high), lower), "met2", "met3")
+
+    # GATE TO ITS TRACK
+    canvas.rect("li", switch.gate.right - 0.1, switch.gate.bottom, gate_x + 0.25, switch.gate.top)
+    gate_pad = Box(gate_x - 0.25, switch.gate.bottom - 0.19, gate_x + 0.25, switch.gate.top + 0.19)
+    kit.stack(canvas, gate_pad, "li", "met1")
+    on_y = track_y("on", bit)
+    canvas.rect("met1", gate_x - 0.15, min(on_y - 0.25, gate_pad.bottom), gate_x + 0.15, max(on_y + 0.25, gate_pad.top))
+    kit.stack(canvas, pad(gate_x, on_y), "met1", "met3")
+    track_starts[("on", bit)] = gate_x - 0.25
+
+    # MIM PAIR, PLATES AND BIAS RESISTORS
+    body = BIAS_LENGTH
+    inner_heads = []
+    for lower in (False, True):
+        capm = mirror(Box(capm_left, CAP_TOP - side, capm_left + side, CAP_TOP), lower)
+        cap = kit.mim(canvas, capm.left, capm.bottom, side, side)
+        canvas.box("met4", mirror(Box(cap.top.left, CAP_TOP - 1.0, cap.top.right, BUS_INNER + 0.5), lower))
+        canvas.box("met3", mirror(Box(switch_left, bus_low, switch_right, CAP_TOP - side + 0.1), lower))
+
+        start = -(BIAS_START + body) if lower else BIAS_START
+        bias = kit.res_high_po_0p35(canvas, resistor_x, start, BIAS_LENGTH)
+        outer = bias.ends[0] if lower else bias.ends[1]
+        inner = bias.ends[1] if lower else bias.ends[0]
+        inner_heads.append(inner)
+        outer_y = outer.center[1]
+        kit.stack(canvas, pad(resistor_x, outer_y, 0.25, 0.8), "met1", "met3")
+        canvas.rect("met3", cap.bottom.right - 0.1, outer_y - 0.8, resistor_x + 0.25, outer_y + 0.8)
+
+    # HOLD LEVEL TO BOTH RESISTORS
+    canvas.rect("met1", resistor_x - 0.125, inner_heads[1].bottom, resistor_x + 0.125, inner_heads[0].top)
+    hold_y = track_y("hold", bit)
+    kit.stack(canvas, pad(resistor_x, hold_y), "met1", "met3")
+    track_starts[("hold", bit)] = resistor_x - 0.25
+    return resistor_x + CLEARANCE
+
+
+# DRIVERS
+# Eight inverters in a row, the four bit inverters in the drive well and the four hold inverters in the hold well.
+# Rows from the bottom: substrate tap, nfets, gates, pfets, well tap, supply rails, then the tracks.
+
+DRIVER_PITCH = 1.6
+NFET_Y = -11.0
+PFET_Y = -8.2
+AVSS_RAIL = (-12.0, -11.55)
+WELL_TAP = (-5.75, -5.3)
+DRIVE_RAIL = (-5.0, -4.6)
+HOLD_RAIL = (-4.2, -3.8)
+INPUT_END = -14.0
+
+
+def draw_inverter(canvas, x, gate_net, output_net, bit, track_starts, labels):
+    """Inverter with its source strips on the left; returns the source strip centre."""
+    nfet = kit.mosfet(canvas, "nfet", x, NFET_Y, DRIVER_NFET, GATE_LENGTH, 1, gate_side="top")
+    pfet = kit.mosfet(canvas, "pfet", x, PFET_Y, DRIVER_PFET, GATE_LENGTH, 1, gate_side="bottom")
+
+    # Gates joined in li, with a pad to the left
+    canvas.rect("li", x + 0.1, nfet.gate.bottom, x + 0.35, pfet.gate.top)
+    gate_y = (nfet.gate.top + pfet.gate.bottom) / 2
+    canvas.rect("li", x - 0.55, gate_y - 0.3, x + 0.35, gate_y + 0.3)
+    gate_pad = Box(x - 0.55, gate_y - 0.3, x - 0.05, gate_y + 0.3)
+    if gate_net == "b":
+        kit.stack(canvas, gate_pad, "li", "met2")
+        end = canvas.rect("met2", x - 0.55, INPUT_END, x - 0.05, gate_y)
+        labels.append(("met2", f"b{bit}", Box(end.left, end.bottom, end.right, end.bottom + 0.5)))
+    else:
+        kit.stack(canvas, gate_pad, "li", "met1")
+        on_y = track_y("on", bit)
+        canvas.rect("met1", x - 0.415, gate_y, x - 0.185, on_y)
+        kit.stack(canvas, pad(x - 0.3, on_y, 0.2, 0.25), "met1", "met3")
+
+    # Drains joined in met1 up to the output's track
+    drain = nfet.drains[0]
+    out_y = track_y(output_net, bit)
+    canvas.rect("met1", drain.left, drain.bottom, drain.right, out_y)
+    kit.stack(canvas, pad(drain.center[0], out_y, 0.2, 0.25), "met1", "met3")
+
+    # Sources to the rails
+    source = nfet.sources[0]
+    canvas.rect("met1", source.left, AVSS_RAIL[0], source.right, source.top)
+    return pfet.sources[0]
+
+
+def draw_drivers(canvas, left, track_starts, labels):
+    inverter_x = {}
+    for bit in range(4):
+        inverter_x[("bit", bit)] = left + 0.6 + DRIVER_PITCH * bit
+        inverter_x[("hold", bit)] = left + 8.6 + DRIVER_PITCH * bit
+    right = left + 8.6 + DRIVER_PITCH * 3 + 1.4
+
+    for (kind, bit), x in inverter_x.items():
+        gate_net = "b" if kind == "bit" else "on"
+        output_net = "on" if kind == "bit" else "hold"
+        source = draw_inverter(canvas, x, gate_net, output_net, bit, track_starts, labels)
+        rail = DRIVE_RAIL if kind == "bit" else HOLD_RAIL
+        canvas.rect("met1", source.left, source.top, source.right, rail[1])
+        kit.stack(canvas, Box(x - 0.02, WELL_TAP[0], x + 0.32, WELL_TAP[1]), "li", "met1")
+        kit.stack(canvas, Box(x - 0.02, rail[0], x + 0.32, rail[1]), "met1", "met2")
+
+    # Wells, well taps and rails
+    for kind, rail in (("bit", DRIVE_RAIL), ("hold", HOLD_RAIL)):
+        first = inverter_x[(kind, 0)]
+        last = inverter_x[(kind, 3)]
+        well_tap = Box(first - 0.2, WELL_TAP[0], last + 0.8, WELL_TAP[1])
+        kit.tap(canvas, well_tap, "n", top="li")
+        canvas.box("nwell", Box(first - 0.4, PFET_Y - 0.2, last + 1.0, WELL_TAP[1] + 0.2))
+        canvas.rect("met2", first - 0.2, rail[0], right, rail[1])
+    kit.tap(canvas, Box(left, AVSS_RAIL[0], right, AVSS_RAIL[1]), "p", top="met1")
+    return right
+
+
+# DIVIDERS AND FILTERS
+# Sixteen 80 um resistors side by side, in series by straps at alternate ends:
+# three for the drive level, then four above the hold tap and nine below it.
+
+def draw_dividers(canvas, left, labels):
+    body = DIVIDER_LENGTH
+    bottom = -body / 2
+    resistors = []
+    for index in range(16):
+        x = left + kit.resistor_pitch() * index
+        resistors.append(kit.res_high_po_0p35(canvas, x, bottom, DIVIDER_LENGTH))
+
+    def strap(first, end):
+        head_a = resistors[first].ends[end]
+        head_b = resistors[first + 1].ends[end]
+        y = head_a.center[1]
+        return canvas.rect("met1", head_a.left, y - 0.25, head_b.right, y + 0.25)
+
+    # drive chain: stripes 2, 1, 0 from vreg at the top
+    strap(0, 1)
+    strap(1, 0)
+    vreg = strap(2, 1)
+    labels.append(("met1", "vreg", vreg))
+    # hold chain: stripes 3 to 15, in at the top of stripe 3
+    for index in range(3, 15):
+        end = 0 if (index - 3) % 2 == 0 else 1
+        strap(index, end)
+    drive_head = resistors[0].ends[0]
+    hold_head = resistors[6].ends[1]
+    avss_head = resistors[15].ends[0]
+    return resistors, drive_head, hold_head, avss_head
+
+
+def build():
+    canvas = kit.Canvas("sigtide_capbank")
+    labels = []
+    track_starts = {}
+
+    # BANK
+    left = draw_fixed(canvas, 0.0) + CLEARANCE - kit.MIM_METAL3 + 0.2
+    for bit in range(4):
+        left = draw_column(canvas, left, bit, track_starts)
+    bank_right = left
+    for lower in (False, True):
+        bus = canvas.box("met4", mirror(Box(0.0, BUS_INNER, bank_right, BUS_OUTER), lower))
+        labels.append(("met4", "n" if lower else "p", bus))
+
+    # DRIVERS
+    driver_left = bank_right + 1.5
+    driver_right = draw_drivers(canvas, driver_left, track_starts, labels)
+    for (net, bit), start in track_starts.items():
+        y = track_y(net, bit)
+        canvas.rect("met3", start, y - TRACK_WIDTH / 2, driver_right - 0.5, y + TRACK_WIDTH / 2)
+
+    # DIVIDERS
+    array_left = driver_right + 3.0
+    resistors, drive_head, hold_head, avss_head = draw_dividers(canvas, array_left, labels)
+    array_right = resistors[-1].ends[0].right
+
+    # Drive level from the bottom of the first stripe to its rail
+    drive_x = array_left - 1.5
+    y = drive_head.center[1]
+    canvas.rect("met1", drive_x - 0.25, y - 0.25, drive_head.right, y + 0.25)
+    kit.stack(canvas, pad(drive_x, y), "met1", "met2")
+    canvas.rect("met2", drive_x - 0.25, y, drive_x + 0.25, DRIVE_RAIL[1])
+    canvas.rect("met2", driver_right - 1.0, DRIVE_RAIL[0], drive_x + 0.25, DRIVE_RAIL[1])
+
+    # Hold level from the hold tap to its rail
+    hold_x = array_left - 2.5
+    top_pad = Box(hold_head.left - 0.1, hold_head.top + 0.4, hold_head.right + 1.0, hold_head.top + 1.4)
+    canvas.rect("met1", hold_head.left, hold_head.top - 0.5, hold_head.right, top_pad.top)
+    kit.stack(canvas, top_pad, "met1", "met4")
+    canvas.rect("met2", hold_x - 0.25, top_pad.bottom, top_pad.right, top_pad.top)
+    canvas.rect("met2", hold_x - 0.25, HOLD_RAIL[0], hold_x + 0.25, top_pad.top)
+    canvas.rect("met2", driver_right - 1.0, HOLD_RAIL[0], hold_x + 0.25, HOLD_RAIL[1])
+
+    # FILTER CAPACITORS
+    cap_left = array_right + 3.0
+    hold_cap = kit.mim(canvas, cap_left, 1.0, FILTER_SIDE, FILTER_SIDE)
+    drive_cap = kit.mim(canvas, cap_left, -1.0 - FILTER_SIDE, FILTER_SIDE, FILTER_SIDE)
+    canvas.rect("met3", hold_cap.bottom.left, drive_cap.bottom.top - 0.1, hold_cap.bottom.right,
+                hold_cap.bottom.bottom + 0.1)
+    canvas.rect("met4", top_pad.left, top_pad.bottom, hold_cap.top.left + 1.0, top_pad.top)
+
+    drive_pad = Box(drive_head.left - 0.1, drive_head.bottom - 1.4, drive_head.right + 1.0, drive_head.bottom - 0.4)
+    canvas.rect("met1", drive_head.left, drive_pad.bottom, drive_head.right, drive_head.bottom + 0.5)
+    kit.stack(canvas, drive_pad, "met1", "met4")
+    canvas.rect("met4", drive_pad.left, drive_pad.bottom, drive_cap.top.left + 1.0, drive_pad.top)
+
+    # Ground: the last stripe, the filter plates and a substrate tap
+    avss_y = avss_head.center[1] + 0.3
+    avss_pad = Box(avss_head.left - 0.1, avss_y - 0.5, avss_head.right + 1.5, avss_y + 0.5)
+    canvas.rect("met1", avss_head.left, avss_head.bottom, avss_head.right, avss_pad.top)
+    kit.stack(canvas, avss_pad, "met1", "met3")
+    canvas.rect("met3", avss_pad.left, avss_pad.bottom, drive_cap.bottom.left + 0.5, avss_pad.top)
+    ground_tap = Box(array_right + 1.2, avss_y - 3.0, array_right + 1.7, avss_y - 1.0)
+    kit.tap(canvas, ground_tap, "p", top="met1")
+    canvas.rect("met1", ground_tap.left, ground_tap.top - 0.3, ground_tap.right, avss_pad.bottom + 0.1)
+    labels.append(("met3", "avss", Box(hold_cap.bottom.left, -0.5, hold_cap.bottom.left + 2.0, 0.5)))
+
+    # PORTS AND OUTLINE
+    for metal, text, box in labels:
+        canvas.label(metal, text, box)
+    canvas.boundary()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    canvas.write(OUTPUT)
+
+
+if __name__ == "__main__":
+    build()
