@@ -226,7 +226,7 @@ def draw_dividers(canvas, left, labels):
     return resistors, drive_head, hold_head, avss_head
 
 
-def build():
+def build(output):
     canvas = kit.Canvas("sigtide_capbank")
     labels = []
     track_starts = {}
@@ -293,13 +293,20 @@ def build():
     canvas.rect("met1", ground_tap.left, ground_tap.top - 0.3, ground_tap.right, avss_pad.bottom + 0.1)
     labels.append(("met3", "avss", Box(hold_cap.bottom.left, -0.5, hold_cap.bottom.left + 2.0, 0.5)))
 
+    # The drivers' ground rail joins the plates in metal, since a source tied only through the substrate is open
+    rail_y = sum(AVSS_RAIL) / 2
+    rail_pad = pad(array_right + 1.5, rail_y, 0.5, 0.5)
+    canvas.rect("met1", driver_right - 1.0, AVSS_RAIL[0], rail_pad.right, AVSS_RAIL[1])
+    kit.stack(canvas, rail_pad, "met1", "met3")
+    canvas.rect("met3", rail_pad.left, rail_pad.bottom, drive_cap.bottom.left + 0.5, rail_pad.top)
+
     # PORTS AND OUTLINE
     for metal, text, box in labels:
         canvas.label(metal, text, box)
     canvas.boundary()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    canvas.write(OUTPUT)
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    canvas.write(output)
 
 
 if __name__ == "__main__":
-    build()
+    build(sys.argv[1] if len(sys.argv) > 1 else OUTPUT)
