@@ -17,9 +17,9 @@ xvarp vctrl gp vctrl vctrl sky130_fd_pr__nfet_01v8 w=92 l=0.5 nf=23 ad=13.92 as=
 xvarn vctrl gn vctrl vctrl sky130_fd_pr__nfet_01v8 w=92 l=0.5 nf=23 ad=13.92 as=13.92 pd=102.9 ps=102.9
 
 * WELL JUNCTIONS
-* The p-well to deep n-well junction (vctrl to vreg) is not a kit diode here. The kit's model gives
-* it about 1e-12 ohm of series resistance, and on the high-impedance vctrl node that made tens of uA
-* of false current. sigtide_vco carries its capacitance at bias as an estimated parasitic.
-xddnw avss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=560 perim=96
+* Both well junctions are left to sigtide_vco as estimated parasitics. The kit's p-well to deep
+* n-well diode has about 1e-12 ohm of series resistance, which made tens of uA of false current on
+* the high-impedance vctrl node. Magic extracts a ps2dn diode only on the photodiode layer, so no
+* drawn deep n-well can match the deep n-well to substrate diode.
 
 .ends sigtide_varactor
