@@ -23,9 +23,9 @@ DRIVER_NFET = 1.0
 DRIVER_PFET = 2.0
 
 # FLOORPLAN (um, y = 0 on the bank's middle line, the n side mirrors the p side)
-CAP_TOP = 30.0  # outer edge of every bit's capm
-BUS_INNER = 31.0
-BUS_OUTER = 35.0
+CAP_INNER = 5.6  # inner edge of every bit's capm, close to its switch
+BUS_INNER = 28.5
+BUS_OUTER = 32.5
 SWITCH_BUS = (4.0, 4.8)  # met2 joining one side's strips
 BIAS_START = 6.5  # inner end of a bias resistor's body
 TRACK_PITCH = 0.8
@@ -51,8 +51,8 @@ def pad(x, y, half_width=0.25, half_height=0.25):
 
 def draw_fixed(canvas, left):
     capm_left = left + kit.MIM_METAL3
-    cap = kit.mim(canvas, capm_left, CAP_TOP - FIXED_SIDE, FIXED_SIDE, FIXED_SIDE)
-    canvas.rect("met4", cap.top.left, CAP_TOP - 1.0, cap.top.right, BUS_INNER + 0.5)
+    cap = kit.mim(canvas, capm_left, BUS_INNER - 1.0 - FIXED_SIDE, FIXED_SIDE, FIXED_SIDE)
+    canvas.rect("met4", cap.top.left, BUS_INNER - 2.0, cap.top.right, BUS_INNER + 0.5)
 
     # Bottom plate down to the n bus
     strap = canvas.rect("met3", left, -BUS_OUTER, left + 4.0, cap.bottom.bottom + 0.1)
@@ -94,29 +94,33 @@ def draw_column(canvas, left, bit, track_starts):
     track_starts[("on", bit)] = gate_x - 0.25
 
     # MIM PAIR, PLATES AND BIAS RESISTORS
-    body = BIAS_LENGTH
-    inner_heads = []
+    # The plates sit next to the switch and the top plates reach out to the bus in met4. The switch node then
+    # carries little met3 beyond its plate, which keeps its substrate capacitance close to binary.
+    hold_x = resistor_x + 0.7
+    outer_tops = []
     for lower in (False, True):
-        capm = mirror(Box(capm_left, CAP_TOP - side, capm_left + side, CAP_TOP), lower)
+        capm = mirror(Box(capm_left, CAP_INNER, capm_left + side, CAP_INNER + side), lower)
         cap = kit.mim(canvas, capm.left, capm.bottom, side, side)
-        canvas.box("met4", mirror(Box(cap.top.left, CAP_TOP - 1.0, cap.top.right, BUS_INNER + 0.5), lower))
-        canvas.box("met3", mirror(Box(switch_left, bus_low, switch_right, CAP_TOP - side + 0.1), lower))
+        canvas.box("met4", mirror(Box(cap.top.left, CAP_INNER + side - 1.0, cap.top.right, BUS_INNER + 0.5), lower))
+        canvas.box("met3", mirror(Box(switch_left, bus_low, switch_right, CAP_INNER + 0.1), lower))
 
-        start = -(BIAS_START + body) if lower else BIAS_START
+        start = -(BIAS_START + BIAS_LENGTH) if lower else BIAS_START
         bias = kit.res_high_po_0p35(canvas, resistor_x, start, BIAS_LENGTH)
-        outer = bias.ends[0] if lower else bias.ends[1]
         inner = bias.ends[1] if lower else bias.ends[0]
-        inner_heads.append(inner)
+        outer = bias.ends[0] if lower else bias.ends[1]
+        inner_y = inner.center[1]
+        kit.stack(canvas, pad(resistor_x, inner_y, 0.25, 0.8), "met1", "met3")
+        canvas.rect("met3", cap.bottom.right - 0.1, inner_y - 0.8, resistor_x + 0.25, inner_y + 0.8)
         outer_y = outer.center[1]
-        kit.stack(canvas, pad(resistor_x, outer_y, 0.25, 0.8), "met1", "met3")
-        canvas.rect("met3", cap.bottom.right - 0.1, outer_y - 0.8, resistor_x + 0.25, outer_y + 0.8)
+        outer_tops.append(abs(outer_y) + 0.3)
+        canvas.rect("met1", outer.left, outer_y - 0.3, hold_x + 0.15, outer_y + 0.3)
 
-    # HOLD LEVEL TO BOTH RESISTORS
-    canvas.rect("met1", resistor_x - 0.125, inner_heads[1].bottom, resistor_x + 0.125, inner_heads[0].top)
+    # HOLD LEVEL TO BOTH OUTER ENDS
+    canvas.rect("met1", hold_x - 0.15, -outer_tops[1], hold_x + 0.15, outer_tops[0])
     hold_y = track_y("hold", bit)
-    kit.stack(canvas, pad(resistor_x, hold_y), "met1", "met3")
-    track_starts[("hold", bit)] = resistor_x - 0.25
-    return resistor_x + CLEARANCE
+    kit.stack(canvas, pad(hold_x, hold_y), "met1", "met3")
+    track_starts[("hold", bit)] = hold_x - 0.25
+    return hold_x + 0.25 + CLEARANCE
 
 
 # DRIVERS
