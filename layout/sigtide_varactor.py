@@ -69,10 +69,13 @@ def varactor_pair(name, width, length, fingers, cap_size, res_length):
     half_gap = DEVICE_GAP / 2
 
     # VARACTOR, LEFT HALF
+    # A throw-away drawing gives the diffusion's width, so the device can end at the gap.
     probe = kit.mosfet(kit.Canvas("probe"), "nfet", 0.0, 0.0, width, length, fingers, gate_side="top")
     device_width = probe.diffusion.width
     device_left = kit.snap(-half_gap - device_width)
     device = kit.mosfet(canvas, "nfet", device_left, 0.0, width, length, fingers, gate_side="top")
+    # Metal 1 along the li gate bar keeps the bar's resistance, which the capacitance-only
+    # extraction never sees, out of the pair's Q.
     bar = device.gate
     gate_metal = canvas.box("met1", bar.grown(0.06, 0.03))
     kit.cut_array(canvas, "mcon", Box(bar.left + 0.03, bar.bottom, bar.right - 0.03, bar.top), 0.17, 0.19, 0.0)
@@ -150,13 +153,13 @@ def varactor_pair(name, width, length, fingers, cap_size, res_length):
     }
 
 
-def main():
+def main(output):
     canvas, ports = varactor_pair("sigtide_varactor", width=92, length=0.5, fingers=23, cap_size=45, res_length=9)
     for name, (metal, box) in ports.items():
         canvas.label(metal, name, box)
-    os.makedirs("build/gds", exist_ok=True)
-    canvas.write("build/gds/sigtide_varactor.gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    canvas.write(output)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sigtide_varactor.gds")
