@@ -14,7 +14,7 @@ Magic extracts each resistor with l = 9 um, equal to the schematic, so the gate 
 
 ## Parasitics
 
-Magic adds 551.8 fF of wiring capacitance in all. For each half:
+Magic adds 552.2 fF of wiring capacitance in all. For each half:
 
 - The gate node has 32.8 fF to avss, almost all of it the MIM's bottom plate over the substrate, 12.4 fF to vctrl from the gate bar and the finger ends over the p-well, 1.9 fF to vreg and 1.4 fF to the other gate. Metal 1 over the gate bar is 0.9 fF of the 12.4.
 - The MIM's edges add 172 fF to the coupling capacitor, and each tank node has 4.9 fF to avss.
@@ -43,11 +43,11 @@ The varactor bench (benches/varactor_tb.sp, vbias 1.30 V, vreg 1.45 V, 2.8 GHz) 
 
 ## Well junctions
 
-Magic extracts no diode for either well junction, only linear capacitance at 0.12 fF/um2: 36.8 fF from vctrl to vreg for the p-well that it derives under the diffusion and taps, and 61.4 fF from vreg to avss (46.9 fF of it the deep n-well's area, the rest the n-well outside it and the rings). The kit's models at the drawn geometry give:
+Magic extracts no diode for either well junction, only linear capacitance at 0.12 fF/um2: 37.5 fF from vctrl to vreg for the p-well that it derives under the diffusion and taps, and 62.3 fF from vreg to avss (46.9 fF of it the deep n-well's area, the rest the n-well outside it and the rings). The kit's models at the drawn geometry give:
 
 | junction | area | perimeter | reverse bias | kit model, tt | extracted |
 |---|---|---|---|---|---|
 | deep n-well to substrate (ps2dn) | 391.2 um2 | 105.0 um | 1.45 V | 82.7 fF | 46.9 fF |
-| p-well to deep n-well (pw2dn) | 271.0 um2 | 95.4 um | 0.65 V | 109.0 fF | 36.8 fF |
+| p-well to deep n-well (pw2dn) | 271.0 um2 | 95.4 um | 0.65 V | 109.0 fF | 37.5 fF |
 
 Both junctions belong in sigtide_vco as estimated parasitics. With the schematic leaf it should carry 82.7 fF from vreg to avss for the deep n-well and 109 fF from vctrl to vreg for the p-well, in place of its present 174 fF, which was estimated for 490 um2 and 90 um. With the extracted leaf, which already holds the linear parts above, the additions are about 36 fF and 72 fF.
