@@ -8,7 +8,7 @@ The oscillator is a complementary cross-coupled LC oscillator on vreg. It has a 
 |---|---|---|
 | sigtide_coil | p n sub | 2 nH in series with 3.199 ohm (tc1 1.153e-3, tc2 -1.352e-6 from 27 C), 30 fF from each side to sub. Q is 12, 11 and 10 at -40, 27 and 125 C at 2.8 GHz |
 | sigtide_vco_core | vreg avss ib p n | nfet_01v8_lvt pair 40/0.15 um, pfet_01v8_lvt pair 120/0.35 um, nfet_01v8 tail 2000/0.5 um mirrored from a 4/0.5 um diode on ib, with a 50 kohm gate resistor |
-| sigtide_varactor | p n vctrl vbias vreg avss | 4.05 pF coupling MIM (45 um square) and an 8.4 kohm gate resistor a side, nfet_01v8 92/0.5 um varactor a side, kit ps2dn diode (avss to vreg) |
+| sigtide_varactor | p n vctrl vbias vreg avss | 4.05 pF coupling MIM (45 um square) and an 8.4 kohm gate resistor a side, nfet_01v8 92/0.5 um varactor a side, in deep n-well with both well junctions left to the parent (note on the drawn varactor pair) |
 | sigtide_capbank | p n b0 b1 b2 b3 vreg avss | fixed MIM across the tank and four binary bits of series MIMs around an nfet_01v8 switch, driven from vreg |
 | sigtide_vbias | avdd avss ib vcal_mid vbias | replica nfet_01v8 200/0.5 um fed 20 uA from a PMOS mirror, source buffer (pfet_01v8_lvt pair, NMOS sink, Miller compensation), 625 kohm and 20.6 pF output filter (12 kHz at tt) |
 | sigtide_vco | avdd avss vreg vctrl vbias ib b0 b1 b2 b3 p n | coil, core, varactor and bank, with cw_* wire loads of 15 fF on p and n, 10 fF on vctrl and vbias, 5 fF on ib, and the estimated p-well junction cw_pwell of 174 fF from vctrl to vreg |
