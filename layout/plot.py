@@ -1,5 +1,3 @@
-"""Render each drawn cell's GDS to a small PNG in doc/plots with KLayout's own renderer."""
-
 import os
 import sys
 

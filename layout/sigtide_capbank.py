@@ -1,5 +1,3 @@
-"""Draw sigtide_capbank, the oscillator's 4-bit MIM bank of circuits/sigtide_capbank.spice."""
-
 import os
 import sys
 
@@ -30,7 +28,7 @@ SWITCH_BUS = (4.0, 4.8)  # met2 joining one side's strips
 BIAS_START = 6.5  # inner end of a bias resistor's body
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
-CLEARANCE = 1.5  # between columns, above capm's 1.34 to unrelated met3
+CLEARANCE = kit.MIM_SPACE + 0.16  # from one column's met3 to the next column's capm
 
 
 def track_y(net, bit):
@@ -206,7 +204,7 @@ def draw_dividers(canvas, left, labels):
     bottom = -body / 2
     resistors = []
     for index in range(16):
-        x = left + kit.resistor_pitch() * index
+        x = left + kit.RES_PITCH * index
         resistors.append(kit.res_high_po_0p35(canvas, x, bottom, DIVIDER_LENGTH))
 
     def strap(first, end):

@@ -1,7 +1,3 @@
-"""SKY130 layers, rules and a few device drawings for the Sigtide layout scripts."""
-
-import math
-
 import klayout.db as db
 
 # LAYERS (GDS layer, datatype)
@@ -57,14 +53,11 @@ CUTS = {
     "met3": ("via2", 0.20, 0.20, 0.085, 0.065),
     "met4": ("via3", 0.20, 0.20, 0.09, 0.065),
 }
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
-SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 
 LICON = 0.17
 LICON_SPACE = 0.17
 DIFF_LICON = 0.06  # diffusion and tap around a contact
 POLY_LICON = 0.08
-NPC_LICON = 0.10
 IMPLANT_DIFF = 0.125
 NWELL_DIFF = 0.20
 GATE_EXTENSION = 0.13
@@ -79,7 +72,7 @@ MIM_SPACE = 1.34  # capm to unrelated metal3
 RES_WIDTH = 0.35
 RES_HEAD = 2.08  # poly beyond the body at each end
 RES_CONTACT = (0.19, 2.0)
-RES_EXTRACTED_EXTRA = 0.0  # Magic's l less the drawn polyres length, measured on these heads
+RES_PITCH = 1.0  # parallel resistors whose implants merge
 
 
 def snap(value):
@@ -188,16 +181,6 @@ def stack(canvas, box, bottom, top):
     return box
 
 
-def wire(canvas, metal, x1, y1, x2, y2, width):
-    """Straight wire of a width between two points on one axis."""
-    half = width / 2
-    if abs(y1 - y2) < 1e-9:
-        return canvas.rect(metal, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-    if abs(x1 - x2) < 1e-9:
-        return canvas.rect(metal, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
-    raise ValueError("wire must be horizontal or vertical")
-
-
 # TAP
 
 def tap(canvas, box, kind="p", top="met1"):
@@ -270,7 +253,7 @@ def mosfet(canvas, kind, x, y, w, l, nf, gate_side="top"):
     bar_right = max(last_gate, centers[0] + 0.165)
     bar = Box(bar_left, bar_bottom, bar_right, bar_top)
     canvas.box("poly", bar)
-    canvas.box("npc", bar.grown(0.02))
+    canvas.box("npc", bar.grown(0.02))  # 0.1 around the contacts
     cut_array(canvas, "licon", bar, LICON, LICON_SPACE, (0.1, POLY_LICON))
     gate = canvas.rect("li", bar.left, bar.bottom + POLY_LICON, bar.right, bar.top - POLY_LICON)
 
@@ -343,7 +326,3 @@ def res_high_po_0p35(canvas, x, y, length, vertical=True):
         ends.append(metal)
     return Resistor(ends, body)
 
-
-def resistor_pitch():
-    """Centre to centre spacing of parallel resistors whose implants merge."""
-    return 1.0
