@@ -135,8 +135,8 @@ HOLD_RAIL = (-4.2, -3.8)
 INPUT_END = -14.0
 
 
-def draw_inverter(canvas, x, gate_net, output_net, bit, track_starts, labels):
-    """Inverter with its source strips on the left; returns the source strip centre."""
+def draw_inverter(canvas, x, gate_net, output_net, bit, labels):
+    """Inverter with its sources on the left. Returns the pfet's source strip."""
     nfet = kit.mosfet(canvas, "nfet", x, NFET_Y, DRIVER_NFET, GATE_LENGTH, 1, gate_side="top")
     pfet = kit.mosfet(canvas, "pfet", x, PFET_Y, DRIVER_PFET, GATE_LENGTH, 1, gate_side="bottom")
 
@@ -167,7 +167,7 @@ def draw_inverter(canvas, x, gate_net, output_net, bit, track_starts, labels):
     return pfet.sources[0]
 
 
-def draw_drivers(canvas, left, track_starts, labels):
+def draw_drivers(canvas, left, labels):
     inverter_x = {}
     for bit in range(4):
         inverter_x[("bit", bit)] = left + 0.6 + DRIVER_PITCH * bit
@@ -177,7 +177,7 @@ def draw_drivers(canvas, left, track_starts, labels):
     for (kind, bit), x in inverter_x.items():
         gate_net = "b" if kind == "bit" else "on"
         output_net = "on" if kind == "bit" else "hold"
-        source = draw_inverter(canvas, x, gate_net, output_net, bit, track_starts, labels)
+        source = draw_inverter(canvas, x, gate_net, output_net, bit, labels)
         rail = DRIVE_RAIL if kind == "bit" else HOLD_RAIL
         canvas.rect("met1", source.left, source.top, source.right, rail[1])
         kit.stack(canvas, Box(x - 0.02, WELL_TAP[0], x + 0.32, WELL_TAP[1]), "li", "met1")
@@ -244,7 +244,7 @@ def build(output):
 
     # DRIVERS
     driver_left = bank_right + 1.5
-    driver_right = draw_drivers(canvas, driver_left, track_starts, labels)
+    driver_right = draw_drivers(canvas, driver_left, labels)
     for (net, bit), start in track_starts.items():
         y = track_y(net, bit)
         canvas.rect("met3", start, y - TRACK_WIDTH / 2, driver_right - 0.5, y + TRACK_WIDTH / 2)
