@@ -6,16 +6,20 @@ xvaractor p n vctrl vbias vreg avss sigtide_varactor
 xbank p n b0 b1 b2 b3 vreg avss sigtide_capbank
 
 * WIRE LOADS
+* The tank spine joins the coil, core, varactors and bank. vctrl and vbias reach only the drawn
+* varactor cell, whose extraction carries their wiring.
 cw_p p avss 15f
 cw_n n avss 15f
-cw_vctrl vctrl avss 10f
-cw_vbias vbias avss 10f
 cw_ib ib avss 5f
 
-* ESTIMATED PARASITIC
-* The varactors' p-well to deep n-well junction, about 490 um2 and 90 um of well edge, at its
-* 0.65 V of reverse bias (vreg 1.45 V, vctrl 0.80 V). It stands in for the kit's pw2dn diode,
-* whose model misbehaves on vctrl (see sigtide_varactor).
-cw_pwell vctrl vreg 174f
+* ESTIMATED PARASITICS
+* The kit's junction diodes of the varactors' deep n-well are left out of the drawn cell, which
+* extracts only their linear capacitance, so the rest of each junction's capacitance at bias is
+* carried here. The p-well to deep n-well junction (271 um2, 95 um of edge) is about 109 fF at
+* 0.65 V of reverse bias (vreg 1.45 V, vctrl 0.80 V), of which the extraction holds 37.5 fF; the kit's
+* pw2dn diode itself misbehaves on vctrl (see sigtide_varactor). The deep n-well to substrate junction
+* (391 um2, 105 um) is about 83 fF at 1.45 V, of which the extraction holds 47 fF.
+cw_pwell vctrl vreg 72f
+cw_dnwell vreg avss 36f
 
 .ends sigtide_vco
