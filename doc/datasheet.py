@@ -20,6 +20,10 @@ SOURCES = ("mash", "folding", "pump", "oscillator", "ldo", "reference")
 TARGET_BAND_GHZ = (2.75, 2.85)
 RIPPLE_LIMIT_PS = 4.0
 
+# signoff marks a run "schematic" while any of its cells is, so the main configuration names its drawn cells
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
+DRAWN = {"sigtide": "bank and varactor extracted"}
+
 # Benches whose figures come from the model or the logic rather than a transistor netlist
 MODEL_BENCHES = {"model": "model", "logic": "model and RTL", "reset": "RTL", "flow": "stock OpenROAD flow"}
 
@@ -81,23 +85,30 @@ def limit_text(spec):
     return f"at least {spec['min']:g}{unit}"
 
 
-def source_text(spec, netlist):
+def netlist_text(netlist, drawn):
+    if netlist not in NETLISTS:
+        raise DatasheetError(f"netlist {netlist!r} is neither schematic nor layout")
+    text = NETLISTS[netlist]
+    return f"{text}, {drawn}" if drawn and netlist == "schematic" else text
+
+
+def source_text(spec, netlist, drawn=""):
     bench = spec["figure"].split(".", 1)[0]
     if bench in MODEL_BENCHES:
         kind = MODEL_BENCHES[bench]
         if bench == "model":
-            kind += f", blocks {netlist}"
+            kind += f" on {netlist_text(netlist, drawn)}"
         return kind, bench
-    return netlist, bench
+    return netlist_text(netlist, drawn), bench
 
 
-def row_lines(limits, values):
+def row_lines(limits, values, drawn=""):
     lines = []
     for name, spec in limits.items():
         if name not in values:
             raise DatasheetError(f"row {name} has no value in the run")
         value, where, netlist = worst(spec, values[name])
-        source, bench = source_text(spec, netlist)
+        source, bench = source_text(spec, netlist, drawn)
         if spec.get("stretch"):
             status = "stretch, met" if met(spec, value) else "stretch, not met"
         else:
@@ -128,7 +139,7 @@ def write_rows(path, runs, revision):
     for configuration in CONFIGURATIONS:
         limits = read_limits(ROOT / "signoff" / f"{configuration}.limits.toml")
         values = read_values(Path(runs) / configuration / "spec" / "values.csv")
-        for row in row_lines(limits, values):
+        for row in row_lines(limits, values, DRAWN.get(configuration, "")):
             lines.append(f"   * - {row[0]}")
             lines += [f"     - {field}" for field in row[1:]]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -26,11 +26,11 @@ CURVE_HEADER = re.compile(r"^#.*drift -40 to 125 C (\S+) Hz\s*$")
 # MIM part.
 CORNERS = {
     "tt":      {"temperature_c": 27.0,  "avdd_v": 1.80, "icp_ua": 135.3, "mismatch": 0.0123, "rejection_db": 33.7,
-                "pushing_mhz_per_v": -137.0, "r_kohm": 27.09, "c1_pf": 18.15, "c2_pf": 1.666},
+                "pushing_mhz_per_v": -137.0, "r_kohm": 27.09, "c1_pf": 18.15, "c2_pf": 1.614},
     "ss_hot":  {"temperature_c": 125.0, "avdd_v": 1.71, "icp_ua": 114.0, "mismatch": 0.0235, "rejection_db": 29.1,
-                "pushing_mhz_per_v": -120.0, "r_kohm": 32.46, "c1_pf": 20.34, "c2_pf": 1.770},
+                "pushing_mhz_per_v": -120.0, "r_kohm": 32.46, "c1_pf": 20.34, "c2_pf": 1.718},
     "ff_cold": {"temperature_c": -40.0, "avdd_v": 1.89, "icp_ua": 160.5, "mismatch": 0.0147, "rejection_db": 35.8,
-                "pushing_mhz_per_v": -151.0, "r_kohm": 22.62, "c1_pf": 16.07, "c2_pf": 1.574},
+                "pushing_mhz_per_v": -151.0, "r_kohm": 22.62, "c1_pf": 16.07, "c2_pf": 1.525},
 }
 TRIM_6_FACTOR = 0.70 + 0.05 * 6
 FIXED = {
@@ -267,7 +267,7 @@ def write_parameters(path, oscillator, worst_mhz, drift_hz, corner, command, sou
         f"# Command: {command}",
         f"# Run: {source}",
         f"# Corner {corner}; worst fit error {worst_mhz.max():.3f} MHz (band {int(worst_mhz.argmax())}).",
-        "# Oscillator terms are fitted to the oscillator bench's curves (schematic). Pump factor, mismatch,",
+        "# Oscillator terms are fitted to the oscillator bench's curves of the run above. Pump factor, mismatch,",
         "# LDO rejection and pushing are the schematic block testbench figures at this corner, and R, C1",
         "# and C2 the control node as the model bench fits it (schematic, see CORNERS in the script).",
     ]

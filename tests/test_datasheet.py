@@ -48,7 +48,7 @@ def test_worst_under_a_max_and_over_a_min_either_order(reverse):
     ripple = values["ripple_jitter"][::-1] if reverse else values["ripple_jitter"]
     margin = values["phase_margin"][::-1] if reverse else values["phase_margin"]
     assert datasheet.worst(RIPPLE, ripple) == (5.96, "ss_hot", "schematic")
-    assert datasheet.worst(MARGIN, margin) == (54.1, "ss_hot", "extracted")
+    assert datasheet.worst(MARGIN, margin) == (54.1, "ss_hot", "layout")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -62,9 +62,16 @@ def test_worst_of_a_window_is_nearest_an_edge(reverse):
 
 def test_rows_say_met_missed_and_their_source():
     values = datasheet.read_values(CASES / "datasheet_values.csv")
-    rows = {row[0]: row for row in datasheet.row_lines({"ripple_jitter": RIPPLE, "phase_margin": MARGIN}, values)}
-    assert rows["ripple_jitter"][1:] == ("at most 4 ps", "5.96", "ss_hot", "model, blocks schematic", "model", "**missed**")
-    assert rows["phase_margin"][2:] == ("54.1", "ss_hot", "model, blocks extracted", "model", "met")
+    rows = {row[0]: row for row in datasheet.row_lines({"ripple_jitter": RIPPLE, "phase_margin": MARGIN}, values,
+                                                       "bank extracted")}
+    assert rows["ripple_jitter"][1:] == ("at most 4 ps", "5.96", "ss_hot", "model on schematic, bank extracted", "model",
+                                         "**missed**")
+    assert rows["phase_margin"][2:] == ("54.1", "ss_hot", "model on extracted layout", "model", "met")
+
+
+def test_a_netlist_of_another_kind_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.netlist_text("extracted", "")
 
 
 def test_a_row_without_a_value_fails():
@@ -76,9 +83,8 @@ def test_a_row_without_a_value_fails():
 # TUNING CURVES
 
 def test_curves_read_as_band_vctrl_frequency():
-    rows = datasheet.read_curves(CASES / "oscillator_curves_tt.txt")
-    assert rows[0] == (0, 0.398987, 2.57898476e9)
-    assert len({row[0] for row in rows}) == 16
+    rows = datasheet.read_curves(CASES / "datasheet_curves.txt")
+    assert rows == [(0, 0.4, 2.6e9), (0, 1.2, 2.66e9), (1, 0.4, 2.63e9), (1, 1.2, 2.69e9)]
 
 
 def test_garbled_curves(tmp_path):

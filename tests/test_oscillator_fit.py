@@ -79,8 +79,8 @@ def test_parameter_file_is_complete_with_the_corner_node(tmp_path):
     assert set(values) == required
     assert values["osc_drift_hz_per_c"] == pytest.approx(-41.25e6 / 165)
     assert values["filter_r_ohm"] == pytest.approx(32.46e3)
-    assert values["filter_c1_f"] == pytest.approx(20.34e-12)
-    assert values["filter_c2_f"] == pytest.approx(1.770e-12)
+    assert values["filter_c1_f"] * 1e12 == pytest.approx(20.34, abs=1e-6)
+    assert values["filter_c2_f"] * 1e12 == pytest.approx(1.718, abs=1e-6)
     assert values["cp_current_factor"] == pytest.approx(114.0 / 135.0)
     assert values["osc_temperature_c"] == 125
 
