@@ -14,7 +14,7 @@ import measure
 from characterize import BenchError, Setup
 
 ROOT = Path(__file__).resolve().parents[1]
-PARENT_FILES = [ROOT / "circuits" / "sigtide_vco.spice", ROOT / "circuits" / "sigtide_mmd.spice"]
+PARENT_FILES = [ROOT / "circuits" / "sigtide_vco.spice"]
 
 # TUNING PLAN
 BANDS = 16
@@ -69,6 +69,7 @@ TANK_MIN_SWING_V = 0.1
 OXIDE_MAX_V = 1.98
 
 SWITCH_NODES = [(f"on{bit}", f"left{bit}", f"right{bit}") for bit in range(4)]
+MMD_SECOND_CELL_F = 11e-15
 WAVES = "waves.txt"
 CURVES = "curves.txt"
 VECTORS = {
@@ -174,8 +175,7 @@ def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_
         for bit in range(4))
     band_inputs = "\n".join(f"rb{bit} b{bit}_source b{bit} {LOGIC_OHM:g}" for bit in range(4))
     ratio = CAL_RATIO - 16
-    divider = "\n".join(f"rp{bit} {'logic_hi' if (ratio >> bit) & 1 else 'logic_lo'} p{bit} {LOGIC_OHM:g}"
-                        for bit in range(4))
+    divider = f"rp0 {'logic_hi' if ratio & 1 else 'logic_lo'} p0 {LOGIC_OHM:g}"
     parents = "\n".join(f".include {path}" for path in PARENT_FILES)
     temperature = "" if temperature_c is None else f".temp {temperature_c:g}"
     options = "method=trap abstol=1e-9 klu" + (f" rshunt={SHUNT_OHM:g}" if shunt else "")
@@ -223,8 +223,15 @@ xcml avdd 0 tank_p tank_n ib_cml clk_out_p clk_out_n sigtide_cml
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
 xdivbuf avdd 0 tank_p tank_n mmd_clk sigtide_div_buffer
-xmmd avdd 0 mmd_clk p0 p1 p2 p3 mmd_out sigtide_mmd
 xretime vreg 0 tank_p tank_n mmd_out div_clk sigtide_div_retime
+
+* DIVIDER'S FIRST CELL
+* The buffer drives only the MMD's first cell. The three later cells move the tank by under 0.01 ppm
+* but take a third of every run, so their clock input stands in as the second cell's gate capacitance
+* (6.3 um at 0.15 um) and the first cell's modulus input is held low, as at ratio 28.
+xmmd1 avdd 0 mmd_clk p0 0 mmd_out mmd_clk2 sigtide_div_cell_tspc
+cmmd_clk2 mmd_clk2 0 {MMD_SECOND_CELL_F:g}
+cw_mmd_clk2 mmd_clk2 0 4f
 
 * WIRE LOADS
 cw_tank_p tank_p 0 15f

@@ -81,15 +81,16 @@ def test_deck_holds_the_oscillator_in_place(tmp_path):
     assert lines[0].startswith("Sigtide oscillator")
     assert f".include {tmp_path / 'header.spice'}" in lines and f".include {tmp_path / 'cells.spice'}" in lines
     assert any(line.endswith("sigtide_vco.spice") for line in lines)
-    assert any(line.endswith("sigtide_mmd.spice") for line in lines)
+    assert not any(line.endswith("sigtide_mmd.spice") for line in lines)
     assert lines.index(".temp -40") > lines.index(f".include {tmp_path / 'header.spice'}")
     for cell in ("sigtide_bias", "sigtide_ldo", "sigtide_vbias", "sigtide_vco", "sigtide_cml", "sigtide_div_buffer",
-                 "sigtide_mmd", "sigtide_div_retime", "sigtide_loop_filter"):
+                 "sigtide_div_cell_tspc", "sigtide_div_retime", "sigtide_loop_filter"):
         assert any(line.startswith("x") and line.endswith(cell) for line in lines), cell
 
-    # Ratio 28 is p = 12, band 5 then 6
-    assert "rp0 logic_lo p0 1000" in lines and "rp1 logic_lo p1 1000" in lines
-    assert "rp2 logic_hi p2 1000" in lines and "rp3 logic_hi p3 1000" in lines
+    # Ratio 28 is p = 12, so the first cell divides by two; its second cell is its gate load; band 5 then 6
+    assert "rp0 logic_lo p0 1000" in lines and not any(line.startswith("rp1 ") for line in lines)
+    assert "xmmd1 avdd 0 mmd_clk p0 0 mmd_out mmd_clk2 sigtide_div_cell_tspc" in lines
+    assert "cmmd_clk2 mmd_clk2 0 1.1e-14" in lines
     start = f"{steps[2].start_s:.6g}"
     assert f"vb0 b0_source 0 pwl(0 {{vdd}} {start} {{vdd}} " in deck
     assert f"vb1 b1_source 0 pwl(0 0 {start} 0 " in deck

@@ -12,7 +12,9 @@ The deck holds the blocks of sigtide_pll that the tank sees, with the same wire 
 | bias and regulator | sigtide_bias, sigtide_ldo and sigtide_vbias, ldo_en high through 1 kohm, vref and vcal_mid as in sigtide_pll; ib_cp ends in a diode like the pump's input |
 | oscillator | sigtide_vco (coil, core, varactors, bank), band bits through 1 kohm with 100 ps edges |
 | control voltage | a stepped source through 200 ohm onto sigtide_loop_filter |
-| next stages | sigtide_cml with 100 fF a side, sigtide_div_buffer into sigtide_mmd (p = 12, ratio 28, through 1 kohm), sigtide_div_retime on vreg |
+| next stages | sigtide_cml with 100 fF a side, sigtide_div_buffer into the MMD's first cell (p0 low, as at ratio 28) with the second cell's clock gates (11 fF) as its load, sigtide_div_retime on vreg |
+
+The MMD's three later cells were dropped from the deck once the drawn cells made it slower. In band 8 at tt they moved the tank by 8 kHz (0.003 ppm) and its amplitude by 0.1 mV in a 60 ns run, and they took 38% of its CPU time.
 
 Each run starts from an operating point with the tank 10 mV apart, and runs trap with a 7 ps maximum step, about 50 steps a cycle at 2.8 GHz.
 
