@@ -497,9 +497,10 @@ def settling_figures(waves, stop_s, points):
     }
 
 
-def lock_figures(waves, stop_s, start_s):
+def lock_figures(waves, stop_s, start_s, c1_f, c2_f):
     # Ten reference cycles on transistors from lock: the divider must give one edge a reference cycle and
-    # each of the modulator's ratios, and every cycle's pump pulse must step vctrl against its lag.
+    # each of the modulator's ratios, and every cycle's pump pulse must move the filter's charge against
+    # its lag.
     t = waves["time"]
     check_stop(t, stop_s)
     ref_edges = logic_edges(t, waves["ref"])
@@ -516,15 +517,15 @@ def lock_figures(waves, stop_s, start_s):
     moduli = measure.cycles_per_period(out_edges, inside)
     offset_ps = measure.phase_error_ps(window[:-1], div_edges, LOCK_CYCLES)
     c1_step_mv = (np.interp(window[-1], t, waves["c1"]) - np.interp(window[0], t, waves["c1"])) * 1e3
-    lags, steps = measure.pump_steps(t, waves["vctrl"], window[:-1], div_edges)
-    wrong = measure.wrong_corrections(lags, steps, JUDGED_LAG_S)
+    lags, charges = measure.charge_steps(t, waves["vctrl"], waves["c1"], window[:-1], div_edges, c1_f, c2_f)
+    wrong = measure.wrong_corrections(lags, charges, JUDGED_LAG_S)
 
     if count != LOCK_CYCLES:
         raise BenchError(f"{count} divided edges in {LOCK_CYCLES} reference cycles")
     if moduli.min() < MODULUS_RANGE[0] or moduli.max() > MODULUS_RANGE[1]:
         raise BenchError(f"divided periods of {moduli.min()} to {moduli.max()} output cycles, outside {MODULUS_RANGE}")
     if wrong:
-        raise BenchError(f"vctrl stepped against the divider lag in {wrong} of {LOCK_CYCLES} reference cycles")
+        raise BenchError(f"the filter's charge moved against the divider lag in {wrong} of {LOCK_CYCLES} reference cycles")
 
     power = measure.power_mw(t, [waves[current] for _, current in SUPPLIES],
                              [waves[voltage] for voltage, _ in SUPPLIES], window[0], window[-1])
@@ -621,7 +622,8 @@ def run_loop(setup, plot=None):
 
     deck = pll_deck(setup, band=chosen.band, vctrl_v=settled["locked_vctrl_v"], stop_s=LOCK_STOP_S,
                     wave_file=LOCK_WAVES, vectors=LOCK_VECTORS, start_s=LOCK_START_S, vreg_v=vreg)
-    locked = lock_figures(simulate(setup, "lock", deck, LOCK_WAVES, LOCK_VECTORS), LOCK_STOP_S, LOCK_START_S)
+    locked = lock_figures(simulate(setup, "lock", deck, LOCK_WAVES, LOCK_VECTORS), LOCK_STOP_S, LOCK_START_S,
+                          agreement["step_node_c1_pf"] * 1e-12, agreement["step_node_c2_pf"] * 1e-12)
 
     # The transistor oscillator's frequency offset in lock, as a vctrl error of the preset
     drift_mv = locked["lock_freq_offset_ppm"] * 1e-6 * TARGET_HZ / kvco * 1e3

@@ -226,6 +226,17 @@ def pump_steps(t, vctrl, ref_edges, div_edges, window_s=2.5e-9, settle_s=1e-9):
     return lags, np.array(steps)
 
 
+def charge_steps(t, vctrl, c1_top, ref_edges, div_edges, c1_f, c2_f):
+    # Divider lag at each reference edge and the net charge that the pump's pulse leaves on the filter.
+    # Charge that moves between C2 and C1 through the zero resistor leaves the sum alone, so a small
+    # correction is not hidden by vctrl relaxing toward C1 after the larger ones before it.
+    if not (c1_f > 0 and c2_f > 0):
+        raise MeasureError(f"filter capacitors {c1_f:.4g} F and {c2_f:.4g} F must be positive")
+    lags, vctrl_steps = pump_steps(t, vctrl, ref_edges, div_edges)
+    _, c1_steps = pump_steps(t, c1_top, ref_edges, div_edges)
+    return lags, c2_f * vctrl_steps + c1_f * c1_steps
+
+
 def wrong_corrections(lags, steps, min_lag_s=100e-12, min_cycles=4):
     # Cycles whose vctrl step has the wrong sign for the lag, since frequency rises with vctrl. Cycles
     # with a lag under min_lag_s are left out, because the pump's offset can outweigh them.

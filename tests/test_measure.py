@@ -325,6 +325,36 @@ def test_pump_steps_need_edges_and_run():
         measure.pump_steps(t[t < 180e-9], vctrl[t < 180e-9], PUMP_REFS, PUMP_REFS + PUMP_LAGS)
 
 
+def relaxing_filter(t, ref_edges, lags, c1_f=20e-12, c2_f=1.7e-12, amps=115e-6, relax_a=6e-6):
+    # Each pulse takes lag x Icp from C2, and between pulses a steady current flows from C1 to C2
+    c2_charge = np.zeros_like(t) + c2_f * 0.66
+    c1_charge = np.zeros_like(t) + c1_f * 0.70
+    for edge, lag in zip(ref_edges, lags):
+        c2_charge += amps * lag * (t > max(edge, edge + lag) + 0.3e-9)
+    moved = relax_a * (t - t[0])
+    return (c2_charge + moved) / c2_f, (c1_charge - moved) / c1_f
+
+
+def test_charge_steps_see_through_the_filter_relaxing():
+    # vctrl rises by the relaxing current through the small lags, so its own step has the wrong sign there
+    t = np.arange(0, 210e-9, 5e-12)
+    vctrl, c1_top = relaxing_filter(t, PUMP_REFS, PUMP_LAGS)
+    lags, vctrl_steps = measure.pump_steps(t, vctrl, PUMP_REFS, PUMP_REFS + PUMP_LAGS)
+    assert measure.wrong_corrections(lags, vctrl_steps) > 0
+    lags, charges = measure.charge_steps(t, vctrl, c1_top, PUMP_REFS, PUMP_REFS + PUMP_LAGS, 20e-12, 1.7e-12)
+    assert charges * 1e15 == pytest.approx(115e-6 * PUMP_LAGS * 1e15, abs=0.05)
+    assert measure.wrong_corrections(lags, charges) == 0
+
+
+def test_charge_steps_find_a_reversed_pump_and_refuse_bad_capacitors():
+    t = np.arange(0, 210e-9, 5e-12)
+    vctrl, c1_top = relaxing_filter(t, PUMP_REFS, -PUMP_LAGS)
+    lags, charges = measure.charge_steps(t, vctrl, c1_top, PUMP_REFS, PUMP_REFS + PUMP_LAGS, 20e-12, 1.7e-12)
+    assert measure.wrong_corrections(lags, charges) == 10
+    with pytest.raises(MeasureError, match="positive"):
+        measure.charge_steps(t, vctrl, c1_top, PUMP_REFS, PUMP_REFS + PUMP_LAGS, 20e-12, 0.0)
+
+
 def test_small_lags_are_not_judged():
     lags = np.array([30, -40, 250, -300, 120, 160]) * 1e-12
     steps = np.array([-1, 1, 7, -9, 3, 5]) * 1e-3
@@ -398,7 +428,7 @@ def synthetic_lock(lag_s=-0.3e-9, c1_slope=-1.2e5, stop_s=265e-9, start_s=150e-9
 
 
 def test_lock_figures_known_answers():
-    figures = characterize.lock_figures(synthetic_lock(), 265e-9, 150e-9)
+    figures = characterize.lock_figures(synthetic_lock(), 265e-9, 150e-9, 20e-12, 1.7e-12)
     assert figures["lock_divided_edges"] == 10
     assert figures["lock_lag_ps"] == pytest.approx(-300, abs=5)
     assert figures["lock_c1_step_mv"] == pytest.approx(-12, abs=0.1)
@@ -407,21 +437,21 @@ def test_lock_figures_known_answers():
 
 
 def test_lock_figures_lagging_divider():
-    figures = characterize.lock_figures(synthetic_lock(lag_s=0.25e-9, c1_slope=0.8e5), 265e-9, 150e-9)
+    figures = characterize.lock_figures(synthetic_lock(lag_s=0.25e-9, c1_slope=0.8e5), 265e-9, 150e-9, 20e-12, 1.7e-12)
     assert figures["lock_lag_ps"] == pytest.approx(250, abs=5)
     assert figures["lock_c1_step_mv"] == pytest.approx(8, abs=0.1)
 
 
 def test_lock_figures_refuse_a_wrong_correction():
-    with pytest.raises(characterize.BenchError, match="against the divider lag in 1 of"):
-        characterize.lock_figures(synthetic_lock(wrong=(17,)), 265e-9, 150e-9)
+    with pytest.raises(characterize.BenchError, match="charge moved against the divider lag in 1 of"):
+        characterize.lock_figures(synthetic_lock(wrong=(17,)), 265e-9, 150e-9, 20e-12, 1.7e-12)
 
 
 def test_lock_figures_refuse_a_missing_divided_edge():
     waves = synthetic_lock()
     waves["div"] = np.where((waves["time"] > 199e-9) & (waves["time"] < 206e-9), 0.0, waves["div"])
     with pytest.raises(characterize.BenchError, match="divided edges in 10"):
-        characterize.lock_figures(waves, 265e-9, 150e-9)
+        characterize.lock_figures(waves, 265e-9, 150e-9, 20e-12, 1.7e-12)
 
 
 def test_figure_lines():
