@@ -45,7 +45,7 @@ test: all
 
 # LOOP BENCH AT TT
 loop: all
-	$(PYTHON) model/characterize.py loop --corner tt --plot doc/plots/lock_tt.png
+	$(PYTHON) model/characterize.py loop --corner tt --plot build/dev/lock_tt.png
 
 signoff: all
 	signoff run signoff/sigtide.toml

@@ -1,6 +1,8 @@
 # Sigtide
 
-Sigtide is a fractional-N charge-pump PLL, delivered as hard IP for SKY130 at 1.8 V. It multiplies a 100 MHz reference to 2.786 to 2.8 GHz with an LC oscillator and is meant to apply a 0.5% down-spread in a 31.25 kHz triangle for a serial-link transmitter. Every analog block is hand-written SPICE on the kit's devices. The loop is judged on transistors at three corners through calibration, a settling run and a run in lock, with the divider-clock logic running as RTL beside it.
+Sigtide is a fractional-N charge-pump PLL, delivered as hard IP for SKY130 at 1.8 V. It multiplies a 100 MHz reference to 2.786 to 2.8 GHz with an LC oscillator and is meant to apply a 0.5% down-spread in a 31.25 kHz triangle for a serial-link transmitter. Every analog block is hand-written SPICE on the kit's devices. The capacitor bank and the varactor pair are drawn by klayout.db scripts (layout/), and every bench simulates their extracted netlists. The loop is judged on transistors at three corners through calibration, a settling run and a run in lock, with the divider-clock logic running as RTL beside it. The logic goes through the kit's stock OpenROAD flow (flow/).
+
+The datasheet, doc/datasheet.rst, has the ports, the registers, the operating conditions, every row of the specification with its worst figure and where it comes from, and the plots.
 
 The oscillator tunes with large-swing nfet_01v8 inversion varactors in deep n-well. Their gates take the full tank swing, so the cycle-averaged tank capacitance moves linearly with vctrl although the C-V curve is a step. The p-well, source and drain sit on vctrl, so the threshold has no body effect, and the gate bias is vcal_mid plus the threshold of a deep n-well replica, which keeps the tuning window centred over process and temperature. The gates see 0.94 of the tank swing through 4.05 pF MIM capacitors. The tank is voltage-limited on vreg, and the 4-bit bank's drivers and the hold level of its open switches (9/13 of vreg, filtered) are on vreg too, so no switch sees more than about 1.7 V.
 
@@ -104,7 +106,9 @@ make loop    # builds the Python environment and the co-simulation model, then r
 make test    # builds the same and runs the project's tests
 ```
 
-`make loop` takes about 12 CPU minutes. It prints the loop bench's figures and writes doc/plots/lock_tt.png, the control voltage and the divider lag of the settling run. The PNG in the tree is generated: it was drawn by plot_lock in model/characterize.py from the tt settling run of `make loop`, which printed the same figures as `signoff sim signoff/sigtide.toml loop --corner tt` on the same commit. Every ngspice run outside signoff reads the project's .spiceinit, which holds the kit's settings that signoff's own start-up file sets. `make loop-behavioural` runs the same loop on behavioural blocks, which is how it was first closed.
+`make loop` takes about 12 CPU minutes. It prints the loop bench's figures, the same as `signoff sim signoff/sigtide.toml loop --corner tt` on the same commit, and draws the settling run's control voltage and divider lag in build/dev/lock_tt.png. Every ngspice run outside signoff reads the project's .spiceinit, which holds the kit's settings that signoff's own start-up file sets. `make loop-behavioural` runs the same loop on behavioural blocks, which is how it was first closed.
+
+`make layout` draws the bank and the varactor pair into build/gds with the kit's KLayout Python module (`PYTHON_EXE`), and `make all` includes it. `make layout-plots` renders the two layouts into doc/plots. `make flow` runs sigtide_logic through the stock OpenROAD flow into build/flow. `make datasheet` draws the datasheet's plots (tuning curves, lock transient, phase noise by source, ripple jitter) and its table of rows, doc/datasheet_rows.rst, from the run folders that `signoff run` leaves in build/signoff, so it follows a whole sign-off run such as CI's. Every committed PNG names the run that made it.
 
 The logic and the model have make targets of their own: `make rtl-test` (Icarus testbenches of the RTL), `make reset-bench`, `make logic-bench` (the twelve cases around the real-number model, about 2.5 CPU minutes), `make spread SPREAD_CORNER=tt` (the model from cold start with the spread on, from a committed fit) and `make model-fits` (the committed fits again from the oscillator bench's curves in tests/cases).
 
@@ -112,7 +116,7 @@ The logic and the model have make targets of their own: `make rtl-test` (Icarus 
 
 The project needs `signoff`, the sign-off command installed on the build machines, and is judged by `signoff run signoff/sigtide.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run. CI (`.ci/run`) builds everything from source, runs `make test`, runs signoff whole and prints that list.
 
-The configurations are signoff/sigtide.toml (kind models: every row of the specification and our own rows), signoff/sigtide_capbank.toml and signoff/sigtide_varactor.toml (kind analog: the drawn blocks' own rows, judged on the schematic until the layouts exist). Each includes its limits file, copied unchanged from the specification. CI prints its total CPU time, which is held to 180 core-minutes.
+The configurations are signoff/sigtide.toml (kind models: every row of the specification and our own rows, with the bank and varactor pair simulated from their extracted layouts), signoff/sigtide_capbank.toml and signoff/sigtide_varactor.toml (kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the drawn blocks' own rows on the extracted netlist), and signoff/sigtide_tcomp.toml (kind analog, the temperature-compensation pair, which is not built yet, so its row stands open). Each includes its limits file, copied unchanged from the specification. CI prints its total CPU time, which is held to 180 core-minutes.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -125,8 +129,11 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 | taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
 | logic | model/logic_bench.py: twelve self-checking cases of sigtide_logic closed around the real-number model (benches/logic/logic_tb.sv) | logic_bench, logic_cases |
 | reset | `make reset-bench`: Icarus run of sigtide_logic through reset, with div_clk running, never started and stopped | reset_known |
+| flow | flow/run.sh: sigtide_logic through the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate, read by flow/flow_report.py | route_violations, setup_slack, hold_slack |
+| capbank | benches/capbank_tb.sp on the extracted bank (signoff/sigtide_capbank.toml) | capbank_step, capbank_q |
+| varactor | benches/varactor_tb.sp on the extracted pair (signoff/sigtide_varactor.toml) | varactor_ratio, varactor_q |
 
-Four faults are planted by signoff in a copy of the project, each a patch whose first lines say it is a deliberate test bug:
+Five faults are planted by signoff in a copy of the project, each a patch whose first lines say it is a deliberate test bug. The specification's four are the pump's dump switch and the filter's resistor (circuits, the second moving a row of the model), the lock detector's Gray conversion (logic) and the bank's missing via (layout).
 
 | patch | slip | must fail |
 |---|---|---|
@@ -134,6 +141,7 @@ Four faults are planted by signoff in a copy of the project, each a patch whose 
 | tests/faults/cp_dump_switch_source.patch | the pump's up dump switch on avdd | ref_spur |
 | tests/faults/loop_filter_segment_bypass.patch | the fourth segment of the zero resistor ends on C1, so the resistor is 18 kohm | phase_margin (49.6 deg at tt, model bench) |
 | tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
+| tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
 The last clean-clone runs of `.ci/run`, on commits 425a49b and fdcf19d, passed their 456 tests, ended SIGNOFF OPEN on sigtide, sigtide_capbank and sigtide_varactor with all four faults caught, gave the same figures, and took 161.3 and 146.6 CPU minutes in all, against the 180 that CI allows.
 
@@ -162,43 +170,11 @@ Software sets the configuration and then writes CTRL.enable = 1. The sequencer w
 
 Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that the half slope spans about 15 counts, so one count of error in either tap moves icp_trim by one or two codes.
 
-| cause | meaning |
-|---|---|
-| 0 | none |
-| 1 | dead oscillator: no divided edge within 255 reference cycles, a zero count, or a handshake time-out with no divided edge |
-| 2 | handshake time-out with the divided clock running (127 reference cycles for each phase) |
-| 3 | no band holds both ends of the spread, after the neighbour was tried |
-| 4 | Kvco outside KVCO_LIMITS, or a tap half without a positive slope |
-| 5 | no lock within LOCK_WAIT reference cycles of closing the loop |
-
-| register | address | field | bits | reset | access | meaning |
-|---|---|---|---|---|---|---|
-| CTRL | 0x00 | enable | 0 | 0 | RW | start the sequence, clear to power down |
-| | | auto_cal | 1 | 1 | RW | recalibrate after a loss of lock |
-| | | spread_en | 2 | 0 | RW | down-spread once locked |
-| STATUS | 0x04 | lock | 0 | 0 | RO | lock output |
-| | | lol | 1 | 0 | RO, W1C | sticky loss of lock, cleared by writing 1 |
-| | | cal_done | 2 | 0 | RO | loop closed and locked |
-| | | cal_fail | 3 | 0 | RO | calibration failed |
-| | | cause | 7:4 | 0 | RO | cause code |
-| | | state | 12:8 | 0 | RO | sequencer state |
-| | | band | 19:16 | 8 | RO | band output |
-| | | icp_trim | 23:20 | 6 | RO | trim output |
-| FRACTION | 0x08 | fraction | 23:0 | 15602811 | RW | fixed fraction with the spread off (ratio 27.93) |
-| SPREAD_STEP | 0x0C | step | 12:0 | 1468 | RW | fraction step a divided cycle, 1600 steps a ramp, top at 0xFFFFFF |
-| BIAS_WAIT | 0x10 | cycles | 15:0 | 8192 | RW | bias wait in reference cycles, taken twice at start-up |
-| SETTLE_WAIT | 0x14 | cycles | 15:0 | 256 | RW | wait after each tap or band change |
-| LOCK_WAIT | 0x18 | cycles | 15:0 | 16384 | RW | time-out for lock after the loop closes |
-| DRIFT_MARGIN | 0x1C | counts | 5:0 | 4 | RW | margin at each spread end in counts of the 2048-cycle window |
-| KVCO_LIMITS | 0x20 | min | 7:0 | 20 | RW | lowest 0.55-to-1.05 V count difference |
-| | | max | 15:8 | 42 | RW | highest count difference |
-| TAP_COUNTS | 0x24 | low | 11:0 | 0 | RO | count at 0.55 V of the last band counted |
-| | | high | 23:12 | 0 | RO | count at 1.05 V |
-| MID_COUNT | 0x28 | mid | 11:0 | 0 | RO | count at 0.80 V |
+The cause codes, the registers and their reset values are in the datasheet.
 
 One count of the 2048-cycle window is 1.37 MHz at the oscillator. The DRIFT_MARGIN reset is the drift after calibration (3 MHz) plus the count error (1.4 MHz), rounded up. The oscillator bench measures about 40 MHz of drift from -40 to 125 C at fixed vctrl, which that margin does not cover. KVCO_LIMITS reset to the range the trim can correct (29.26 counts nominal, over 1.45 and 0.70).
 
-## Layout
+## Folders
 
 | folder | contents |
 |---|---|
@@ -207,4 +183,6 @@ One count of the 2048-cycle window is 1.37 MHz at the oscillator. The DRIFT_MARG
 | benches/ | block testbenches, the behavioural loop, the logic bench and spread testbenches around the model (benches/logic), and the corner headers for runs outside signoff |
 | model/ | the loop and model benches (characterize.py, model_bench.py, loop.py), the oscillator, supply and spur benches, the noise budget (budget.py), the real-number model (sigtide_model*.sv) with its oscillator fit and the committed corner fits (fits/), the step and spread runs, the logic bench's runner and the shared measurements (measure.py) |
 | tests/ | tests of every measurement, of the loop equations and of the model, Icarus testbenches of the RTL, the fault patches |
-| doc/ | design review table, notes on each design failure met, plots |
+| layout/ | the klayout.db scripts that draw sigtide_capbank and sigtide_varactor, the kit layers and device drawings they share (sky130.py), and the PNG renderer |
+| flow/ | the stock OpenROAD flow run of sigtide_logic: configuration, constraints, the run script and its report reader |
+| doc/ | the datasheet and its generator, the design review table, notes on each design failure met, plots |
