@@ -25,6 +25,7 @@ include rtl/Makefile.inc
 include benches/behavioural.mk
 include model/Makefile.inc
 include benches/logic/Makefile.inc
+include flow/Makefile.inc
 
 # TESTS
 test: all

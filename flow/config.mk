@@ -1,0 +1,36 @@
+export DESIGN_NAME     = sigtide_logic
+export DESIGN_NICKNAME = sigtide
+export PLATFORM        = sky130hd
+
+SIGTIDE_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+SIGTIDE_RTL  := $(abspath $(SIGTIDE_FLOW)/../rtl)
+
+# SOURCES
+export VERILOG_FILES = $(addprefix $(SIGTIDE_RTL)/, \
+    sigtide_sync.sv sigtide_mash.sv sigtide_profile.sv sigtide_divctl.sv \
+    sigtide_lock_detect.sv sigtide_registers.sv sigtide_sequencer.sv sigtide_logic.sv)
+export SDC_FILE           = $(SIGTIDE_FLOW)/sigtide.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+SIGTIDE_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SIGTIDE_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SIGTIDE_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# REPAIR
+# The repair after global routing stops OpenROAD here with DRT-9419 (an
+# instance missing from the router's set during a parasitic update), so
+# setup and hold are repaired after the clock tree only.
+export HOLD_SLACK_MARGIN       = 0.05
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# ARITHMETIC
+export ADDER_MAP_FILE :=
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(SIGTIDE_FLOW)/final_slack.tcl
