@@ -30,6 +30,8 @@ export HOLD_SLACK_MARGIN       = 0.05
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # ARITHMETIC
+# The platform's full-adder map is left out. Its chains of fa cells made the
+# sequencer's acceptance path about 12 ns longer at the slow corner.
 export ADDER_MAP_FILE :=
 
 # REPORTS
