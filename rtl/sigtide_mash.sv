@@ -18,10 +18,18 @@ module sigtide_mash #(
     // ACCUMULATORS
     // Each stage adds the registered residue of the stage before, so the
     // longest path is one WIDTH-bit adder. The cancellation network below
-    // delays the carries to match the extra register in each stage.
-    assign sum1 = {1'b0, residue1} + {1'b0, fraction};
-    assign sum2 = {1'b0, residue2} + {1'b0, residue1};
-    assign sum3 = {1'b0, residue3} + {1'b0, residue2};
+    // delays the carries to match the extra register in each stage. The
+    // adders are prefix trees, because synthesis maps a plain + as a ripple
+    // chain that takes about two div_clk periods at the slow corner.
+    sigtide_adder #(.WIDTH(WIDTH)) stage1 (
+        .a(residue1), .b(fraction), .carry_in(1'b0), .sum(sum1[WIDTH-1:0]), .carry_out(sum1[WIDTH])
+    );
+    sigtide_adder #(.WIDTH(WIDTH)) stage2 (
+        .a(residue2), .b(residue1), .carry_in(1'b0), .sum(sum2[WIDTH-1:0]), .carry_out(sum2[WIDTH])
+    );
+    sigtide_adder #(.WIDTH(WIDTH)) stage3 (
+        .a(residue3), .b(residue2), .carry_in(1'b0), .sum(sum3[WIDTH-1:0]), .carry_out(sum3[WIDTH])
+    );
 
     // NOISE CANCELLATION
     // carry1 z^-2 + carry2 z^-1 (1 - z^-1) + carry3 (1 - z^-1)^2

@@ -55,7 +55,7 @@ module sigtide_sequencer (
         IDLE, BIAS, LDO, VCO, OPEN, REQUEST, RELEASE, EDGES_START, EDGES,
         SETTLE, COUNT, SEARCH_STEP, SEARCH_JUDGE, COMPARE_STEP, COMPARE_JUDGE,
         KVCO_MID, KVCO_LOW, KVCO_HIGH, ACCEPT, TRIM, CLOSE, LOOP_ON, LOCK_WAIT,
-        SPREAD, RUN, FAIL
+        SPREAD, RUN, FAIL, ACCEPT_SPAN, ACCEPT_EXTEND, ACCEPT_EDGES
     } state_t;
 
     // CAUSE CODES
@@ -89,7 +89,6 @@ module sigtide_sequencer (
     logic [1:0]  bit_index;
     logic [20:0] best_error;
     logic        tried_neighbour;
-    logic [12:0] slope;
     logic [23:0] trim_sum;
     logic [3:0]  trim_steps, trim_code;
     logic        spread_cal;
@@ -98,53 +97,182 @@ module sigtide_sequencer (
 
     // MEASURED RATIOS
     // Counts and targets are compared as ratios in units of 2^-11, so a count
-    // c over 2048 cycles at ratio 28 is simply 28 c.
-    logic [11:0]        window_count;
-    logic [20:0]        measured, measured_short;
-    logic [20:0]        compare_error;
-    logic [3:0]         search_result;
-    logic [3:0]         neighbour;
-    logic               above_mid, has_neighbour;
-    logic signed [13:0] span, low_half, high_half;
-    logic signed [13:0] extension, low_edge, high_edge;
-    logic signed [21:0] low_edge_ratio, high_edge_ratio;
-    logic               kvco_ok, spread_fits;
-    logic [23:0]        trim_next;
-    logic [23:0]        centre_of, low_of;
+    // c over 2048 cycles at ratio 28 is simply 28 c. The wide sums and
+    // compares use sigtide_adder, because synthesis maps a plain operator as
+    // a ripple chain that misses the slow corner.
+    logic [11:0] window_count;
+    logic [20:0] window_ratio, measured, measured_short, mid_ratio;
+    logic [20:0] error_up, error_down, compare_error;
+    logic        centre_not_below, not_closer, closer, short_fits, mid_not_below;
+    logic        above_mid, has_neighbour;
+    logic [3:0]  search_result, neighbour;
 
-    assign window_count   = div_count - start_count;
-    assign measured       = 21'(count) * 21'd28;
+    sigtide_adder #(.WIDTH(12)) window_adder (
+        .a(div_count), .b(~start_count), .carry_in(1'b1), .sum(window_count), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(21)) window_ratio_adder (
+        .a({4'd0, window_count, 5'd0}), .b(~{7'd0, window_count, 2'd0}), .carry_in(1'b1),
+        .sum(window_ratio), .carry_out()
+    );
+
     assign measured_short = measured << 3;
-    assign compare_error  = measured > target_centre ? measured - target_centre
-                                                     : target_centre - measured;
-    assign search_result  = measured_short <= target_centre ? band : search;
+    sigtide_adder #(.WIDTH(21)) error_up_adder (
+        .a(measured), .b(~target_centre), .carry_in(1'b1), .sum(error_up), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(21)) error_down_adder (
+        .a(target_centre), .b(~measured), .carry_in(1'b1), .sum(error_down),
+        .carry_out(centre_not_below)
+    );
+    assign compare_error = centre_not_below ? error_down : error_up;
+    sigtide_adder #(.WIDTH(21)) closer_adder (
+        .a(compare_error), .b(~best_error), .carry_in(1'b1), .sum(), .carry_out(not_closer)
+    );
+    assign closer = !not_closer;
+    sigtide_adder #(.WIDTH(21)) short_adder (
+        .a(target_centre), .b(~measured_short), .carry_in(1'b1), .sum(), .carry_out(short_fits)
+    );
+    assign search_result = short_fits ? band : search;
 
-    assign above_mid     = target_centre > 21'(count_mid) * 21'd28;
+    sigtide_adder #(.WIDTH(21)) mid_ratio_adder (
+        .a({4'd0, count_mid, 5'd0}), .b(~{7'd0, count_mid, 2'd0}), .carry_in(1'b1),
+        .sum(mid_ratio), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(21)) above_mid_adder (
+        .a(mid_ratio), .b(~target_centre), .carry_in(1'b1), .sum(), .carry_out(mid_not_below)
+    );
     assign neighbour     = above_mid ? chosen + 4'd1 : chosen - 4'd1;
     assign has_neighbour = above_mid ? chosen != 4'd15 : chosen != 4'd0;
 
     // RANGE OF THE BAND
     // The counts at 0.55 and 1.05 V are extended by 0.3 of their spacing on
     // each side (0.40 to 1.20 V), taking 19/64 so that the range errs short.
-    assign span      = $signed({2'b00, count}) - $signed({2'b00, count_low});
-    assign low_half  = $signed({2'b00, count_mid}) - $signed({2'b00, count_low});
-    assign high_half = $signed({2'b00, count}) - $signed({2'b00, count_mid});
-    assign extension = (span * 14'sd19) >>> 6;
-    assign low_edge  = $signed({2'b00, count_low}) - extension + $signed({8'd0, drift_margin});
-    assign high_edge = $signed({2'b00, count}) + extension - $signed({8'd0, drift_margin});
-    assign low_edge_ratio  = 22'(low_edge) * 22'sd28;
-    assign high_edge_ratio = 22'(high_edge) * 22'sd28;
+    // The counts hold still from ACCEPT_SPAN to ACCEPT, so the sums are
+    // registered over those states, in 14 bits as before.
+    logic signed [13:0] span, low_half, high_half, extension, low_edge, high_edge;
+    logic [13:0]        span_next, low_half_next, high_half_next;
+    logic [13:0]        span_times18, span_times19, below_min, above_max;
+    logic [13:0]        low_edge_partial, high_edge_partial, low_edge_next, high_edge_next;
+    logic [21:0]        low_edge_ratio, high_edge_ratio;
+    logic [22:0]        low_room, high_room;
+    logic               kvco_ok;
+    logic               spread_fits;
 
-    assign kvco_ok = low_half > 14'sd0 && high_half > 14'sd0
-                  && span >= $signed({6'd0, kvco_min}) && span <= $signed({6'd0, kvco_max});
-    assign spread_fits = low_edge_ratio <= $signed({1'b0, target_low})
-                      && $signed({1'b0, target_high}) <= high_edge_ratio;
+    sigtide_adder #(.WIDTH(14)) span_adder (
+        .a({2'b00, count}), .b(~{2'b00, count_low}), .carry_in(1'b1), .sum(span_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) low_half_adder (
+        .a({2'b00, count_mid}), .b(~{2'b00, count_low}), .carry_in(1'b1),
+        .sum(low_half_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) high_half_adder (
+        .a({2'b00, count}), .b(~{2'b00, count_mid}), .carry_in(1'b1),
+        .sum(high_half_next), .carry_out()
+    );
 
-    assign trim_next = trim_sum + 24'({slope, 3'b000}) + 24'({slope, 1'b0});
-    assign centre_of = TOP_FRACTION - ({11'd0, spread_step} << 9) - ({11'd0, spread_step} << 8)
-                                    - ({11'd0, spread_step} << 5);
-    assign low_of    = TOP_FRACTION - ({11'd0, spread_step} << 10) - ({11'd0, spread_step} << 9)
-                                    - ({11'd0, spread_step} << 6);
+    sigtide_adder #(.WIDTH(14)) span18_adder (
+        .a({span[9:0], 4'd0}), .b({span[12:0], 1'b0}), .carry_in(1'b0),
+        .sum(span_times18), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) span19_adder (
+        .a(span_times18), .b(span), .carry_in(1'b0), .sum(span_times19), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) kvco_min_adder (
+        .a(span), .b(~{6'd0, kvco_min}), .carry_in(1'b1), .sum(below_min), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) kvco_max_adder (
+        .a({6'd0, kvco_max}), .b(~span), .carry_in(1'b1), .sum(above_max), .carry_out()
+    );
+
+    sigtide_adder #(.WIDTH(14)) low_edge_adder (
+        .a({2'b00, count_low}), .b(~extension), .carry_in(1'b1), .sum(low_edge_partial), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) low_margin_adder (
+        .a(low_edge_partial), .b({8'd0, drift_margin}), .carry_in(1'b0),
+        .sum(low_edge_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) high_edge_adder (
+        .a({2'b00, count_high}), .b(extension), .carry_in(1'b0), .sum(high_edge_partial), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(14)) high_margin_adder (
+        .a(high_edge_partial), .b(~{8'd0, drift_margin}), .carry_in(1'b1),
+        .sum(high_edge_next), .carry_out()
+    );
+
+    // Edges as ratios, 32 x - 4 x in 22 bits, then compared in 23 bits so
+    // that the difference cannot overflow.
+    sigtide_adder #(.WIDTH(22)) low_ratio_adder (
+        .a({{3{low_edge[13]}}, low_edge, 5'd0}), .b(~{{6{low_edge[13]}}, low_edge, 2'd0}),
+        .carry_in(1'b1), .sum(low_edge_ratio), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(22)) high_ratio_adder (
+        .a({{3{high_edge[13]}}, high_edge, 5'd0}), .b(~{{6{high_edge[13]}}, high_edge, 2'd0}),
+        .carry_in(1'b1), .sum(high_edge_ratio), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(23)) low_room_adder (
+        .a({2'b00, target_low}), .b(~{low_edge_ratio[21], low_edge_ratio}), .carry_in(1'b1),
+        .sum(low_room), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(23)) high_room_adder (
+        .a({high_edge_ratio[21], high_edge_ratio}), .b(~{2'b00, target_high}), .carry_in(1'b1),
+        .sum(high_room), .carry_out()
+    );
+    assign spread_fits = !low_room[22] && !high_room[22];
+
+    // PUMP TRIM ARITHMETIC
+    // The trim starts from 135 x slope and adds 10 x slope a step, with the
+    // slope twice the half's count difference in 13 bits.
+    logic [12:0] trim_slope;
+    logic [23:0] trim_start, trim_step, trim_start_partial, trim_start_next, trim_step_next;
+    logic [23:0] trim_next;
+    logic        within_limit;
+
+    sigtide_adder #(.WIDTH(24)) trim_start_adder (
+        .a({4'd0, trim_slope, 7'd0}), .b({8'd0, trim_slope, 3'd0}), .carry_in(1'b0),
+        .sum(trim_start_partial), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(24)) trim_start_slope_adder (
+        .a(trim_start_partial), .b(~{11'd0, trim_slope}), .carry_in(1'b1),
+        .sum(trim_start_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(24)) trim_step_adder (
+        .a({8'd0, trim_slope, 3'd0}), .b({10'd0, trim_slope, 1'b0}), .carry_in(1'b0),
+        .sum(trim_step_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(24)) trim_adder (
+        .a(trim_sum), .b(trim_step), .carry_in(1'b0), .sum(trim_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(24)) trim_limit_adder (
+        .a(TRIM_LIMIT), .b(~trim_next), .carry_in(1'b1), .sum(), .carry_out(within_limit)
+    );
+
+    // SPREAD TARGETS
+    // 800 and 1600 steps below the top, which is all ones, are inversions.
+    logic [23:0] step_times3, step_times800, centre_of, low_of;
+    logic [20:0] target_low_next, target_centre_next, target_high_next;
+
+    sigtide_adder #(.WIDTH(24)) step_times3_adder (
+        .a({10'd0, spread_step, 1'b0}), .b({11'd0, spread_step}), .carry_in(1'b0),
+        .sum(step_times3), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(24)) step_times800_adder (
+        .a({step_times3[15:0], 8'd0}), .b({6'd0, spread_step, 5'd0}), .carry_in(1'b0),
+        .sum(step_times800), .carry_out()
+    );
+    assign centre_of = ~step_times800;
+    assign low_of    = ~{step_times800[22:0], 1'b0};
+
+    sigtide_adder #(.WIDTH(21)) target_low_adder (
+        .a(21'd55296), .b(21'((spread_en ? low_of : fraction) >> 13)), .carry_in(1'b0),
+        .sum(target_low_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(21)) target_centre_adder (
+        .a(21'd55296), .b(21'((spread_en ? centre_of : fraction) >> 13)), .carry_in(1'b0),
+        .sum(target_centre_next), .carry_out()
+    );
+    sigtide_adder #(.WIDTH(21)) target_high_adder (
+        .a(21'd55296), .b(21'((spread_en ? TOP_FRACTION : fraction) >> 13)), .carry_in(1'b0),
+        .sum(target_high_next), .carry_out()
+    );
 
     assign state_code = state;
 
@@ -164,7 +292,18 @@ module sigtide_sequencer (
             chosen          <= '0;
             bit_index       <= '0;
             tried_neighbour <= 1'b0;
-            slope           <= '0;
+            measured        <= '0;
+            span            <= '0;
+            low_half        <= '0;
+            high_half       <= '0;
+            above_mid       <= 1'b0;
+            extension       <= '0;
+            kvco_ok         <= 1'b0;
+            trim_slope      <= '0;
+            low_edge        <= '0;
+            high_edge       <= '0;
+            trim_start      <= '0;
+            trim_step       <= '0;
             trim_sum        <= '0;
             trim_steps      <= '0;
             trim_code       <= '0;
@@ -308,9 +447,9 @@ module sigtide_sequencer (
                     if (window_count >= SKIPPED_EDGES) begin
                         spread_cal      <= spread_en;
                         centre_fraction <= spread_en ? centre_of : fraction;
-                        target_low      <= 21'd55296 + 21'((spread_en ? low_of : fraction) >> 13);
-                        target_centre   <= 21'd55296 + 21'((spread_en ? centre_of : fraction) >> 13);
-                        target_high     <= 21'd55296 + 21'((spread_en ? TOP_FRACTION : fraction) >> 13);
+                        target_low      <= target_low_next;
+                        target_centre   <= target_centre_next;
+                        target_high     <= target_high_next;
                         search          <= '0;
                         bit_index       <= 2'd3;
                         state           <= SEARCH_STEP;
@@ -342,8 +481,9 @@ module sigtide_sequencer (
                         cause <= CAUSE_DEAD;
                         state <= FAIL;
                     end else begin
-                        count <= window_count;
-                        state <= resume;
+                        count    <= window_count;
+                        measured <= window_ratio;
+                        state    <= resume;
                     end
                 end
 
@@ -380,12 +520,12 @@ module sigtide_sequencer (
                 end
 
                 COMPARE_JUDGE: begin
-                    if (compare_error < best_error) begin
+                    if (closer) begin
                         best_error <= compare_error;
                         best_band  <= candidate;
                     end
                     if (candidate == last_candidate) begin
-                        chosen          <= compare_error < best_error ? candidate : best_band;
+                        chosen          <= closer ? candidate : best_band;
                         tried_neighbour <= 1'b0;
                         state           <= KVCO_MID;
                     end else begin
@@ -415,21 +555,43 @@ module sigtide_sequencer (
                     count_low <= count;
                     cal_sel   <= TAP_HIGH;
                     timer     <= settle_wait;
-                    resume    <= ACCEPT;
+                    resume    <= ACCEPT_SPAN;
                     state     <= SETTLE;
                 end
 
                 // ACCEPTANCE
-                ACCEPT: begin
+                ACCEPT_SPAN: begin
                     count_high <= count;
                     cal_sel    <= TAP_MID;
+                    span       <= span_next;
+                    low_half   <= low_half_next;
+                    high_half  <= high_half_next;
+                    above_mid  <= !mid_not_below;
+                    state      <= ACCEPT_EXTEND;
+                end
+
+                ACCEPT_EXTEND: begin
+                    extension  <= $signed(span_times19) >>> 6;
+                    kvco_ok    <= low_half > 14'sd0 && high_half > 14'sd0
+                               && !below_min[13] && !above_max[13];
+                    trim_slope <= above_mid ? {high_half[11:0], 1'b0} : {low_half[11:0], 1'b0};
+                    state      <= ACCEPT_EDGES;
+                end
+
+                ACCEPT_EDGES: begin
+                    low_edge   <= low_edge_next;
+                    high_edge  <= high_edge_next;
+                    trim_start <= trim_start_next;
+                    trim_step  <= trim_step_next;
+                    state      <= ACCEPT;
+                end
+
+                ACCEPT: begin
                     if (!kvco_ok) begin
                         cause <= CAUSE_KVCO;
                         state <= FAIL;
                     end else if (spread_fits) begin
-                        slope      <= above_mid ? 13'(high_half) << 1 : 13'(low_half) << 1;
-                        trim_sum   <= above_mid ? 24'(13'(high_half) << 1) * 24'd135
-                                                : 24'(13'(low_half) << 1) * 24'd135;
+                        trim_sum   <= trim_start;
                         trim_steps <= '0;
                         trim_code  <= '0;
                         state      <= TRIM;
@@ -447,7 +609,7 @@ module sigtide_sequencer (
                 TRIM: begin
                     trim_sum   <= trim_next;
                     trim_steps <= trim_steps + 4'd1;
-                    if (trim_next <= TRIM_LIMIT)
+                    if (within_limit)
                         trim_code <= trim_code + 4'd1;
                     if (trim_steps == 4'd14)
                         state <= CLOSE;

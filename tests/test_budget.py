@@ -148,7 +148,8 @@ def test_python_modulator_matches_the_rtl(tmp_path):
         pytest.fail("Icarus Verilog is needed to check the modulator model against the RTL")
     binary = tmp_path / "mash.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "mash_sequence_tb.sv"),
-                    str(ROOT / "rtl" / "sigtide_mash.sv")], check=True)
+                    str(ROOT / "rtl" / "sigtide_adder.sv"), str(ROOT / "rtl" / "sigtide_mash.sv")],
+                   check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
     rtl = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("OUT ")]
     assert len(rtl) == 400
