@@ -19,8 +19,11 @@ export SLOW_LIB_FILES = $(SIGTIDE_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SIGTIDE_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# The block is placed sparsely and no two cells abut, because pin access and
+# the repair of detailed routing took most of the flow's run time at 40%.
+export CORE_UTILIZATION                   = 30
+export PLACE_DENSITY                      = 0.45
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # REPAIR
 # The repair after global routing stops OpenROAD here with DRT-9419 (an
