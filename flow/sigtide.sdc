@@ -51,7 +51,7 @@ set_false_path -hold -from [get_clocks ref_clk] -to $handshake_data
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks div_clk] -to [get_pins {ack_sync.meta*/D}]
 set_false_path -hold -from [get_clocks div_clk] -to [get_pins {ack_sync.meta*/D}]
 
-# The Gray count is sampled by two falling-edge stages on ref_clk. The bound
+# The Gray count is sampled on the falling ref_clk edge. The bound
 # keeps the skew between its bits under one div_clk period, so each sample
 # catches at most one bit in flight.
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks div_clk] -to [get_pins {lock_detect.gray_meta*/D}]

@@ -49,15 +49,21 @@ module sigtide_lock_detect (
 
     // SAMPLING ON THE FALLING REF_CLK EDGE
     // In lock the divided edges sit near the rising reference edge, so the
-    // counter is sampled half a reference cycle away from them.
+    // counter is sampled half a reference cycle away from them. The second
+    // stage takes the rising edge, which leaves the Gray conversion a whole
+    // cycle and gives div_count the same cycle as a falling second stage.
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
+        if (!ref_rst_n)
             gray_meta <= '0;
-            gray_sync <= '0;
-        end else begin
+        else
             gray_meta <= div_gray;
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            gray_sync <= '0;
+        else
             gray_sync <= gray_meta;
-        end
     end
 
     function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
