@@ -1,6 +1,6 @@
 ## Stock OpenROAD flow
 
-sigtide_logic is taken from RTL to a routed sky130hd block by the unmodified OpenROAD-flow-scripts at `$FLOW_HOME`. flow/config.mk sets the design, the SystemVerilog front end (read_slang), a 40% core utilisation and the two timing corners, and flow/sigtide.sdc holds the constraints. The flow repairs and reports both corners in one OpenROAD session, and flow/final_slack.tcl writes the worst setup and hold slack of each corner after the final extraction.
+sigtide_logic is taken from RTL to a routed sky130hd block by the unmodified OpenROAD-flow-scripts at `$FLOW_HOME`. flow/config.mk sets the design, the SystemVerilog front end (read_slang), a 30% core utilisation with a placement density of 0.45 and one free site beside each cell, and the two timing corners, and flow/sigtide.sdc holds the constraints. The flow repairs and reports both corners in one OpenROAD session, and flow/final_slack.tcl writes the worst setup and hold slack of each corner after the final extraction.
 
 ```
 make flow                                   # or flow/run.sh
@@ -39,23 +39,21 @@ Only synchronised paths carry exceptions. Each keeps a 5 ns bound (set_max_delay
 | cfg_req (ref_clk) | divctl.req_meta (div_clk) | first stage of a two-flop synchroniser |
 | the cfg_* words (ref_clk) | divctl's configuration registers (div_clk) | the words are held from the request's rise to the acknowledge's rise and are taken two div_clk cycles after req_meta sees the request |
 | cfg_ack (div_clk) | ack_sync.meta (ref_clk) | first stage of a two-flop synchroniser |
-| the Gray count (div_clk) | lock_detect.gray_meta (falling ref_clk) | one bit changes per div_clk cycle, and the bound keeps the skew between bits under one period, so two falling-edge stages see at most one bit in flight |
+| the Gray count (div_clk) | lock_detect.gray_meta (falling ref_clk) | one bit changes per div_clk cycle, and the bound keeps the skew between bits under one period, so the falling-edge sample sees at most one bit in flight |
 
-The half-cycle path from the falling-edge stage gray_sync to div_count is timed as it is.
+The half-cycle path from the falling-edge stage gray_meta to the rising-edge stage gray_sync is timed as it is.
 
 ### Results
 
-The figures below come from the stock flow on commit 2925dd7, run by `signoff sim signoff/sigtide.toml flow --corner tt`.
+The figures below come from the stock flow on commit caca1ef, run by `signoff sim signoff/sigtide.toml flow --corner tt`.
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
 | route_violations | 0 at most | 0 | |
-| setup_slack | 0 ns at least | **-7.69 ns** | slow |
-| hold_slack | 0 ns at least | 0.098 ns | fast |
-| CPU time of the flow bench | | 28.6 minutes | |
+| setup_slack | 0 ns at least | 0.42 ns | slow |
+| hold_slack | 0 ns at least | 0.12 ns | fast |
+| CPU time of the flow bench | | 13.7 minutes | |
 
-Setup misses at the slow corner. The fast corner has 2.91 ns of setup slack and the slow corner 0.29 ns of hold slack. Two groups of paths fail (note on the flow's slow-corner setup):
-- The sequencer's ACCEPT state does the band range extrapolation (span x 19 / 64, the edges x 28) and both spread comparisons in one ref_clk cycle.
-- The stock synthesis maps the 24-bit MASH and profile adders as ripple-carry chains, which take about 16 ns at the slow corner against the 8.547 ns period.
+The fast corner has 2.91 ns of setup slack and the slow corner 0.33 ns of hold slack. Setup at the slow corner was closed in the RTL (note on the flow's slow-corner setup). The wide sums are Kogge-Stone adders kept through synthesis, the sequencer's acceptance step is spread over three registered states, and the lock detector's Gray conversion has a whole cycle.
 
-Detailed routing takes 21 of the 28.6 CPU minutes. The bench's time-out is 90 minutes.
+Detailed routing takes 9.8 of the 13.7 CPU minutes and is clean after six iterations. The bench's time-out is 45 minutes.
