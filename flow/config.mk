@@ -25,6 +25,9 @@ export CORE_UTILIZATION                   = 30
 export PLACE_DENSITY                      = 0.45
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# GLOBAL ROUTING
+export FASTROUTE_TCL = $(SIGTIDE_FLOW)/fastroute.tcl
+
 # REPAIR
 # The repair after global routing stops OpenROAD here with DRT-9419 (an
 # instance missing from the router's set during a parasitic update), so

@@ -1,0 +1,11 @@
+# LAYER CAPACITY
+# The platform's 0.2 reduction left met3 and met4 nearly empty and met1 and
+# met2 at a third, and most of detailed routing went to repairing met1 and
+# met2. Taking more off them moves the guides up a layer.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
+set_global_routing_layer_adjustment met1 0.6
+set_global_routing_layer_adjustment met2 0.4
+
+# LAYERS
+set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
