@@ -1,6 +1,6 @@
 ## Stock OpenROAD flow
 
-sigtide_logic is taken from RTL to a routed sky130hd block by the unmodified OpenROAD-flow-scripts at `$FLOW_HOME`. flow/config.mk sets the design, the SystemVerilog front end (read_slang), a 30% core utilisation with a placement density of 0.45 and one free site beside each cell, and the two timing corners, and flow/sigtide.sdc holds the constraints. The flow repairs and reports both corners in one OpenROAD session, and flow/final_slack.tcl writes the worst setup and hold slack of each corner after the final extraction.
+sigtide_logic is taken from RTL to a routed sky130hd block by the unmodified OpenROAD-flow-scripts at `$FLOW_HOME`. flow/config.mk sets the design, the SystemVerilog front end (read_slang), a 30% core utilisation with a placement density of 0.45 and one free site beside each cell, the two timing corners, and flow/fastroute.tcl, which takes more of met1 and met2 from the global router's capacity, and flow/sigtide.sdc holds the constraints. The flow repairs and reports both corners in one OpenROAD session, and flow/final_slack.tcl writes the worst setup and hold slack of each corner after the final extraction.
 
 ```
 make flow                                   # or flow/run.sh
@@ -45,15 +45,15 @@ The half-cycle path from the falling-edge stage gray_meta to the rising-edge sta
 
 ### Results
 
-The figures below come from the stock flow on commit caca1ef, run by `signoff sim signoff/sigtide.toml flow --corner tt`.
+The figures below come from the stock flow on commit efdceff, run by `signoff sim signoff/sigtide.toml flow --corner tt`.
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
 | route_violations | 0 at most | 0 | |
-| setup_slack | 0 ns at least | 0.42 ns | slow |
-| hold_slack | 0 ns at least | 0.12 ns | fast |
-| CPU time of the flow bench | | 13.7 minutes | |
+| setup_slack | 0 ns at least | 0.24 ns | slow |
+| hold_slack | 0 ns at least | 0.085 ns | fast |
+| CPU time of the flow bench | | 12.0 minutes | |
 
-The fast corner has 2.91 ns of setup slack and the slow corner 0.33 ns of hold slack. Setup at the slow corner was closed in the RTL (note on the flow's slow-corner setup). The wide sums are Kogge-Stone adders kept through synthesis, the sequencer's acceptance step is spread over three registered states, and the lock detector's Gray conversion has a whole cycle.
+The fast corner has 2.89 ns of setup slack and the slow corner 0.27 ns of hold slack. Setup at the slow corner was closed in the RTL (note on the flow's slow-corner setup). The wide sums are Kogge-Stone adders kept through synthesis, the sequencer's acceptance step is spread over three registered states, and the lock detector's Gray conversion has a whole cycle.
 
-Detailed routing takes 9.8 of the 13.7 CPU minutes and is clean after six iterations. The bench's time-out is 45 minutes.
+Detailed routing takes 8.4 of the 12.0 CPU minutes, including a second pass after three antenna diodes are inserted. The bench's time-out is 45 minutes.

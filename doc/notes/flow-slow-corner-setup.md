@@ -1,6 +1,6 @@
 # Flow: slow-corner setup
 
-The stock OpenROAD flow now routes sigtide_logic with no violation and meets setup and hold at both corners with the 5% derate. The worst setup slack is 0.42 ns at ss_100C_1v60 and the worst hold slack 0.12 ns at ff_n40C_1v95, from `signoff sim signoff/sigtide.toml flow --corner tt` on commit caca1ef, which took 13.7 CPU minutes.
+The stock OpenROAD flow now routes sigtide_logic with no violation and meets setup and hold at both corners with the 5% derate. The worst setup slack is 0.24 ns at ss_100C_1v60 and the worst hold slack 0.085 ns at ff_n40C_1v95, from `signoff sim signoff/sigtide.toml flow --corner tt` on commit efdceff, which took 12.0 CPU minutes.
 
 ## What failed
 
@@ -31,19 +31,23 @@ The modulator's output and the profile were compared with the old RTL over 400,0
 
 Floorplan. The core utilisation is 30% (was 40%), the placement density 0.45 (was 0.60), and detailed placement leaves one free site beside each cell. The design area after synthesis grew from 52,800 to 63,100 um^2 with the kept adders and the new registers.
 
+Global routing. flow/fastroute.tcl replaces the platform's layer settings. It keeps the 0.2 reduction on every layer but takes 0.6 of met1 and 0.4 of met2, so the guides use met3 and met4 (15% and 11% of their capacity, against 3% and 4% before).
+
 ## Results
 
-| figure | commit 2925dd7 | commit caca1ef |
-|---|---|---|
-| route_violations | 0 | 0 |
-| setup slack, slow | -7.69 ns | 0.42 ns |
-| setup slack, fast | 2.91 ns | 2.91 ns |
-| hold slack, slow | 0.29 ns | 0.33 ns |
-| hold slack, fast | 0.098 ns | 0.12 ns |
-| CPU time of the flow bench | 28.6 min | 13.7 min |
-| of which detailed routing | 21.4 min | 9.8 min |
+| figure | commit 2925dd7 | commit caca1ef | commit efdceff |
+|---|---|---|---|
+| route_violations | 0 | 0 | 0 |
+| setup slack, slow | -7.69 ns | 0.42 ns | 0.24 ns |
+| setup slack, fast | 2.91 ns | 2.91 ns | 2.89 ns |
+| hold slack, slow | 0.29 ns | 0.33 ns | 0.27 ns |
+| hold slack, fast | 0.098 ns | 0.12 ns | 0.085 ns |
+| CPU time of the flow bench | 28.6 min | 13.7 min | 12.0 min |
+| of which detailed routing | 21.4 min | 9.8 min | 8.4 min |
 
-After the clock tree the repair found no setup violation and inserted 43 hold buffers.
+Commit caca1ef has the RTL changes and the sparser floorplan, and efdceff adds the global routing layer settings.
+
+On caca1ef the repair after the clock tree found no setup violation and inserted 43 hold buffers.
 
 ## Stock alternatives tried
 
@@ -51,8 +55,10 @@ With the platform's full-adder map (the default), the adders became chains of fa
 
 ## Run time
 
-The flow runs on one thread. At 40% utilisation most of its time went to pin access, which OpenROAD runs once in global routing and again in each detailed routing pass (3.4 to 3.7 min each), and to detailed routing, which began with 3,827 violations and needed a second pass after an antenna repair. With the sparser floorplan and the free site beside each cell, pin access takes 1.2 to 1.3 min, detailed routing starts from 2,827 violations and is clean after six iterations, and no antenna repair is needed, so the second pass is gone. Detailed routing still takes 9.8 of the 13.7 minutes (8.1 of them in the six iterations), and global routing 1.7.
+The flow runs on one thread. At 40% utilisation most of its time went to pin access, which OpenROAD runs once in global routing and again in each detailed routing pass (3.4 to 3.7 min each), and to detailed routing, which began with 3,827 violations and needed a second pass after an antenna repair. With the sparser floorplan and the free site beside each cell, pin access takes 1.2 to 1.3 min, detailed routing starts from 2,827 violations and is clean after six iterations, and no antenna repair is needed, so the second pass is gone. Detailed routing still took 9.8 of the 13.7 minutes (8.1 of them in the six iterations), and global routing 1.7.
 
-The same floorplan without the free site took 2.9 min of pin access in global routing and 3.0 min in each detailed routing pass, and its detailed routing needed an antenna repair and a second pass, so the free site is what shortens pin access.
+With met1 and met2 derated in global routing (efdceff), detailed routing starts from 1,816 violations and is clean after five iterations in 4.7 min. Three antenna diodes are then inserted, and the second pass takes another 2.2 min, most of it pin access. The bench took 12.0 CPU minutes, 8.4 of them in detailed routing and 1.7 in global routing.
 
-The bench is still above the 8 CPU minutes that we aim at, since CI's last clean-clone runs took 161.3 and 146.6 of its 180 core-minutes without it. Cutting the routing iterations is not an option while they are needed to reach zero violations, so the next step is to find what the 2,827 first-pass violations are.
+The same floorplan without the free site took 2.9 min of pin access in global routing and 3.0 min in each detailed routing pass, and its detailed routing needed an antenna repair and a second pass. It took 22.9 CPU minutes in all, so the free site is what shortens pin access.
+
+The bench is still above the 8 CPU minutes that we aim at, since CI's last clean-clone runs took 161.3 and 146.6 of its 180 core-minutes without it. Cutting the routing iterations is not an option while they are needed to reach zero violations. The next steps are to find what the 1,816 first-pass violations are and to avoid the antenna repair, whose second pass repeats pin access.
