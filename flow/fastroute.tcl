@@ -1,7 +1,7 @@
 # LAYER CAPACITY
 # The platform's 0.2 reduction left met3 and met4 nearly empty and met1 and
-# met2 at a third, and most of detailed routing went to repairing met1 and
-# met2. Taking more off them moves the guides up a layer.
+# met2 at a third. Taking more off met1 and met2 moves the guides up a layer,
+# and detailed routing then starts with fewer violations to repair.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
 set_global_routing_layer_adjustment met1 0.6
 set_global_routing_layer_adjustment met2 0.4

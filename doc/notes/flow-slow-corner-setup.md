@@ -57,7 +57,7 @@ With the platform's full-adder map (the default), the adders became chains of fa
 
 The flow runs on one thread. At 40% utilisation most of its time went to pin access, which OpenROAD runs once in global routing and again in each detailed routing pass (3.4 to 3.7 min each), and to detailed routing, which began with 3,827 violations and needed a second pass after an antenna repair. With the sparser floorplan and the free site beside each cell, pin access takes 1.2 to 1.3 min, detailed routing starts from 2,827 violations and is clean after six iterations, and no antenna repair is needed, so the second pass is gone. Detailed routing still took 9.8 of the 13.7 minutes (8.1 of them in the six iterations), and global routing 1.7.
 
-With met1 and met2 derated in global routing (efdceff), detailed routing starts from 1,816 violations and is clean after five iterations in 4.7 min. Three antenna diodes are then inserted, and the second pass takes another 2.2 min, most of it pin access. The bench took 12.0 CPU minutes, 8.4 of them in detailed routing and 1.7 in global routing.
+With met1 and met2 derated in global routing (efdceff), detailed routing starts from 1,816 violations and is clean after five iterations in 4.6 min. Three antenna diodes are then inserted, and the second pass takes another 2.2 min, most of it pin access. The bench took 12.0 CPU minutes, 8.4 of them in detailed routing and 1.7 in global routing.
 
 The same floorplan without the free site took 2.9 min of pin access in global routing and 3.0 min in each detailed routing pass, and its detailed routing needed an antenna repair and a second pass. It took 22.9 CPU minutes in all, so the free site is what shortens pin access.
 
