@@ -20,66 +20,69 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-Every transistor figure below is from the schematic with estimated wire loads, and nothing is extracted yet. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit 425a49b, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`.
+The capacitor bank and the varactor pair are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from the schematic with estimated wire loads. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit dd2bfe9, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. The datasheet has every row with its worst corner, and the drawn blocks' own rows.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.579 | 2.463 | 2.698 | vco, schematic |
-| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.141 | 3.014 | 3.265 | vco, schematic |
-| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.8 | 26.8 | 32.1 | vco, schematic |
-| kvco_flatness, worst band | at most 30% | 24.3 | 28.2 | 21.6 | vco, schematic |
-| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.558 | 1.424 | 1.633 | vco, schematic |
-| vco_switch_oxide (own) | at most 1.98 V | 1.642 | 1.571 | 1.676 | vco, schematic |
-| vco_band_margin (own) | at least 0 MHz | **-70.3** | **-74.8** | **-65.2** | vco, schematic |
-| supply_worst (own) | at most 0.7 MHz/V | **1.28** | **2.20** | **0.99** | supply, schematic |
-| bandwidth, 7 operating points | 1.2 to 3.2 MHz | 1.36 to 2.39 | 1.39 to 2.53 | 1.56 to 2.59 | model, loop.py on measured blocks |
-| phase_margin, lowest of 7 operating points | at least 50 deg | 54.6 | 54.1 | 54.1 | model, loop.py on measured blocks |
-| random_jitter, worst operating point | at most 2 ps | **2.15** | **2.02** | **2.77** | model, budget.py (estimate) |
-| ripple_jitter, worst of 24 frequencies | at most 4 ps | 3.17 | **5.96** | 2.36 | model, loop.py with the supply transfer |
+| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.589 | 2.480 | 2.700 | vco |
+| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.137 | 3.023 | 3.245 | vco |
+| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.7 | 26.9 | 32.0 | vco |
+| kvco_flatness, worst band | at most 30% | 25.3 | 29.5 | 22.5 | vco |
+| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.554 | 1.423 | 1.627 | vco |
+| vco_switch_oxide (own) | at most 1.98 V | 1.607 | 1.548 | 1.631 | vco |
+| vco_band_margin (own) | at least 0 MHz | **-69.7** | **-74.7** | **-64.6** | vco |
+| supply_worst (own) | at most 0.7 MHz/V | **1.26** | **2.24** | **1.00** | supply |
+| bandwidth, 7 operating points | 1.2 to 3.2 MHz | 1.39 to 2.56 | 1.26 to 2.42 | 1.52 to 2.56 | model, loop.py on measured blocks |
+| phase_margin, lowest of 7 operating points | at least 50 deg | 56.0 | 55.3 | 54.4 | model, loop.py on measured blocks |
+| random_jitter, worst operating point | at most 2 ps | **2.36** | 1.99 | **2.67** | model, budget.py (estimate) |
+| ripple_jitter, worst of 24 frequencies | at most 4 ps | 3.19 | **5.99** | 2.43 | model, loop.py with the supply transfer |
 | spread_depth | 0.45 to 0.55% | 0.501 | 0.501 | 0.501 | model, real-number model with the logic |
-| spread_tracking, read over each reference cycle | at most 10% | **15.9** | **14.2** | **20.5** | model, real-number model with the logic |
-| ref_spur | at most -42 dBc | -91.4 | -92.6 | -96.6 | spur, schematic |
-| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -69.2 | | | spur, schematic |
-| lock frequency error, last 1 us | 100 ppm | 27.6 | 22.1 | 26.5 | loop, settling run |
-| lock phase offset, last 32 cycles | 100 ps | 5.3 | 24.3 | 14.5 | loop, settling run |
-| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.19 | 0.43 | 0.26 | loop, settling run |
-| model_agreement, step response averaged over a reference period | at most 20% | 16.6 | 13.4 | 14.1 | loop, settling run and model |
-| loop_preset, preset against locked vctrl (own) | 30 mV | 2.5 | 2.0 | 2.6 | loop, calibration and settling |
-| power at lock | 50 mW (tt) | 15.8 | 13.6 | 18.4 | loop, run in lock |
-| logic_bench, failed checks | 0 | **4** | | | logic, one case of 12 missed |
+| spread_tracking, read over each reference cycle | at most 10% | **18.0** | **14.7** | **20.1** | model, real-number model with the logic |
+| ref_spur | at most -42 dBc | -90.7 | -85.1 | -98.0 | spur |
+| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -67.8 | | | spur |
+| lock frequency error, last 1 us | 100 ppm | 29.0 | 23.7 | 28.4 | loop, settling run |
+| lock phase offset, last 32 cycles | 100 ps | 1.3 | 20.8 | 15.1 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.64 | 0.29 | 0.38 | loop, settling run |
+| model_agreement, step response averaged over a reference period | at most 20% | 11.4 | 15.4 | 13.3 | loop, settling run and model |
+| loop_preset, preset against locked vctrl (own) | 30 mV | 3.1 | 2.1 | 3.2 | loop, calibration and settling |
+| power at lock | 50 mW (tt) | 15.9 | 13.5 | 18.4 | loop, run in lock |
+| logic_bench, failed checks | 0 | **5** | | | logic, one case of 12 missed |
 | logic_cases | at least 5 | 12 | | | logic |
 | reset_known, unknown outputs after reset | 0 | 0 | | | reset |
-| preset band, vctrl |  | 7, 0.639 V | 10, 0.887 V | 2, 0.944 V | loop, calibration |
-| transistor oscillator against the preset, in lock |  | 13.1 mV, 400 ppm | 13.7 mV, 424 ppm | -123 mV, -3564 ppm | loop, run in lock |
+| route_violations | 0 | 0 | | | flow |
+| setup_slack, slow and fast corners, 5% derate | at least 0 ns | 0.238 | | | flow |
+| hold_slack, slow and fast corners, 5% derate | at least 0 ns | 0.085 | | | flow |
+| preset band, vctrl |  | 6, 0.941 V | 10, 0.731 V | 2, 0.959 V | loop, calibration |
+| transistor oscillator against the preset, in lock |  | 16.9 mV, 502 ppm | -105 mV, -3248 ppm | -124 mV, -3569 ppm | loop, run in lock |
 | lock time from enable, both bias waits included |  | 331 us | 331 us | 331 us | model, real-number model with the logic |
-| vctrl when calibrated at -40 C and run at 125 C |  | **0.77 to 1.80 V** | **0.77 to 1.71 V** | **0.63 to 1.89 V** | model (DR2 case) |
-| CPU minutes of the loop bench |  | 10.8 | 9.7 | 11.8 | loop |
-| CPU minutes of the model bench |  | 8.6 | 8.4 | 9.1 | model |
-| CPU minutes of the oscillator bench |  | 14.5 | 12.8 | 15.6 | vco |
+| vctrl when calibrated at -40 C and run at 125 C |  | **0.70 to 1.80 V** | **0.61 to 1.71 V** | **0.66 to 1.89 V** | model (DR2 case) |
+| CPU minutes of the loop bench |  | 11.8 | 10.7 | 13.0 | loop |
+| CPU minutes of the model bench |  | 7.9 | 7.5 | 8.6 | model |
+| CPU minutes of the oscillator bench |  | 13.1 | 12.4 | 14.0 | vco |
 
 The bandwidth and phase margin rows take seven loops at each corner: the lock band's gain at 0.40, 0.80 and 1.20 V, both band edges at 0.7 of the calibration average (a band edge with 30% less gain must still give 1.2 MHz), and both ends of the spread. The pump is trimmed as the sequencer trims it, for the slope of the tap half that holds the spread centre.
 
 Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
-- Random jitter. A low-pass on vref inside the LDO took the regulator's term from about 4 ps to 0.4 ps (doc/notes/ldo-vref-filter.md), and the MASH 1-1-1 term now sets the row. The loop runs at 2.4 to 2.6 MHz at the band centre, because it was widened for the band-end gain sag, and there the modulator alone gives 2.55 ps at ff_cold (doc/notes/jitter-budget.md, three attempts).
+- Random jitter, met at ss_hot only. A low-pass on vref inside the LDO took the regulator's term from about 4 ps to 0.4 ps (doc/notes/ldo-vref-filter.md), and the MASH 1-1-1 term now sets the row. The loop runs at 2.4 to 2.6 MHz at the band centre, because it was widened for the band-end gain sag, and there the modulator alone gives about 2.5 ps at ff_cold (doc/notes/jitter-budget.md, three attempts).
 - Ripple jitter at ss_hot and the supply row. The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing, and the LDO rejects 30 dB at 1 MHz and 21 dB at 3 MHz at ss_hot (doc/notes/vco-swing-options.md).
 - Spread tracking. Read over each reference cycle, each modulator step kicks the oscillator by about Kvco Icp Tvco / C2 within the cycle. The model meets the row with half the pump current and a larger filter, or a four times larger C2, both without margin and not tried on transistors (doc/notes/spread-tracking.md). Averaged over 32 reference cycles the error is 1.2 to 1.4% of the depth.
 - The frequency at fixed vctrl moves about 40 MHz from -40 to 125 C. No band meets the placement need of step + 14 MHz + 2 x (drift + 1.4 MHz), and a loop calibrated cold leaves the compliance range when hot, which is the logic bench's one missed case (doc/notes/logic-cold-then-hot.md).
 
 The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
 
-The loop bench then runs the real-number model's loop from the same start (the preset vctrl, the same 0.3 ns phase lead, the same modulator sequence from the RTL, the oscillator curve through the same three points) with the pump current and the control node that it measures at the corner, and compares the two vctrl responses. Within each reference cycle vctrl follows the pump pulse's own shape, so the row compares the responses averaged over one reference period. Sample by sample the difference is 29.4, 26.5 and 27.9% at tt, ss_hot and ff_cold.
+The loop bench then runs the real-number model's loop from the same start (the preset vctrl, the same 0.3 ns phase lead, the same modulator sequence from the RTL, the oscillator curve through the same three points) with the pump current and the control node that it measures at the corner, and compares the two vctrl responses. Within each reference cycle vctrl follows the pump pulse's own shape, so the row compares the responses averaged over one reference period. Sample by sample the difference is 26.1, 27.9 and 27.3% at tt, ss_hot and ff_cold.
 
 ### Model beside the transistors
 
 | figure | model | transistors | runs |
 |---|---|---|---|
-| lock band at tt, ss_hot, ff_cold | 7, 10, 2 | 7, 10, 2 | logic bench lock cases (committed fits); loop bench calibration |
-| vctrl in lock at tt, ss_hot, ff_cold | 0.649, 0.875, 0.941 V | 0.642, 0.889, 0.946 V | logic bench lock cases; loop bench settling run |
-| icp_trim at tt, ss_hot, ff_cold | 3, 4, 7 | 4, 5, 7 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
-| oscillator curve, worst error of the fit | 0.13, 0.29, 0.13 MHz | 16 bands of 7 points | model/fits from the vco bench |
-| vctrl step response, normalised rms difference | 16.6, 13.4, 14.1% | | loop bench, row model_agreement |
+| lock band at tt, ss_hot, ff_cold | 6, 10, 2 | 6, 10, 2 | logic bench lock cases (committed fits); loop bench calibration |
+| vctrl in lock at tt, ss_hot, ff_cold | 0.950, 0.724, 0.946 V | 0.944, 0.733, 0.962 V | logic bench lock cases; loop bench settling run |
+| icp_trim at tt, ss_hot, ff_cold | 7, 3, 7 | 6, 4, 7 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
+| oscillator curve, worst error of the fit | 0.14, 0.33, 0.14 MHz | 16 bands of 7 points | model/fits from the vco bench with the drawn cells extracted |
+| vctrl step response, normalised rms difference | 11.4, 15.4, 13.3% | | loop bench, row model_agreement |
 
-Block testbench figures, schematic, run with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
+Block testbench figures, schematic, from runs before the bank and varactor were drawn, with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
 
 | block | figure | tt | ss_hot | ff_cold | testbench |
 |---|---|---|---|---|---|
@@ -173,6 +176,66 @@ Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, open
 The cause codes, the registers and their reset values are in the datasheet.
 
 One count of the 2048-cycle window is 1.37 MHz at the oscillator. The DRIFT_MARGIN reset is the drift after calibration (3 MHz) plus the count error (1.4 MHz), rounded up. The oscillator bench measures about 40 MHz of drift from -40 to 125 C at fixed vctrl, which that margin does not cover. KVCO_LIMITS reset to the range the trim can correct (29.26 counts nominal, over 1.45 and 0.70).
+
+## Stock OpenROAD flow
+
+sigtide_logic is taken from RTL to a routed sky130hd block by the unmodified OpenROAD-flow-scripts at `$FLOW_HOME`. flow/config.mk sets the design, the SystemVerilog front end (read_slang), a 30% core utilisation with a placement density of 0.45 and one free site beside each cell, the two timing corners, and flow/fastroute.tcl, which takes more of met1 and met2 from the global router's capacity, and flow/sigtide.sdc holds the constraints. The flow repairs and reports both corners in one OpenROAD session, and flow/final_slack.tcl writes the worst setup and hold slack of each corner after the final extraction.
+
+```
+make flow                                   # or flow/run.sh
+signoff sim signoff/sigtide.toml flow --corner tt --out build/signoff/flow_try
+```
+
+Every output goes under build/flow/. The script runs the flow on one thread, prints its CPU time on stderr, exits non-zero when a step fails, and then prints the three figures that flow/flow_report.py reads from the final reports. The reader fails, and prints no figure, when a report is missing or a line in it is not understood. The flow is not part of `make all` because the signoff bench runs it.
+
+| corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+These are the kit's usual sign-off corners for sky130_fd_sc_hd. The kit has no Liberty view at 1.71 V and 125 C, so the slow corner is taken at 1.60 V and 100 C.
+
+### Constraints
+
+| item | value |
+|---|---|
+| ref_clk | 10 ns |
+| div_clk | 8.547 ns (117 MHz) |
+| clock uncertainty | 0.10 ns setup, 0.05 ns hold |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+| APB inputs (psel, penable, pwrite, paddr, pwdata) | 3.0 ns max and 0.5 ns min after ref_clk |
+| ref_clk outputs (prdata, pready, lock, lol, band, icp_trim, cal_en, cal_sel and the enables) | 3.0 ns max and 0 ns min before ref_clk |
+| p[3:0] | output delay of 4.547 ns max and 0 ns min on div_clk, so p is stable 4 ns after the rising edge |
+| drive and load | sky130_fd_sc_hd__buf_2 on every input, 10 fF on every output |
+
+The MMD samples p late in its division cycle, which is why p is held to 4 ns after div_clk rather than to the whole period.
+
+Only synchronised paths carry exceptions. Each keeps a 5 ns bound (set_max_delay -ignore_clock_latency), which is well under the 8.547 ns div_clk period, and loses its hold check.
+
+| from | to | why it holds |
+|---|---|---|
+| rst_n | the three reset synchronisers | rst_n is asynchronous and reaches only their clear pins, and release is synchronised on each clock |
+| cfg_req (ref_clk) | divctl.req_meta (div_clk) | first stage of a two-flop synchroniser |
+| the cfg_* words (ref_clk) | divctl's configuration registers (div_clk) | the words are held from the request's rise to the acknowledge's rise and are taken two div_clk cycles after req_meta sees the request |
+| cfg_ack (div_clk) | ack_sync.meta (ref_clk) | first stage of a two-flop synchroniser |
+| the Gray count (div_clk) | lock_detect.gray_meta (falling ref_clk) | one bit changes per div_clk cycle, and the bound keeps the skew between bits under one period, so the falling-edge sample sees at most one bit in flight |
+
+The half-cycle path from the falling-edge stage gray_meta to the rising-edge stage gray_sync is timed as it is.
+
+### Results
+
+The figures below come from the stock flow on commit efdceff, run by `signoff sim signoff/sigtide.toml flow --corner tt`.
+
+| row | limit | figure | worst corner |
+|---|---|---|---|
+| route_violations | 0 at most | 0 | |
+| setup_slack | 0 ns at least | 0.24 ns | slow |
+| hold_slack | 0 ns at least | 0.085 ns | fast |
+| CPU time of the flow bench | | 12.0 minutes | |
+
+The fast corner has 2.89 ns of setup slack and the slow corner 0.27 ns of hold slack. Setup at the slow corner was closed in the RTL (note on the flow's slow-corner setup). The wide sums are Kogge-Stone adders kept through synthesis, the sequencer's acceptance step is spread over three registered states, and the lock detector's Gray conversion has a whole cycle.
+
+Detailed routing takes 8.4 of the 12.0 CPU minutes, including a second pass after three antenna diodes are inserted. The bench's time-out is 45 minutes.
 
 ## Folders
 
