@@ -146,7 +146,7 @@ Five faults are planted by signoff in a copy of the project, each a patch whose 
 | tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
 | tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
-The last clean-clone runs of `.ci/run`, on commits 425a49b and fdcf19d, passed their 456 tests, ended SIGNOFF OPEN on sigtide, sigtide_capbank and sigtide_varactor with all four faults caught, gave the same figures, and took 161.3 and 146.6 CPU minutes in all, against the 180 that CI allows.
+The last clean-clone run of `.ci/run`, on commit dd2bfe9 with nothing beside the clone but the shared specification, passed its 491 tests, ended SIGNOFF OPEN on sigtide and sigtide_tcomp and SIGNOFF PASS on sigtide_capbank and sigtide_varactor, caught all five faults, and took 178.0 CPU minutes in all, against the 180 that CI allows. The flow bench took about 12 of them, so the margin is thin (row flow_bench_cpu in `signoff/pending`).
 
 ## Logic
 
