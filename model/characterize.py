@@ -680,7 +680,7 @@ def plot_lock(waves, path, corner, start_s):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot(t * 1e6, waves["vctrl"], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Settling run at {corner}, ratio {RATIO}, oscillator and divider behavioural")
+    top.set_title(f"Settling run at {corner}, ratio {RATIO}\noscillator and divider behavioural", fontsize=9)
     bottom.plot(compared * 1e6, np.array(offsets) * 1e12, ".", markersize=2)
     bottom.set_ylabel("divider lag (ps)")
     bottom.set_xlabel("time (us)")
