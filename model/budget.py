@@ -630,12 +630,9 @@ def loop_terms(case, sources, f_hz, folding_psd, mash_psd):
 
 def write_phase_noise(path, f_hz, psds, f0_hz):
     """Single-sideband phase noise of each source in dBc/Hz, a wrdata-style table with a frequency scale."""
-    names = list(psds)
-    rows = np.column_stack([f_hz] + [10 * np.log10(psds[name] * (2 * math.pi * f0_hz) ** 2 / 2) for name in names])
-    if not np.all(np.isfinite(rows)):
-        raise BudgetError("a source's output phase noise is not finite")
-    lines = [" ".join(["frequency"] + names)] + [" ".join(f"{value:.8g}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
+    with np.errstate(divide="ignore"):
+        levels = {name: 10 * np.log10(psd * (2 * math.pi * f0_hz) ** 2 / 2) for name, psd in psds.items()}
+    characterize.write_table(path, {"frequency": f_hz} | levels, BudgetError)
 
 
 def modulator_psds(f_hz, vco_period_s, mismatch):

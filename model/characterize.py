@@ -445,6 +445,15 @@ def read_table(path, scale, names, error=BenchError):
     return {name: data[:, column] for column, name in enumerate([scale, *names])}
 
 
+def write_table(path, columns, error=BenchError):
+    # The layout that read_table reads: the first column is the scale, every value finite
+    rows = np.column_stack(list(columns.values()))
+    if len(rows) < 2 or not np.all(np.isfinite(rows)):
+        raise error(f"{path}: a table needs two or more rows of finite values")
+    lines = [" ".join(columns)] + [" ".join(f"{value:.8g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def simulate(setup, name, deck, wave_file, vectors):
     run_ngspice(setup.folder, name, deck, [wave_file])
     return rename(measure.read_waves(setup.folder / wave_file, list(vectors.values())), vectors)

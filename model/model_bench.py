@@ -486,11 +486,8 @@ def ripple_figures(loops, f_hz, transfer_hz_per_v):
 
 def write_ripple(path, f_hz, transfer_hz_per_v, jitter_s):
     """Supply transfer and worst ripple jitter at each frequency, a table with a frequency scale."""
-    rows = np.column_stack([f_hz, np.abs(transfer_hz_per_v) / 1e6, np.asarray(jitter_s) * 1e12])
-    if not np.all(np.isfinite(rows)) or len(rows) < 2:
-        raise BenchError("the ripple table has no finite rows")
-    lines = ["frequency transfer_mhz_per_v ripple_pp_ps"] + [" ".join(f"{value:.8g}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
+    characterize.write_table(path, {"frequency": f_hz, "transfer_mhz_per_v": np.abs(transfer_hz_per_v) / 1e6,
+                                    "ripple_pp_ps": np.asarray(jitter_s) * 1e12})
 
 
 def loop_figures(loops):
