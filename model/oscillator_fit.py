@@ -269,7 +269,7 @@ def write_parameters(path, oscillator, worst_mhz, drift_hz, corner, command, sou
         f"# Corner {corner}; worst fit error {worst_mhz.max():.3f} MHz (band {int(worst_mhz.argmax())}).",
         "# Oscillator terms are fitted to the oscillator bench's curves of the run above. Pump factor, mismatch,",
         "# LDO rejection and pushing are the schematic block testbench figures at this corner, and R, C1",
-        "# and C2 the control node as the model bench fits it (schematic, see CORNERS in the script).",
+        "# and C2 the control node as the model bench fits it (see CORNERS in the script).",
     ]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(header + parameter_lines(oscillator, drift_hz, corner)) + "\n")
