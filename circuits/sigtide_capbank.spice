@@ -63,28 +63,28 @@ xh3p hold3 on3 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * BIT 0
 xcleft0 p left0 sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
 xcright0 n right0 sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
-xsw0 left0 on0 right0 avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xsw0 left0 on0 right0 avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xrleft0 left0 hold0 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright0 right0 hold0 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 1
 xcleft1 p left1 sky130_fd_pr__cap_mim_m3_1 w=8.89 l=8.89
 xcright1 n right1 sky130_fd_pr__cap_mim_m3_1 w=8.89 l=8.89
-xsw1 left1 on1 right1 avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
+xsw1 left1 on1 right1 avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrleft1 left1 hold1 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright1 right1 hold1 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 2
 xcleft2 p left2 sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63
 xcright2 n right2 sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63
-xsw2 left2 on2 right2 avss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.86 as=9.86 pd=72.93 ps=72.93
+xsw2 left2 on2 right2 avss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xrleft2 left2 hold2 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright2 right2 hold2 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 3
 xcleft3 p left3 sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92
 xcright3 n right3 sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92
-xsw3 left3 on3 right3 avss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=19.14 as=19.14 pd=141.57 ps=141.57
+xsw3 left3 on3 right3 avss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 xrleft3 left3 hold3 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright3 right3 hold3 avss sky130_fd_pr__res_high_po_0p35 l=19
 

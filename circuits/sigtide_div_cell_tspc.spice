@@ -35,7 +35,7 @@ xm26 mf my avss avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3
 * SHARED CLOCK FOOTER
 * The second stages share their clock footer, which joins qy and my only while
 * both evaluate low.
-xm27 ne clk avss avss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=7.88 $ two 1.68 um fingers, the bin of the other clock devices
+xm27 ne clk avss avss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88 $ two 1.68 um fingers, the bin of the other clock devices
 
 * OUTPUTS
 xm28 qb q avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,8 +11,8 @@ xoff4 g en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * BIAS
 xnb0 ib ib avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ receives 20 uA
 xnb1 pb ib avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb0 pb pb avdd avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=2.32 ps=18.9
-xpb1 tail pb avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=4.64 ps=21.22  $ 40 uA, wide for a low saturation voltage
+xpb0 pb pb avdd avdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xpb1 tail pb avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ 40 uA, wide for a low saturation voltage
 
 * REFERENCE FILTER
 * vref carries most of vreg's noise near 1 MHz, so the amplifier takes it through a low-pass with its
@@ -32,18 +32,18 @@ xrq9 rq9 vref_quiet avss sky130_fd_pr__res_high_po_0p35 l=170
 xcq vref_quiet avss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, about 30 times the input gate, so the pair's kickback is lost in it
 
 * FIRST STAGE
-xp1 d1 vref_quiet tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9  $ body on the tail, see the note on vref kickback
-xp2 x vcal_mid tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=22.9  $ feedback side
+xp1 d1 vref_quiet tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ body on the tail, see the note on vref kickback
+xp2 x vcal_mid tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ feedback side
 xn1 d1 d1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 x d1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrz x xz avss sky130_fd_pr__res_high_po_0p35 l=6.09  $ about 7 kohm, zero near 9.5 MHz
 xcc xz avss sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6  $ 2.4 pF
 
 * SECOND STAGE AND PASS DEVICE
-xn5 g x avss avss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=1.74 ps=22.32  $ about 50 uA for each mA of load
-xpd g g avdd avdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=3 ad=11.6 as=11.6 pd=41.16 ps=41.16  $ three fingers of the pass device
-xpass0 vreg g avdd avdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=116 as=121.8 pd=11.6 ps=92.18  $ two halves of 800 um, 80 fingers with xpass1
-xpass1 vreg g avdd avdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=116 as=121.8 pd=11.6 ps=92.18
+xn5 g x avss avss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ about 50 uA for each mA of load
+xpd g g avdd avdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16  $ three fingers of the pass device
+xpass0 vreg g avdd avdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18  $ two halves of 800 um, 80 fingers with xpass1
+xpass1 vreg g avdd avdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
 
 * FEEDBACK LADDER
 xrl0 vreg lad1 avss sky130_fd_pr__res_high_po_2p85 l=1.8  $ unit of 345 ohm, 29 units, 50 mV each at 1.45 V

@@ -15,7 +15,7 @@ xn2 n p tail avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 p
 
 * PMOS PAIR
 * lvt at its shortest length, because pfet_01v8 leaves the core without current at ss_cold
-xp1 p n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=128.7 ps=139.4
-xp2 n p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=128.7 ps=139.4
+xp1 p n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xp2 n p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 .ends sigtide_vco_core
