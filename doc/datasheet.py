@@ -19,6 +19,7 @@ CONFIGURATIONS = ("sigtide", "sigtide_capbank", "sigtide_varactor")
 SOURCES = ("mash", "folding", "pump", "oscillator", "ldo", "reference")
 TARGET_BAND_GHZ = (2.75, 2.85)
 RIPPLE_LIMIT_PS = 4.0
+LOCK_PLOT_TOLERANCE_V = 0.005
 
 # signoff marks a run "schematic" while any of its cells is, so the main configuration names its drawn cells
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
@@ -234,10 +235,39 @@ def plot_ripple(runs, path, caption):
     save(figure, path)
 
 
+def printed_figure(path, name):
+    """A figure that a command bench printed as 'name = value' in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    found = []
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            try:
+                found.append(float(value))
+            except ValueError:
+                raise DatasheetError(f"{path}: {name} reads {value.strip()!r}") from None
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} lines give {name}, expected one")
+    return found[0]
+
+
+def settled_vctrl(waves):
+    end = waves["time"][-1]
+    return measure.window_mean(waves["time"], waves["vctrl"], end - characterize.SETTLED_S, end)
+
+
 def plot_lock(runs, path, caption):
+    # The plot must show the run that the loop rows come from, so its settled vctrl is held to the
+    # bench's printed figure before it is drawn.
     folder = bench_folder(runs, "loop", "tt")
     vectors = characterize.SETTLE_VECTORS
     waves = characterize.rename(measure.read_waves(folder / characterize.SETTLE_WAVES, list(vectors.values())), vectors)
+    printed = printed_figure(folder / "command.log", "locked_vctrl_v")
+    drawn = settled_vctrl(waves)
+    if abs(drawn - printed) > LOCK_PLOT_TOLERANCE_V:
+        raise DatasheetError(f"{folder}: the waves settle at {drawn:.4f} V, the bench printed {printed:.4f} V")
     characterize.plot_lock(waves, path, f"tt ({caption})", characterize.SETTLE_START_S)
 
 

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
@@ -95,3 +96,28 @@ def test_garbled_curves(tmp_path):
     path.write_text("# only a header\n")
     with pytest.raises(DatasheetError):
         datasheet.read_curves(path)
+
+
+def test_printed_figure_read_from_the_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("loop.lock_time_us = 1.5\nlocked_vctrl_v = 0.944473\npreset_vctrl_v = 0.93\n")
+    assert datasheet.printed_figure(log, "locked_vctrl_v") == pytest.approx(0.944473, abs=1e-6)
+    assert datasheet.printed_figure(log, "preset_vctrl_v") == pytest.approx(0.93, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["preset_vctrl_v = 0.93\n", "locked_vctrl_v = high\n",
+                                  "locked_vctrl_v = 0.9\nlocked_vctrl_v = 0.8\n"])
+def test_printed_figure_missing_garbled_or_twice(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed_figure(log, "locked_vctrl_v")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed_figure(tmp_path / "none.log", "locked_vctrl_v")
+
+
+def test_settled_vctrl_is_the_last_window():
+    time = np.linspace(0.0, 3e-6, 3001)
+    vctrl = np.where(time < 2e-6, 0.64, 0.94)
+    assert datasheet.settled_vctrl({"time": time, "vctrl": vctrl}) == pytest.approx(0.94, abs=1e-3)
+    assert datasheet.settled_vctrl({"time": time, "vctrl": vctrl[::-1]}) == pytest.approx(0.64, abs=1e-3)
