@@ -62,9 +62,10 @@ def tap_ring(canvas, inner, kind):
     return outer, sides
 
 
-def varactor_pair(name, width, length, fingers, cap_size, res_length):
+def varactor_pair(name, control, width, length, fingers, cap_size, res_length):
     """Two mirrored nfet_01v8 varactors in deep n-well, each gate coupled by a cap_mim_m3_1 of
-    cap_size square and biased through a res_high_po_0p35 whose extracted l is res_length."""
+    cap_size square and biased through a res_high_po_0p35 whose extracted l is res_length.
+    Sources, drains and p-well are on the port named control."""
     canvas = kit.Canvas(name)
     half_gap = DEVICE_GAP / 2
 
@@ -139,26 +140,30 @@ def varactor_pair(name, width, length, fingers, cap_size, res_length):
     # VBIAS BETWEEN THE RESISTOR HEADS
     bias = canvas.rect("met1", bias_end.center[0], res_y - 0.25, -bias_end.center[0], res_y + 0.25)
 
-    # VCTRL OUT UNDER THE RINGS
+    # CONTROL OUT UNDER THE RINGS
     kit.stack(canvas, Box(-STRAP / 2, tap.bottom, STRAP / 2, tap.top), "met1", "met2")
-    vctrl = canvas.rect("met2", -STRAP / 2, substrate_outer.bottom - 1.0, STRAP / 2, tap.top)
+    lead = canvas.rect("met2", -STRAP / 2, substrate_outer.bottom - 1.0, STRAP / 2, tap.top)
 
     return canvas, {
         "p": ("met4", cap.top),
         "n": ("met4", Box(-cap.top.right, cap.top.bottom, -cap.top.left, cap.top.top)),
-        "vctrl": ("met2", Box(vctrl.left, vctrl.bottom, vctrl.right, vctrl.bottom + 1.0)),
+        control: ("met2", Box(lead.left, lead.bottom, lead.right, lead.bottom + 1.0)),
         "vbias": ("met1", bias),
         "vreg": ("met1", vreg_sides[2]),
         "avss": ("met1", avss_sides[2]),
     }
 
 
-def main(output):
-    canvas, ports = varactor_pair("sigtide_varactor", width=92, length=0.5, fingers=23, cap_size=45, res_length=9)
+def write(canvas, ports, output):
     for name, (metal, box) in ports.items():
         canvas.label(metal, name, box)
     os.makedirs(os.path.dirname(output), exist_ok=True)
     canvas.write(output)
+
+
+def main(output):
+    canvas, ports = varactor_pair("sigtide_varactor", "vctrl", width=92, length=0.5, fingers=23, cap_size=45, res_length=9)
+    write(canvas, ports, output)
 
 
 if __name__ == "__main__":
