@@ -26,7 +26,7 @@ def test_white_time_noise_integrates_to_its_rms():
     # 1e-24 s^2/Hz over 10 kHz to 50 MHz
     f = budget.band_grid()
     density = np.full_like(f, 1e-24)
-    assert budget.integrated_rms(f, density) == pytest.approx(math.sqrt(1e-24 * (50e6 - 10e3)), rel=1e-9)
+    assert budget.integrated_rms(f, density) == pytest.approx(math.sqrt(1e-24 * (50e6 - 10e3)), rel=1e-9, abs=0)
 
 
 def test_white_phase_noise_of_known_level():
@@ -35,8 +35,8 @@ def test_white_phase_noise_of_known_level():
     f0 = loop.OUTPUT_HZ
     time_psd = np.full_like(f, 2e-12) / (2 * math.pi * f0) ** 2
     expected = math.sqrt(2e-12 * (50e6 - 10e3)) / (2 * math.pi * f0)
-    assert budget.integrated_rms(f, time_psd) == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(0.5695e-12, rel=1e-3)
+    assert budget.integrated_rms(f, time_psd) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert expected * 1e12 == pytest.approx(0.5695, rel=1e-3)
     assert budget.phase_noise_dbc(f, time_psd, f0, 1e6) == pytest.approx(-120.0, abs=1e-9)
 
 
@@ -66,13 +66,13 @@ def test_flat_spectrum_through_a_first_order_low_pass():
     corner = 1e6
     gain = 1 / (1 + (f / corner) ** 2)
     expected = math.sqrt(1e-30 * corner * (math.atan(50e6 / corner) - math.atan(10e3 / corner)))
-    assert budget.integrated_rms(f, 1e-30 * gain) == pytest.approx(expected, rel=1e-4)
+    assert budget.integrated_rms(f, 1e-30 * gain) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_frequency_noise_integrates_as_a_random_walk():
     # White fractional frequency noise h0 gives S_x = h0 / (2 pi f)^2
     f = np.array([1e4, 1e6])
-    assert budget.frequency_noise_to_time(f, 1e-20) == pytest.approx(1e-20 / (2 * math.pi * f) ** 2)
+    assert budget.frequency_noise_to_time(f, 1e-20) == pytest.approx(1e-20 / (2 * math.pi * f) ** 2, rel=1e-9, abs=0)
 
 
 def test_integration_rejects_bad_densities():
@@ -91,7 +91,7 @@ def test_spectrum_table_must_cover_the_band():
     with pytest.raises(BudgetError, match="spans"):
         budget.spectrum_on(budget.band_grid(10), np.array([1e3, 40e6]), np.array([1.0, 1.0]))
     table = budget.spectrum_on([1e5], np.array([1e4, 1e6]), np.array([1e-20, 1e-22]))
-    assert table[0] == pytest.approx(1e-21, rel=1e-9)
+    assert table[0] == pytest.approx(1e-21, rel=1e-9, abs=0)
 
 
 # IMPULSE SENSITIVITY
@@ -147,7 +147,7 @@ def test_oscillator_density_from_a_sinusoidal_isf():
     f = np.array([1e5, 1e6])
     rows = np.full((4, 2), 1e-22)
     density = budget.oscillator_time_psd(f, phases, isf, np.arange(4) / 4, rows)
-    assert density == pytest.approx(900 * 1e-22 / 2 / (2 * math.pi * f) ** 2, rel=1e-3)
+    assert density == pytest.approx(900 * 1e-22 / 2 / (2 * math.pi * f) ** 2, rel=1e-3, abs=0)
 
 
 def test_oscillator_density_weights_the_noisy_phase():
@@ -197,20 +197,20 @@ def test_modulator_jitter_matches_the_analytic_term():
         low = np.abs(case.closed_loop(f)) ** 2
         analytic = budget.integrated_rms(f, low * budget.mash_time_psd(f, loop.REFERENCE_HZ, VCO_PERIOD_S))
         simulated = budget.integrated_rms(f, low * budget.binned_on(f, bins, density))
-        assert simulated == pytest.approx(analytic, rel=0.15)
+        assert simulated * 1e12 == pytest.approx(analytic * 1e12, rel=0.15)
 
 
 def test_analytic_modulator_density_at_half_the_reference():
     # (2 sin(pi/2))^4 = 16 times the white level of a 1/sqrt(12) cycle error at 100 MHz
     value = budget.mash_time_psd(np.array([50e6]), 100e6, 1e-9)[0]
-    assert value == pytest.approx(16 * 2 * (1e-9 ** 2 / 12) / 100e6, rel=1e-12)
+    assert value == pytest.approx(16 * 2 * (1e-9 ** 2 / 12) / 100e6, rel=1e-12, abs=0)
 
 
 def test_welch_density_of_white_noise():
     rng = np.random.default_rng(7)
     samples = rng.normal(0, 1e-12, 1 << 16)
     bins, density = budget.welch_psd(samples, 100e6, 1 << 10)
-    assert np.mean(density[5:-5]) == pytest.approx(budget.sampled_white_psd(1e-12, 100e6), rel=0.05)
+    assert np.mean(density[5:-5]) == pytest.approx(budget.sampled_white_psd(1e-12, 100e6), rel=0.05, abs=0)
 
 
 # PUMP MISMATCH
@@ -225,12 +225,12 @@ def test_folding_grows_with_mismatch():
     error = budget.divider_time_error(budget.mash_sequence(code, 1 << 15), VCO_PERIOD_S, code / (1 << 24))
     small = np.std(budget.folded_time_error(error, 0.01))
     large = np.std(budget.folded_time_error(error, 0.04))
-    assert large == pytest.approx(4 * small, rel=0.05)
+    assert large == pytest.approx(4 * small, rel=0.05, abs=0)
 
 
 def test_pump_charge_favours_up_for_positive_mismatch():
     charge = budget.pump_charge(np.array([1e-10, -1e-10]), 0.02)
-    assert charge == pytest.approx([1.01e-10, -0.99e-10])
+    assert charge * 1e12 == pytest.approx([101, -99], abs=1e-6)
 
 
 # TERMS
@@ -250,24 +250,24 @@ def test_oscillator_noise_is_cut_by_the_loop_and_pump_noise_is_not():
     slow = np.where(f < 50e3, 1e-30, 0.0)
     fast = np.where(f > 20e6, 1e-36, 0.0)
     assert terms_for(oscillator_time_psd=slow)["oscillator"] < 0.05 * budget.integrated_rms(f, slow)
-    assert terms_for(oscillator_time_psd=fast)["oscillator"] == pytest.approx(budget.integrated_rms(f, fast), rel=0.05)
+    assert terms_for(oscillator_time_psd=fast)["oscillator"] == pytest.approx(budget.integrated_rms(f, fast), rel=0.05, abs=0)
     current = np.where(f < 50e3, 1e-20, 0.0)
     pump = terms_for(pump_current_psd=current)["pump"]
     expected = math.sqrt(1e-20 * (50e3 - 10e3)) / (NOMINAL.icp_a * loop.REFERENCE_HZ)
-    assert pump == pytest.approx(expected, rel=0.02)
+    assert pump * 1e12 == pytest.approx(expected * 1e12, rel=0.02)
 
 
 def test_reference_edges_pass_below_the_bandwidth():
     result = terms_for(edge_sigma_s=1e-12)["reference"]
     assert 0.05e-12 < result < 0.5e-12
-    assert terms_for(edge_sigma_s=2e-12)["reference"] == pytest.approx(2 * result, rel=1e-9)
+    assert terms_for(edge_sigma_s=2e-12)["reference"] == pytest.approx(2 * result, rel=1e-9, abs=0)
 
 
 def test_total_is_the_root_sum_of_squares():
     f = budget.band_grid(4000)
     result = terms_for(edge_sigma_s=1e-12, pump_current_psd=np.full_like(f, 1e-22))
     parts = [result[name] for name in ("mash", "folding", "pump", "oscillator", "ldo", "reference")]
-    assert result["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)))
+    assert result["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
@@ -280,7 +280,7 @@ def test_worst_point_either_way(order):
 
 def test_noise_table_reads(tmp_path):
     f, density = budget.read_spectrum(CASES / "budget_noise.txt")
-    assert f[0] == pytest.approx(1e3) and density[0] == pytest.approx(4.071371529487e-12 ** 2)
+    assert f[0] == pytest.approx(1e3) and density[0] == pytest.approx(4.071371529487e-12 ** 2, rel=1e-9, abs=0)
 
 
 def test_missing_noise_table(tmp_path):
@@ -329,7 +329,7 @@ def test_threshold_slope_of_a_ramp():
 def test_edge_jitter_is_noise_over_slope():
     f = np.array([1e3, 1e11])
     density = np.full(2, 1e-6 ** 2 / (1e11 - 1e3))   # 1 uV rms
-    assert budget.edge_jitter_s(f, density, 10e9) == pytest.approx(1e-16, rel=1e-9)
+    assert budget.edge_jitter_s(f, density, 10e9) == pytest.approx(1e-16, rel=1e-9, abs=0)
 
 
 def test_lock_level_from_readings_either_way():

@@ -142,21 +142,21 @@ def test_tap_kvco_uses_the_nominal_spacing():
 # RIPPLE JITTER
 
 def test_flat_transfer_open_loop():
-    # 1 MHz/V at 1 MHz with 20 mV: 0.02 rad, 2 x 0.02 / (2 pi 2.793 GHz) = 2.279 ps peak to peak
+    # 1 MHz/V at 1 MHz with 20 mV: 0.02 rad, 2 x 0.02 / (2 pi 2.793 GHz) = 2.2793 ps peak to peak
     weak = Loop(1e-15, 80e6, 18e3, 28e-12, 3.1e-12)
     f = np.array([1e5, 1e6, 1e7])
     jitter = loop.ripple_jitter_pp_s(weak, f, np.full(3, 1e6), 0.02)
-    assert jitter[1] == pytest.approx(2.2791e-12, rel=1e-4)
-    assert jitter == pytest.approx(2.2791e-12 * 1e6 / f, rel=1e-4)
+    assert jitter[1] * 1e12 == pytest.approx(2.27934, rel=1e-4)
+    assert jitter * 1e12 == pytest.approx(2.27934 * 1e6 / f, rel=1e-4)
 
 
 def test_flat_transfer_through_the_error_transfer():
     # At wn of a second-order loop |E| = 1 / (2 zeta)
     case = second_order(1 / math.sqrt(2), 2 * math.pi * 1e6)
     jitter = loop.ripple_jitter_pp_s(case, [1e6], [1e6], 0.02)
-    assert jitter[0] == pytest.approx(2.2791e-12 / math.sqrt(2), rel=1e-4)
+    assert jitter[0] * 1e12 == pytest.approx(2.27934 / math.sqrt(2), rel=1e-4)
     complex_transfer = loop.ripple_jitter_pp_s(case, [1e6], [1e6 * np.exp(1j)], 0.02)
-    assert complex_transfer[0] == pytest.approx(jitter[0])
+    assert complex_transfer[0] == pytest.approx(jitter[0], rel=1e-9, abs=0)
 
 
 def test_ripple_rejects_bad_input():
@@ -173,8 +173,8 @@ def test_ripple_rejects_bad_input():
 
 def test_delay_jitter_is_twice_the_delay_swing():
     # 3 ps/V at 20 mV amplitude swings the edge 60 fs each way
-    assert loop.delay_jitter_pp_s(3e-12, 0.02) == pytest.approx(120e-15)
-    assert loop.delay_jitter_pp_s(-3e-12, 0.02) == pytest.approx(120e-15)
+    assert loop.delay_jitter_pp_s(3e-12, 0.02) * 1e15 == pytest.approx(120)
+    assert loop.delay_jitter_pp_s(-3e-12, 0.02) * 1e15 == pytest.approx(120)
     with pytest.raises(LoopError):
         loop.delay_jitter_pp_s(math.nan, 0.02)
 

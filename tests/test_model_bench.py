@@ -27,8 +27,8 @@ def test_fit_recovers_an_ideal_filter_from_ngspice():
     table = model_bench.read_table(CASES / "filter_ideal.txt", "frequency", ["z_real", "z_imag"])
     r, c1, c2, error = model_bench.fit_filter(table["frequency"], table["z_real"] + 1j * table["z_imag"])
     assert r == pytest.approx(18e3, rel=1e-4)
-    assert c1 == pytest.approx(28e-12, rel=1e-4)
-    assert c2 == pytest.approx(3.1e-12, rel=1e-4)
+    assert c1 * 1e12 == pytest.approx(28, rel=1e-4)
+    assert c2 * 1e12 == pytest.approx(3.1, rel=1e-4)
     assert error < 1e-4
 
 
@@ -36,7 +36,7 @@ def test_fit_recovers_an_ideal_filter_from_ngspice():
 def test_fit_keeps_the_capacitors_apart(r, c1, c2):
     f = np.logspace(4, 8, 41)
     impedance = loop.Loop(1, 1, r, c1, c2).filter_impedance(f)
-    assert model_bench.fit_filter(f, impedance)[:3] == pytest.approx((r, c1, c2), rel=1e-6)
+    assert model_bench.fit_filter(f, impedance)[:3] == pytest.approx((r, c1, c2), rel=1e-6, abs=0)
 
 
 def test_fit_rejects_a_plain_capacitor_and_a_poor_fit():
@@ -92,8 +92,8 @@ def test_pump_current_is_the_mean_of_up_and_down():
     icp, drift = model_bench.pump_current(waves, CYCLES)
     assert icp == pytest.approx(135e-6, rel=2e-3)
     assert drift == 0
-    assert model_bench.charge_per_cycle(waves, 4) == pytest.approx(140e-6 * 1.2e-9 - 130e-6 * 0.2e-9, rel=2e-3)
-    assert model_bench.charge_per_cycle(waves, 5) == pytest.approx(140e-6 * 0.2e-9 - 130e-6 * 1.2e-9, rel=2e-3)
+    assert model_bench.charge_per_cycle(waves, 4) == pytest.approx(140e-6 * 1.2e-9 - 130e-6 * 0.2e-9, rel=2e-3, abs=0)
+    assert model_bench.charge_per_cycle(waves, 5) == pytest.approx(140e-6 * 0.2e-9 - 130e-6 * 1.2e-9, rel=2e-3, abs=0)
 
 
 def test_pump_current_with_the_sign_swapped_fails():
@@ -304,10 +304,10 @@ def test_ripple_takes_the_worst_loop_and_frequency_in_either_order():
     assert np.array_equal(one, two) and worst_one == worst_two and f_one == f_two
     each = [loop.ripple_jitter_pp_s(case, f, transfer, 0.02) for case in (strong, weak)]
     assert np.allclose(one, np.maximum(*each))
-    assert worst_one == pytest.approx(max(each[0].max(), each[1].max()))
+    assert worst_one == pytest.approx(max(each[0].max(), each[1].max()), rel=1e-9, abs=0)
     assert f_one == f[int(np.argmax(np.maximum(*each)))]
     # The weaker loop corrects less of the low-frequency ripple, so it sets the worst case
-    assert worst_one == pytest.approx(each[1].max())
+    assert worst_one == pytest.approx(each[1].max(), rel=1e-9, abs=0)
 
 
 def test_figure_lines_reject_a_missing_value():

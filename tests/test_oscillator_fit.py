@@ -47,7 +47,7 @@ def test_period_of_the_reference_check_case():
 def test_period_is_continuous_across_the_centre():
     d = np.array([-1e-9, 0.0, 1e-9])
     periods = fit.period_s(2e-9, 1.7e-12, 1.6e-12, 0.5, d)
-    assert periods == pytest.approx(periods[1], rel=1e-8)
+    assert periods == pytest.approx(periods[1], rel=1e-8, abs=0)
 
 
 def test_synthetic_curves_come_back(tmp_path):
@@ -58,9 +58,9 @@ def test_synthetic_curves_come_back(tmp_path):
     assert drift_hz == pytest.approx(-41.25e6)
     oscillator, worst = fit.fit(curves)
     assert worst.max() < 0.001
-    assert oscillator.c_var_max_f - oscillator.c_var_min_f == pytest.approx(0.08e-12, rel=1e-4)
+    assert (oscillator.c_var_max_f - oscillator.c_var_min_f) * 1e12 == pytest.approx(0.08, rel=1e-4)
     for got, expected in zip(oscillator.bands, truth.bands):
-        assert got.c_fixed_f == pytest.approx(expected.c_fixed_f, rel=1e-5)
+        assert got.c_fixed_f == pytest.approx(expected.c_fixed_f, rel=1e-5, abs=0)
         assert got.amplitude_v == pytest.approx(expected.amplitude_v, rel=1e-3)
         assert got.centre_v == pytest.approx(expected.centre_v, abs=1e-4)
 
@@ -124,7 +124,7 @@ def test_bench_curves_fit_within_half_a_megahertz(corner):
         if not line.startswith("#"):
             name, value = line.split()
             committed[name] = float(value)
-    assert committed["osc_c_fixed_f_7"] == pytest.approx(oscillator.bands[7].c_fixed_f, rel=1e-6)
+    assert committed["osc_c_fixed_f_7"] == pytest.approx(oscillator.bands[7].c_fixed_f, rel=1e-6, abs=0)
 
 
 def test_refit_band_recovers_a_shifted_band():
@@ -135,7 +135,7 @@ def test_refit_band_recovers_a_shifted_band():
     points = list(zip(volts, truth.frequency_hz(7, volts)))
     fitted, worst = fit.refit_band(values, 7, points)
     assert worst < 0.01
-    assert fitted["osc_c_fixed_f_7"] == pytest.approx(1.52e-12, rel=1e-3)
+    assert fitted["osc_c_fixed_f_7"] * 1e12 == pytest.approx(1.52, rel=1e-3)
     assert fitted["osc_amplitude_v_7"] == pytest.approx(0.48, rel=1e-2)
     assert fitted["osc_centre_v_7"] == pytest.approx(0.70, abs=5e-3)
 
