@@ -241,8 +241,9 @@ def terms_for(**changes):
     values = dict(f0_hz=loop.OUTPUT_HZ, phases=np.zeros(1), isf_s_per_c=np.zeros(1), oscillator_time_psd=zero,
                   ldo_time_psd=zero, pump_current_psd=zero, mismatch=0.02, edge_sigma_s=0.0,
                   pushing_hz_per_v=0.0, vreg_step_v=0.0)
+    folding, mash = changes.pop("folding_psd", zero), changes.pop("mash_psd", zero)
     values |= changes
-    return budget.loop_terms(NOMINAL, budget.Sources(**values), f, zero, zero)
+    return budget.loop_terms(NOMINAL, budget.Sources(**values), f, folding, mash)
 
 
 def test_oscillator_noise_is_cut_by_the_loop_and_pump_noise_is_not():
@@ -268,6 +269,51 @@ def test_total_is_the_root_sum_of_squares():
     result = terms_for(edge_sigma_s=1e-12, pump_current_psd=np.full_like(f, 1e-22))
     parts = [result[name] for name in ("mash", "folding", "pump", "oscillator", "ldo", "reference")]
     assert result["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-9, abs=0)
+
+
+def closed_loop_by_hand(case, f_hz):
+    # C2 across R in series with C1, pump Icp / 2 pi, oscillator 2 pi Kvco / s, divider 1 / N
+    s = 2j * math.pi * f_hz
+    filter_ohm = 1 / (s * case.c2_f + 1 / (case.r_ohm + 1 / (s * case.c1_f)))
+    gain = case.icp_a * case.kvco_hz_per_v * filter_ohm / (case.ratio * s)
+    return gain / (1 + gain)
+
+
+def band_integral(density, points=20001):
+    # Simpson's rule in ln f over the band
+    u = np.linspace(math.log(budget.BAND_HZ[0]), math.log(budget.BAND_HZ[1]), points)
+    weights = np.ones(points)
+    weights[1:-1:2], weights[2:-1:2] = 4, 2
+    return float(np.sum(weights * density(np.exp(u)) * np.exp(u)) * (u[1] - u[0]) / 3)
+
+
+def test_loop_terms_with_modulator_folding_and_pump_noise():
+    vco_period_s = 1 / loop.OUTPUT_HZ
+    folding_level = 8e-32    # s^2/Hz
+    pump_level = 3e-23       # A^2/Hz
+
+    def mash_by_hand(f_hz):
+        # T / sqrt(12) white at the reference rate, the divided edge shaped by (1 - z^-1)^2
+        return 2 * vco_period_s ** 2 / 12 / loop.REFERENCE_HZ * (2 * np.sin(math.pi * f_hz / loop.REFERENCE_HZ)) ** 4
+
+    def low(f_hz):
+        return np.abs(closed_loop_by_hand(NOMINAL, f_hz)) ** 2
+
+    expected = {
+        "mash": math.sqrt(band_integral(lambda f_hz: low(f_hz) * mash_by_hand(f_hz))),
+        "folding": math.sqrt(band_integral(lambda f_hz: low(f_hz) * folding_level)),
+        "pump": math.sqrt(band_integral(lambda f_hz: low(f_hz) * pump_level)) / (NOMINAL.icp_a * loop.REFERENCE_HZ),
+    }
+    expected["total"] = math.sqrt(sum(value ** 2 for value in expected.values()))
+    assert [expected[name] * 1e12 for name in ("mash", "folding", "pump", "total")] == pytest.approx(
+        [0.976, 0.427, 0.613, 1.229], abs=2e-3)
+
+    f = budget.band_grid(4000)
+    terms = terms_for(pump_current_psd=np.full_like(f, pump_level), folding_psd=np.full_like(f, folding_level),
+                      mash_psd=budget.mash_time_psd(f, loop.REFERENCE_HZ, vco_period_s))
+    for name, value in expected.items():
+        assert terms[name] * 1e12 == pytest.approx(value * 1e12, rel=1e-3), name
+    assert terms["oscillator"] == terms["ldo"] == terms["reference"] == 0
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
