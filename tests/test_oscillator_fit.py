@@ -50,6 +50,53 @@ def test_period_is_continuous_across_the_centre():
     assert periods == pytest.approx(periods[1], rel=1e-8, abs=0)
 
 
+def tank_frequency_hz(inductance_h, c_low_f, c_high_f, amplitude_v, d_v, steps_per_cycle=2000, cycles=3):
+    """Free-running frequency of a lossless tank whose capacitance steps from c_low to c_high where the
+    swing crosses d, by RK4 on charge and coil current from a start at the swing's centre."""
+    d = np.asarray(d_v, dtype=float)
+    charge_at_step = np.where(d >= 0, c_low_f * d, c_high_f * d)
+
+    # Charge is continuous through the step, so the integration never meets a jump
+    def slope(charge, current):
+        volts = d + (charge - charge_at_step) / np.where(charge >= charge_at_step, c_high_f, c_low_f)
+        return -current, volts / inductance_h
+
+    # The centre's own ellipse keeps its amplitude, so the tank passes its centre with the same current
+    # whichever side of the step the centre lies.
+    current = np.full_like(d, amplitude_v * math.sqrt(c_high_f / inductance_h))
+    charge = np.zeros_like(d)
+    h = 2 * math.pi * math.sqrt(inductance_h * c_high_f) / steps_per_cycle
+    crossings = [[] for _ in d]
+    for step in range(cycles * steps_per_cycle + steps_per_cycle // 2):
+        k1 = slope(charge, current)
+        k2 = slope(charge + h / 2 * k1[0], current + h / 2 * k1[1])
+        k3 = slope(charge + h / 2 * k2[0], current + h / 2 * k2[1])
+        k4 = slope(charge + h * k3[0], current + h * k3[1])
+        new_charge = charge + h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        current = current + h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        for index in np.flatnonzero((charge < 0) & (new_charge >= 0)):
+            crossings[index].append(h * (step + charge[index] / (charge[index] - new_charge[index])))
+        charge = new_charge
+    return np.array([1 / np.mean(np.diff(times)) for times in crossings])
+
+
+# The pieces are exact sinusoids, so the closed form and the integration differ by the integration's
+# error alone, a few Hz at 2000 steps a cycle. 1e-5 of the frequency (28 kHz at 2.8 GHz) is 1/2500 of
+# the 71 MHz that the varactor's step moves the tt tank, while a factor of two in the step moves these
+# points by 2.5 to 65 MHz and vctrl of the wrong sign by 0.6 to 68 MHz.
+@pytest.mark.parametrize("inductance_h, c_fixed_f, c_var_min_f, c_var_max_f, amplitude_v, centre_v, vctrl", [
+    (2e-9, 1.50459e-12, 62.644e-15, 144.082e-15, 0.50333, 0.74641, [0.30, 0.45, 0.60, 0.75, 0.90, 1.05, 1.20]),
+    (10e-9, 0.0, 1e-12, 4e-12, 0.5, 0.0, [-0.4, -0.2, 0.05, 0.3, 0.6, 0.9]),
+], ids=["tt band 7", "reference check case"])
+def test_interior_points_match_the_tank_in_time(inductance_h, c_fixed_f, c_var_min_f, c_var_max_f, amplitude_v,
+                                                centre_v, vctrl):
+    oscillator = fit.Oscillator(inductance_h, c_var_min_f, c_var_max_f, [fit.Band(c_fixed_f, amplitude_v, centre_v)])
+    vctrl = np.array(vctrl)
+    integrated = tank_frequency_hz(inductance_h, c_fixed_f + c_var_min_f, c_fixed_f + c_var_max_f, amplitude_v,
+                                   vctrl - centre_v)
+    assert oscillator.frequency_hz(0, vctrl) / 1e6 == pytest.approx(integrated / 1e6, rel=1e-5)
+
+
 def test_synthetic_curves_come_back(tmp_path):
     truth = synthetic()
     path = tmp_path / "curves.txt"
