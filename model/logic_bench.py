@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 MODEL_FILES = ["sigtide_model.sv", "sigtide_model_oscillator.sv", "sigtide_model_mmd.sv",
                "sigtide_model_pfd_cp.sv", "sigtide_model_filter.sv", "sigtide_model_supply.sv"]
-LOGIC_FILES = ["sigtide_adder.sv", "sigtide_mash.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
+LOGIC_FILES = ["sigtide_adder.sv", "sigtide_mash.sv", "sigtide_spread_centre.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
                "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv", "sigtide_sequencer.sv",
                "sigtide_logic.sv"]
 

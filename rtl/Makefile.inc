@@ -1,5 +1,5 @@
 # RTL SOURCES AND TOOLS
-RTL_SOURCES   := rtl/sigtide_adder.sv rtl/sigtide_mash.sv rtl/sigtide_profile.sv rtl/sigtide_divctl.sv
+RTL_SOURCES   := rtl/sigtide_adder.sv rtl/sigtide_mash.sv rtl/sigtide_spread_centre.sv rtl/sigtide_profile.sv rtl/sigtide_divctl.sv
 LOGIC_SOURCES := $(RTL_SOURCES) rtl/sigtide_sync.sv rtl/sigtide_lock_detect.sv \
                  rtl/sigtide_registers.sv rtl/sigtide_sequencer.sv rtl/sigtide_logic.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/sigtide_loop_cosim.sv

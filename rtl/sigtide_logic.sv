@@ -12,7 +12,8 @@ module sigtide_logic (
     output logic        lol,          // sticky loss of lock, ref_clk domain
     output logic [3:0]  band,         // capacitor bank code; a higher code is a higher frequency
     output logic [3:0]  p,            // MMD modulus = 16 + p, div_clk domain
-    output logic [3:0]  icp_trim,     // Icp = 135 uA x (0.70 + 0.05 x icp_trim)
+    output logic [4:0]  icp_trim,     // Icp = 110 uA x (40 + icp_trim) / 52
+    output logic [1:0]  vtc_trim,     // slope of vtc, from the calibrated band's entry of VTC_TABLE
     output logic        cal_en,       // pump off, vctrl driven to the tap that cal_sel picks
     output logic [1:0]  cal_sel,      // 0: 0.55 V, 1: 0.80 V, 2: 1.05 V
     output logic        pfd_en, cp_en, ldo_en, vco_en
@@ -25,6 +26,7 @@ module sigtide_logic (
     logic [15:0] bias_wait, settle_wait, lock_wait;
     logic [5:0]  drift_margin;
     logic [7:0]  kvco_min, kvco_max;
+    logic [31:0] vtc_table;
     logic        lol_clear;
     logic [11:0] div_count;
     logic        lock_enable, lost;
@@ -36,7 +38,7 @@ module sigtide_logic (
     logic        cal_done, cal_fail;
     logic [3:0]  cause;
     logic [4:0]  state_code;
-    logic [11:0] count_low, count_mid, count_high;
+    logic [13:0] count_low, count_mid, count_high;
 
     // REF_CLK RESET
     sigtide_sync ref_reset (
@@ -68,6 +70,7 @@ module sigtide_logic (
         .drift_margin (drift_margin),
         .kvco_min     (kvco_min),
         .kvco_max     (kvco_max),
+        .vtc_table    (vtc_table),
         .lol_clear    (lol_clear),
         .lock         (lock),
         .lol          (lol),
@@ -77,6 +80,7 @@ module sigtide_logic (
         .state        (state_code),
         .band         (band),
         .icp_trim     (icp_trim),
+        .vtc_trim     (vtc_trim),
         .count_low    (count_low),
         .count_mid    (count_mid),
         .count_high   (count_high)
@@ -97,6 +101,7 @@ module sigtide_logic (
         .drift_margin    (drift_margin),
         .kvco_min        (kvco_min),
         .kvco_max        (kvco_max),
+        .vtc_table       (vtc_table),
         .div_count       (div_count),
         .lock            (lock),
         .lost            (lost),
@@ -110,6 +115,7 @@ module sigtide_logic (
         .cfg_spread_step (cfg_spread_step),
         .band            (band),
         .icp_trim        (icp_trim),
+        .vtc_trim        (vtc_trim),
         .cal_en          (cal_en),
         .cal_sel         (cal_sel),
         .pfd_en          (pfd_en),

@@ -16,20 +16,11 @@ module sigtide_profile #(
     logic [10:0] steps;       // steps taken on the present ramp
     logic        rising;
     logic [23:0] centre, next_fraction;
-    logic [23:0] step_times3, step_times800;
 
     // CENTRE OF THE TRIANGLE
-    // 800 steps below the top, as (2 + 1) x 256 + 32 steps. The top is all
-    // ones and 800 steps stay below 2^23, so the subtraction is an inversion.
-    sigtide_adder #(.WIDTH(24)) times3 (
-        .a({10'd0, step, 1'b0}), .b({11'd0, step}), .carry_in(1'b0),
-        .sum(step_times3), .carry_out()
+    sigtide_spread_centre spread_centre (
+        .step(step), .centre(centre), .bottom()
     );
-    sigtide_adder #(.WIDTH(24)) times800 (
-        .a({step_times3[15:0], 8'd0}), .b({6'd0, step, 5'd0}), .carry_in(1'b0),
-        .sum(step_times800), .carry_out()
-    );
-    assign centre = ~step_times800;
 
     // NEXT STEP
     // Down is the sum with the inverted step and a carry in.

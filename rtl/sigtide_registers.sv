@@ -19,6 +19,7 @@ module sigtide_registers (
     output logic [5:0]  drift_margin,
     output logic [7:0]  kvco_min,
     output logic [7:0]  kvco_max,
+    output logic [31:0] vtc_table,
     output logic        lol_clear,
 
     input  logic        lock,
@@ -28,10 +29,11 @@ module sigtide_registers (
     input  logic [3:0]  cause,
     input  logic [4:0]  state,
     input  logic [3:0]  band,
-    input  logic [3:0]  icp_trim,
-    input  logic [11:0] count_low,
-    input  logic [11:0] count_mid,
-    input  logic [11:0] count_high
+    input  logic [4:0]  icp_trim,
+    input  logic [1:0]  vtc_trim,
+    input  logic [13:0] count_low,
+    input  logic [13:0] count_mid,
+    input  logic [13:0] count_high
 );
 
     // ADDRESSES
@@ -46,6 +48,7 @@ module sigtide_registers (
     localparam logic [5:0] KVCO_LIMITS  = 6'h20;
     localparam logic [5:0] TAP_COUNTS   = 6'h24;
     localparam logic [5:0] MID_COUNT    = 6'h28;
+    localparam logic [5:0] VTC_TABLE    = 6'h2C;
 
     // RESET VALUES
     localparam logic [23:0] FRACTION_RESET     = 24'd15602811;  // ratio 27.93
@@ -53,14 +56,13 @@ module sigtide_registers (
     localparam logic [15:0] BIAS_WAIT_RESET    = 16'd8192;      // five 10 kHz filter time constants
     localparam logic [15:0] SETTLE_WAIT_RESET  = 16'd256;
     localparam logic [15:0] LOCK_WAIT_RESET    = 16'd16384;
-    localparam logic [7:0]  KVCO_MIN_RESET     = 8'd20;         // the trim's reach, 29.26 / 1.45
-    localparam logic [7:0]  KVCO_MAX_RESET     = 8'd42;         // 29.26 / 0.70
+    localparam logic [7:0]  KVCO_MIN_RESET     = 8'd86;         // the trim's reach, 117.03 x 52 / 71
+    localparam logic [7:0]  KVCO_MAX_RESET     = 8'd152;        // 117.03 x 52 / 40
+    localparam logic [31:0] VTC_TABLE_RESET    = 32'h5555_5555; // code 1 in every band
 
-    // Drift after calibration (3 MHz) plus the count error (1.4 MHz) is 3.2
-    // counts of the 2048-cycle window, rounded up to 4. The oscillator bench
-    // measures about 40 MHz of drift from -40 to 125 C at fixed vctrl, far over
-    // that 3 MHz, and that oscillator row is still open.
-    localparam logic [5:0]  DRIFT_MARGIN_RESET = 6'd4;
+    // Drift after calibration (3 MHz) plus the band search's count error
+    // (1.4 MHz) is 12.9 counts of the 8192-cycle Kvco window, rounded up.
+    localparam logic [5:0]  DRIFT_MARGIN_RESET = 6'd13;
 
     logic setup, write_access;
 
@@ -81,6 +83,7 @@ module sigtide_registers (
             drift_margin <= DRIFT_MARGIN_RESET;
             kvco_min     <= KVCO_MIN_RESET;
             kvco_max     <= KVCO_MAX_RESET;
+            vtc_table    <= VTC_TABLE_RESET;
             lol_clear    <= 1'b0;
         end else begin
             lol_clear <= 1'b0;
@@ -95,6 +98,7 @@ module sigtide_registers (
                     LOCK_WAIT:    lock_wait <= pwdata[15:0];
                     DRIFT_MARGIN: drift_margin <= pwdata[5:0];
                     KVCO_LIMITS:  {kvco_max, kvco_min} <= pwdata[15:0];
+                    VTC_TABLE:    vtc_table <= pwdata;
                     default: ;
                 endcase
             end
@@ -113,7 +117,7 @@ module sigtide_registers (
             if (setup && !pwrite) begin
                 case (paddr)
                     CTRL:         prdata <= {29'd0, spread_en, auto_cal, enable};
-                    STATUS:       prdata <= {8'd0, icp_trim, band, 3'd0, state, cause,
+                    STATUS:       prdata <= {5'd0, vtc_trim, icp_trim, band, 3'd0, state, cause,
                                              cal_fail, cal_done, lol, lock};
                     FRACTION:     prdata <= {8'd0, fraction};
                     SPREAD_STEP:  prdata <= {19'd0, spread_step};
@@ -122,8 +126,9 @@ module sigtide_registers (
                     LOCK_WAIT:    prdata <= {16'd0, lock_wait};
                     DRIFT_MARGIN: prdata <= {26'd0, drift_margin};
                     KVCO_LIMITS:  prdata <= {16'd0, kvco_max, kvco_min};
-                    TAP_COUNTS:   prdata <= {8'd0, count_high, count_low};
-                    MID_COUNT:    prdata <= {20'd0, count_mid};
+                    TAP_COUNTS:   prdata <= {4'd0, count_high, count_low};
+                    MID_COUNT:    prdata <= {18'd0, count_mid};
+                    VTC_TABLE:    prdata <= vtc_table;
                     default:      prdata <= '0;
                 endcase
             end

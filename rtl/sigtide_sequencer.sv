@@ -15,6 +15,7 @@ module sigtide_sequencer (
     input  logic [5:0]  drift_margin,
     input  logic [7:0]  kvco_min,
     input  logic [7:0]  kvco_max,
+    input  logic [31:0] vtc_table,       // two bits a band, band 0 lowest
 
     // DIVIDED CLOCK AND LOCK
     input  logic [11:0] div_count,
@@ -33,7 +34,8 @@ module sigtide_sequencer (
 
     // ANALOG CONTROLS
     output logic [3:0]  band,
-    output logic [3:0]  icp_trim,
+    output logic [4:0]  icp_trim,
+    output logic [1:0]  vtc_trim,
     output logic        cal_en,
     output logic [1:0]  cal_sel,
     output logic        pfd_en,
@@ -46,9 +48,9 @@ module sigtide_sequencer (
     output logic        cal_fail,
     output logic [3:0]  cause,
     output logic [4:0]  state_code,
-    output logic [11:0] count_low,
-    output logic [11:0] count_mid,
-    output logic [11:0] count_high
+    output logic [13:0] count_low,
+    output logic [13:0] count_mid,
+    output logic [13:0] count_high
 );
 
     typedef enum logic [4:0] {
@@ -75,34 +77,42 @@ module sigtide_sequencer (
     localparam logic [11:0] SKIPPED_EDGES      = 12'd16;
     localparam logic [15:0] SHORT_WINDOW_LAST  = 16'd255;
     localparam logic [15:0] LONG_WINDOW_LAST   = 16'd2047;
+    localparam logic [1:0]  KVCO_PARTS_LAST    = 2'd3;       // four long windows, 8192 cycles
     localparam logic [23:0] TOP_FRACTION       = 24'hFFFFFF;
+    localparam logic [4:0]  ICP_TRIM_RESET     = 5'd12;      // 110 uA
+    localparam logic [4:0]  TRIM_STEPS_LAST    = 5'd30;
 
-    // Trim code n counts while Knominal / K >= n + 13.5 in units of 0.05,
-    // with Knominal = 29.26 counts a 0.5 V, so 5852 >= K (10 n + 135).
-    localparam logic [23:0] TRIM_LIMIT = 24'd5852;
+    // Icp is 110 uA x (40 + n) / 52. Code n counts while 52 Knominal / K
+    // >= 40 + n - 0.5, with Knominal = 117.03 counts a 0.5 V (80 MHz/V over
+    // 8192 cycles), so 12171 >= K (79 + 2 n).
+    localparam logic [23:0] TRIM_LIMIT = 24'd12171;
 
     state_t      state, resume;
     logic [15:0] timer;
-    logic        long_window;
-    logic [11:0] start_count, count;
+    logic        long_window, kvco_window;
+    logic [1:0]  kvco_part;
+    logic [11:0] start_count;
+    logic [13:0] count, count_sum, count_next;
     logic [3:0]  search, candidate, last_candidate, best_band, chosen;
     logic [1:0]  bit_index;
-    logic [20:0] best_error;
+    logic [22:0] best_error;
     logic        tried_neighbour;
     logic [23:0] trim_sum;
-    logic [3:0]  trim_steps, trim_code;
+    logic [4:0]  trim_steps, trim_code;
     logic        spread_cal;
     logic [23:0] centre_fraction;
-    logic [20:0] target_low, target_centre, target_high;
+    logic [22:0] target_low, target_centre, target_high;
 
     // MEASURED RATIOS
-    // Counts and targets are compared as ratios in units of 2^-11, so a count
-    // c over 2048 cycles at ratio 28 is simply 28 c. The wide sums and
-    // compares use sigtide_adder, because synthesis maps a plain operator as
-    // a ripple chain that misses the slow corner.
+    // Counts and targets are compared as ratios in units of 2^-13, so a count
+    // c over the 8192 cycles of a Kvco window at ratio 28 is simply 28 c, and
+    // one over 2048 cycles is 4 x 28 c. The wide sums and compares use
+    // sigtide_adder, because synthesis maps a plain operator as a ripple
+    // chain that misses the slow corner.
     logic [11:0] window_count;
-    logic [20:0] window_ratio, measured, measured_short, mid_ratio;
-    logic [20:0] error_up, error_down, compare_error;
+    logic [20:0] window_ratio;
+    logic [22:0] measured, measured_short, mid_ratio;
+    logic [22:0] error_up, error_down, compare_error;
     logic        centre_not_below, not_closer, closer, short_fits, mid_not_below;
     logic        above_mid, has_neighbour;
     logic [3:0]  search_result, neighbour;
@@ -115,29 +125,35 @@ module sigtide_sequencer (
         .sum(window_ratio), .carry_out()
     );
 
+    // A Kvco window is four long windows back to back, each of which must
+    // count, so a dead oscillator is still caught in the 12-bit count.
+    sigtide_adder #(.WIDTH(14)) count_sum_adder (
+        .a(count_sum), .b({2'b00, window_count}), .carry_in(1'b0), .sum(count_next), .carry_out()
+    );
+
     assign measured_short = measured << 3;
-    sigtide_adder #(.WIDTH(21)) error_up_adder (
+    sigtide_adder #(.WIDTH(23)) error_up_adder (
         .a(measured), .b(~target_centre), .carry_in(1'b1), .sum(error_up), .carry_out()
     );
-    sigtide_adder #(.WIDTH(21)) error_down_adder (
+    sigtide_adder #(.WIDTH(23)) error_down_adder (
         .a(target_centre), .b(~measured), .carry_in(1'b1), .sum(error_down),
         .carry_out(centre_not_below)
     );
     assign compare_error = centre_not_below ? error_down : error_up;
-    sigtide_adder #(.WIDTH(21)) closer_adder (
+    sigtide_adder #(.WIDTH(23)) closer_adder (
         .a(compare_error), .b(~best_error), .carry_in(1'b1), .sum(), .carry_out(not_closer)
     );
     assign closer = !not_closer;
-    sigtide_adder #(.WIDTH(21)) short_adder (
+    sigtide_adder #(.WIDTH(23)) short_adder (
         .a(target_centre), .b(~measured_short), .carry_in(1'b1), .sum(), .carry_out(short_fits)
     );
     assign search_result = short_fits ? band : search;
 
-    sigtide_adder #(.WIDTH(21)) mid_ratio_adder (
+    sigtide_adder #(.WIDTH(23)) mid_ratio_adder (
         .a({4'd0, count_mid, 5'd0}), .b(~{7'd0, count_mid, 2'd0}), .carry_in(1'b1),
         .sum(mid_ratio), .carry_out()
     );
-    sigtide_adder #(.WIDTH(21)) above_mid_adder (
+    sigtide_adder #(.WIDTH(23)) above_mid_adder (
         .a(mid_ratio), .b(~target_centre), .carry_in(1'b1), .sum(), .carry_out(mid_not_below)
     );
     assign neighbour     = above_mid ? chosen + 4'd1 : chosen - 4'd1;
@@ -147,96 +163,92 @@ module sigtide_sequencer (
     // The counts at 0.55 and 1.05 V are extended by 0.3 of their spacing on
     // each side (0.40 to 1.20 V), taking 19/64 so that the range errs short.
     // The counts hold still from ACCEPT_SPAN to ACCEPT, so the sums are
-    // registered over those states, in 14 bits as before.
-    logic signed [13:0] span, low_half, high_half, extension, low_edge, high_edge;
-    logic [13:0]        span_next, low_half_next, high_half_next;
-    logic [13:0]        span_times18, span_times19, below_min, above_max;
-    logic [13:0]        low_edge_partial, high_edge_partial, low_edge_next, high_edge_next;
-    logic [21:0]        low_edge_ratio, high_edge_ratio;
-    logic [22:0]        low_room, high_room;
+    // registered over those states, in 16 bits.
+    logic signed [15:0] span, low_half, high_half, extension, low_edge, high_edge;
+    logic [15:0]        span_next, low_half_next, high_half_next;
+    logic [15:0]        span_times18, span_times19, below_min, above_max;
+    logic [15:0]        low_edge_partial, high_edge_partial, low_edge_next, high_edge_next;
+    logic [23:0]        low_edge_ratio, high_edge_ratio;
+    logic [24:0]        low_room, high_room;
     logic               kvco_ok;
     logic               spread_fits;
 
-    sigtide_adder #(.WIDTH(14)) span_adder (
+    sigtide_adder #(.WIDTH(16)) span_adder (
         .a({2'b00, count}), .b(~{2'b00, count_low}), .carry_in(1'b1), .sum(span_next), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) low_half_adder (
+    sigtide_adder #(.WIDTH(16)) low_half_adder (
         .a({2'b00, count_mid}), .b(~{2'b00, count_low}), .carry_in(1'b1),
         .sum(low_half_next), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) high_half_adder (
+    sigtide_adder #(.WIDTH(16)) high_half_adder (
         .a({2'b00, count}), .b(~{2'b00, count_mid}), .carry_in(1'b1),
         .sum(high_half_next), .carry_out()
     );
 
-    sigtide_adder #(.WIDTH(14)) span18_adder (
-        .a({span[9:0], 4'd0}), .b({span[12:0], 1'b0}), .carry_in(1'b0),
+    sigtide_adder #(.WIDTH(16)) span18_adder (
+        .a({span[11:0], 4'd0}), .b({span[14:0], 1'b0}), .carry_in(1'b0),
         .sum(span_times18), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) span19_adder (
+    sigtide_adder #(.WIDTH(16)) span19_adder (
         .a(span_times18), .b(span), .carry_in(1'b0), .sum(span_times19), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) kvco_min_adder (
-        .a(span), .b(~{6'd0, kvco_min}), .carry_in(1'b1), .sum(below_min), .carry_out()
+    sigtide_adder #(.WIDTH(16)) kvco_min_adder (
+        .a(span), .b(~{8'd0, kvco_min}), .carry_in(1'b1), .sum(below_min), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) kvco_max_adder (
-        .a({6'd0, kvco_max}), .b(~span), .carry_in(1'b1), .sum(above_max), .carry_out()
+    sigtide_adder #(.WIDTH(16)) kvco_max_adder (
+        .a({8'd0, kvco_max}), .b(~span), .carry_in(1'b1), .sum(above_max), .carry_out()
     );
 
-    sigtide_adder #(.WIDTH(14)) low_edge_adder (
+    sigtide_adder #(.WIDTH(16)) low_edge_adder (
         .a({2'b00, count_low}), .b(~extension), .carry_in(1'b1), .sum(low_edge_partial), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) low_margin_adder (
-        .a(low_edge_partial), .b({8'd0, drift_margin}), .carry_in(1'b0),
+    sigtide_adder #(.WIDTH(16)) low_margin_adder (
+        .a(low_edge_partial), .b({10'd0, drift_margin}), .carry_in(1'b0),
         .sum(low_edge_next), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) high_edge_adder (
+    sigtide_adder #(.WIDTH(16)) high_edge_adder (
         .a({2'b00, count_high}), .b(extension), .carry_in(1'b0), .sum(high_edge_partial), .carry_out()
     );
-    sigtide_adder #(.WIDTH(14)) high_margin_adder (
-        .a(high_edge_partial), .b(~{8'd0, drift_margin}), .carry_in(1'b1),
+    sigtide_adder #(.WIDTH(16)) high_margin_adder (
+        .a(high_edge_partial), .b(~{10'd0, drift_margin}), .carry_in(1'b1),
         .sum(high_edge_next), .carry_out()
     );
 
-    // Edges as ratios, 32 x - 4 x in 22 bits, then compared in 23 bits so
+    // Edges as ratios, 32 x - 4 x in 24 bits, then compared in 25 bits so
     // that the difference cannot overflow.
-    sigtide_adder #(.WIDTH(22)) low_ratio_adder (
-        .a({{3{low_edge[13]}}, low_edge, 5'd0}), .b(~{{6{low_edge[13]}}, low_edge, 2'd0}),
+    sigtide_adder #(.WIDTH(24)) low_ratio_adder (
+        .a({{3{low_edge[15]}}, low_edge, 5'd0}), .b(~{{6{low_edge[15]}}, low_edge, 2'd0}),
         .carry_in(1'b1), .sum(low_edge_ratio), .carry_out()
     );
-    sigtide_adder #(.WIDTH(22)) high_ratio_adder (
-        .a({{3{high_edge[13]}}, high_edge, 5'd0}), .b(~{{6{high_edge[13]}}, high_edge, 2'd0}),
+    sigtide_adder #(.WIDTH(24)) high_ratio_adder (
+        .a({{3{high_edge[15]}}, high_edge, 5'd0}), .b(~{{6{high_edge[15]}}, high_edge, 2'd0}),
         .carry_in(1'b1), .sum(high_edge_ratio), .carry_out()
     );
-    sigtide_adder #(.WIDTH(23)) low_room_adder (
-        .a({2'b00, target_low}), .b(~{low_edge_ratio[21], low_edge_ratio}), .carry_in(1'b1),
+    sigtide_adder #(.WIDTH(25)) low_room_adder (
+        .a({2'b00, target_low}), .b(~{low_edge_ratio[23], low_edge_ratio}), .carry_in(1'b1),
         .sum(low_room), .carry_out()
     );
-    sigtide_adder #(.WIDTH(23)) high_room_adder (
-        .a({high_edge_ratio[21], high_edge_ratio}), .b(~{2'b00, target_high}), .carry_in(1'b1),
+    sigtide_adder #(.WIDTH(25)) high_room_adder (
+        .a({high_edge_ratio[23], high_edge_ratio}), .b(~{2'b00, target_high}), .carry_in(1'b1),
         .sum(high_room), .carry_out()
     );
-    assign spread_fits = !low_room[22] && !high_room[22];
+    assign spread_fits = !low_room[24] && !high_room[24];
 
     // PUMP TRIM ARITHMETIC
-    // The trim starts from 135 x slope and adds 10 x slope a step, with the
-    // slope twice the half's count difference in 13 bits.
-    logic [12:0] trim_slope;
-    logic [23:0] trim_start, trim_step, trim_start_partial, trim_start_next, trim_step_next;
+    // The trim starts from 79 x slope and adds 2 x slope a step, with the
+    // slope twice the count difference of the half that holds the lock point.
+    logic [15:0] trim_slope;
+    logic [23:0] trim_start, trim_step, trim_start_partial, trim_start_next;
     logic [23:0] trim_next;
     logic        within_limit;
 
     sigtide_adder #(.WIDTH(24)) trim_start_adder (
-        .a({4'd0, trim_slope, 7'd0}), .b({8'd0, trim_slope, 3'd0}), .carry_in(1'b0),
+        .a({2'd0, trim_slope, 6'd0}), .b({4'd0, trim_slope, 4'd0}), .carry_in(1'b0),
         .sum(trim_start_partial), .carry_out()
     );
     sigtide_adder #(.WIDTH(24)) trim_start_slope_adder (
-        .a(trim_start_partial), .b(~{11'd0, trim_slope}), .carry_in(1'b1),
+        .a(trim_start_partial), .b(~{8'd0, trim_slope}), .carry_in(1'b1),
         .sum(trim_start_next), .carry_out()
-    );
-    sigtide_adder #(.WIDTH(24)) trim_step_adder (
-        .a({8'd0, trim_slope, 3'd0}), .b({10'd0, trim_slope, 1'b0}), .carry_in(1'b0),
-        .sum(trim_step_next), .carry_out()
     );
     sigtide_adder #(.WIDTH(24)) trim_adder (
         .a(trim_sum), .b(trim_step), .carry_in(1'b0), .sum(trim_next), .carry_out()
@@ -246,33 +258,18 @@ module sigtide_sequencer (
     );
 
     // SPREAD TARGETS
-    // 800 and 1600 steps below the top, which is all ones, are inversions.
-    logic [23:0] step_times3, step_times800, centre_of, low_of;
-    logic [20:0] target_low_next, target_centre_next, target_high_next;
+    // The ratio 27 + f is 27 x 8192 + f / 2^11 in units of 2^-13, which is a
+    // concatenation because f / 2^11 stays below 8192.
+    logic [23:0] centre_of, low_of;
+    logic [23:0] low_fraction, centre_fraction_next, high_fraction;
 
-    sigtide_adder #(.WIDTH(24)) step_times3_adder (
-        .a({10'd0, spread_step, 1'b0}), .b({11'd0, spread_step}), .carry_in(1'b0),
-        .sum(step_times3), .carry_out()
+    sigtide_spread_centre spread_centre (
+        .step(spread_step), .centre(centre_of), .bottom(low_of)
     );
-    sigtide_adder #(.WIDTH(24)) step_times800_adder (
-        .a({step_times3[15:0], 8'd0}), .b({6'd0, spread_step, 5'd0}), .carry_in(1'b0),
-        .sum(step_times800), .carry_out()
-    );
-    assign centre_of = ~step_times800;
-    assign low_of    = ~{step_times800[22:0], 1'b0};
 
-    sigtide_adder #(.WIDTH(21)) target_low_adder (
-        .a(21'd55296), .b(21'((spread_en ? low_of : fraction) >> 13)), .carry_in(1'b0),
-        .sum(target_low_next), .carry_out()
-    );
-    sigtide_adder #(.WIDTH(21)) target_centre_adder (
-        .a(21'd55296), .b(21'((spread_en ? centre_of : fraction) >> 13)), .carry_in(1'b0),
-        .sum(target_centre_next), .carry_out()
-    );
-    sigtide_adder #(.WIDTH(21)) target_high_adder (
-        .a(21'd55296), .b(21'((spread_en ? TOP_FRACTION : fraction) >> 13)), .carry_in(1'b0),
-        .sum(target_high_next), .carry_out()
-    );
+    assign low_fraction         = spread_en ? low_of : fraction;
+    assign centre_fraction_next = spread_en ? centre_of : fraction;
+    assign high_fraction        = spread_en ? TOP_FRACTION : fraction;
 
     assign state_code = state;
 
@@ -282,8 +279,11 @@ module sigtide_sequencer (
             resume          <= IDLE;
             timer           <= '0;
             long_window     <= 1'b0;
+            kvco_window     <= 1'b0;
+            kvco_part       <= '0;
             start_count     <= '0;
             count           <= '0;
+            count_sum       <= '0;
             search          <= '0;
             candidate       <= '0;
             last_candidate  <= '0;
@@ -320,7 +320,8 @@ module sigtide_sequencer (
             cfg_spread_en   <= 1'b0;
             cfg_spread_step <= '0;
             band            <= 4'd8;
-            icp_trim        <= 4'd6;
+            icp_trim        <= ICP_TRIM_RESET;
+            vtc_trim        <= 2'd1;
             cal_en          <= 1'b0;
             cal_sel         <= TAP_MID;
             pfd_en          <= 1'b0;
@@ -446,10 +447,10 @@ module sigtide_sequencer (
                 EDGES: begin
                     if (window_count >= SKIPPED_EDGES) begin
                         spread_cal      <= spread_en;
-                        centre_fraction <= spread_en ? centre_of : fraction;
-                        target_low      <= target_low_next;
-                        target_centre   <= target_centre_next;
-                        target_high     <= target_high_next;
+                        centre_fraction <= centre_fraction_next;
+                        target_low      <= {5'd0, 5'd27, low_fraction[23:11]};
+                        target_centre   <= {5'd0, 5'd27, centre_fraction_next[23:11]};
+                        target_high     <= {5'd0, 5'd27, high_fraction[23:11]};
                         search          <= '0;
                         bit_index       <= 2'd3;
                         state           <= SEARCH_STEP;
@@ -467,6 +468,8 @@ module sigtide_sequencer (
                 SETTLE: begin
                     if (timer == 16'd0) begin
                         start_count <= div_count;
+                        count_sum   <= '0;
+                        kvco_part   <= '0;
                         timer       <= long_window ? LONG_WINDOW_LAST : SHORT_WINDOW_LAST;
                         state       <= COUNT;
                     end else begin
@@ -480,9 +483,14 @@ module sigtide_sequencer (
                     end else if (window_count == 12'd0) begin
                         cause <= CAUSE_DEAD;
                         state <= FAIL;
+                    end else if (kvco_window && kvco_part != KVCO_PARTS_LAST) begin
+                        count_sum   <= count_next;
+                        kvco_part   <= kvco_part + 2'd1;
+                        start_count <= div_count;
+                        timer       <= LONG_WINDOW_LAST;
                     end else begin
-                        count    <= window_count;
-                        measured <= window_ratio;
+                        count    <= count_next;
+                        measured <= {window_ratio, 2'd0};
                         state    <= resume;
                     end
                 end
@@ -492,6 +500,7 @@ module sigtide_sequencer (
                     band        <= search | (4'd1 << bit_index);
                     cal_sel     <= TAP_MID;
                     long_window <= 1'b0;
+                    kvco_window <= 1'b0;
                     timer       <= settle_wait;
                     resume      <= SEARCH_JUDGE;
                     state       <= SETTLE;
@@ -514,6 +523,7 @@ module sigtide_sequencer (
                 COMPARE_STEP: begin
                     band        <= candidate;
                     long_window <= 1'b1;
+                    kvco_window <= 1'b0;
                     timer       <= settle_wait;
                     resume      <= COMPARE_JUDGE;
                     state       <= SETTLE;
@@ -536,8 +546,10 @@ module sigtide_sequencer (
 
                 // COUNTS AT THE THREE TAPS
                 KVCO_MID: begin
-                    band    <= chosen;
-                    cal_sel <= TAP_MID;
+                    band        <= chosen;
+                    cal_sel     <= TAP_MID;
+                    long_window <= 1'b1;
+                    kvco_window <= 1'b1;
                     timer   <= settle_wait;
                     resume  <= KVCO_LOW;
                     state   <= SETTLE;
@@ -572,9 +584,9 @@ module sigtide_sequencer (
 
                 ACCEPT_EXTEND: begin
                     extension  <= $signed(span_times19) >>> 6;
-                    kvco_ok    <= low_half > 14'sd0 && high_half > 14'sd0
-                               && !below_min[13] && !above_max[13];
-                    trim_slope <= above_mid ? {high_half[11:0], 1'b0} : {low_half[11:0], 1'b0};
+                    kvco_ok    <= low_half > 16'sd0 && high_half > 16'sd0
+                               && !below_min[15] && !above_max[15];
+                    trim_slope <= above_mid ? {high_half[14:0], 1'b0} : {low_half[14:0], 1'b0};
                     state      <= ACCEPT_EDGES;
                 end
 
@@ -582,7 +594,7 @@ module sigtide_sequencer (
                     low_edge   <= low_edge_next;
                     high_edge  <= high_edge_next;
                     trim_start <= trim_start_next;
-                    trim_step  <= trim_step_next;
+                    trim_step  <= {7'd0, trim_slope, 1'b0};
                     state      <= ACCEPT;
                 end
 
@@ -608,16 +620,20 @@ module sigtide_sequencer (
                 // PUMP TRIM
                 TRIM: begin
                     trim_sum   <= trim_next;
-                    trim_steps <= trim_steps + 4'd1;
+                    trim_steps <= trim_steps + 5'd1;
                     if (within_limit)
-                        trim_code <= trim_code + 4'd1;
-                    if (trim_steps == 4'd14)
+                        trim_code <= trim_code + 5'd1;
+                    if (trim_steps == TRIM_STEPS_LAST)
                         state <= CLOSE;
                 end
 
                 // LOOP CLOSED AT THE CENTRE
+                // The slope trim of vtc is set once the band is final. vtc is
+                // filtered below 10 kHz, so a change during the counts would
+                // bias them, and the closed loop follows its slow settling.
                 CLOSE: begin
                     icp_trim      <= trim_code;
+                    vtc_trim      <= vtc_table[2 * chosen +: 2];
                     cfg_integer   <= 5'd27;
                     cfg_fraction  <= centre_fraction;
                     cfg_mod_en    <= 1'b1;
@@ -660,8 +676,10 @@ module sigtide_sequencer (
                     state           <= REQUEST;
                 end
 
+                // A write to the table reaches the running band at once.
                 RUN: begin
                     cal_done <= 1'b1;
+                    vtc_trim <= vtc_table[2 * band +: 2];
                     if (auto_cal && (lost || !lock))
                         state <= OPEN;
                 end

@@ -7,10 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM_RTL = [ROOT / "rtl" / name for name in
-             ("sigtide_adder.sv", "sigtide_mash.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
+             ("sigtide_adder.sv", "sigtide_mash.sv", "sigtide_spread_centre.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
               "sigtide_loop_cosim.sv")]
 LOGIC_RTL = [ROOT / "rtl" / name for name in
-             ("sigtide_adder.sv", "sigtide_mash.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
+             ("sigtide_adder.sv", "sigtide_mash.sv", "sigtide_spread_centre.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
               "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv",
               "sigtide_sequencer.sv", "sigtide_logic.sv")]
 RTL = [*LOGIC_RTL, ROOT / "rtl" / "sigtide_loop_cosim.sv"]

@@ -15,6 +15,7 @@ module tb_registers;
     logic [15:0] bias_wait, settle_wait, lock_wait;
     logic [5:0]  drift_margin;
     logic [7:0]  kvco_min, kvco_max;
+    logic [31:0] vtc_table;
     logic        lol = 1'b1;
     int          lol_clears = 0;
 
@@ -27,10 +28,10 @@ module tb_registers;
         .enable (enable), .auto_cal (auto_cal), .spread_en (spread_en),
         .fraction (fraction), .spread_step (spread_step), .bias_wait (bias_wait),
         .settle_wait (settle_wait), .lock_wait (lock_wait), .drift_margin (drift_margin),
-        .kvco_min (kvco_min), .kvco_max (kvco_max), .lol_clear (lol_clear),
+        .kvco_min (kvco_min), .kvco_max (kvco_max), .vtc_table (vtc_table), .lol_clear (lol_clear),
         .lock (1'b1), .lol (lol), .cal_done (1'b0), .cal_fail (1'b1), .cause (4'd3),
-        .state (5'd22), .band (4'd9), .icp_trim (4'd5),
-        .count_low (12'd2001), .count_mid (12'd2017), .count_high (12'd2033)
+        .state (5'd22), .band (4'd9), .icp_trim (5'd21), .vtc_trim (2'd2),
+        .count_low (14'd8001), .count_mid (14'd8067), .count_high (14'd8133)
     );
 
     always #5 clk = ~clk;
@@ -76,13 +77,15 @@ module tb_registers;
         expect_read(6'h10, 32'd8192, "reset_bias_wait");
         expect_read(6'h14, 32'd256, "reset_settle_wait");
         expect_read(6'h18, 32'd16384, "reset_lock_wait");
-        expect_read(6'h1C, 32'd4, "reset_drift_margin");
-        expect_read(6'h20, 32'h0000_2A14, "reset_kvco_limits");
+        expect_read(6'h1C, 32'd13, "reset_drift_margin");
+        expect_read(6'h20, 32'h0000_9856, "reset_kvco_limits");
+        expect_read(6'h2C, 32'h5555_5555, "reset_vtc_table");
+        check(vtc_table == 32'h5555_5555, "reset_vtc_table_output", $sformatf("0x%08h", vtc_table));
 
         // STATUS AND COUNTS
-        expect_read(6'h04, {8'd0, 4'd5, 4'd9, 3'd0, 5'd22, 4'd3, 1'b1, 1'b0, 1'b1, 1'b1}, "status");
-        expect_read(6'h24, {8'd0, 12'd2033, 12'd2001}, "tap_counts");
-        expect_read(6'h28, 32'd2017, "mid_count");
+        expect_read(6'h04, {5'd0, 2'd2, 5'd21, 4'd9, 3'd0, 5'd22, 4'd3, 1'b1, 1'b0, 1'b1, 1'b1}, "status");
+        expect_read(6'h24, {4'd0, 14'd8133, 14'd8001}, "tap_counts");
+        expect_read(6'h28, 32'd8067, "mid_count");
         expect_read(6'h3C, 32'd0, "unmapped_reads_zero");
 
         // WRITES, FIELD WIDTHS
@@ -107,10 +110,13 @@ module tb_registers;
         apb_write(6'h20, 32'h0000_3010);
         check(kvco_min == 8'h10 && kvco_max == 8'h30, "kvco_limits_order",
               $sformatf("min %0d max %0d", kvco_min, kvco_max));
+        apb_write(6'h2C, 32'hE4E4_1B1B);
+        expect_read(6'h2C, 32'hE4E4_1B1B, "vtc_table_readback");
+        check(vtc_table == 32'hE4E4_1B1B, "vtc_table_output", $sformatf("0x%08h", vtc_table));
 
         // READ-ONLY REGISTERS IGNORE WRITES
         apb_write(6'h24, 32'hFFFF_FFFF);
-        expect_read(6'h24, {8'd0, 12'd2033, 12'd2001}, "tap_counts_read_only");
+        expect_read(6'h24, {4'd0, 14'd8133, 14'd8001}, "tap_counts_read_only");
 
         // LOL CLEARED ONLY BY WRITING ONE TO STATUS BIT 1
         apb_write(6'h04, 32'hFFFF_FFFD);

@@ -11,7 +11,9 @@ module tb_sequencer;
     logic [31:0] prdata;
     logic        pready;
     logic        lock, lol;
-    logic [3:0]  band, p, icp_trim;
+    logic [3:0]  band, p;
+    logic [4:0]  icp_trim;
+    logic [1:0]  vtc_trim;
     logic        cal_en;
     logic [1:0]  cal_sel;
     logic        pfd_en, cp_en, ldo_en, vco_en;
@@ -33,7 +35,7 @@ module tb_sequencer;
         .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr),
         .pwdata (pwdata), .prdata (prdata), .pready (pready),
         .lock (lock), .lol (lol), .band (band), .p (p), .icp_trim (icp_trim),
-        .cal_en (cal_en), .cal_sel (cal_sel), .pfd_en (pfd_en), .cp_en (cp_en),
+        .vtc_trim (vtc_trim), .cal_en (cal_en), .cal_sel (cal_sel), .pfd_en (pfd_en), .cp_en (cp_en),
         .ldo_en (ldo_en), .vco_en (vco_en)
     );
 
@@ -98,7 +100,7 @@ module tb_sequencer;
 
     // CASE SET-UP
     localparam int BIAS_WAIT  = 64;
-    localparam int CAL_BOUND  = 40000;   // reference cycles to cal_done or cal_fail
+    localparam int CAL_BOUND  = 80000;   // reference cycles to cal_done or cal_fail
 
     logic [31:0] status;
     int          cycles;
@@ -163,7 +165,8 @@ module tb_sequencer;
         start(1'b1, 1'b1);
         expect_lock("nominal");
         check(band == 8, "nominal_band", $sformatf("band %0d", band));
-        check(icp_trim >= 5 && icp_trim <= 7, "nominal_trim", $sformatf("icp_trim %0d", icp_trim));
+        check(icp_trim >= 11 && icp_trim <= 13, "nominal_trim", $sformatf("icp_trim %0d", icp_trim));
+        check(vtc_trim == 2'd1, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "nominal");
         repeat (200) @(posedge ref_clk);
         check(dut.divctl.spread_en, "nominal_spread_running", "profile not enabled in lock");
@@ -179,6 +182,19 @@ module tb_sequencer;
         check(ratio > fixed_ratio - 0.002 && ratio < fixed_ratio + 0.002, "fixed_mean",
               $sformatf("mean ratio %0.5f", ratio));
 
+        // SLOPE TRIM OF VTC FROM THE BAND'S TABLE ENTRY
+        // Band 7 and band 8 get different codes, so a wrong index shows.
+        start(1'b1, 1'b1);
+        expect_lock("table_first");
+        apb_write(6'h2C, 32'h5556_D555);
+        repeat (4) @(posedge ref_clk);
+        check(vtc_trim == 2'd2, "table_write_in_lock", $sformatf("band %0d vtc_trim %0d", band, vtc_trim));
+        start(1'b1, 1'b1);
+        apb_write(6'h2C, 32'h5557_9555);
+        expect_lock("table_calibrated");
+        check(band == 8 && vtc_trim == 2'd3, "table_calibrated_vtc_trim",
+              $sformatf("band %0d vtc_trim %0d", band, vtc_trim));
+
         // TARGET MIDWAY BETWEEN TWO BANDS
         band_base = 2808.0 - 8 * 30.0;
         start(1'b1, 1'b1);
@@ -187,24 +203,25 @@ module tb_sequencer;
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "midway");
 
         // TRIM FOR THE HALF THAT HOLDS THE SPREAD, BOTH ORDERS
-        // The half slope is 11 counts at 60 MHz/V, so one count in either
-        // tap moves the code between 10 and 15. The other half would give 2.
+        // The half slope is 88 counts a 0.5 V at 60 MHz/V, so the code is 29
+        // and one count in either tap moves it between 28 and 30. The other
+        // half would give 2.
         band_base = 2785.0 - 8 * 30.0;
         kvco_low  = 100.0;
         kvco_high = 60.0;
         start(1'b1, 1'b1);
         expect_lock("upper_half");
-        check(band == 8 && icp_trim >= 10 && icp_trim <= 15, "upper_half_trim",
+        check(band == 8 && icp_trim >= 28 && icp_trim <= 30, "upper_half_trim",
               $sformatf("band %0d icp_trim %0d", band, icp_trim));
         band_base = 2801.0 - 8 * 30.0;
         kvco_low  = 60.0;
         kvco_high = 100.0;
         start(1'b1, 1'b1);
         expect_lock("lower_half");
-        check(band == 8 && icp_trim >= 10 && icp_trim <= 15, "lower_half_trim",
+        check(band == 8 && icp_trim >= 28 && icp_trim <= 30, "lower_half_trim",
               $sformatf("band %0d icp_trim %0d", band, icp_trim));
-        kvco_low  = 110.0;
-        kvco_high = 110.0;
+        kvco_low  = 103.0;
+        kvco_high = 103.0;
         start(1'b1, 1'b1);
         expect_lock("high_kvco");
         check(icp_trim <= 1, "high_kvco_trim", $sformatf("icp_trim %0d", icp_trim));
