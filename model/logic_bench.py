@@ -11,7 +11,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import oscillator_fit
+
 ROOT = Path(__file__).resolve().parents[1]
+CASE_FILES = ROOT / "tests" / "cases"
 
 MODEL_FILES = ["sigtide_model.sv", "sigtide_model_oscillator.sv", "sigtide_model_mmd.sv",
                "sigtide_model_pfd_cp.sv", "sigtide_model_filter.sv", "sigtide_model_supply.sv"]
@@ -20,25 +23,49 @@ LOGIC_FILES = ["sigtide_adder.sv", "sigtide_mash.sv", "sigtide_spread_centre.sv"
                "sigtide_logic.sv"]
 
 # CASES
-# Each runs on its own, from reset, with the fitted parameter file of one corner.
+# Each runs on its own, from reset, with the fitted parameter file of one corner, or a copy of it
+# that the named change makes.
 CASES = {
-    "registers": "tt",
-    "lock_tt": "tt",
-    "lock_ss_hot": "ss_hot",
-    "lock_ff_cold": "ff_cold",
-    "spread_tt": "tt",
-    "midway_tt": "tt",
-    "midway_ss_hot": "ss_hot",
-    "midway_ff_cold": "ff_cold",
-    "cold_then_hot": "tt",
-    "dead_oscillator": "tt",
-    "no_band": "tt",
-    "loss_of_lock": "tt",
+    "registers": ("tt", None),
+    "lock_tt": ("tt", None),
+    "lock_ss_hot": ("ss_hot", None),
+    "lock_ff_cold": ("ff_cold", None),
+    "spread_tt": ("tt", None),
+    "midway_tt": ("tt", "midway"),
+    "midway_ss_hot": ("ss_hot", "midway"),
+    "midway_ff_cold": ("ff_cold", "midway"),
+    "half_low": ("tt", None),
+    "half_high": ("tt", None),
+    "trim_low_end": ("tt", "kvco_high"),
+    "trim_high_end": ("tt", "kvco_low"),
+    "vtc_table": ("tt", None),
+    "cold_then_hot": ("tt", None),
+    "cold_then_hot_budget": ("tt", "drift_budget"),
+    "cold_then_hot_uncompensated": ("tt", "drift_uncompensated"),
+    "dead_oscillator": ("tt", None),
+    "no_band": ("tt", "no_band"),
+    "loss_of_lock": ("tt", None),
 }
+
+# A case that must fail: it is counted as a miss when it passes, and its failures are not counted.
+EXPECTED_TO_FAIL = {"cold_then_hot_uncompensated"}
 
 # The no_band case raises every band's fixed capacitance by this much, which puts the highest
 # band at 1.20 V near 2.6 GHz at tt, far below the 2.786 GHz spread bottom.
 NO_BAND_EXTRA_F = 0.6e-12
+
+# The trim end cases scale the varactor's span about its middle, which scales Kvco nearly alike:
+# 1.8 times takes the half slopes past the 105 MHz/V where code 0 starts, 0.5 times below the
+# 58 MHz/V where code 31 ends.
+KVCO_SCALE = {"kvco_high": 1.8, "kvco_low": 0.5}
+
+# Per-band drift files for the cold-then-hot cases, merged into a copy of the tt fit
+DRIFT_FILES = {"drift_budget": CASE_FILES / "logic_drift_budget.txt",
+               "drift_uncompensated": CASE_FILES / "logic_drift_uncompensated.txt"}
+
+REFERENCE_HZ = 100e6
+SPREAD_CENTRE_RATIO = 27.0 + (0xFFFFFF - 800 * 1468) / 2 ** 24   # SPREAD_STEP at reset
+BANDS = 16
 
 CHECK_LINE = re.compile(r"^CHECK (\S+) (\S+) (pass|FAIL) ?(.*)$")
 CASE_LINE = re.compile(r"^CASE (\S+) checks (\d+) failures (\d+)$")
@@ -81,20 +108,127 @@ def parse_log(text, name):
     return totals
 
 
-def shifted_parameters(source, target, extra_f):
-    """Copy of a parameter file with every band's fixed capacitance raised by extra_f."""
-    lines = []
-    shifted = 0
-    for line in Path(source).read_text().splitlines():
+def read_parameters(source):
+    """Names and values of a parameter file, in file order."""
+    values = {}
+    for number, line in enumerate(Path(source).read_text().splitlines(), 1):
         fields = line.split("#", 1)[0].split()
-        if len(fields) == 2 and fields[0].startswith("osc_c_fixed_f_"):
-            line = f"{fields[0]} {float(fields[1]) + extra_f:.9g}"
-            shifted += 1
-        lines.append(line)
-    if shifted != 16:
-        raise BenchError(f"{source}: {shifted} band capacitances found, 16 expected")
+        if not fields:
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{source}:{number}: not 'name value': {line!r}") from None
+    return values
+
+
+def write_parameters(target, values, note):
+    lines = [f"# {note}"] + [f"{name} {value:.9g}" for name, value in values.items()]
     Path(target).write_text("\n".join(lines) + "\n")
     return target
+
+
+def band_values(values, prefix, source):
+    found = [name for name in values if name.startswith(prefix)]
+    if sorted(found) != sorted(f"{prefix}{band}" for band in range(BANDS)):
+        raise BenchError(f"{source}: {len(found)} names {prefix}N found, bands 0 to {BANDS - 1} expected")
+    return found
+
+
+def shifted_parameters(source, target, extra_f):
+    """Copy of a parameter file with every band's fixed capacitance raised by extra_f."""
+    values = read_parameters(source)
+    for name in band_values(values, "osc_c_fixed_f_", source):
+        values[name] += extra_f
+    return write_parameters(target, values, f"{source} with every band's fixed capacitance {extra_f:+.4g} F")
+
+
+def scaled_kvco_parameters(source, target, factor):
+    """Copy with the varactor's span scaled by factor about its middle, so that Kvco scales nearly alike."""
+    values = read_parameters(source)
+    low, high = values.get("osc_c_var_min_f"), values.get("osc_c_var_max_f")
+    if low is None or high is None or not 0 < low < high:
+        raise BenchError(f"{source}: needs 0 < osc_c_var_min_f < osc_c_var_max_f")
+    middle, span = (low + high) / 2, (high - low) * factor
+    if not (0 < factor and span < 2 * middle):
+        raise BenchError(f"{source}: a span {factor} times as wide leaves no positive capacitance")
+    values["osc_c_var_min_f"], values["osc_c_var_max_f"] = middle - span / 2, middle + span / 2
+    return write_parameters(target, values, f"{source} with the varactor's span times {factor:g}")
+
+
+def drift_parameters(source, target, drift_file):
+    """Copy with the per-band drift of drift_file, which holds the sixteen osc_drift_hz_per_c_N lines."""
+    values = read_parameters(source)
+    drifts = read_parameters(drift_file)
+    names = band_values(drifts, "osc_drift_hz_per_c_", drift_file)
+    if len(names) != len(drifts):
+        raise BenchError(f"{drift_file}: holds names other than osc_drift_hz_per_c_N")
+    values.update(drifts)
+    return write_parameters(target, values, f"{source} with the per-band drift of {drift_file}")
+
+
+def oscillator_of(values, source):
+    try:
+        bands = [oscillator_fit.Band(values[f"osc_c_fixed_f_{band}"], values[f"osc_amplitude_v_{band}"],
+                                     values[f"osc_centre_v_{band}"]) for band in range(BANDS)]
+        return oscillator_fit.Oscillator(values["osc_inductance_h"], values["osc_c_var_min_f"],
+                                         values["osc_c_var_max_f"], bands)
+    except KeyError as missing:
+        raise BenchError(f"{source}: no {missing.args[0]}") from None
+
+
+def midway_shift_f(values, source, centre_hz):
+    """Shift of every fixed capacitance that puts centre_hz midway between two bands at 0.80 V, the smallest."""
+    def middle_hz(shift_f, band):
+        moved = dict(values)
+        for code in (band, band + 1):
+            moved[f"osc_c_fixed_f_{code}"] += shift_f
+        oscillator = oscillator_of(moved, source)
+        return float(oscillator.frequency_hz(band, 0.80) + oscillator.frequency_hz(band + 1, 0.80)) / 2
+
+    best = None
+    for band in range(BANDS - 1):
+        low, high = -0.4e-12, 0.4e-12
+        if not middle_hz(low, band) > centre_hz > middle_hz(high, band):
+            continue
+        for _ in range(60):
+            shift = (low + high) / 2
+            low, high = (shift, high) if middle_hz(shift, band) > centre_hz else (low, shift)
+        if best is None or abs(shift) < abs(best):
+            best = shift
+    if best is None:
+        raise BenchError(f"{source}: no pair of bands can be brought midway about {centre_hz / 1e6:.2f} MHz")
+    return best
+
+
+def midway_parameters(source, target):
+    """Copy with every fixed capacitance shifted so that the spread's centre falls midway between two bands."""
+    values = read_parameters(source)
+    band_values(values, "osc_c_fixed_f_", source)
+    shift = midway_shift_f(values, source, SPREAD_CENTRE_RATIO * REFERENCE_HZ)
+    return shifted_parameters(source, target, shift)
+
+
+def case_parameters(name, fits, out):
+    """Parameter file of a case: the corner's fit, or the copy that its change makes in out."""
+    corner, change = CASES[name]
+    source = (Path(fits) / f"{corner}.txt").resolve()
+    if not source.is_file():
+        raise BenchError(f"missing parameter file {source}")
+    target = Path(out) / f"{name}.txt"
+    if change is None:
+        return source
+    if change == "no_band":
+        return shifted_parameters(source, target, NO_BAND_EXTRA_F)
+    if change == "midway":
+        return midway_parameters(source, target)
+    if change in KVCO_SCALE:
+        return scaled_kvco_parameters(source, target, KVCO_SCALE[change])
+    if change in DRIFT_FILES:
+        return drift_parameters(source, target, DRIFT_FILES[change])
+    raise BenchError(f"{name}: unknown change {change}")
 
 
 def build(out, model_dir, top="logic_tb", error=BenchError):
@@ -138,18 +272,25 @@ def run(out, model_dir, names, jobs):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     fits = Path(model_dir) / "fits"
-    parameters = {}
-    for name in names:
-        parameters[name] = (fits / f"{CASES[name]}.txt").resolve()
-        if not parameters[name].is_file():
-            raise BenchError(f"missing parameter file {parameters[name]}")
-    if "no_band" in parameters:
-        parameters["no_band"] = shifted_parameters(parameters["no_band"], out / "no_band.txt",
-                                                   NO_BAND_EXTRA_F)
+    parameters = {name: case_parameters(name, fits, out) for name in names}
     image = build(out, model_dir)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(run_case, image, out, name, parameters[name]) for name in names}
         return {name: future.result() for name, future in futures.items()}
+
+
+def misses(results):
+    """Failed checks of the cases, and the missed cases: a failed check, or a case expected to fail that passed."""
+    failures, missed = 0, []
+    for name, (_, failed) in results.items():
+        if name in EXPECTED_TO_FAIL:
+            if not failed:
+                failures += 1
+                missed.append(name)
+        elif failed:
+            failures += failed
+            missed.append(name)
+    return failures, missed
 
 
 def main(argv=None):
@@ -171,15 +312,15 @@ def main(argv=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
-    for name, (checks, failures) in results.items():
-        print(f"logic_bench: {name}: {checks} checks, {failures} failed", file=sys.stderr)
+    for name, (checks, failed) in results.items():
+        note = ", expected to fail" if name in EXPECTED_TO_FAIL else ""
+        print(f"logic_bench: {name}: {checks} checks, {failed} failed{note}", file=sys.stderr)
     print(f"logic_bench: {cpu_s:.1f} s of CPU in the simulator and compiler", file=sys.stderr)
-    print(f"failures = {sum(failures for _, failures in results.values())}")
+    failures, missed = misses(results)
+    print(f"failures = {failures}")
     print(f"cases = {len(results)}")
-    for name, (_, failures) in results.items():
-        if failures:
-            print(f"miss_{name} = 1")
-    missed = any(failures for _, failures in results.values())
+    for name in missed:
+        print(f"miss_{name} = 1")
     return 1 if args.strict and missed else 0
 
 

@@ -52,6 +52,20 @@ package sigtide_model_pkg;
         require("ripple_frequency_hz");
     endfunction
 
+    // OPTIONAL NAMES
+    // The compensated drift of each band, from the oscillator bench's drift in every band. The
+    // sixteen come together or not at all.
+    function automatic string band_drift_name(input int band);
+        return $sformatf("osc_drift_hz_per_c_%0d", band);
+    endfunction
+
+    function automatic bit is_optional(input string name);
+        for (int band = 0; band < BANDS; band++)
+            if (name == band_drift_name(band))
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
     function automatic int find(input string name);
         for (int index = 0; index < count; index++)
             if (names[index] == name)
@@ -99,7 +113,7 @@ package sigtide_model_pkg;
                 $fatal(1, "sigtide_model: %s line %0d is not 'name value': %s", path, number, line);
             if ($sscanf(text, "%f%s", value, rest) != 1 || value != value || value > 1e300 || value < -1e300)
                 $fatal(1, "sigtide_model: %s line %0d has no number for %s: %s", path, number, name, text);
-            if (!is_required(name))
+            if (!is_required(name) && !is_optional(name))
                 $fatal(1, "sigtide_model: %s line %0d has an unknown name %s", path, number, name);
             if (find(name) >= 0)
                 $fatal(1, "sigtide_model: %s line %0d repeats %s", path, number, name);
@@ -112,8 +126,17 @@ package sigtide_model_pkg;
         for (int index = 0; index < required_count; index++)
             if (find(required[index]) < 0)
                 $fatal(1, "sigtide_model: %s has no %s", path, required[index]);
+        for (int band = 1; band < BANDS; band++)
+            if ((find(band_drift_name(band)) >= 0) != (find(band_drift_name(0)) >= 0))
+                $fatal(1, "sigtide_model: %s has %s but not %s", path,
+                       find(band_drift_name(0)) >= 0 ? band_drift_name(0) : band_drift_name(band),
+                       find(band_drift_name(0)) >= 0 ? band_drift_name(band) : band_drift_name(0));
         loaded = 1'b1;
     endtask
+
+    function automatic bit has(input string name);
+        return loaded && find(name) >= 0;
+    endfunction
 
     function automatic real get(input string name);
         int index;
@@ -146,7 +169,9 @@ module sigtide_model #(
 );
 
     logic       div_clk, osc_clk;
-    logic [3:0] band, p, icp_trim;
+    logic [3:0] band, p;
+    logic [4:0] icp_trim;
+    logic [1:0] vtc_trim;         // no frequency effect here, the fitted drift holds the band's own slope
     logic       cal_en, pfd_en, cp_en, ldo_en, vco_en;
     logic [1:0] cal_sel;
     logic       up, dn;
@@ -177,6 +202,7 @@ module sigtide_model #(
         .band     (band),
         .p        (p),
         .icp_trim (icp_trim),
+        .vtc_trim (vtc_trim),
         .cal_en   (cal_en),
         .cal_sel  (cal_sel),
         .pfd_en   (pfd_en),

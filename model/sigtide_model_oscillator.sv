@@ -18,6 +18,8 @@ module sigtide_model_oscillator (
     real inductance_h, c_var_min_f, c_var_max_f;
     real c_fixed_f[BANDS], amplitude_v[BANDS], centre_v[BANDS];
     real temperature_fit_c, drift_hz_per_c, pushing_hz_per_v, vreg_nominal_v;
+    real band_drift_hz_per_c[BANDS];   // the band's own drift where the file has it, else drift_hz_per_c
+    bit  drift_by_band;
     bit  ready = 1'b0;
 
     initial begin
@@ -32,6 +34,9 @@ module sigtide_model_oscillator (
         end
         temperature_fit_c = get("osc_temperature_c");
         drift_hz_per_c    = get("osc_drift_hz_per_c");
+        drift_by_band     = has(band_drift_name(0));
+        for (int index = 0; index < BANDS; index++)
+            band_drift_hz_per_c[index] = drift_by_band ? get(band_drift_name(index)) : drift_hz_per_c;
         pushing_hz_per_v  = get("osc_pushing_hz_per_v");
         vreg_nominal_v    = get("ldo_vreg_v");
         if (inductance_h <= 0 || c_var_min_f <= 0 || c_var_max_f <= c_var_min_f)
@@ -80,7 +85,7 @@ module sigtide_model_oscillator (
         code = band;
         tank_hz = 1.0 / period_s(inductance_h, c_fixed_f[code] + c_var_max_f, c_fixed_f[code] + c_var_min_f,
                                  amplitude_v[code], vctrl - centre_v[code]);
-        return tank_hz + drift_hz_per_c * (temperature_c - temperature_fit_c)
+        return tank_hz + band_drift_hz_per_c[code] * (temperature_c - temperature_fit_c)
                        + pushing_hz_per_v * (vreg - vreg_nominal_v);
     endfunction
 

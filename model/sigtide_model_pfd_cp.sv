@@ -7,7 +7,7 @@ module sigtide_model_pfd_cp (
     input  logic       pfd_en,
     input  logic       cp_en,
     input  logic       cal_en,
-    input  logic [3:0] icp_trim,
+    input  logic [4:0] icp_trim,
     output logic       up,
     output logic       dn,
     output real        current_a    // into vctrl
@@ -15,7 +15,10 @@ module sigtide_model_pfd_cp (
 
     import sigtide_model_pkg::*;
 
-    localparam real ICP_NOMINAL_A = 135e-6;
+    // Icp = 110 uA x (40 + icp_trim) / 52, so the reset code 12 gives 110 uA.
+    localparam real ICP_NOMINAL_A = 110e-6;
+    localparam real TRIM_OFFSET   = 40.0;
+    localparam real TRIM_DIVISOR  = 52.0;
 
     real reset_delay_ps, current_factor, mismatch;
 
@@ -55,7 +58,7 @@ module sigtide_model_pfd_cp (
     real icp_a;
 
     always @(up, dn, cp_en, cal_en, icp_trim) begin
-        icp_a = ICP_NOMINAL_A * (0.70 + 0.05 * icp_trim) * current_factor;
+        icp_a = ICP_NOMINAL_A * (TRIM_OFFSET + icp_trim) / TRIM_DIVISOR * current_factor;
         if (cp_en === 1'b1 && cal_en === 1'b0)
             current_a = icp_a * ((up ? 1.0 + mismatch / 2.0 : 0.0) - (dn ? 1.0 - mismatch / 2.0 : 0.0));
         else

@@ -57,7 +57,8 @@ module step_tb;
     localparam real REFERENCE_HIGH_PS = 5000.0;
 
     logic       ref_clk = 1'b0, div_clk, osc_clk, rst_n, pfd_en = 1'b0;
-    logic [3:0] p, icp_trim;
+    logic [3:0] p;
+    logic [4:0] icp_trim;
     logic       up, dn;
     int         modulus;
     real        pump_a, vctrl, c1_v;

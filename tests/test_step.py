@@ -110,7 +110,7 @@ def test_model_step_locks_to_the_curve_within_five_seconds(tmp_path):
     step.build(tmp_path)
     before = cpu_s()
     t, v = step.run_step(tmp_path, FITS / "tt.txt", POINTS, 0.78, start_s=120e-9, stop_s=2e-6, step_s=50e-12,
-                         lead_s=0.3e-9, trim=6)
+                         lead_s=0.3e-9, trim=12)
     used = cpu_s() - before
     assert used < 5, f"{used:.1f} s of CPU"
     assert np.allclose(np.diff(t), 50e-12, rtol=1e-6) and t[-1] == pytest.approx(2e-6)
@@ -124,7 +124,7 @@ def test_model_runs_300_us_inside_a_minute(tmp_path):
     step.build(tmp_path)
     before = cpu_s()
     t, _ = step.run_step(tmp_path, FITS / "tt.txt", POINTS, 0.78, start_s=120e-9, stop_s=300e-6, step_s=10e-9,
-                         lead_s=0.3e-9, trim=6)
+                         lead_s=0.3e-9, trim=12)
     used = cpu_s() - before
     assert t[-1] == pytest.approx(300e-6)
     assert used < 60, f"{used:.1f} s of CPU"

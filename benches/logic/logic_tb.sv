@@ -15,6 +15,8 @@ module logic_tb;
     localparam logic [5:0] KVCO_LIMITS  = 6'h20;
     localparam logic [5:0] TAP_COUNTS   = 6'h24;
     localparam logic [5:0] MID_COUNT    = 6'h28;
+    localparam logic [5:0] VTC_TABLE    = 6'h2C;
+    localparam int         REGISTERS    = 12;
 
     localparam logic [31:0] ENABLE    = 32'h1;
     localparam logic [31:0] AUTO_CAL  = 32'h2;
@@ -29,8 +31,9 @@ module logic_tb;
     localparam real   REF_HZ       = 100e6;
     localparam int    TOP_FRACTION = 24'hFFFFFF;
     localparam int    RAMP_STEPS   = 1600;
-    localparam real   WINDOW_CYCLES = 2048.0;
-    localparam real   TRIM_NOMINAL = 29.26;   // counts a 0.5 V
+    localparam real   WINDOW_CYCLES = 8192.0;
+    localparam real   TRIM_NOMINAL = 117.03;  // counts a 0.5 V at 80 MHz/V
+    localparam int    TRIM_LAST    = 31;
 
     // The model has no bias filters, so a short bias wait defeats nothing in it; lock_tt keeps
     // the reset value. SETTLE_WAIT stays at its reset value everywhere, because the taps settle
@@ -38,7 +41,7 @@ module logic_tb;
     localparam int SHORT_BIAS_WAIT = 64;
 
     // BOUNDS IN REFERENCE CYCLES
-    localparam int CAL_CYCLES       = 40000;  // enable to lock, with short bias waits and one neighbour
+    localparam int CAL_CYCLES       = 80000;  // enable to lock, with short bias waits and one neighbour
     localparam int DEAD_FAIL_CYCLES = 600;    // past both bias waits and the settle wait
     localparam int TRIANGLE_DIVIDED = 2 * RAMP_STEPS;
 
@@ -76,7 +79,8 @@ module logic_tb;
     function automatic bit status_fail(input logic [31:0] word);     return word[3];     endfunction
     function automatic int status_cause(input logic [31:0] word);    return word[7:4];   endfunction
     function automatic int status_band(input logic [31:0] word);     return word[19:16]; endfunction
-    function automatic int status_trim(input logic [31:0] word);     return word[23:20]; endfunction
+    function automatic int status_trim(input logic [31:0] word);     return word[24:20]; endfunction
+    function automatic int status_vtc(input logic [31:0] word);      return word[26:25]; endfunction
 
     // Polls STATUS every 64 cycles until cal_done or cal_fail, or the bound.
     int enabled_at, settled_at;
@@ -107,7 +111,7 @@ module logic_tb;
                                                 dut.oscillator.c_fixed_f[code] + dut.oscillator.c_var_min_f,
                                                 dut.oscillator.amplitude_v[code],
                                                 volts - dut.oscillator.centre_v[code]);
-        return tank_hz + dut.oscillator.drift_hz_per_c * (temperature_c - dut.oscillator.temperature_fit_c);
+        return tank_hz + dut.oscillator.band_drift_hz_per_c[code] * (temperature_c - dut.oscillator.temperature_fit_c);
     endfunction
 
     function automatic real centre_ratio(input bit spread, input int fraction, input int step);
@@ -195,13 +199,27 @@ module logic_tb;
 
     // CALIBRATION AND LOCK
     // Checks the outcome of a calibration that is meant to succeed: cal_done with lock, no cause,
-    // a band whose true range over 0.40 to 1.20 V holds the spread, the trim from the tap counts
-    // by the trim rule, and the 0.80 V count against the model's frequency.
+    // a band whose true range over 0.40 to 1.20 V holds the spread, the three tap counts over 8192
+    // cycles against the model's frequency, the trim from the tap counts by the trim rule, and vtc_trim
+    // against the band's table entry.
+    int  trim_code, trim_code_other, calibrated_band;
+    bit  upper_half;
+    real trim_rule;
+
+    // Code for a half's count difference, by Icp = 110 uA x (40 + code) / 52 against 80 MHz/V
+    function automatic real rule_for(input int half);
+        return half > 0 ? 52.0 * TRIM_NOMINAL / (2.0 * half) - 40.0 : 99.0;
+    endfunction
+
+    function automatic int code_for(input real rule);
+        return rule < 0.0 ? 0 : rule > TRIM_LAST ? TRIM_LAST : int'($floor(rule + 0.5));
+    endfunction
+
     task automatic check_calibrated(input bit spread, input int fraction, input int step);
-        logic [31:0] taps, mid;
-        real  ratio_low, ratio_high, target_hz, low_hz, high_hz, expected_mid, slope, code_real;
-        int   code, band_code, count_low, count_mid, count_high, expected_code;
-        bit   done;
+        logic [31:0] taps, mid, table_word;
+        real  ratio_low, ratio_high, target_hz, low_hz, high_hz, expected[3], target_count;
+        int   band_code, counts[3], expected_code;
+        bit   done, taps_ok;
 
         wait_calibration(calibration_bound, done);
         check(done && status_done(status) && !status_fail(status), "calibrated",
@@ -213,6 +231,7 @@ module logic_tb;
         check(status_cause(status) == CAUSE_NONE, "no_cause", $sformatf("cause %0d", status_cause(status)));
 
         band_code  = status_band(status);
+        calibrated_band = band_code;
         ratio_high = spread ? 28.0 - 1.0 / 16777216.0 : centre_ratio(0, fraction, step);
         ratio_low  = spread ? 27.0 + (TOP_FRACTION - RAMP_STEPS * step) / 16777216.0
                             : ratio_high;
@@ -223,28 +242,43 @@ module logic_tb;
               $sformatf("band %0d spans %.2f to %.2f MHz, spread %.2f to %.2f MHz", band_code,
                         low_hz * 1e-6, high_hz * 1e-6, ratio_low * 100.0, ratio_high * 100.0));
 
+        // Tap counts over the whole 8192-cycle window, one count being 0.34 MHz
         apb_read(TAP_COUNTS, taps);
         apb_read(MID_COUNT, mid);
-        count_low  = taps[11:0];
-        count_high = taps[23:12];
-        count_mid  = mid[11:0];
-        expected_mid = band_hz(band_code, 0.80) * WINDOW_CYCLES / (28.0 * REF_HZ);
-        check(count_mid >= expected_mid - 2.0 && count_mid <= expected_mid + 2.0, "mid_count",
-              $sformatf("MID_COUNT %0d, model %.2f", count_mid, expected_mid));
+        counts[0] = taps[13:0];
+        counts[1] = mid[13:0];
+        counts[2] = taps[27:14];
+        taps_ok = 1'b1;
+        foreach (counts[index]) begin
+            expected[index] = band_hz(band_code, 0.55 + 0.25 * index) * WINDOW_CYCLES / (28.0 * REF_HZ);
+            if (counts[index] < expected[index] - 2.0 || counts[index] > expected[index] + 2.0)
+                taps_ok = 1'b0;
+        end
+        check(taps_ok, "tap_counts", $sformatf("counts %0d %0d %0d, model %.2f %.2f %.2f", counts[0], counts[1],
+                                               counts[2], expected[0], expected[1], expected[2]));
 
-        // Trim rule on the half that holds the centre, with its slope taken over 0.5 V
-        slope = target_hz * WINDOW_CYCLES / (28.0 * REF_HZ) > count_mid ? 2.0 * (count_high - count_mid)
-                                                                         : 2.0 * (count_mid - count_low);
-        code_real = slope > 0.0 ? TRIM_NOMINAL / slope / 0.05 - 14.0 : 99.0;
-        expected_code = code_real < 0.0 ? 0 : code_real > 15.0 ? 15 : int'($floor(code_real + 0.5));
-        code = status_trim(status);
-        check(code == expected_code || (code_real - $floor(code_real) > 0.49
-                                        && code_real - $floor(code_real) < 0.51
-                                        && (code == expected_code - 1 || code == expected_code + 1)),
-              "trim", $sformatf("icp_trim %0d, rule %.3f from counts %0d %0d %0d", code, code_real,
-                                count_low, count_mid, count_high));
-        $display("CALIBRATION %s band %0d trim %0d counts %0d %0d %0d done after %0d cycles vctrl %.4f V",
-                 case_name, band_code, code, count_low, count_mid, count_high, cycle - enabled_at, dut.vctrl);
+        // Trim rule on the half that holds the lock point, with its slope taken over 0.5 V
+        target_count = target_hz * WINDOW_CYCLES / (28.0 * REF_HZ);
+        upper_half = target_count > counts[1];
+        trim_rule = upper_half ? rule_for(counts[2] - counts[1]) : rule_for(counts[1] - counts[0]);
+        expected_code = code_for(trim_rule);
+        trim_code_other = code_for(upper_half ? rule_for(counts[1] - counts[0]) : rule_for(counts[2] - counts[1]));
+        trim_code = status_trim(status);
+        check(trim_code == expected_code || (trim_rule - $floor(trim_rule) > 0.49
+                                             && trim_rule - $floor(trim_rule) < 0.51
+                                             && (trim_code == expected_code - 1 || trim_code == expected_code + 1)),
+              "trim", $sformatf("icp_trim %0d, rule %.3f on the %s half, the other half gives %0d",
+                                trim_code, trim_rule, upper_half ? "upper" : "lower", trim_code_other));
+        check(dut.icp_trim === 5'(trim_code), "trim_output", $sformatf("icp_trim output %0d, STATUS %0d",
+                                                                   dut.icp_trim, trim_code));
+
+        apb_read(VTC_TABLE, table_word);
+        check(status_vtc(status) == table_word[2 * band_code +: 2] && dut.vtc_trim === table_word[2 * band_code +: 2],
+              "vtc_trim", $sformatf("vtc_trim %0d (output %0d), table entry of band %0d is %0d", status_vtc(status),
+                                    dut.vtc_trim, band_code, table_word[2 * band_code +: 2]));
+        $display("CALIBRATION %s band %0d trim %0d vtc_trim %0d counts %0d %0d %0d done after %0d cycles vctrl %.4f V",
+                 case_name, band_code, trim_code, status_vtc(status), counts[0], counts[1], counts[2],
+                 cycle - enabled_at, dut.vctrl);
     endtask
 
     // Output frequency against the target, as oscillator cycles a reference cycle over 2000 divided
@@ -293,32 +327,35 @@ module logic_tb;
     task automatic case_registers();
         logic [31:0] word;
         logic [5:0]  address;
-        logic [31:0] reset_values [11];
+        logic [31:0] reset_values [REGISTERS];
         logic [31:0] patterns [4];
-        logic [31:0] masks [11];
+        logic [31:0] masks [REGISTERS];
 
-        reset_values = '{32'h2, 32'h0068_0000, 32'd15602811, 32'd1468, 32'd8192, 32'd256, 32'd16384,
-                         32'd4, 32'h0000_2A14, 32'h0, 32'h0};
+        // STATUS at reset: vtc_trim 1, icp_trim 12 (110 uA), band 8
+        reset_values = '{32'h2, 32'h02C8_0000, 32'd15602811, 32'd1468, 32'd8192, 32'd256, 32'd16384,
+                         32'd13, 32'h0000_9856, 32'h0, 32'h0, 32'h5555_5555};
         masks        = '{32'h7, 32'h0, 32'hFF_FFFF, 32'h1FFF, 32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h3F,
-                         32'hFFFF, 32'h0, 32'h0};
+                         32'hFFFF, 32'h0, 32'h0, 32'hFFFF_FFFF};
         patterns     = '{32'hA5A5_A5A6, 32'h5A5A_5A5A, 32'hFFFF_FFFE, 32'h0000_0000};
 
         power_on(27.0);
 
         // Reset values
-        for (int index = 0; index < 11; index++) begin
+        for (int index = 0; index < REGISTERS; index++) begin
             address = 6'(4 * index);
             apb_read(address, word);
             check(word === reset_values[index] && access_ready, $sformatf("reset_0x%02h", address),
                   $sformatf("read 0x%08h pready %b, reset value 0x%08h", word, access_ready,
                             reset_values[index]));
         end
-        apb_read(6'h2C, word);
-        check(word === 32'h0, "unmapped_0x2c", $sformatf("read 0x%08h", word));
+        check(dut.icp_trim === 5'd12 && dut.vtc_trim === 2'd1, "reset_outputs",
+              $sformatf("icp_trim %0d vtc_trim %0d", dut.icp_trim, dut.vtc_trim));
+        apb_read(6'h30, word);
+        check(word === 32'h0, "unmapped_0x30", $sformatf("read 0x%08h", word));
 
         // Read-back, with CTRL.enable kept clear so the sequencer stays idle
         for (int pattern = 0; pattern < 4; pattern++)
-            for (int index = 0; index < 11; index++) begin
+            for (int index = 0; index < REGISTERS; index++) begin
                 address = 6'(4 * index);
                 apb_write(address, patterns[pattern] & (index == 0 ? ~ENABLE : 32'hFFFF_FFFF));
                 apb_read(address, word);
@@ -333,7 +370,7 @@ module logic_tb;
         rst_n = 1'b0;
         #20000 rst_n = 1'b1;
         repeat (4) @(posedge ref_clk);
-        for (int index = 0; index < 11; index++) begin
+        for (int index = 0; index < REGISTERS; index++) begin
             address = 6'(4 * index);
             apb_read(address, word);
             check(word === reset_values[index], $sformatf("reset_again_0x%02h", address),
@@ -368,40 +405,111 @@ module logic_tb;
     endtask
 
     // The spread's centre is fixed by SPREAD_STEP below the top (FRACTION is unused with the spread
-    // on), so the oscillator is moved instead: the temperature input shifts every band by the
-    // model's drift, and is set within -40 to 125 C so that the centre falls midway between the
-    // 0.80 V frequencies of two adjacent bands.
+    // on), so logic_bench.py moves the oscillator instead: every band's fixed capacitance is shifted
+    // in a copy of the fit so that the centre falls midway between the 0.80 V frequencies of two
+    // adjacent bands at the fit's temperature.
     task automatic case_midway(input real fit_degrees);
-        real centre_hz, middle_hz, best_degrees, degrees, drift;
-        int  best_band;
-        bit  found;
+        real centre_hz, middle_hz;
+        int  pair;
 
         power_on(fit_degrees);
         centre_hz = centre_ratio(1'b1, 0, 1468) * REF_HZ;
-        drift = dut.oscillator.drift_hz_per_c;
-        found = 1'b0;
-        for (int code = 0; code < 15; code++) begin
-            middle_hz = (band_hz(code, 0.80) + band_hz(code + 1, 0.80)) / 2.0;
-            degrees = fit_degrees + (centre_hz - middle_hz) / drift;
-            if (degrees >= -40.0 && degrees <= 125.0
-                    && (!found || (degrees - fit_degrees) ** 2 < (best_degrees - fit_degrees) ** 2)) begin
-                found = 1'b1;
-                best_degrees = degrees;
-                best_band = code;
-            end
-        end
-        check(found, "midway_reachable", "a pair of bands brought midway within -40 to 125 C");
-        if (!found)
+        pair = -1;
+        for (int code = 0; code < 15; code++)
+            if (band_hz(code, 0.80) <= centre_hz && band_hz(code + 1, 0.80) > centre_hz)
+                pair = code;
+        middle_hz = pair < 0 ? 0.0 : (band_hz(pair, 0.80) + band_hz(pair + 1, 0.80)) / 2.0;
+        check(pair >= 0 && middle_hz > centre_hz - 0.5e6 && middle_hz < centre_hz + 0.5e6, "midway_placed",
+              $sformatf("bands %0d and %0d at 0.80 V meet %.2f MHz, centre %.2f MHz", pair, pair + 1,
+                        middle_hz * 1e-6, centre_hz * 1e-6));
+        if (pair < 0)
             return;
-        temperature_c = best_degrees;
-        $display("MIDWAY %s bands %0d and %0d at %.1f C: %.2f and %.2f MHz, centre %.2f MHz", case_name,
-                 best_band, best_band + 1, best_degrees, band_hz(best_band, 0.80) * 1e-6,
-                 band_hz(best_band + 1, 0.80) * 1e-6, centre_hz * 1e-6);
+        $display("MIDWAY %s bands %0d and %0d: %.2f and %.2f MHz, centre %.2f MHz", case_name, pair, pair + 1,
+                 band_hz(pair, 0.80) * 1e-6, band_hz(pair + 1, 0.80) * 1e-6, centre_hz * 1e-6);
         configure(SHORT_BIAS_WAIT, 1'b1, 0);
         check_calibrated(1'b1, 0, 1468);
         if (lock !== 1'b1)
             return;
         check_triangle(1468, "triangle");
+    endtask
+
+    // FRACTION at a frequency that the highest band below 2.8 GHz reaches at the given vctrl
+    function automatic int fraction_at(input real volts);
+        real target_hz;
+        target_hz = 0.0;
+        for (int code = 0; code < 16; code++)
+            if (band_hz(code, volts) < 27.99 * REF_HZ)
+                target_hz = band_hz(code, volts);
+        return int'((target_hz / REF_HZ - 27.0) * 16777216.0);
+    endfunction
+
+    // Lock point in one half of the tap window, spread off: the trim must come from that half's
+    // slope, and the other half must give another code, or the case could not tell them apart.
+    task automatic case_half(input real volts, input bit expect_upper);
+        int fraction;
+        power_on(dut.oscillator.temperature_fit_c);
+        fraction = fraction_at(volts);
+        check(fraction > 0 && fraction < 16777216, "half_target", $sformatf("FRACTION %0d for %.2f V", fraction, volts));
+        configure(SHORT_BIAS_WAIT, 1'b0, fraction);
+        check_calibrated(1'b0, fraction, 1468);
+        if (lock !== 1'b1)
+            return;
+        check(upper_half == expect_upper, "half_chosen",
+              $sformatf("lock point in the %s half, %s expected", upper_half ? "upper" : "lower",
+                        expect_upper ? "upper" : "lower"));
+        check(trim_code != trim_code_other, "halves_differ",
+              $sformatf("icp_trim %0d, the other half gives %0d", trim_code, trim_code_other));
+        check(dut.vctrl > 0.80 == expect_upper, "vctrl_in_half", $sformatf("vctrl %.4f V", dut.vctrl));
+        watch_start();
+        check_frequency(centre_ratio(1'b0, fraction, 1468));
+        watching = 1'b0;
+        check_held("in_lock");
+    endtask
+
+    // Trim at an end of its range, on a copy of the fit with the varactor's span scaled by
+    // logic_bench.py. The Kvco limits are opened so that the sequencer reaches the trim at all.
+    task automatic case_trim_end(input int end_code);
+        power_on(dut.oscillator.temperature_fit_c);
+        apb_write(KVCO_LIMITS, 32'h0000_FF01);
+        configure(SHORT_BIAS_WAIT, 1'b0, 15602811);
+        check_calibrated(1'b0, 15602811, 1468);
+        if (lock !== 1'b1)
+            return;
+        check(trim_code == end_code && (end_code == 0 ? trim_rule < -0.5 : trim_rule > TRIM_LAST + 0.5),
+              "trim_at_end", $sformatf("icp_trim %0d, rule %.3f, end %0d", trim_code, trim_rule, end_code));
+        watch_start();
+        check_frequency(centre_ratio(1'b0, 15602811, 1468));
+        watching = 1'b0;
+        check_held("in_lock");
+    endtask
+
+    // Slope trim of vtc from the table: a table with a different code in neighbouring bands is written
+    // before enable, calibration sets the calibrated band's code, and a table written in lock changes
+    // the output at once without disturbing the lock.
+    task automatic case_vtc_table();
+        logic [31:0] word;
+        int          expected;
+
+        power_on(dut.oscillator.temperature_fit_c);
+        apb_write(VTC_TABLE, 32'hE4E4_E4E4);
+        configure(SHORT_BIAS_WAIT, 1'b1, 0);
+        check_calibrated(1'b1, 0, 1468);
+        if (lock !== 1'b1)
+            return;
+        check(dut.vtc_trim === 2'(calibrated_band % 4), "calibrated_code",
+              $sformatf("band %0d vtc_trim %0d", calibrated_band, dut.vtc_trim));
+
+        apb_write(VTC_TABLE, 32'h1B1B_1B1B);
+        repeat (2) @(posedge ref_clk);
+        expected = 3 - calibrated_band % 4;
+        apb_read(STATUS, word);
+        check(dut.vtc_trim === 2'(expected) && status_vtc(word) == expected, "written_in_lock",
+              $sformatf("band %0d vtc_trim %0d (STATUS %0d), table entry %0d", calibrated_band, dut.vtc_trim,
+                        status_vtc(word), expected));
+        watch_start();
+        repeat (2000) @(posedge ref_clk);
+        watching = 1'b0;
+        check_held("after_write");
     endtask
 
     // Calibrated at -40 C, then warmed to 125 C at 1 C every 0.2 us with the spread running, and
@@ -521,8 +629,19 @@ module logic_tb;
             case_spread(dut.oscillator.temperature_fit_c);
         else if (case_name == "midway_tt" || case_name == "midway_ss_hot" || case_name == "midway_ff_cold")
             case_midway(dut.oscillator.temperature_fit_c);
-        else if (case_name == "cold_then_hot")
+        else if (case_name == "cold_then_hot" || case_name == "cold_then_hot_budget"
+                 || case_name == "cold_then_hot_uncompensated")
             case_cold_then_hot();
+        else if (case_name == "half_low")
+            case_half(0.66, 1'b0);
+        else if (case_name == "half_high")
+            case_half(0.94, 1'b1);
+        else if (case_name == "trim_low_end")
+            case_trim_end(0);
+        else if (case_name == "trim_high_end")
+            case_trim_end(TRIM_LAST);
+        else if (case_name == "vtc_table")
+            case_vtc_table();
         else if (case_name == "dead_oscillator")
             case_dead();
         else if (case_name == "no_band")

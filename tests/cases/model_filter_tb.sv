@@ -6,7 +6,7 @@ module model_filter_tb;
     logic       ref_clk = 1'b0, div_clk = 1'b0, sample = 1'b0;
     logic       pfd_en = 1'b1, cp_en = 1'b1, cal_en = 1'b0;
     logic [1:0] cal_sel = 2'd1;
-    logic [3:0] icp_trim;
+    logic [4:0] icp_trim;
     logic       up, dn;
     real        current_a, vctrl, c1_v;
 
@@ -48,7 +48,7 @@ module model_filter_tb;
     // STIMULUS
     initial begin
         if (!$value$plusargs("trim=%d", icp_trim))
-            icp_trim = 4'd6;
+            icp_trim = 5'd12;
         #1;
         filter.preset(0.8);
         #(10000 - $realtime) ref_clk = 1'b1;
