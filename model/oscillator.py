@@ -687,9 +687,10 @@ def run_bench(setup):
     return figures(runs, curves, settling, wait, creep(last), nominal, lifted, temperature_drift)
 
 
-def write_curves(path, corner, curves, drift_hz):
-    # The tuning curves as read, for the model's oscillator fit
+def write_curves(path, corner, curves, drift_hz, band_drift_hz=None):
+    # The tuning curves as read, for the model's oscillator fit, with each band's drift where measured
     lines = [f"# oscillator bench at {corner}: band, vctrl (V), frequency (Hz); drift -40 to 125 C {drift_hz:.6g} Hz"]
+    lines += [f"# drift band {band} -40 to 125 C {hertz:.6g} Hz" for band, hertz in enumerate(band_drift_hz or [])]
     for band, points in curves.items():
         lines += [f"{band} {vctrl:.6f} {hertz:.9g}" for vctrl, hertz in points]
     Path(path).write_text("\n".join(lines) + "\n")

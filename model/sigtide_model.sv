@@ -84,7 +84,7 @@ package sigtide_model_pkg;
     // Every line is a name and a number, or blank, or a comment from '#'. A line of any other form,
     // an unknown or repeated name and a missing name all stop the run.
     task automatic load();
-        string path, line, name, text, rest;
+        string path, line, name, text, rest, first, other;
         int    file, fields, number;
         real   value;
 
@@ -126,11 +126,14 @@ package sigtide_model_pkg;
         for (int index = 0; index < required_count; index++)
             if (find(required[index]) < 0)
                 $fatal(1, "sigtide_model: %s has no %s", path, required[index]);
-        for (int band = 1; band < BANDS; band++)
-            if ((find(band_drift_name(band)) >= 0) != (find(band_drift_name(0)) >= 0))
-                $fatal(1, "sigtide_model: %s has %s but not %s", path,
-                       find(band_drift_name(0)) >= 0 ? band_drift_name(0) : band_drift_name(band),
-                       find(band_drift_name(0)) >= 0 ? band_drift_name(band) : band_drift_name(0));
+        first = band_drift_name(0);
+        for (int band = 1; band < BANDS; band++) begin
+            other = band_drift_name(band);
+            if (find(first) >= 0 && find(other) < 0)
+                $fatal(1, "sigtide_model: %s has %s but not %s", path, first, other);
+            if (find(other) >= 0 && find(first) < 0)
+                $fatal(1, "sigtide_model: %s has %s but not %s", path, other, first);
+        end
         loaded = 1'b1;
     endtask
 

@@ -97,6 +97,28 @@ def test_band_drift_and_pushing(oscillator_bench, tmp_path):
     assert (hertz[3] - hertz[0]) / 1e6 == pytest.approx(-10.0, abs=0.01)
 
 
+def test_per_band_drift_replaces_the_single_figure(oscillator_bench, tmp_path):
+    # The single figure says +0.1 MHz/C, band 3 its own -0.02 MHz/C and every other band +0.05 MHz/C,
+    # so over 100 C band 3 moves -2 MHz and band 0 +5 MHz, neither +10.
+    params = parameters(tmp_path, osc_drift_hz_per_c="1e5")
+    drifts = "".join(f"osc_drift_hz_per_c_{band} {-2e4 if band == 3 else 5e4}\n" for band in range(16))
+    params.write_text(params.read_text() + drifts)
+    hertz = oscillator_points(oscillator_bench, tmp_path, params,
+                              [(3, 0.8, 1.45, 27), (3, 0.8, 1.45, 127), (0, 0.8, 1.45, 27), (0, 0.8, 1.45, 127)])
+    assert (hertz[1] - hertz[0]) / 1e6 == pytest.approx(-2.0, abs=0.01)
+    assert (hertz[3] - hertz[2]) / 1e6 == pytest.approx(5.0, abs=0.01)
+
+
+def test_per_band_drift_must_cover_every_band(oscillator_bench, tmp_path):
+    params = parameters(tmp_path)
+    params.write_text(params.read_text() + "".join(f"osc_drift_hz_per_c_{band} 1e4\n" for band in range(15)))
+    points = tmp_path / "points.txt"
+    points.write_text("0 0.8 1.45 27\n")
+    done = run(oscillator_bench, f"+params={params}", f"+points={points}", check=False)
+    assert done.returncode != 0 or "POINT" not in done.stdout
+    assert "has osc_drift_hz_per_c_0 but not osc_drift_hz_per_c_15" in done.stdout + done.stderr
+
+
 # PARAMETER FILE
 
 @pytest.mark.parametrize("change, message", [

@@ -389,3 +389,18 @@ def test_swing_sensitivity_sign_and_size():
     assert oscillator.swing_sensitivity(before, after) == pytest.approx(-300e6)
     with pytest.raises(MeasureError, match="moved only"):
         oscillator.swing_sensitivity(before, before)
+
+
+def test_curves_carry_each_band_drift_to_the_fit(tmp_path):
+    import oscillator_fit
+    curves = {band: [(0.4 + 0.8 * point / 6, 2.6e9 + 30e6 * band + 10e6 * point) for point in range(7)]
+              for band in range(16)}
+    drifts = [-2.5e6 + 0.25e6 * band for band in range(16)]
+    path = tmp_path / "curves.txt"
+    oscillator.write_curves(path, "tt", curves, -40e6, drifts)
+    drift_hz, read = oscillator_fit.read_curves(path)
+    assert drift_hz == pytest.approx(-40e6, abs=100)
+    assert read[3][2] == pytest.approx((0.4 + 0.8 * 2 / 6, 2.71e9), abs=1e-3)
+    assert oscillator_fit.read_band_drift(path) == pytest.approx(drifts, abs=10)
+    oscillator.write_curves(path, "tt", curves, -40e6)
+    assert oscillator_fit.read_band_drift(path) is None

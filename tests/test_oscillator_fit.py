@@ -145,3 +145,60 @@ def test_refit_band_needs_three_readings():
               "osc_c_fixed_f_0": 1.7e-12, "osc_amplitude_v_0": 0.5, "osc_centre_v_0": 0.76}
     with pytest.raises(fit.FitError):
         fit.refit_band(values, 0, [(0.4, 2.6e9), (1.2, 2.66e9)])
+
+
+# PER-BAND DRIFT
+
+def band_drift_lines(drifts):
+    return "".join(f"# drift band {band} -40 to 125 C {hertz:.6g} Hz\n" for band, hertz in enumerate(drifts))
+
+
+def test_band_drift_goes_into_the_parameter_file(tmp_path):
+    # Band 0 drifts -3.3 MHz and band 15 +1.65 MHz over 165 C: -20 and +10 kHz/C. The curves keep
+    # their single figure, which the file keeps as well.
+    truth = synthetic()
+    drifts = [-3.3e6] + [0.33e6 * band for band in range(1, 15)] + [1.65e6]
+    path = tmp_path / "curves.txt"
+    text = curves_text(truth)
+    header, body = text.split("\n", 1)
+    path.write_text(header + "\n" + band_drift_lines(drifts) + body)
+    drift_hz, curves = fit.read_curves(path)
+    assert drift_hz == pytest.approx(-41.25e6, abs=1)
+    assert fit.read_band_drift(path) == pytest.approx(drifts, abs=1)
+    out = tmp_path / "tt.txt"
+    assert fit.main([str(path), "--corner", "tt", "--out", str(out)]) == 0
+    values = {line.split()[0]: float(line.split()[1]) for line in out.read_text().splitlines()
+              if not line.startswith("#")}
+    assert values["osc_drift_hz_per_c_0"] == pytest.approx(-20e3, abs=0.1)
+    assert values["osc_drift_hz_per_c_15"] == pytest.approx(10e3, abs=0.1)
+    assert values["osc_drift_hz_per_c_2"] == pytest.approx(4e3, abs=0.1)
+    assert values["osc_drift_hz_per_c"] == pytest.approx(-41.25e6 / 165, abs=0.1)
+
+
+def test_curves_without_band_drift_keep_the_single_figure(tmp_path):
+    path = tmp_path / "curves.txt"
+    path.write_text(curves_text(synthetic()))
+    assert fit.read_band_drift(path) is None
+    out = tmp_path / "tt.txt"
+    assert fit.main([str(path), "--corner", "tt", "--out", str(out)]) == 0
+    assert "osc_drift_hz_per_c_" not in out.read_text()
+
+
+@pytest.mark.parametrize("change", ["fifteen bands", "repeated band", "band 16", "garbled number"])
+def test_broken_band_drift_refused(tmp_path, change):
+    drifts = band_drift_lines([1e6] * 16).splitlines()
+    if change == "fifteen bands":
+        drifts = drifts[:-1]
+    elif change == "repeated band":
+        drifts[3] = drifts[2]
+    elif change == "band 16":
+        drifts[15] = drifts[15].replace("band 15", "band 16")
+    elif change == "garbled number":
+        drifts[4] = drifts[4].replace("1e+06", "1e+0x6")
+    path = tmp_path / "curves.txt"
+    header, body = curves_text(synthetic()).split("\n", 1)
+    path.write_text(header + "\n" + "\n".join(drifts) + "\n" + body)
+    with pytest.raises(fit.FitError):
+        fit.read_band_drift(path)
+    assert fit.main([str(path), "--corner", "tt", "--out", str(tmp_path / "out.txt")]) == 1
+    assert not (tmp_path / "out.txt").exists()
