@@ -97,10 +97,12 @@ cycles for the bias, turns on the regulator with vctrl held at the 0.80 V calibr
 SETTLE_WAIT, enables the oscillator and waits BIAS_WAIT again while the swing references settle. The
 divider runs at 28 with the modulator off while a binary search over 256-cycle windows and a compare
 of the best band and both neighbours over 2048 cycles pick the band closest to the target. The band
-is counted at the 0.55, 0.80 and 1.05 V taps, and it is accepted only if both ends of the spread,
-moved inward by DRIFT_MARGIN, fall inside its range. icp_trim is set from the slope of the tap half
-that holds the spread centre. The loop is then closed at the centre ratio with the modulator on, and
-once lock is declared the triangle starts if CTRL.spread_en is set.
+is counted over 8192 cycles at the 0.55, 0.80 and 1.05 V taps, and it is accepted only if both ends
+of the spread, moved inward by DRIFT_MARGIN, fall inside its range. icp_trim is set from the slope of
+the tap half that holds the lock point, so that Icp times that slope matches 110 uA at 80 MHz/V.
+vtc_trim is set to the calibrated band's entry of VTC_TABLE. The loop is then closed at the centre
+ratio with the modulator on, and once lock is declared the triangle starts if CTRL.spread_en is set.
+A write to VTC_TABLE while locked reaches vtc_trim at once.
 
 A failed step sets STATUS.cal_fail with a cause code, opens the loop and holds until CTRL.enable is
 cleared. A loss of lock sets lol, and with CTRL.auto_cal set the sequencer recalibrates without the
@@ -214,10 +216,17 @@ Registers
    * -
      -
      - icp_trim
-     - 23:20
-     - 6
+     - 24:20
+     - 12
      - RO
-     - pump trim, Icp = 135 uA x (0.70 + 0.05 x icp_trim)
+     - pump trim, Icp = 110 uA x (40 + icp_trim) / 52
+   * -
+     -
+     - vtc_trim
+     - 26:25
+     - 1
+     - RO
+     - slope trim of vtc for the calibrated band
    * - FRACTION
      - 0x08
      - fraction
@@ -257,44 +266,51 @@ Registers
      - 0x1C
      - counts
      - 5:0
-     - 4
+     - 13
      - RW
-     - margin at each spread end in counts of the 2048-cycle window (1.37 MHz a count)
+     - margin at each spread end in counts of the 8192-cycle window (0.34 MHz a count)
    * - KVCO_LIMITS
      - 0x20
      - min
      - 7:0
-     - 20
+     - 86
      - RW
-     - lowest 0.55-to-1.05 V count difference
+     - lowest 0.55-to-1.05 V count difference over 8192 cycles
    * -
      -
      - max
      - 15:8
-     - 42
+     - 152
      - RW
      - highest count difference
    * - TAP_COUNTS
      - 0x24
      - low
-     - 11:0
+     - 13:0
      - 0
      - RO
-     - count at 0.55 V of the last band counted
+     - count over 8192 cycles at 0.55 V of the last band counted
    * -
      -
      - high
-     - 23:12
+     - 27:14
      - 0
      - RO
      - count at 1.05 V
    * - MID_COUNT
      - 0x28
      - mid
-     - 11:0
+     - 13:0
      - 0
      - RO
      - count at 0.80 V
+   * - VTC_TABLE
+     - 0x2C
+     - code of band n
+     - 2n+1:2n
+     - 0x55555555
+     - RW
+     - vtc slope trim for each band, code 1 in every band until the measured table
 
 Performance
 -----------

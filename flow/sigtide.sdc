@@ -14,7 +14,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat [get_ports {ref
 set_load 0.010 [all_outputs]
 
 # APB AND CONTROLS ON REF_CLK
-set ref_outputs [get_ports {prdata[*] pready lock lol band[*] icp_trim[*] cal_en cal_sel[*] pfd_en cp_en ldo_en vco_en}]
+set ref_outputs [get_ports {prdata[*] pready lock lol band[*] icp_trim[*] vtc_trim[*] cal_en cal_sel[*] pfd_en cp_en ldo_en vco_en}]
 set_input_delay -clock ref_clk -max 3.0 $data_inputs
 set_input_delay -clock ref_clk -min 0.5 $data_inputs
 set_output_delay -clock ref_clk -max 3.0 $ref_outputs

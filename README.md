@@ -165,17 +165,18 @@ sigtide_logic (rtl/sigtide_logic.sv) holds the reference-clock logic (sequencer,
 | lol | out | 1 | ref_clk | sticky loss of lock |
 | band | out | 4 | ref_clk | capacitor bank code, a higher code is a higher frequency |
 | p | out | 4 | div_clk | MMD modulus 16 + p |
-| icp_trim | out | 4 | ref_clk | Icp = 135 uA x (0.70 + 0.05 x icp_trim) |
+| icp_trim | out | 5 | ref_clk | Icp = 110 uA x (40 + icp_trim) / 52 |
+| vtc_trim | out | 2 | ref_clk | slope trim of vtc, the calibrated band's entry of VTC_TABLE |
 | cal_en, cal_sel | out | 1, 2 | ref_clk | pump off and vctrl on a tap (0: 0.55 V, 1: 0.80 V, 2: 1.05 V) |
 | pfd_en, cp_en, ldo_en, vco_en | out | 1 each | ref_clk | block enables |
 
-Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted at the three taps. Its range over 0.40 to 1.20 V is extrapolated from the 0.55 and 1.05 V counts, and it is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside it. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the spread centre. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
+Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted over 8192 cycles at the three taps, as four 2048-cycle windows back to back, each of which must count. Its range over 0.40 to 1.20 V is extrapolated from the 0.55 and 1.05 V counts, and it is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside it. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the lock point, which is the target's count against the 0.80 V count. The code is the nearest to 52 x 117.03 / slope - 40, clipped to 0 to 31, with the slope in counts over 0.5 V, so Icp times the half's Kvco matches 110 uA at 80 MHz/V. vtc_trim is set to the chosen band's entry of VTC_TABLE just before the loop closes, because vtc is filtered below 10 kHz and a change during the counts would bias them. A write to VTC_TABLE while running reaches vtc_trim at once. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
 
-Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that the half slope spans about 15 counts, so one count of error in either tap moves icp_trim by one or two codes.
+Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that the half slope spans about 58 counts, so one count of error in either tap moves icp_trim by less than one code.
 
 The cause codes, the registers and their reset values are in the datasheet.
 
-One count of the 2048-cycle window is 1.37 MHz at the oscillator. The DRIFT_MARGIN reset is the drift after calibration (3 MHz) plus the count error (1.4 MHz), rounded up. The oscillator bench measures about 40 MHz of drift from -40 to 125 C at fixed vctrl, which that margin does not cover. KVCO_LIMITS reset to the range the trim can correct (29.26 counts nominal, over 1.45 and 0.70).
+One count of the 8192-cycle window is 0.34 MHz at the oscillator. The DRIFT_MARGIN reset is the drift after calibration (3 MHz) plus the band search's count error (1.4 MHz), 12.9 counts rounded up. That margin holds only with the temperature compensation, since the uncompensated oscillator drifts about 40 MHz from -40 to 125 C. KVCO_LIMITS reset to the range the trim can correct (117.03 counts nominal, times 52/71 and 52/40).
 
 ## Stock OpenROAD flow
 
@@ -204,7 +205,7 @@ These are the kit's usual sign-off corners for sky130_fd_sc_hd. The kit has no L
 | clock uncertainty | 0.10 ns setup, 0.05 ns hold |
 | derate | 0.95 early, 1.05 late, on cells and nets |
 | APB inputs (psel, penable, pwrite, paddr, pwdata) | 3.0 ns max and 0.5 ns min after ref_clk |
-| ref_clk outputs (prdata, pready, lock, lol, band, icp_trim, cal_en, cal_sel and the enables) | 3.0 ns max and 0 ns min before ref_clk |
+| ref_clk outputs (prdata, pready, lock, lol, band, icp_trim, vtc_trim, cal_en, cal_sel and the enables) | 3.0 ns max and 0 ns min before ref_clk |
 | p[3:0] | output delay of 4.547 ns max and 0 ns min on div_clk, so p is stable 4 ns after the rising edge |
 | drive and load | sky130_fd_sc_hd__buf_2 on every input, 10 fF on every output |
 

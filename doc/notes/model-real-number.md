@@ -29,10 +29,11 @@ A plain text file of `name value` lines, given by `+params=FILE`. A '#' starts a
 | osc_c_var_min_f, osc_c_var_max_f | F | varactor capacitance at its two levels |
 | osc_c_fixed_f_B, osc_amplitude_v_B, osc_centre_v_B | F, V, V | fixed capacitance, amplitude with C_high, and window centre of band B (0 to 15) |
 | osc_temperature_c | C | temperature of the fit |
-| osc_drift_hz_per_c | Hz/C | frequency drift |
+| osc_drift_hz_per_c | Hz/C | frequency drift of the oscillator bench's fixed band |
+| osc_drift_hz_per_c_B | Hz/C | drift of band B with the compensation, all sixteen or none; it replaces the figure above where given |
 | osc_pushing_hz_per_v | Hz/V | frequency per volt of vreg |
 | pfd_reset_delay_s | s | detector reset delay |
-| cp_current_factor | | Icp over 135 uA (0.70 + 0.05 icp_trim) |
+| cp_current_factor | | Icp over 110 uA (40 + icp_trim) / 52 |
 | cp_mismatch | | up over down current, less one |
 | cal_tap_0_v, cal_tap_1_v, cal_tap_2_v | V | calibration taps |
 | cal_resistance_ohm | ohm | source resistance of the selected tap |
