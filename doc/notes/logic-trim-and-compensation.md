@@ -1,0 +1,58 @@
+# Logic: 5-bit pump trim, 8192-cycle Kvco counts and the vtc slope trim
+
+The loop gain ratio over every operating point and corner must stay within 1.4, and the logic carries three of the measures that bring it there: a finer pump trim, longer Kvco counts, and a per-band slope trim for the temperature compensation. The model and the logic bench follow the same laws.
+
+## Design
+
+The pump trim is icp_trim[4:0], with Icp = 110 uA x (40 + icp_trim) / 52. The reset code is 12 (110 uA), and one code is 1.9 to 2.5% of the current, so no step exceeds 2.5%. The trim reaches 0.77 to 1.37 times the reset current.
+
+Kvco is counted at the 0.55, 0.80 and 1.05 V taps over 8192 reference cycles, so one count is 0.34 MHz and the outer taps are about 117 counts apart at 80 MHz/V (29 over the old 2048 cycles). The divided-cycle counter stays 12 bits wide. A Kvco window is four 2048-cycle windows back to back, summed in 14 bits, and every part must count, so a dead oscillator still ends in cause 1 although 8192 counts wrap to zero in 12 bits. The band search keeps its 256 and 2048-cycle windows. Every ratio in the sequencer is now in units of 2^-13, so the target of a fraction f is the concatenation of 27 and f[23:11], and a 2048-cycle count is scaled by four before the compare.
+
+The trim is taken from the tap half that holds the lock point. The lock point is above 0.80 V when the target's count exceeds the 0.80 V count. With that half's count difference d, the slope over 0.5 V is 2d, and the code is the nearest to 52 x 117.03 / (2d) - 40, clipped to 0 to 31. 117.03 counts is 80 MHz/V over 0.5 V and 8192 cycles, so Icp times the half's Kvco matches 110 uA at 80 MHz/V. The sequencer counts the code up while 12171 >= 2d (79 + 2 n), in 31 steps.
+
+| constant | value | where |
+|---|---|---|
+| Icp law | 110 uA x (40 + code) / 52 | sigtide_model_pfd_cp.sv, the pump |
+| reset code | 12 | sigtide_sequencer.sv |
+| nominal Kvco for the trim | 80 MHz/V, 117.03 counts over 0.5 V and 8192 cycles | TRIM_LIMIT = 12171 = 104 x 117.03 |
+| Kvco window | 8192 reference cycles, 4 x 2048 | sigtide_sequencer.sv |
+| KVCO_LIMITS reset | 86 to 152 counts over 0.55 to 1.05 V | 117.03 x 52/71 and x 52/40 |
+| DRIFT_MARGIN reset | 13 counts (4.4 MHz) | 3 MHz of drift and 1.4 MHz of count error |
+| VTC_TABLE reset | 0x55555555, code 1 in every band | until the measured table |
+
+vtc_trim[1:0] sets the slope of vtc. VTC_TABLE (0x2C) holds two bits a band, band n in bits 2n+1:2n. The sequencer sets vtc_trim from the chosen band's entry in CLOSE, after the tap counts and just before the loop closes, because vtc is filtered below 10 kHz and a slope change during the counts would bias them. While running, vtc_trim follows the entry of the running band, so a write to the table takes effect at once. STATUS reads icp_trim in bits 24:20 and vtc_trim in bits 26:25. TAP_COUNTS and MID_COUNT hold 14-bit counts.
+
+The spread centre (0xFFFFFF less 800 steps) and bottom are made by one module, sigtide_spread_centre, which the profile and the sequencer both use, so the logic's band target and the triangle cannot part.
+
+The model's oscillator takes each band's drift from the fit where the file has osc_drift_hz_per_c_0 to osc_drift_hz_per_c_15, and the single osc_drift_hz_per_c otherwise. model/oscillator_fit.py writes them from lines of the form `# drift band N -40 to 125 C X Hz` under the header of the oscillator bench's curves.txt, one for each band, which model/oscillator.py writes when its drift run gives a figure for every band. The model has no frequency term for vtc_trim, because the fitted drift of each band is taken at that band's table code.
+
+## Runs
+
+`signoff sim signoff/sigtide.toml logic --corner tt --out build/signoff/logic`, model with the committed fits, on this branch:
+
+| case | checks | failed | figures |
+|---|---|---|---|
+| registers | 76 | 0 | STATUS reset 0x02C80000 (icp_trim 12, vtc_trim 1, band 8), VTC_TABLE 0x55555555 |
+| lock_tt | 12 | 0 | band 6, code 12, counts 8076 8138 8197 |
+| lock_ss_hot | 12 | 0 | band 10, code 8 |
+| lock_ff_cold | 12 | 0 | band 2, code 14 |
+| spread_tt | 13 | 0 | band 6, code 12 |
+| midway_tt, midway_ss_hot, midway_ff_cold | 14 each | 0 | centre midway between bands 6/7, 9/10 and 2/3 |
+| half_low | 16 | 0 | lock at 0.656 V, code 10 from the lower half (the upper gives 12) |
+| half_high | 16 | 0 | lock at 0.929 V, code 12 from the upper half (the lower gives 10) |
+| trim_low_end | 13 | 0 | varactor span x 1.8, rule -12.3, code 0 |
+| trim_high_end | 13 | 0 | varactor span x 0.6, rule 42.2, code 31 |
+| vtc_table | 13 | 0 | band 6 takes code 2 from 0xE4E4E4E4, then 1 from 0x1B1B1B1B written in lock, lock held |
+| cold_then_hot | 15 | 5 | the tt fit's single drift, -40 MHz: vctrl 0.704 to 1.80 V |
+| cold_then_hot_budget | 15 | 0 | -3 MHz in every band: vctrl 0.826 to 1.058 V while warming |
+| cold_then_hot_uncompensated | 15 | 5, expected | -40 MHz in every band: vctrl 0.704 to 1.80 V |
+| dead_oscillator, no_band, loss_of_lock | 5, 5, 19 | 0 | |
+
+The bench reports 5 failures in 19 cases and 442 s of CPU. The midway cases now shift every band's fixed capacitance in a copy of the fit, since a compensated oscillator cannot be moved half a band by temperature. The trim end cases scale the varactor's span about its middle and open KVCO_LIMITS, and their target sits at a band's 0.80 V frequency, because a band with 0.6 times the Kvco holds little else. A full calibration now takes about 35,300 reference cycles after enable with 64-cycle bias waits, against about 17,000 before.
+
+cold_then_hot runs on the fit itself, and it will pass once the fits carry each band's compensated drift. cold_then_hot_budget stands in for that fit with the placement budget's 3 MHz in every band (tests/cases/logic_drift_budget.txt, not a measurement). cold_then_hot_uncompensated feeds the old -40 MHz in every band (tests/cases/logic_drift_uncompensated.txt) and must fail. The bench counts it as a miss only if it passes.
+
+## Attempts
+
+1. The first trim end case at 0.5 times the varactor span failed with cause 3. A band with half the Kvco spans about 32 MHz, and the fixed fraction at 27.93 sat too near its edge for the drift margin. The case now scales by 0.6 and targets a band's 0.80 V frequency.
+2. The model's check that the sixteen band drifts come together first named the present and missing fields through a conditional on two string functions, and vvp crashed in that path. The names are now held in variables.
