@@ -467,18 +467,21 @@ module logic_tb;
     endtask
 
     // Trim at an end of its range, on a copy of the fit with the varactor's span scaled by
-    // logic_bench.py. The Kvco limits are opened so that the sequencer reaches the trim at all.
+    // logic_bench.py. The Kvco limits are opened so that the sequencer reaches the trim at all, and
+    // the target sits at a band's 0.80 V frequency, since a narrow band holds little besides.
     task automatic case_trim_end(input int end_code);
+        int fraction;
         power_on(dut.oscillator.temperature_fit_c);
+        fraction = fraction_at(0.80);
         apb_write(KVCO_LIMITS, 32'h0000_FF01);
-        configure(SHORT_BIAS_WAIT, 1'b0, 15602811);
-        check_calibrated(1'b0, 15602811, 1468);
+        configure(SHORT_BIAS_WAIT, 1'b0, fraction);
+        check_calibrated(1'b0, fraction, 1468);
         if (lock !== 1'b1)
             return;
         check(trim_code == end_code && (end_code == 0 ? trim_rule < -0.5 : trim_rule > TRIM_LAST + 0.5),
               "trim_at_end", $sformatf("icp_trim %0d, rule %.3f, end %0d", trim_code, trim_rule, end_code));
         watch_start();
-        check_frequency(centre_ratio(1'b0, 15602811, 1468));
+        check_frequency(centre_ratio(1'b0, fraction, 1468));
         watching = 1'b0;
         check_held("in_lock");
     endtask

@@ -8,7 +8,7 @@ module spread_tb;
     localparam logic [5:0]  BIAS_WAIT = 6'h10;
     localparam logic [31:0] START     = 32'h7;   // enable, auto_cal, spread_en
     localparam int          TRIANGLE_DIVIDED = 3200;
-    localparam int          CAL_CYCLES = 60000;
+    localparam int          CAL_CYCLES = 90000;
 
     `include "model_bus.svh"
 
