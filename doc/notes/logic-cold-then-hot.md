@@ -16,7 +16,7 @@ No third attempt has been made in the logic. The drift is the oscillator's (row 
 
 The fix is sigtide_tcomp on the tank, driven by vtc, with a 2-bit slope trim that the sequencer sets from the calibrated band through VTC_TABLE. The model now reads each band's drift from the fit (osc_drift_hz_per_c_0 to _15), and DRIFT_MARGIN resets to 13 counts of the 8192-cycle Kvco window, 4.4 MHz, for the 3 MHz of drift and 1.4 MHz of count error (doc/notes/logic-trim-and-compensation.md).
 
-The logic bench runs the case three ways on the tt fit:
+The logic bench (signoff sim signoff/sigtide.toml logic --corner tt, on commit 9990a35) runs the case three ways on the tt fit:
 - cold_then_hot, on the fit as committed. It still holds the single -40 MHz drift, so the case misses its 5 checks (vctrl 0.704 to 1.80 V) until the fits are made from the vco bench's drift in every band with the compensation.
 - cold_then_hot_budget, with -3 MHz in every band, the placement budget's residual (not a measurement). It passes, with vctrl 0.826 to 1.058 V while warming and the hot triangle held.
 - cold_then_hot_uncompensated, with the old -40 MHz in every band. It must fail, and it does, with the 5 checks above.

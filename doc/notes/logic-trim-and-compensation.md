@@ -48,7 +48,7 @@ The model's oscillator takes each band's drift from the fit where the file has o
 | cold_then_hot_uncompensated | 15 | 5, expected | -40 MHz in every band: vctrl 0.704 to 1.80 V |
 | dead_oscillator, no_band, loss_of_lock | 5, 5, 19 | 0 | |
 
-The bench reports 5 failures in 19 cases and 451 s of CPU. The midway cases now shift every band's fixed capacitance in a copy of the fit, since a compensated oscillator cannot be moved half a band by temperature. The trim end cases scale the varactor's span about its middle and open KVCO_LIMITS, and their target sits at a band's 0.80 V frequency, because a band with 0.6 times the Kvco holds little else. A full calibration now takes about 35,300 reference cycles after enable with 64-cycle bias waits, against about 17,000 before.
+The bench reports 5 failures in 19 cases and 451 s of CPU. The midway cases now shift every band's fixed capacitance in a copy of the fit, since a compensated oscillator cannot be moved half a band by temperature. The trim end cases scale the varactor's span about its middle and open KVCO_LIMITS, and their target sits at a band's 0.80 V frequency, because a band with 0.6 times the Kvco holds little else. A full calibration now takes about 35,300 reference cycles after enable with 64-cycle bias waits, 18,432 more than with 2048-cycle tap counts, and lock_tt with the 8192-cycle bias waits is done after 51,660 cycles (517 us).
 
 cold_then_hot runs on the fit itself, and it will pass once the fits carry each band's compensated drift. cold_then_hot_budget stands in for that fit with the placement budget's 3 MHz in every band (tests/cases/logic_drift_budget.txt, not a measurement). cold_then_hot_uncompensated feeds the old -40 MHz in every band (tests/cases/logic_drift_uncompensated.txt) and must fail. The bench counts it as a miss only if it passes.
 
