@@ -52,7 +52,7 @@ The bench reports 5 failures in 19 cases and 451 s of CPU. The midway cases now 
 
 cold_then_hot runs on the fit itself, and it will pass once the fits carry each band's compensated drift. cold_then_hot_budget stands in for that fit with the placement budget's 3 MHz in every band (tests/cases/logic_drift_budget.txt, not a measurement). cold_then_hot_uncompensated feeds the old -40 MHz in every band (tests/cases/logic_drift_uncompensated.txt) and must fail. The bench counts it as a miss only if it passes.
 
-The logic with the wider trim, the table and the 14-bit counts goes through the stock OpenROAD flow (`signoff sim signoff/sigtide.toml flow --corner tt`, on the RTL of commit e8b8adc with vtc_trim added to the ref_clk outputs in flow/sigtide.sdc) with no route violation, a worst setup slack of 0.338 ns at the slow corner and a worst hold slack of 0.088 ns at the fast corner, both with the 5% derate. The design area is 68,060 um^2 after synthesis (63,100 before) and 77,322 um^2 after routing. The run took 16.1 CPU minutes.
+The logic with the wider trim, the table and the 14-bit counts goes through the stock OpenROAD flow (`signoff sim signoff/sigtide.toml flow --corner tt`, on the RTL of commit e8b8adc with vtc_trim added to the ref_clk outputs in flow/sigtide.sdc) with no route violation, a worst setup slack of 0.338 ns at the slow corner and a worst hold slack of 0.088 ns at the fast corner, both with the 5% derate. The design area is 68,060 um^2 after synthesis (63,100 before) and 77,322 um^2 after routing. The run took 16.1 CPU minutes, of which detailed routing took 12.0 (8.4 before) and global routing 1.9.
 
 ## Attempts
 
