@@ -14,7 +14,7 @@ ven en_s 0 dc {supply} pwl(0 0 4u 0 4.1u {supply})
 ren en_s en 50
 
 * BIAS
-xbias avdd 0 en vref_b ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 en vref_b ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 vmcp ib_cp ib_cp_d 0
 vmvco ib_vco ib_vco_d 0
 vmcml ib_cml ib_cml_d 0
@@ -23,6 +23,13 @@ xdcp ib_cp_d ib_cp_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 xdvco ib_vco_d ib_vco_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdcml ib_cml_d ib_cml_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdvb ib_vbias_d ib_vbias_d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VTC LOAD AND TRIM
+* Code 1 through the sequencer's output resistance. The compensation pair's channel and its
+* p-well junction stand in as one capacitor.
+rtrim0 avdd vtc_trim0 1k
+rtrim1 vtc_trim1 0 1k
+cvtc vtc 0 300f
 
 * The probe is 0 V in normal runs. It carries the 5% vref offset of the low-supply case.
 vprobe vref_b vref dc 0 ac 0
@@ -48,12 +55,19 @@ xsk vreg_l nref 0 0 sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=59.45 pd=23
 * A second bias cell on its own supply, with ib_cp forced by a source.
 vddc avddc 0 dc {supply}
 venc enc 0 dc {supply}
-xbiasc avddc 0 enc vrefc ibc_ldo ibc_cp ibc_vco ibc_cml ibc_vbias sigtide_bias
+xbiasc avddc 0 enc vrefc ibc_ldo ibc_cp ibc_vco ibc_cml ibc_vbias cvtc cvtc_trim0 cvtc_trim1 sigtide_bias
 vpin ibc_cp 0 dc 0.8
 vpinv ibc_vco 0 dc 0.8
 xdc1 ibc_ldo ibc_ldo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdc2 ibc_cml ibc_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdc3 ibc_vbias ibc_vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VTC LOAD AND TRIM
+* Code 1 through the sequencer's output resistance. The compensation pair's channel and its
+* p-well junction stand in as one capacitor.
+rtrimc0 avddc cvtc_trim0 1k
+rtrimc1 cvtc_trim1 0 1k
+ccvtc cvtc 0 300f
 
 .control
 set num_threads=1

@@ -36,12 +36,19 @@ vsel1 sel1_source 0 pwl(0 0 4u 0 4.001u {vdd} 7u {vdd} 7.001u 0)
 rsel1 sel1_source cal_sel1 1k
 
 * BIAS, LDO, VARACTOR BIAS, PUMP, FILTER
-xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
+
+* VTC LOAD AND TRIM
+* Code 1 through the sequencer's output resistance. The compensation pair's channel and its
+* p-well junction stand in as one capacitor.
+rtrim0 avdd vtc_trim0 1k
+rtrim1 vtc_trim1 0 1k
+cvtc vtc 0 300f
 
 * VARACTORS ON VCTRL
 * The tank is held at its common mode, so vctrl sees the varactors at their bias point without the swing.

@@ -15,12 +15,19 @@ ven en 0 dc {supply}
 
 * BIAS
 * The tail reference comes from the bias cell, so the swing shows the vref/R tracking.
-xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xd1 ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2 ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd4 ib_vbias ib_vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmib ib_cml ib_cml_c 0
+
+* VTC LOAD AND TRIM
+* Code 1 through the sequencer's output resistance. The compensation pair's channel and its
+* p-well junction stand in as one capacitor.
+rtrim0 avdd vtc_trim0 1k
+rtrim1 vtc_trim1 0 1k
+cvtc vtc 0 300f
 
 * TANK DRIVE
 * 0.6 V peak a side around 0.7 V, through 100 ohm of tank source resistance.

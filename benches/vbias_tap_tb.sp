@@ -12,9 +12,16 @@ ven en_source 0 {vdd}
 ren en_source en 1k
 
 * BIAS, LDO AND VARACTOR BIAS
-xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
+
+* VTC LOAD AND TRIM
+* Code 1 through the sequencer's output resistance. The compensation pair's channel and its
+* p-well junction stand in as one capacitor.
+rtrim0 avdd vtc_trim0 1k
+rtrim1 vtc_trim1 0 1k
+cvtc vtc 0 300f
 
 * LOADS
 * NMOS diodes on the unused bias outputs, and a 4 mA sink on vreg for the oscillator core
