@@ -176,6 +176,7 @@ alter iref dc = 27.75u
 op
 set vref_final = "$&v(vref)"
 set vreg_final = "$&v(vreg)"
+set vtc_final = "$&v(vtc)"
 tran 5n 180u 0 100n
 meas tran vreg_cal find v(vreg) at=170.4u
 let vreg_cal_error = vreg_cal - $vreg_final
@@ -189,5 +190,9 @@ let vref_settle = vecmax(vref_late) - 4.05e-6
 let vreg_settle = vecmax(vreg_late) - 4.05e-6
 let vreg_peak = vecmax(v(vreg))
 print vref_settle vreg_settle vreg_peak
+* vtc settles through its 23 us output filter and must be within 1% before calibration starts.
+let vtc_late = time * (abs(v(vtc) - $vtc_final) gt 0.01 * $vtc_final)
+let vtc_settle = vecmax(vtc_late) - 4.05e-6
+print vtc_settle
 .endc
 .end

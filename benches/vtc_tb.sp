@@ -126,7 +126,8 @@ let f100k = frequency[20]
 let f1m = frequency[30]
 let noise_100k = density[20]
 let noise_1m = density[30]
-echo "noise_freq_check = $&f100k $&f1m"
+echo "noise_point_100k_hz = $&f100k"
+echo "noise_point_1m_hz = $&f1m"
 echo "noise_100k_nv = $&noise_100k"
 echo "noise_1m_nv = $&noise_1m"
 .endc

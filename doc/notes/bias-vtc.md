@@ -1,0 +1,71 @@
+# Temperature-compensation voltage
+
+vtc drives the p-well, source and drain of sigtide_tcomp, the small varactor pair that offsets the tank's capacitance drift over temperature. It is made in sigtide_bias from two bandgap voltages and one resistor string, and it rises with temperature at a slope the sequencer trims in four steps.
+
+## Design
+
+The bandgap's emitter node bga (the base-emitter voltage of xq1, about -1.8 mV/K) is copied onto vtcb by a PMOS-input amplifier and an NMOS sink, so nothing is drawn from the core. A second amplifier holds vtn at vlev, a tap of the existing 40 kohm vref-to-current resistor (xrvi split into xrvia and xrvib, same total), so vlev is 0.61 V set by vref and one resistor ratio. Two resistors leave vtn:
+
+- xrc (120 kohm) to vtcb carries (vlev - vbe)/xrc, which rises about 15 nA/K.
+- xrz (841 kohm) to avss carries vlev/xrz, which cancels the first near 27 C.
+
+The net current flows from the amplifier's output down a res_high_po string to vtn, so the voltage at tap k of the string is
+
+vtc = vlev + r_k (vlev/xrz + (vlev - vbe)/xrc)
+
+and every tap is at vlev where the net current is zero. The level is xrvib/(xrvia + xrvib) of vref and the slope is r_k/xrc times the emitter's temperature slope. Both are resistor ratios, so the sheet resistance and its temperature coefficient cancel. Changing the nominal slope means changing the string, and changing the level means changing the xrvi tap.
+
+| code (vtc_trim1, vtc_trim0) | tap resistance r_k | slope at tt |
+|---|---|---|
+| 0 (0, 0) | 256 kohm | 0.85 of code 1 |
+| 1 (0, 1) | 301 kohm | 4.55 mV/K |
+| 2 (1, 0) | 346 kohm | 1.15 of code 1 |
+| 3 (1, 1) | 391 kohm | 1.30 of code 1 |
+
+The trim selects the tap through a two-level tree of transmission gates, so the switches carry no DC current and their resistance does not enter the slope. The selected tap feeds 1.5 Mohm of res_high_po into 12.8 pF of MIM, which puts the output pole near 7 kHz at code 0 and below 10 kHz at low resistors and capacitors. The filter is also what vtc presents to the tank. The pair's gate-channel capacitance (0.1 to 0.2 pF a side) brings only the tank's even harmonics onto vtc, and 12.8 pF holds them to about 1/60 of their amplitude at the gates.
+
+The level is 0.61 V rather than 0.70 V at 27 C. With code 3 at 1.30 times 4.5 mV/K, a 0.70 V level would reach 1.27 V at 125 C, above the 1.25 V ceiling, and the 0.61 V level centres code 3 between the limits.
+
+vtc draws about 11 uA from avdd (from the quiescent current of benches/bias_ldo_tb.sp). With en low every tail is off and vtc discharges to avss through the string.
+
+## Results
+
+Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) with the trim driven through 1 kohm and 300 fF on vtc for the pair. The temperature sweeps are at the corner's process, resistors and supply. The supply transfer and the noise are at the corner's temperature.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| code 0, vtc at -40 / 27 / 125 C (V) | 0.351 / 0.605 / 0.990 | 0.350 / 0.600 / 0.981 | 0.354 / 0.612 / 1.005 |
+| code 1, vtc at -40 / 27 / 125 C (V) | 0.306 / 0.605 / 1.057 | 0.304 / 0.599 / 1.046 | 0.309 / 0.612 / 1.074 |
+| code 2, vtc at -40 / 27 / 125 C (V) | 0.261 / 0.604 / 1.124 | 0.259 / 0.597 / 1.112 | 0.264 / 0.613 / 1.143 |
+| code 3, vtc at -40 / 27 / 125 C (V) | 0.216 / 0.603 / 1.191 | 0.213 / 0.596 / 1.177 | 0.220 / 0.613 / 1.212 |
+| slope, codes 0 to 3 (mV/K) | 3.87, 4.55, 5.23, 5.91 | 3.82, 4.50, 5.17, 5.84 | 3.95, 4.64, 5.32, 6.01 |
+| spread of the 27 C level over the codes (mV) | 2.2 | 4.5 | 0.8 |
+| supply transfer at DC, worst code (mV/V) | 1.69 | 19.7 | 2.30 |
+| at 100 kHz / 1 MHz / 5 MHz (mV/V) | 0.31 / 0.10 / 0.05 | 0.68 / 0.18 / 0.06 | 0.15 / 0.13 / 0.06 |
+| noise at 100 kHz / 1 MHz, code 3 (nV/rtHz) | 155 / 1.9 | 116 / 1.5 | 194 / 2.4 |
+
+The bench takes about 47 s of CPU at each corner.
+
+Outside signoff, the same cell was swept from -40 to 125 C at codes 0 and 3 over tt, ss, ff, sf and fs, each with typical, high and low resistors and capacitors, at avdd 1.71 and 1.89 V (30 runs, schematic). The code 0 slope stays within 3.78 to 3.95 mV/K and the code 3 slope within 5.78 to 6.01 mV/K, -2% to +2.5% around tt. vtc stays within 0.207 V (fs, high resistors, 1.89 V, code 3, -40 C) and 1.212 V (ff, low resistors, 1.89 V, code 3, 125 C). Mismatch was not simulated. An offset in either amplifier reaches vtc multiplied by up to 4.7, so 4 mV of offset moves vtc by up to 19 mV, against 38 mV of margin at the top of code 3.
+
+With the vtc load in benches/bias_ldo_tb.sp, every figure that bench printed before stays within 0.5% at tt except the quiescent current, which rises by 11 uA (2.2% at 3 mA of load).
+
+## Supply transfer
+
+At DC, vtc's supply transfer is set by the bandgap. vtc amplifies vlev by 1 + r_k/xrc + r_k/xrz (3.9 to 4.7) and vbe by r_k/xrc (2.1 to 3.3). At ss_hot (125 C, 1.71 V) vref itself moves 4.5 mV per volt of avdd while bga moves 0.3 mV/V, which gives 14 to 20 mV/V on vtc. At tt and ff_cold vref moves less than 0.5 mV/V and vtc stays under 2.3 mV/V. At 45 MHz/V the ss_hot figure is 0.9 MHz per volt of avdd at DC, where the loop holds the frequency. From 100 kHz up the 7 kHz filter takes over, and the transfer is under 0.7 mV/V (0.03 MHz/V) at every corner.
+
+## Noise
+
+Below the filter pole the noise is the amplifiers' flicker noise, about 30 uV/rtHz at 100 Hz on the selected tap. The filter takes it to the figures in the table. At 45 MHz/V and a loop bandwidth of 1.2 MHz, a second-order high-pass estimate of the loop's suppression gives under 0.02 ps of jitter from vtc (tt, code 3), small against the 0.4 ps line for the oscillator core, varactors and vtc.
+
+## First attempt
+
+The first vtc was current-mode. A copy of the core current (vbg) fed a replica of xq1 held at bga by an amplifier, so an NMOS sank the CTAT part vbe/R1, and the core current less 1.75 times that (1.75 Ip - 0.75 Itot) went into the top of a tapped string. At tt it gave only 2.51 mV/K at code 0 against 3.83, because the copies into the string top sat at drain voltages that follow vtc over temperature (0.43 to 1.06 V), and the NMOS ratio moved from 1.70 to 1.80 and the PMOS ratio from 1.03 to 0.99 over the sweep. Its supply transfer was -25 mV/V at 27 C and -51 mV/V at -40 C. The core current itself moves +0.65%/V and its copies move between -0.2 and +0.7%/V depending on their drain voltage, and the CTAT subtraction multiplied these.
+
+The fix was to build vtc from voltages. The emitter voltage and the vref tap have no current copy between them and the string, and the string current is set by resistor ratios against an amplifier output.
+
+## Open
+
+- The DC supply transfer at ss_hot (19.7 mV/V) misses the 3 mV/V aim. It follows vref's own transfer at that corner.
+- The slope is tied to the emitter's -1.8 mV/K, which moves with the transistor's saturation current. Over the corners above it held within 2.5%.
+- Level and pivot under mismatch are not yet simulated.
