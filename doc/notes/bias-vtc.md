@@ -18,7 +18,7 @@ and every tap is at vlev where the net current is zero. The level is xrvib/(xrvi
 | code (vtc_trim1, vtc_trim0) | tap resistance r_k | slope at tt |
 |---|---|---|
 | 0 (0, 0) | 256 kohm | 0.85 of code 1 |
-| 1 (0, 1) | 301 kohm | 4.55 mV/K |
+| 1 (0, 1) | 301 kohm | 4.58 mV/K |
 | 2 (1, 0) | 346 kohm | 1.15 of code 1 |
 | 3 (1, 1) | 391 kohm | 1.30 of code 1 |
 
@@ -26,33 +26,42 @@ The trim selects the tap through a two-level tree of transmission gates, so the 
 
 The level is 0.61 V rather than 0.70 V at 27 C. With code 3 at 1.30 times 4.5 mV/K, a 0.70 V level would reach 1.27 V at 125 C, above the 1.25 V ceiling, and the 0.61 V level centres code 3 between the limits.
 
-vtc draws about 11 uA from avdd (from the quiescent current of benches/bias_ldo_tb.sp). With en low every tail is off and vtc discharges to avss through the string.
+vtc draws 11 to 12 uA from avdd (from the quiescent current of benches/bias_ldo_tb.sp). With en low every tail is off and vtc discharges to avss through the string.
 
 ## Results
 
-Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) with the trim driven through 1 kohm and 300 fF on vtc for the pair. The temperature sweeps are at the corner's process, resistors and supply. The supply transfer and the noise are at the corner's temperature.
+Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) on commit ede0b03, with the trim driven through 1 kohm and 300 fF on vtc for the pair. The temperature sweeps are at the corner's process, resistors and supply. The supply transfer and the noise are at the corner's temperature.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| code 0, vtc at -40 / 27 / 125 C (V) | 0.351 / 0.605 / 0.990 | 0.350 / 0.600 / 0.981 | 0.354 / 0.612 / 1.005 |
-| code 1, vtc at -40 / 27 / 125 C (V) | 0.306 / 0.605 / 1.057 | 0.304 / 0.599 / 1.046 | 0.309 / 0.612 / 1.074 |
-| code 2, vtc at -40 / 27 / 125 C (V) | 0.261 / 0.604 / 1.124 | 0.259 / 0.597 / 1.112 | 0.264 / 0.613 / 1.143 |
-| code 3, vtc at -40 / 27 / 125 C (V) | 0.216 / 0.603 / 1.191 | 0.213 / 0.596 / 1.177 | 0.220 / 0.613 / 1.212 |
-| slope, codes 0 to 3 (mV/K) | 3.87, 4.55, 5.23, 5.91 | 3.82, 4.50, 5.17, 5.84 | 3.95, 4.64, 5.32, 6.01 |
-| spread of the 27 C level over the codes (mV) | 2.2 | 4.5 | 0.8 |
-| supply transfer at DC, worst code (mV/V) | 1.69 | 19.7 | 2.30 |
-| at 100 kHz / 1 MHz / 5 MHz (mV/V) | 0.31 / 0.10 / 0.05 | 0.68 / 0.18 / 0.06 | 0.15 / 0.13 / 0.06 |
-| noise at 100 kHz / 1 MHz, code 3 (nV/rtHz) | 155 / 1.9 | 116 / 1.5 | 194 / 2.4 |
+| code 0, vtc at -40 / 27 / 125 C (V) | 0.350 / 0.605 / 0.992 | 0.348 / 0.600 / 0.982 | 0.352 / 0.612 / 1.008 |
+| code 1, vtc at -40 / 27 / 125 C (V) | 0.305 / 0.604 / 1.060 | 0.303 / 0.598 / 1.048 | 0.307 / 0.612 / 1.078 |
+| code 2, vtc at -40 / 27 / 125 C (V) | 0.259 / 0.603 / 1.127 | 0.257 / 0.597 / 1.114 | 0.262 / 0.612 / 1.147 |
+| code 3, vtc at -40 / 27 / 125 C (V) | 0.214 / 0.603 / 1.194 | 0.211 / 0.595 / 1.180 | 0.218 / 0.612 / 1.216 |
+| slope, codes 0 to 3 (mV/K) | 3.89, 4.58, 5.26, 5.94 | 3.84, 4.52, 5.19, 5.87 | 3.98, 4.67, 5.36, 6.05 |
+| spread of the 27 C level over the codes (mV) | 2.3 | 4.7 | 0.7 |
+| supply transfer at DC, worst code (mV/V) | 1.81 | 17.4 | 1.90 |
+| at 100 kHz / 1 MHz / 5 MHz (mV/V) | 0.55 / 0.13 / 0.08 | 0.67 / 0.15 / 0.08 | 0.42 / 0.26 / 0.10 |
+| noise at 100 kHz / 1 MHz, code 3 (nV/rtHz) | 151 / 1.9 | 114 / 1.5 | 189 / 2.4 |
+| CPU of the bench (s) | 46 | 48 | 49 |
 
-The bench takes about 47 s of CPU at each corner.
+Outside signoff, the same cell was swept from -40 to 125 C at codes 0 and 3 over tt, ss, ff, sf and fs, each with typical, high and low resistors and capacitors, at avdd 1.71 and 1.89 V (30 runs, schematic). The code 0 slope stays within 3.83 to 3.98 mV/K and the code 3 slope within 5.85 to 6.05 mV/K, -1.6% to +2.4% around tt. vtc stays within 0.205 V (fs, high resistors, 1.89 V, code 3, -40 C) and 1.216 V (ff, low resistors, 1.89 V, code 3, 125 C).
 
-Outside signoff, the same cell was swept from -40 to 125 C at codes 0 and 3 over tt, ss, ff, sf and fs, each with typical, high and low resistors and capacitors, at avdd 1.71 and 1.89 V (30 runs, schematic). The code 0 slope stays within 3.78 to 3.95 mV/K and the code 3 slope within 5.78 to 6.01 mV/K, -2% to +2.5% around tt. vtc stays within 0.207 V (fs, high resistors, 1.89 V, code 3, -40 C) and 1.212 V (ff, low resistors, 1.89 V, code 3, 125 C). Mismatch was not simulated. An offset in either amplifier reaches vtc multiplied by up to 4.7, so 4 mV of offset moves vtc by up to 19 mV, against 38 mV of margin at the top of code 3.
+A 0.5 uA step of current into the slope amplifier's summing node, and another into the emitter buffer, settle without ringing at tt, ss_hot and ff_cold (transient, schematic).
 
-With the vtc load in benches/bias_ldo_tb.sp, every figure that bench printed before stays within 0.5% at tt except the quiescent current, which rises by 11 uA (2.2% at 3 mA of load).
+In benches/bias_ldo_tb.sp (outside signoff, schematic) vtc is within 1% of its final value 121 us after en at tt and 159 us at ss_hot, before calibration starts at 166 us. Every figure that bench printed before stays within 0.5% at tt and at ss_hot, except the quiescent current, which rises by 11 to 12 uA (2.2 to 2.4% at 3 mA of load).
+
+## Mismatch
+
+With the kit's mismatch switched on (20 seeds at tt, outside signoff, codes 0 and 3), vref itself spreads from 0.64 to 1.00 V (standard deviation 0.107 V), and vtc follows it. At 27 C and code 3, vtc moves 3.4 V for each volt of vref, from 0.10 to 1.33 V. At code 3 it leaves the 0.15 to 1.25 V range in 17 of the 20 samples, 9 of them low when cold and 8 high when hot, and the slope amplifier's output clips in the worst ones. Once the part that follows vref is taken out, the rest of the level (both amplifiers, the emitter, the resistors) has a standard deviation of 26 mV. A run of `signoff sim signoff/sigtide.toml vtc --samples 4` at tt shows the same spread.
+
+The level follows vref because the zero crossing of the slope current compares the emitter voltage with a fraction of vref. A 1% error of vref moves the zero crossing by about 5 K and vtc at 27 C by about 27 mV at code 3. The slope itself is set by the emitter's temperature slope and holds better (3.6 to 4.3 mV/K at code 0 in the samples that do not clip).
+
+In two of the samples, enlarging the bandgap's amplifier pair (xba1, xba2) 16 times in area did not move vref. Enlarging the core mirror (xbpa, xbpb, xbpc) 16 times brought one sample from 1.03 to 0.83 V but not the other (0.684 to 0.688 V). The 60 kohm resistors above the emitters turn a current mismatch of the core mirror into an offset at the amplifier's input, but there is more than one contributor.
 
 ## Supply transfer
 
-At DC, vtc's supply transfer is set by the bandgap. vtc amplifies vlev by 1 + r_k/xrc + r_k/xrz (3.9 to 4.7) and vbe by r_k/xrc (2.1 to 3.3). At ss_hot (125 C, 1.71 V) vref itself moves 4.5 mV per volt of avdd while bga moves 0.3 mV/V, which gives 14 to 20 mV/V on vtc. At tt and ff_cold vref moves less than 0.5 mV/V and vtc stays under 2.3 mV/V. At 45 MHz/V the ss_hot figure is 0.9 MHz per volt of avdd at DC, where the loop holds the frequency. From 100 kHz up the 7 kHz filter takes over, and the transfer is under 0.7 mV/V (0.03 MHz/V) at every corner.
+At DC, vtc's supply transfer is set by the bandgap. vtc amplifies vlev by 1 + r_k/xrc + r_k/xrz (3.9 to 4.7) and vbe by r_k/xrc (2.1 to 3.3). At ss and 125 C the unfiltered reference moves 4.5 mV per volt of avdd at 1.71 V, 3.1 mV/V at 1.80 V and -0.1 mV/V at 1.89 V, while bga moves 0.3 mV/V. This gives 12.7 to 17.4 mV/V on vtc at ss_hot. At tt and ff_cold vtc stays under 1.9 mV/V. At 45 MHz/V the ss_hot figure is 0.8 MHz per volt of avdd at DC, where the loop holds the frequency. From 100 kHz up the filter takes over, and the transfer is under 0.7 mV/V (0.03 MHz/V) at every corner.
 
 ## Noise
 
@@ -66,6 +75,6 @@ The fix was to build vtc from voltages. The emitter voltage and the vref tap hav
 
 ## Open
 
-- The DC supply transfer at ss_hot (19.7 mV/V) misses the 3 mV/V aim. It follows vref's own transfer at that corner.
-- The slope is tied to the emitter's -1.8 mV/K, which moves with the transistor's saturation current. Over the corners above it held within 2.5%.
-- Level and pivot under mismatch are not yet simulated.
+- The DC supply transfer at ss_hot (17.4 mV/V) misses the 3 mV/V aim. It follows vref's own transfer at low supply and high temperature.
+- Under the kit's mismatch, vtc's level follows vref's spread and leaves the 0.15 to 1.25 V range at code 3 in 17 of 20 samples. The bandgap's mismatch must be brought down first.
+- The slope is tied to the emitter's -1.8 mV/K, which moves with the transistor's saturation current. Over the corners above it held within 2.4%.
