@@ -31,6 +31,10 @@ xdvb ib_vbias ib_vbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 cvref vref 0 3.2p
 cvtc vtc 0 300f
 
+* FILTER PROBE
+* A current into the selected tap, on only for the filter's own corner.
+iprobe 0 xbias.vsel dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -113,6 +117,16 @@ echo "supply_100k_mv_per_v = $worst_100k"
 echo "supply_1m_mv_per_v = $worst_1m"
 echo "supply_5m_mv_per_v = $worst_5m"
 alter vavdd ac = 0
+
+* FILTER CORNER
+* vtc over the selected tap is the output filter alone, whatever drives the tap.
+alter iprobe ac = 1u
+ac dec 50 100 1e6
+let filter = abs(v(vtc) / v(xbias.vsel))
+meas ac filter_hz when filter=0.70710678 fall=1
+let filter_khz = filter_hz / 1000
+echo "filter_khz = $&filter_khz"
+alter iprobe ac = 0
 
 * NOISE AT CODE 3
 * The longest string, in nV per root hertz. Ten points a decade from 1 kHz put 100 kHz and 1 MHz

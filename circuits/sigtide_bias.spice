@@ -135,9 +135,9 @@ xs5n vs23 vtc_trim1 vsel avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 
 xs5p vs23 t1b vsel avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VTC: FILTER
-* About 7 kHz at code 0 and tt, below 10 kHz with low resistors and capacitors. The pair's
+* 7.2 kHz at tt and 9.4 kHz with low resistors and capacitors. The pair's
 * gate-channel capacitance (0.1 to 0.2 pF a side) brings only the tank's even harmonics here, and
 * 12.8 pF holds them under 1/60 of their amplitude at the gates.
-xrf2 vsel vtc avss sky130_fd_pr__res_high_po_0p35 l=1507  $ 1.5 Mohm
+xrf2 vsel vtc avss sky130_fd_pr__res_high_po_0p35 l=1688  $ 1.68 Mohm
 xcf2 vtc avss sky130_fd_pr__cap_mim_m3_1 w=80 l=80  $ 12.8 pF
 .ends sigtide_bias

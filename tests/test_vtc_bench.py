@@ -1,4 +1,4 @@
-"""benches/vtc_tb.sp on stand-in bias cells whose vtc follows a known line, supply gain and filter."""
+"""benches/vtc_tb.sp on stand-in bias cells whose vtc follows a known line, supply gain, tap and filter."""
 import math
 import re
 import sys
@@ -14,10 +14,12 @@ from characterize import BenchError, run_ngspice  # noqa: E402
 DECK = (ROOT / "benches" / "vtc_tb.sp").read_text()
 INCLUDE = ".include circuits/sigtide_bias.spice"
 PORTS = "avdd avss en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1"
-FILTER_OHM = 100e3
+TAP_OHM = 100e3
+FILTER_OHM = 1e6
 FILTER_F = 1.29e-12
 LOAD_F = 300e-15  # the deck's own load on vtc
-POLE_HZ = 1 / (2 * math.pi * FILTER_OHM * (FILTER_F + LOAD_F))
+POLE_HZ = 1 / (2 * math.pi * (TAP_OHM + FILTER_OHM) * (FILTER_F + LOAD_F))
+FILTER_POLE_HZ = 1 / (2 * math.pi * FILTER_OHM * (FILTER_F + LOAD_F))
 BOLTZMANN = 1.380649e-23
 
 # The kit's nfet as a plain resistor, so that the deck runs without the kit's models.
@@ -36,7 +38,8 @@ rvref vref avss 1k
 bcore core avss v = {level_v} + {level_step_v}*{code}
 + + ({slope_mv} + {slope_step_mv}*{code})*1e-3*(temper - 27)
 + + ({supply_mv} + {supply_step_mv}*{code})*1e-3*(v(avdd, avss) - 1.8)
-rfilter core vtc {FILTER_OHM}
+rtap core vsel {TAP_OHM}
+rfilter vsel vtc {FILTER_OHM}
 cfilter vtc avss {FILTER_F}
 .ends
 """
@@ -99,9 +102,14 @@ def test_noise_of_the_filter_resistor(tmp_path):
     figures = run(tmp_path, stand_in(0.6, 0.0, 4.5, 0.0, 1.0, 0.0))
     assert one(figures, "noise_point_100k_hz") == pytest.approx(1e5, abs=1)
     assert one(figures, "noise_point_1m_hz") == pytest.approx(1e6, abs=1)
-    thermal_nv = math.sqrt(4 * BOLTZMANN * 300.15 * FILTER_OHM) * 1e9
+    thermal_nv = math.sqrt(4 * BOLTZMANN * 300.15 * (TAP_OHM + FILTER_OHM)) * 1e9
     assert one(figures, "noise_100k_nv") == pytest.approx(filtered(thermal_nv, 1e5), abs=0.05)
     assert one(figures, "noise_1m_nv") == pytest.approx(filtered(thermal_nv, 1e6), abs=0.05)
+
+
+def test_filter_corner_apart_from_the_tap(tmp_path):
+    figures = run(tmp_path, stand_in(0.6, 0.0, 4.5, 0.0, 1.0, 0.0))
+    assert one(figures, "filter_khz") == pytest.approx(FILTER_POLE_HZ / 1e3, abs=1.0)
 
 
 # MISSING OR GARBLED CELL
