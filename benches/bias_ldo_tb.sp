@@ -190,9 +190,11 @@ let vref_settle = vecmax(vref_late) - 4.05e-6
 let vreg_settle = vecmax(vreg_late) - 4.05e-6
 let vreg_peak = vecmax(v(vreg))
 print vref_settle vreg_settle vreg_peak
-* vtc settles through its 23 us output filter and must be within 1% before calibration starts.
+* vtc settles through its output filter, about 25 us at tt, behind vref.
+meas tran vtc_cal find v(vtc) at=170.4u
+let vtc_cal_error = vtc_cal - $vtc_final
 let vtc_late = time * (abs(v(vtc) - $vtc_final) gt 0.01 * $vtc_final)
 let vtc_settle = vecmax(vtc_late) - 4.05e-6
-print vtc_settle
+print vtc_settle vtc_cal_error
 .endc
 .end

@@ -4,7 +4,7 @@ vtc drives the p-well, source and drain of sigtide_tcomp, the small varactor pai
 
 ## Design
 
-The bandgap's emitter node bga (the base-emitter voltage of xq1, about -1.8 mV/K) is copied onto vtcb by a PMOS-input amplifier and an NMOS sink, so nothing is drawn from the core. A second amplifier holds vtn at vlev, a tap of the existing 40 kohm vref-to-current resistor (xrvi split into xrvia and xrvib, same total), so vlev is 0.61 V set by vref and one resistor ratio. Two resistors leave vtn:
+The bandgap's emitter node bga (the base-emitter voltage of xq1, about -1.8 mV/K) is copied onto vtcb by a PMOS-input amplifier and an NMOS sink, so nothing is drawn from the core. A second amplifier holds vtn at vlev, a tap of the 40 kohm vref-to-current resistor (xrvi split into xrvia and xrvib, same total), so vlev is 0.61 V set by vref and one resistor ratio. Two resistors leave vtn:
 
 - xrc (120 kohm) to vtcb carries (vlev - vbe)/xrc, which rises about 15 nA/K.
 - xrz (841 kohm) to avss carries vlev/xrz, which cancels the first near 27 C.
@@ -22,7 +22,12 @@ and every tap is at vlev where the net current is zero. The level is xrvib/(xrvi
 | 2 (1, 0) | 346 kohm | 1.15 of code 1 |
 | 3 (1, 1) | 391 kohm | 1.30 of code 1 |
 
-The trim selects the tap through a two-level tree of transmission gates, so the switches carry no DC current and their resistance does not enter the slope. The selected tap feeds 1.5 Mohm of res_high_po into 12.8 pF of MIM, which puts the output pole near 7 kHz at code 0 and below 10 kHz at low resistors and capacitors. The filter is also what vtc presents to the tank. The pair's gate-channel capacitance (0.1 to 0.2 pF a side) brings only the tank's even harmonics onto vtc, and 12.8 pF holds them to about 1/60 of their amplitude at the gates.
+The trim selects the tap through a two-level tree of transmission gates, so the switches carry no DC current and their resistance does not enter the slope. The selected tap feeds 1.68 Mohm of res_high_po into 12.8 pF of MIM, which puts the output pole at 7.2 kHz at tt and 9.4 kHz with low resistors and capacitors. The filter is also what vtc presents to the tank. The pair's gate-channel capacitance (0.1 to 0.2 pF a side) brings only the tank's even harmonics onto vtc, and 12.8 pF holds them to about 1/60 of their amplitude at the gates.
+
+| port | direction | use |
+|---|---|---|
+| vtc | output | p-well, source and drain of sigtide_tcomp |
+| vtc_trim0, vtc_trim1 | input | slope code from the sequencer, CMOS levels on avdd |
 
 The level is 0.61 V rather than 0.70 V at 27 C. With code 3 at 1.30 times 4.5 mV/K, a 0.70 V level would reach 1.27 V at 125 C, above the 1.25 V ceiling, and the 0.61 V level centres code 3 between the limits.
 
@@ -30,7 +35,7 @@ vtc draws 11 to 12 uA from avdd (from the quiescent current of benches/bias_ldo_
 
 ## Results
 
-Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) on commit ede0b03, with the trim driven through 1 kohm and 300 fF on vtc for the pair. The temperature sweeps are at the corner's process, resistors and supply. The supply transfer and the noise are at the corner's temperature.
+Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) on commit 7721fce, with the trim driven through 1 kohm and 300 fF on vtc for the pair. The temperature sweeps are at the corner's process, resistors and supply. The supply transfer and the noise are at the corner's temperature.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -41,15 +46,16 @@ Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) on commit 
 | slope, codes 0 to 3 (mV/K) | 3.89, 4.58, 5.26, 5.94 | 3.84, 4.52, 5.19, 5.87 | 3.98, 4.67, 5.36, 6.05 |
 | spread of the 27 C level over the codes (mV) | 2.3 | 4.7 | 0.7 |
 | supply transfer at DC, worst code (mV/V) | 1.81 | 17.4 | 1.90 |
-| at 100 kHz / 1 MHz / 5 MHz (mV/V) | 0.55 / 0.13 / 0.08 | 0.67 / 0.15 / 0.08 | 0.42 / 0.26 / 0.10 |
-| noise at 100 kHz / 1 MHz, code 3 (nV/rtHz) | 151 / 1.9 | 114 / 1.5 | 189 / 2.4 |
-| CPU of the bench (s) | 46 | 48 | 49 |
+| at 100 kHz / 1 MHz / 5 MHz (mV/V) | 0.49 / 0.11 / 0.07 | 0.60 / 0.14 / 0.07 | 0.38 / 0.23 / 0.09 |
+| output filter pole, row vtc_filter (kHz) | 7.19 | 5.51 | 9.42 |
+| noise at 100 kHz / 1 MHz, code 3 (nV/rtHz) | 135 / 1.7 | 103 / 1.4 | 169 / 2.2 |
+| CPU of the bench (s) | 45 | 49 | 46 |
 
-Outside signoff, the same cell was swept from -40 to 125 C at codes 0 and 3 over tt, ss, ff, sf and fs, each with typical, high and low resistors and capacitors, at avdd 1.71 and 1.89 V (30 runs, schematic). The code 0 slope stays within 3.83 to 3.98 mV/K and the code 3 slope within 5.85 to 6.05 mV/K, -1.6% to +2.4% around tt. vtc stays within 0.205 V (fs, high resistors, 1.89 V, code 3, -40 C) and 1.216 V (ff, low resistors, 1.89 V, code 3, 125 C).
+Outside signoff (on ede0b03, whose filter resistor does not enter these DC figures), the same cell was swept from -40 to 125 C at codes 0 and 3 over tt, ss, ff, sf and fs, each with typical, high and low resistors and capacitors, at avdd 1.71 and 1.89 V (30 runs, schematic). The code 0 slope stays within 3.83 to 3.98 mV/K and the code 3 slope within 5.85 to 6.05 mV/K, -1.6% to +2.4% around tt. vtc stays within 0.205 V (fs, high resistors, 1.89 V, code 3, -40 C) and 1.216 V (ff, low resistors, 1.89 V, code 3, 125 C).
 
 A 0.5 uA step of current into the slope amplifier's summing node, and another into the emitter buffer, settle without ringing at tt, ss_hot and ff_cold (transient, schematic).
 
-In benches/bias_ldo_tb.sp (outside signoff, schematic) vtc is within 1% of its final value 121 us after en at tt and 159 us at ss_hot, before calibration starts at 166 us. Every figure that bench printed before stays within 0.5% at tt and at ss_hot, except the quiescent current, which rises by 11 to 12 uA (2.2 to 2.4% at 3 mA of load).
+In benches/bias_ldo_tb.sp (outside signoff, schematic, code 1) vtc is within 1% of its final value 130 us after en at tt and 171 us at ss_hot. When calibration starts, 166 us after en, it is 1.3 mV short at tt and 11.9 mV short at ss_hot, which is 0.5 MHz at 45 MHz/V. The filter cannot be faster and still stay below 10 kHz at ff_cold, since its RC moves by 1.66 times between ff_cold and ss_hot. Every figure that bench printed before stays within 0.5% at tt and at ss_hot, except the quiescent current, which rises by 11 to 12 uA (2.2 to 2.4% at 3 mA of load).
 
 ## Mismatch
 
