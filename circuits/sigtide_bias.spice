@@ -76,6 +76,7 @@ xo2 ib_cp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74
 xo3 ib_vbias vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xo4 ib_vco vgi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xo5 ib_cml vgi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
 * VTC: BANDGAP EMITTER BUFFER
 * vtcb copies bga, the emitter of xq1, so the slope current below draws nothing from the core.
 * xtb sinks 5 uA plus or minus the slope current, and the amplifier has a PMOS input because bga
@@ -83,7 +84,7 @@ xo5 ib_cml vgi avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.7
 xtc vtcb vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA, a quarter of xmp2
 xtb vtcb tco avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xtat tas vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1.2 uA tail, low gm for the Miller zero
-xta1 tad vtcb tas avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ large, its offset reaches vtc three times
+xta1 tad vtcb tas avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ large, its offset reaches vtc up to 3.3 times
 xta2 tco bga tas avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xta3 tad tad avss avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xta4 tco tad avss avss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,7 +103,7 @@ xoa1 oad vtn oas avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 p
 xoa2 oao vlev oas avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xoa3 oad oad avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoa4 oao oad avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoa5 vtt oao avss avss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ about 5 uA, density of xoa3
+xoa5 vtt oao avss avss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ about 5 uA
 xoa6 vtt vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA load
 xoac oao oaz sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF Miller
 xoaz oaz vtt avss sky130_fd_pr__res_high_po_0p35 l=20  $ zero into the left half-plane
@@ -116,7 +117,7 @@ xrd3 vtt vt2 avss sky130_fd_pr__res_high_po_0p35 l=44.41
 
 * VTC: SLOPE TRIM
 * The trim picks the output tap, so the switches carry no DC current and their resistance does not
-* enter the slope. Every code has the same level where Inet is zero, near 27 C.
+* enter the slope. Every code has the same level where the string current is zero, near 27 C.
 xi0p t0b vtc_trim0 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi0n t0b vtc_trim0 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi1p t1b vtc_trim1 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
