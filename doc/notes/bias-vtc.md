@@ -55,7 +55,7 @@ Outside signoff (on ede0b03, whose filter resistor does not enter these DC figur
 
 A 0.5 uA step of current into the slope amplifier's summing node, and another into the emitter buffer, settle without ringing at tt, ss_hot and ff_cold (transient, schematic).
 
-In benches/bias_ldo_tb.sp (outside signoff, schematic, code 1) vtc is within 1% of its final value 130 us after en at tt and 171 us at ss_hot. When calibration starts, 166 us after en, it is 1.3 mV short at tt and 11.9 mV short at ss_hot, which is 0.5 MHz at 45 MHz/V. The filter cannot be faster and still stay below 10 kHz at ff_cold, since its RC moves by 1.66 times between ff_cold and ss_hot. Every figure that bench printed before stays within 0.5% at tt and at ss_hot, except the quiescent current, which rises by 11 to 12 uA (2.2 to 2.4% at 3 mA of load). benches/cml_tb.sp and benches/cal_tap_tb.sp at tt (outside signoff) print the same figures as before within 0.01%, and bench taps at tt meets both its rows (vreg over vref 1.816, vcal_hi over vref 1.315).
+In benches/bias_ldo_tb.sp (outside signoff, schematic, code 1) vtc is within 1% of its final value 130 us after en at tt, 171 us at ss_hot and 107 us at ff_cold. When calibration starts, 166 us after en, it is 1.3 mV short at tt and 11.9 mV short at ss_hot, which is 0.5 MHz at 45 MHz/V. The filter cannot be faster and still stay below 10 kHz at ff_cold, since its RC moves by 1.66 times between ff_cold and ss_hot. Every figure that bench printed before stays within 0.5% at tt and at ss_hot and within 0.7% at ff_cold (the LDO's rejection at 100 kHz, 0.3 dB lower), except the quiescent current, which rises by 11 to 12 uA (2.2 to 2.4% at 3 mA of load). benches/cml_tb.sp and benches/cal_tap_tb.sp at tt (outside signoff) print the same figures as before within 0.01%, and bench taps at tt meets both its rows (vreg over vref 1.816, vcal_hi over vref 1.315).
 
 ## Mismatch
 
