@@ -61,13 +61,13 @@ In benches/bias_ldo_tb.sp (outside signoff, schematic, code 1) vtc is within 1% 
 
 With the kit's mismatch switched on (20 seeds at tt, outside signoff, codes 0 and 3), vref itself spreads from 0.64 to 1.00 V (standard deviation 0.107 V), and vtc follows it. At 27 C and code 3, vtc moves 3.4 V for each volt of vref, from 0.10 to 1.33 V. At code 3 it leaves the 0.15 to 1.25 V range in 17 of the 20 samples, 9 of them low when cold and 8 high when hot, and the slope amplifier's output clips in the worst ones. Once the part that follows vref is taken out, the rest of the level (both amplifiers, the emitter, the resistors) has a standard deviation of 26 mV. A run of `signoff sim signoff/sigtide.toml vtc --samples 4` at tt shows the same spread.
 
-The level follows vref because the zero crossing of the slope current compares the emitter voltage with a fraction of vref. A 1% error of vref moves the zero crossing by about 5 K and vtc at 27 C by about 27 mV at code 3. The slope itself is set by the emitter's temperature slope and holds better (3.6 to 4.3 mV/K at code 0 in the samples that do not clip).
+The level follows vref because the zero crossing of the slope current compares the emitter voltage with a fraction of vref. A 1% error of vref moves the zero crossing by about 4 K and vtc at 27 C by about 27 mV at code 3. The slope itself is set by the emitter's temperature slope and holds better (3.6 to 4.3 mV/K at code 0 in the samples that do not clip).
 
 In two of the samples, enlarging the bandgap's amplifier pair (xba1, xba2) 16 times in area did not move vref. Enlarging the core mirror (xbpa, xbpb, xbpc) 16 times brought one sample from 1.03 to 0.83 V but not the other (0.684 to 0.688 V). The 60 kohm resistors above the emitters turn a current mismatch of the core mirror into an offset at the amplifier's input, but there is more than one contributor.
 
 ## Supply transfer
 
-At DC, vtc's supply transfer is set by the bandgap. vtc amplifies vlev by 1 + r_k/xrc + r_k/xrz (3.9 to 4.7) and vbe by r_k/xrc (2.1 to 3.3). At ss and 125 C the unfiltered reference moves 4.5 mV per volt of avdd at 1.71 V, 3.1 mV/V at 1.80 V and -0.1 mV/V at 1.89 V, while bga moves 0.3 mV/V. This gives 12.7 to 17.4 mV/V on vtc at ss_hot. At tt and ff_cold vtc stays under 1.9 mV/V. At 45 MHz/V the ss_hot figure is 0.8 MHz per volt of avdd at DC, where the loop holds the frequency. From 100 kHz up the filter takes over, and the transfer is under 0.7 mV/V (0.03 MHz/V) at every corner.
+At DC, vtc's supply transfer is set by the bandgap. vtc amplifies vlev by 1 + r_k/xrc + r_k/xrz (3.4 to 4.7) and vbe by r_k/xrc (2.1 to 3.3). At ss and 125 C the unfiltered reference moves 4.5 mV per volt of avdd at 1.71 V, 3.1 mV/V at 1.80 V and -0.1 mV/V at 1.89 V, while bga moves 0.3 mV/V. This gives 12.7 to 17.4 mV/V on vtc at ss_hot. At tt and ff_cold vtc stays under 1.9 mV/V. At 45 MHz/V the ss_hot figure is 0.8 MHz per volt of avdd at DC, where the loop holds the frequency. From 100 kHz up the filter takes over, and the transfer is under 0.7 mV/V (0.03 MHz/V) at every corner.
 
 ## Noise
 
