@@ -41,7 +41,7 @@ op
 set supply = "$&v(avdd_source)"
 
 * TEMPERATURE, EACH CODE
-* 1 K steps, so that -40, 27 and 125 C are sweep points 0, 67 and 165.
+* 5 K steps put -40 and 125 C at points 0 and 33, and 27 C is a sweep of its own.
 set vtc_min = 10
 set vtc_max = -10
 set level_low = 10
@@ -51,13 +51,15 @@ foreach code 0 1 2 3
   let drive1 = floor($code / 2) * $supply
   alter vtrim0 dc = $&drive0
   alter vtrim1 dc = $&drive1
-  dc temp -40 125 1
+  dc temp 27 27 1
+  let room = mean(v(vtc))
+  set room_v = "$&room"
+  dc temp -40 125 5
   let cold = v(vtc)[0]
-  let room = v(vtc)[67]
-  let hot = v(vtc)[165]
+  let hot = v(vtc)[33]
   let slope = (hot - cold) / 165 * 1000
   echo "vtc_m40_code$code = $&cold"
-  echo "vtc_27_code$code = $&room"
+  echo "vtc_27_code$code = $room_v"
   echo "vtc_125_code$code = $&hot"
   echo "slope_mv_per_k_code$code = $&slope"
   let low = vecmin(v(vtc))
@@ -68,11 +70,11 @@ foreach code 0 1 2 3
   if high > $vtc_max
     set vtc_max = "$&high"
   end
-  if room < $level_low
-    set level_low = "$&room"
+  if $room_v < $level_low
+    set level_low = $room_v
   end
-  if room > $level_high
-    set level_high = "$&room"
+  if $room_v > $level_high
+    set level_high = $room_v
   end
 end
 let level_spread = ($level_high - $level_low) * 1000

@@ -35,7 +35,7 @@ vtc draws 11 to 12 uA from avdd (from the quiescent current of benches/bias_ldo_
 
 ## Results
 
-Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) on commit 7721fce, with the trim driven through 1 kohm and 300 fF on vtc for the pair. The temperature sweeps are at the corner's process, resistors and supply. The supply transfer and the noise are at the corner's temperature.
+Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp), with the trim driven through 1 kohm and 300 fF on vtc for the pair. The temperature sweeps are at the corner's process, resistors and supply. The supply transfer and the noise are at the corner's temperature.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -49,7 +49,7 @@ Schematic, `signoff sim signoff/sigtide.toml vtc` (benches/vtc_tb.sp) on commit 
 | at 100 kHz / 1 MHz / 5 MHz (mV/V) | 0.49 / 0.11 / 0.07 | 0.60 / 0.14 / 0.07 | 0.38 / 0.23 / 0.09 |
 | output filter pole, row vtc_filter (kHz) | 7.19 | 5.51 | 9.42 |
 | noise at 100 kHz / 1 MHz, code 3 (nV/rtHz) | 135 / 1.7 | 103 / 1.4 | 169 / 2.2 |
-| CPU of the bench (s) | 45 | 49 | 46 |
+| CPU of the bench (s) | 11 | 12 | 11 |
 
 Outside signoff (on ede0b03, whose filter resistor does not enter these DC figures), the same cell was swept from -40 to 125 C at codes 0 and 3 over tt, ss, ff, sf and fs, each with typical, high and low resistors and capacitors, at avdd 1.71 and 1.89 V (30 runs, schematic). The code 0 slope stays within 3.83 to 3.98 mV/K and the code 3 slope within 5.85 to 6.05 mV/K, -1.6% to +2.4% around tt. vtc stays within 0.205 V (fs, high resistors, 1.89 V, code 3, -40 C) and 1.216 V (ff, low resistors, 1.89 V, code 3, 125 C).
 
