@@ -39,7 +39,7 @@ rsel1 sel1_source cal_sel1 1k
 xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
 xldo avdd 0 en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
 

@@ -8,7 +8,7 @@ Sigtide PFD, charge pump and loop filter testbench
 * The pump's supply is the low end of the range, where the Up/Dn mismatch budget is set.
 .param vpump=1.71
 .param phase=0 vhold=0.8 rhold=10 clk=1 pfd_on=1 cp_on=1 cal=0
-.param bit0=0 bit1=1 bit2=1 bit3=0
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
 
 * SUPPLIES AND BIAS
 vavdd avdd_s 0 {vpump}
@@ -55,10 +55,12 @@ vt2 t2_s 0 {vpump*bit2}
 rt2 t2_s t2 1k
 vt3 t3_s 0 {vpump*bit3}
 rt3 t3_s t3 1k
+vt4 t4_s 0 {vpump*bit4}
+rt4 t4_s t4 1k
 
 * DEVICE UNDER TEST
 xpfd vreg 0 pfd_en ref div up upb dn dnb sigtide_pfd
-xcp avdd 0 vref ib cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1 vcal_lo vcal_mid vcal_hi out sigtide_cp
+xcp avdd 0 vref ib cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1 vcal_lo vcal_mid vcal_hi out sigtide_cp
 xlf out 0 sigtide_loop_filter
 cw_up up 0 5f
 cw_upb upb 0 5f
@@ -102,19 +104,21 @@ foreach level 0.4 0.8 1.2
   end
 end
 
-* TRIM CODES 0 AND 15 AT 0.8 V
+* TRIM CODES 0 AND 31 AT 0.8 V
 alterparam vhold = 0.8
 let k = 0
-foreach code 0 15
+foreach code 0 31
   alterparam bit0 = 0
   alterparam bit1 = 0
   alterparam bit2 = 0
   alterparam bit3 = 0
-  if $code = 15
+  alterparam bit4 = 0
+  if $code = 31
     alterparam bit0 = 1
     alterparam bit1 = 1
     alterparam bit2 = 1
     alterparam bit3 = 1
+    alterparam bit4 = 1
   end
   foreach lead -1 1
     alterparam phase = $lead
@@ -127,9 +131,10 @@ foreach code 0 15
   end
 end
 alterparam bit0 = 0
-alterparam bit1 = 1
+alterparam bit1 = 0
 alterparam bit2 = 1
-alterparam bit3 = 0
+alterparam bit3 = 1
+alterparam bit4 = 0
 
 * PUMP DISABLED
 alterparam cp_on = 0
@@ -184,11 +189,11 @@ let offset_fc_1p2 = $q7 / 1f
 let offset_ps_0p8 = 2 * $q4 / (icp_up_ua_0p8 + icp_dn_ua_0p8) / 1u / 1p
 let pulse_up_ps = $wup4 / 1p
 let pulse_dn_ps = $wdn4 / 1p
-let icp_ua_code6 = ($q5 - $q3) / 2n / 1u
+let icp_ua_code12 = ($q5 - $q3) / 2n / 1u
 let icp_ua_code0 = ($qt1 - $qt0) / 2n / 1u
-let icp_ua_code15 = ($qt3 - $qt2) / 2n / 1u
-let trim_ratio_code0 = icp_ua_code0 / icp_ua_code6
-let trim_ratio_code15 = icp_ua_code15 / icp_ua_code6
+let icp_ua_code31 = ($qt3 - $qt2) / 2n / 1u
+let trim_ratio_code0 = icp_ua_code0 / icp_ua_code12
+let trim_ratio_code31 = icp_ua_code31 / icp_ua_code12
 let sign_ok = ($q5 gt 0) * ($q3 lt 0)
 let q_disabled_fc = $qoff / 1f
 print icp_up_ua_0p4 icp_dn_ua_0p4 mismatch_pct_0p4
@@ -197,7 +202,7 @@ print icp_up_ua_1p2 icp_dn_ua_1p2 mismatch_pct_1p2
 print mismatch_pct_max settle_pct
 print offset_fc_0p4 offset_fc_0p8 offset_fc_1p2 offset_ps_0p8
 print pulse_up_ps pulse_dn_ps
-print icp_ua_code0 icp_ua_code6 icp_ua_code15 trim_ratio_code0 trim_ratio_code15
+print icp_ua_code0 icp_ua_code12 icp_ua_code31 trim_ratio_code0 trim_ratio_code31
 print sign_ok q_disabled_fc
 * One line each, so a tap that never settles hides no other figure.
 print cal_settle_lo_ns

@@ -1,4 +1,4 @@
-.subckt sigtide_cp avdd avss vref ib en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1 vcal_lo vcal_mid vcal_hi out
+.subckt sigtide_cp avdd avss vref ib en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1 vcal_lo vcal_mid vcal_hi out
 
 * OPAMP BIAS FROM IB
 xmn_ib ib ib avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA in
@@ -59,21 +59,25 @@ xmp_enon en_on en_off avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 
 * TRIM DAC
 * The trim is applied once, in a half-scale copy of the output current, so the output sources are fixed.
-* Each bit switch sits near 0.7 V, so a single nfet with the bit on its gate passes it and needs no inverter.
-xmp_dac0 dac_s0 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=280 l=2 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64  $ base 0.70
-xmp_dacc0 vbn_t vbpc dac_s0 avdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
-xmp_dac1 dac_s1 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmp_dacc1 dac_d1 vbpc dac_s1 avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A unit is a 6.25 um finger beside the reference's 20 um ones, 1.05 uA, so the output is 2.11 uA a unit
+* and 110 uA at code 12. Each bit switch sits near 0.7 V, so a single nfet with the bit on its gate passes it.
+xmp_dac0 dac_s0 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=40 ad=36.25 as=38.0625 pd=261.6 ps=274.68  $ 40 units
+xmp_dacc0 vbn_t vbpc dac_s0 avdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=40 ad=18.125 as=19.0312 pd=136.6 ps=143.43
+xmp_dac1 dac_s1 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=2 nf=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08  $ 1 unit
+xmp_dacc1 dac_d1 vbpc dac_s1 avdd sky130_fd_pr__pfet_01v8_lvt w=3.125 l=1 nf=1 ad=0.90625 as=0.90625 pd=6.83 ps=6.83
 xmn_dacsw1 vbn_t t0 dac_d1 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_dac2 dac_s2 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xmp_dacc2 dac_d2 vbpc dac_s2 avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmp_dac2 dac_s2 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=2 nf=2 ad=1.8125 as=3.625 pd=13.08 ps=26.16  $ 2 units
+xmp_dacc2 dac_d2 vbpc dac_s2 avdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=1 nf=2 ad=0.90625 as=1.8125 pd=6.83 ps=13.66
 xmn_dacsw2 vbn_t t1 dac_d2 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_dac3 dac_s3 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xmp_dacc3 dac_d3 vbpc dac_s3 avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmn_dacsw3 vbn_t t2 dac_d3 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp_dac4 dac_s4 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
-xmp_dacc4 dac_d4 vbpc dac_s4 avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmn_dacsw4 vbn_t t3 dac_d4 avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_dac3 dac_s3 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24  $ 4 units
+xmp_dacc3 dac_d3 vbpc dac_s3 avdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1 nf=4 ad=1.8125 as=2.71875 pd=13.66 ps=20.49
+xmn_dacsw3 vbn_t t2 dac_d3 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_dac4 dac_s4 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=8 ad=7.25 as=9.0625 pd=52.32 ps=65.4  $ 8 units
+xmp_dacc4 dac_d4 vbpc dac_s4 avdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=8 ad=3.625 as=4.53125 pd=27.32 ps=34.15
+xmn_dacsw4 vbn_t t3 dac_d4 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmp_dac5 dac_s5 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=16 ad=14.5 as=16.3125 pd=104.64 ps=117.72  $ 16 units
+xmp_dacc5 dac_d5 vbpc dac_s5 avdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=16 ad=7.25 as=8.15625 pd=54.64 ps=61.47
+xmn_dacsw5 vbn_t t4 dac_d5 avss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * TRIMMED MIRRORS
 * Wide-swing diodes hold the same drain voltages as the output sources.
@@ -87,7 +91,7 @@ xmp_tpdc vbp_t vbpc tpd_s avdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14
 xc_vbpt vbp_t avdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * OUTPUT SOURCES
-xmp_up up_s vbp_t avdd avdd sky130_fd_pr__pfet_01v8_lvt w=800 l=2 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18  $ 135 uA at code 6
+xmp_up up_s vbp_t avdd avdd sky130_fd_pr__pfet_01v8_lvt w=800 l=2 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18  $ 110 uA at code 12
 xmp_upc sp vbpc up_s avdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 xmn_dnc sn vbnc dn_s avss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 xmn_dn dn_s vbn_t avss avss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18

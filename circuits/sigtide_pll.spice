@@ -1,5 +1,5 @@
 .subckt sigtide_pll avdd avss ref_clk clk_out_p clk_out_n div_clk
-+ b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3 cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en
++ b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en
 
 * BIAS AND REGULATOR
 xbias avdd avss ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
@@ -17,7 +17,7 @@ xretime vreg avss tank_p tank_n mmd_out div_clk sigtide_div_retime
 
 * DETECTOR, PUMP, FILTER
 xpfd vreg avss pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
-xcp avdd avss vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd avss vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl avss sigtide_loop_filter
 

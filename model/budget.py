@@ -492,7 +492,7 @@ cw_vcal_mid vcal_mid 0 15f
 
 
 def pump_noise_deck(setup, trim_code, vctrl_v, vreg_v):
-    bits = {f"t{index}": (trim_code >> index) & 1 for index in range(4)}
+    bits = {f"t{index}": (trim_code >> index) & 1 for index in range(loop.TRIM_BITS)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "cp_en": 1}
     states = {"both": (1, 1), "up": (1, 0), "dn": (0, 1)}
     runs = []
@@ -531,7 +531,7 @@ rdnb dnb_source dnb 1k
 
 * PUMP INTO A HELD CONTROL NODE
 * The sense reads the output's short-circuit current in A.
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi out sigtide_cp
 vout out 0 dc {vctrl_v:.6g} ac 1
 hsense sense 0 vout 1

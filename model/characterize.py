@@ -110,7 +110,7 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 COSIM = ROOT / "build" / "cosim" / "sigtide_loop_cosim.vvp"
 PARENT_FILES = [ROOT / "circuits" / f"{parent}.spice" for parent in PARENTS]
 FILTER_NODE = "xpll.xlf.c1_top"  # top plate of C1
-TRIM_CODE = 6                # 1.0x pump current
+TRIM_CODE = loop.TRIM_RESET  # nominal pump current
 MAX_STEP_S = 7e-12           # 50 steps an oscillator cycle
 
 
@@ -124,7 +124,7 @@ def includes(setup, parents=True):
 
 def static_levels(band, cal_select):
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
-    bits |= {f"t{index}": (TRIM_CODE >> index) & 1 for index in range(4)}
+    bits |= {f"t{index}": (TRIM_CODE >> index) & 1 for index in range(loop.TRIM_BITS)}
     cal = cal_select is not None
     bits |= {"cal_en": int(cal), "cal_sel0": (cal_select or 0) & 1, "cal_sel1": ((cal_select or 0) >> 1) & 1,
              "cp_en": 1, "ldo_en": 1}
@@ -225,7 +225,7 @@ vlogic_lo logic_lo 0 0
 rpfd_en pfd_en_source pfd_en 1k
 
 * DEVICE UNDER TEST
-xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3
+xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3 t4
 + cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en sigtide_pll
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
@@ -281,7 +281,7 @@ xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
 

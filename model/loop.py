@@ -13,12 +13,22 @@ RATIO = 27.93
 OUTPUT_HZ = RATIO * REFERENCE_HZ
 
 # CALIBRATION
-NOMINAL_ICP_A = 135e-6
+NOMINAL_ICP_A = 110e-6       # at the reset code
 NOMINAL_KVCO_HZ_PER_V = 80e6
-TRIM_BASE = 0.70             # factor at code 0
-TRIM_STEP = 0.05
-TRIM_CODES = 16
+TRIM_UNITS = 40              # units at code 0, so a step is at most 1/40 of the current
+TRIM_RESET = 12
+TRIM_BITS = 5
+TRIM_CODES = 1 << TRIM_BITS
 CAL_TAPS_V = (0.55, 1.05)    # Kvco is counted between these two taps
+
+# BAND ACCEPTANCE
+# The sequencer extends the outer tap counts by 19/64 of their span to judge the band's range at
+# 0.40 and 1.20 V, and accepts a band whose spread ends, each moved in by the drift margin, fit inside.
+COUNT_HZ = REFERENCE_HZ / 2048 * 28    # one count of the 2048-cycle window at ratio 28
+RANGE_EXTENSION = 19 / 64
+DRIFT_MARGIN_HZ = 4 * COUNT_HZ         # reset value of the drift margin register
+RESIDUAL_DRIFT_HZ = 3e6                # after calibration, from the band placement budget
+HALF_SPREAD_HZ = 7e6
 
 # SEARCH GRID
 GRID_LOW_HZ = 1e3
@@ -80,6 +90,16 @@ class Loop:
         # Oscillator phase disturbance to output phase
         return 1 / (1 + self.open_loop(f_hz))
 
+    def kick_hz(self, output_hz=OUTPUT_HZ):
+        # Frequency step of one oscillator period of edge motion, its charge put on C2
+        if self.c2_f == 0:
+            raise LoopError("the kick needs a C2")
+        return self.kvco_hz_per_v * self.icp_a / (output_hz * self.c2_f)
+
+    def gain(self):
+        # Icp Kvco against the product the trim aims at
+        return self.icp_a * self.kvco_hz_per_v / (NOMINAL_ICP_A * NOMINAL_KVCO_HZ_PER_V)
+
     def scaled(self, gain):
         return replace(self, icp_a=self.icp_a * gain)
 
@@ -119,7 +139,7 @@ def _last_crossing(magnitude, level):
 def trim_factor(code):
     if not (isinstance(code, (int, np.integer)) and 0 <= code < TRIM_CODES):
         raise LoopError(f"trim code {code!r} is not 0 to {TRIM_CODES - 1}")
-    return TRIM_BASE + TRIM_STEP * int(code)
+    return (TRIM_UNITS + int(code)) / (TRIM_UNITS + TRIM_RESET)
 
 
 def trim_code(kvco_hz_per_v):
@@ -128,7 +148,7 @@ def trim_code(kvco_hz_per_v):
     if not (math.isfinite(kvco_hz_per_v) and kvco_hz_per_v > 0):
         raise LoopError(f"measured Kvco must be positive, not {kvco_hz_per_v!r}")
     wanted = NOMINAL_KVCO_HZ_PER_V / kvco_hz_per_v
-    code = math.floor((wanted - TRIM_BASE) / TRIM_STEP + 0.5)
+    code = math.floor(wanted * (TRIM_UNITS + TRIM_RESET) - TRIM_UNITS + 0.5)
     return min(TRIM_CODES - 1, max(0, code))
 
 
@@ -136,9 +156,29 @@ def half_kvco(f_low_hz, f_mid_hz, f_high_hz, f_target_hz):
     # Slope of the tap half that holds the target, as the sequencer trims for the gain where the
     # spread will sit rather than for the average between the outer taps
     mid_v = (CAL_TAPS_V[0] + CAL_TAPS_V[1]) / 2
+    if not math.isfinite(f_target_hz):
+        raise LoopError(f"target {f_target_hz!r} is not a frequency")
     if f_target_hz > f_mid_hz:
         return (f_high_hz - f_mid_hz) / (CAL_TAPS_V[1] - mid_v)
     return (f_mid_hz - f_low_hz) / (mid_v - CAL_TAPS_V[0])
+
+
+def reach_hz(f_low_hz, f_mid_hz, f_high_hz):
+    # Lowest and highest frequency at which an accepted band can hold the locked loop: the band's
+    # judged range less the drift margin, widened again by the residual drift and a count's error
+    if not (math.isfinite(f_low_hz) and f_low_hz < f_mid_hz < f_high_hz and math.isfinite(f_high_hz)):
+        raise LoopError(f"tap frequencies {f_low_hz!r}, {f_mid_hz!r}, {f_high_hz!r} do not rise")
+    span = f_high_hz - f_low_hz
+    slack = DRIFT_MARGIN_HZ - RESIDUAL_DRIFT_HZ - COUNT_HZ
+    return f_low_hz - RANGE_EXTENSION * span + slack, f_high_hz + RANGE_EXTENSION * span - slack
+
+
+def half_reach_hz(f_low_hz, f_mid_hz, f_high_hz):
+    # Frequencies the loop can reach under each half's trim. A spread centre within a count of the
+    # middle tap can take either half, and the loop then sits up to half the spread and the drift beyond.
+    lowest, highest = reach_hz(f_low_hz, f_mid_hz, f_high_hz)
+    beyond = HALF_SPREAD_HZ + RESIDUAL_DRIFT_HZ + COUNT_HZ
+    return {"low": (lowest, min(highest, f_mid_hz + beyond)), "high": (max(lowest, f_mid_hz - beyond), highest)}
 
 
 def tap_kvco(f_low_hz, f_high_hz):

@@ -24,7 +24,6 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 
 # OPERATING POINTS
 VCTRL_POINTS_V = (0.40, 0.80, 1.20)
-EDGE_GAIN = 0.70             # local Kvco at a band edge against the calibration average
 BUDGET_GAIN = 0.80           # the ripple budget reads the loop gain 20% low
 
 # PUMP RUN
@@ -95,7 +94,7 @@ def filter_deck(setup, vctrl_v, table_file, band, oscillator=True):
     # wiring in the lock band, and the pump in tri-state, each biased by its own blocks. Without the
     # oscillator it is the node of the loop bench's settling run, whose oscillator is behavioural.
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
-    bits |= {f"t{index}": 0 for index in range(4)}
+    bits |= {f"t{index}": 0 for index in range(loop.TRIM_BITS)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 0, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
     oscillator_lines = """xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
@@ -121,7 +120,7 @@ xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 {oscillator_lines if oscillator else ""}
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
 cw_vctrl vctrl 0 {"20f" if oscillator else "30f"}
@@ -213,7 +212,7 @@ def divider_edges(lead_s, cycles):
 
 def pump_deck(setup, trim_code, vctrl_v, wave_file, cycles, lead_s=PUMP_LEAD_S):
     # Logic outputs are static levels through 1 kohm. The divided clock swings to vreg, as from the retimer.
-    bits = {f"t{index}": (trim_code >> index) & 1 for index in range(4)}
+    bits = {f"t{index}": (trim_code >> index) & 1 for index in range(loop.TRIM_BITS)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 1, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
     stop = PUMP_FIRST_EDGE_S + cycles * PUMP_PERIOD_S
@@ -245,7 +244,7 @@ rdiv div_source div_clk 50
 
 * DETECTOR, PUMP AND FILTER
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
 cw_up up 0 5f
@@ -433,17 +432,45 @@ def spread_end(points, f_hz):
 
 # LOOP FIGURES
 
-def operating_points(kvco_local, kvco_average, pump, filters):
-    # One loop at each vctrl point of the lock band, and one at each band edge with the gain
-    # EDGE_GAIN below the calibration average, with the pump and filter as measured there.
-    loops = {}
-    for vctrl in VCTRL_POINTS_V:
-        r, c1, c2 = filters[vctrl][:3]
-        loops[point_name(vctrl)] = loop.Loop(pump[vctrl], kvco_local[vctrl], r, c1, c2)
-    for vctrl in (VCTRL_POINTS_V[0], VCTRL_POINTS_V[-1]):
-        r, c1, c2 = filters[vctrl][:3]
-        loops[f"edge_{point_name(vctrl)}"] = loop.Loop(pump[vctrl], EDGE_GAIN * kvco_average, r, c1, c2)
-    return loops
+def segment_kvco(points):
+    # Slope between each pair of neighbouring readings, placed at the pair's mid level
+    volts, hertz = (np.array(values) for values in zip(*sorted(reading for _, reading in points)))
+    if volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise BenchError("the oscillator readings do not rise in vctrl")
+    slopes = np.diff(hertz) / np.diff(volts)
+    if np.any(slopes <= 0):
+        raise BenchError(f"the oscillator does not tune up everywhere (slopes {np.round(slopes / 1e6, 1)} MHz/V)")
+    return (volts[:-1] + volts[1:]) / 2, slopes
+
+
+def vctrl_at(points, f_hz):
+    # Level at which the lock band gives f_hz, held inside the pump's compliance range
+    volts, hertz = (np.array(values) for values in zip(*sorted(reading for _, reading in points)))
+    return float(np.clip(np.interp(f_hz, hertz, volts), VCTRL_POINTS_V[0], VCTRL_POINTS_V[-1]))
+
+
+def operating_points(points, code, pump, filters):
+    # Every place the locked loop can sit: under each half's trim, from where acceptance and the
+    # residual drift let the loop go, through every measured slope in between. Icp is the measured
+    # current at the bench's code, scaled to the half's code, and the filter is the nearest fit.
+    taps = tap_frequencies(points)
+    centres, slopes = segment_kvco(points)
+    levels = sorted(pump)
+    loops, figures = {}, []
+    for half, (f_from, f_to) in loop.half_reach_hz(*taps).items():
+        target = taps[1] + (loop.COUNT_HZ if half == "high" else -loop.COUNT_HZ)
+        half_code = loop.trim_code(loop.half_kvco(*taps, target))
+        v_from, v_to = vctrl_at(points, f_from), vctrl_at(points, f_to)
+        figures += [(f"reach_{half}_from_v", v_from), (f"reach_{half}_to_v", v_to), (f"icp_trim_{half}", half_code)]
+        for vctrl in sorted({v_from, v_to} | {float(level) for level in centres if v_from < level < v_to}):
+            name = f"{half}_{point_name(vctrl)}"
+            if name in loops:
+                continue
+            icp = float(np.interp(vctrl, levels, [pump[level] for level in levels]))
+            icp *= loop.trim_factor(half_code) / loop.trim_factor(code)
+            r, c1, c2 = filters[min(VCTRL_POINTS_V, key=lambda level: abs(level - vctrl))][:3]
+            loops[name] = loop.Loop(icp, float(np.interp(vctrl, centres, slopes)), r, c1, c2)
+    return loops, figures
 
 
 def spread_loops(points, pump, filters):
@@ -498,7 +525,14 @@ def loop_figures(loops):
             (f"unity_gain_{name}_mhz", case.unity_gain_hz() / 1e6),
             (f"bandwidth_{name}_mhz", case.bandwidth_hz() / 1e6),
             (f"phase_margin_{name}_deg", case.phase_margin_deg()),
+            (f"gain_{name}", case.gain()),
+            (f"kick_{name}_mhz", case.kick_hz() / 1e6),
         ]
+    gains = [case.gain() for case in loops.values()]
+    highest = max(loops.values(), key=lambda case: case.gain())
+    figures += [("loop_gain_max", max(gains)), ("loop_gain_min", min(gains)), ("loop_gain_ratio", max(gains) / min(gains)),
+                ("kick_mhz", max(case.kick_hz() for case in loops.values()) / 1e6),
+                ("kick_highest_gain_mhz", highest.kick_hz() / 1e6)]
     for case in loops.values():
         figures.append(("bandwidth_mhz", case.bandwidth_hz() / 1e6))
     for case in loops.values():
@@ -538,12 +572,11 @@ def run(setup):
     kvco_average = calibration_kvco(points)
     kvco_trim = loop.half_kvco(*tap_frequencies(points), loop.OUTPUT_HZ)
     code = loop.trim_code(kvco_trim)
-    kvco = {vctrl: local_kvco(points, vctrl) for vctrl in VCTRL_POINTS_V}
 
     pump = measure_pump(setup, code)
     filters = measure_filter(setup, band)
     currents = {vctrl: pump[vctrl][0] for vctrl in VCTRL_POINTS_V}
-    loops = operating_points(kvco, kvco_average, currents, filters)
+    loops, reach = operating_points(points, code, currents, filters)
     ends = spread_loops(points, currents, filters)
     loops |= {name: case for name, (_, case) in ends.items()}
     for name, case in loops.items():
@@ -554,13 +587,17 @@ def run(setup):
 
     f_hz = ripple_frequencies()
     transfer, cml_delay_s_per_v = supply_transfer(setup, f_hz)
-    ripple_loops = [loops[point_name(vctrl)] for vctrl in VCTRL_POINTS_V] + [budget_loop(filters)]
+    ripple_loops = list(loops.values()) + [budget_loop(filters)]
     jitter, worst_jitter, worst_f = ripple_figures(ripple_loops, f_hz, transfer)
     write_ripple(setup.folder / RIPPLE_TABLE, f_hz, transfer, jitter)
 
     figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6),
                ("kvco_trim_mhz_per_v", kvco_trim / 1e6), ("icp_trim", code)]
     figures += [(f"vctrl_{name}_v", vctrl) for name, (vctrl, _) in ends.items()]
+    low_hz, high_hz = loop.reach_hz(*tap_frequencies(points))
+    figures += [("accept_reach_low_mhz", low_hz / 1e6), ("accept_reach_high_mhz", high_hz / 1e6),
+                ("accept_drift_margin_mhz", loop.DRIFT_MARGIN_HZ / 1e6), ("accept_residual_drift_mhz", loop.RESIDUAL_DRIFT_HZ / 1e6)]
+    figures += reach
     figures += [("model_band_fit_error_mhz", band_fit_mhz)]
     for vctrl in VCTRL_POINTS_V:
         r, c1, c2, error = filters[vctrl]

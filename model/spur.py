@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import characterize
+import loop
 import measure
 from characterize import BenchError
 
@@ -260,7 +261,7 @@ def oscillator_gain(setup):
 
 def pump_deck(setup, vctrl_v):
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
-    trim = {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(4)}
+    trim = {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(loop.TRIM_BITS)}
     levels = {"en": 1, "pfd_en": 1, "cp_en": 1, "cal_en": 0, "cal_sel0": 0, "cal_sel1": 0} | trim
     static = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in levels.items())
     cycles = (CHARGE_WINDOW_S[1] - CHARGE_WINDOW_S[0]) * REFERENCE_HZ
@@ -297,7 +298,7 @@ rdiv div_source div_clk 500
 
 * DETECTOR, PUMP, FILTER
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
 

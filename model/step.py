@@ -177,7 +177,7 @@ def main(arguments=None):
     run.add_argument("--stop", type=float, default=2e-6)
     run.add_argument("--step", type=float, default=50e-12)
     run.add_argument("--lead", type=float, default=0.3e-9)
-    run.add_argument("--trim", type=int, default=6)
+    run.add_argument("--trim", type=int, default=12, help="icp_trim code, 12 is the reset code")
     run.add_argument("--folder", default=str(ROOT / "build" / "step"))
     compare = commands.add_parser("compare")
     compare.add_argument("model")

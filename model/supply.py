@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import characterize
+import loop
 import measure
 from characterize import BenchError, setup_from_environment
 
@@ -229,7 +230,7 @@ def pll_bench(setup, *, moves=None, avdd_source="{vdd}", vref_ldo_v=None, title=
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
 
     bits = {f"b{index}": (band(setup.corner) >> index) & 1 for index in range(4)}
-    bits |= {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(4)}
+    bits |= {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(loop.TRIM_BITS)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 0, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
 
@@ -262,7 +263,7 @@ vlogic_lo logic_lo 0 0
 rref ref_clk 0 50
 
 * DEVICE UNDER TEST
-xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3
+xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3 t4
 + cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en sigtide_pll_split
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
