@@ -498,12 +498,32 @@ def settling_figures(waves, stop_s, points):
 
     volts, hertz = zip(*sorted(points))
     frequency = measure.curve_mean_hz(t, waves["vctrl"], volts, hertz, t_settled, t_end)
+    locked = measure.window_mean(t, waves["vctrl"], t_settled, t_end)
+
+    # Kick per oscillator period of divider lag, each cycle of the last microsecond
+    lags, steps = measure.pump_steps(late["time"], late["vctrl"], ref_edges[ref_edges > t_settled], div_edges)
+    per_period = measure.kick_per_period(lags, steps, 1 / TARGET_HZ)
+    kvco = curve_slope(points, locked)
     return {
+        "kick_per_period_mv": float(np.median(per_period)) * 1e3,
+        "kick_per_period_max_mv": float(np.max(np.abs(per_period))) * 1e3,
+        "kick_per_period_mhz": float(np.median(per_period)) * kvco / 1e6,
+        "kick_per_period_max_mhz": float(np.max(np.abs(per_period))) * kvco / 1e6,
+        "kick_cycles": per_period.size,
         "freq_error_ppm": abs((frequency / TARGET_HZ - 1) * 1e6),
         "phase_error_ps": abs(measure.phase_error_ps(ref_edges, div_edges, PHASE_CYCLES, t_end=t_end)),
         "vctrl_drift_mv": measure.vctrl_drift_mv(t, waves["vctrl"], t_end, DRIFT_WINDOW_S),
-        "locked_vctrl_v": measure.window_mean(t, waves["vctrl"], t_settled, t_end),
+        "locked_vctrl_v": locked,
     }
+
+
+def curve_slope(points, vctrl_v):
+    # Slope of the calibration points' segment that holds vctrl_v, as the settling run's oscillator has it
+    (v1, f1), (v2, f2), (v3, f3) = sorted(points)
+    slope = (f2 - f1) / (v2 - v1) if vctrl_v < v2 else (f3 - f2) / (v3 - v2)
+    if not slope > 0:
+        raise BenchError(f"the calibration points do not rise at {vctrl_v:.3f} V: {points}")
+    return slope
 
 
 def lock_figures(waves, stop_s, start_s, c1_f, c2_f):
@@ -633,6 +653,12 @@ def run_loop(setup, plot=None):
                     wave_file=LOCK_WAVES, vectors=LOCK_VECTORS, start_s=LOCK_START_S, vreg_v=vreg)
     locked = lock_figures(simulate(setup, "lock", deck, LOCK_WAVES, LOCK_VECTORS), LOCK_STOP_S, LOCK_START_S,
                           agreement["step_node_c1_pf"] * 1e-12, agreement["step_node_c2_pf"] * 1e-12)
+
+    # The model bench's kick, Kvco Icp T0 / C2, with this run's pump current and control node
+    kick_model = loop.Loop(agreement["step_icp_ua"] * 1e-6, curve_slope(points, settled["locked_vctrl_v"]),
+                           agreement["step_node_r_kohm"] * 1e3, agreement["step_node_c1_pf"] * 1e-12,
+                           agreement["step_node_c2_pf"] * 1e-12, ratio=RATIO).kick_hz(TARGET_HZ)
+    settled["kick_model_mhz"] = kick_model / 1e6
 
     # The transistor oscillator's frequency offset in lock, as a vctrl error of the preset
     drift_mv = locked["lock_freq_offset_ppm"] * 1e-6 * TARGET_HZ / kvco * 1e3

@@ -226,6 +226,21 @@ def pump_steps(t, vctrl, ref_edges, div_edges, window_s=2.5e-9, settle_s=1e-9):
     return lags, np.array(steps)
 
 
+def kick_per_period(lags, steps, period_s, min_periods=0.5, min_cycles=4):
+    # Each judged cycle's vctrl step over its divider lag counted in oscillator periods. Cycles with
+    # less than min_periods of lag are left out, because the reset pulse's own charge outweighs them.
+    lags, steps = np.asarray(lags, dtype=float), np.asarray(steps, dtype=float)
+    if lags.shape != steps.shape or lags.ndim != 1 or not (np.all(np.isfinite(lags)) and np.all(np.isfinite(steps))):
+        raise MeasureError("lags and steps must be finite and of one length")
+    if not (math.isfinite(period_s) and period_s > 0):
+        raise MeasureError(f"oscillator period {period_s!r} s is not usable")
+    periods = lags / period_s
+    judged = np.abs(periods) >= min_periods
+    if np.count_nonzero(judged) < min_cycles:
+        raise MeasureError(f"{np.count_nonzero(judged)} cycles with {min_periods} periods of lag or more, {min_cycles} needed")
+    return steps[judged] / periods[judged]
+
+
 def charge_steps(t, vctrl, c1_top, ref_edges, div_edges, c1_f, c2_f):
     # Divider lag at each reference edge and the net charge that the pump's pulse leaves on the filter.
     # Charge that moves between C2 and C1 through the zero resistor leaves the sum alone, so a small

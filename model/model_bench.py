@@ -611,7 +611,7 @@ def run(setup):
             (f"c2_{name}_pf", c2 * 1e12),
             (f"filter_fit_error_{name}_pct", error * 100),
         ]
-    centre = loops[point_name(VCTRL_POINTS_V[1])]
+    centre = loop.Loop(loop.NOMINAL_ICP_A, loop.NOMINAL_KVCO_HZ_PER_V, *filters[VCTRL_POINTS_V[1]][:3])
     figures += [("zero_mhz", centre.zero_hz / 1e6), ("pole_mhz", centre.pole_hz / 1e6)]
     figures += loop_figures(loops)
     for f, transfer_value, value in zip(f_hz, transfer, jitter):

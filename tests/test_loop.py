@@ -101,25 +101,36 @@ def test_loop_rejects_unphysical_values(field, value):
 # TRIM RULE
 
 @pytest.mark.parametrize("kvco_mhz, code", [
-    (80, 6),      # nominal, 1.00x
-    (100, 2),     # high gain, 0.80x
-    (64, 11),     # low gain, 1.25x
-    (72.7, 8),    # 1.10x
-    (88.9, 4),    # 0.90x
+    (80, 12),     # nominal, 52/52
+    (100, 2),     # high gain, 42/52
+    (64, 25),     # low gain, 65/52
+    (72.7, 17),   # 57/52
+    (88.9, 7),    # 47/52
 ])
 def test_trim_code_keeps_the_product(kvco_mhz, code):
     assert loop.trim_code(kvco_mhz * 1e6) == code
     factor = loop.trim_factor(code)
-    assert 135e-6 * factor * kvco_mhz * 1e6 == pytest.approx(135e-6 * 80e6, rel=0.026)
+    # Within half a step, 1/(2 (40 + code)), of the product the trim aims at
+    assert 110e-6 * factor * kvco_mhz * 1e6 == pytest.approx(110e-6 * 80e6, rel=0.5 / (40 + code) + 1e-3)
+
+
+def test_trim_law_and_its_reset_code():
+    assert loop.trim_factor(12) == pytest.approx(1.0, abs=1e-12)
+    assert loop.NOMINAL_ICP_A * loop.trim_factor(0) == pytest.approx(84.615e-6, abs=1e-9)
+    assert loop.NOMINAL_ICP_A * loop.trim_factor(31) == pytest.approx(150.19e-6, abs=1e-8)
+    steps = [loop.trim_factor(code + 1) / loop.trim_factor(code) - 1 for code in range(31)]
+    assert max(steps) == pytest.approx(0.025, abs=1e-9)
+    assert min(steps) == pytest.approx(1 / 70, abs=1e-9)
 
 
 def test_trim_code_clamps_at_both_ends():
     assert loop.trim_code(200e6) == 0
-    assert loop.trim_code(114.3e6) == 0
-    assert loop.trim_code(40e6) == 15
-    assert loop.trim_code(55.2e6) == 15
-    assert loop.trim_factor(0) == pytest.approx(0.70)
-    assert loop.trim_factor(15) == pytest.approx(1.45)
+    assert loop.trim_code(106e6) == 0
+    assert loop.trim_code(103e6) == 0
+    assert loop.trim_code(101e6) == 1
+    assert loop.trim_code(40e6) == 31
+    assert loop.trim_code(58.2e6) == 31
+    assert loop.trim_code(59.5e6) == 30
 
 
 @pytest.mark.parametrize("kvco", [0.0, -80e6, math.nan, math.inf])
@@ -128,10 +139,54 @@ def test_trim_code_rejects_a_dead_or_garbled_kvco(kvco):
         loop.trim_code(kvco)
 
 
-@pytest.mark.parametrize("code", [-1, 16, 2.0])
+@pytest.mark.parametrize("code", [-1, 32, 2.0])
 def test_trim_factor_rejects_codes_outside_the_dac(code):
     with pytest.raises(LoopError):
         loop.trim_factor(code)
+
+
+# KICK AND GAIN
+
+def test_kick_is_one_period_of_charge_on_c2():
+    case = Loop(110e-6, 80e6, 22e3, 150e-12, 4e-12)
+    assert case.kick_hz(2.8e9) == pytest.approx(785714.3, abs=1.0)
+    assert Loop(110e-6, 80e6, 22e3, 150e-12, 8e-12).kick_hz(2.8e9) == pytest.approx(392857.1, abs=1.0)
+    assert case.kick_hz() == pytest.approx(8800 / (loop.OUTPUT_HZ * 4e-12), abs=1.0)
+    with pytest.raises(LoopError):
+        Loop(110e-6, 80e6, 22e3, 150e-12, 0.0).kick_hz()
+
+
+def test_gain_is_against_the_trimmed_product():
+    assert Loop(110e-6, 80e6, 22e3, 150e-12, 4e-12).gain() == pytest.approx(1.0, abs=1e-12)
+    assert Loop(55e-6, 80e6, 22e3, 150e-12, 4e-12).gain() == pytest.approx(0.5, abs=1e-12)
+    assert Loop(110e-6, 120e6, 22e3, 150e-12, 4e-12).gain() == pytest.approx(1.5, abs=1e-12)
+
+
+# BAND ACCEPTANCE REACH
+
+def test_reach_is_the_judged_range_less_the_margin_plus_the_drift():
+    # Taps 40 MHz apart: range judged 11.875 MHz beyond each, margin 5.469, drift 3 and a count 1.367
+    low, high = loop.reach_hz(2.78e9, 2.80e9, 2.82e9)
+    assert low == pytest.approx(2769.2266e6, abs=1e3)
+    assert high == pytest.approx(2830.7734e6, abs=1e3)
+    halves = loop.half_reach_hz(2.78e9, 2.80e9, 2.82e9)
+    assert halves["low"] == pytest.approx((2769.2266e6, 2811.3672e6), abs=1e3)
+    assert halves["high"] == pytest.approx((2788.6328e6, 2830.7734e6), abs=1e3)
+
+
+def test_reach_of_a_short_band_is_held_inside_its_range():
+    # Taps 10 MHz apart: each half reaches no further than the whole band does
+    low, high = loop.reach_hz(2.795e9, 2.80e9, 2.805e9)
+    halves = loop.half_reach_hz(2.795e9, 2.80e9, 2.805e9)
+    assert halves["low"] == pytest.approx((low, high), abs=1.0)
+    assert halves["high"] == pytest.approx((low, high), abs=1.0)
+
+
+@pytest.mark.parametrize("taps", [(2.80e9, 2.78e9, 2.82e9), (2.78e9, 2.82e9, 2.80e9), (math.nan, 2.80e9, 2.82e9),
+                                  (2.78e9, 2.80e9, math.inf)])
+def test_reach_rejects_taps_that_do_not_rise(taps):
+    with pytest.raises(LoopError):
+        loop.reach_hz(*taps)
 
 
 def test_tap_kvco_uses_the_nominal_spacing():
@@ -223,10 +278,3 @@ def test_half_kvco_takes_the_half_that_holds_the_target():
     assert loop.half_kvco(low, mid, high, 2.795e9) == pytest.approx(40e6)
 
 
-def test_half_kvco_trim_matches_the_sequencer_rule():
-    # The sequencer counts n while 5852 >= slope (10 n + 135), slope in counts a 0.5 V at 1.37 MHz a count
-    count_hz = 28 * loop.REFERENCE_HZ / 2048
-    for slope in (15, 20, 29, 33, 42):
-        kvco = slope * count_hz / 0.5
-        sequencer = sum(1 for n in range(1, 16) if slope * (10 * n + 135) <= 5852)
-        assert loop.trim_code(kvco) == sequencer

@@ -244,31 +244,70 @@ def test_oscillator_points_read_each_level_in_a_run_of_its_own(monkeypatch):
 FILTERS = {v: (18e3, 28e-12, 3.1e-12, 0.0) for v in model_bench.VCTRL_POINTS_V}
 
 
-def test_operating_points_take_their_own_figures():
-    kvco = {0.40: 60e6, 0.80: 80e6, 1.20: 100e6}
-    pump = {0.40: 130e-6, 0.80: 135e-6, 1.20: 140e-6}
-    loops = model_bench.operating_points(kvco, 90e6, pump, FILTERS)
-    assert list(loops) == ["0p40", "0p80", "1p20", "edge_0p40", "edge_1p20"]
-    assert loops["0p40"].kvco_hz_per_v == 60e6 and loops["0p40"].icp_a == 130e-6
-    assert loops["1p20"].kvco_hz_per_v == 100e6 and loops["1p20"].icp_a == 140e-6
-    assert loops["edge_0p40"].kvco_hz_per_v == pytest.approx(63e6)
-    assert loops["edge_1p20"].icp_a == 140e-6
+def kinked_band(levels, low_hz_per_v=60e6, high_hz_per_v=100e6):
+    # 60 MHz/V below 0.80 V and 100 MHz/V above it, 2.793 GHz at 0.80 V
+    return [(v, (v, 2.793e9 + (low_hz_per_v if v < 0.80 else high_hz_per_v) * (v - 0.80))) for v in levels]
 
 
-def test_loop_figures_print_every_point_under_the_row_names():
-    loops = model_bench.operating_points({v: 80e6 for v in FILTERS}, 80e6, {v: 135e-6 for v in FILTERS}, FILTERS)
-    figures = model_bench.loop_figures(loops)
-    bandwidths = [value for name, value in figures if name == "bandwidth_mhz"]
-    margins = [value for name, value in figures if name == "phase_margin_deg"]
-    assert len(bandwidths) == len(margins) == 5
-    assert bandwidths[1] == pytest.approx(1.62, abs=0.01)
-    assert bandwidths[3] == pytest.approx(1.18, abs=0.01)
-    assert margins[1] == pytest.approx(55.0, abs=0.1)
+def test_segment_kvco_places_each_slope_between_its_readings():
+    centres, slopes = model_bench.segment_kvco(kinked_band(model_bench.kvco_volts()))
+    assert centres == pytest.approx([0.40, 0.50, 0.65, 0.80, 0.95, 1.10, 1.20], abs=1e-9)
+    assert slopes == pytest.approx([60e6, 60e6, 60e6, 80e6, 100e6, 100e6, 100e6], rel=1e-9)
+    backwards = model_bench.segment_kvco(kinked_band(model_bench.kvco_volts())[::-1])
+    assert backwards[1] == pytest.approx(slopes, rel=1e-9)
+    with pytest.raises(BenchError, match="does not tune up"):
+        model_bench.segment_kvco(kinked_band(model_bench.kvco_volts(), -60e6, -100e6))
+
+
+def test_vctrl_at_is_held_inside_the_compliance_range():
+    points = kinked_band(model_bench.kvco_volts())
+    assert model_bench.vctrl_at(points, 2.793e9 + 10e6) == pytest.approx(0.90, abs=1e-9)
+    assert model_bench.vctrl_at(points, 2.793e9 - 12e6) == pytest.approx(0.60, abs=1e-9)
+    assert model_bench.vctrl_at(points, 2.5e9) == pytest.approx(0.40, abs=1e-12)
+    assert model_bench.vctrl_at(points, 3.0e9) == pytest.approx(1.20, abs=1e-12)
+
+
+def test_operating_points_cover_each_half_under_its_own_trim():
+    points = kinked_band(model_bench.kvco_volts())
+    pump = {0.40: 100e-6, 0.80: 110e-6, 1.20: 120e-6}
+    loops, figures = model_bench.operating_points(points, 12, pump, FILTERS)
+    values = dict(figures)
+    # The middle tap reads 2.794 GHz between the 0.75 and 0.85 V readings, so the halves count 64 and
+    # 96 MHz/V and trim to codes 25 and 3. The band's range is judged 11.875 MHz beyond each outer tap,
+    # which is past 0.40 V at 60 MHz/V and short of 1.20 V at 100 MHz/V.
+    assert values["icp_trim_low"] == 25 and values["icp_trim_high"] == 3
+    assert values["reach_low_from_v"] == pytest.approx(0.40, abs=1e-12)
+    assert values["reach_high_to_v"] == pytest.approx(1.05 + 10.7734e6 / 100e6, abs=1e-5)
+    # Low half up to 11.367 MHz above the middle tap at 100 MHz/V, high half down to 11.367 MHz below at 60 MHz/V
+    assert values["reach_low_to_v"] == pytest.approx(0.80 + 12.3672e6 / 100e6, abs=1e-5)
+    assert values["reach_high_from_v"] == pytest.approx(0.80 - 10.3672e6 / 60e6, abs=1e-5)
+    low = loops["low_0p40"]
+    assert low.kvco_hz_per_v == pytest.approx(60e6, rel=1e-9)
+    assert low.icp_a == pytest.approx(100e-6 * 65 / 52, rel=1e-9)
+    high = loops["high_1p10"]
+    assert high.kvco_hz_per_v == pytest.approx(100e6, rel=1e-9)
+    assert high.icp_a == pytest.approx(117.5e-6 * 43 / 52, rel=1e-9)
+    assert "low_1p20" not in loops and "high_0p40" not in loops
+    assert loops["high_0p80"].kvco_hz_per_v == pytest.approx(80e6, rel=1e-9)
+
+
+def test_loop_figures_print_gain_ratio_and_kick_in_either_order():
+    cases = {"a": loop.Loop(110e-6, 80e6, 22e3, 150e-12, 4e-12), "b": loop.Loop(110e-6, 40e6, 22e3, 150e-12, 4e-12)}
+    for order in (["a", "b"], ["b", "a"]):
+        values = dict(model_bench.loop_figures({name: cases[name] for name in order}))
+        assert values["loop_gain_ratio"] == pytest.approx(2.0, abs=1e-9)
+        assert values["loop_gain_max"] == pytest.approx(1.0, abs=1e-9)
+        assert values["kick_mhz"] == pytest.approx(8800 / (loop.OUTPUT_HZ * 4e-12) / 1e6, abs=1e-6)
+        assert values["kick_highest_gain_mhz"] == pytest.approx(values["kick_mhz"], abs=1e-9)
+        assert values["kick_b_mhz"] == pytest.approx(values["kick_a_mhz"] / 2, abs=1e-9)
+    figures = model_bench.loop_figures(cases)
+    assert len([value for name, value in figures if name == "bandwidth_mhz"]) == 2
+    assert len([value for name, value in figures if name == "phase_margin_deg"]) == 2
 
 
 def test_budget_loop_is_twenty_percent_under_the_nominal_product():
     case = model_bench.budget_loop(FILTERS)
-    assert case.icp_a * case.kvco_hz_per_v == pytest.approx(0.8 * 135e-6 * 80e6)
+    assert case.icp_a * case.kvco_hz_per_v == pytest.approx(0.8 * 110e-6 * 80e6, rel=1e-9)
 
 
 def test_ripple_frequencies_span_the_row():
@@ -358,17 +397,18 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     figures = model_bench.run(setup)
     names = [name for name, _ in figures]
     values = dict(figures)
-    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 7
+    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 12
+    assert values["loop_gain_ratio"] == pytest.approx(1.0, abs=1e-9)
     assert values["vctrl_spread_bottom_v"] < values["vctrl_spread_top_v"]
     assert names.count("ripple_jitter_pp_ps") == 1
     assert len([name for name in names if name.startswith("ripple_") and name.endswith("khz_pp_ps")]) == 24
-    assert values["icp_trim"] == 6 and values["lock_band"] == 7
+    assert values["icp_trim"] == 12 and values["lock_band"] == 7
     assert values["rj_ps"] == 1.0 and values["spread_depth_pct"] == 0.5
     assert (tmp_path / model_bench.MODEL_PARAMETERS).is_file()
-    assert values["bandwidth_0p80_mhz"] == pytest.approx(1.62, abs=0.01)
+    assert values["bandwidth_low_0p80_mhz"] == pytest.approx(1.62, abs=0.01)
     assert values["ripple_cml_pp_ps"] == pytest.approx(0.2)
     assert values["ripple_with_cml_pp_ps"] == pytest.approx(values["ripple_jitter_pp_ps"] + 0.2)
-    assert loop.read_parameters(tmp_path / "loop_edge_0p40.txt").kvco_hz_per_v == pytest.approx(56e6)
+    assert loop.read_parameters(tmp_path / "loop_low_0p50.txt").kvco_hz_per_v == pytest.approx(80e6)
 
 
 def linear_band(levels, slope_hz_per_v=80e6):
