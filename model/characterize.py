@@ -499,21 +499,33 @@ def settling_figures(waves, stop_s, points):
     volts, hertz = zip(*sorted(points))
     frequency = measure.curve_mean_hz(t, waves["vctrl"], volts, hertz, t_settled, t_end)
     locked = measure.window_mean(t, waves["vctrl"], t_settled, t_end)
-
-    # Kick per oscillator period of divider lag, each cycle of the last microsecond
-    lags, steps = measure.pump_steps(late["time"], late["vctrl"], ref_edges[ref_edges > t_settled], div_edges)
-    per_period = measure.kick_per_period(lags, steps, 1 / TARGET_HZ)
-    kvco = curve_slope(points, locked)
     return {
-        "kick_per_period_mv": float(np.median(per_period)) * 1e3,
-        "kick_per_period_max_mv": float(np.max(np.abs(per_period))) * 1e3,
-        "kick_per_period_mhz": float(np.median(per_period)) * kvco / 1e6,
-        "kick_per_period_max_mhz": float(np.max(np.abs(per_period))) * kvco / 1e6,
-        "kick_cycles": per_period.size,
         "freq_error_ppm": abs((frequency / TARGET_HZ - 1) * 1e6),
         "phase_error_ps": abs(measure.phase_error_ps(ref_edges, div_edges, PHASE_CYCLES, t_end=t_end)),
         "vctrl_drift_mv": measure.vctrl_drift_mv(t, waves["vctrl"], t_end, DRIFT_WINDOW_S),
         "locked_vctrl_v": locked,
+    }
+
+
+def kick_figures(waves, stop_s, points, locked_vctrl_v):
+    # vctrl step per oscillator period of divider lag, each cycle of the last microsecond, and the
+    # frequency step that the calibration curve gives it at the locked level
+    t = waves["time"]
+    check_stop(t, stop_s)
+    t_settled = t[-1] - SETTLED_S
+    keep = t >= t_settled - 2 * REFERENCE_PERIOD_S
+    ref_edges = logic_edges(t[keep], waves["ref"][keep])
+    div_edges = logic_edges(t[keep], waves["div"][keep])
+    lags, steps = measure.pump_steps(t[keep], waves["vctrl"][keep], ref_edges[ref_edges > t_settled], div_edges)
+    per_period = measure.kick_per_period(lags, steps, 1 / TARGET_HZ)
+    kvco = curve_slope(points, locked_vctrl_v)
+    typical, largest = float(np.median(per_period)), float(per_period[np.argmax(np.abs(per_period))])
+    return {
+        "kick_per_period_mv": typical * 1e3,
+        "kick_per_period_max_mv": largest * 1e3,
+        "kick_per_period_mhz": typical * kvco / 1e6,
+        "kick_per_period_max_mhz": largest * kvco / 1e6,
+        "kick_cycles": per_period.size,
     }
 
 
@@ -644,6 +656,7 @@ def run_loop(setup, plot=None):
                          wave_file=SETTLE_WAVES, vectors=SETTLE_VECTORS, start_s=SETTLE_START_S)
     waves = simulate(setup, "settle", deck, SETTLE_WAVES, SETTLE_VECTORS)
     settled = settling_figures(waves, SETTLE_STOP_S, points)
+    settled |= kick_figures(waves, SETTLE_STOP_S, points, settled["locked_vctrl_v"])
     if plot:
         plot_lock(waves, plot, setup.corner, SETTLE_START_S)
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -497,3 +498,66 @@ def test_corner_vdd(tmp_path):
     header.write_text("* no supply\n")
     with pytest.raises(characterize.BenchError, match="no vdd"):
         characterize.corner_vdd({}, header)
+
+
+# KICK PER PERIOD
+
+def test_kick_per_period_divides_each_step_by_its_lag_in_periods():
+    period = 1 / 2.8e9
+    lags = np.array([2 * period, -1 * period, 0.2 * period, 0.5 * period])
+    steps = np.array([20e-3, -10e-3, 5e-3, 5e-3])
+    per_period = measure.kick_per_period(lags, steps, period, min_cycles=3)
+    assert per_period == pytest.approx([10e-3, 10e-3, 10e-3], abs=1e-9)
+    # A swapped sign shows as a negative kick
+    swapped = measure.kick_per_period(lags, -steps, period, min_cycles=3)
+    assert swapped == pytest.approx([-10e-3, -10e-3, -10e-3], abs=1e-9)
+    # Twice the period halves the count of periods and doubles the kick
+    assert measure.kick_per_period(lags, steps, 2 * period, min_periods=0.25, min_cycles=3) == pytest.approx([20e-3, 20e-3, 20e-3], abs=1e-9)
+
+
+def test_kick_per_period_fails_on_too_few_cycles_or_garbled_input():
+    period = 1 / 2.8e9
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        measure.kick_per_period([0.1 * period] * 10, [1e-3] * 10, period)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_per_period([period, period], [1e-3], period)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_per_period([period, math.nan, period, period], [1e-3] * 4, period)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_per_period([period] * 4, [1e-3] * 4, 0.0)
+
+
+def synthetic_kicks(volts_per_period=10e-3, stop_s=1.8e-6):
+    # Divider lag cycling through -2 to +2 oscillator periods, and vctrl stepping with each pulse
+    t = np.arange(0, stop_s, 10e-12)
+    period = 1 / characterize.TARGET_HZ
+    refs = np.arange(10e-9, stop_s - 5e-9, 10e-9)
+    lags = period * np.array([-2.0, -1.0, 0.1, 1.0, 2.0])[np.arange(refs.size) % 5]
+    div_wave = np.zeros(t.size)
+    for edge in refs + lags:
+        div_wave[(t >= edge) & (t < edge + 4e-9)] = 1.45
+    return {"time": t, "vctrl": stepped_vctrl(t, refs, lags, volts_per_s=volts_per_period / period),
+            "ref": square(t, 10e-9, 0), "div": div_wave}
+
+
+def test_kick_figures_read_the_step_per_period():
+    points = list(zip(*CURVE))
+    locked = 0.675
+    kvco = characterize.curve_slope(points, locked)
+    for kick in (10e-3, 20e-3):
+        figures = characterize.kick_figures(synthetic_kicks(kick), 1.8e-6, points, locked)
+        assert figures["kick_per_period_mv"] == pytest.approx(kick * 1e3, abs=0.05 * kick * 1e3)
+        assert figures["kick_per_period_mhz"] == pytest.approx(kick * kvco / 1e6, abs=0.05 * kick * kvco / 1e6)
+        assert figures["kick_cycles"] >= 70
+    swapped = characterize.kick_figures(synthetic_kicks(-10e-3), 1.8e-6, points, locked)
+    assert swapped["kick_per_period_mv"] < 0
+    with pytest.raises(characterize.BenchError, match="ended"):
+        characterize.kick_figures(synthetic_kicks(stop_s=1.5e-6), 1.8e-6, points, locked)
+
+
+def test_curve_slope_takes_the_segment_that_holds_the_level():
+    points = list(zip(*CURVE))
+    assert characterize.curve_slope(points, 0.70) == pytest.approx(80e6, abs=1.0)
+    assert characterize.curve_slope(points[::-1], 0.90) == pytest.approx(100e6, abs=1.0)
+    with pytest.raises(characterize.BenchError):
+        characterize.curve_slope([(0.55, 2.79e9), (0.80, 2.78e9), (1.05, 2.77e9)], 0.70)
