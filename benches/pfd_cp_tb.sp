@@ -43,9 +43,9 @@ rcpen cp_en_s cp_en 1k
 vcal cal_en_s 0 {vpump*cal}
 rcal cal_en_s cal_en 1k
 * Tap sequence mid, lo, hi, mid, which acts only while cal_en is high
-vsel0 sel0_s 0 pwl(0 {vpump} 100n {vpump} 100.1n 0 6.1u 0 6.1001u {vpump})
+vsel0 sel0_s 0 pwl(0 {vpump} 100n {vpump} 100.1n 0 16.1u 0 16.1001u {vpump})
 rsel0 sel0_s cal_sel0 1k
-vsel1 sel1_s 0 pwl(0 0 3.1u 0 3.1001u {vpump} 6.1u {vpump} 6.1001u 0)
+vsel1 sel1_s 0 pwl(0 0 8.1u 0 8.1001u {vpump} 16.1u {vpump} 16.1001u 0)
 rsel1 sel1_s cal_sel1 1k
 vt0 t0_s 0 {vpump*bit0}
 rt0 t0_s t0 1k
@@ -147,23 +147,25 @@ set qoff = $&qcycle
 alterparam cp_on = 1
 
 * CALIBRATION SETTLING WITH THE FILTER ALONE ON OUT
-* The clocks stop and the hold source is let go.
+* The clocks stop and the hold source is let go. Each tap is held 8 us, and its error is read 2.5 us
+* after the switch, where the sequencer's settling wait of 256 reference cycles ends, because C1 charges
+* through R for several microseconds behind vctrl.
 alterparam clk = 0
 alterparam rhold = 1e12
 alterparam cal = 1
 alterparam phase = 0
 reset
-tran 1n 9.1u 0 1n
+tran 2n 24.1u 0 2n
 meas tran t_lo when v(out)=0.56 fall=1 from=100n
-meas tran t_hi when v(out)=1.04 rise=1 from=3.1u
-meas tran t_mid when v(out)=0.81 fall=1 from=6.1u
-meas tran v_lo find v(out) at=600n
-meas tran v_hi find v(out) at=3.6u
-meas tran v_mid find v(out) at=6.6u
-meas tran v_end find v(out) at=9.1u
+meas tran t_hi when v(out)=1.04 rise=1 from=8.1u
+meas tran t_mid when v(out)=0.81 fall=1 from=16.1u
+meas tran v_lo find v(out) at=2.6u
+meas tran v_hi find v(out) at=10.6u
+meas tran v_mid find v(out) at=18.6u
+meas tran v_end find v(out) at=24.1u
 let cal_settle_lo_ns = (t_lo - 100n) / 1n
-let cal_settle_hi_ns = (t_hi - 3.1u) / 1n
-let cal_settle_mid_ns = (t_mid - 6.1u) / 1n
+let cal_settle_hi_ns = (t_hi - 8.1u) / 1n
+let cal_settle_mid_ns = (t_mid - 16.1u) / 1n
 let cal_error_lo_mv = (v_lo - 0.55) / 1m
 let cal_error_hi_mv = (v_hi - 1.05) / 1m
 let cal_error_mid_mv = (v_mid - 0.80) / 1m

@@ -142,7 +142,7 @@ Five faults are planted by signoff in a copy of the project, each a patch whose 
 |---|---|---|
 | tests/faults/retime_clock_from_inn.patch | the retimer's clock chain taken from inn through one inverter fewer | retime_setup |
 | tests/faults/cp_dump_switch_source.patch | the pump's up dump switch on avdd | ref_spur |
-| tests/faults/loop_filter_segment_bypass.patch | the fourth segment of the zero resistor ends on C1, so the resistor is 18 kohm | phase_margin (49.6 deg at tt, model bench) |
+| tests/faults/loop_filter_c2_length.patch | C2 drawn 80 um long instead of 40 um, 6.4 pF of MIM instead of 3.2 pF | phase_margin (model bench) |
 | tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
 | tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
