@@ -1,0 +1,86 @@
+# Loop filter for the modulator
+
+The filter and pump are sized for the MASH 1-1-1's kick on vctrl. Each reference cycle the modulator moves the divided edge by up to about two oscillator periods, and the pump puts that charge on C2, so the oscillator steps by about Kvco Icp T0 / C2 for each period of edge motion. The first filter (27 kohm, 18 pF, 0.8 pF of MIM, about 1.6 pF at vctrl, 135 uA) stepped 2.3 to 2.6 MHz a period, so spread tracking read over each reference cycle missed at 14.7 to 20.1% and the MASH term of random jitter was 1.8 to 2.5 ps.
+
+| element | value | note |
+|---|---|---|
+| R | 22 kohm | five 4.4 kohm segments of res_high_po_1p41, l = 17.83 um |
+| C1 | 150 pF | 25 units of cap_mim_m3_1, 54.77 um square |
+| C2 | 3.2 pF of MIM | one 40 um square unit, about 4.0 pF at vctrl with the varactors, well and wiring |
+| Icp | 110 uA x (40 + icp_trim) / 52 | 5 bits on t0 to t4, reset code 12, steps of 1.4 to 2.5%, 84.6 to 150 uA |
+
+The zero is at 48 kHz and the pole at 1.85 MHz (tt, fitted at 0.80 V). C2 is set by the kick, R by the phase margin at the highest-gain point at ss_hot, where RC is 1.27 times nominal and the pole moves toward the unity gain, and C1 puts the zero far enough below the lowest unity gain that it costs little margin.
+
+## Pump trim
+
+The trim DAC is the half-scale copy of the output current that the first pump already had, now with 40 fixed units and five binary-weighted bits. A unit is one 6.25 um finger of pfet_01v8_lvt at 2 um, beside the reference mirror's 20 um fingers, so it carries 1.05 uA and the output 2.11 uA. The bit switches and the output sources are unchanged, so the up/dn mismatch and headroom are those of the first pump. The narrower fingers carry about 4.8% more current per micron than the reference's, which the benches measure and the model takes as its pump factor.
+
+From benches/pfd_cp_tb.sp at 1.71 V, schematic:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Icp at code 12, 0.80 V | 115.3 uA | 95.6 uA | 138.2 uA |
+| code 0 and code 31 against code 12 | 0.769, 1.366 | 0.769, 1.368 | 0.769, 1.366 |
+| worst up/dn mismatch, 0.40 to 1.20 V | 1.21% | 2.23% | 1.43% |
+| vctrl settling to within 10 mV of the lo, hi and mid taps | 7.75, 7.41, 0.80 us | over 8 us, over 8 us, 0.37 us | 5.0, 5.8, 0.9 us |
+| vctrl error 2.5 us after the tap change, lo, hi, mid | 17.2, -22.8, 6.2 mV | 22.9, -23.6, 6.7 mV | 14.8, -22.2, 5.4 mV |
+
+The ideal ratios are 40/52 = 0.769 and 71/52 = 1.365. The ss_hot mismatch was 2.35% with the first trim.
+
+Calibration settles more slowly. The replica buffer's loop gain of about 10 leaves a tenth of each tap step on vctrl, and that residue now decays with R C1 (3.3 us) instead of about 0.5 us. The sequencer waits 256 reference cycles (2.56 us) and then counts for 8192, so about 20 mV at the start of the count averages to about 1 mV over it. The 0.5 us settling budget of the pump is missed, as it was before for the lo and hi taps.
+
+## Operating points
+
+The set follows from the band acceptance rule of the sequencer and the residual drift after calibration:
+- The band's range is judged from the counts at 0.55 and 1.05 V, extended by 19/64 of their span on each side, and a band is accepted when both spread ends, each moved in by the drift margin (4 counts of the 2048-cycle window, 5.47 MHz), fit inside.
+- After calibration the oscillator can still drift 3 MHz (the band placement budget), and a count can be wrong by one (1.37 MHz), so the loop can sit 1.10 MHz beyond the judged range on either side.
+- A spread centre below the middle tap takes the lower half's slope for the trim, one above it the upper half's, and within a count of the middle either can happen. Under each half's trim the loop can sit anywhere from the far end of the reach to half the spread, the drift and a count beyond the middle tap.
+- Within each half's reach the model bench takes the loop at both ends and at every measured slope in between (the slopes of neighbouring readings at 0.35, 0.45, 0.55, 0.75, 0.85, 1.05, 1.15 and 1.25 V, placed at 0.40, 0.50, 0.65, 0.80, 0.95, 1.10 and 1.20 V), and at both spread ends of the lock point itself. The pump current is the measured one scaled to the half's code, and the filter is the fit nearest in vctrl.
+
+The oscillator's gain is highest near 0.80 V and falls to 0.55 to 0.70 of it at 0.40 and 1.20 V, and the linear extension of the tap counts overshoots the real band ends. So at every corner the reach goes from 0.40 to 1.20 V, and the loop gain (Icp Kvco against 110 uA x 80 MHz/V) spans 1.8 to 1 at tt. The architecture's gain ratio of 1.4 cannot be reached with this oscillator and this acceptance rule, whatever the filter. It could be reached by ending the reach where the local gain is still about 0.8 of the peak (about 0.50 and 1.10 V), for example with a smaller range extension or a larger drift margin, at the cost of band placement range.
+
+## Attempts
+
+Filters were first worked on model/loop.py's equations with the committed oscillator fits (the two-ellipse curve of the lock band, local slope over 20 mV), R at 1.0, 1.198 and 0.835 and C at 1.0, 1.12 and 0.885 times nominal for tt, ss_hot and ff_cold, 0.82 pF of oscillator share on C2, Icp times R held, and the operating points above. These were scratch runs, not in the tree. The fits give lower gains at the band ends than the bench measures (37 to 45 against 47 MHz/V at 1.20 V), so these figures are pessimistic at the low end.
+
+| filter (R, C1, C2 of MIM) | bandwidth (MHz) | phase margin, lowest (deg) | kick, highest (MHz) | MASH term, highest (ps) |
+|---|---|---|---|---|
+| 18 kohm, 150 pF, 4.2 pF (the architecture's example) | 0.57 to 1.37 | 56.4 | 0.89 | 0.71 |
+| 22 kohm, 150 pF, 3.2 pF (built) | 0.70 to 1.67 | 53.6 | 1.11 | 0.88 |
+| 24 kohm, 150 pF, 2.8 pF | 0.76 to 1.82 | 52.4 | 1.23 | 0.98 |
+| 27 kohm, 150 pF, 3.2 pF | 0.86 to 1.96 | 45.9 | 1.11 | 0.90 |
+| 39 kohm, 150 pF, 0.8 pF | 1.25 to 2.91 | 50.3 | 2.65 | 2.11 |
+
+Then the tt model bench's measured loops of the built filter (Kvco, Icp and fitted node at every operating point) were taken with R, C1 and the MIM part of C2 changed and scaled to the other corners as above:
+
+| filter (R, C1, C2 of MIM) | bandwidth (MHz) | phase margin, lowest (deg) | kick, highest (MHz) | MASH term, highest (ps) |
+|---|---|---|---|---|
+| 22 kohm, 150 pF, 3.2 pF (built) | 0.92 to 1.72 | 53.1 | 1.14 | 0.91 |
+| 28.6 kohm, 150 pF, 2.6 pF | 1.21 to 2.15 | 46.5 | 1.34 | 1.08 |
+| 29.7 kohm, 150 pF, 1.8 pF | 1.24 to 2.30 | 50.4 | 1.75 | 1.39 |
+| 30.8 kohm, 150 pF, 1.4 pF | 1.27 to 2.40 | 52.4 | 2.08 | 1.64 |
+
+No filter meets the bandwidth floor and the kick and MASH budgets together over this set, because the gain spans 1.8 to 1. A filter with the bandwidth floor met has a kick of at least 1.75 MHz, close to the first filter's, and would bring back the spread tracking and random jitter misses. The built filter keeps the kick and MASH budgets and the margin, and misses the bandwidth floor only at the operating points at the band ends.
+
+## Runs
+
+Every run is `signoff sim signoff/sigtide.toml BENCH --corner C --out build/signoff/filter/...` on this filter, the model fed by schematic block runs with the bank and varactor pair extracted. The real-number model's pump law used in the spread and step runs was the new one above, while the sequencer's trim arithmetic in the logic was still that of the 4-bit pump, so the spread run's pump sat at its code of about 7 (about 11% under the trimmed current).
+
+| row | limit | first filter, tt / ss_hot / ff_cold | tt | run |
+|---|---|---|---|---|
+| bandwidth, lowest to highest | 1.2 to 3.2 MHz | 1.39-2.56 / 1.26-2.42 / 1.52-2.56 | 0.94 to 1.68 (12 points, 2 under 1.2) | model |
+| phase margin, lowest | 50 deg | 56.0 / 55.3 / 54.4 | 58.1 | model |
+| random jitter, worst point | 2 ps | 2.36 / 1.99 / 2.67 | 1.80 | model |
+| ripple jitter, worst | 4 ps | 3.19 / 5.99 / 2.43 | 4.44 | model |
+| spread depth | 0.45 to 0.55% | 0.501 | 0.507 | model |
+| spread tracking | 10% | 18.0 / 14.7 / 20.1 | 5.36 | model |
+| loop gain ratio over the points | | | 1.81 | model |
+| kick at the highest-gain point | 1.2 MHz | 2.3 to 2.6 | 0.87 | model |
+
+
+## Open points
+
+- The bandwidth row misses at the band-end operating points, whose gain is 0.6 of the peak. The row needs a narrower reach (the acceptance rule) or a flatter oscillator gain, not a filter.
+- The ripple row is worse with the narrower loop, as expected for the supply path as it stands.
+- The real-number model's pump law must be the new one (110 uA x (40 + icp_trim) / 52, icp_trim of 5 bits) in model/sigtide_model_pfd_cp.sv, and the sequencer's trim arithmetic in rtl/ must give the same codes as loop.trim_code.
+- The committed oscillator fits in model/fits still carry the first filter and pump factor, which the logic bench reads.
