@@ -76,6 +76,17 @@ Every run is `signoff sim signoff/sigtide.toml BENCH --corner C --out build/sign
 | spread tracking | 10% | 18.0 / 14.7 / 20.1 | 5.36 | model |
 | loop gain ratio over the points | | | 1.81 | model |
 | kick at the highest-gain point | 1.2 MHz | 2.3 to 2.6 | 0.87 | model |
+| lock frequency error, last 1 us | 100 ppm | 29.0 / 23.7 / 28.4 | 7.0 | loop, settling run |
+| lock phase offset, last 32 cycles | 100 ps | 1.3 / 20.8 / 15.1 | 14.9 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.64 / 0.29 / 0.38 | 0.16 | loop, settling run |
+| model agreement | 20% | 11.4 / 15.4 / 13.3 | 4.2 (10.6 sample by sample) | loop, settling run and model |
+| loop preset | 30 mV | 3.1 / 2.1 / 3.2 | 1.5 | loop |
+| power at lock | 50 mW | 15.9 / 13.5 / 18.4 | 15.8 | loop, run in lock |
+| kick per period of divider lag, median and largest | | | 0.99, 1.09 MHz (12.2, 13.4 mV) | loop, settling run |
+| Kvco Icp T0 / C2 with the settling run's node | | | 0.99 MHz | loop |
+| CPU minutes | | 11.8 / 10.7 / 13.0 (loop) | 12.1 (loop) | |
+
+The settling run's kick per period of divider lag (median of 57 cycles with half a period of lag or more) equals Kvco Icp T0 / C2 with that run's pump current (115.5 uA), its control node (3.40 pF, the MIM part and wiring without the varactors, whose oscillator is behavioural) and the calibration slope at the locked level (82.7 MHz/V). The model bench's kick is lower (0.87 MHz at the highest-gain point) because its node carries the varactors' share as well (4.02 pF). The zero now sits at 48 kHz, and the drift row's two windows at the end of the 2 us settling run still move only 0.16 mV, because the run starts 1.5 mV from the settled level.
 
 
 ## Open points
