@@ -76,6 +76,8 @@ Every run is `signoff sim signoff/sigtide.toml BENCH --corner C --out build/sign
 | spread tracking | 10% | 18.0 / 14.7 / 20.1 | 5.36 | model |
 | loop gain ratio over the points | | | 1.81 | model |
 | kick at the highest-gain point | 1.2 MHz | 2.3 to 2.6 | 0.87 | model |
+| ref_spur | -42 dBc | -90.7 / -85.1 / -98.0 | -104.9 | spur |
+| ref_spur_mismatch, worst of 10 samples | -42 dBc | -67.8 (tt) | -83.1 | spur |
 | lock frequency error, last 1 us | 100 ppm | 29.0 / 23.7 / 28.4 | 7.0 | loop, settling run |
 | lock phase offset, last 32 cycles | 100 ps | 1.3 / 20.8 / 15.1 | 14.9 | loop, settling run |
 | lock vctrl drift, last two 0.5 us windows | 5 mV | 0.64 / 0.29 / 0.38 | 0.16 | loop, settling run |
