@@ -3,10 +3,10 @@ Behavioural fractional-N loop at 2.793 GHz, MASH and divider control RTL in d_co
 * Paths are relative to the project root, where `make loop-behavioural`
 * builds build/behavioural/loop_digital.vvp and runs this deck.
 
-.param icp = 135u
-.param r_filter = 27k
-.param c1 = 18p
-.param c2 = 1.7p
+.param icp = 110u
+.param r_filter = 22k
+.param c1 = 150p
+.param c2 = 4.0p
 .param kvco = 80meg
 .param f_center = 2.793g
 .param v_center = 0.8

@@ -23,7 +23,7 @@ BAND_TRIES = 4
 # Net charge a cycle is read with vctrl held at the lock voltage at two divider phases, and two secant steps
 # find its zero. A last held run at that phase gives the residual.
 SEARCH_STEP_PS = 20
-GUESS_CURRENT_A = 135e-6     # nominal Icp, for the second phase only
+GUESS_CURRENT_A = loop.NOMINAL_ICP_A  # nominal Icp, for the second phase only
 HOLD_STOP_S = 36e-9
 CHARGE_WINDOW_S = (16e-9, 36e-9)
 EARLY_WINDOW_S = (6e-9, 16e-9)
