@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import loop
+
 BANDS = 16
 POINTS_PER_BAND = 7
 DRIFT_SPAN_C = 165.0          # -40 to 125 C
@@ -19,20 +21,21 @@ VARACTOR_RATIO = 2.3
 CURVE_HEADER = re.compile(r"^#.*drift -40 to 125 C (\S+) Hz\s*$")
 
 # LOOP PARAMETERS AT EACH CORNER
-# Pump factor, mismatch, LDO rejection (1 MHz, 3 mA) and pushing are the block testbench figures of the
-# schematic at that corner. R, C1 and C2 are the control node as the model bench fits it at 0.80 V in
-# the lock band, with the varactors, well, pump and wiring on it (signoff sim signoff/sigtide.toml
-# model --corner C --out build/signoff/m_C, on commit eadf6ff), so C2 holds about 0.9 pF besides the
-# MIM part.
+# Pump current at the reset code, mismatch, LDO rejection (1 MHz, 3 mA) and pushing are the block
+# testbench figures of the schematic at that corner. R, C1 and C2 are the control node as the model bench
+# fits it at 0.80 V in the lock band, with the varactors, well, pump and wiring on it (signoff sim
+# signoff/sigtide.toml model --corner C, on the circuits of 1243dc7), so C2 holds about 0.8 pF besides
+# the MIM part.
 CORNERS = {
-    "tt":      {"temperature_c": 27.0,  "avdd_v": 1.80, "icp_ua": 135.3, "mismatch": 0.0123, "rejection_db": 33.7,
-                "pushing_mhz_per_v": -137.0, "r_kohm": 27.09, "c1_pf": 18.15, "c2_pf": 1.614},
-    "ss_hot":  {"temperature_c": 125.0, "avdd_v": 1.71, "icp_ua": 114.0, "mismatch": 0.0235, "rejection_db": 29.1,
-                "pushing_mhz_per_v": -120.0, "r_kohm": 32.46, "c1_pf": 20.34, "c2_pf": 1.718},
-    "ff_cold": {"temperature_c": -40.0, "avdd_v": 1.89, "icp_ua": 160.5, "mismatch": 0.0147, "rejection_db": 35.8,
-                "pushing_mhz_per_v": -151.0, "r_kohm": 22.62, "c1_pf": 16.07, "c2_pf": 1.525},
+    "tt":      {"temperature_c": 27.0,  "avdd_v": 1.80, "icp_ua": 115.3, "mismatch": 0.0121, "rejection_db": 33.7,
+                "pushing_mhz_per_v": -137.0, "r_kohm": 21.97, "c1_pf": 150.29, "c2_pf": 4.024},
+    "ss_hot":  {"temperature_c": 125.0, "avdd_v": 1.71, "icp_ua": 95.6, "mismatch": 0.0223, "rejection_db": 29.1,
+                "pushing_mhz_per_v": -120.0, "r_kohm": 26.29, "c1_pf": 167.76, "c2_pf": 4.413},
+    "ff_cold": {"temperature_c": -40.0, "avdd_v": 1.89, "icp_ua": 138.2, "mismatch": 0.0143, "rejection_db": 35.8,
+                "pushing_mhz_per_v": -151.0, "r_kohm": 18.36, "c1_pf": 133.4, "c2_pf": 3.663},
 }
-TRIM_6_FACTOR = 0.70 + 0.05 * 6
+NOMINAL_ICP_A = loop.NOMINAL_ICP_A
+RESET_FACTOR = loop.trim_factor(loop.TRIM_RESET)
 FIXED = {
     "pfd_reset_delay_s": 200e-12,
     "cal_tap_0_v": 0.55,
@@ -250,7 +253,7 @@ def parameter_lines(oscillator, drift_hz, corner):
         "osc_temperature_c": loop["temperature_c"],
         "osc_drift_hz_per_c": drift_hz / DRIFT_SPAN_C,
         "osc_pushing_hz_per_v": loop["pushing_mhz_per_v"] * 1e6,
-        "cp_current_factor": loop["icp_ua"] * 1e-6 / (135e-6 * TRIM_6_FACTOR),
+        "cp_current_factor": loop["icp_ua"] * 1e-6 / (NOMINAL_ICP_A * RESET_FACTOR),
         "cp_mismatch": loop["mismatch"],
         "filter_r_ohm": loop["r_kohm"] * 1e3,
         "filter_c1_f": loop["c1_pf"] * 1e-12,

@@ -78,10 +78,10 @@ def test_parameter_file_is_complete_with_the_corner_node(tmp_path):
                 if line and not line.startswith("#")}
     assert set(values) == required
     assert values["osc_drift_hz_per_c"] == pytest.approx(-41.25e6 / 165)
-    assert values["filter_r_ohm"] == pytest.approx(32.46e3)
-    assert values["filter_c1_f"] * 1e12 == pytest.approx(20.34, abs=1e-6)
-    assert values["filter_c2_f"] * 1e12 == pytest.approx(1.718, abs=1e-6)
-    assert values["cp_current_factor"] == pytest.approx(114.0 / 135.0)
+    assert values["filter_r_ohm"] == pytest.approx(26.29e3, abs=1e-3)
+    assert values["filter_c1_f"] * 1e12 == pytest.approx(167.76, abs=1e-6)
+    assert values["filter_c2_f"] * 1e12 == pytest.approx(4.413, abs=1e-6)
+    assert values["cp_current_factor"] == pytest.approx(95.6 / 110.0, abs=1e-9)
     assert values["osc_temperature_c"] == 125
 
 
