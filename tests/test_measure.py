@@ -561,3 +561,13 @@ def test_curve_slope_takes_the_segment_that_holds_the_level():
     assert characterize.curve_slope(points[::-1], 0.90) == pytest.approx(100e6, abs=1.0)
     with pytest.raises(characterize.BenchError):
         characterize.curve_slope([(0.55, 2.79e9), (0.80, 2.78e9), (1.05, 2.77e9)], 0.70)
+
+
+def test_kick_figures_take_the_largest_kick_in_either_order(monkeypatch):
+    points = list(zip(*CURVE))
+    for kicks in ([9e-3, 14e-3, 10e-3, 11e-3], [14e-3, 11e-3, 10e-3, 9e-3]):
+        monkeypatch.setattr(characterize.measure, "kick_per_period", lambda lags, steps, period, values=kicks: np.array(values))
+        figures = characterize.kick_figures(synthetic_kicks(), 1.8e-6, points, 0.675)
+        assert figures["kick_per_period_max_mv"] == pytest.approx(14.0, abs=1e-9)
+        assert figures["kick_per_period_mv"] == pytest.approx(10.5, abs=1e-9)
+        assert figures["kick_cycles"] == 4
