@@ -13,7 +13,7 @@ The zero is at 48 kHz and the pole at 1.85 MHz (tt, fitted at 0.80 V). C2 is set
 
 ## Pump trim
 
-The trim DAC is the half-scale copy of the output current that the first pump already had, now with 40 fixed units and five binary-weighted bits. A unit is one 6.25 um finger of pfet_01v8_lvt at 2 um, beside the reference mirror's 20 um fingers, so it carries 1.05 uA and the output 2.11 uA. The bit switches and the output sources are unchanged, so the up/dn mismatch and headroom are those of the first pump. The narrower fingers carry about 4.8% more current per micron than the reference's, which the benches measure and the model takes as its pump factor.
+The trim DAC is the half-scale copy of the output current that the first pump already had, now with 40 fixed units and five binary-weighted bits. A unit is one 6.25 um finger of pfet_01v8_lvt at 2 um, beside the reference mirror's 20 um fingers, so it carries 1.05 uA and the output 2.11 uA. The mirrors and output sources are unchanged, so the up/dn mismatch and headroom are those of the first pump, and the largest DAC current falls from 98 to 75 uA. Icp at code 12 is 4.8% over 110 uA at tt, where the first pump's code 6 was 0.2% over 135 uA, so the 6.25 um fingers carry more current per micron than the reference's 20 um ones. The benches measure it and the model takes it as its pump factor.
 
 From benches/pfd_cp_tb.sp at 1.71 V, schematic:
 
@@ -64,36 +64,44 @@ No filter meets the bandwidth floor and the kick and MASH budgets together over 
 
 ## Runs
 
-Every run is `signoff sim signoff/sigtide.toml BENCH --corner C --out build/signoff/filter/...` on this filter, the model fed by schematic block runs with the bank and varactor pair extracted. The real-number model's pump law used in the spread and step runs was the new one above, while the sequencer's trim arithmetic in the logic was still that of the 4-bit pump, so the spread run's pump sat at its code of about 7 (about 11% under the trimmed current).
+Every run is `signoff sim signoff/sigtide.toml BENCH --corner C --out build/signoff/filter/BENCH_C` on the circuits of 1243dc7, the model fed by schematic block runs with the bank and varactor pair extracted. The real-number model's pump law in the spread and step runs was the new one above, while the sequencer's trim arithmetic in the logic was still that of the 4-bit pump. The spread run's pump therefore sat at codes 7, 4 and 7 (tt, ss_hot, ff_cold), which the new law turns into 0.90, 0.85 and 0.90 of the reset current instead of the about 1.0 that the 5-bit trim would set, so its spread tracking reads about a tenth low.
 
-| row | limit | first filter, tt / ss_hot / ff_cold | tt | run |
-|---|---|---|---|---|
-| bandwidth, lowest to highest | 1.2 to 3.2 MHz | 1.39-2.56 / 1.26-2.42 / 1.52-2.56 | 0.94 to 1.68 (12 points, 2 under 1.2) | model |
-| phase margin, lowest | 50 deg | 56.0 / 55.3 / 54.4 | 58.1 | model |
-| random jitter, worst point | 2 ps | 2.36 / 1.99 / 2.67 | 1.80 | model |
-| ripple jitter, worst | 4 ps | 3.19 / 5.99 / 2.43 | 4.44 | model |
-| spread depth | 0.45 to 0.55% | 0.501 | 0.507 | model |
-| spread tracking | 10% | 18.0 / 14.7 / 20.1 | 5.36 | model |
-| loop gain ratio over the points | | | 1.81 | model |
-| kick at the highest-gain point | 1.2 MHz | 2.3 to 2.6 | 0.87 | model |
-| ref_spur | -42 dBc | -90.7 / -85.1 / -98.0 | -104.9 | spur |
-| ref_spur_mismatch, worst of 10 samples | -42 dBc | -67.8 (tt) | -83.1 | spur |
-| lock frequency error, last 1 us | 100 ppm | 29.0 / 23.7 / 28.4 | 7.0 | loop, settling run |
-| lock phase offset, last 32 cycles | 100 ps | 1.3 / 20.8 / 15.1 | 14.9 | loop, settling run |
-| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.64 / 0.29 / 0.38 | 0.16 | loop, settling run |
-| model agreement | 20% | 11.4 / 15.4 / 13.3 | 4.2 (10.6 sample by sample) | loop, settling run and model |
-| loop preset | 30 mV | 3.1 / 2.1 / 3.2 | 1.5 | loop |
-| power at lock | 50 mW | 15.9 / 13.5 / 18.4 | 15.8 | loop, run in lock |
-| kick per period of divider lag, median and largest | | | 0.99, 1.09 MHz (12.2, 13.4 mV) | loop, settling run |
-| Kvco Icp T0 / C2 with the settling run's node | | | 0.99 MHz | loop |
-| CPU minutes | | 11.8 / 10.7 / 13.0 (loop) | 12.1 (loop) | |
+| row | limit | first filter, tt / ss_hot / ff_cold | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| bandwidth, lowest to highest (MHz) | 1.2 to 3.2 | 1.39-2.56 / 1.26-2.42 / 1.52-2.56 | **0.94**-1.68 | **0.92**-1.64 | **1.00**-1.71 | model |
+| operating points under 1.2 MHz | | | 2 of 12 | 3 of 13 | 1 of 12 | model |
+| phase margin, lowest (deg) | 50 | 56.0 / 55.3 / 54.4 | 58.1 | 52.4 | 62.2 | model |
+| random jitter, worst point (ps) | 2 | 2.36 / 1.99 / 2.67 | 1.80 | 1.61 | 1.86 | model |
+| MASH term at the highest-gain point (ps) | 1.0 (budget) | 1.8 to 2.5 | 0.70 | 0.56 | 0.90 | model |
+| kick at the highest-gain point (MHz) | 1.2 (budget) | 2.3 to 2.6 | 0.87 | 0.69 | 1.13 | model |
+| loop gain over the points, lowest to highest | | | 0.61-1.11 | 0.49-0.96 | 0.79-1.31 | model |
+| ripple jitter, worst (ps) | 4 | 3.19 / 5.99 / 2.43 | **4.44** | **8.41** | 3.61 | model |
+| spread depth (%) | 0.45 to 0.55 | 0.501 | 0.507 | 0.508 | 0.506 | model |
+| spread tracking (%) | 10 | 18.0 / 14.7 / 20.1 | 5.36 | 4.38 | 7.17 | model |
+| ref_spur (dBc) | -42 | -90.7 / -85.1 / -98.0 | -104.9 | -97.2 | -115.7 | spur |
+| ref_spur_mismatch, worst of 10 (dBc) | -42 | -67.8 (tt) | -83.1 | | | spur |
+| lock frequency error, last 1 us (ppm) | 100 | 29.0 / 23.7 / 28.4 | 7.0 | 0.57 | 14.0 | loop, settling run |
+| lock phase offset, last 32 cycles (ps) | 100 | 1.3 / 20.8 / 15.1 | 14.9 | 30.0 | 0.29 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows (mV) | 5 | 0.64 / 0.29 / 0.38 | 0.16 | 0.51 | 0.09 | loop, settling run |
+| model agreement (%) | 20 | 11.4 / 15.4 / 13.3 | 4.2 | 7.8 | 6.7 | loop, settling run and model |
+| loop preset (mV) | 30 | 3.1 / 2.1 / 3.2 | 1.5 | 0.8 | 1.7 | loop |
+| power at lock (mW) | 50 (tt) | 15.9 / 13.5 / 18.4 | 15.8 | 13.5 | 18.3 | loop, run in lock |
+| kick per period of divider lag, median and largest (MHz) | | | 0.99, 1.09 | 0.75, 0.94 | 1.29, 1.43 | loop, settling run |
+| Kvco Icp T0 / C2 with the settling run's node (MHz) | | | 0.99 | 0.80 | 1.35 | loop |
+| CPU minutes, model bench | | 7.9 / 7.5 / 8.6 | 8.3 | 7.1 | 8.2 | |
+| CPU minutes, loop bench | | 11.8 / 10.7 / 13.0 | 12.1 | 9.8 | 12.7 | |
 
-The settling run's kick per period of divider lag (median of 57 cycles with half a period of lag or more) equals Kvco Icp T0 / C2 with that run's pump current (115.5 uA), its control node (3.40 pF, the MIM part and wiring without the varactors, whose oscillator is behavioural) and the calibration slope at the locked level (82.7 MHz/V). The model bench's kick is lower (0.87 MHz at the highest-gain point) because its node carries the varactors' share as well (4.02 pF). The zero now sits at 48 kHz, and the drift row's two windows at the end of the 2 us settling run still move only 0.16 mV, because the run starts 1.5 mV from the settled level.
+The ripple row is worse where the loop is narrower, as the architecture expected for the supply path as it stands (about 10 dB short at ss_hot from 0.5 to 2 MHz). Random jitter is now set at each corner by the lowest-bandwidth point, where the oscillator and LDO terms are least suppressed (tt 1.09 and 1.19 ps, ss_hot 0.94 and 1.06 ps, ff_cold 1.33 and 0.97 ps), and the MASH term is 0.29 to 0.57 ps there (0.40 ps at tt).
 
+The settling run's kick per period of divider lag is the median over the 55 to 57 cycles of its last microsecond with at least half a period of lag. It matches Kvco Icp T0 / C2 taken with that run's pump current, its control node and the calibration slope at the locked level (0.99 against 0.99 MHz at tt, 0.75 against 0.80 at ss_hot, 1.29 against 1.35 at ff_cold). The settling run's node has no varactors, since its oscillator is behavioural, so its C2 is 3.0 to 3.8 pF against the 3.7 to 4.4 pF that the model bench fits with the oscillator on vctrl, and its kick is the higher one. At ff_cold it is 1.29 MHz against the 1.2 MHz budget, while the model bench's 1.13 MHz holds it.
+
+The zero now sits at 36 to 65 kHz. The drift row's two windows at the end of the 2 us settling run move 0.09 to 0.51 mV, because each run starts within 1.7 mV of its settled level, so the slow tail that the low zero brings has little to settle.
 
 ## Open points
 
-- The bandwidth row misses at the band-end operating points, whose gain is 0.6 of the peak. The row needs a narrower reach (the acceptance rule) or a flatter oscillator gain, not a filter.
-- The ripple row is worse with the narrower loop, as expected for the supply path as it stands.
-- The real-number model's pump law must be the new one (110 uA x (40 + icp_trim) / 52, icp_trim of 5 bits) in model/sigtide_model_pfd_cp.sv, and the sequencer's trim arithmetic in rtl/ must give the same codes as loop.trim_code.
-- The committed oscillator fits in model/fits still carry the first filter and pump factor, which the logic bench reads.
+- The bandwidth row misses at the band-end operating points (0.40 V and 1.20 V), whose loop gain is 0.5 to 0.6 of the peak. The filter cannot close it together with the kick and MASH budgets. A narrower reach from the acceptance rule, ending where the local gain is still about 0.8 of its peak, or a flatter oscillator gain would.
+- The ripple row misses at tt and ss_hot with the narrower loop. The supply path must come down as the ripple budget says.
+- The loop gain ratio is 1.65 to 1.95 at each corner, and Icp Kvco moves a further 1/R with the resistor corner, which Icp R holds for the crossover but not for the kick.
+- The real-number model's pump law (model/sigtide_model_pfd_cp.sv) and the sequencer's trim arithmetic (rtl/) must take the law above, with icp_trim of 5 bits, so that the logic bench and the model bench's spread run trim as loop.trim_code does.
+- A C2 drawn twice its length (the phase-margin fault) takes the lowest margin to 41.1 deg at ss_hot and 51.8 deg at ff_cold on the linear loop with the measured operating points, so the fault is caught at ss_hot only.
+- Calibration settling at the pump output is slower (see above). The sequencer's 2.56 us wait and 82 us count keep the count error near 1 mV of vctrl, but the 0.5 us budget is missed.
