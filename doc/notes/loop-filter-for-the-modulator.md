@@ -99,7 +99,7 @@ The zero now sits at 36 to 65 kHz. The drift row's two windows at the end of the
 
 ## Open points
 
-- The bandwidth row misses at the band-end operating points (0.40 V and 1.20 V), whose loop gain is 0.5 to 0.6 of the peak. The filter cannot close it together with the kick and MASH budgets. A narrower reach from the acceptance rule, ending where the local gain is still about 0.8 of its peak, or a flatter oscillator gain would.
+- The bandwidth row misses at the band-end operating points (0.40 V and 1.20 V), whose loop gain is 0.5 to 0.6 of the peak. The filter cannot close it together with the kick and MASH budgets. A narrower reach from the acceptance rule, or a flatter oscillator gain, would. With the reach ended at about 0.50 and 1.10 V, the points that these runs printed give 1.30 to 1.68 MHz at tt, 1.26 to 1.64 at ss_hot and 1.34 to 1.71 at ff_cold, and a gain ratio of 1.33, 1.40 and 1.27. A range extension of about 7/64 of the tap span instead of 19/64 would end it there, but it leaves about 24 MHz of half-range against the band placement budget's 26.4 MHz, so it is a change to that budget and not to the filter.
 - The ripple row misses at tt and ss_hot with the narrower loop. The supply path must come down as the ripple budget says.
 - The loop gain ratio is 1.65 to 1.95 at each corner, and Icp Kvco moves a further 1/R with the resistor corner, which Icp R holds for the crossover but not for the kick.
 - The real-number model's pump law (model/sigtide_model_pfd_cp.sv) and the sequencer's trim arithmetic (rtl/) must take the law above, with icp_trim of 5 bits, so that the logic bench and the model bench's spread run trim as loop.trim_code does.
