@@ -24,9 +24,10 @@ rupb logic_hi upb 1k
 rdn logic_lo dn 1k
 rdnb logic_hi dnb 1k
 rt0 logic_lo t0 1k
-rt1 logic_hi t1 1k
+rt1 logic_lo t1 1k
 rt2 logic_hi t2 1k
-rt3 logic_lo t3 1k
+rt3 logic_hi t3 1k
+rt4 logic_lo t4 1k
 
 * TAP SEQUENCE
 * mid, lo from 1 us, hi from 4 us, mid from 7 us, with 1 ns edges
