@@ -597,6 +597,10 @@ def run(setup):
     low_hz, high_hz = loop.reach_hz(*tap_frequencies(points))
     figures += [("accept_reach_low_mhz", low_hz / 1e6), ("accept_reach_high_mhz", high_hz / 1e6),
                 ("accept_drift_margin_mhz", loop.DRIFT_MARGIN_HZ / 1e6), ("accept_residual_drift_mhz", loop.RESIDUAL_DRIFT_HZ / 1e6)]
+    # The reach takes the placement budget's residual drift. The fit's drift over the whole temperature
+    # range at fixed vctrl is printed beside it, since the compensation that must bring it down is not in.
+    fitted_drift = step.read_parameters(characterize.FITS / f"{setup.corner}.txt")["osc_drift_hz_per_c"]
+    figures += [("osc_drift_full_range_mhz", fitted_drift * oscillator_fit.DRIFT_SPAN_C / 1e6)]
     figures += reach
     figures += [("model_band_fit_error_mhz", band_fit_mhz)]
     for vctrl in VCTRL_POINTS_V:
