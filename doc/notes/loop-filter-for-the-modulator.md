@@ -33,7 +33,7 @@ Calibration settles more slowly. The replica buffer's loop gain of about 10 leav
 
 The set follows from the band acceptance rule of the sequencer and the residual drift after calibration:
 - The band's range is judged from the counts at 0.55 and 1.05 V, extended by 19/64 of their span on each side, and a band is accepted when both spread ends, each moved in by the drift margin (4 counts of the 2048-cycle window, 5.47 MHz), fit inside.
-- After calibration the oscillator can still drift 3 MHz (the band placement budget), and a count can be wrong by one (1.37 MHz), so the loop can sit 1.10 MHz beyond the judged range on either side.
+- After calibration the oscillator can still drift 3 MHz (the band placement budget), and a count can be wrong by one (1.37 MHz), so the loop can sit 1.10 MHz beyond the judged range on either side. The bench prints the fit's uncompensated drift from -40 to 125 C beside it (about -40 MHz at every corner). Until the temperature compensation brings that down, a loop calibrated at one end of the range leaves the compliance range at the other, which no operating point covers.
 - A spread centre below the middle tap takes the lower half's slope for the trim, one above it the upper half's, and within a count of the middle either can happen. Under each half's trim the loop can sit anywhere from the far end of the reach to half the spread, the drift and a count beyond the middle tap.
 - Within each half's reach the model bench takes the loop at both ends and at every measured slope in between (the slopes of neighbouring readings at 0.35, 0.45, 0.55, 0.75, 0.85, 1.05, 1.15 and 1.25 V, placed at 0.40, 0.50, 0.65, 0.80, 0.95, 1.10 and 1.20 V), and at both spread ends of the lock point itself. The pump current is the measured one scaled to the half's code, and the filter is the fit nearest in vctrl.
 
