@@ -27,7 +27,7 @@ From benches/pfd_cp_tb.sp at 1.71 V, schematic:
 
 The ideal ratios are 40/52 = 0.769 and 71/52 = 1.365. The ss_hot mismatch was 2.35% with the first trim.
 
-Calibration settles more slowly. The replica buffer's loop gain of about 10 leaves a tenth of each tap step on vctrl, and that residue now decays with R C1 (3.3 us) instead of about 0.5 us. The sequencer waits 256 reference cycles (2.56 us) and then counts for 8192, so about 20 mV at the start of the count averages to about 1 mV over it. The 0.5 us settling budget of the pump is missed, as it was before for the lo and hi taps.
+Calibration settles more slowly. The replica buffer's loop gain of about 10 leaves a tenth of each tap step on vctrl, and that residue now decays with R C1 (3.3 us) instead of about 0.5 us. The sequencer waits 256 reference cycles (2.56 us) and then counts for 8192, so about 20 mV at the start of the count averages to about 1 mV over it. The 0.5 us settling budget of the pump is missed, as it was before for the lo and hi taps. With the LDO, bias and varactors in place (benches/cal_tap_tb.sp at tt), vctrl is 16.0 and -15.5 mV off 3 us after the change to lo and hi (7.8 and -3.9 mV with the first filter), while the tap loading moves vreg by +25.1 and -19.3 mV as before.
 
 ## Operating points
 
