@@ -25,7 +25,7 @@ From benches/pfd_cp_tb.sp at 1.71 V, schematic:
 | vctrl settling to within 10 mV of the lo, hi and mid taps | 7.75, 7.41, 0.80 us | over 8 us, over 8 us, 0.37 us | 5.0, 5.8, 0.9 us |
 | vctrl error 2.5 us after the tap change, lo, hi, mid | 17.2, -22.8, 6.2 mV | 22.9, -23.6, 6.7 mV | 14.8, -22.2, 5.4 mV |
 
-The ideal ratios are 40/52 = 0.769 and 71/52 = 1.365. The ss_hot mismatch was 2.35% with the first trim.
+The ideal ratios are 40/52 = 0.769 and 71/52 = 1.365. The ss_hot mismatch was 2.35% with the first trim. At two crossings, ff_hot and hot with low R and C (1.71 V), Icp at code 12 is 122.5 and 124.0 uA and the worst mismatch 4.96 and 2.63%, at 0.40 V (5.14 and 2.82% with the first trim).
 
 Calibration settles more slowly. The replica buffer's loop gain of about 10 leaves a tenth of each tap step on vctrl, and that residue now decays with R C1 (3.3 us) instead of about 0.5 us. The sequencer waits 256 reference cycles (2.56 us) and then counts for 8192, so about 20 mV at the start of the count averages to about 1 mV over it. The 0.5 us settling budget of the pump is missed, as it was before for the lo and hi taps. With the LDO, bias and varactors in place (benches/cal_tap_tb.sp at tt), vctrl is 16.0 and -15.5 mV off 3 us after the change to lo and hi (7.8 and -3.9 mV with the first filter), while the tap loading moves vreg by +25.1 and -19.3 mV as before.
 
