@@ -105,3 +105,4 @@ The zero now sits at 36 to 65 kHz. The drift row's two windows at the end of the
 - The real-number model's pump law (model/sigtide_model_pfd_cp.sv) and the sequencer's trim arithmetic (rtl/) must take the law above, with icp_trim of 5 bits, so that the logic bench and the model bench's spread run trim as loop.trim_code does.
 - A C2 drawn twice its length (the phase-margin fault) takes the lowest margin to 41.1 deg at ss_hot and 51.8 deg at ff_cold on the linear loop with the measured operating points, so the fault is caught at ss_hot and not at ff_cold. The model bench on a patched copy at ss_hot (`signoff sim signoff/sigtide.toml model --corner ss_hot`, schematic) printed 41.5 deg, with 11 of 13 points under 50 deg.
 - Calibration settling at the pump output is slower (see above). The sequencer's 2.56 us wait and 82 us count keep the count error near 1 mV of vctrl, but the 0.5 us budget is missed.
+- At ff_cold, mismatch sample 9 of the spur bench stops on its own settling check (the net-charge slope moves 9.59% between its two windows, against 5%) at a static offset of -302 ps. The first filter was not run at that sample, so it is not known whether the new trim DAC or filter changed it.
