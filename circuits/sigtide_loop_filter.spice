@@ -1,7 +1,7 @@
 .subckt sigtide_loop_filter vctrl avss
 
 * Sized on the linear loop at every corner's R and C and over the operating points that band
-* acceptance and the residual drift allow (doc/notes/loop-filter-for-the-modulator.md). C2 is set by
+* acceptance and the residual drift allow (note on the loop filter for the modulator). C2 is set by
 * the modulator's kick on vctrl, R by the phase margin at the highest-gain point, and C1 puts the zero
 * well below the crossover. The varactors, well and wiring add about 0.8 pF to C2 on vctrl.
 
