@@ -24,9 +24,10 @@ rupb logic_hi upb 1k
 rdn logic_lo dn 1k
 rdnb logic_hi dnb 1k
 rt0 logic_lo t0 1k
-rt1 logic_hi t1 1k
+rt1 logic_lo t1 1k
 rt2 logic_hi t2 1k
-rt3 logic_lo t3 1k
+rt3 logic_hi t3 1k
+rt4 logic_lo t4 1k
 
 * TAP SEQUENCE
 * mid, lo from 1 us, hi from 4 us, mid from 7 us, with 1 ns edges
@@ -39,7 +40,7 @@ rsel1 sel1_source cal_sel1 1k
 xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
 

@@ -8,7 +8,7 @@ Sigtide PFD, charge pump and loop filter testbench
 * The pump's supply is the low end of the range, where the Up/Dn mismatch budget is set.
 .param vpump=1.71
 .param phase=0 vhold=0.8 rhold=10 clk=1 pfd_on=1 cp_on=1 cal=0
-.param bit0=0 bit1=1 bit2=1 bit3=0
+.param bit0=0 bit1=0 bit2=1 bit3=1 bit4=0
 
 * SUPPLIES AND BIAS
 vavdd avdd_s 0 {vpump}
@@ -43,9 +43,9 @@ rcpen cp_en_s cp_en 1k
 vcal cal_en_s 0 {vpump*cal}
 rcal cal_en_s cal_en 1k
 * Tap sequence mid, lo, hi, mid, which acts only while cal_en is high
-vsel0 sel0_s 0 pwl(0 {vpump} 100n {vpump} 100.1n 0 6.1u 0 6.1001u {vpump})
+vsel0 sel0_s 0 pwl(0 {vpump} 100n {vpump} 100.1n 0 16.1u 0 16.1001u {vpump})
 rsel0 sel0_s cal_sel0 1k
-vsel1 sel1_s 0 pwl(0 0 3.1u 0 3.1001u {vpump} 6.1u {vpump} 6.1001u 0)
+vsel1 sel1_s 0 pwl(0 0 8.1u 0 8.1001u {vpump} 16.1u {vpump} 16.1001u 0)
 rsel1 sel1_s cal_sel1 1k
 vt0 t0_s 0 {vpump*bit0}
 rt0 t0_s t0 1k
@@ -55,10 +55,12 @@ vt2 t2_s 0 {vpump*bit2}
 rt2 t2_s t2 1k
 vt3 t3_s 0 {vpump*bit3}
 rt3 t3_s t3 1k
+vt4 t4_s 0 {vpump*bit4}
+rt4 t4_s t4 1k
 
 * DEVICE UNDER TEST
 xpfd vreg 0 pfd_en ref div up upb dn dnb sigtide_pfd
-xcp avdd 0 vref ib cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1 vcal_lo vcal_mid vcal_hi out sigtide_cp
+xcp avdd 0 vref ib cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1 vcal_lo vcal_mid vcal_hi out sigtide_cp
 xlf out 0 sigtide_loop_filter
 cw_up up 0 5f
 cw_upb upb 0 5f
@@ -102,19 +104,21 @@ foreach level 0.4 0.8 1.2
   end
 end
 
-* TRIM CODES 0 AND 15 AT 0.8 V
+* TRIM CODES 0 AND 31 AT 0.8 V
 alterparam vhold = 0.8
 let k = 0
-foreach code 0 15
+foreach code 0 31
   alterparam bit0 = 0
   alterparam bit1 = 0
   alterparam bit2 = 0
   alterparam bit3 = 0
-  if $code = 15
+  alterparam bit4 = 0
+  if $code = 31
     alterparam bit0 = 1
     alterparam bit1 = 1
     alterparam bit2 = 1
     alterparam bit3 = 1
+    alterparam bit4 = 1
   end
   foreach lead -1 1
     alterparam phase = $lead
@@ -127,9 +131,10 @@ foreach code 0 15
   end
 end
 alterparam bit0 = 0
-alterparam bit1 = 1
+alterparam bit1 = 0
 alterparam bit2 = 1
-alterparam bit3 = 0
+alterparam bit3 = 1
+alterparam bit4 = 0
 
 * PUMP DISABLED
 alterparam cp_on = 0
@@ -142,23 +147,25 @@ set qoff = $&qcycle
 alterparam cp_on = 1
 
 * CALIBRATION SETTLING WITH THE FILTER ALONE ON OUT
-* The clocks stop and the hold source is let go.
+* The clocks stop and the hold source is let go. Each tap is held 8 us, and its error is read 2.5 us
+* after the switch, where the sequencer's settling wait of 256 reference cycles ends, because C1 charges
+* through R for several microseconds behind vctrl.
 alterparam clk = 0
 alterparam rhold = 1e12
 alterparam cal = 1
 alterparam phase = 0
 reset
-tran 1n 9.1u 0 1n
+tran 2n 24.1u 0 2n
 meas tran t_lo when v(out)=0.56 fall=1 from=100n
-meas tran t_hi when v(out)=1.04 rise=1 from=3.1u
-meas tran t_mid when v(out)=0.81 fall=1 from=6.1u
-meas tran v_lo find v(out) at=600n
-meas tran v_hi find v(out) at=3.6u
-meas tran v_mid find v(out) at=6.6u
-meas tran v_end find v(out) at=9.1u
+meas tran t_hi when v(out)=1.04 rise=1 from=8.1u
+meas tran t_mid when v(out)=0.81 fall=1 from=16.1u
+meas tran v_lo find v(out) at=2.6u
+meas tran v_hi find v(out) at=10.6u
+meas tran v_mid find v(out) at=18.6u
+meas tran v_end find v(out) at=24.1u
 let cal_settle_lo_ns = (t_lo - 100n) / 1n
-let cal_settle_hi_ns = (t_hi - 3.1u) / 1n
-let cal_settle_mid_ns = (t_mid - 6.1u) / 1n
+let cal_settle_hi_ns = (t_hi - 8.1u) / 1n
+let cal_settle_mid_ns = (t_mid - 16.1u) / 1n
 let cal_error_lo_mv = (v_lo - 0.55) / 1m
 let cal_error_hi_mv = (v_hi - 1.05) / 1m
 let cal_error_mid_mv = (v_mid - 0.80) / 1m
@@ -184,11 +191,11 @@ let offset_fc_1p2 = $q7 / 1f
 let offset_ps_0p8 = 2 * $q4 / (icp_up_ua_0p8 + icp_dn_ua_0p8) / 1u / 1p
 let pulse_up_ps = $wup4 / 1p
 let pulse_dn_ps = $wdn4 / 1p
-let icp_ua_code6 = ($q5 - $q3) / 2n / 1u
+let icp_ua_code12 = ($q5 - $q3) / 2n / 1u
 let icp_ua_code0 = ($qt1 - $qt0) / 2n / 1u
-let icp_ua_code15 = ($qt3 - $qt2) / 2n / 1u
-let trim_ratio_code0 = icp_ua_code0 / icp_ua_code6
-let trim_ratio_code15 = icp_ua_code15 / icp_ua_code6
+let icp_ua_code31 = ($qt3 - $qt2) / 2n / 1u
+let trim_ratio_code0 = icp_ua_code0 / icp_ua_code12
+let trim_ratio_code31 = icp_ua_code31 / icp_ua_code12
 let sign_ok = ($q5 gt 0) * ($q3 lt 0)
 let q_disabled_fc = $qoff / 1f
 print icp_up_ua_0p4 icp_dn_ua_0p4 mismatch_pct_0p4
@@ -197,7 +204,7 @@ print icp_up_ua_1p2 icp_dn_ua_1p2 mismatch_pct_1p2
 print mismatch_pct_max settle_pct
 print offset_fc_0p4 offset_fc_0p8 offset_fc_1p2 offset_ps_0p8
 print pulse_up_ps pulse_dn_ps
-print icp_ua_code0 icp_ua_code6 icp_ua_code15 trim_ratio_code0 trim_ratio_code15
+print icp_ua_code0 icp_ua_code12 icp_ua_code31 trim_ratio_code0 trim_ratio_code31
 print sign_ok q_disabled_fc
 * One line each, so a tap that never settles hides no other figure.
 print cal_settle_lo_ns

@@ -110,7 +110,7 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 COSIM = ROOT / "build" / "cosim" / "sigtide_loop_cosim.vvp"
 PARENT_FILES = [ROOT / "circuits" / f"{parent}.spice" for parent in PARENTS]
 FILTER_NODE = "xpll.xlf.c1_top"  # top plate of C1
-TRIM_CODE = 6                # 1.0x pump current
+TRIM_CODE = loop.TRIM_RESET  # nominal pump current
 MAX_STEP_S = 7e-12           # 50 steps an oscillator cycle
 
 
@@ -124,7 +124,7 @@ def includes(setup, parents=True):
 
 def static_levels(band, cal_select):
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
-    bits |= {f"t{index}": (TRIM_CODE >> index) & 1 for index in range(4)}
+    bits |= {f"t{index}": (TRIM_CODE >> index) & 1 for index in range(loop.TRIM_BITS)}
     cal = cal_select is not None
     bits |= {"cal_en": int(cal), "cal_sel0": (cal_select or 0) & 1, "cal_sel1": ((cal_select or 0) >> 1) & 1,
              "cp_en": 1, "ldo_en": 1}
@@ -225,7 +225,7 @@ vlogic_lo logic_lo 0 0
 rpfd_en pfd_en_source pfd_en 1k
 
 * DEVICE UNDER TEST
-xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3
+xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3 t4
 + cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en sigtide_pll
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
@@ -281,7 +281,7 @@ xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
-xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
+xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 t4 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
 xlf vctrl 0 sigtide_loop_filter
 
@@ -498,12 +498,44 @@ def settling_figures(waves, stop_s, points):
 
     volts, hertz = zip(*sorted(points))
     frequency = measure.curve_mean_hz(t, waves["vctrl"], volts, hertz, t_settled, t_end)
+    locked = measure.window_mean(t, waves["vctrl"], t_settled, t_end)
     return {
         "freq_error_ppm": abs((frequency / TARGET_HZ - 1) * 1e6),
         "phase_error_ps": abs(measure.phase_error_ps(ref_edges, div_edges, PHASE_CYCLES, t_end=t_end)),
         "vctrl_drift_mv": measure.vctrl_drift_mv(t, waves["vctrl"], t_end, DRIFT_WINDOW_S),
-        "locked_vctrl_v": measure.window_mean(t, waves["vctrl"], t_settled, t_end),
+        "locked_vctrl_v": locked,
     }
+
+
+def kick_figures(waves, stop_s, points, locked_vctrl_v):
+    # vctrl step per oscillator period of divider lag, each cycle of the last microsecond, and the
+    # frequency step that the calibration curve gives it at the locked level
+    t = waves["time"]
+    check_stop(t, stop_s)
+    t_settled = t[-1] - SETTLED_S
+    keep = t >= t_settled - 2 * REFERENCE_PERIOD_S
+    ref_edges = logic_edges(t[keep], waves["ref"][keep])
+    div_edges = logic_edges(t[keep], waves["div"][keep])
+    lags, steps = measure.pump_steps(t[keep], waves["vctrl"][keep], ref_edges[ref_edges > t_settled], div_edges)
+    per_period = measure.kick_per_period(lags, steps, 1 / TARGET_HZ)
+    kvco = curve_slope(points, locked_vctrl_v)
+    typical, largest = float(np.median(per_period)), float(per_period[np.argmax(np.abs(per_period))])
+    return {
+        "kick_per_period_mv": typical * 1e3,
+        "kick_per_period_max_mv": largest * 1e3,
+        "kick_per_period_mhz": typical * kvco / 1e6,
+        "kick_per_period_max_mhz": largest * kvco / 1e6,
+        "kick_cycles": per_period.size,
+    }
+
+
+def curve_slope(points, vctrl_v):
+    # Slope of the calibration points' segment that holds vctrl_v, as the settling run's oscillator has it
+    (v1, f1), (v2, f2), (v3, f3) = sorted(points)
+    slope = (f2 - f1) / (v2 - v1) if vctrl_v < v2 else (f3 - f2) / (v3 - v2)
+    if not slope > 0:
+        raise BenchError(f"the calibration points do not rise at {vctrl_v:.3f} V: {points}")
+    return slope
 
 
 def lock_figures(waves, stop_s, start_s, c1_f, c2_f):
@@ -624,6 +656,7 @@ def run_loop(setup, plot=None):
                          wave_file=SETTLE_WAVES, vectors=SETTLE_VECTORS, start_s=SETTLE_START_S)
     waves = simulate(setup, "settle", deck, SETTLE_WAVES, SETTLE_VECTORS)
     settled = settling_figures(waves, SETTLE_STOP_S, points)
+    settled |= kick_figures(waves, SETTLE_STOP_S, points, settled["locked_vctrl_v"])
     if plot:
         plot_lock(waves, plot, setup.corner, SETTLE_START_S)
 
@@ -633,6 +666,12 @@ def run_loop(setup, plot=None):
                     wave_file=LOCK_WAVES, vectors=LOCK_VECTORS, start_s=LOCK_START_S, vreg_v=vreg)
     locked = lock_figures(simulate(setup, "lock", deck, LOCK_WAVES, LOCK_VECTORS), LOCK_STOP_S, LOCK_START_S,
                           agreement["step_node_c1_pf"] * 1e-12, agreement["step_node_c2_pf"] * 1e-12)
+
+    # The model bench's kick, Kvco Icp T0 / C2, with this run's pump current and control node
+    kick_model = loop.Loop(agreement["step_icp_ua"] * 1e-6, curve_slope(points, settled["locked_vctrl_v"]),
+                           agreement["step_node_r_kohm"] * 1e3, agreement["step_node_c1_pf"] * 1e-12,
+                           agreement["step_node_c2_pf"] * 1e-12, ratio=RATIO).kick_hz(TARGET_HZ)
+    settled["kick_model_mhz"] = kick_model / 1e6
 
     # The transistor oscillator's frequency offset in lock, as a vctrl error of the preset
     drift_mv = locked["lock_freq_offset_ppm"] * 1e-6 * TARGET_HZ / kvco * 1e3
