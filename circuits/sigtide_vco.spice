@@ -1,9 +1,10 @@
-.subckt sigtide_vco avdd avss vreg vctrl vbias ib b0 b1 b2 b3 p n
+.subckt sigtide_vco avdd avss vreg vctrl vbias vtc ib b0 b1 b2 b3 p n
 
 xcoil p n avss sigtide_coil
 xcore vreg avss ib p n sigtide_vco_core
 xvaractor p n vctrl vbias vreg avss sigtide_varactor
 xbank p n b0 b1 b2 b3 vreg avss sigtide_capbank
+xtcomp p n vtc vbias vreg avss sigtide_tcomp
 
 * WIRE LOADS
 * The tank spine joins the coil, core, varactors and bank. vctrl and vbias reach only the drawn
@@ -21,5 +22,10 @@ cw_ib ib avss 5f
 * (391 um2, 105 um) is about 83 fF at 1.45 V, of which the extraction holds 47 fF.
 cw_pwell vctrl vreg 72f
 cw_dnwell vreg avss 36f
+* The compensation pair's wells are left out of its drawn cell in the same way. Its p-well junction
+* (224 um2, 81 um) is 81 to 104 fF over vtc 0.20 to 1.20 V, of which the extraction holds 31 fF, and
+* its deep n-well (327 um2, 91 um) is 70 fF, of which the extraction holds 39 fF.
+cw_tcomp_pwell vtc vreg 60f
+cw_tcomp_dnwell vreg avss 31f
 
 .ends sigtide_vco

@@ -36,6 +36,7 @@ READ_S = 2.5e-9              # read window, about 7 cycles
 EDGE_S = 100e-12
 VCTRL_SOURCE_OHM = 200
 LOGIC_OHM = 1e3
+VTC_SOURCE_OHM = 10e3        # about the output resistance of the bias's vtc follower
 
 # The gate bias filter of sigtide_vbias keeps the gate charge that each vctrl step moves, so vbias
 # climbs about 4 mV a step through a band. The source is set ahead by this much per volt of travel.
@@ -165,9 +166,11 @@ def pwl(levels):
 
 # DECK
 
-def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=True):
+def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=True,
+                    vtc_v=None):
     """The oscillator as it sits in the PLL, with its bias, LDO, gate bias and next stages, run through
-    the steps' band codes and control levels. pull_s draws current from vcal_mid from then on."""
+    the steps' band codes and control levels. pull_s draws current from vcal_mid from then on. vtc_v
+    holds vtc from a source instead of the bias."""
     changes = [(step.start_s, step) for step in steps]
     vctrl = pwl([(time, f"{step.vctrl_v:.6g}") for time, step in changes])
     band_sources = "\n".join(
@@ -183,6 +186,10 @@ def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_
         "\n* VREG STEP\n* A resistor to ground from the LDO's feedback tap lifts vreg and leaves vbias alone.\n"
         f"vpull pull_source 0 pwl(0 0.8 {pull_s:.6g} 0.8 {pull_s + EDGE_S:.6g} 0)\n"
         f"rpull pull_source vcal_mid {PULL_OHM:g}\n")
+    if vtc_v is None:
+        raise BenchError("vtc needs a level")
+    vtc = ("\n* COMPENSATION VOLTAGE\n"
+           f"vvtc vtc_source 0 {vtc_v:.6g}\nrvtc vtc_source vtc {VTC_SOURCE_OHM:g}\n")
     stop_s = steps[-1].read_stop_s + 3 * MAX_STEP_S
     saved = " ".join((vectors or VECTORS).values())
     return f"""Sigtide oscillator at {setup.corner}
@@ -216,9 +223,9 @@ xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xcp_bias ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pump's input diode
-{pull}
+{pull}{vtc}
 * OSCILLATOR AND ITS LOADS
-xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+xvco avdd 0 vreg vctrl vbias vtc ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
 xcml avdd 0 tank_p tank_n ib_cml clk_out_p clk_out_n sigtide_cml
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
@@ -274,10 +281,10 @@ def setup_from_environment(environment):
 TEMPERATURE_LINE = re.compile(r"TEMP\s*=\s*([-+0-9.eE]+)")
 
 
-def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None, shunt=True):
+def run_steps(setup, name, steps, *, temperature_c=None, pull_s=None, vectors=None, shunt=True, vtc_v=None):
     vectors = vectors or VECTORS
     deck = oscillator_deck(setup, steps, wave_file=WAVES, vectors=vectors, temperature_c=temperature_c, pull_s=pull_s,
-                           shunt=shunt)
+                           shunt=shunt, vtc_v=vtc_v)
     waves = characterize.simulate(setup, name, deck, WAVES, vectors)
     if temperature_c is not None:
         check_temperature((setup.folder / f"{name}.log").read_text(errors="replace"), temperature_c)
