@@ -1,13 +1,13 @@
 .subckt sigtide_pll avdd avss ref_clk clk_out_p clk_out_n div_clk
-+ b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3 cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en
++ b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3 vtc_trim0 vtc_trim1 cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en
 
 * BIAS AND REGULATOR
-xbias avdd avss ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd avss ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd avss ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd avss ib_vbias vcal_mid vbias sigtide_vbias
 
 * OSCILLATOR AND OUTPUT
-xvco avdd avss vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+xvco avdd avss vreg vctrl vbias vtc ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
 xcml avdd avss tank_p tank_n ib_cml clk_out_p clk_out_n sigtide_cml
 
 * DIVIDER
@@ -27,6 +27,7 @@ cw_tank_p tank_p avss 15f
 cw_tank_n tank_n avss 15f
 cw_vctrl vctrl avss 20f
 cw_vbias vbias avss 10f
+cw_vtc vtc avss 10f
 cw_mmd_clk mmd_clk avss 8f
 cw_mmd_out mmd_out avss 10f
 cw_div_clk div_clk avss 15f

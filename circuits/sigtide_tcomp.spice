@@ -1,8 +1,8 @@
 .subckt sigtide_tcomp p n vtc vbias vreg avss
 
 * COUPLING
-xcp p gp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcn n gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcp p gp sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcn n gn sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * GATE BIAS
 xrp vbias gp avss sky130_fd_pr__res_high_po_0p35 l=12
@@ -10,8 +10,8 @@ xrn vbias gn avss sky130_fd_pr__res_high_po_0p35 l=12
 
 * VARACTORS
 * source, drain and p-well all on vtc, in deep n-well
-xvarp vtc gp vtc vtc sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xvarn vtc gn vtc vtc sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xvarp vtc gp vtc vtc sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
+xvarn vtc gn vtc vtc sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 
 * WELL JUNCTIONS
 * As in sigtide_varactor, both well junctions are left to the parent as estimated parasitics,

@@ -36,7 +36,9 @@ READ_S = 2.5e-9              # read window, about 7 cycles
 EDGE_S = 100e-12
 VCTRL_SOURCE_OHM = 200
 LOGIC_OHM = 1e3
-VTC_SOURCE_OHM = 10e3        # about the output resistance of the bias's vtc follower
+VTC_SOURCE_OHM = 10e3        # held vtc, through the bias's output filter capacitor
+VTC_TRIM_FILE = ROOT / "model" / "fits" / "vtc_trim.txt"
+VTC_TRIM_CODES = 4
 
 # The gate bias filter of sigtide_vbias keeps the gate charge that each vctrl step moves, so vbias
 # climbs about 4 mV a step through a band. The source is set ahead by this much per volt of travel.
@@ -49,8 +51,9 @@ VBIAS_LEAD_PER_V = 0.04
 SPAN_REACH_V = 0.05          # furthest a band's end point may fall short of 0.40 or 1.20 V
 
 # SIDE RUNS
-FIXED_BAND = 8               # band of the held, settling, swing and drift runs
+FIXED_BAND = 8               # band of the held, settling and swing runs
 DRIFT_TEMPS_C = (-40.0, 125.0)
+DRIFT_VCTRL_V = 0.80
 SETTLE_CHECK_S = 30e-9       # long wait after one step, to measure the settling
 SETTLE_SHARE = 0.05          # settled: gate-to-channel bias within this share of the step
 SETTLE_CYCLES = 4
@@ -76,7 +79,7 @@ CURVES = "curves.txt"
 VECTORS = {
     "tank_p": "v(tank_p)", "tank_n": "v(tank_n)", "vctrl": "v(vctrl)", "vbias": "v(vbias)", "vreg": "v(vreg)",
     "gate_p": "v(xvco.xvaractor.gp)", "gate_n": "v(xvco.xvaractor.gn)", "out_p": "v(clk_out_p)",
-    "out_n": "v(clk_out_n)",
+    "out_n": "v(clk_out_n)", "vtc": "v(vtc)", "tcomp_p": "v(xvco.xtcomp.gp)", "tcomp_n": "v(xvco.xtcomp.gn)",
 } | {node: f"v(xvco.xbank.{node})" for nodes in SWITCH_NODES for node in nodes}
 
 
@@ -164,13 +167,46 @@ def pwl(levels):
     return "pwl(" + " ".join(text) + ")"
 
 
+# SLOPE TRIM
+
+def read_trims(path=VTC_TRIM_FILE):
+    """vtc slope code of every band, from lines of 'band code'."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    trims = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(r"\d+", field) for field in fields):
+            raise BenchError(f"{path} line {number} is not 'band code': {line!r}")
+        band, code = int(fields[0]), int(fields[1])
+        if band >= BANDS or code >= VTC_TRIM_CODES or band in trims:
+            raise BenchError(f"{path} line {number}: band {band} or code {code} is out of range or repeated")
+        trims[band] = code
+    if sorted(trims) != list(range(BANDS)):
+        raise BenchError(f"{path} gives codes for bands {sorted(trims)}, not 0 to {BANDS - 1}")
+    return trims
+
+
+def run_trim(steps, trims=None):
+    """Slope code of a run. vtc's output filter takes tens of microseconds, so a run keeps one code."""
+    trims = read_trims() if trims is None else trims
+    codes = {trims[step.band] for step in steps}
+    if len(codes) != 1:
+        raise BenchError(f"bands {sorted({step.band for step in steps})} need slope codes {sorted(codes)} in one run")
+    return codes.pop()
+
+
 # DECK
 
 def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_c=None, pull_s=None, shunt=True,
-                    vtc_v=None):
+                    vtc_v=None, trims=None):
     """The oscillator as it sits in the PLL, with its bias, LDO, gate bias and next stages, run through
-    the steps' band codes and control levels. pull_s draws current from vcal_mid from then on. vtc_v
-    holds vtc from a source instead of the bias."""
+    the steps' band codes and control levels. pull_s draws current from vcal_mid from then on. vtc
+    comes from the bias at the slope code that trims gives the first step's band (default: the
+    committed table), or vtc_v holds it from a source."""
     changes = [(step.start_s, step) for step in steps]
     vctrl = pwl([(time, f"{step.vctrl_v:.6g}") for time, step in changes])
     band_sources = "\n".join(
@@ -187,9 +223,17 @@ def oscillator_deck(setup, steps, *, wave_file=WAVES, vectors=None, temperature_
         f"vpull pull_source 0 pwl(0 0.8 {pull_s:.6g} 0.8 {pull_s + EDGE_S:.6g} 0)\n"
         f"rpull pull_source vcal_mid {PULL_OHM:g}\n")
     if vtc_v is None:
-        raise BenchError("vtc needs a level")
-    vtc = ("\n* COMPENSATION VOLTAGE\n"
-           f"vvtc vtc_source 0 {vtc_v:.6g}\nrvtc vtc_source vtc {VTC_SOURCE_OHM:g}\n")
+        code = run_trim(steps, trims)
+        bias_vtc = "vtc"
+        vtc = ""
+    else:
+        code = 0
+        bias_vtc = "vtc_bias"
+        vtc = ("\n* HELD COMPENSATION VOLTAGE\n"
+               f"vvtc vtc_source 0 {vtc_v:.6g}\nrvtc vtc_source vtc {VTC_SOURCE_OHM:g}\n"
+               "xcvtc vtc 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80\n")
+    trim_inputs = "\n".join(f"rvtc_trim{bit} {'logic_hi' if (code >> bit) & 1 else 'logic_lo'} vtc_trim{bit} {LOGIC_OHM:g}"
+                             for bit in range(2))
     stop_s = steps[-1].read_stop_s + 3 * MAX_STEP_S
     saved = " ".join((vectors or VECTORS).values())
     return f"""Sigtide oscillator at {setup.corner}
@@ -207,6 +251,7 @@ vlogic_hi logic_hi 0 {{vdd}}
 vlogic_lo logic_lo 0 0
 rldo_en logic_hi ldo_en {LOGIC_OHM:g}
 {divider}
+{trim_inputs}
 
 * BAND CODE
 {band_sources}
@@ -219,7 +264,7 @@ rctrl vctrl_source vctrl {VCTRL_SOURCE_OHM}
 xlf vctrl 0 sigtide_loop_filter
 
 * BIAS AND REGULATOR
-xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias {bias_vtc} vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xcp_bias ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pump's input diode
@@ -245,6 +290,7 @@ cw_tank_p tank_p 0 15f
 cw_tank_n tank_n 0 15f
 cw_vctrl vctrl 0 20f
 cw_vbias vbias 0 10f
+cw_vtc vtc 0 10f
 cw_mmd_clk mmd_clk 0 8f
 cw_mmd_out mmd_out 0 10f
 cw_div_clk div_clk 0 15f
@@ -462,13 +508,37 @@ def band_steps(curves, vctrl_v=0.80):
 
 
 def band_margins(curves, drift_hz):
-    """Range over the points less the band's need: its step, the spread and twice drift and count error."""
+    """Range over the points less the band's need: its step, the spread and twice drift and count error.
+    drift_hz is one drift for every band or {band: drift}, where a band left out takes the largest."""
+    if isinstance(drift_hz, dict):
+        if not drift_hz or not all(math.isfinite(value) for value in drift_hz.values()):
+            raise measure.MeasureError("no finite drift for the band margins")
+        worst = max(abs(value) for value in drift_hz.values())
+        drifts = {band: abs(drift_hz.get(band, worst)) for band in curves}
+    else:
+        drifts = {band: abs(drift_hz) for band in curves}
     margins = {}
     for band, step in band_steps(curves).items():
         low, high = band_span(curves[band])
-        need = step + SPREAD_HZ + 2 * (abs(drift_hz) + COUNT_ERROR_HZ)
+        need = step + SPREAD_HZ + 2 * (drifts[band] + COUNT_ERROR_HZ)
         margins[band] = high - low - need
     return margins
+
+
+def spread_bands(curves, vctrl_v=DRIFT_VCTRL_V, window=SPREAD_BAND_HZ):
+    """Bands whose frequency at vctrl_v lies in the window."""
+    low, high = window
+    chosen = [band for band in check_bands(curves) if low <= frequency_at(curves[band], vctrl_v) <= high]
+    if not chosen:
+        raise measure.MeasureError(f"no band is in {low / 1e9:.4g} to {high / 1e9:.4g} GHz at {vctrl_v:g} V")
+    return chosen
+
+
+def worst_drift(drifts):
+    """Drift of the largest size, with its sign, from {band: drift}."""
+    if not drifts:
+        raise measure.MeasureError("no drift")
+    return max((drifts[band] for band in sorted(drifts)), key=abs)
 
 
 def band_holding(centres, target_hz):
@@ -661,20 +731,30 @@ def reference_run(setup, band=FIXED_BAND):
     return creep, settle, nominal, lifted_reading, start_offset
 
 
-def drift(setup, band=FIXED_BAND):
-    frequencies = []
+@dataclass
+class Drift:
+    hertz: float             # at 125 C less at -40 C
+    vtc_v: tuple             # at -40 and 125 C
+    oxide_v: float           # largest gate-to-channel voltage of the compensation pair
+
+
+def drift(setup, band):
+    """Frequency change from -40 to 125 C at fixed vctrl, with vtc from the bias at the band's code."""
+    frequencies, levels, oxide = [], [], 0.0
     for temperature in DRIFT_TEMPS_C:
-        steps = plan([(band, 0.80, True, None)])
-        name = f"drift_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
+        steps = plan([(band, DRIFT_VCTRL_V, True, None)])
+        name = f"drift_b{band}_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
         waves = run_steps(setup, name, steps, temperature_c=temperature)
+        start, stop = steps[0].read_start_s, steps[0].read_stop_s
         frequencies.append(read_step(waves, steps[0], float(waves["vbias"][0])).frequency_hz)
-    return frequencies[1] - frequencies[0]
+        levels.append(measure.window_mean(waves["time"], waves["vtc"], start, stop))
+        oxide = max(oxide, peak_difference(waves["time"], [waves["tcomp_p"], waves["tcomp_n"]], waves["vtc"], start))
+    return Drift(frequencies[1] - frequencies[0], tuple(levels), oxide)
 
 
 # BENCH
 
 def run_bench(setup):
-    temperature_drift = drift(setup)
     creep, settling, nominal, lifted, start_offset = reference_run(setup)
     wait = min(WAIT_S[1], max(WAIT_S[0], math.ceil(settling.settle_s / 0.5e-9) * 0.5e-9))
 
@@ -689,9 +769,11 @@ def run_bench(setup):
         previous = lead
         lead = [ahead + target - got for ahead, target, got in zip(previous, VCTRL_POINTS_V, reached)]
     curves = {band: [(reading.vctrl_v, reading.frequency_hz) for reading in run.readings] for band, run in runs.items()}
-    write_curves(setup.folder / CURVES, setup.corner, curves, temperature_drift)
+    drifts = {band: drift(setup, band) for band in spread_bands(curves)}
+    write_curves(setup.folder / CURVES, setup.corner, curves,
+                 worst_drift({band: one.hertz for band, one in drifts.items()}))
     last = max(reading.time_s for run in runs.values() for reading in run.readings)
-    return figures(runs, curves, settling, wait, creep(last), nominal, lifted, temperature_drift)
+    return figures(runs, curves, settling, wait, creep(last), nominal, lifted, drifts)
 
 
 def write_curves(path, corner, curves, drift_hz):
@@ -702,7 +784,7 @@ def write_curves(path, corner, curves, drift_hz):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def figures(runs, curves, settling, wait_s, creep_hz, nominal, lifted, drift_hz):
+def figures(runs, curves, settling, wait_s, creep_hz, nominal, lifted, drifts):
     out = {}
     out["f_low_ghz"] = band_span(curves[0])[0] / 1e9
     out["f_high_ghz"] = band_span(curves[BANDS - 1])[1] / 1e9
@@ -734,7 +816,14 @@ def figures(runs, curves, settling, wait_s, creep_hz, nominal, lifted, drift_hz)
         out["lock_vctrl_v"] = lock_vctrl
 
     # Drift and band placement
-    out["drift_mhz"] = drift_hz / 1e6
+    drift_hz = {band: one.hertz for band, one in drifts.items()}
+    for band, hertz in drift_hz.items():
+        out[f"drift_b{band}_mhz"] = hertz / 1e6
+    out["drift_mhz"] = worst_drift(drift_hz) / 1e6
+    out["drift_bands"] = len(drifts)
+    out["vtc_cold_v"] = min(one.vtc_v[0] for one in drifts.values())
+    out["vtc_hot_v"] = max(one.vtc_v[1] for one in drifts.values())
+    out["tcomp_oxide_v"] = max(one.oxide_v for one in drifts.values())
     margins = band_margins(curves, drift_hz)
     for band, margin in margins.items():
         out[f"band_margin_b{band}_mhz"] = margin / 1e6

@@ -389,3 +389,82 @@ def test_swing_sensitivity_sign_and_size():
     assert oscillator.swing_sensitivity(before, after) == pytest.approx(-300e6)
     with pytest.raises(MeasureError, match="moved only"):
         oscillator.swing_sensitivity(before, before)
+
+
+# SLOPE TRIM AND DRIFT
+
+def test_read_trims_takes_every_band(tmp_path):
+    path = tmp_path / "trims.txt"
+    path.write_text("\n".join(f"{band} {band % 4}" for band in reversed(range(16))) + "\n")
+    trims = oscillator.read_trims(path)
+    assert trims[0] == 0 and trims[7] == 3 and trims[13] == 1 and len(trims) == 16
+
+
+@pytest.mark.parametrize("text, message", [
+    ("\n".join(f"{band} 1" for band in range(15)), "not 0 to 15"),
+    ("\n".join(f"{band} 1" for band in range(16)) + "\n3 2", "repeated"),
+    ("\n".join(f"{band} {4 if band == 5 else 1}" for band in range(16)), "out of range"),
+    ("0 1 2\n", "not 'band code'"),
+    ("0 x\n", "not 'band code'"),
+])
+def test_read_trims_rejects_bad_tables(tmp_path, text, message):
+    path = tmp_path / "trims.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        oscillator.read_trims(path)
+    with pytest.raises(BenchError, match="does not exist"):
+        oscillator.read_trims(tmp_path / "none.txt")
+
+
+def test_committed_trim_table_reads():
+    assert set(oscillator.read_trims().values()) <= {0, 1, 2, 3}
+
+
+def test_deck_sets_the_band_code_on_the_trim_inputs(tmp_path):
+    setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.8)
+    trims = {band: 2 if band == 6 else 1 for band in range(16)}
+    lines = oscillator.oscillator_deck(setup, oscillator.plan([(6, 0.8, True, None)]), trims=trims).splitlines()
+    assert "rvtc_trim0 logic_lo vtc_trim0 1000" in lines and "rvtc_trim1 logic_hi vtc_trim1 1000" in lines
+    assert any(line.startswith("xbias ") and " vtc vtc_trim0 vtc_trim1 sigtide_bias" in line for line in lines)
+    assert any(line.startswith("xvco ") and " vbias vtc ib_vco " in line for line in lines)
+    assert not any(line.startswith("vvtc") for line in lines)
+    lines = oscillator.oscillator_deck(setup, oscillator.plan([(7, 0.8, True, None)]), trims=trims).splitlines()
+    assert "rvtc_trim0 logic_hi vtc_trim0 1000" in lines and "rvtc_trim1 logic_lo vtc_trim1 1000" in lines
+
+
+def test_deck_holds_vtc_from_a_source(tmp_path):
+    setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.8)
+    lines = oscillator.oscillator_deck(setup, oscillator.plan([(6, 0.8, True, None)]), vtc_v=0.45).splitlines()
+    assert "vvtc vtc_source 0 0.45" in lines and "rvtc vtc_source vtc 10000" in lines
+    assert any(line.startswith("xbias ") and " vtc_bias vtc_trim0 " in line for line in lines)
+
+
+def test_run_trim_needs_one_code_a_run():
+    trims = {band: 2 if band == 6 else 1 for band in range(16)}
+    assert oscillator.run_trim(oscillator.plan([(7, 0.4, True, None), (8, 0.4, True, None)]), trims) == 1
+    with pytest.raises(BenchError, match="slope codes"):
+        oscillator.run_trim(oscillator.plan([(5, 0.4, True, None), (6, 0.4, True, None)]), trims)
+
+
+def test_spread_bands_at_0p80():
+    # 0.80 V is 32 MHz above each band's 0.40 V point at 80 MHz/V
+    curves = bands_from([2.70e9, 2.72e9, 2.75e9, 2.79e9, 2.82e9, 2.85e9])
+    assert oscillator.spread_bands(curves) == [1, 2, 3]
+    with pytest.raises(MeasureError, match="no band"):
+        oscillator.spread_bands(bands_from([2.60e9, 2.62e9]))
+
+
+@pytest.mark.parametrize("drifts, worst", [({5: -2.0e6, 6: 2.5e6}, 2.5e6), ({5: 2.5e6, 6: -2.0e6}, 2.5e6),
+                                           ({5: 1.0e6, 6: -2.8e6}, -2.8e6), ({5: -2.8e6, 6: 1.0e6}, -2.8e6)])
+def test_worst_drift_keeps_the_sign(drifts, worst):
+    assert oscillator.worst_drift(drifts) == worst
+
+
+def test_band_margins_take_each_band_drift():
+    curves = bands_from([2.70e9, 2.73e9, 2.78e9])
+    margins = oscillator.band_margins(curves, {1: -1e6, 2: 3e6})
+    assert margins[1] == pytest.approx(64e6 - 50e6 - 14e6 - 2 * (1e6 + 1.4e6), abs=1)
+    assert margins[2] == pytest.approx(64e6 - 50e6 - 14e6 - 2 * (3e6 + 1.4e6), abs=1)
+    assert margins[0] == pytest.approx(64e6 - 30e6 - 14e6 - 2 * (3e6 + 1.4e6), abs=1)
+    with pytest.raises(MeasureError):
+        oscillator.band_margins(curves, {})
