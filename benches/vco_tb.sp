@@ -6,6 +6,7 @@ Sigtide LC oscillator testbench
 .include circuits/sigtide_vco_core.spice
 .include circuits/sigtide_varactor.spice
 .include circuits/sigtide_capbank.spice
+.include circuits/sigtide_tcomp.spice
 .include circuits/sigtide_vco.spice
 .include circuits/sigtide_vbias.spice
 
@@ -33,6 +34,12 @@ vctrl vctrl_source 0 0.8
 rctrl vctrl_source vctrl 1k
 xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8  ; loop filter C2
 
+* COMPENSATION VOLTAGE
+* vtc at 27 C, through the bias's output filter
+vvtc vtc_source 0 0.6
+rvtc vtc_source vtc 10k
+xcvtc vtc 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+
 * BAND BITS
 vb0 b0_source 0 0
 vb1 b1_source 0 0
@@ -45,7 +52,7 @@ rb3 b3_source b3 1k
 
 * DEVICES UNDER TEST
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
-xvco avdd 0 vreg vctrl vbias ib b0 b1 b2 b3 p n sigtide_vco
+xvco avdd 0 vreg vctrl vbias vtc ib b0 b1 b2 b3 p n sigtide_vco
 
 * TANK LOADS
 * CML, divider buffer and retimer clock buffer inputs

@@ -5,10 +5,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sigtide_varactor import varactor_pair, write
 
 # SIZES (um), as in circuits/sigtide_tcomp.spice
-VARACTOR_WIDTH = 72
+VARACTOR_WIDTH = 64
 VARACTOR_LENGTH = 0.5
-VARACTOR_FINGERS = 18
-CAP_SIZE = 39  # coupling MIM, square
+VARACTOR_FINGERS = 16
+CAP_SIZE = 37  # coupling MIM, square
 RES_LENGTH = 12
 
 

@@ -324,9 +324,12 @@ def levels_block(bits):
 
 
 BIAS_BLOCK = """* BIAS
-xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cw_vref vref 0 20f"""
+cw_vref vref 0 20f
+rvtc_trim0 logic_hi vtc_trim0 1k
+rvtc_trim1 vtc_trim1 0 1k
+cvtc_load vtc 0 300f"""
 
 
 # OSCILLATOR RUN
@@ -346,7 +349,8 @@ def kick_source(times):
     return "ikick tank_n tank_p pwl(" + " ".join(points) + ")"
 
 
-KICK_VECTORS = {"tank_p": "v(tank_p)", "tank_n": "v(tank_n)", "vctrl": "v(vctrl)", "vbias": "v(vbias)", "vreg": "v(vreg)"}
+KICK_VECTORS = {"tank_p": "v(tank_p)", "tank_n": "v(tank_n)", "vctrl": "v(vctrl)", "vbias": "v(vbias)", "vreg": "v(vreg)",
+                "vtc": "v(vtc)"}
 
 
 def kicked_run(setup, band, vctrl_v, target_hz):
@@ -442,7 +446,7 @@ hn out_n 0 vn 0.5
 """
 
 
-def tank_noise_deck(setup, band, common_v, vctrl_v, vbias_v, vreg_v, f0_hz):
+def tank_noise_deck(setup, band, common_v, vctrl_v, vbias_v, vreg_v, f0_hz, vtc_v):
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     return f"""Sigtide tank loss noise at the carrier, {setup.corner}
 {includes(setup)}
@@ -454,11 +458,13 @@ vlogic_lo logic_lo 0 0
 vvreg vreg 0 dc {vreg_v:.6g}
 vvctrl vctrl 0 dc {vctrl_v:.6g}
 vvbias vbias 0 dc {vbias_v:.6g}
+vvtc vtc 0 dc {vtc_v:.6g}
 
 * COIL, VARACTORS AND BANK AT THE TANK'S MEAN LEVEL
 xcoil tank_p tank_n 0 sigtide_coil
 xvaractor tank_p tank_n vctrl vbias vreg 0 sigtide_varactor
 xbank tank_p tank_n b0 b1 b2 b3 vreg 0 sigtide_capbank
+xtcomp tank_p tank_n vtc vbias vreg 0 sigtide_tcomp
 vp tank_p 0 dc {common_v:.6g} ac 1
 vn tank_n 0 dc {common_v:.6g}
 hp out_p 0 vp 0.5
@@ -673,6 +679,7 @@ def sources_from_run(setup, band, run, trim_code, f_hz):
     vreg_v = float(np.mean(waves["vreg"][before]))
     vctrl_lock = float(np.mean(waves["vctrl"][before]))
     vbias_v = float(np.mean(waves["vbias"][before]))
+    vtc_v = float(np.mean(waves["vtc"][before]))
     common = float(np.mean((waves["tank_p"][before] + waves["tank_n"][before]) / 2))
 
     simulate(setup, "budget_core_noise", core_noise_deck(setup, vreg_v, p_values, n_values),
@@ -681,7 +688,7 @@ def sources_from_run(setup, band, run, trim_code, f_hz):
     for index in range(BIAS_POINTS):
         table_f, psd = read_spectrum(setup.folder / f"core_noise_{index}.txt")
         rows.append(spectrum_on(f_hz, table_f, psd))
-    simulate(setup, "budget_tank_noise", tank_noise_deck(setup, band, common, vctrl_lock, vbias_v, vreg_v, f0), ["tank_noise.txt"])
+    simulate(setup, "budget_tank_noise", tank_noise_deck(setup, band, common, vctrl_lock, vbias_v, vreg_v, f0, vtc_v), ["tank_noise.txt"])
     _, tank_psd = read_spectrum(setup.folder / "tank_noise.txt")
     current_rows = np.array(rows) + float(np.mean(tank_psd))
     oscillator_psd = oscillator_time_psd(f_hz, phases, isf, bias_phases, current_rows)

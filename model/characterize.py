@@ -111,6 +111,8 @@ COSIM = ROOT / "build" / "cosim" / "sigtide_loop_cosim.vvp"
 PARENT_FILES = [ROOT / "circuits" / f"{parent}.spice" for parent in PARENTS]
 FILTER_NODE = "xpll.xlf.c1_top"  # top plate of C1
 TRIM_CODE = 6                # 1.0x pump current
+VTC_TRIM_FILE = ROOT / "model" / "fits" / "vtc_trim.txt"  # vtc slope code of each band
+VTC_TRIM_CODES = 4
 MAX_STEP_S = 7e-12           # 50 steps an oscillator cycle
 
 
@@ -122,9 +124,32 @@ def includes(setup, parents=True):
     return "\n".join(line for line in lines if line)
 
 
+def read_trims(path=VTC_TRIM_FILE):
+    """vtc slope code of every band, from lines of 'band code'."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    trims = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(r"\d+", field) for field in fields):
+            raise BenchError(f"{path} line {number} is not 'band code': {line!r}")
+        band, code = int(fields[0]), int(fields[1])
+        if band >= BANDS or code >= VTC_TRIM_CODES or band in trims:
+            raise BenchError(f"{path} line {number}: band {band} or code {code} is out of range or repeated")
+        trims[band] = code
+    if sorted(trims) != list(range(BANDS)):
+        raise BenchError(f"{path} gives codes for bands {sorted(trims)}, not 0 to {BANDS - 1}")
+    return trims
+
+
 def static_levels(band, cal_select):
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits |= {f"t{index}": (TRIM_CODE >> index) & 1 for index in range(4)}
+    slope = read_trims()[band]
+    bits |= {f"vtc_trim{index}": (slope >> index) & 1 for index in range(2)}
     cal = cal_select is not None
     bits |= {"cal_en": int(cal), "cal_sel0": (cal_select or 0) & 1, "cal_sel1": ((cal_select or 0) >> 1) & 1,
              "cp_en": 1, "ldo_en": 1}
@@ -226,7 +251,7 @@ rpfd_en pfd_en_source pfd_en 1k
 
 * DEVICE UNDER TEST
 xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3
-+ cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en sigtide_pll
++ vtc_trim0 vtc_trim1 cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en sigtide_pll
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
 
@@ -277,7 +302,7 @@ vlogic_lo logic_lo 0 0
 rpfd_en pfd_en_source pfd_en 1k
 
 * TRANSISTOR BLOCKS
-xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
@@ -290,6 +315,7 @@ xlf vctrl 0 sigtide_loop_filter
 xib_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xib_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 rvreg_load vreg 0 470
+cvtc_load vtc 0 300f
 
 * WIRE LOADS
 cw_vctrl vctrl 0 30f

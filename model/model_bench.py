@@ -96,9 +96,11 @@ def filter_deck(setup, vctrl_v, table_file, band, oscillator=True):
     # oscillator it is the node of the loop bench's settling run, whose oscillator is behavioural.
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     bits |= {f"t{index}": 0 for index in range(4)}
+    slope = characterize.read_trims()[band]
+    bits |= {f"vtc_trim{index}": (slope >> index) & 1 for index in range(2)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 0, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
-    oscillator_lines = """xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+    oscillator_lines = """xvco avdd 0 vreg vctrl vbias vtc ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
 cw_tank_p tank_p 0 15f
 cw_tank_n tank_n 0 15f"""
     return f"""Sigtide control node impedance at {setup.corner}
@@ -115,11 +117,11 @@ rref ref_clk 0 50
 rdiv div_clk 0 50
 
 * BLOCKS ON VCTRL
-xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-{oscillator_lines if oscillator else ""}
+{oscillator_lines if oscillator else "cvtc_load vtc 0 300f"}
 xpfd vreg 0 pfd_en ref_clk div_clk up upb dn dnb sigtide_pfd
 xcp avdd 0 vref ib_cp cp_en up upb dn dnb t0 t1 t2 t3 cal_en cal_sel0 cal_sel1
 + vcal_lo vcal_mid vcal_hi vctrl sigtide_cp
@@ -214,6 +216,7 @@ def divider_edges(lead_s, cycles):
 def pump_deck(setup, trim_code, vctrl_v, wave_file, cycles, lead_s=PUMP_LEAD_S):
     # Logic outputs are static levels through 1 kohm. The divided clock swings to vreg, as from the retimer.
     bits = {f"t{index}": (trim_code >> index) & 1 for index in range(4)}
+    bits |= {"vtc_trim0": 1, "vtc_trim1": 0}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 1, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
     stop = PUMP_FIRST_EDGE_S + cycles * PUMP_PERIOD_S
@@ -231,11 +234,12 @@ vlogic_lo logic_lo 0 0
 
 * BIAS, REGULATOR AND VARACTOR BIAS
 * The tail inputs of the oscillator core and CML buffer are their diode devices.
-xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 ldo_en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 ldo_en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtc_load vtc 0 300f
 
 * CLOCKS
 vref_source ref_source 0 pulse(0 {{vdd}} {PUMP_FIRST_EDGE_S:.6g} 100p 100p 4.9n {PUMP_PERIOD_S:.6g})

@@ -11,7 +11,7 @@ import numpy as np
 
 import characterize
 import measure
-from characterize import BenchError, Setup
+from characterize import BenchError, Setup, read_trims
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENT_FILES = [ROOT / "circuits" / "sigtide_vco.spice"]
@@ -37,8 +37,6 @@ EDGE_S = 100e-12
 VCTRL_SOURCE_OHM = 200
 LOGIC_OHM = 1e3
 VTC_SOURCE_OHM = 10e3        # held vtc, through the bias's output filter capacitor
-VTC_TRIM_FILE = ROOT / "model" / "fits" / "vtc_trim.txt"
-VTC_TRIM_CODES = 4
 
 # The gate bias filter of sigtide_vbias keeps the gate charge that each vctrl step moves, so vbias
 # climbs about 4 mV a step through a band. The source is set ahead by this much per volt of travel.
@@ -168,27 +166,6 @@ def pwl(levels):
 
 
 # SLOPE TRIM
-
-def read_trims(path=VTC_TRIM_FILE):
-    """vtc slope code of every band, from lines of 'band code'."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} does not exist")
-    trims = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 or not all(re.fullmatch(r"\d+", field) for field in fields):
-            raise BenchError(f"{path} line {number} is not 'band code': {line!r}")
-        band, code = int(fields[0]), int(fields[1])
-        if band >= BANDS or code >= VTC_TRIM_CODES or band in trims:
-            raise BenchError(f"{path} line {number}: band {band} or code {code} is out of range or repeated")
-        trims[band] = code
-    if sorted(trims) != list(range(BANDS)):
-        raise BenchError(f"{path} gives codes for bands {sorted(trims)}, not 0 to {BANDS - 1}")
-    return trims
-
 
 def run_trim(steps, trims=None):
     """Slope code of a run. vtc's output filter takes tens of microseconds, so a run keeps one code."""

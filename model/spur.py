@@ -144,6 +144,8 @@ TAPS_V = (0.55, 0.80, 1.05)
 def oscillator_deck(setup, band):
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)} | {"en": 1, "p_tspc": 1, "mod_tspc": 0, "d_retime": 0}
+    slope = characterize.read_trims()[band]
+    bits |= {f"vtc_trim{index}": (slope >> index) & 1 for index in range(2)}
     static = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
     vco = ROOT / "circuits" / "sigtide_vco.spice"
     saved = " ".join(TUNE_VECTORS.values())
@@ -170,14 +172,14 @@ vlogic_lo logic_lo 0 0
 {static}
 
 * BIAS, LDO, VARACTOR BIAS
-xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OSCILLATOR AND NEXT STAGES
 * The first divider cell stands for the divider, since the cells after it run at a quarter of the rate or less.
-xvco avdd 0 vreg vctrl vbias ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
+xvco avdd 0 vreg vctrl vbias vtc ib_vco b0 b1 b2 b3 tank_p tank_n sigtide_vco
 xcml avdd 0 tank_p tank_n ib_cml clk_out_p clk_out_n sigtide_cml
 xdivbuf avdd 0 tank_p tank_n mmd_clk sigtide_div_buffer
 xcell1 avdd 0 mmd_clk p_tspc mod_tspc mod_out cell1_out sigtide_div_cell_tspc
@@ -262,6 +264,7 @@ def pump_deck(setup, vctrl_v):
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
     trim = {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(4)}
     levels = {"en": 1, "pfd_en": 1, "cp_en": 1, "cal_en": 0, "cal_sel0": 0, "cal_sel1": 0} | trim
+    levels |= {"vtc_trim0": 1, "vtc_trim1": 0}
     static = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in levels.items())
     cycles = (CHARGE_WINDOW_S[1] - CHARGE_WINDOW_S[0]) * REFERENCE_HZ
     window = "from={:.4g} to={:.4g}".format(*CHARGE_WINDOW_S)
@@ -281,11 +284,12 @@ vlogic_lo logic_lo 0 0
 {static}
 
 * BIAS, LDO, VARACTOR BIAS
-xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias sigtide_bias
+xbias avdd 0 en vref ib_ldo ib_cp ib_vco ib_cml ib_vbias vtc vtc_trim0 vtc_trim1 sigtide_bias
 xldo avdd 0 en vref ib_ldo vreg vcal_lo vcal_mid vcal_hi sigtide_ldo
 xvbias avdd 0 ib_vbias vcal_mid vbias sigtide_vbias
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cvtc_load vtc 0 300f
 iload vreg 0 4m
 
 * CLOCKS

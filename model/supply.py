@@ -137,6 +137,9 @@ def split_vco(text, moves, junction):
             # A junction estimate between vctrl and vreg belongs to the varactor's supply node.
             renames["vreg"] = "vreg_xvaractor"
             junction = False
+        if not name.startswith("x") and {"vtc", "vreg"} <= set(nodes):
+            # The compensation pair's p-well junction likewise belongs to that pair's supply node.
+            renames["vreg"] = "vreg_xtcomp"
         if name.startswith("x"):
             for supply in ("vreg", "avdd"):
                 if supply in nodes:
@@ -230,6 +233,8 @@ def pll_bench(setup, *, moves=None, avdd_source="{vdd}", vref_ldo_v=None, title=
 
     bits = {f"b{index}": (band(setup.corner) >> index) & 1 for index in range(4)}
     bits |= {f"t{index}": (characterize.TRIM_CODE >> index) & 1 for index in range(4)}
+    slope = characterize.read_trims()[band(setup.corner)]
+    bits |= {f"vtc_trim{index}": (slope >> index) & 1 for index in range(2)}
     bits |= {"cal_en": 0, "cal_sel0": 0, "cal_sel1": 0, "pfd_en": 0, "cp_en": 1, "ldo_en": 1}
     levels = "\n".join(f"r{name} {'logic_hi' if level else 'logic_lo'} {name} 1k" for name, level in bits.items())
 
@@ -263,7 +268,7 @@ rref ref_clk 0 50
 
 * DEVICE UNDER TEST
 xpll avdd 0 ref_clk clk_out_p clk_out_n div_clk b0 b1 b2 b3 p0 p1 p2 p3 t0 t1 t2 t3
-+ cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en sigtide_pll_split
++ vtc_trim0 vtc_trim1 cal_en cal_sel0 cal_sel1 pfd_en cp_en ldo_en sigtide_pll_split
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
 cclock div_clk 0 2.5f
