@@ -3,7 +3,7 @@
 * FIXED
 * About 110 fF below the schematic's first 20.3 um, which is what the drawn bank and varactor pair add
 * across the tank in their wiring, so the bands sit where the schematic put them.
-xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.45 l=17.45
+xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.65 l=17.65
 
 * HOLD LEVEL
 * 9/13 of vreg, 1.00 V at 1.45 V, so an open switch's terminals swing about 0.35 to 1.75 V with the tank on them.

@@ -1,8 +1,8 @@
 .subckt sigtide_tcomp p n vtc vbias vreg avss
 
 * COUPLING
-xcp p gp sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xcn n gn sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+xcp p gp sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcn n gn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * GATE BIAS
 xrp vbias gp avss sky130_fd_pr__res_high_po_0p35 l=12
@@ -10,8 +10,8 @@ xrn vbias gn avss sky130_fd_pr__res_high_po_0p35 l=12
 
 * VARACTORS
 * source, drain and p-well all on vtc, in deep n-well
-xvarp vtc gp vtc vtc sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xvarn vtc gn vtc vtc sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xvarp vtc gp vtc vtc sky130_fd_pr__nfet_01v8 w=56.8 l=0.5 nf=16 ad=8.236 as=9.2655 pd=61.44 ps=69.12
+xvarn vtc gn vtc vtc sky130_fd_pr__nfet_01v8 w=56.8 l=0.5 nf=16 ad=8.236 as=9.2655 pd=61.44 ps=69.12
 
 * WELL JUNCTIONS
 * As in sigtide_varactor, both well junctions are left to the parent as estimated parasitics,

@@ -12,7 +12,7 @@ OUTPUT = "build/gds/sigtide_capbank.gds"
 BIT_SIDES = [6.24, 8.89, 12.63, 17.92]  # each MIM of a pair, w = l
 BIT_FINGERS = [4, 8, 16, 32]  # switch fingers of 4 um
 FINGER_WIDTH = 4.0
-FIXED_SIDE = 17.45
+FIXED_SIDE = 17.65
 FILTER_SIDE = 44.6
 BIAS_LENGTH = 19.0
 DIVIDER_LENGTH = 80.0

@@ -5,10 +5,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sigtide_varactor import varactor_pair, write
 
 # SIZES (um), as in circuits/sigtide_tcomp.spice
-VARACTOR_WIDTH = 64
+VARACTOR_WIDTH = 56.8
 VARACTOR_LENGTH = 0.5
 VARACTOR_FINGERS = 16
-CAP_SIZE = 37  # coupling MIM, square
+CAP_SIZE = 35  # coupling MIM, square
 RES_LENGTH = 12
 
 
