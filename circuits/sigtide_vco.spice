@@ -23,8 +23,8 @@ cw_ib ib avss 5f
 cw_pwell vctrl vreg 72f
 cw_dnwell vreg avss 36f
 * The compensation pair's wells are left out of its drawn cell in the same way. Its p-well junction
-* (224 um2, 81 um) is 81 to 104 fF over vtc 0.20 to 1.20 V, of which the extraction holds 31 fF, and
-* its deep n-well (327 um2, 91 um) is 70 fF, of which the extraction holds 39 fF.
+* (209 um2, 80 um) is about 76 to 97 fF over vtc 0.20 to 1.20 V, of which the extraction holds 29 fF,
+* and its deep n-well (311 um2, 90 um) is about 67 fF, of which the extraction holds 37 fF.
 cw_tcomp_pwell vtc vreg 60f
 cw_tcomp_dnwell vreg avss 31f
 
