@@ -2,7 +2,8 @@
 
 * FIXED
 * About 110 fF below the schematic's first 20.3 um, which is what the drawn bank and varactor pair add
-* across the tank in their wiring, so the bands sit where the schematic put them.
+* across the tank in their wiring, and about 90 fF less again for the compensation pair's mean
+* capacitance, so the bands sit where the schematic put them.
 xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.65 l=17.65
 
 * HOLD LEVEL

@@ -1,6 +1,6 @@
 # Bank layout
 
-sigtide_capbank is drawn by layout/sigtide_capbank.py on the primitives of layout/sky130.py. The fixed capacitor and the four bits sit in columns between a met4 bus for p along the top and one for n along the bottom. Each bit has its switch on the middle line, its two MIMs just above and below it with their top plates reaching out to the buses in met4, and its two bias resistors beside them. Eight met3 tracks along the middle line carry the switch gates and hold levels to the eight drivers on the right. The sixteen 80 um divider resistors and the two 44.6 um filter capacitors follow. The cell was 15,789 um2 with the schematic's first fixed capacitor, and is 15,659 um2 since that capacitor was cut to 18.9 um a side (note on the oscillator with the drawn bank and varactors).
+sigtide_capbank is drawn by layout/sigtide_capbank.py on the primitives of layout/sky130.py. The fixed capacitor and the four bits sit in columns between a met4 bus for p along the top and one for n along the bottom. Each bit has its switch on the middle line, its two MIMs just above and below it with their top plates reaching out to the buses in met4, and its two bias resistors beside them. Eight met3 tracks along the middle line carry the switch gates and hold levels to the eight drivers on the right. The sixteen 80 um divider resistors and the two 44.6 um filter capacitors follow. The cell was 15,789 um2 with the schematic's first fixed capacitor, was 15,659 um2 once that capacitor was cut to 18.9 um a side (note on the oscillator with the drawn bank and varactors), and is 15,543 um2 since it was cut to 17.65 um to give up the compensation pair's mean capacitance (Compensation pair sizing note). `signoff run signoff/sigtide_capbank.toml` passes with the 17.65 um capacitor.
 
 ## Plate orientation
 
