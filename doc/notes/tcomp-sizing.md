@@ -105,7 +105,7 @@ Drift from -40 to 125 C in MHz:
 | ff_cold | 4 | -34.84 | 0.15 | 4.99 | 9.43 | 13.46 |
 | ff_cold | 5 | -35.81 | 0.02 | 4.98 | 9.53 | 13.66 |
 
-The frequency sensitivity to vtc at vctrl 0.80 V, over every band and corner, is 24 to 31 MHz/V from 0.20 to 0.30 V, 36 to 47 MHz/V from 0.30 to 0.40 V and 49 to 63 MHz/V from 0.40 to 0.60 V at -40 C, and 53 to 65 MHz/V from 0.60 to 0.95 V, 47 to 54 MHz/V from 0.95 to 1.10 V and 33 to 38 MHz/V from 1.10 to 1.25 V at 125 C. The pair leaves inversion at both ends of the range, so each code moves the drift by about 4.5 MHz. With this pair ff_cold sits at code 0 and ss_hot at code 1, but tt falls between two codes and is left with 1.9 to 2.7 MHz.
+The frequency sensitivity to vtc at vctrl 0.80 V, over every band and corner, is 24 to 31 MHz/V from 0.20 to 0.30 V, 36 to 47 MHz/V from 0.30 to 0.40 V and 49 to 63 MHz/V from 0.40 to 0.60 V at -40 C, and 53 to 65 MHz/V from 0.60 to 0.95 V, 47 to 54 MHz/V from 0.95 to 1.10 V and 33 to 38 MHz/V from 1.10 to 1.25 V at 125 C. The C-V curve flattens at both ends of the range, in strong inversion when cold and near depletion when hot, and each code moves the drift by about 4.5 MHz. With this pair ff_cold sits at code 0 and ss_hot at code 1, but tt falls between two codes and is left with 1.9 to 2.7 MHz.
 
 ### Chosen pair: 56.8 um in 16 fingers, 35 um MIMs
 
