@@ -76,7 +76,7 @@ def test_pwl_edges_follow_each_change():
 def test_deck_holds_the_oscillator_in_place(tmp_path):
     setup = Setup("ss_hot", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.71)
     steps = oscillator.plan([(5, 0.3, False, None), (5, 0.4, True, None), (6, 0.4, True, None)])
-    deck = oscillator.oscillator_deck(setup, steps, temperature_c=-40, pull_s=80e-9)
+    deck = oscillator.oscillator_deck(setup, steps, temperature_c=-40, pull_s=80e-9, trims=dict.fromkeys(range(16), 1))
     lines = deck.splitlines()
     assert lines[0].startswith("Sigtide oscillator")
     assert f".include {tmp_path / 'header.spice'}" in lines and f".include {tmp_path / 'cells.spice'}" in lines
@@ -468,3 +468,40 @@ def test_band_margins_take_each_band_drift():
     assert margins[0] == pytest.approx(64e6 - 30e6 - 14e6 - 2 * (3e6 + 1.4e6), abs=1)
     with pytest.raises(MeasureError):
         oscillator.band_margins(curves, {})
+
+
+def fake_drift_runs(calls, vtc_of):
+    """Stand-in for run_steps: each step's band runs at a known frequency that moves with temperature."""
+    def frequency(band, temperature):
+        return 2.7e9 + 30e6 * band + (0.8e6 * band - 5e6) * (temperature + 40) / 165
+
+    def run(setup, name, steps, temperature_c=None, **_):
+        calls.append((name, [step.band for step in steps], temperature_c))
+        t = np.arange(0, steps[-1].read_stop_s + 20e-12, 2e-12)
+        hertz = np.full_like(t, frequency(steps[0].band, temperature_c))
+        for step in steps:
+            hertz[t >= step.start_s] = frequency(step.band, temperature_c)
+        phase = 2 * np.pi * np.cumsum(hertz) * 2e-12
+        vtc = np.full_like(t, vtc_of(temperature_c))
+        held = {name: np.full_like(t, level) for name, level in
+                (("vbias", 1.3), ("vctrl", 0.8), ("gate_p", 1.3), ("gate_n", 1.3), ("vreg", 1.45))}
+        return held | {"time": t, "tank_p": 0.72 + 0.5 * np.sin(phase), "tank_n": 0.72 - 0.5 * np.sin(phase),
+                       "out_p": 0.9 + 0.3 * np.sin(phase), "out_n": 0.9 - 0.3 * np.sin(phase), "vtc": vtc,
+                       "tcomp_p": 1.3 + 0.4 * np.sin(phase), "tcomp_n": 1.3 - 0.4 * np.sin(phase)}
+    return frequency, run
+
+
+def test_drift_groups_bands_by_code_and_reads_each(monkeypatch):
+    calls = []
+    frequency, run = fake_drift_runs(calls, lambda temperature: 0.6 + 0.0045 * (temperature - 27))
+    monkeypatch.setattr(oscillator, "run_steps", run)
+    monkeypatch.setattr(oscillator, "read_trims", lambda: {band: 2 if band in (6, 7) else 1 for band in range(16)})
+    drifts = oscillator.drift(None, [7, 5, 6])
+    assert sorted(drifts) == [5, 6, 7]
+    assert sorted((bands, temperature) for _, bands, temperature in calls) == [
+        ([5], -40.0), ([5], 125.0), ([6, 7], -40.0), ([6, 7], 125.0)]
+    for band, one in drifts.items():
+        assert one.hertz / 1e6 == pytest.approx((frequency(band, 125) - frequency(band, -40)) / 1e6, abs=0.02)
+        assert one.vtc_v == pytest.approx((0.6 - 0.0045 * 67, 0.6 + 0.0045 * 98), abs=1e-6)
+        assert one.oxide_v == pytest.approx(1.7 - (0.6 - 0.0045 * 67), abs=1e-3)
+    assert drifts[5].hertz < 0 < drifts[7].hertz
