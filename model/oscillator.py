@@ -52,7 +52,6 @@ SPAN_REACH_V = 0.05          # furthest a band's end point may fall short of 0.4
 FIXED_BAND = 8               # band of the held, settling and swing runs
 DRIFT_TEMPS_C = (-40.0, 125.0)
 DRIFT_VCTRL_V = 0.80
-DRIFT_WAIT_S = 15e-9         # after each band change in a drift run, with the bank's bias at about 11 ns
 SETTLE_CHECK_S = 30e-9       # long wait after one step, to measure the settling
 SETTLE_SHARE = 0.05          # settled: gate-to-channel bias within this share of the step
 SETTLE_CYCLES = 4
@@ -716,31 +715,22 @@ class Drift:
     oxide_v: float           # largest gate-to-channel voltage of the compensation pair
 
 
-def drift(setup, bands, wait_s=None):
+def drift(setup, bands):
     """Frequency change of each band from -40 to 125 C at fixed vctrl, with vtc from the bias at the
-    band's code. Bands of one code share a run at each temperature, stepped upward, and both
-    temperatures run the same schedule, so what is left of each step's settling cancels."""
-    wait_s = DRIFT_WAIT_S if wait_s is None else wait_s
-    trims = read_trims()
-    groups = {}
-    for band in sorted(bands):
-        groups.setdefault(trims[band], []).append(band)
+    band's code. Each band has a run of its own at each temperature: after a band change within a run,
+    the bank settles differently cold and hot (band 8 read 4.4 MHz off at tt after 15 ns)."""
     found = {}
-    for code, members in groups.items():
-        requests = [(band, DRIFT_VCTRL_V, True, None if index == 0 else wait_s) for index, band in enumerate(members)]
-        steps = plan(requests)
-        frequencies, levels, oxide = {band: [] for band in members}, {band: [] for band in members}, 0.0
+    for band in sorted(bands):
+        steps = plan([(band, DRIFT_VCTRL_V, True, None)])
+        frequencies, levels, oxide = [], [], 0.0
         for temperature in DRIFT_TEMPS_C:
-            name = f"drift_code{code}_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
+            name = f"drift_b{band}_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
             waves = run_steps(setup, name, steps, temperature_c=temperature)
-            for step in steps:
-                start, stop = step.read_start_s, step.read_stop_s
-                frequencies[step.band].append(read_step(waves, step, float(waves["vbias"][0])).frequency_hz)
-                levels[step.band].append(measure.window_mean(waves["time"], waves["vtc"], start, stop))
-            oxide = max(oxide, peak_difference(waves["time"], [waves["tcomp_p"], waves["tcomp_n"]], waves["vtc"],
-                                               steps[0].read_start_s))
-        for band in members:
-            found[band] = Drift(frequencies[band][1] - frequencies[band][0], tuple(levels[band]), oxide)
+            start, stop = steps[0].read_start_s, steps[0].read_stop_s
+            frequencies.append(read_step(waves, steps[0], float(waves["vbias"][0])).frequency_hz)
+            levels.append(measure.window_mean(waves["time"], waves["vtc"], start, stop))
+            oxide = max(oxide, peak_difference(waves["time"], [waves["tcomp_p"], waves["tcomp_n"]], waves["vtc"], start))
+        found[band] = Drift(frequencies[1] - frequencies[0], tuple(levels), oxide)
     return found
 
 

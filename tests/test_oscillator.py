@@ -491,15 +491,14 @@ def fake_drift_runs(calls, vtc_of):
     return frequency, run
 
 
-def test_drift_groups_bands_by_code_and_reads_each(monkeypatch):
+def test_drift_reads_each_band_in_its_own_runs(monkeypatch):
     calls = []
     frequency, run = fake_drift_runs(calls, lambda temperature: 0.6 + 0.0045 * (temperature - 27))
     monkeypatch.setattr(oscillator, "run_steps", run)
-    monkeypatch.setattr(oscillator, "read_trims", lambda: {band: 2 if band in (6, 7) else 1 for band in range(16)})
     drifts = oscillator.drift(None, [7, 5, 6])
     assert sorted(drifts) == [5, 6, 7]
     assert sorted((bands, temperature) for _, bands, temperature in calls) == [
-        ([5], -40.0), ([5], 125.0), ([6, 7], -40.0), ([6, 7], 125.0)]
+        ([band], temperature) for band in (5, 6, 7) for temperature in (-40.0, 125.0)]
     for band, one in drifts.items():
         assert one.hertz / 1e6 == pytest.approx((frequency(band, 125) - frequency(band, -40)) / 1e6, abs=0.02)
         assert one.vtc_v == pytest.approx((0.6 - 0.0045 * 67, 0.6 + 0.0045 * 98), abs=1e-6)
