@@ -31,7 +31,7 @@ Three effects set the schedule:
 ## Side runs
 
 - Swing: at the end of the reference run, 100 kohm from vcal_mid to ground lifts vreg by about 35 mV, which leaves vbias alone. The swing-to-frequency sensitivity is the frequency change over the change of the single-ended tank amplitude, in band 8 at 0.93 V, with the creep taken off at its rate at that time.
-- Drift: two runs at -40 and 125 C (a `.temp` line after the corner header, which ngspice takes over the header's own; the bench checks the temperature in the log) in band 8 at 0.80 V, at the corner's process and supply.
+- Drift: after the band runs, every band whose frequency at 0.80 V lies in 2.75 to 2.85 GHz gets two runs at -40 and 125 C (a `.temp` line after the corner header, which ngspice takes over the header's own; the bench checks the temperature in the log) at 0.80 V, at the corner's process and supply. vtc comes from the bias, whose slope code is the band's from model/fits/vtc_trim.txt, as in every other run. Each band and temperature has a run of its own with the same 40 ns start, because after a band change within a run the bank settles differently cold and hot.
 
 ## Figures
 
@@ -47,8 +47,11 @@ Three effects set the schedule:
 | tank_amp_min_v, tank_amp_max_v | single-ended tank amplitude, half the peak-to-peak of each side |
 | cml_swing_min_v, cml_swing_max_v | single-ended peak-to-peak at the CML outputs |
 | swing_to_freq_mhz_per_v | frequency change per volt of single-ended tank amplitude, vreg moved |
-| drift_mhz | frequency at 125 C less that at -40 C, band 8, 0.80 V |
-| band_margin_bN_mhz, band_margin_mhz | band range less the larger step to a neighbour at 0.80 V, the 14 MHz spread and twice the drift plus 1.4 MHz of count error |
+| drift_bN_mhz, drift_bands | frequency at 125 C less that at -40 C at 0.80 V, each band in 2.75 to 2.85 GHz at 0.80 V, and the count of such bands |
+| drift_mhz | the largest of those in size, with its sign (also the header of curves.txt for the model's fit) |
+| vtc_cold_v, vtc_hot_v | lowest vtc at -40 C and highest at 125 C over the drift runs |
+| tcomp_oxide_v | largest gate minus vtc of the compensation pair over the cycle in the drift runs |
+| band_margin_bN_mhz, band_margin_mhz | band range less the larger step to a neighbour at 0.80 V, the 14 MHz spread and twice the band's drift plus 1.4 MHz of count error; a band without a drift run takes the largest drift |
 | lock_band, lock_vctrl_v | band whose 0.80 V frequency is nearest 2.793 GHz, and the vctrl of 2.793 GHz in it |
 | settle_ns, gate_tau_ns, wait_ns, gate_lag_pct | settling of the gate bias to 5% of a step and its time constant, wait used after each step, and the share of the step left at the reads |
 | creep_mhz | creep taken off the last read of a band |
