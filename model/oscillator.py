@@ -52,9 +52,10 @@ SPAN_REACH_V = 0.05          # furthest a band's end point may fall short of 0.4
 FIXED_BAND = 8               # band of the held, settling and swing runs
 DRIFT_TEMPS_C = (-40.0, 125.0)
 DRIFT_VCTRL_V = 0.80
-# vreg recovers from the start-up with about 15 ns, from below when cold and from above when hot, so
-# a read at 40 ns puts the drift 1.3 MHz low (tt, band 6). At 80 ns it is within 0.1 MHz of a read at 160 ns.
-DRIFT_START_S = 80e-9
+# vreg recovers from the start-up, from below when cold and from above when hot, so a read at 40 ns
+# puts the drift 1.3 MHz low at tt (band 6) and 3.5 MHz low at ss_hot (band 9). At 80 ns they are 0.1 and
+# 0.4 MHz low against a read at 160 ns, and the read starts at 100 ns.
+DRIFT_START_S = 100e-9
 SETTLE_CHECK_S = 30e-9       # long wait after one step, to measure the settling
 SETTLE_SHARE = 0.05          # settled: gate-to-channel bias within this share of the step
 SETTLE_CYCLES = 4
