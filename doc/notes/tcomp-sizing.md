@@ -15,9 +15,9 @@ The pair is sized so that with the band's code, at most 3 MHz is left in every b
 
 The table is committed as model/fits/vtc_trim.txt, one line of band and code each, and the benches read it from there. Bands 0 and 12 to 15 reach the spread range in no corner and take the code of their neighbours.
 
-| band | 0 to 5 | 6 to 10 | 11 to 15 |
-|---|---|---|---|
-| vtc_trim code | 1 | 2 | 3 |
+| band | 0 to 9 | 10 to 15 |
+|---|---|---|
+| vtc_trim code | 1 | 2 |
 
 ## Sizing runs
 
@@ -111,10 +111,38 @@ The frequency sensitivity to vtc at vctrl 0.80 V, over every band and corner, is
 
 The drift without compensation hardly depends on the pair, and each code's compensation grows with the pair's size, so the drift at a code is taken as the held-vtc drift plus a scale times the second pair's compensation. The worst band at its best code, with band 5 shared by ff_cold and tt and band 8 by tt and ss_hot, is 2.38 MHz at a scale of 1, 2.29 MHz at 0.95 and 1.78 to 1.85 MHz at 0.885 to 0.89. The pair was drawn at 0.8875 of the second (56.8 um, with the MIM scaled so the coupling ratio stays), and the fixed capacitor at 17.65 um gives up its mean capacitance.
 
-Expected drift at the chosen codes, from the second pair's runs scaled by 0.8875, in MHz:
+With the 40 ns reads, the second pair's runs scaled by 0.8875 gave, at codes 1 for bands 0 to 5, 2 for 6 to 10 and 3 for 11 to 15, in MHz:
 
 | corner | bands and drift |
 |---|---|
 | ff_cold | 1 to 5 at code 1: 0.82, 0.71, 0.62, 0.51, 0.39 |
 | tt | 5 at code 1: -1.69; 6 to 8 at code 2: 1.85, 1.71, 1.63 |
 | ss_hot | 8 to 10 at code 2: -0.99, -1.34, -1.68; 11 at code 3: 1.55 |
+
+The vco bench on that table (40 ns reads, schematic with the bank and both pairs extracted) gave 1.88, 1.75 and 1.66 MHz in bands 6 to 8 at tt and -0.92, -1.26 and -1.65 MHz in bands 8 to 10 at ss_hot, within 0.1 MHz of the scaled figures.
+
+## Settled drift
+
+Every run above read the frequency 40 ns after the start, as the vco bench did. A run of 160 ns, read in 3 ns windows, shows that vreg is still recovering from the oscillator's start-up then, from below when cold (1.420 V at 10 ns, 1.441 V at 40 ns, 1.444 V settled at tt) and from above when hot (1.484, 1.462 and 1.458 V), and the frequency follows it. The drift read at 40 ns is therefore low. Chosen pair, vtc from the bias, frequency in MHz (bands 6, 9 and 3 at their codes of the first table, code 2 at tt and ss_hot and code 1 at ff_cold):
+
+| corner | band | read at | -40 C | 125 C | drift |
+|---|---|---|---|---|---|
+| tt | 6 | 40 ns | 2776.393 | 2778.305 | 1.91 |
+| tt | 6 | 80 ns | 2775.827 | 2778.886 | 3.06 |
+| tt | 6 | 155 ns | 2775.767 | 2778.935 | 3.17 |
+| ss_hot | 9 | 40 ns | 2793.817 | 2792.593 | -1.22 |
+| ss_hot | 9 | 80 ns | 2791.103 | 2793.027 | 1.92 |
+| ss_hot | 9 | 155 ns | 2790.847 | 2793.148 | 2.30 |
+| ff_cold | 3 | 40 ns | 2777.712 | 2778.354 | 0.64 |
+| ff_cold | 3 | 80 ns | 2777.655 | 2778.725 | 1.07 |
+| ff_cold | 3 | 155 ns | 2777.639 | 2778.727 | 1.09 |
+
+Runs of drift alone with the read at 25, 40, 80 and 160 ns gave -0.19, +1.88, +3.07 and +3.18 MHz in band 6 at tt. The 40 ns reads are 1.30, 3.52 and 0.45 MHz low at tt, ss_hot and ff_cold, and the vco bench now reads the drift at 100 ns. The drift without compensation is low by the same amounts, since the recovery comes from the LDO and not from the pair, so the earlier figures of 32 to 48 MHz are about 31 to 44 MHz settled.
+
+With those offsets added to the second pair's runs scaled by 0.8875, the first table (codes 1, 2 and 3) left up to 2.9 MHz (band 8 at tt), and the codes were set again. A pair of 0.80 of the second would leave 1.46 MHz at best against 1.84 MHz for the drawn one, which was not worth a redraw at this stage. Expected settled drift at the chosen codes, in MHz:
+
+| corner | bands and drift |
+|---|---|
+| ff_cold | 1 to 5 at code 1: 1.27, 1.16, 1.07, 0.96, 0.84 |
+| tt | 5 to 8 at code 1: -0.39, -0.62, -0.87, -1.08 |
+| ss_hot | 8 and 9 at code 1: -1.25, -1.71; 10 and 11 at code 2: 1.84, 1.38 |
