@@ -1,6 +1,6 @@
 # Compensation pair sizing
 
-The LC oscillator's frequency at fixed vctrl falls 32 to 48 MHz from -40 to 125 C, and the band placement allows 3 MHz. sigtide_tcomp is a small varactor pair on the tank whose source, drain and p-well sit on vtc, a voltage from sigtide_bias that rises with temperature. As vtc rises, the pair's gate-to-channel bias falls, its capacitance falls and the frequency rises. The slope of vtc has a 2-bit trim (0.85, 1.00, 1.15 and 1.30 times the code 1 slope), and the sequencer sets it from the calibrated band.
+The LC oscillator's frequency at fixed vctrl falls about 31 to 45 MHz from -40 to 125 C in the bands that hold the spread, and the band placement allows 3 MHz. sigtide_tcomp is a small varactor pair on the tank whose source, drain and p-well sit on vtc, a voltage from sigtide_bias that rises with temperature. As vtc rises, the pair's gate-to-channel bias falls, its capacitance falls and the frequency rises. The slope of vtc has a 2-bit trim (0.85, 1.00, 1.15 and 1.30 times the code 1 slope), and the sequencer sets it from the calibrated band.
 
 The pair is sized so that with the band's code, at most 3 MHz is left in every band that reaches 2.75 to 2.85 GHz at 0.80 V, at the tt, ss and ff models with each corner's supply.
 
@@ -137,7 +137,7 @@ Every run above read the frequency 40 ns after the start, as the vco bench did. 
 | ff_cold | 3 | 80 ns | 2777.655 | 2778.725 | 1.07 |
 | ff_cold | 3 | 155 ns | 2777.639 | 2778.727 | 1.09 |
 
-Runs of drift alone with the read at 25, 40, 80 and 160 ns gave -0.19, +1.88, +3.07 and +3.18 MHz in band 6 at tt. The 40 ns reads are 1.30, 3.52 and 0.45 MHz low at tt, ss_hot and ff_cold, and the vco bench now reads the drift at 100 ns. The drift without compensation is low by the same amounts, since the recovery comes from the LDO and not from the pair, so the earlier figures of 32 to 48 MHz are about 31 to 44 MHz settled.
+Runs of drift alone with the read at 25, 40, 80 and 160 ns gave -0.19, +1.88, +3.07 and +3.18 MHz in band 6 at tt. The 40 ns reads are 1.30, 3.52 and 0.45 MHz low at tt, ss_hot and ff_cold, and the vco bench now reads the drift at 100 ns. The drift without compensation is low by the same amounts, since the recovery comes from the LDO and not from the pair, so the figures of 32 to 49 MHz in the tables above are about 31 to 45 MHz settled.
 
 With those offsets added to the second pair's runs scaled by 0.8875, the first table (codes 1, 2 and 3) left up to 2.9 MHz (band 8 at tt), and the codes were set again. A pair of 0.80 of the second would leave 1.46 MHz at best against 1.84 MHz for the drawn one, which was not worth a redraw at this stage. Expected settled drift at the chosen codes, in MHz:
 
