@@ -146,3 +146,34 @@ With those offsets added to the second pair's runs scaled by 0.8875, the first t
 | ff_cold | 1 to 5 at code 1: 1.27, 1.16, 1.07, 0.96, 0.84 |
 | tt | 5 to 8 at code 1: -0.39, -0.62, -0.87, -1.08 |
 | ss_hot | 8 and 9 at code 1: -1.25, -1.71; 10 and 11 at code 2: 1.84, 1.38 |
+
+## Oscillator bench with the pair
+
+`signoff sim signoff/sigtide.toml vco --corner C` on commit 99ad7ec (bank, varactor pair and compensation pair extracted, other blocks schematic with estimated wire loads), with vtc from the bias at each band's code and the drift read at 100 ns. The figures before are from the clean-clone run of dd2bfe9, without the pair.
+
+| row | limit | tt before / after | ss_hot before / after |
+|---|---|---|---|
+| range_low, band 0 at 0.40 V (GHz) | at most 2.75 | 2.589 / 2.582 | 2.480 / 2.499 |
+| range_high, band 15 at 1.20 V (GHz) | at least 2.85 | 3.137 / 3.127 | 3.023 / 3.058 |
+| band_overlap (MHz) | at least 14 | 29.7 / 29.3 | 26.9 / 24.8 |
+| kvco_flatness, worst band (%) | at most 30 | 25.3 / 28.3 | 29.5 / 30.9 |
+| vco_varactor_oxide (V) | at most 1.98 | 1.554 / 1.545 | 1.423 / 1.423 |
+| vco_switch_oxide (V) | at most 1.98 | 1.607 / 1.598 | 1.548 / 1.547 |
+| vco_tcomp_oxide (V) | at most 1.98 | / 1.692 | / 1.723 |
+| vco_band_margin (MHz) | at least 0 | -69.7 / 7.49 | -74.7 / 3.05 |
+| varactor gate, absolute peak (V) | | / 2.016 | / 1.889 |
+| CPU of the bench (min) | | 13.1 / 21.1 | 12.4 / 19.7 |
+
+Drift from -40 to 125 C at 0.80 V after compensation, in MHz:
+
+| corner | band, code, drift | vtc at -40 and 125 C |
+|---|---|---|
+| tt | 6, 1, -0.76; 7, 1, -0.98; 8, 1, -1.17 | 0.307 and 1.059 V |
+| ss_hot | 8, 1, -1.38; 9, 1, -1.79; 10, 2, +1.88 | 0.259 (code 2) and 1.113 V (code 2) |
+
+The lock band is 7 at 0.672 V at tt and 9 at 0.826 V at ss_hot.
+
+- The bands moved by less than 20 MHz with the fixed capacitor cut to 17.65 um.
+- kvco_flatness grew by 3.0 points at tt and 1.4 at ss_hot, where it misses 30% in band 0. This has not been analysed. A likely cause is the pair near depletion when hot, where its capacitance follows the tank swing, which changes along the band.
+- The pair's gates reach 1.72 V above vtc at worst, in the -40 C drift runs where vtc is lowest.
+- The first bench run, on the first code table with the drift read at 40 ns, gave band_margin 6.07 and 2.44 MHz and CPU 16.6 and 15.3 minutes at tt and ss_hot. The two runs a band at 102.5 ns now cost 4.2 minutes at tt, and the band runs took about 12% longer than in that run on the shared machine.
