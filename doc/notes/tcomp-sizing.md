@@ -173,7 +173,7 @@ Drift from -40 to 125 C at 0.80 V after compensation, in MHz:
 
 The lock band is 7 at 0.672 V at tt and 9 at 0.826 V at ss_hot.
 
-- The bands moved by less than 20 MHz with the fixed capacitor cut to 17.65 um.
+- At tt the band ends moved down 7 to 10 MHz with the fixed capacitor cut to 17.65 um. At ss_hot they are 19 to 35 MHz higher, because the pair now takes out most of the fall from 27 to 125 C.
 - kvco_flatness grew by 3.0 points at tt and 1.4 at ss_hot, where it misses 30% in band 0. This has not been analysed. A likely cause is the pair near depletion when hot, where its capacitance follows the tank swing, which changes along the band.
 - The pair's gates reach 1.72 V above vtc at worst, in the -40 C drift runs where vtc is lowest.
 - The first bench run, on the first code table with the drift read at 40 ns, gave band_margin 6.07 and 2.44 MHz and CPU 16.6 and 15.3 minutes at tt and ss_hot. The two runs a band at 102.5 ns now cost 4.2 minutes at tt, and the band runs took about 12% longer than in that run on the shared machine.
