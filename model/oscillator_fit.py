@@ -129,7 +129,11 @@ def read_curves(path):
 
 
 def read_band_drift(path):
-    """Drift of every band from -40 to 125 C in Hz, or None where the curves file has none."""
+    """Drift of every band from -40 to 125 C in Hz, or None where the curves file has none.
+
+    The oscillator bench measures the bands that reach the spread range, and a band it did not
+    measure takes the drift of the nearest measured band, the lower one on a tie.
+    """
     path = Path(path)
     drift = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
@@ -144,9 +148,8 @@ def read_band_drift(path):
             raise FitError(f"{path} line {number}: a drift of {drift[band]} Hz is out of range")
     if not drift:
         return None
-    if len(drift) != BANDS:
-        raise FitError(f"{path}: drift of {len(drift)} bands, not {BANDS}")
-    return [drift[band] for band in range(BANDS)]
+    measured = sorted(drift)
+    return [drift[min(measured, key=lambda known: (abs(known - band), known))] for band in range(BANDS)]
 
 
 def parse_number(text, path, number):

@@ -76,7 +76,7 @@ def test_pwl_edges_follow_each_change():
 def test_deck_holds_the_oscillator_in_place(tmp_path):
     setup = Setup("ss_hot", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.71)
     steps = oscillator.plan([(5, 0.3, False, None), (5, 0.4, True, None), (6, 0.4, True, None)])
-    deck = oscillator.oscillator_deck(setup, steps, temperature_c=-40, pull_s=80e-9)
+    deck = oscillator.oscillator_deck(setup, steps, temperature_c=-40, pull_s=80e-9, trims=dict.fromkeys(range(16), 1))
     lines = deck.splitlines()
     assert lines[0].startswith("Sigtide oscillator")
     assert f".include {tmp_path / 'header.spice'}" in lines and f".include {tmp_path / 'cells.spice'}" in lines
@@ -404,3 +404,118 @@ def test_curves_carry_each_band_drift_to_the_fit(tmp_path):
     assert oscillator_fit.read_band_drift(path) == pytest.approx(drifts, abs=10)
     oscillator.write_curves(path, "tt", curves, -40e6)
     assert oscillator_fit.read_band_drift(path) is None
+
+
+# SLOPE TRIM AND DRIFT
+
+def test_read_trims_takes_every_band(tmp_path):
+    path = tmp_path / "trims.txt"
+    path.write_text("\n".join(f"{band} {band % 4}" for band in reversed(range(16))) + "\n")
+    trims = oscillator.read_trims(path)
+    assert trims[0] == 0 and trims[7] == 3 and trims[13] == 1 and len(trims) == 16
+
+
+@pytest.mark.parametrize("text, message", [
+    ("\n".join(f"{band} 1" for band in range(15)), "not 0 to 15"),
+    ("\n".join(f"{band} 1" for band in range(16)) + "\n3 2", "repeated"),
+    ("\n".join(f"{band} {4 if band == 5 else 1}" for band in range(16)), "out of range"),
+    ("0 1 2\n", "not 'band code'"),
+    ("0 x\n", "not 'band code'"),
+])
+def test_read_trims_rejects_bad_tables(tmp_path, text, message):
+    path = tmp_path / "trims.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        oscillator.read_trims(path)
+    with pytest.raises(BenchError, match="does not exist"):
+        oscillator.read_trims(tmp_path / "none.txt")
+
+
+def test_committed_trim_table_reads():
+    assert set(oscillator.read_trims().values()) <= {0, 1, 2, 3}
+
+
+def test_deck_sets_the_band_code_on_the_trim_inputs(tmp_path):
+    setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.8)
+    trims = {band: 2 if band == 6 else 1 for band in range(16)}
+    lines = oscillator.oscillator_deck(setup, oscillator.plan([(6, 0.8, True, None)]), trims=trims).splitlines()
+    assert "rvtc_trim0 logic_lo vtc_trim0 1000" in lines and "rvtc_trim1 logic_hi vtc_trim1 1000" in lines
+    assert any(line.startswith("xbias ") and " vtc vtc_trim0 vtc_trim1 sigtide_bias" in line for line in lines)
+    assert any(line.startswith("xvco ") and " vbias vtc ib_vco " in line for line in lines)
+    assert not any(line.startswith("vvtc") for line in lines)
+    lines = oscillator.oscillator_deck(setup, oscillator.plan([(7, 0.8, True, None)]), trims=trims).splitlines()
+    assert "rvtc_trim0 logic_hi vtc_trim0 1000" in lines and "rvtc_trim1 logic_lo vtc_trim1 1000" in lines
+
+
+def test_deck_holds_vtc_from_a_source(tmp_path):
+    setup = Setup("tt", tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.8)
+    lines = oscillator.oscillator_deck(setup, oscillator.plan([(6, 0.8, True, None)]), vtc_v=0.45).splitlines()
+    assert "vvtc vtc_source 0 0.45" in lines and "rvtc vtc_source vtc 10000" in lines
+    assert any(line.startswith("xbias ") and " vtc_bias vtc_trim0 " in line for line in lines)
+
+
+def test_run_trim_needs_one_code_a_run():
+    trims = {band: 2 if band == 6 else 1 for band in range(16)}
+    assert oscillator.run_trim(oscillator.plan([(7, 0.4, True, None), (8, 0.4, True, None)]), trims) == 1
+    with pytest.raises(BenchError, match="slope codes"):
+        oscillator.run_trim(oscillator.plan([(5, 0.4, True, None), (6, 0.4, True, None)]), trims)
+
+
+def test_spread_bands_at_0p80():
+    # 0.80 V is 32 MHz above each band's 0.40 V point at 80 MHz/V
+    curves = bands_from([2.70e9, 2.72e9, 2.75e9, 2.79e9, 2.82e9, 2.85e9])
+    assert oscillator.spread_bands(curves) == [1, 2, 3]
+    with pytest.raises(MeasureError, match="no band"):
+        oscillator.spread_bands(bands_from([2.60e9, 2.62e9]))
+
+
+@pytest.mark.parametrize("drifts, worst", [({5: -2.0e6, 6: 2.5e6}, 2.5e6), ({5: 2.5e6, 6: -2.0e6}, 2.5e6),
+                                           ({5: 1.0e6, 6: -2.8e6}, -2.8e6), ({5: -2.8e6, 6: 1.0e6}, -2.8e6)])
+def test_worst_drift_keeps_the_sign(drifts, worst):
+    assert oscillator.worst_drift(drifts) == worst
+
+
+def test_band_margins_take_each_band_drift():
+    curves = bands_from([2.70e9, 2.73e9, 2.78e9])
+    margins = oscillator.band_margins(curves, {1: -1e6, 2: 3e6})
+    assert margins[1] == pytest.approx(64e6 - 50e6 - 14e6 - 2 * (1e6 + 1.4e6), abs=1)
+    assert margins[2] == pytest.approx(64e6 - 50e6 - 14e6 - 2 * (3e6 + 1.4e6), abs=1)
+    assert margins[0] == pytest.approx(64e6 - 30e6 - 14e6 - 2 * (3e6 + 1.4e6), abs=1)
+    with pytest.raises(MeasureError):
+        oscillator.band_margins(curves, {})
+
+
+def fake_drift_runs(calls, vtc_of):
+    """Stand-in for run_steps: each step's band runs at a known frequency that moves with temperature."""
+    def frequency(band, temperature):
+        return 2.7e9 + 30e6 * band + (0.8e6 * band - 5e6) * (temperature + 40) / 165
+
+    def run(setup, name, steps, temperature_c=None, **_):
+        calls.append((name, [step.band for step in steps], temperature_c))
+        t = np.arange(0, steps[-1].read_stop_s + 20e-12, 2e-12)
+        hertz = np.full_like(t, frequency(steps[0].band, temperature_c))
+        for step in steps:
+            hertz[t >= step.start_s] = frequency(step.band, temperature_c)
+        phase = 2 * np.pi * np.cumsum(hertz) * 2e-12
+        vtc = np.full_like(t, vtc_of(temperature_c))
+        held = {name: np.full_like(t, level) for name, level in
+                (("vbias", 1.3), ("vctrl", 0.8), ("gate_p", 1.3), ("gate_n", 1.3), ("vreg", 1.45))}
+        return held | {"time": t, "tank_p": 0.72 + 0.5 * np.sin(phase), "tank_n": 0.72 - 0.5 * np.sin(phase),
+                       "out_p": 0.9 + 0.3 * np.sin(phase), "out_n": 0.9 - 0.3 * np.sin(phase), "vtc": vtc,
+                       "tcomp_p": 1.3 + 0.4 * np.sin(phase), "tcomp_n": 1.3 - 0.4 * np.sin(phase)}
+    return frequency, run
+
+
+def test_drift_reads_each_band_in_its_own_runs(monkeypatch):
+    calls = []
+    frequency, run = fake_drift_runs(calls, lambda temperature: 0.6 + 0.0045 * (temperature - 27))
+    monkeypatch.setattr(oscillator, "run_steps", run)
+    drifts = oscillator.drift(None, [7, 5, 6])
+    assert sorted(drifts) == [5, 6, 7]
+    assert sorted((bands, temperature) for _, bands, temperature in calls) == [
+        ([band], temperature) for band in (5, 6, 7) for temperature in (-40.0, 125.0)]
+    for band, one in drifts.items():
+        assert one.hertz / 1e6 == pytest.approx((frequency(band, 125) - frequency(band, -40)) / 1e6, abs=0.02)
+        assert one.vtc_v == pytest.approx((0.6 - 0.0045 * 67, 0.6 + 0.0045 * 98), abs=1e-6)
+        assert one.oxide_v == pytest.approx(1.7 - (0.6 - 0.0045 * 67), abs=1e-3)
+    assert drifts[5].hertz < 0 < drifts[7].hertz

@@ -231,12 +231,24 @@ def test_curves_without_band_drift_keep_the_single_figure(tmp_path):
     assert "osc_drift_hz_per_c_" not in out.read_text()
 
 
-@pytest.mark.parametrize("change", ["fifteen bands", "repeated band", "band 16", "garbled number"])
+def test_unmeasured_bands_take_the_nearest_measured_drift(tmp_path):
+    # Bands 5 to 8 measured, so 0 to 4 take band 5's drift and 9 to 15 band 8's.
+    lines = "".join(f"# drift band {band} -40 to 125 C {hertz:.6g} Hz\n"
+                    for band, hertz in ((8, 2.0e6), (5, -1.5e6), (6, 0.5e6), (7, 1.0e6)))
+    path = tmp_path / "curves.txt"
+    header, body = curves_text(synthetic()).split("\n", 1)
+    path.write_text(header + "\n" + lines + body)
+    expected = [-1.5e6] * 6 + [0.5e6, 1.0e6] + [2.0e6] * 8
+    assert fit.read_band_drift(path) == pytest.approx(expected, abs=1)
+    path.write_text(header + "\n" + "# drift band 3 -40 to 125 C 1e6 Hz\n# drift band 4 -40 to 125 C 3e6 Hz\n" + body)
+    assert fit.read_band_drift(path)[0] == pytest.approx(1e6, abs=1)
+    assert fit.read_band_drift(path)[15] == pytest.approx(3e6, abs=1)
+
+
+@pytest.mark.parametrize("change", ["repeated band", "band 16", "garbled number"])
 def test_broken_band_drift_refused(tmp_path, change):
     drifts = band_drift_lines([1e6] * 16).splitlines()
-    if change == "fifteen bands":
-        drifts = drifts[:-1]
-    elif change == "repeated band":
+    if change == "repeated band":
         drifts[3] = drifts[2]
     elif change == "band 16":
         drifts[15] = drifts[15].replace("band 15", "band 16")
