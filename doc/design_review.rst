@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked from the
 requirements and the plan alone. A second reading of the plan and the specification later added three
 cases (R1 to R3 below). The first transistor loop was then reviewed, which gave DR11 to DR25, and the
-block work that followed found F1 to F6. Each finding keeps its failing case, its severity, the fix taken and the test or run
+block work that followed found F1 to F6. The calibrated loop with its logic, model and budget was
+reviewed in turn (DR26 to DR35), and the change that answered it (the compensation pair and vtc, the
+5-bit pump trim, the filter for the modulator and the 8192-cycle Kvco counts) was read by one more
+reviewer who had only the specification, the architecture and a description of the change (C1 to C12). Each finding keeps its failing case, its severity, the fix taken and the test or run
 that covers it. A test that is not built yet stands in ``signoff/pending`` under the key given here.
 
 .. list-table::
@@ -303,3 +306,189 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - high
      - None yet. The bandgap's offset has not been analysed.
      - The spur bench's mismatch samples print vreg (pending ``vref_mismatch``).
+   * - DR26
+     - Calibrated at -40 C and warmed to 125 C with the spread on, the model took vctrl to 1.71 to
+       1.89 V and lost lock, because each band drifted 33 to 40 MHz at fixed vctrl against the 3 MHz of
+       band placement. The swing had been blamed (DR21), but the drift is the tank's capacitance at fixed
+       swing and gate bias (about -56 MHz in band 7 at tt), partly offset by vbias and the falling swing.
+     - high
+     - ``sigtide_tcomp``, a varactor pair on the tank with its channel on vtc, a PTAT voltage from
+       ``sigtide_bias`` with a 2-bit slope code per band (note on the compensation pair sizing, note on
+       vtc).
+     - The oscillator bench prints the drift from -40 to 125 C at 0.80 V in every band that reaches 2.75
+       to 2.85 GHz at each corner, and ``vco_band_margin`` takes the worst. The logic bench's case
+       ``cold_then_hot`` and the model bench's DR2 case run on the fits of that bench.
+   * - DR27
+     - The built filter (27 kOhm, 18 pF, about 1.6 pF at vctrl, 135 uA) stepped vctrl about 45 mV each
+       reference cycle at tt. Spread tracking read over each cycle was 14 to 20% against 10%, and the MASH
+       term 1.8 to 2.5 ps of a random-jitter miss.
+     - high
+     - 22 kOhm, 150 pF and 3.2 pF of MIM (3.7 to 4.4 pF at vctrl), Icp = 110 uA x (40 + code) / 52 (note
+       on the loop filter for the modulator).
+     - Model bench rows ``random_jitter`` (1.80, 1.61 and 1.86 ps at tt, ss_hot and ff_cold) and
+       ``spread_tracking`` (5.4, 4.4 and 7.2%), and the printed kick and MASH term at every operating point
+       (0.87, 0.69 and 1.13 MHz, 0.70, 0.56 and 0.90 ps at the highest-gain point), schematic.
+   * - DR28
+     - With the measured avdd-to-frequency transfers a narrower loop rejects less ripple near 0.5 to
+       3 MHz, so the ripple row rises from 3.17 ps at tt and 5.96 ps at ss_hot.
+     - high
+     - None in this change. The supply path must come down (the LDO's own rejection row, vreg decoupling
+       or the core's pushing).
+     - Model bench row ``ripple_jitter``: 4.44, 8.41 and 3.61 ps at tt, ss_hot and ff_cold with the new
+       filter (pending ``sigtide:spec:ripple_jitter``).
+   * - DR29
+     - ``pytest.approx`` with ``rel`` alone keeps an absolute tolerance of 1e-12, so checks on noise
+       densities and on times in seconds passed whatever the value. A halved MASH density, a doubled MASH
+       or folding term, or folding dropped from the total passed every test of the loop, budget and model.
+     - medium
+     - Tolerances in natural units or with ``abs=0``, a test of ``loop_terms`` with non-zero MASH, folding
+       and pump densities against an independent integration, and interior points of the two-ellipse
+       period against a time-domain integration of the tank.
+     - ``tests/test_budget.py``, ``tests/test_loop.py`` and ``tests/test_oscillator_fit.py``. Each planted
+       error named in the commits that added them (halved MASH density, doubled MASH or folding term,
+       folding dropped, doubled or halved varactor step, vctrl of the wrong sign and others) was run on a
+       copy and made the new tests fail.
+   * - DR30
+     - The committed lock plot showed vctrl near 0.94 V while the tt settling run of the same commit
+       locked at 0.64 V.
+     - low
+     - Plots are drawn by ``make datasheet`` from the current runs, and the lock plot is refused if its
+       settled vctrl differs by more than 5 mV from the loop bench's printed ``locked_vctrl_v``.
+     - ``tests/test_datasheet.py`` reads the printed ``locked_vctrl_v`` and the settled vctrl from records
+       of known value, and garbled, missing or doubled records fail. The refusal itself is not tested on a
+       run 10 mV off.
+   * - DR31
+     - At nominal R and C the filter met its budgets, but R and C move together over the corners (RC 0.76
+       to 1.27 times) and the trim cannot see it, so the margin fell at ss_hot and the kick rose at ff_cold.
+       The first loop's gain ratio of 1.9 could meet the kick and MASH budgets at no filter.
+     - high
+     - The filter is set with each corner's measured R, C1 and C2, Kvco is counted over 8192 reference
+       cycles and the pump trim resolution is at most 2.5%. The gain ratio still spans 1.65 to 1.95 at each
+       corner against 1.4, because the oscillator's gain at 0.40 and 1.20 V is 0.55 to 0.70 of its peak and
+       acceptance lets the loop reach both, so the bandwidth misses its floor there (C1 below).
+     - Model bench: gain ratio, bandwidth, phase margin, MASH term and kick at every operating point with
+       the corner's measured R, C1 and C2 (phase margin 58.1, 52.4 and 62.2 deg, bandwidth 0.94, 0.92 and
+       1.00 MHz at the lowest, pending ``sigtide:spec:bandwidth``).
+   * - DR32
+     - At ss_hot at the lowest-gain point the error transfer is already near 1 from 0.7 to 0.9 MHz, where
+       the measured transfer is 2.1 to 2.3 MHz per volt of avdd, so a cut that starts at 1 MHz leaves the
+       ripple row missed.
+     - high
+     - None in this change. The oscillator line of the ripple budget must hold from 100 kHz to 5 MHz at
+       every corner.
+     - ``supply_worst`` and ``ripple_jitter`` at every corner (pending).
+   * - DR33
+     - Band 7 drifts 29.7 to 32.8 MHz over the corners and band 8 up to 40 MHz, so one PTAT slope sized for
+       the middle leaves 3.5 to 5 MHz, and a pair sized for another core leaves more.
+     - high
+     - The pair was sized on the oscillator as built, in every band that holds the spread at every
+       corner, and vtc's slope has a 2-bit code (0.85, 1.00, 1.15 and 1.30 times) that the sequencer takes
+       from VTC_TABLE for the calibrated band. Two pairs were run before the third was drawn (note on the
+       compensation pair sizing).
+     - Oscillator bench: drift per band and ``vco_band_margin`` at every corner; the logic bench's cases
+       ``vtc_table``, ``hot_code_change``, ``cold_then_hot`` and ``cold_then_hot_budget``.
+   * - DR34
+     - An undrawn pair would move the bands about 0.43 MHz for each femtofarad a side, and each 1% of
+       capacitance at its gate node would take about 2% of the compensation.
+     - medium
+     - ``sigtide_tcomp`` is drawn with the varactor pair's drawing function, with a configuration of kind
+       analog holding the locked row, and its layout key in the project's configuration, so the
+       oscillator benches simulate it extracted.
+     - ``signoff run signoff/sigtide_tcomp.toml`` (DRC, LVS and ``tcomp_q`` on the extracted pair), and the
+       oscillator rows with the pair extracted.
+   * - DR35
+     - The modulator moves the divided edge by up to two oscillator periods, so the largest vctrl step in
+       a settling run reads 1.5 to 1.65 times Kvco Icp T0 / C2 and would fail where the budget passes.
+     - medium
+     - The settling run prints each cycle's vctrl step divided by that cycle's phase error in oscillator
+       periods, and the budget holds that figure.
+     - Loop bench: the kick per period (median and largest) beside the model's Kvco Icp T0 / C2 of the
+       settling run's node. On the filter's runs it read 0.99 and 1.09 MHz at tt against 0.99, 0.75 and
+       0.94 against 0.80 at ss_hot, and 1.29 and 1.43 against 1.35 at ff_cold, above the 1.2 MHz budget
+       there because that node has no varactor share (pending ``loop_kick_ff_cold``).
+   * - C1
+     - With a gain that falls toward 0.40 and 1.20 V, the trim from one tap half sets Icp for that half's
+       mean slope, and a loop that acceptance lets sit at a window end runs at a gain 1.66 times that of one
+       near the middle. At ss_hot's RC the phase margin then falls to 49.6 deg and at ff_cold the kick
+       reaches 1.35 MHz. Three taps cannot see a curve that is symmetric about 0.80 V.
+     - high
+     - Not fixed. The model bench finds the gain ratio 1.65 to 1.95 at each corner. The margin and kick
+       hold on the built filter, and the bandwidth floor fails at the window ends instead. Ending the reach
+       near 0.50 and 1.10 V would meet it but leave the bands too short for the placement budget. A finer
+       bank that allows the shorter reach is the fix.
+     - Model bench, every operating point (pending ``sigtide:spec:bandwidth`` and ``gain_ratio``); logic
+       bench cases ``half_low`` and ``half_high`` for the half chosen.
+   * - C2
+     - With 150 pF in C1 the calibration taps settle with about 3.3 us (4.1 us at RC 1.27 times), so vctrl
+       is 15 to 24 mV short when the sequencer's 2.56 us wait ends.
+     - medium
+     - The residue decays with R C1 during the 8192-cycle count, so it averages to about 1 mV over it.
+       The 0.5 us settling budget stays missed.
+     - ``benches/pfd_cp_tb.sp`` prints the error at the end of the sequencer's wait (pending
+       ``cal_settling``).
+   * - C3
+     - The slope code was set after the Kvco counts. At 125 C a change from code 1 to 2 moves vtc 67 mV and
+       the band 3.4 MHz off the counted line, and vtc settles with about 23 us.
+     - medium
+     - The code follows the counted band's VTC_TABLE entry from the compare on, with an 8192-cycle wait
+       after each change, and stays fixed through the Kvco counts and the loop.
+     - Logic bench case ``hot_code_change`` (0.8 counts off, 16.9 counts off against a margin of 13 with
+       ``tests/faults/vtc_code_after_counts.patch`` applied to a copy).
+   * - C4
+     - Four codes about 5 MHz apart leave up to 2.5 MHz, and a band table cannot see the corner spread
+       within one band.
+     - medium
+     - The pair and the table were sized on the measured drift with both effects in, and the worst
+       residual is printed by band and corner.
+     - Oscillator bench: drift per band and ``vco_band_margin`` at every corner.
+   * - C5
+     - The pair's capacitance moves with the swing too, about -28 to -39 MHz per volt of swing at ss_hot
+       with vtc high, which adds to the core's pushing from vreg.
+     - medium
+     - Not separated. The pair is on the tank in the supply bench's oscillator, so its share is inside
+       the measured core path.
+     - Supply bench at every corner (pending ``sigtide:spec:supply_worst``).
+   * - C6
+     - The pair's even-harmonic channel charge flows into vtc, and without capacitance at vtc it would
+       move vtc by hundreds of millivolts at twice the oscillator frequency.
+     - medium
+     - vtc leaves ``sigtide_bias`` on a 12.8 pF MIM, which holds the harmonic to about 1/60, and every
+       oscillator run takes vtc from the bias's own output.
+     - Oscillator bench with vtc from ``sigtide_bias``; the bias comment gives the estimate. No bench
+       prints vtc's content at twice the oscillator frequency.
+   * - C7
+     - R C1 puts the filter's slow pole near 63 kHz, so a settling run that starts 5 mV off on C1 needs
+       5.5 us to come within 5 ps, which does not fit the loop bench's CPU share.
+     - medium
+     - The settling run starts within 1.7 mV of its settled level, from the calibration-path preset.
+     - Loop bench at every corner: drift windows 0.09 to 0.51 mV and 9.8 to 12.7 CPU minutes on the
+       filter's runs.
+   * - C8
+     - vbias now biases both pairs, so its frequency gain rises by about half and with it its share of
+       the ripple table.
+     - low
+     - Carried in the measured supply paths, since the supply bench moves vbias with the pair on the tank.
+     - Supply bench.
+   * - C9
+     - A PTAT current into a resistor alone gives 4.5 mV/K times the absolute temperature, so vtc cannot
+       reach 0.40 V at -40 C without a level subtracted.
+     - low
+     - vtc is a level from vref plus a current that crosses zero near 27 C, so every code pivots there.
+     - vtc bench at every corner and code, and ``vtc_filter``. Under the kit's mismatch vref moves vtc out
+       of range at code 3 in 17 of 20 samples (pending ``vtc_mismatch``).
+   * - C10
+     - The pair's extracted Q (at least 21) is above its schematic's (12.4 at ff_cold), so the two
+       netlists differ.
+     - low
+     - None yet. Magic extracts each finger as its own device, and the difference has not been traced.
+     - ``tcomp_q`` on the extracted pair (pending ``tcomp_q_schematic``).
+   * - C11
+     - The logic's ports still had a 4-bit pump trim and no slope code.
+     - low
+     - icp_trim[4:0] with reset code 12 and vtc_trim[1:0], in the ports, STATUS and VTC_TABLE.
+     - ``tests/rtl/tb_registers.sv`` reads the reset values.
+   * - C12
+     - Drift at both temperature ends in every band and code would cost about 20 core-minutes.
+     - low
+     - The bench measures only the bands that reach 2.75 to 2.85 GHz at 0.80 V, each at its table code.
+     - The oscillator bench's CPU minutes and the total that ``.ci/run`` prints.
