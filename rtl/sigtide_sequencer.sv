@@ -82,6 +82,11 @@ module sigtide_sequencer (
     localparam logic [4:0]  ICP_TRIM_RESET     = 5'd12;      // 110 uA
     localparam logic [4:0]  TRIM_STEPS_LAST    = 5'd30;
 
+    // vtc's output filter has a 23 us time constant, and a slope code step
+    // moves the oscillator by up to 9 MHz at 125 C. 8192 cycles are 3.5 time
+    // constants, which leaves less than one count of a Kvco window.
+    localparam logic [13:0] VTC_WAIT           = 14'd8192;
+
     // Icp is 110 uA x (40 + n) / 52. Code n counts while 52 Knominal / K
     // >= 40 + n - 0.5, with Knominal = 117.03 counts a 0.5 V (80 MHz/V over
     // 8192 cycles), so 12171 >= K (79 + 2 n).
@@ -99,6 +104,8 @@ module sigtide_sequencer (
     logic        tried_neighbour;
     logic [23:0] trim_sum;
     logic [4:0]  trim_steps, trim_code;
+    logic [13:0] vtc_timer;
+    logic [1:0]  candidate_code, chosen_code;
     logic        spread_cal;
     logic [23:0] centre_fraction;
     logic [22:0] target_low, target_centre, target_high;
@@ -273,6 +280,10 @@ module sigtide_sequencer (
 
     assign state_code = state;
 
+    // SLOPE CODES OF THE BANDS IN COUNT
+    assign candidate_code = vtc_table[2 * candidate +: 2];
+    assign chosen_code    = vtc_table[2 * chosen +: 2];
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state           <= IDLE;
@@ -307,6 +318,7 @@ module sigtide_sequencer (
             trim_sum        <= '0;
             trim_steps      <= '0;
             trim_code       <= '0;
+            vtc_timer       <= '0;
             spread_cal      <= 1'b0;
             centre_fraction <= '0;
             target_low      <= '0;
@@ -345,6 +357,9 @@ module sigtide_sequencer (
             vco_en      <= 1'b0;
             cal_done    <= 1'b0;
         end else begin
+            if (vtc_timer != 14'd0)
+                vtc_timer <= vtc_timer - 14'd1;
+
             case (state)
 
                 // POWER-UP
@@ -464,15 +479,16 @@ module sigtide_sequencer (
 
                 // COUNT WINDOW
                 // Every measurement settles first, then counts over a fixed
-                // number of reference cycles, so it always ends.
+                // number of reference cycles, so it always ends. A window
+                // also waits out the last slope code change of vtc.
                 SETTLE: begin
-                    if (timer == 16'd0) begin
+                    if (timer == 16'd0 && vtc_timer == 14'd0) begin
                         start_count <= div_count;
                         count_sum   <= '0;
                         kvco_part   <= '0;
                         timer       <= long_window ? LONG_WINDOW_LAST : SHORT_WINDOW_LAST;
                         state       <= COUNT;
-                    end else begin
+                    end else if (timer != 16'd0) begin
                         timer <= timer - 16'd1;
                     end
                 end
@@ -520,8 +536,13 @@ module sigtide_sequencer (
                 end
 
                 // FINE COMPARE OF THE BEST BAND AND ITS NEIGHBOURS
+                // From here on every band is counted at its own slope code,
+                // the one it will run with.
                 COMPARE_STEP: begin
                     band        <= candidate;
+                    vtc_trim    <= candidate_code;
+                    if (candidate_code != vtc_trim)
+                        vtc_timer <= VTC_WAIT;
                     long_window <= 1'b1;
                     kvco_window <= 1'b0;
                     timer       <= settle_wait;
@@ -547,12 +568,15 @@ module sigtide_sequencer (
                 // COUNTS AT THE THREE TAPS
                 KVCO_MID: begin
                     band        <= chosen;
+                    vtc_trim    <= chosen_code;
+                    if (chosen_code != vtc_trim)
+                        vtc_timer <= VTC_WAIT;
                     cal_sel     <= TAP_MID;
                     long_window <= 1'b1;
                     kvco_window <= 1'b1;
-                    timer   <= settle_wait;
-                    resume  <= KVCO_LOW;
-                    state   <= SETTLE;
+                    timer       <= settle_wait;
+                    resume      <= KVCO_LOW;
+                    state       <= SETTLE;
                 end
 
                 KVCO_LOW: begin
@@ -628,12 +652,10 @@ module sigtide_sequencer (
                 end
 
                 // LOOP CLOSED AT THE CENTRE
-                // The slope trim of vtc is set once the band is final. vtc is
-                // filtered below 10 kHz, so a change during the counts would
-                // bias them, and the closed loop follows its slow settling.
+                // vtc_trim already holds the chosen band's code, which was in
+                // force through its tap counts.
                 CLOSE: begin
                     icp_trim      <= trim_code;
-                    vtc_trim      <= vtc_table[2 * chosen +: 2];
                     cfg_integer   <= 5'd27;
                     cfg_fraction  <= centre_fraction;
                     cfg_mod_en    <= 1'b1;

@@ -98,6 +98,26 @@ module tb_sequencer;
         psel = 1'b0; penable = 1'b0;
     endtask
 
+    // SLOPE CODE OF EVERY LONG COUNT WINDOW
+    // A compare or Kvco window must count at its band's table code, at least 8192 cycles after
+    // vtc_trim last changed. A change made while in reset is not counted.
+    int ref_cycle = 0, vtc_changed_at = -100000, last_window_at = 0, long_windows = 0, window_misses = 0;
+
+    always @(posedge ref_clk) ref_cycle++;
+    always @(negedge rst_n) vtc_changed_at = -100000;
+    always @(vtc_trim) if (rst_n) vtc_changed_at = ref_cycle;
+
+    always @(dut.sequencer.state)
+        if (dut.sequencer.state == dut.sequencer.COUNT && dut.sequencer.long_window) begin
+            long_windows++;
+            last_window_at = ref_cycle;
+            if (vtc_trim !== dut.sequencer.vtc_table[2 * band +: 2] || ref_cycle - vtc_changed_at < 8192) begin
+                window_misses++;
+                $display("INFO window in band %0d at vtc_trim %0d, table entry %0d, %0d cycles after the last change",
+                         band, vtc_trim, dut.sequencer.vtc_table[2 * band +: 2], ref_cycle - vtc_changed_at);
+            end
+        end
+
     // CASE SET-UP
     localparam int BIAS_WAIT  = 64;
     localparam int CAL_BOUND  = 80000;   // reference cycles to cal_done or cal_fail
@@ -136,8 +156,20 @@ module tb_sequencer;
         check(status[2] && !status[3] && lock, {name, "_locked"},
               $sformatf("cal_done %b cal_fail %b cause %0d lock %b after %0d cycles",
                         status[2], status[3], status[7:4], lock, cycles));
-        $display("INFO %s band %0d icp_trim %0d after %0d cycles", name, band, icp_trim, cycles);
+        check(vtc_trim === dut.sequencer.vtc_table[2 * band +: 2] && vtc_changed_at < last_window_at,
+              {name, "_vtc_fixed"}, $sformatf("vtc_trim %0d for band %0d, last changed %0d cycles after the last count",
+                                               vtc_trim, band, vtc_changed_at - last_window_at));
+        $display("INFO %s band %0d icp_trim %0d vtc_trim %0d after %0d cycles", name, band, icp_trim, vtc_trim,
+                 cycles);
     endtask
+
+    // Code of the trim rule for a half's count difference, 52 x 117.03 / (2 d) - 40, rounded and clipped
+    function automatic int trim_for(input int half);
+        real rule = 52.0 * 117.03 / (2.0 * half) - 40.0;
+        return rule < 0.0 ? 0 : rule > 31.0 ? 31 : int'($floor(rule + 0.5));
+    endfunction
+
+    int half_counts;
 
     task automatic expect_vctrl_range(input real low_ratio, input real high_ratio, input string name);
         real low = vctrl_for(low_ratio), high = vctrl_for(high_ratio);
@@ -166,7 +198,7 @@ module tb_sequencer;
         expect_lock("nominal");
         check(band == 8, "nominal_band", $sformatf("band %0d", band));
         check(icp_trim >= 11 && icp_trim <= 13, "nominal_trim", $sformatf("icp_trim %0d", icp_trim));
-        check(vtc_trim == 2'd1, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
+        check(vtc_trim == 2'd2, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "nominal");
         repeat (200) @(posedge ref_clk);
         check(dut.divctl.spread_en, "nominal_spread_running", "profile not enabled in lock");
@@ -203,23 +235,24 @@ module tb_sequencer;
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "midway");
 
         // TRIM FOR THE HALF THAT HOLDS THE SPREAD, BOTH ORDERS
-        // The half slope is 88 counts a 0.5 V at 60 MHz/V, so the code is 29
-        // and one count in either tap moves it between 28 and 30. The other
-        // half would give 2.
+        // At 60 MHz/V a half counts 43.9, so 43 or 44 by the window's phase,
+        // which gives code 31 or 29. The other half would give 2.
         band_base = 2785.0 - 8 * 30.0;
         kvco_low  = 100.0;
         kvco_high = 60.0;
         start(1'b1, 1'b1);
         expect_lock("upper_half");
-        check(band == 8 && icp_trim >= 28 && icp_trim <= 30, "upper_half_trim",
-              $sformatf("band %0d icp_trim %0d", band, icp_trim));
+        half_counts = dut.sequencer.count_high - dut.sequencer.count_mid;
+        check(band == 8 && half_counts >= 43 && half_counts <= 44 && icp_trim == trim_for(half_counts),
+              "upper_half_trim", $sformatf("band %0d icp_trim %0d, half counts %0d", band, icp_trim, half_counts));
         band_base = 2801.0 - 8 * 30.0;
         kvco_low  = 60.0;
         kvco_high = 100.0;
         start(1'b1, 1'b1);
         expect_lock("lower_half");
-        check(band == 8 && icp_trim >= 28 && icp_trim <= 30, "lower_half_trim",
-              $sformatf("band %0d icp_trim %0d", band, icp_trim));
+        half_counts = dut.sequencer.count_mid - dut.sequencer.count_low;
+        check(band == 8 && half_counts >= 43 && half_counts <= 44 && icp_trim == trim_for(half_counts),
+              "lower_half_trim", $sformatf("band %0d icp_trim %0d, half counts %0d", band, icp_trim, half_counts));
         kvco_low  = 103.0;
         kvco_high = 103.0;
         start(1'b1, 1'b1);
@@ -314,6 +347,9 @@ module tb_sequencer;
         check(!ldo_en && !vco_en && !pfd_en && !cp_en && !cal_en && !lock, "disable_powers_down",
               $sformatf("ldo %b vco %b pfd %b cp %b cal %b lock %b",
                         ldo_en, vco_en, pfd_en, cp_en, cal_en, lock));
+
+        check(long_windows > 50 && window_misses == 0, "vtc_settled_windows",
+              $sformatf("%0d of %0d long count windows at another code or too soon", window_misses, long_windows));
 
         verdict("tb_sequencer");
         $finish;
