@@ -174,7 +174,7 @@ module sigtide_model #(
     logic       div_clk, osc_clk;
     logic [3:0] band, p;
     logic [4:0] icp_trim;
-    logic [1:0] vtc_trim;         // no frequency effect here, the fitted drift holds the band's own slope
+    logic [1:0] vtc_trim;
     logic       cal_en, pfd_en, cp_en, ldo_en, vco_en;
     logic [1:0] cal_sel;
     logic       up, dn;
@@ -229,6 +229,7 @@ module sigtide_model #(
     sigtide_model_oscillator oscillator (
         .enable        (vco_en && ldo_en),
         .band          (band),
+        .vtc_trim      (vtc_trim),
         .vctrl         (vctrl),
         .vreg          (vreg),
         .temperature_c (temperature_c),

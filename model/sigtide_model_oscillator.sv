@@ -4,6 +4,7 @@
 module sigtide_model_oscillator (
     input  logic       enable,
     input  logic [3:0] band,
+    input  logic [1:0] vtc_trim,
     input  real        vctrl,
     input  real        vreg,
     input  real        temperature_c,
@@ -21,6 +22,46 @@ module sigtide_model_oscillator (
     real band_drift_hz_per_c[BANDS];   // the band's own drift where the file has it, else drift_hz_per_c
     bit  drift_by_band;
     bit  ready = 1'b0;
+
+    // VTC AND THE COMPENSATION PAIR
+    // From the compensation pair sizing runs at tt, with the schematic bias and the extracted pair.
+    // vtc is 0.596 V at 27 C for every slope code and rises 4.55 mV/K times the code's ratio, and
+    // the pair moves the frequency 50 MHz/V. Each band's fitted drift was taken at its code in the
+    // measured table, so only the difference from that code moves the frequency.
+    localparam real VTC_PIVOT_V       = 0.596;
+    localparam real VTC_PIVOT_C       = 27.0;
+    localparam real VTC_SLOPE_V_PER_C = 4.55e-3;   // code 1
+    localparam real VTC_HZ_PER_V      = 50e6;
+    localparam real VTC_TAU_PS        = 23e6;      // output filter pole near 7 kHz
+    localparam real VTC_STEP_PS       = 10e3;
+
+    // slope ratio of a code, 0.85 to 1.30
+    function automatic real ratio_of(input logic [1:0] code);
+        return 0.85 + 0.15 * code;
+    endfunction
+
+    // code of a band in the measured table
+    function automatic logic [1:0] fit_code(input int code);
+        return code < 6 ? 2'd1 : code < 11 ? 2'd2 : 2'd3;
+    endfunction
+
+    // The temperature benches warm the part far faster than it can, so the filter acts on the
+    // slope ratio rather than on vtc itself. At a fixed temperature the two are the same.
+    real vtc_ratio = 1.0;
+
+    always begin
+        #(VTC_STEP_PS);
+        if (!$isunknown(vtc_trim))
+            vtc_ratio += (ratio_of(vtc_trim) - vtc_ratio) * VTC_STEP_PS / VTC_TAU_PS;
+    end
+
+    function automatic real vtc_v(input real ratio, input real degrees);
+        return VTC_PIVOT_V + ratio * VTC_SLOPE_V_PER_C * (degrees - VTC_PIVOT_C);
+    endfunction
+
+    function automatic real vtc_offset_hz(input int code, input real ratio, input real degrees);
+        return VTC_HZ_PER_V * (vtc_v(ratio, degrees) - vtc_v(ratio_of(fit_code(code)), degrees));
+    endfunction
 
     initial begin
         load();
@@ -86,6 +127,7 @@ module sigtide_model_oscillator (
         tank_hz = 1.0 / period_s(inductance_h, c_fixed_f[code] + c_var_max_f, c_fixed_f[code] + c_var_min_f,
                                  amplitude_v[code], vctrl - centre_v[code]);
         return tank_hz + band_drift_hz_per_c[code] * (temperature_c - temperature_fit_c)
+                       + vtc_offset_hz(code, vtc_ratio, temperature_c)
                        + pushing_hz_per_v * (vreg - vreg_nominal_v);
     endfunction
 

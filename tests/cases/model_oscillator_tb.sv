@@ -16,6 +16,7 @@ module model_oscillator_tb;
     sigtide_model_oscillator oscillator (
         .enable        (enable),
         .band          (band),
+        .vtc_trim      (2'd1),
         .vctrl         (vctrl),
         .vreg          (vreg),
         .temperature_c (temperature_c),
