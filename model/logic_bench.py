@@ -39,6 +39,7 @@ CASES = {
     "trim_low_end": ("tt", "kvco_high"),
     "trim_high_end": ("tt", "kvco_low"),
     "vtc_table": ("tt", None),
+    "hot_code_change": ("tt", None),
     "cold_then_hot": ("tt", None),
     "cold_then_hot_budget": ("tt", "drift_budget"),
     "cold_then_hot_uncompensated": ("tt", "drift_uncompensated"),

@@ -103,7 +103,8 @@ module logic_tb;
 
     // OSCILLATOR CURVE OF THE MODEL
     // The expected band frequencies come from the model's own two-ellipse function and its loaded
-    // parameters, at the bench's temperature and the nominal vreg.
+    // parameters, at the bench's temperature and the nominal vreg, with vtc settled at the band's
+    // entry of VTC_TABLE.
     function automatic real band_hz(input int code, input real volts);
         real tank_hz;
         tank_hz = 1.0 / dut.oscillator.period_s(dut.oscillator.inductance_h,
@@ -111,8 +112,34 @@ module logic_tb;
                                                 dut.oscillator.c_fixed_f[code] + dut.oscillator.c_var_min_f,
                                                 dut.oscillator.amplitude_v[code],
                                                 volts - dut.oscillator.centre_v[code]);
-        return tank_hz + dut.oscillator.band_drift_hz_per_c[code] * (temperature_c - dut.oscillator.temperature_fit_c);
+        return tank_hz + dut.oscillator.band_drift_hz_per_c[code] * (temperature_c - dut.oscillator.temperature_fit_c)
+               + dut.oscillator.vtc_offset_hz(code, dut.oscillator.ratio_of(dut.logic_core.vtc_table[2 * code +: 2]),
+                                              temperature_c);
     endfunction
+
+    // SLOPE CODE AT THE KVCO COUNTS
+    // The last vtc_trim change, the start of the latest series of Kvco windows (its 0.80 V window),
+    // and the worst frequency error of the model's filtered vtc at the start of each window of it.
+    localparam real COUNT_HZ = 28.0 * REF_HZ / WINDOW_CYCLES;
+    int  vtc_changed_at = -1, kvco_series_at = -1;
+    real vtc_unsettled_hz = 0.0, vtc_error_hz;
+
+    always @(dut.vtc_trim) if (rst_n) vtc_changed_at = cycle;
+
+    always @(dut.logic_core.sequencer.state)
+        if (dut.logic_core.sequencer.state == dut.logic_core.sequencer.COUNT && dut.logic_core.sequencer.kvco_window)
+        begin
+            if (dut.cal_sel == 2'd1) begin
+                kvco_series_at = cycle;
+                vtc_unsettled_hz = 0.0;
+            end
+            vtc_error_hz = dut.oscillator.vtc_offset_hz(0, dut.oscillator.vtc_ratio, temperature_c)
+                         - dut.oscillator.vtc_offset_hz(0, dut.oscillator.ratio_of(dut.vtc_trim), temperature_c);
+            if (vtc_error_hz < 0.0)
+                vtc_error_hz = -vtc_error_hz;
+            if (vtc_error_hz > vtc_unsettled_hz)
+                vtc_unsettled_hz = vtc_error_hz;
+        end
 
     function automatic real centre_ratio(input bit spread, input int fraction, input int step);
         if (spread)
@@ -333,7 +360,7 @@ module logic_tb;
 
         // STATUS at reset: vtc_trim 1, icp_trim 12 (110 uA), band 8
         reset_values = '{32'h2, 32'h02C8_0000, 32'd15602811, 32'd1468, 32'd8192, 32'd256, 32'd16384,
-                         32'd13, 32'h0000_9856, 32'h0, 32'h0, 32'h5555_5555};
+                         32'd13, 32'h0000_9856, 32'h0, 32'h0, 32'hFFEA_A555};
         masks        = '{32'h7, 32'h0, 32'hFF_FFFF, 32'h1FFF, 32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h3F,
                          32'hFFFF, 32'h0, 32'h0, 32'hFFFF_FFFF};
         patterns     = '{32'hA5A5_A5A6, 32'h5A5A_5A5A, 32'hFFFF_FFFE, 32'h0000_0000};
@@ -515,6 +542,55 @@ module logic_tb;
         check_held("after_write");
     endtask
 
+    // Calibrated at 125 C with every band's entry at code 3, while vtc_trim leaves reset at 1. The
+    // code must be in force and settled before the Kvco counts. The lock point, read after five time
+    // constants of vtc's filter, must then sit on the tap counts' line within DRIFT_MARGIN.
+    localparam int VTC_SETTLED_CYCLES = 11500;
+
+    task automatic case_hot_code_change();
+        logic [31:0] taps, mid, margin;
+        real  ratio, volts, locked_count, target_count;
+        int   counts[3], samples;
+
+        power_on(125.0);
+        apb_write(VTC_TABLE, 32'hFFFF_FFFF);
+        configure(SHORT_BIAS_WAIT, 1'b0, 15602811);
+        check_calibrated(1'b0, 15602811, 1468);
+        if (lock !== 1'b1)
+            return;
+        check(dut.vtc_trim === 2'd3 && vtc_changed_at >= enabled_at && vtc_changed_at < kvco_series_at,
+              "vtc_before_counts", $sformatf("vtc_trim %0d set %0d cycles after enable, Kvco counts from %0d",
+                                             dut.vtc_trim, vtc_changed_at - enabled_at, kvco_series_at - enabled_at));
+        check(vtc_unsettled_hz < COUNT_HZ, "vtc_settled_at_counts",
+              $sformatf("vtc %.3f MHz off its settled value in a Kvco window, one count %.3f MHz",
+                        vtc_unsettled_hz * 1e-6, COUNT_HZ * 1e-6));
+
+        watch_start();
+        repeat (VTC_SETTLED_CYCLES) @(posedge ref_clk);
+        volts = 0.0;
+        for (samples = 0; samples < 200; samples++) begin
+            @(posedge ref_clk);
+            volts += dut.vctrl;
+        end
+        volts /= samples;
+        watching = 1'b0;
+        check_held("settled");
+
+        apb_read(TAP_COUNTS, taps);
+        apb_read(MID_COUNT, mid);
+        apb_read(DRIFT_MARGIN, margin);
+        counts = '{taps[13:0], mid[13:0], taps[27:14]};
+        ratio = centre_ratio(1'b0, 15602811, 1468);
+        target_count = ratio * WINDOW_CYCLES / 28.0;
+        locked_count = volts > 0.80 ? counts[1] + (counts[2] - counts[1]) * (volts - 0.80) / 0.25
+                                    : counts[1] + (counts[1] - counts[0]) * (volts - 0.80) / 0.25;
+        check(locked_count > target_count - margin[5:0] && locked_count < target_count + margin[5:0], "lock_point",
+              $sformatf("locked at %.4f V, which the tap counts put at %.2f counts, target %.2f, margin %0d",
+                        volts, locked_count, target_count, margin[5:0]));
+        $display("HOT %s band %0d vctrl %.4f V, counted %.2f against %.2f, vtc_trim set %0d cycles before the Kvco counts",
+                 case_name, calibrated_band, volts, locked_count, target_count, kvco_series_at - vtc_changed_at);
+    endtask
+
     // Calibrated at -40 C, then warmed to 125 C at 1 C every 0.2 us with the spread running, and
     // held there for a whole triangle.
     task automatic case_cold_then_hot();
@@ -645,6 +721,8 @@ module logic_tb;
             case_trim_end(TRIM_LAST);
         else if (case_name == "vtc_table")
             case_vtc_table();
+        else if (case_name == "hot_code_change")
+            case_hot_code_change();
         else if (case_name == "dead_oscillator")
             case_dead();
         else if (case_name == "no_band")
