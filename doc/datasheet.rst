@@ -100,9 +100,12 @@ of the best band and both neighbours over 2048 cycles pick the band closest to t
 is counted over 8192 cycles at the 0.55, 0.80 and 1.05 V taps, and it is accepted only if both ends
 of the spread, moved inward by DRIFT_MARGIN, fall inside its range. icp_trim is set from the slope of
 the tap half that holds the lock point, so that Icp times that slope matches 110 uA at 80 MHz/V.
-vtc_trim is set to the calibrated band's entry of VTC_TABLE. The loop is then closed at the centre
-ratio with the modulator on, and once lock is declared the triangle starts if CTRL.spread_en is set.
-A write to VTC_TABLE while locked reaches vtc_trim at once.
+From the compare on, vtc_trim holds the entry of VTC_TABLE for the band being counted, and a count
+window starts no sooner than 8192 reference cycles after vtc_trim changes, because vtc settles with
+a 23 us time constant. The code of the calibrated band is therefore in force through its tap counts
+and stays so. The loop is then closed at the centre ratio with the modulator on, and once lock is
+declared the triangle starts if CTRL.spread_en is set. A write to VTC_TABLE while locked reaches
+vtc_trim at once.
 
 A failed step sets STATUS.cal_fail with a cause code, opens the loop and holds until CTRL.enable is
 cleared. A loss of lock sets lol, and with CTRL.auto_cal set the sequencer recalibrates without the
@@ -308,9 +311,9 @@ Registers
      - 0x2C
      - code of band n
      - 2n+1:2n
-     - 0x55555555
+     - 0xFFEAA555
      - RW
-     - vtc slope trim for each band, code 1 in every band until the measured table
+     - vtc slope trim for each band, the measured table: code 1 in bands 0 to 5, 2 in 6 to 10, 3 in 11 to 15
 
 Performance
 -----------

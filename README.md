@@ -170,7 +170,7 @@ sigtide_logic (rtl/sigtide_logic.sv) holds the reference-clock logic (sequencer,
 | cal_en, cal_sel | out | 1, 2 | ref_clk | pump off and vctrl on a tap (0: 0.55 V, 1: 0.80 V, 2: 1.05 V) |
 | pfd_en, cp_en, ldo_en, vco_en | out | 1 each | ref_clk | block enables |
 
-Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted over 8192 cycles at the three taps, as four 2048-cycle windows back to back, each of which must count. Its range over 0.40 to 1.20 V is extrapolated from the 0.55 and 1.05 V counts, and it is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside it. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the lock point, which is the target's count against the 0.80 V count. The code is the nearest to 52 x 117.03 / slope - 40, clipped to 0 to 31, with the slope in counts over 0.5 V, so Icp times the half's Kvco matches 110 uA at 80 MHz/V. vtc_trim is set to the chosen band's entry of VTC_TABLE just before the loop closes, because vtc is filtered below 10 kHz and a change during the counts would bias them. A write to VTC_TABLE while running reaches vtc_trim at once. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
+Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted over 8192 cycles at the three taps, as four 2048-cycle windows back to back, each of which must count. Its range over 0.40 to 1.20 V is extrapolated from the 0.55 and 1.05 V counts, and it is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside it. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the lock point, which is the target's count against the 0.80 V count. The code is the nearest to 52 x 117.03 / slope - 40, clipped to 0 to 31, with the slope in counts over 0.5 V, so Icp times the half's Kvco matches 110 uA at 80 MHz/V. From the compare on, vtc_trim is set to the entry of VTC_TABLE for the band being counted, and after a change the next count window waits 8192 reference cycles, because vtc settles with a 23 us time constant and a slope code step moves the oscillator by up to 9 MHz at 125 C. The chosen band's code is thus in force through its tap counts and while the loop runs. A write to VTC_TABLE while running reaches vtc_trim at once. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
 
 Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that the half slope spans about 58 counts, so one count of error in either tap moves icp_trim by less than one code.
 
