@@ -45,16 +45,6 @@ module sigtide_model_oscillator (
         return code < 6 ? 2'd1 : code < 11 ? 2'd2 : 2'd3;
     endfunction
 
-    // The temperature benches warm the part far faster than it can, so the filter acts on the
-    // slope ratio rather than on vtc itself. At a fixed temperature the two are the same.
-    real vtc_ratio = 1.0;
-
-    always begin
-        #(VTC_STEP_PS);
-        if (!$isunknown(vtc_trim))
-            vtc_ratio += (ratio_of(vtc_trim) - vtc_ratio) * VTC_STEP_PS / VTC_TAU_PS;
-    end
-
     function automatic real vtc_v(input real ratio, input real degrees);
         return VTC_PIVOT_V + ratio * VTC_SLOPE_V_PER_C * (degrees - VTC_PIVOT_C);
     endfunction
@@ -62,6 +52,24 @@ module sigtide_model_oscillator (
     function automatic real vtc_offset_hz(input int code, input real ratio, input real degrees);
         return VTC_HZ_PER_V * (vtc_v(ratio, degrees) - vtc_v(ratio_of(fit_code(code)), degrees));
     endfunction
+
+    // The temperature benches warm the part far faster than it can, so the filter acts on the
+    // slope ratio rather than on vtc itself. At a fixed temperature the two are the same. The
+    // offset is taken at each filter step, not each cycle, to keep the cycle loop short.
+    real vtc_ratio = 1.0;
+    real vtc_now_hz = 0.0;
+
+    always begin
+        #(VTC_STEP_PS);
+        if (!$isunknown(vtc_trim))
+            vtc_ratio += (ratio_of(vtc_trim) - vtc_ratio) * VTC_STEP_PS / VTC_TAU_PS;
+        if (!$isunknown(band))
+            vtc_now_hz = vtc_offset_hz(band, vtc_ratio, temperature_c);
+    end
+
+    always @(band, temperature_c)
+        if (!$isunknown(band))
+            vtc_now_hz = vtc_offset_hz(band, vtc_ratio, temperature_c);
 
     initial begin
         load();
@@ -120,14 +128,22 @@ module sigtide_model_oscillator (
         return t_min / 2.0 + t_min / PI * $asin(d / a_max) + t_max / 2.0 - t_max / PI * $asin(d / a_high);
     endfunction
 
+    // The tank's frequency is kept until the band or vctrl moves, because the two-ellipse period is
+    // most of the cost of a cycle and vctrl holds still for many cycles.
+    int  tank_band = -1;
+    real tank_vctrl, tank_hz;
+
     function automatic real frequency_now();
-        int  code;
-        real tank_hz;
+        int code;
         code = band;
-        tank_hz = 1.0 / period_s(inductance_h, c_fixed_f[code] + c_var_max_f, c_fixed_f[code] + c_var_min_f,
-                                 amplitude_v[code], vctrl - centre_v[code]);
+        if (code != tank_band || vctrl != tank_vctrl) begin
+            tank_hz = 1.0 / period_s(inductance_h, c_fixed_f[code] + c_var_max_f, c_fixed_f[code] + c_var_min_f,
+                                     amplitude_v[code], vctrl - centre_v[code]);
+            tank_band = code;
+            tank_vctrl = vctrl;
+        end
         return tank_hz + band_drift_hz_per_c[code] * (temperature_c - temperature_fit_c)
-                       + vtc_offset_hz(code, vtc_ratio, temperature_c)
+                       + vtc_now_hz
                        + pushing_hz_per_v * (vreg - vreg_nominal_v);
     endfunction
 

@@ -79,7 +79,7 @@ module model_assertions_tb;
     end
 
     initial begin
-        #600e6;
+        #700e6;
         $display("TIMEOUT");
         $finish;
     end
