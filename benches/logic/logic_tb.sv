@@ -543,9 +543,10 @@ module logic_tb;
     endtask
 
     // Calibrated at 125 C with every band's entry at code 3, while vtc_trim leaves reset at 1. The
-    // code must be in force and settled before the Kvco counts. The lock point, read after five time
-    // constants of vtc's filter, must then sit on the tap counts' line within DRIFT_MARGIN.
-    localparam int VTC_SETTLED_CYCLES = 11500;
+    // code must be in force and settled before the Kvco counts. The lock point, read 30 us after
+    // lock, must then sit on the tap counts' line within DRIFT_MARGIN. A code set as the loop closes
+    // has moved the lock point by then through more than 1.3 of vtc's 23 us time constants.
+    localparam int VTC_SETTLED_CYCLES = 3000;
 
     task automatic case_hot_code_change();
         logic [31:0] taps, mid, margin;
