@@ -39,27 +39,32 @@ The model also keeps the tank frequency of the two-ellipse period until the band
 
 ## Runs
 
-`signoff sim signoff/sigtide.toml logic --corner tt --out build/signoff/logic` on commit 9990a35, model with the committed fits:
+`signoff sim signoff/sigtide.toml logic --corner tt --out build/signoff/logic` on commit 238e7e1, model with the committed fits:
 
 | case | checks | failed | figures |
 |---|---|---|---|
-| registers | 76 | 0 | STATUS reset 0x02C80000 (icp_trim 12, vtc_trim 1, band 8), VTC_TABLE 0x55555555 |
-| lock_tt | 12 | 0 | band 6, code 12, counts 8076 8138 8197 |
-| lock_ss_hot | 12 | 0 | band 10, code 8 |
-| lock_ff_cold | 12 | 0 | band 2, code 14 |
+| registers | 76 | 0 | STATUS reset 0x02C80000 (icp_trim 12, vtc_trim 1, band 8), VTC_TABLE 0xFFEAA555 |
+| lock_tt | 12 | 0 | band 6, code 12, vtc_trim 2, counts 8076 8137 8196, done after 59,596 cycles |
+| lock_ss_hot | 12 | 0 | band 10, code 8, vtc_trim 2 |
+| lock_ff_cold | 12 | 0 | band 2, code 13, vtc_trim 1 |
 | spread_tt | 13 | 0 | band 6, code 12 |
 | midway_tt, midway_ss_hot, midway_ff_cold | 14 each | 0 | centre midway between bands 6/7, 9/10 and 2/3 |
-| half_low | 16 | 0 | lock at 0.656 V, code 10 from the lower half (the upper gives 12) |
-| half_high | 16 | 0 | lock at 0.929 V, code 12 from the upper half (the lower gives 10) |
-| trim_low_end | 13 | 0 | varactor span x 1.8, rule -12.3, code 0 |
+| half_low | 16 | 0 | lock at 0.664 V, code 9 from the lower half (the upper gives 12) |
+| half_high | 16 | 0 | lock at 0.945 V, code 12 from the upper half (the lower gives 9) |
+| trim_low_end | 13 | 0 | varactor span x 1.8, rule -12.6, code 0 |
 | trim_high_end | 13 | 0 | varactor span x 0.6, rule 42.2, code 31 |
-| vtc_table | 13 | 0 | band 6 takes code 2 from 0xE4E4E4E4, then 1 from 0x1B1B1B1B written in lock, lock held |
-| cold_then_hot | 15 | 5 | the tt fit's single drift, -40 MHz: vctrl 0.704 to 1.80 V |
+| vtc_table | 13 | 0 | band 6 takes code 2 from 0xE4E4E4E4 after three waits, then 1 from 0x1B1B1B1B written in lock, lock held |
+| hot_code_change | 14 | 0 | band 7 at 125 C, code 3 set before the Kvco counts and 0.009 MHz off settled there, lock point 0.8 counts off the counted line |
+| cold_then_hot | 15 | 5 | the tt fit's single drift, -40 MHz: vctrl 0.703 to 1.80 V |
 | cold_then_hot_budget | 15 | 0 | -3 MHz in every band: vctrl 0.826 to 1.058 V while warming |
-| cold_then_hot_uncompensated | 15 | 5, expected | -40 MHz in every band: vctrl 0.704 to 1.80 V |
+| cold_then_hot_uncompensated | 15 | 5, expected | -40 MHz in every band: vctrl 0.703 to 1.80 V |
 | dead_oscillator, no_band, loss_of_lock | 5, 5, 19 | 0 | |
 
-The bench reports 5 failures in 19 cases and 451 s of CPU. The midway cases now shift every band's fixed capacitance in a copy of the fit, since a compensated oscillator cannot be moved half a band by temperature. The trim end cases scale the varactor's span about its middle and open KVCO_LIMITS, and their target sits at a band's 0.80 V frequency, because a band with 0.6 times the Kvco holds little else. A full calibration now takes about 35,300 reference cycles after enable with 64-cycle bias waits, 18,432 more than with 2048-cycle tap counts, and lock_tt with the 8192-cycle bias waits is done after 51,660 cycles (517 us).
+The bench reports 5 failures in 20 cases and 491 s of CPU. The midway cases shift every band's fixed capacitance in a copy of the fit, since a compensated oscillator cannot be moved half a band by temperature. The trim end cases scale the varactor's span about its middle and open KVCO_LIMITS, and their target sits at a band's 0.80 V frequency, because a band with 0.6 times the Kvco holds little else. A full calibration takes 35,300 reference cycles after enable with 64-cycle bias waits when the code holds, and 43,300 with one slope code wait.
+
+hot_code_change calibrates at 125 C with every entry of VTC_TABLE at code 3, written before enable, while vtc_trim leaves reset at 1. Its checks are that vtc_trim changed before the first Kvco window (2,478 cycles after enable, the Kvco counts start at 17,592), that the model's filtered vtc was within one count of its settled value at every Kvco window, and that the lock point read 30 us after lock lies within DRIFT_MARGIN (13 counts) of the target on the line through the tap counts. tests/faults/vtc_code_after_counts.patch restores the old order, with the code set only as the loop closes. On a copy with it, the case fails 3 of its 14 checks. The tap counts are 19.5 counts below the model, the code changes 34,784 cycles after enable, long after the Kvco counts, and the lock point is 16.9 counts off the counted line. A slope code step from 1 to 2 alone at 125 C (lock_ss_hot) moves the counts by about 10, which the tap count check catches but the drift margin does not, so the case uses code 3.
+
+The waits add 39 s of CPU to the bench. The bench took 452 s on commit 2663339 and 491 s here, both run alone at two jobs on the same machine, and run side by side at one job each the two took 480 and 530 s. The new case takes 27 s of it. To pay for the waits, the model's oscillator keeps the two-ellipse tank frequency until the band or vctrl moves, which gives the same logs. The case's lock point is read 30 us after lock rather than after five filter time constants, which the old order still fails by 3.9 counts. The fault is not in the sign-off configuration, because one more run of the case would add another 27 s.
 
 cold_then_hot runs on the fit itself, and it will pass once the fits carry each band's compensated drift. cold_then_hot_budget stands in for that fit with the placement budget's 3 MHz in every band (tests/cases/logic_drift_budget.txt, not a measurement). cold_then_hot_uncompensated feeds the old -40 MHz in every band (tests/cases/logic_drift_uncompensated.txt) and must fail. The bench counts it as a miss only if it passes.
 
@@ -69,3 +74,5 @@ The logic with the wider trim, the table and the 14-bit counts goes through the 
 
 1. The first trim end case at 0.5 times the varactor span failed with cause 3. A band with half the Kvco spans about 32 MHz, and the fixed fraction at 27.93 sat too near its edge for the drift margin. The case now scales by 0.6 and targets a band's 0.80 V frequency.
 2. The model's check that the sixteen band drifts come together first named the present and missing fields through a conditional on two string functions, and vvp crashed in that path. The names are now held in variables.
+3. The first table order set vtc_trim in CLOSE, after the tap counts. At 125 C a code step then moved the oscillator 3.4 to 8.9 MHz after the band was accepted and its Kvco counted, so the lock point left the counted one, and vtc's 23 us settling would have run into any window started at once. The code is now set at every compare and Kvco window for the band it counts, with VTC_WAIT after each change.
+4. The sequencer testbench allowed codes 28 to 30 for a half of 43.9 counts. With the waits the window phase gave 43 counts, for which the rule gives 31. The check now takes the code from the counted half, which must be 43 or 44.
