@@ -130,7 +130,7 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 | loop | model/characterize.py loop: calibration, settling run, ten cycles in lock, and the model's step response from the same start (model/step.py) | lock rows, power, loop_preset, model_agreement |
 | retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |
 | taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
-| logic | model/logic_bench.py: twelve self-checking cases of sigtide_logic closed around the real-number model (benches/logic/logic_tb.sv) | logic_bench, logic_cases |
+| logic | model/logic_bench.py: twenty self-checking cases of sigtide_logic closed around the real-number model (benches/logic/logic_tb.sv) | logic_bench, logic_cases |
 | reset | `make reset-bench`: Icarus run of sigtide_logic through reset, with div_clk running, never started and stopped | reset_known |
 | flow | flow/run.sh: sigtide_logic through the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate, read by flow/flow_report.py | route_violations, setup_slack, hold_slack |
 | capbank | benches/capbank_tb.sp on the extracted bank (signoff/sigtide_capbank.toml) | capbank_step, capbank_q |

@@ -64,7 +64,7 @@ The bench reports 5 failures in 20 cases and 491 s of CPU. The midway cases shif
 
 hot_code_change calibrates at 125 C with every entry of VTC_TABLE at code 3, written before enable, while vtc_trim leaves reset at 1. Its checks are that vtc_trim changed before the first Kvco window (2,478 cycles after enable, the Kvco counts start at 17,592), that the model's filtered vtc was within one count of its settled value at every Kvco window, and that the lock point read 30 us after lock lies within DRIFT_MARGIN (13 counts) of the target on the line through the tap counts. tests/faults/vtc_code_after_counts.patch restores the old order, with the code set only as the loop closes. On a copy with it, the case fails 3 of its 14 checks. The tap counts are 19.5 counts below the model, the code changes 34,784 cycles after enable, long after the Kvco counts, and the lock point is 16.9 counts off the counted line. A slope code step from 1 to 2 alone at 125 C (lock_ss_hot) moves the counts by about 10, which the tap count check catches but the drift margin does not, so the case uses code 3.
 
-The waits add 39 s of CPU to the bench. The bench took 452 s on commit 2663339 and 491 s here, both run alone at two jobs on the same machine, and run side by side at one job each the two took 480 and 530 s. The new case takes 27 s of it. To pay for the waits, the model's oscillator keeps the two-ellipse tank frequency until the band or vctrl moves, which gives the same logs. The case's lock point is read 30 us after lock rather than after five filter time constants, which the old order still fails by 3.9 counts. The fault is not in the sign-off configuration, because one more run of the case would add another 27 s.
+The change adds 39 s of CPU to the bench, 27 s of which is the new case. model/logic_bench.py took 452 s on commit 2663339 and the run above 491 s, each alone at two jobs on the same machine, and side by side at one job each the two took 480 and 530 s. To pay for the waits, the model's oscillator keeps the two-ellipse tank frequency until the band or vctrl moves, which gives the same logs. The case's lock point is read 30 us after lock rather than after five filter time constants, which the old order still fails by 3.9 counts. The fault is not in the sign-off configuration, because one more run of the case would add another 27 s.
 
 cold_then_hot runs on the fit itself, and it will pass once the fits carry each band's compensated drift. cold_then_hot_budget stands in for that fit with the placement budget's 3 MHz in every band (tests/cases/logic_drift_budget.txt, not a measurement). cold_then_hot_uncompensated feeds the old -40 MHz in every band (tests/cases/logic_drift_uncompensated.txt) and must fail. The bench counts it as a miss only if it passes.
 
