@@ -41,7 +41,7 @@ module logic_tb;
     localparam int SHORT_BIAS_WAIT = 64;
 
     // BOUNDS IN REFERENCE CYCLES
-    localparam int CAL_CYCLES       = 80000;  // enable to lock, with short bias waits and one neighbour
+    localparam int CAL_CYCLES       = 100000; // enable to lock, short bias waits, one neighbour, four vtc waits
     localparam int DEAD_FAIL_CYCLES = 600;    // past both bias waits and the settle wait
     localparam int TRIANGLE_DIVIDED = 2 * RAMP_STEPS;
 

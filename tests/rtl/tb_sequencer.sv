@@ -120,7 +120,7 @@ module tb_sequencer;
 
     // CASE SET-UP
     localparam int BIAS_WAIT  = 64;
-    localparam int CAL_BOUND  = 80000;   // reference cycles to cal_done or cal_fail
+    localparam int CAL_BOUND  = 100000;  // reference cycles to cal_done or cal_fail
 
     logic [31:0] status;
     int          cycles;
