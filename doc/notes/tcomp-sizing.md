@@ -151,18 +151,18 @@ With those offsets added to the second pair's runs scaled by 0.8875, the first t
 
 `signoff sim signoff/sigtide.toml vco --corner C` on commit 99ad7ec (bank, varactor pair and compensation pair extracted, other blocks schematic with estimated wire loads), with vtc from the bias at each band's code and the drift read at 100 ns. The figures before are from the clean-clone run of dd2bfe9, without the pair.
 
-| row | limit | tt before / after | ss_hot before / after |
-|---|---|---|---|
-| range_low, band 0 at 0.40 V (GHz) | at most 2.75 | 2.589 / 2.582 | 2.480 / 2.499 |
-| range_high, band 15 at 1.20 V (GHz) | at least 2.85 | 3.137 / 3.127 | 3.023 / 3.058 |
-| band_overlap (MHz) | at least 14 | 29.7 / 29.3 | 26.9 / 24.8 |
-| kvco_flatness, worst band (%) | at most 30 | 25.3 / 28.3 | 29.5 / 30.9 |
-| vco_varactor_oxide (V) | at most 1.98 | 1.554 / 1.545 | 1.423 / 1.423 |
-| vco_switch_oxide (V) | at most 1.98 | 1.607 / 1.598 | 1.548 / 1.547 |
-| vco_tcomp_oxide (V) | at most 1.98 | / 1.692 | / 1.723 |
-| vco_band_margin (MHz) | at least 0 | -69.7 / 7.49 | -74.7 / 3.05 |
-| varactor gate, absolute peak (V) | | / 2.016 | / 1.889 |
-| CPU of the bench (min) | | 13.1 / 21.1 | 12.4 / 19.7 |
+| row | limit | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|---|
+| range_low, band 0 at 0.40 V (GHz) | at most 2.75 | 2.589 / 2.582 | 2.480 / 2.499 | 2.700 / 2.674 |
+| range_high, band 15 at 1.20 V (GHz) | at least 2.85 | 3.137 / 3.127 | 3.023 / 3.058 | 3.245 / 3.199 |
+| band_overlap (MHz) | at least 14 | 29.7 / 29.3 | 26.9 / 24.8 | 32.0 / 31.1 |
+| kvco_flatness, worst band (%) | at most 30 | 25.3 / 28.3 | 29.5 / 30.9 | 22.5 / 25.4 |
+| vco_varactor_oxide (V) | at most 1.98 | 1.554 / 1.545 | 1.423 / 1.423 | 1.627 / 1.619 |
+| vco_switch_oxide (V) | at most 1.98 | 1.607 / 1.598 | 1.548 / 1.547 | 1.631 / 1.623 |
+| vco_tcomp_oxide (V) | at most 1.98 | / 1.692 | / 1.723 | / 1.695 |
+| vco_band_margin (MHz) | at least 0 | -69.7 / 7.49 | -74.7 / 3.05 | -64.6 / 11.23 |
+| varactor gate, absolute peak (V) | | / 2.016 | / 1.889 | / 2.099 |
+| CPU of the bench (min) | | 13.1 / 21.1 | 12.4 / 19.7 | 14.0 / 22.0 |
 
 Drift from -40 to 125 C at 0.80 V after compensation, in MHz:
 
@@ -170,10 +170,12 @@ Drift from -40 to 125 C at 0.80 V after compensation, in MHz:
 |---|---|---|
 | tt | 6, 1, -0.76; 7, 1, -0.98; 8, 1, -1.17 | 0.307 and 1.059 V |
 | ss_hot | 8, 1, -1.38; 9, 1, -1.79; 10, 2, +1.88 | 0.259 (code 2) and 1.113 V (code 2) |
+| ff_cold | 2, 1, +1.18; 3, 1, +1.11; 4, 1, +0.98; 5, 1, +0.85 | 0.310 and 1.076 V |
 
-The lock band is 7 at 0.672 V at tt and 9 at 0.826 V at ss_hot.
+The worst band is within 1.9 MHz at every corner, against 3 MHz. The lock band is 7 at 0.672 V at tt, 9 at 0.826 V at ss_hot and 4 at 0.649 V at ff_cold.
 
-- At tt the band ends moved down 7 to 10 MHz with the fixed capacitor cut to 17.65 um. At ss_hot they are 19 to 35 MHz higher, because the pair now takes out most of the fall from 27 to 125 C.
-- kvco_flatness grew by 3.0 points at tt and 1.4 at ss_hot, where it misses 30% in band 0. This has not been analysed. A likely cause is the pair near depletion when hot, where its capacitance follows the tank swing, which changes along the band.
+- At tt the band ends moved down 7 to 10 MHz with the fixed capacitor cut to 17.65 um. At ss_hot they are 19 to 35 MHz higher and at ff_cold 26 to 46 MHz lower, because the pair now takes out most of the change from 27 C.
+- kvco_flatness grew by 3.0 points at tt, 1.4 at ss_hot, where it misses 30% in band 0, and 2.9 at ff_cold. This has not been analysed. A likely cause is the pair near depletion when hot, where its capacitance follows the tank swing, which changes along the band.
 - The pair's gates reach 1.72 V above vtc at worst, in the -40 C drift runs where vtc is lowest.
+- Each run's curves.txt carries the largest drift in the header that model/oscillator_fit.py reads: -1.17, +1.88 and +1.18 MHz at tt, ss_hot and ff_cold.
 - The first bench run, on the first code table with the drift read at 40 ns, gave band_margin 6.07 and 2.44 MHz and CPU 16.6 and 15.3 minutes at tt and ss_hot. The two runs a band at 102.5 ns now cost 4.2 minutes at tt, and the band runs took about 12% longer than in that run on the shared machine.
