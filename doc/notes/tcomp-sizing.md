@@ -137,7 +137,7 @@ Every run above read the frequency 40 ns after the start, as the vco bench did. 
 | ff_cold | 3 | 80 ns | 2777.655 | 2778.725 | 1.07 |
 | ff_cold | 3 | 155 ns | 2777.639 | 2778.727 | 1.09 |
 
-Runs of drift alone with the read at 25, 40, 80 and 160 ns gave -0.19, +1.88, +3.07 and +3.18 MHz in band 6 at tt. The 40 ns reads are 1.30, 3.52 and 0.45 MHz low at tt, ss_hot and ff_cold, and the vco bench now reads the drift at 100 ns. The drift without compensation is low by the same amounts, since the recovery comes from the LDO and not from the pair, so the figures of 32 to 49 MHz in the tables above are about 31 to 45 MHz settled.
+To save CPU, the bands of one code were first stepped in one run a temperature, 15 ns apart. At tt this read +1.88, +2.80 and +6.05 MHz in bands 6 to 8 against +1.88, +1.75 and +1.66 MHz from runs of their own, since the bank settles differently cold and hot after a band change, so every band keeps runs of its own. Runs of drift alone with the read at 25, 40, 80 and 160 ns gave -0.19, +1.88, +3.07 and +3.18 MHz in band 6 at tt. The 40 ns reads are 1.30, 3.52 and 0.45 MHz low at tt, ss_hot and ff_cold, and the vco bench now reads the drift at 100 ns. The drift without compensation is low by the same amounts, since the recovery comes from the LDO and not from the pair, so the figures of 32 to 49 MHz in the tables above are about 31 to 45 MHz settled.
 
 With those offsets added to the second pair's runs scaled by 0.8875, the first table (codes 1, 2 and 3) left up to 2.9 MHz (band 8 at tt), and the codes were set again. A pair of 0.80 of the second would leave 1.46 MHz at best against 1.84 MHz for the drawn one, which was not worth a redraw at this stage. Expected settled drift at the chosen codes, in MHz:
 
