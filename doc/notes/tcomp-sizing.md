@@ -179,3 +179,15 @@ The worst band is within 1.9 MHz at every corner, against 3 MHz. The lock band i
 - The pair's gates reach 1.72 V above vtc at worst, in the -40 C drift runs where vtc is lowest.
 - Each run's curves.txt carries the largest drift in the header that model/oscillator_fit.py reads: -1.17, +1.88 and +1.18 MHz at tt, ss_hot and ff_cold.
 - The first bench run, on the first code table with the drift read at 40 ns, gave band_margin 6.07 and 2.44 MHz and CPU 16.6 and 15.3 minutes at tt and ss_hot. The two runs a band at 102.5 ns now cost 4.2 minutes at tt, and the band runs took about 12% longer than in that run on the shared machine.
+
+## Pair on vtc, cold and hot
+
+benches/tcomp_temp_tb.sp (bench tcomp_temp in signoff/sigtide.toml, about 2 s of CPU for three corners) runs sigtide_bias at slope code 1 with the drawn pair on vtc, vbias held at 1.30 V and vreg at 1.45 V, and prints the pair's differential capacitance at 2.8 GHz at -40 and 125 C. Row tcomp_fall asks 40 to 80 fF of fall.
+
+| corner | vtc at -40 / 125 C | C at -40 / 125 C | fall |
+|---|---|---|---|
+| tt | 0.306 / 1.057 V | 123.9 / 71.9 fF | 52.0 fF |
+| ss_hot | 0.304 / 1.046 V | 124.5 / 71.4 fF | 53.0 fF |
+| ff_cold | 0.309 / 1.074 V | 123.1 / 71.8 fF | 51.2 fF |
+
+The fault tests/faults/vtc_slope_inputs_swapped.patch swaps the inputs of the bias's slope amplifier. vtc then falls from 1.44 to 1.57 V cold to about 0.1 V hot, the fall reads -53.6 to -58.9 fF and the row fails at every corner.
