@@ -175,7 +175,7 @@ Drift from -40 to 125 C at 0.80 V after compensation, in MHz:
 The worst band is within 1.9 MHz at every corner, against 3 MHz. The lock band is 7 at 0.672 V at tt, 9 at 0.826 V at ss_hot and 4 at 0.649 V at ff_cold.
 
 - At tt the band ends moved down 7 to 10 MHz with the fixed capacitor cut to 17.65 um. At ss_hot they are 19 to 35 MHz higher and at ff_cold 26 to 46 MHz lower, because the pair now takes out most of the change from 27 C.
-- kvco_flatness grew by 3.0 points at tt, 1.4 at ss_hot, where it misses 30% in band 0, and 2.9 at ff_cold. This has not been analysed. A likely cause is the pair near depletion when hot, where its capacitance follows the tank swing, which changes along the band.
+- kvco_flatness grew by 3.0 points at tt, 1.4 at ss_hot, where it misses 30% in band 0, and 2.9 at ff_cold. A band 0 run on its own at ss_hot (no lead or creep correction) read 28.5% with vtc from the bias and 28.7% with vtc held at 0.596 V, so the pair's hot bias is not the cause, and the bench's 30.9% comes with its lead and creep corrections. The cause is not found yet.
 - The pair's gates reach 1.72 V above vtc at worst, in the -40 C drift runs where vtc is lowest.
 - Each run's curves.txt carries the largest drift in the header that model/oscillator_fit.py reads: -1.17, +1.88 and +1.18 MHz at tt, ss_hot and ff_cold.
 - The first bench run, on the first code table with the drift read at 40 ns, gave band_margin 6.07 and 2.44 MHz and CPU 16.6 and 15.3 minutes at tt and ss_hot. The two runs a band at 102.5 ns now cost 4.2 minutes at tt, and the band runs took about 12% longer than in that run on the shared machine.
