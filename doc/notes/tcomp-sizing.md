@@ -137,7 +137,7 @@ Every run above read the frequency 40 ns after the start, as the vco bench did. 
 | ff_cold | 3 | 80 ns | 2777.655 | 2778.725 | 1.07 |
 | ff_cold | 3 | 155 ns | 2777.639 | 2778.727 | 1.09 |
 
-Runs of drift alone with the read at 25, 40, 80 and 160 ns gave -0.19, +1.88, +3.07 and +3.18 MHz in band 6 at tt. The 40 ns reads are 1.30, 3.52 and 0.45 MHz low at tt, ss_hot and ff_cold, and the vco bench now reads the drift at 100 ns. The drift without compensation is low by the same amounts, since the recovery comes from the LDO and not from the pair, so the figures of 32 to 49 MHz in the tables above are about 31 to 45 MHz settled.
+To save CPU, the bands of one code were first stepped in one run a temperature, 15 ns apart. At tt this read +1.88, +2.80 and +6.05 MHz in bands 6 to 8 against +1.88, +1.75 and +1.66 MHz from runs of their own, since the bank settles differently cold and hot after a band change, so every band keeps runs of its own. Runs of drift alone with the read at 25, 40, 80 and 160 ns gave -0.19, +1.88, +3.07 and +3.18 MHz in band 6 at tt. The 40 ns reads are 1.30, 3.52 and 0.45 MHz low at tt, ss_hot and ff_cold, and the vco bench now reads the drift at 100 ns. The drift without compensation is low by the same amounts, since the recovery comes from the LDO and not from the pair, so the figures of 32 to 49 MHz in the tables above are about 31 to 45 MHz settled.
 
 With those offsets added to the second pair's runs scaled by 0.8875, the first table (codes 1, 2 and 3) left up to 2.9 MHz (band 8 at tt), and the codes were set again. A pair of 0.80 of the second would leave 1.46 MHz at best against 1.84 MHz for the drawn one, which was not worth a redraw at this stage. Expected settled drift at the chosen codes, in MHz:
 
@@ -151,18 +151,18 @@ With those offsets added to the second pair's runs scaled by 0.8875, the first t
 
 `signoff sim signoff/sigtide.toml vco --corner C` on commit 99ad7ec (bank, varactor pair and compensation pair extracted, other blocks schematic with estimated wire loads), with vtc from the bias at each band's code and the drift read at 100 ns. The figures before are from the clean-clone run of dd2bfe9, without the pair.
 
-| row | limit | tt before / after | ss_hot before / after |
-|---|---|---|---|
-| range_low, band 0 at 0.40 V (GHz) | at most 2.75 | 2.589 / 2.582 | 2.480 / 2.499 |
-| range_high, band 15 at 1.20 V (GHz) | at least 2.85 | 3.137 / 3.127 | 3.023 / 3.058 |
-| band_overlap (MHz) | at least 14 | 29.7 / 29.3 | 26.9 / 24.8 |
-| kvco_flatness, worst band (%) | at most 30 | 25.3 / 28.3 | 29.5 / 30.9 |
-| vco_varactor_oxide (V) | at most 1.98 | 1.554 / 1.545 | 1.423 / 1.423 |
-| vco_switch_oxide (V) | at most 1.98 | 1.607 / 1.598 | 1.548 / 1.547 |
-| vco_tcomp_oxide (V) | at most 1.98 | / 1.692 | / 1.723 |
-| vco_band_margin (MHz) | at least 0 | -69.7 / 7.49 | -74.7 / 3.05 |
-| varactor gate, absolute peak (V) | | / 2.016 | / 1.889 |
-| CPU of the bench (min) | | 13.1 / 21.1 | 12.4 / 19.7 |
+| row | limit | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|---|
+| range_low, band 0 at 0.40 V (GHz) | at most 2.75 | 2.589 / 2.582 | 2.480 / 2.499 | 2.700 / 2.674 |
+| range_high, band 15 at 1.20 V (GHz) | at least 2.85 | 3.137 / 3.127 | 3.023 / 3.058 | 3.245 / 3.199 |
+| band_overlap (MHz) | at least 14 | 29.7 / 29.3 | 26.9 / 24.8 | 32.0 / 31.1 |
+| kvco_flatness, worst band (%) | at most 30 | 25.3 / 28.3 | 29.5 / 30.9 | 22.5 / 25.4 |
+| vco_varactor_oxide (V) | at most 1.98 | 1.554 / 1.545 | 1.423 / 1.423 | 1.627 / 1.619 |
+| vco_switch_oxide (V) | at most 1.98 | 1.607 / 1.598 | 1.548 / 1.547 | 1.631 / 1.623 |
+| vco_tcomp_oxide (V) | at most 1.98 | / 1.692 | / 1.723 | / 1.695 |
+| vco_band_margin (MHz) | at least 0 | -69.7 / 7.49 | -74.7 / 3.05 | -64.6 / 11.23 |
+| varactor gate, absolute peak (V) | | / 2.016 | / 1.889 | / 2.099 |
+| CPU of the bench (min) | | 13.1 / 21.1 | 12.4 / 19.7 | 14.0 / 22.0 |
 
 Drift from -40 to 125 C at 0.80 V after compensation, in MHz:
 
@@ -170,10 +170,24 @@ Drift from -40 to 125 C at 0.80 V after compensation, in MHz:
 |---|---|---|
 | tt | 6, 1, -0.76; 7, 1, -0.98; 8, 1, -1.17 | 0.307 and 1.059 V |
 | ss_hot | 8, 1, -1.38; 9, 1, -1.79; 10, 2, +1.88 | 0.259 (code 2) and 1.113 V (code 2) |
+| ff_cold | 2, 1, +1.18; 3, 1, +1.11; 4, 1, +0.98; 5, 1, +0.85 | 0.310 and 1.076 V |
 
-The lock band is 7 at 0.672 V at tt and 9 at 0.826 V at ss_hot.
+The worst band is within 1.9 MHz at every corner, against 3 MHz. The lock band is 7 at 0.672 V at tt, 9 at 0.826 V at ss_hot and 4 at 0.649 V at ff_cold.
 
-- At tt the band ends moved down 7 to 10 MHz with the fixed capacitor cut to 17.65 um. At ss_hot they are 19 to 35 MHz higher, because the pair now takes out most of the fall from 27 to 125 C.
-- kvco_flatness grew by 3.0 points at tt and 1.4 at ss_hot, where it misses 30% in band 0. This has not been analysed. A likely cause is the pair near depletion when hot, where its capacitance follows the tank swing, which changes along the band.
+- At tt the band ends moved down 7 to 10 MHz with the fixed capacitor cut to 17.65 um. At ss_hot they are 19 to 35 MHz higher and at ff_cold 26 to 46 MHz lower, because the pair now takes out most of the change from 27 C.
+- kvco_flatness grew by 3.0 points at tt, 1.4 at ss_hot, where it misses 30% in band 0, and 2.9 at ff_cold. A band 0 run on its own at ss_hot (no lead or creep correction) read 28.5% with vtc from the bias and 28.7% with vtc held at 0.596 V, so the pair's hot bias is not the cause, and the bench's 30.9% comes with its lead and creep corrections. The cause is not found yet.
 - The pair's gates reach 1.72 V above vtc at worst, in the -40 C drift runs where vtc is lowest.
+- Each run's curves.txt carries the largest drift in the header that model/oscillator_fit.py reads: -1.17, +1.88 and +1.18 MHz at tt, ss_hot and ff_cold.
 - The first bench run, on the first code table with the drift read at 40 ns, gave band_margin 6.07 and 2.44 MHz and CPU 16.6 and 15.3 minutes at tt and ss_hot. The two runs a band at 102.5 ns now cost 4.2 minutes at tt, and the band runs took about 12% longer than in that run on the shared machine.
+
+## Pair on vtc, cold and hot
+
+benches/tcomp_temp_tb.sp (bench tcomp_temp in signoff/sigtide.toml, about 2 s of CPU for three corners) runs sigtide_bias at slope code 1 with the drawn pair on vtc, vbias held at 1.30 V and vreg at 1.45 V, and prints the pair's differential capacitance at 2.8 GHz at -40 and 125 C. Row tcomp_fall asks 40 to 80 fF of fall.
+
+| corner | vtc at -40 / 125 C | C at -40 / 125 C | fall |
+|---|---|---|---|
+| tt | 0.306 / 1.057 V | 123.9 / 71.9 fF | 52.0 fF |
+| ss_hot | 0.304 / 1.046 V | 124.5 / 71.4 fF | 53.0 fF |
+| ff_cold | 0.309 / 1.074 V | 123.1 / 71.8 fF | 51.2 fF |
+
+The fault tests/faults/vtc_slope_inputs_swapped.patch swaps the inputs of the bias's slope amplifier. vtc then falls from 1.44 to 1.57 V cold to about 0.1 V hot, the fall reads -53.6 to -58.9 fF and the row fails at every corner.
