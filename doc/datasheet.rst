@@ -311,9 +311,9 @@ Registers
      - 0x2C
      - code of band n
      - 2n+1:2n
-     - 0xFFEAA555
+     - 0xAAA55555
      - RW
-     - vtc slope trim for each band, the measured table: code 1 in bands 0 to 5, 2 in 6 to 10, 3 in 11 to 15
+     - vtc slope trim for each band, the measured table: code 1 in bands 0 to 9 and 2 in 10 to 15
 
 Performance
 -----------

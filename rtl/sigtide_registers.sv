@@ -58,7 +58,7 @@ module sigtide_registers (
     localparam logic [15:0] LOCK_WAIT_RESET    = 16'd16384;
     localparam logic [7:0]  KVCO_MIN_RESET     = 8'd86;         // the trim's reach, 117.03 x 52 / 71
     localparam logic [7:0]  KVCO_MAX_RESET     = 8'd152;        // 117.03 x 52 / 40
-    localparam logic [31:0] VTC_TABLE_RESET    = 32'hFFEA_A555; // codes 1, 2, 3 from bands 0, 6, 11
+    localparam logic [31:0] VTC_TABLE_RESET    = 32'hAAA5_5555; // code 1 in bands 0 to 9, 2 in 10 to 15
 
     // Drift after calibration (3 MHz) plus the band search's count error
     // (1.4 MHz) is 12.9 counts of the 8192-cycle Kvco window, rounded up.

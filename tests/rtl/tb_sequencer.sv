@@ -198,7 +198,7 @@ module tb_sequencer;
         expect_lock("nominal");
         check(band == 8, "nominal_band", $sformatf("band %0d", band));
         check(icp_trim >= 11 && icp_trim <= 13, "nominal_trim", $sformatf("icp_trim %0d", icp_trim));
-        check(vtc_trim == 2'd2, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
+        check(vtc_trim == 2'd1, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "nominal");
         repeat (200) @(posedge ref_clk);
         check(dut.divctl.spread_en, "nominal_spread_running", "profile not enabled in lock");
