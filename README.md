@@ -1,21 +1,21 @@
 # Sigtide
 
-Sigtide is a fractional-N charge-pump PLL, delivered as hard IP for SKY130 at 1.8 V. It multiplies a 100 MHz reference to 2.786 to 2.8 GHz with an LC oscillator and is meant to apply a 0.5% down-spread in a 31.25 kHz triangle for a serial-link transmitter. Every analog block is hand-written SPICE on the kit's devices. The capacitor bank and the varactor pair are drawn by klayout.db scripts (layout/), and every bench simulates their extracted netlists. The loop is judged on transistors at three corners through calibration, a settling run and a run in lock, with the divider-clock logic running as RTL beside it. The logic goes through the kit's stock OpenROAD flow (flow/).
+Sigtide is a fractional-N charge-pump PLL, delivered as hard IP for SKY130 at 1.8 V. It multiplies a 100 MHz reference to 2.786 to 2.8 GHz with an LC oscillator and is meant to apply a 0.5% down-spread in a 31.25 kHz triangle for a serial-link transmitter. Every analog block is hand-written SPICE on the kit's devices. The capacitor bank, the varactor pair and the temperature-compensation pair are drawn by klayout.db scripts (layout/), and every bench simulates their extracted netlists. The loop is judged on transistors at three corners through calibration, a settling run and a run in lock, with the divider-clock logic running as RTL beside it. The logic goes through the kit's stock OpenROAD flow (flow/).
 
 The datasheet, doc/datasheet.rst, has the ports, the registers, the operating conditions, every row of the specification with its worst figure and where it comes from, and the plots.
 
-The oscillator tunes with large-swing nfet_01v8 inversion varactors in deep n-well. Their gates take the full tank swing, so the cycle-averaged tank capacitance moves linearly with vctrl although the C-V curve is a step. The p-well, source and drain sit on vctrl, so the threshold has no body effect, and the gate bias is vcal_mid plus the threshold of a deep n-well replica, which keeps the tuning window centred over process and temperature. The gates see 0.94 of the tank swing through 4.05 pF MIM capacitors. The tank is voltage-limited on vreg, and the 4-bit bank's drivers and the hold level of its open switches (9/13 of vreg, filtered) are on vreg too, so no switch sees more than about 1.7 V.
+The oscillator tunes with large-swing nfet_01v8 inversion varactors in deep n-well. Their gates take the full tank swing, so the cycle-averaged tank capacitance moves linearly with vctrl although the C-V curve is a step. The p-well, source and drain sit on vctrl, so the threshold has no body effect, and the gate bias is vcal_mid plus the threshold of a deep n-well replica, which keeps the tuning window centred over process and temperature. The gates see 0.94 of the tank swing through 4.05 pF MIM capacitors. The tank is voltage-limited on vreg, and the 4-bit bank's drivers and the hold level of its open switches (9/13 of vreg, filtered) are on vreg too, so no switch sees more than about 1.7 V. The tank's capacitance grows with temperature, so a second, smaller varactor pair (sigtide_tcomp) has its channel on vtc, a PTAT voltage from the bias whose slope has a 2-bit code that the sequencer sets for the calibrated band. It holds the drift at fixed vctrl to under 2 MHz from -40 to 125 C in every band that holds the spread.
 
 ```
-ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, varactors, 4-bit bank) -> CML -> clk_out_p/n
-            ^                ^ icp_trim, cal        ^ vreg from LDO          |
+ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, varactors, tcomp, 4-bit bank) -> CML -> clk_out_p/n
+            ^                ^ icp_trim, cal        ^ vreg from LDO, vtc from bias  |
             |                                                               v
          div_clk <- retimer <- MMD 16..31 (cell 1 TSPC) <- divider buffer <-+
             |                   ^ p[3:0]
             v                   |
   logic on div_clk: MASH 1-1-1, triangle profile, divider control
   logic on ref_clk: sequencer, band search, Kvco measure, lock detect, registers
-  bias: beta multiplier, vref, tail currents; LDO: vreg and the calibration taps; vbias: varactor gate bias
+  bias: beta multiplier, vref, tail currents, vtc; LDO: vreg and the calibration taps; vbias: varactor gate bias
 ```
 
 ## Results
@@ -111,15 +111,15 @@ make test    # builds the same and runs the project's tests
 
 `make loop` takes about 12 CPU minutes. It prints the loop bench's figures, the same as `signoff sim signoff/sigtide.toml loop --corner tt` on the same commit, and draws the settling run's control voltage and divider lag in build/dev/lock_tt.png. Every ngspice run outside signoff reads the project's .spiceinit, which holds the kit's settings that signoff's own start-up file sets. `make loop-behavioural` runs the same loop on behavioural blocks, which is how it was first closed.
 
-`make layout` draws the bank and the varactor pair into build/gds with the kit's KLayout Python module (`PYTHON_EXE`), and `make all` includes it. `make layout-plots` renders the two layouts into doc/plots. `make flow` runs sigtide_logic through the stock OpenROAD flow into build/flow. `make datasheet` draws the datasheet's plots (tuning curves, lock transient, phase noise by source, ripple jitter) and its table of rows, doc/datasheet_rows.rst, from the run folders that `signoff run` leaves in build/signoff, so it follows a whole sign-off run such as CI's. Every committed PNG names the run that made it.
+`make layout` draws the bank, the varactor pair and the compensation pair into build/gds with the kit's KLayout Python module (`PYTHON_EXE`), and `make all` includes it. `make layout-plots` renders the three layouts into doc/plots. `make flow` runs sigtide_logic through the stock OpenROAD flow into build/flow. `make datasheet` draws the datasheet's plots (tuning curves, lock transient, phase noise by source, ripple jitter) and its table of rows, doc/datasheet_rows.rst, from the run folders that `signoff run` leaves in build/signoff, so it follows a whole sign-off run such as CI's. Every committed PNG names the run that made it.
 
-The logic and the model have make targets of their own: `make rtl-test` (Icarus testbenches of the RTL), `make reset-bench`, `make logic-bench` (the twelve cases around the real-number model, about 2.5 CPU minutes), `make spread SPREAD_CORNER=tt` (the model from cold start with the spread on, from a committed fit) and `make model-fits` (the committed fits again from the oscillator bench's curves in tests/cases).
+The logic and the model have make targets of their own: `make rtl-test` (Icarus testbenches of the RTL), `make reset-bench`, `make logic-bench` (the twenty cases around the real-number model, about 8 CPU minutes), `make spread SPREAD_CORNER=tt` (the model from cold start with the spread on, from a committed fit) and `make model-fits` (the committed fits again from the oscillator bench's curves in tests/cases).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machines, and is judged by `signoff run signoff/sigtide.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run. CI (`.ci/run`) builds everything from source, runs `make test`, runs signoff whole and prints that list.
 
-The configurations are signoff/sigtide.toml (kind models: every row of the specification and our own rows, with the bank and varactor pair simulated from their extracted layouts), signoff/sigtide_capbank.toml and signoff/sigtide_varactor.toml (kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the drawn blocks' own rows on the extracted netlist), and signoff/sigtide_tcomp.toml (kind analog, the temperature-compensation pair, which is not built yet, so its row stands open). Each includes its limits file, copied unchanged from the specification. CI prints its total CPU time, which is held to 180 core-minutes.
+The configurations are signoff/sigtide.toml (kind models: every row of the specification and our own rows, with the bank and both varactor pairs simulated from their extracted layouts), and signoff/sigtide_capbank.toml, signoff/sigtide_varactor.toml and signoff/sigtide_tcomp.toml (kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the drawn blocks' own rows on the extracted netlist). Each includes its limits file, copied unchanged from the specification. CI prints its total CPU time, which is held to 180 core-minutes.
 
 | bench | what it runs | rows |
 |---|---|---|
