@@ -130,6 +130,7 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 | loop | model/characterize.py loop: calibration, settling run, ten cycles in lock, and the model's step response from the same start (model/step.py) | lock rows, power, loop_preset, model_agreement |
 | retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |
 | taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
+| filter | benches/loop_filter_tb.sp: R, C1 and C2 fitted from the impedance at vctrl with the oscillator's share as a load | filter_pole |
 | logic | model/logic_bench.py: twenty self-checking cases of sigtide_logic closed around the real-number model (benches/logic/logic_tb.sv) | logic_bench, logic_cases |
 | reset | `make reset-bench`: Icarus run of sigtide_logic through reset, with div_clk running, never started and stopped | reset_known |
 | flow | flow/run.sh: sigtide_logic through the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate, read by flow/flow_report.py | route_violations, setup_slack, hold_slack |
@@ -142,7 +143,7 @@ Five faults are planted by signoff in a copy of the project, each a patch whose 
 |---|---|---|
 | tests/faults/retime_clock_from_inn.patch | the retimer's clock chain taken from inn through one inverter fewer | retime_setup |
 | tests/faults/cp_dump_switch_source.patch | the pump's up dump switch on avdd | ref_spur |
-| tests/faults/loop_filter_c2_length.patch | C2 drawn 80 um long instead of 40 um, 6.4 pF of MIM instead of 3.2 pF | phase_margin (model bench) |
+| tests/faults/loop_filter_c2_length.patch | C2 drawn 80 um long instead of 40 um, 6.4 pF of MIM instead of 3.2 pF | filter_pole (the model bench's phase_margin also misses at ss_hot, at about 24 CPU minutes a run) |
 | tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
 | tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
