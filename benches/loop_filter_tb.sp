@@ -19,7 +19,7 @@ set num_threads=1
 set load_pf = 0.8
 
 * IMPEDANCE
-* Ten points a decade from 1 kHz put 50 kHz, 1 MHz and 100 MHz at points 17, 30 and 50.
+* Ten points a decade from 1 kHz put 50 kHz and 100 MHz at points 17 and 50.
 ac dec 10 1e3 1e8
 let omega = 2 * pi * real(frequency)
 let admittance = -i(vdrive) / v(vctrl)
