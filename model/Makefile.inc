@@ -20,7 +20,7 @@ model-test: venv
 # FITS FROM THE OSCILLATOR BENCH
 # model-curves copies curves.txt from one run folder a corner (FIT_RUNS/fit_vco_<corner>, made by
 # signoff sim of the vco bench with --out there) into tests/cases, and model-fits refits from those copies.
-FIT_SOURCE = signoff sim signoff/sigtide.toml vco --corner $$corner --out build/signoff/fit_vco_$$corner, bank and varactor extracted, on main at 16bb5e8
+FIT_SOURCE = signoff sim signoff/sigtide.toml vco --corner $$corner --out build/signoff/fit_vco_$$corner, bank, varactor pair and compensation pair extracted, on main at 9723705
 
 .PHONY: model-curves
 model-curves:
