@@ -11,13 +11,16 @@ large-swing nfet_01v8 inversion varactors in deep n-well, whose gates take 0.94 
 the cycle-averaged tank capacitance and with it the frequency move linearly with the control voltage
 although the varactor's C-V curve is a step. The gate bias follows a replica of the varactor's
 threshold, which keeps the tuning window centred on the pump's compliance range over process and
-temperature. A 4-bit MIM bank places 16 bands over the corners. A MASH 1-1-1 modulator drives a
+temperature. The tank's capacitance still grows with temperature, so a smaller pair of the same
+varactors has its channel on vtc, a PTAT voltage from the bias whose slope the sequencer sets for the
+calibrated band, and holds the frequency at fixed control voltage within about 2.3 MHz from -40 to
+125 C in every band that holds the spread. A 4-bit MIM bank places 16 bands over the corners. A MASH 1-1-1 modulator drives a
 multi-modulus divider of four 2/3 cells (16 to 31), and the divided edge is retimed on the tank.
 
 ::
 
-   ref_clk -> PFD -> pump -> loop filter -> vctrl -> VCO (coil, core, varactors, 4-bit bank) -> CML -> clk_out_p/n
-               ^              ^ icp_trim, cal                ^ vreg from the LDO         |
+   ref_clk -> PFD -> pump -> loop filter -> vctrl -> VCO (coil, core, varactors, tcomp, 4-bit bank) -> CML -> clk_out_p/n
+               ^              ^ icp_trim, cal                ^ vreg from the LDO, vtc from the bias |
                |                                                                        v
             div_clk <- retimer <- MMD 16..31 <- divider buffer <------------------------+
                |                   ^ p[3:0]
@@ -26,8 +29,8 @@ multi-modulus divider of four 2/3 cells (16 to 31), and the divided edge is reti
      logic on ref_clk: sequencer, band search, Kvco measurement, lock detection, registers
 
 Every figure in this datasheet names the run that made it and says whether it comes from the model,
-from the schematic or from an extracted layout. The capacitor bank and the varactor pair are drawn
-and every bench simulates their extracted netlists. The other blocks are simulated on the schematic
+from the schematic or from an extracted layout. The capacitor bank, the varactor pair and the
+temperature-compensation pair are drawn and every bench simulates their extracted netlists. The other blocks are simulated on the schematic
 with estimated wire loads. Random jitter and phase noise are estimates from .noise results and
 simulated sensitivities, since ngspice has no periodic noise analysis.
 
@@ -363,13 +366,19 @@ that the table above names, and its caption names the bench.
 
    The varactor pair as drawn by layout/sigtide_varactor.py.
 
+.. figure:: plots/sigtide_tcomp.png
+
+   The temperature-compensation pair as drawn by layout/sigtide_tcomp.py.
+
 Drawn blocks
 ------------
 
-The capacitor bank and the varactor pair set the tuning, so they are drawn and every bench simulates
-them extracted (capacitance only, by Magic). The coil stays a pi model. Each drawn block has a
-configuration of kind analog with its own rows, DRC in the kit's KLayout deck and Magic's full rules,
-and LVS by Magic and netgen. The figures are from the clean-clone CI run of commit dd2bfe9.
+The capacitor bank, the varactor pair and the temperature-compensation pair set the tuning, so they are
+drawn and every bench simulates them extracted (capacitance only, by Magic). The coil stays a pi model.
+Each drawn block has a configuration of kind analog with its own rows, DRC in the kit's KLayout deck
+and Magic's full rules, and LVS by Magic and netgen. The areas are from ``signoff run`` on each
+block's configuration at commit 65e2b50, which passed on all three, and the wiring capacitance from the
+blocks' layout notes.
 
 .. list-table::
    :header-rows: 1
@@ -381,21 +390,29 @@ and LVS by Magic and netgen. The figures are from the clean-clone CI run of comm
      - DRC, LVS
    * - sigtide_capbank
      - layout/sigtide_capbank.py
-     - 15,659 um2
-     - 772 fF
+     - 15,543 um2
+     - 778 fF
      - no error, match
    * - sigtide_varactor
      - layout/sigtide_varactor.py
      - 5,687 um2
      - 552 fF
      - no error, match
+   * - sigtide_tcomp
+     - layout/sigtide_tcomp.py
+     - 3,700 um2
+     - 362 fF
+     - no error, match
 
 The drawn cells add about 110 fF across the tank, most of it the bank's wiring and the metal beside
 each MIM, so the bank's fixed capacitor was cut from 20.3 to 18.9 um a side to keep the bands where the
-schematic placed them. Kvco flatness stays about 1% worse than on the schematic, because the coupling
-MIM's bottom plate on the varactor gate takes about 1% of the gate swing.
+schematic placed them. It was then cut to 17.65 um to give up the compensation pair's mean
+capacitance. Kvco flatness stays about 1% worse than on the schematic, because the coupling MIM's
+bottom plate on the varactor gate takes about 1% of the gate swing.
 
-The temperature-compensation pair (sigtide_tcomp) is not built yet, and its row tcomp_q stands open.
+The compensation pair is drawn by the varactor pair's own drawing function with its channel on vtc
+(nfet_01v8, 56.8 um in 16 fingers at 0.5 um, with 35 um coupling MIMs). Its row tcomp_q is 25.2 at
+worst on the extracted pair.
 
 Logic implementation
 --------------------
