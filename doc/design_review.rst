@@ -385,8 +385,11 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
        corner, and vtc's slope has a 2-bit code (0.85, 1.00, 1.15 and 1.30 times) that the sequencer takes
        from VTC_TABLE for the calibrated band. Two pairs were run before the third was drawn (note on the
        compensation pair sizing).
-     - Oscillator bench: drift per band and ``vco_band_margin`` at every corner; the logic bench's cases
-       ``vtc_table``, ``hot_code_change``, ``cold_then_hot`` and ``cold_then_hot_budget``.
+     - Oscillator bench: drift per band and ``vco_band_margin`` at every corner. On the runs that made
+       the committed fits (commit 9723705, pairs and bank extracted) the drift is -0.15 to -0.60 MHz at tt,
+       -1.39 to +2.27 MHz at ss_hot and +1.66 to +1.94 MHz at ff_cold, and the margin 8.72, 2.31 and
+       9.97 MHz. The logic bench's cases ``vtc_table``, ``hot_code_change``, ``cold_then_hot`` and
+       ``cold_then_hot_budget``.
    * - DR34
      - An undrawn pair would move the bands about 0.43 MHz for each femtofarad a side, and each 1% of
        capacitance at its gate node would take about 2% of the compensation.
