@@ -123,28 +123,35 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 
 | bench | what it runs | rows |
 |---|---|---|
-| vco | model/oscillator.py: the oscillator with its LDO, bias, vbias and real next stages, 16 bands of 7 points | range_low, range_high, band_overlap, kvco_flatness, vco_varactor_oxide, vco_switch_oxide, vco_band_margin |
+| vco | model/oscillator.py: the oscillator with its LDO, bias, vbias, vtc and real next stages, 16 bands of 7 points, and the drift from -40 to 125 C at 0.80 V in every band that reaches 2.75 to 2.85 GHz at its slope code | range_low, range_high, band_overlap, kvco_flatness, vco_varactor_oxide, vco_switch_oxide, vco_tcomp_oxide, vco_band_margin |
 | supply | model/supply.py: avdd to frequency through every path, from measured sensitivities and .ac transfers | supply_worst |
 | model | model/characterize.py model: Icp at the calibrated trim, Kvco in the lock band, the control node, the supply transfer, the linear loop of model/loop.py, the noise budget of model/budget.py, and the real-number model with the logic from cold start with the spread on (model/spread.py) | bandwidth, phase_margin, random_jitter, ripple_jitter, spread_depth, spread_tracking |
 | spur | model/spur.py: PFD, pump and filter at lock with their static offset, Kvco from a short run, ten mismatch samples | ref_spur, ref_spur_mismatch |
 | loop | model/characterize.py loop: calibration, settling run, ten cycles in lock, and the model's step response from the same start (model/step.py) | lock rows, power, loop_preset, model_agreement |
 | retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |
 | taps | benches/vbias_tap_tb.sp | taps_vreg, taps_vcal_hi |
+| vtc | benches/vtc_tb.sp: vtc at -40, 27 and 125 C at every slope code, its supply transfer, noise and output filter | vtc_filter |
+| tcomp_temp | benches/tcomp_temp_tb.sp: the drawn compensation pair on vtc from the bias, cold and hot | tcomp_fall |
 | filter | benches/loop_filter_tb.sp: R, C1 and C2 fitted from the impedance at vctrl with the oscillator's share as a load | filter_pole |
 | logic | model/logic_bench.py: twenty self-checking cases of sigtide_logic closed around the real-number model (benches/logic/logic_tb.sv) | logic_bench, logic_cases |
 | reset | `make reset-bench`: Icarus run of sigtide_logic through reset, with div_clk running, never started and stopped | reset_known |
 | flow | flow/run.sh: sigtide_logic through the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate, read by flow/flow_report.py | route_violations, setup_slack, hold_slack |
 | capbank | benches/capbank_tb.sp on the extracted bank (signoff/sigtide_capbank.toml) | capbank_step, capbank_q |
 | varactor | benches/varactor_tb.sp on the extracted pair (signoff/sigtide_varactor.toml) | varactor_ratio, varactor_q |
+| tcomp | benches/tcomp_tb.sp on the extracted compensation pair (signoff/sigtide_tcomp.toml) | tcomp_q |
 
-Five faults are planted by signoff in a copy of the project, each a patch whose first lines say it is a deliberate test bug. The specification's four are the pump's dump switch and the filter's resistor (circuits, the second moving a row of the model), the lock detector's Gray conversion (logic) and the bank's missing via (layout).
+Nine faults are planted by signoff in a copy of the project, each a patch whose first lines say it is a deliberate test bug. The specification's four are the pump's dump switch and the filter's C2 (circuits), the lock detector's Gray conversion (logic) and the bank's missing via (layout). The others guard the retimer, the pump trim's tap half, the slope code's timing, and vtc's filter and slope.
 
 | patch | slip | must fail |
 |---|---|---|
 | tests/faults/retime_clock_from_inn.patch | the retimer's clock chain taken from inn through one inverter fewer | retime_setup |
 | tests/faults/cp_dump_switch_source.patch | the pump's up dump switch on avdd | ref_spur |
 | tests/faults/loop_filter_c2_length.patch | C2 drawn 80 um long instead of 40 um, 6.4 pF of MIM instead of 3.2 pF | filter_pole (the model bench's phase_margin also misses at ss_hot, at about 24 CPU minutes a run) |
-| tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault because the full bench misses its cold-then-hot case on a clean copy |
+| tests/faults/vtc_filter_cap_half.patch | vtc's output filter capacitor drawn half as wide | vtc_filter |
+| tests/faults/vtc_slope_inputs_swapped.patch | the inputs of vtc's slope amplifier swapped, so vtc sits near a rail | tcomp_fall |
+| tests/faults/lock_count_gray_shift.patch | the lock detector's Gray-to-binary conversion shifts the Gray word instead of the partial result | the logic bench's lock_tt and no_band cases, run as a command fault |
+| tests/faults/trim_half_swapped.patch | the pump trim from the tap half that does not hold the lock point | the logic bench's half_low and half_high cases, run as a command fault |
+| tests/faults/vtc_code_after_counts.patch | vtc_trim set from the table only as the loop closes, after the Kvco counts | the logic bench's hot_code_change case, run as a command fault |
 | tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
 The last clean-clone run of `.ci/run`, on commit dd2bfe9 with nothing beside the clone but the shared specification, passed its 491 tests, ended SIGNOFF OPEN on sigtide and sigtide_tcomp and SIGNOFF PASS on sigtide_capbank and sigtide_varactor, caught all five faults, and took 178.0 CPU minutes in all, against the 180 that CI allows. The flow bench took about 12 of them, so the margin is thin (row flow_bench_cpu in `signoff/pending`).
