@@ -20,3 +20,5 @@ The logic bench (signoff sim signoff/sigtide.toml logic --corner tt, on commit 9
 - cold_then_hot, on the fit as committed. It still holds the single -40 MHz drift, so the case misses its 5 checks (vctrl 0.704 to 1.80 V) until the fits are made from the vco bench's drift in every band with the compensation.
 - cold_then_hot_budget, with -3 MHz in every band, the placement budget's residual (not a measurement). It passes, with vctrl 0.826 to 1.058 V while warming and the hot triangle held.
 - cold_then_hot_uncompensated, with the old -40 MHz in every band. It must fail, and it does, with the 5 checks above.
+
+On the fits made from the oscillator bench with the compensation pair (signoff sim signoff/sigtide.toml vco at tt, ss_hot and ff_cold on commit 9723705, each measured band's drift between -0.15 and +2.27 MHz), cold_then_hot passes its 15 checks, and so do lock_tt, lock_ss_hot and lock_ff_cold (model/logic_bench.py with those four cases on commit 65e2b50). cold_then_hot_uncompensated still fails as it must.
