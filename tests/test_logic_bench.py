@@ -137,7 +137,7 @@ def test_drift_file_merged(tmp_path):
     merged = values_of(logic_bench.drift_parameters(FIT, tmp_path / "merged.txt", drift))
     assert merged["osc_drift_hz_per_c_7"] == pytest.approx(-7000.0, abs=1e-6)
     assert merged["osc_drift_hz_per_c"] == pytest.approx(values_of(FIT)["osc_drift_hz_per_c"], abs=1e-3)
-    assert len(merged) == len(values_of(FIT)) + 16
+    assert set(merged) == set(values_of(FIT)) | {f"osc_drift_hz_per_c_{band}" for band in range(16)}
 
 
 @pytest.mark.parametrize("text", [

@@ -399,8 +399,12 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     values = dict(figures)
     assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 12
     assert values["loop_gain_ratio"] == pytest.approx(1.0, abs=1e-9)
-    # The tt fit's drift from -40 to 125 C at fixed vctrl, beside the 3 MHz that the reach takes
-    assert values["osc_drift_full_range_mhz"] == pytest.approx(-39.98, abs=0.01)
+    # The tt fit's drift from -40 to 125 C at fixed vctrl (its worst band), beside the 3 MHz that the reach takes
+    fit = Path(__file__).resolve().parents[1] / "model" / "fits" / "tt.txt"
+    fitted = next(float(line.split()[1]) for line in fit.read_text().splitlines()
+                  if line.startswith("osc_drift_hz_per_c "))
+    assert values["osc_drift_full_range_mhz"] == pytest.approx(fitted * 165 / 1e6, abs=0.001)
+    assert abs(values["osc_drift_full_range_mhz"]) < 3.0
     assert values["accept_residual_drift_mhz"] == pytest.approx(3.0, abs=1e-9)
     assert values["vctrl_spread_bottom_v"] < values["vctrl_spread_top_v"]
     assert names.count("ripple_jitter_pp_ps") == 1
