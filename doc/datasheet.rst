@@ -323,13 +323,14 @@ Performance
 
 .. include:: datasheet_rows.rst
 
-The random jitter and the spread's tracking miss their rows because of the modulator's kick on
-vctrl: each reference cycle the MASH 1-1-1 moves the divided edge by up to two oscillator periods,
-and the pump puts that charge on about 1.6 pF at vctrl, which moves the frequency by 2 to 3 MHz within
-the cycle. Supply ripple misses at ss_hot, where the core's pushing from vreg (about -120 MHz/V) meets
-the regulator's weakest rejection. The logic bench's one failing case, a part calibrated at -40 C and
-warmed to 125 C, follows from the oscillator's drift of about 40 MHz over temperature at a fixed control
-voltage. Each is listed in ``signoff/pending`` with its figures and the attempts so far.
+The filter is set for the modulator's kick on vctrl (22 kOhm, 150 pF and 3.2 pF of MIM, with Icp =
+110 uA x (40 + icp_trim) / 52), so random jitter and spread tracking are met at every corner. The
+bandwidth misses its floor only at the operating points at 0.40 and 1.20 V, where the oscillator's
+gain is 0.55 to 0.70 of its peak and band acceptance still lets the loop sit. Supply ripple misses at
+tt and ss_hot, where the core's pushing from vreg (about -120 MHz/V) meets the regulator's weakest
+rejection and the narrower loop rejects less of it. A part calibrated at -40 C and warmed to 125 C now
+keeps vctrl inside 0.55 to 0.92 V in the model, since the compensation pair holds the drift. Each miss
+is listed in ``signoff/pending`` with its figures and the attempts so far.
 
 Plots
 -----
