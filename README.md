@@ -20,53 +20,56 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-The capacitor bank and the varactor pair are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from the schematic with estimated wire loads. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit dd2bfe9, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. The datasheet has every row with its worst corner, and the drawn blocks' own rows.
+The capacitor bank and both varactor pairs are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from the schematic with estimated wire loads. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit 0a5e873, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. The datasheet has every row with its worst corner, and the drawn blocks' own rows.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.589 | 2.480 | 2.700 | vco |
-| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.137 | 3.023 | 3.245 | vco |
-| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.7 | 26.9 | 32.0 | vco |
-| kvco_flatness, worst band | at most 30% | 25.3 | 29.5 | 22.5 | vco |
-| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.554 | 1.423 | 1.627 | vco |
-| vco_switch_oxide (own) | at most 1.98 V | 1.607 | 1.548 | 1.631 | vco |
-| vco_band_margin (own) | at least 0 MHz | **-69.7** | **-74.7** | **-64.6** | vco |
-| supply_worst (own) | at most 0.7 MHz/V | **1.26** | **2.24** | **1.00** | supply |
-| bandwidth, 7 operating points | 1.2 to 3.2 MHz | 1.39 to 2.56 | 1.26 to 2.42 | 1.52 to 2.56 | model, loop.py on measured blocks |
-| phase_margin, lowest of 7 operating points | at least 50 deg | 56.0 | 55.3 | 54.4 | model, loop.py on measured blocks |
-| random_jitter, worst operating point | at most 2 ps | **2.36** | 1.99 | **2.67** | model, budget.py (estimate) |
-| ripple_jitter, worst of 24 frequencies | at most 4 ps | 3.19 | **5.99** | 2.43 | model, loop.py with the supply transfer |
-| spread_depth | 0.45 to 0.55% | 0.501 | 0.501 | 0.501 | model, real-number model with the logic |
-| spread_tracking, read over each reference cycle | at most 10% | **18.0** | **14.7** | **20.1** | model, real-number model with the logic |
-| ref_spur | at most -42 dBc | -90.7 | -85.1 | -98.0 | spur |
-| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -67.8 | | | spur |
-| lock frequency error, last 1 us | 100 ppm | 29.0 | 23.7 | 28.4 | loop, settling run |
-| lock phase offset, last 32 cycles | 100 ps | 1.3 | 20.8 | 15.1 | loop, settling run |
-| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.64 | 0.29 | 0.38 | loop, settling run |
-| model_agreement, step response averaged over a reference period | at most 20% | 11.4 | 15.4 | 13.3 | loop, settling run and model |
-| loop_preset, preset against locked vctrl (own) | 30 mV | 3.1 | 2.1 | 3.2 | loop, calibration and settling |
-| power at lock | 50 mW (tt) | 15.9 | 13.5 | 18.4 | loop, run in lock |
-| logic_bench, failed checks | 0 | **5** | | | logic, one case of 12 missed |
-| logic_cases | at least 5 | 12 | | | logic |
+| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.582 | 2.499 | 2.673 | vco |
+| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.127 | 3.058 | 3.198 | vco |
+| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.4 | 24.9 | 31.4 | vco |
+| kvco_flatness, worst band | at most 30% | 25.6 | 29.1 | 21.6 | vco |
+| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.552 | 1.427 | 1.631 | vco |
+| vco_switch_oxide (own) | at most 1.98 V | 1.596 | 1.545 | 1.621 | vco |
+| vco_tcomp_oxide, compensation pair's gate minus vtc (own) | at most 1.98 V | 1.691 | 1.723 | 1.695 | vco |
+| vco_band_margin (own) | at least 0 MHz | 8.72 | 2.31 | 9.97 | vco, drift read in bands 6 to 8, 8 to 10 and 2 to 5 |
+| supply_worst (own) | at most 0.7 MHz/V | **1.77** | **3.56** | **1.19** | supply |
+| bandwidth, 12 or 13 operating points | 1.2 to 3.2 MHz | **0.91** to 1.72 | **0.88** to 1.64 | **0.95** to 1.71 | model, loop.py on measured blocks |
+| phase_margin, lowest operating point | at least 50 deg | 57.6 | 52.4 | 62.3 | model, loop.py on measured blocks |
+| random_jitter, worst operating point | at most 2 ps | 1.77 | 1.85 | 1.95 | model, budget.py (estimate) |
+| ripple_jitter, worst of 24 frequencies | at most 4 ps | **5.11** | **11.39** | 3.71 | model, loop.py with the supply transfer |
+| spread_depth | 0.45 to 0.55% | 0.507 | 0.507 | 0.506 | model, real-number model with the logic |
+| spread_tracking, read over each reference cycle | at most 10% | 6.0 | 4.9 | 7.7 | model, real-number model with the logic |
+| ref_spur | at most -42 dBc | -107.6 | -96.9 | -97.0 | spur |
+| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -85.0 | | | spur |
+| lock frequency error, last 1 us | 100 ppm | 7.7 | 0.7 | 13.8 | loop, settling run |
+| lock phase offset, last 32 cycles | 100 ps | 10.0 | 32.2 | 1.1 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.22 | 0.43 | 0.02 | loop, settling run |
+| model_agreement, step response averaged over a reference period | at most 20% | 6.7 | 8.4 | 6.6 | loop, settling run and model |
+| loop_preset, preset against locked vctrl (own) | 30 mV | 2.0 | 0.7 | 2.2 | loop, calibration and settling |
+| power at lock | 50 mW (tt) | 15.8 | 13.6 | 18.3 | loop, run in lock |
+| filter_pole (own) | 1.35 to 2.55 MHz | 1.85 | 1.41 | 2.44 | filter |
+| vtc_filter (own) | at most 10 kHz | 7.19 | 5.51 | 9.42 | vtc |
+| tcomp_fall, pair's capacitance fall from -40 to 125 C (own) | 40 to 80 fF | 52.2 | 53.2 | 51.5 | tcomp_temp |
+| logic_bench, failed checks | 0 | 0 | | | logic, 20 cases |
+| logic_cases | at least 5 | 20 | | | logic |
 | reset_known, unknown outputs after reset | 0 | 0 | | | reset |
 | route_violations | 0 | 0 | | | flow |
-| setup_slack, slow and fast corners, 5% derate | at least 0 ns | 0.238 | | | flow |
-| hold_slack, slow and fast corners, 5% derate | at least 0 ns | 0.085 | | | flow |
-| preset band, vctrl |  | 6, 0.941 V | 10, 0.731 V | 2, 0.959 V | loop, calibration |
-| transistor oscillator against the preset, in lock |  | 16.9 mV, 502 ppm | -105 mV, -3248 ppm | -124 mV, -3569 ppm | loop, run in lock |
-| lock time from enable, both bias waits included |  | 331 us | 331 us | 331 us | model, real-number model with the logic |
-| vctrl when calibrated at -40 C and run at 125 C |  | **0.70 to 1.80 V** | **0.61 to 1.71 V** | **0.66 to 1.89 V** | model (DR2 case) |
-| CPU minutes of the loop bench |  | 11.8 | 10.7 | 13.0 | loop |
-| CPU minutes of the model bench |  | 7.9 | 7.5 | 8.6 | model |
-| CPU minutes of the oscillator bench |  | 13.1 | 12.4 | 14.0 | vco |
+| setup_slack, slow and fast corners, 5% derate | at least 0 ns | 0.147 | | | flow |
+| hold_slack, slow and fast corners, 5% derate | at least 0 ns | 0.108 | | | flow |
+| preset band, vctrl |  | 7, 0.675 V | 9, 0.835 V | 4, 0.655 V | loop, calibration |
+| transistor oscillator against the preset, in lock |  | 5.8 mV | 8.8 mV | -69.5 mV | loop, run in lock |
+| kick per oscillator period, median and largest, against Kvco Icp T0 / C2 |  | 1.04, 1.11 against 1.06 MHz | 0.72, 0.93 against 0.77 MHz | 1.31, 1.46 against 1.37 MHz | loop, settling run |
+| lock time from enable, both bias waits included |  | 516 us | 674 us | 516 us | model, real-number model with the logic |
+| vctrl when calibrated at -40 C and run at 125 C |  | 0.59 to 0.77 V | 0.73 to 0.92 V | 0.55 to 0.74 V | model (DR2 case) |
 
-The bandwidth and phase margin rows take seven loops at each corner: the lock band's gain at 0.40, 0.80 and 1.20 V, both band edges at 0.7 of the calibration average (a band edge with 30% less gain must still give 1.2 MHz), and both ends of the spread. The pump is trimmed as the sequencer trims it, for the slope of the tap half that holds the spread centre.
+The bandwidth and phase margin rows take every place the locked loop can sit: the lock point anywhere in the band acceptance window after the trim, under each tap half's trim code, each end of the spread, and the residual drift after calibration, with the gain measured at each point on the transistor oscillator. The model bench prints how the set follows from the acceptance rule and the drift, and the gain, kick and MASH term at each point.
 
 Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
-- Random jitter, met at ss_hot only. A low-pass on vref inside the LDO took the regulator's term from about 4 ps to 0.4 ps (doc/notes/ldo-vref-filter.md), and the MASH 1-1-1 term now sets the row. The loop runs at 2.4 to 2.6 MHz at the band centre, because it was widened for the band-end gain sag, and there the modulator alone gives about 2.5 ps at ff_cold (doc/notes/jitter-budget.md, three attempts).
-- Ripple jitter at ss_hot and the supply row. The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing, and the LDO rejects 30 dB at 1 MHz and 21 dB at 3 MHz at ss_hot (doc/notes/vco-swing-options.md).
-- Spread tracking. Read over each reference cycle, each modulator step kicks the oscillator by about Kvco Icp Tvco / C2 within the cycle. The model meets the row with half the pump current and a larger filter, or a four times larger C2, both without margin and not tried on transistors (doc/notes/spread-tracking.md). Averaged over 32 reference cycles the error is 1.2 to 1.4% of the depth.
-- The frequency at fixed vctrl moves about 40 MHz from -40 to 125 C. No band meets the placement need of step + 14 MHz + 2 x (drift + 1.4 MHz), and a loop calibrated cold leaves the compliance range when hot, which is the logic bench's one missed case (doc/notes/logic-cold-then-hot.md).
+- The bandwidth floor at the operating points at 0.40 and 1.20 V. The oscillator's gain there is 0.55 to 0.70 of its peak and band acceptance lets the loop sit there, so the loop gain spans 1.65 to 1.95 against the 1.4 the architecture allows, and a filter that lifts those points breaks the kick and MASH budgets (doc/notes/loop-filter-for-the-modulator.md, nine filters). A finer bank, which lets the reach end near 0.50 and 1.10 V, is the fix.
+- Ripple jitter at tt and ss_hot, and the supply row. The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing, the LDO rejects 30 dB at 1 MHz and 21 dB at 3 MHz at ss_hot, and the narrower loop rejects less of it. vtc adds a path of its own through the bandgap's supply dependence at ss_hot (doc/notes/vco-swing-options.md, doc/notes/bias-vtc.md).
+- The CI total, estimated at about 200 core-minutes against 180, and the oscillator bench's 18 to 23 CPU minutes a corner.
+
+The oscillator's drift at fixed vctrl from -40 to 125 C was 31 to 45 MHz, a capacitance effect of the tank rather than of the swing. The compensation pair with vtc's slope code for each band leaves at most 2.3 MHz in every band that holds the spread (doc/notes/tcomp-sizing.md), so a part calibrated cold stays in the compliance range when hot, and random jitter and spread tracking are met since the filter was set for the modulator.
 
 The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
 
@@ -76,13 +79,13 @@ The loop bench then runs the real-number model's loop from the same start (the p
 
 | figure | model | transistors | runs |
 |---|---|---|---|
-| lock band at tt, ss_hot, ff_cold | 6, 10, 2 | 6, 10, 2 | logic bench lock cases (committed fits); loop bench calibration |
-| vctrl in lock at tt, ss_hot, ff_cold | 0.950, 0.724, 0.946 V | 0.944, 0.733, 0.962 V | logic bench lock cases; loop bench settling run |
-| icp_trim at tt, ss_hot, ff_cold | 7, 3, 7 | 6, 4, 7 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
-| oscillator curve, worst error of the fit | 0.14, 0.33, 0.14 MHz | 16 bands of 7 points | model/fits from the vco bench with the drawn cells extracted |
-| vctrl step response, normalised rms difference | 11.4, 15.4, 13.3% | | loop bench, row model_agreement |
+| lock band at tt, ss_hot, ff_cold | 7, 9, 4 | 7, 9, 4 | logic bench lock cases (committed fits); loop bench calibration |
+| vctrl in lock at tt, ss_hot, ff_cold | 0.683, 0.832, 0.669 V | 0.677, 0.836, 0.657 V | logic bench lock cases; loop bench settling run |
+| icp_trim at tt, ss_hot, ff_cold | 8, 9, 10 | 8, 10, 10 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
+| oscillator curve, worst error of the fit | 0.13, 0.33, 0.11 MHz | 16 bands of 7 points | model/fits from the vco bench with the drawn cells extracted (commit 9723705) |
+| vctrl step response, normalised rms difference | 6.7, 8.4, 6.6% | | loop bench, row model_agreement |
 
-Block testbench figures, schematic, from runs before the bank and varactor were drawn, with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
+Block testbench figures, schematic, from runs before the bank and varactor were drawn (the pump and vtc from the runs of their own notes), with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
 
 | block | figure | tt | ss_hot | ff_cold | testbench |
 |---|---|---|---|---|---|
@@ -93,7 +96,8 @@ Block testbench figures, schematic, from runs before the bank and varactor were 
 | oscillator | core current from vreg | 3.45 mA | 3.15 mA | 3.56 mA | benches/vco_tb.sp |
 | LDO | rejection at 1 MHz, 3 and 7 mA, with the reference filter | 35.6, 33.6 dB | 29.9, 24.9 dB | 38.9, 38.0 dB | benches/bias_ldo_tb.sp |
 | LDO | phase margin at 3 and 7 mA | 51.8, 54.7 deg | 58.3, 72.4 deg | 48.0, 47.5 deg | benches/bias_ldo_tb.sp |
-| pump | Icp at trim 6, worst Up/Dn mismatch at 1.71 V | 135.3 uA, 1.23% | 114.0 uA, 2.35% | 160.5 uA, 1.47% | benches/pfd_cp_tb.sp |
+| pump | Icp at code 12 of the 5-bit trim, worst Up/Dn mismatch at 1.71 V (filter for the modulator) | 115.3 uA, 1.21% | 95.6 uA, 2.23% | 138.2 uA, 1.43% | benches/pfd_cp_tb.sp |
+| vtc | vtc at -40, 27 and 125 C, code 1 (with the slope at codes 0 to 3) | 0.305, 0.604, 1.060 V (3.89 to 5.94 mV/K) | 0.303, 0.598, 1.048 V (3.84 to 5.87 mV/K) | 0.307, 0.612, 1.078 V (3.98 to 6.05 mV/K) | benches/vtc_tb.sp |
 | divider | retimer setup and hold | 275, 155 ps | 214, 211 ps | 312, 118 ps | benches/div_tb.sp |
 | CML | single-ended swing into 100 fF at 2.85 GHz | 404 mV | 407 mV | 398 mV | benches/cml_tb.sp |
 | bank | largest open and closed switch gate-to-terminal voltage | 1.69, 1.48 V | 1.65, 1.50 V | 1.72, 1.48 V | short oscillator runs (doc/notes/capbank-switch-stress.md) |
