@@ -406,9 +406,10 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - The settling run prints each cycle's vctrl step divided by that cycle's phase error in oscillator
        periods, and the budget holds that figure.
      - Loop bench: the kick per period (median and largest) beside the model's Kvco Icp T0 / C2 of the
-       settling run's node. On the filter's runs it read 0.99 and 1.09 MHz at tt against 0.99, 0.75 and
-       0.94 against 0.80 at ss_hot, and 1.29 and 1.43 against 1.35 at ff_cold, above the 1.2 MHz budget
-       there because that node has no varactor share (pending ``loop_kick_ff_cold``).
+       settling run's node. With the compensation pair (loop bench at commit 0a5e873's circuits) it read
+       1.04 and 1.11 MHz at tt against 1.06, 0.72 and 0.93 against 0.77 at ss_hot, and 1.31 and 1.46
+       against 1.37 at ff_cold, above the 1.2 MHz budget there because that node has no varactor share
+       (pending ``loop_kick_ff_cold``).
    * - C1
      - With a gain that falls toward 0.40 and 1.20 V, the trim from one tap half sets Icp for that half's
        mean slope, and a loop that acceptance lets sit at a window end runs at a gain 1.66 times that of one
