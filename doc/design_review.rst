@@ -325,17 +325,18 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - high
      - 22 kOhm, 150 pF and 3.2 pF of MIM (3.7 to 4.4 pF at vctrl), Icp = 110 uA x (40 + code) / 52 (note
        on the loop filter for the modulator).
-     - Model bench rows ``random_jitter`` (1.80, 1.61 and 1.86 ps at tt, ss_hot and ff_cold) and
-       ``spread_tracking`` (5.4, 4.4 and 7.2%), and the printed kick and MASH term at every operating point
-       (0.87, 0.69 and 1.13 MHz, 0.70, 0.56 and 0.90 ps at the highest-gain point), schematic.
+     - Model bench rows ``random_jitter`` (1.77, 1.85 and 1.95 ps at tt, ss_hot and ff_cold) and
+       ``spread_tracking`` (6.0, 4.9 and 7.7%), and the printed kick at every operating point (0.89, 0.69
+       and 1.13 MHz at the highest-gain point), schematic with the drawn cells extracted, full sign-off run
+       on commit 2b039c2's circuits.
    * - DR28
      - With the measured avdd-to-frequency transfers a narrower loop rejects less ripple near 0.5 to
        3 MHz, so the ripple row rises from 3.17 ps at tt and 5.96 ps at ss_hot.
      - high
      - None in this change. The supply path must come down (the LDO's own rejection row, vreg decoupling
        or the core's pushing).
-     - Model bench row ``ripple_jitter``: 4.44, 8.41 and 3.61 ps at tt, ss_hot and ff_cold with the new
-       filter (pending ``sigtide:spec:ripple_jitter``).
+     - Model bench row ``ripple_jitter``: 5.11, 11.39 and 3.71 ps at tt, ss_hot and ff_cold with the new
+       filter and the compensation pair (pending ``sigtide:spec:ripple_jitter``).
    * - DR29
      - ``pytest.approx`` with ``rel`` alone keeps an absolute tolerance of 1e-12, so checks on noise
        densities and on times in seconds passed whatever the value. A halved MASH density, a doubled MASH
@@ -367,8 +368,8 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
        corner against 1.4, because the oscillator's gain at 0.40 and 1.20 V is 0.55 to 0.70 of its peak and
        acceptance lets the loop reach both, so the bandwidth misses its floor there (C1 below).
      - Model bench: gain ratio, bandwidth, phase margin, MASH term and kick at every operating point with
-       the corner's measured R, C1 and C2 (phase margin 58.1, 52.4 and 62.2 deg, bandwidth 0.94, 0.92 and
-       1.00 MHz at the lowest, pending ``sigtide:spec:bandwidth``).
+       the corner's measured R, C1 and C2 (phase margin 57.6, 52.4 and 62.3 deg, bandwidth 0.91, 0.88 and
+       0.95 MHz at the lowest, pending ``sigtide:spec:bandwidth``).
    * - DR32
      - At ss_hot at the lowest-gain point the error transfer is already near 1 from 0.7 to 0.9 MHz, where
        the measured transfer is 2.1 to 2.3 MHz per volt of avdd, so a cut that starts at 1 MHz leaves the
