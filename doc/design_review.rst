@@ -328,7 +328,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - Model bench rows ``random_jitter`` (1.77, 1.85 and 1.95 ps at tt, ss_hot and ff_cold) and
        ``spread_tracking`` (6.0, 4.9 and 7.7%), and the printed kick at every operating point (0.89, 0.69
        and 1.13 MHz at the highest-gain point), schematic with the drawn cells extracted, full sign-off run
-       on commit 2b039c2's circuits.
+       on commit 65e2b50.
    * - DR28
      - With the measured avdd-to-frequency transfers a narrower loop rejects less ripple near 0.5 to
        3 MHz, so the ripple row rises from 3.17 ps at tt and 5.96 ps at ss_hot.
