@@ -23,7 +23,7 @@ LOCK_PLOT_TOLERANCE_V = 0.005
 
 # signoff marks a run "schematic" while any of its cells is, so the main configuration names its drawn cells
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
-DRAWN = {"sigtide": "bank and varactor extracted"}
+DRAWN = {"sigtide": "bank and both varactor pairs extracted"}
 
 # Benches whose figures come from the model or the logic rather than a transistor netlist
 MODEL_BENCHES = {"model": "model", "logic": "model and RTL", "reset": "RTL", "flow": "stock OpenROAD flow"}

@@ -158,7 +158,7 @@ Nine faults are planted by signoff in a copy of the project, each a patch whose 
 | tests/faults/vtc_code_after_counts.patch | vtc_trim set from the table only as the loop closes, after the Kvco counts | the logic bench's hot_code_change case, run as a command fault |
 | tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
-The last clean-clone run of `.ci/run`, on commit dd2bfe9 with nothing beside the clone but the shared specification, passed its 491 tests, ended SIGNOFF OPEN on sigtide and sigtide_tcomp and SIGNOFF PASS on sigtide_capbank and sigtide_varactor, caught all five faults, and took 178.0 CPU minutes in all, against the 180 that CI allows. The flow bench took about 12 of them, so the margin is thin (row flow_bench_cpu in `signoff/pending`).
+The last clean-clone run of `.ci/run`, on commit 0a5e873 with nothing beside the clone but the shared specification, passed its 573 tests, ended SIGNOFF OPEN on sigtide and SIGNOFF PASS on sigtide_capbank, sigtide_varactor and sigtide_tcomp, caught all nine faults, and exited 0, but took 229.5 CPU minutes in all against the 180 that CI allows (row ci_cpu in `signoff/pending`). The oscillator bench with its drift runs and the compensation pair's extracted fingers, the loop and model benches and the flow take most of it.
 
 ## Logic
 
