@@ -20,4 +20,4 @@ These add up to 208 minutes. The faults (436 s of wall time, most of it the spur
 - The flow grew from 12.0 to 16.3 minutes with the 5-bit trim and the slope-code table.
 - The C2 fault is judged by the filter bench's filter_pole row in about a second a corner. Judged by the model bench's phase margin it would cost about 30 more minutes.
 
-No cut has been made yet. The band runs' 40 ns start is about 30% of each, and the loop bench's settling tail is longer than its rows need at tt and ff_cold, so those are the first places to look, each with a run that shows the same figures.
+No cut has been made yet. The oscillator bench's 16 band runs take 13 to 15 minutes a corner by themselves, and their 40 ns start is about 30% of each, so that is the first place to look, with a run that shows the same figures.
