@@ -20,7 +20,7 @@ INDUCTANCE_H = 2e-9           # differential coil
 VARACTOR_RATIO = 2.3
 CURVE_HEADER = re.compile(r"^#.*drift -40 to 125 C (\S+) Hz\s*$")
 # The drift of one band at 0.80 V from -40 to 125 C, with the compensation, as the oscillator bench
-# writes it below the header. The sixteen come together or not at all.
+# writes it below the header for each band it measured.
 BAND_DRIFT = re.compile(r"^# drift band (\d+) -40 to 125 C (\S+) Hz\s*$")
 
 # LOOP PARAMETERS AT EACH CORNER
