@@ -333,6 +333,14 @@ module logic_tb;
                         lock_drops, lol_rises, recalibrations, lock));
     endtask
 
+    // frequency at the centre ratio, then vctrl and lock held over that run
+    task automatic check_locked(input int fraction, input string what);
+        watch_start();
+        check_frequency(centre_ratio(1'b0, fraction, 1468));
+        watching = 1'b0;
+        check_held(what);
+    endtask
+
     task automatic check_triangle(input int step, input string what);
         bit started;
         watch_triangle(step, started);
@@ -416,10 +424,7 @@ module logic_tb;
         check_calibrated(1'b0, fraction, 1468);
         if (lock !== 1'b1)
             return;
-        watch_start();
-        check_frequency(centre_ratio(1'b0, fraction, 1468));
-        watching = 1'b0;
-        check_held("in_lock");
+        check_locked(fraction, "in_lock");
     endtask
 
     task automatic case_spread(input real degrees);
@@ -487,10 +492,7 @@ module logic_tb;
         check(trim_code != trim_code_other, "halves_differ",
               $sformatf("icp_trim %0d, the other half gives %0d", trim_code, trim_code_other));
         check(dut.vctrl > 0.80 == expect_upper, "vctrl_in_half", $sformatf("vctrl %.4f V", dut.vctrl));
-        watch_start();
-        check_frequency(centre_ratio(1'b0, fraction, 1468));
-        watching = 1'b0;
-        check_held("in_lock");
+        check_locked(fraction, "in_lock");
     endtask
 
     // Trim at an end of its range, on a copy of the fit with the varactor's span scaled by
@@ -507,10 +509,7 @@ module logic_tb;
             return;
         check(trim_code == end_code && (end_code == 0 ? trim_rule < -0.5 : trim_rule > TRIM_LAST + 0.5),
               "trim_at_end", $sformatf("icp_trim %0d, rule %.3f, end %0d", trim_code, trim_rule, end_code));
-        watch_start();
-        check_frequency(centre_ratio(1'b0, fraction, 1468));
-        watching = 1'b0;
-        check_held("in_lock");
+        check_locked(fraction, "in_lock");
     endtask
 
     // Slope trim of vtc from the table: a table with a different code in neighbouring bands is written
@@ -686,10 +685,7 @@ module logic_tb;
         apb_read(STATUS, word);
         check(!status_lol(word) && lol === 1'b0 && status_lock(word), "lol_cleared_by_one",
               $sformatf("status 0x%08h lol %b", word, lol));
-        watch_start();
-        check_frequency(centre_ratio(1'b0, 15602811, 1468));
-        watching = 1'b0;
-        check_held("relocked");
+        check_locked(15602811, "relocked");
     endtask
 
     // CASE SELECTION
