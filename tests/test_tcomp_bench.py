@@ -1,6 +1,5 @@
 """benches/tcomp_tb.sp on stand-in pairs of known admittance."""
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from characterize import BenchError, run_ngspice  # noqa: E402
+from deck_figures import printed_figures  # noqa: E402
 
 DECK = (ROOT / "benches" / "tcomp_tb.sp").read_text()
 INCLUDE = ".include circuits/sigtide_tcomp.spice"
@@ -36,10 +36,7 @@ bloss p n i = v(p,n)*({base_s} + {slope_s_per_v}*v(vtc))
 def run(tmp_path, pair):
     assert DECK.count(INCLUDE) == 1
     log = run_ngspice(tmp_path, "tcomp", DECK.replace(INCLUDE, pair), timeout_s=60)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return figures
+    return printed_figures(log)
 
 
 def expected_q(base_s, slope_s_per_v):

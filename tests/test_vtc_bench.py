@@ -1,6 +1,5 @@
 """benches/vtc_tb.sp on stand-in bias cells whose vtc follows a known line, supply gain, tap and filter."""
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from characterize import BenchError, run_ngspice  # noqa: E402
+from deck_figures import printed_figures  # noqa: E402
 
 DECK = (ROOT / "benches" / "vtc_tb.sp").read_text()
 INCLUDE = ".include circuits/sigtide_bias.spice"
@@ -48,10 +48,7 @@ cfilter vtc avss {FILTER_F}
 def run(tmp_path, cell):
     assert DECK.count(INCLUDE) == 1
     log = run_ngspice(tmp_path, "vtc", DECK.replace(INCLUDE, cell), timeout_s=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return figures
+    return printed_figures(log)
 
 
 def one(figures, name):
