@@ -72,6 +72,7 @@ LOCK_VECTORS = {
 SETTLE_WAVES = "settle.txt"
 SETTLE_VECTORS = {"vctrl": "v(vctrl)", "ref": "v(ref_clk)", "div": "v(div_clk)"}
 SUPPLIES = (("avdd", "avdd_current"),)  # voltage and current of each supply source
+RUN_CPU = "run_cpu.txt"     # CPU seconds of each ngspice run of the folder
 
 # EDGE DETECTION
 OUTPUT_MIN_SWING_V = 0.1
@@ -429,12 +430,16 @@ def run_ngspice(folder, name, deck, outputs=(), timeout_s=None, error=BenchError
     deck_path.write_text(deck)
 
     environment = {"SPICE_USERINIT_DIR": str(ROOT)} | os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    before = children_cpu_s()
     try:
         with log_path.open("w") as log:
             done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment, timeout=timeout_s,
                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
     except subprocess.TimeoutExpired:
         raise error(f"{deck_path} ran over {timeout_s} s, see {log_path}") from None
+    # Each run's CPU goes on a line of the folder's run_cpu.txt, to show where a bench's minutes go.
+    with (folder / RUN_CPU).open("a") as record:
+        record.write(f"{name} {children_cpu_s() - before:.1f}\n")
     text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         raise error(f"ngspice exited with {done.returncode} on {deck_path}, see {log_path}")
@@ -767,6 +772,11 @@ def plot_lock(waves, path, corner, start_s):
 
 
 # REPORT
+
+def children_cpu_s():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
 
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -206,7 +206,7 @@ rtune tune vctrl 1k
 * The tank starts 10 mV apart, so the oscillator needs no noise to start.
 .ic v(tank_p)=0.715 v(tank_n)=0.705 v(vctrl)={{vtune}}
 
-.option method=trap abstol=1e-9
+.option method=trap abstol=1e-9 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -331,7 +331,7 @@ vhold hold 0 {vctrl_v:.5f}
 rhold vctrl hold {{rhold}}
 .ic v(vctrl)={vctrl_v:.5f} v(xlf.c1_top)={vctrl_v:.5f}
 
-.option method=trap abstol=1e-9
+.option method=trap abstol=1e-9 klu
 .control
 set num_threads=1
 set wr_singlescale
