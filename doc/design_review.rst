@@ -44,7 +44,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - high
      - vbias filtered below 20 kHz and never from vreg, LDO PSRR of 35 dB to 1 MHz, the reference buffer,
        PFD and retimer on vreg, budget read with the loop gain 20% low and 20 mV amplitude ripple.
-     - The supply bench prints rejection and every path at every corner, and the model bench sweeps the
+     - The supply runs (printed by the model bench under supply_) print rejection and every path at every corner, and the model bench sweeps the
        ripple over 24 log-spaced frequencies from 100 kHz to 50 MHz (rows ``supply_worst`` and
        ``ripple_jitter``, both pending).
    * - DR4
@@ -77,7 +77,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
        dropout.
      - medium
      - Pass device sized for 0.15 V dropout at 7 mA at ss_hot.
-     - The supply bench at ss_hot runs the LDO at 1.69 V with vref 5% high and prints vreg (1.522 V) and
+     - The supply runs at ss_hot run the LDO at 1.69 V with vref 5% high and prints vreg (1.522 V) and
        its rejection (24.8 dB at 1 MHz).
    * - DR8
      - With no divided clock the ratio handshake never completes, so cal_fail is never set.
@@ -137,7 +137,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
        amplitude loop), and the voltage-limited tank was kept because it alone held the Kvco deviation
        within 25% in the lock bands. A vreg-biased junction on the tank (attempt 2) and a faster LDO pass
        gate (attempt 3) were tried and not kept. Pushing is still -120 to -151 MHz/V.
-     - ``benches/vco_tb.sp`` prints swing-to-frequency and pushing. The supply bench prints each path
+     - ``benches/vco_tb.sp`` prints swing-to-frequency and pushing. The supply runs print each path
        and the sum at every corner (row ``supply_worst``, 1.98 to 2.86 MHz/V against 0.7, pending), and
        the model bench prints the ripple jitter (pending ``sigtide:spec:ripple_jitter``). The attempts are
        in the note on how the oscillator swing is held.
@@ -149,7 +149,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - Bit drivers and a filtered hold level near 1.0 V on vreg inside ``sigtide_capbank``.
      - The oscillator bench prints every switch's largest gate-to-terminal voltage (row
        ``vco_switch_oxide``, 1.55 to 1.66 V at tt, ss_hot and ff_cold before the final tail change), and
-       the supply bench prints the bank's path (under 0.05 MHz per volt of avdd).
+       the supply runs print the bank's path (under 0.05 MHz per volt of avdd).
    * - DR13
      - The block testbench loaded the tank with MIM capacitors for its next stages and read the frequency
        while the varactor gate bias still settled, so it put 2.793 GHz a band away from the loop's lock
@@ -174,7 +174,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - medium
      - The kit diode still draws tens of uA of false current on vctrl, so the junction is ``cw_pwell``,
        174 fF from vctrl to vreg in ``sigtide_vco``, an estimated parasitic at bias.
-     - The supply bench prints the junction's path (under 0.05 MHz per volt of avdd).
+     - The supply runs print the junction's path (under 0.05 MHz per volt of avdd).
    * - DR16
      - The pump testbench read charge while its dump node still moved 16 to 21 mV, so the ss_hot
        mismatch read 2.20% against 2.29% settled and Icp read 2% high.
@@ -227,7 +227,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - The swing is held by vreg, so its source is the LDO. Swing-to-frequency stays at -107 to
        -219 MHz/V over the corners and crossings, and the frequency at fixed vctrl moves about 40 MHz
        from -40 to 125 C.
-     - The supply bench (core path through the LDO), and the oscillator bench's drift and row
+     - The supply runs (core path through the LDO), and the oscillator bench's drift and row
        ``vco_band_margin`` (pending).
    * - DR22
      - At 30 MHz/V of pushing and 24.8 dB of rejection the core alone gives 1.73 MHz per volt of avdd at
@@ -293,13 +293,13 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - The junction was not kept. A fixed capacitance stands in where such a junction is needed.
      - Attempt 2 in the note on how the oscillator swing is held.
    * - F5
-     - The supply bench's product of .ac transfers and sensitivities disagrees with its direct 50 MHz run
+     - The supply runs' product of .ac transfers and sensitivities disagrees with its direct 50 MHz run
        at ss_hot (0.04 against 3.2 MHz/V), because the .ac at the DC point does not hold the oscillating
        load near the LDO's crossover.
      - medium
      - The direct run is printed beside the product. The 100 kHz to 1 MHz figures, which set the row,
        come from the product alone.
-     - Supply bench (note on the supply bench).
+     - Supply runs (note on the supply-to-frequency bench).
    * - F6
      - In the spur bench's ten mismatch samples at tt, vreg spans 1.24 to 1.76 V, so vref moves about 15%
        with device mismatch, which moves the taps, the window centre and every vref/R current with it.
@@ -450,7 +450,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - The pair's capacitance moves with the swing too, about -28 to -39 MHz per volt of swing at ss_hot
        with vtc high, which adds to the core's pushing from vreg.
      - medium
-     - Not separated. The pair is on the tank in the supply bench's oscillator, so its share is inside
+     - Not separated. The pair is on the tank in the supply runs' oscillator, so its share is inside
        the measured core path.
      - Supply bench at every corner (pending ``sigtide:spec:supply_worst``).
    * - C6
@@ -472,7 +472,7 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - vbias now biases both pairs, so its frequency gain rises by about half and with it its share of
        the ripple table.
      - low
-     - Carried in the measured supply paths, since the supply bench moves vbias with the pair on the tank.
+     - Carried in the measured supply paths, since the supply runs move vbias with the pair on the tank.
      - Supply bench.
    * - C9
      - A PTAT current into a resistor alone gives 4.5 mV/K times the absolute temperature, so vtc cannot

@@ -501,11 +501,12 @@ def ripple_frequencies():
 
 
 def supply_transfer(setup, f_hz):
-    # Open-loop avdd to frequency over every path, and the CML buffer's delay per volt of avdd
-    result = supply.transfer(setup, f_hz)
-    if not np.allclose(result.frequencies_hz, f_hz):
+    # Open-loop avdd to frequency over every path, the CML buffer's delay per volt of avdd, and the
+    # supply bench's own figures from the same runs
+    figures, result = supply.bench(setup, f_hz)
+    if result is None or not np.allclose(result.frequencies_hz, f_hz):
         raise BenchError("the supply transfer came back at other frequencies")
-    return np.asarray(result.total), float(result.cml_delay_s_per_v)
+    return np.asarray(result.total), float(result.cml_delay_s_per_v), figures
 
 
 def ripple_figures(loops, f_hz, transfer_hz_per_v):
@@ -590,7 +591,7 @@ def run(setup):
     parameters, band_fit_mhz = model_parameters(setup, band, points, pump[middle][0], code, filters[middle][:3])
 
     f_hz = ripple_frequencies()
-    transfer, cml_delay_s_per_v = supply_transfer(setup, f_hz)
+    transfer, cml_delay_s_per_v, supply_figures = supply_transfer(setup, f_hz)
     ripple_loops = list(loops.values()) + [budget_loop(filters)]
     jitter, worst_jitter, worst_f = ripple_figures(ripple_loops, f_hz, transfer)
     write_ripple(setup.folder / RIPPLE_TABLE, f_hz, transfer, jitter)
@@ -629,6 +630,7 @@ def run(setup):
     cml_pp = loop.delay_jitter_pp_s(cml_delay_s_per_v, RIPPLE_AMPLITUDE_V)
     figures += [("ripple_worst_mhz", worst_f / 1e6), ("ripple_jitter_pp_ps", worst_jitter * 1e12),
                 ("ripple_cml_pp_ps", cml_pp * 1e12), ("ripple_with_cml_pp_ps", (worst_jitter + cml_pp) * 1e12)]
+    figures += [(f"supply_{name}", value) for name, value in supply_figures.items()]
 
     # Random jitter, estimated from device noise and simulated sensitivities, worst of the loops
     figures += budget.run(setup, band, points, code, loops)

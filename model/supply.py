@@ -620,16 +620,13 @@ def combine(grid_hz, per_avdd, sensitivity):
     return paths
 
 
-def transfer(setup, frequencies_hz):
+def transfer_at(frequencies_hz, grid_hz, per_avdd, sensitivity, cml_delay, centre):
     """Frequency deviation per volt of avdd, complex Hz/V, in total and for each path."""
-    _, groups = pll_bench(setup)
-    grid, per_avdd, _ = ac_transfers(setup, groups)
-    sensitivity, cml_delay, centre, _ = sensitivities(setup, groups)
-    paths = combine(grid, per_avdd, sensitivity)
+    paths = combine(grid_hz, per_avdd, sensitivity)
     frequencies_hz = np.atleast_1d(np.asarray(frequencies_hz, dtype=float))
-    paths = {name: interpolate_complex(frequencies_hz, grid, values) for name, values in paths.items()}
+    paths = {name: interpolate_complex(frequencies_hz, grid_hz, values) for name, values in paths.items()}
     return Transfer(frequencies_hz, sum(paths.values()), paths,
-                    interpolate_complex(frequencies_hz, grid, per_avdd["vreg"]),
+                    interpolate_complex(frequencies_hz, grid_hz, per_avdd["vreg"]),
                     sensitivity, cml_delay, centre)
 
 
@@ -695,7 +692,8 @@ def label(frequency_hz):
     return f"{frequency_hz / 1e3:g}khz"
 
 
-def bench(setup):
+def bench(setup, frequencies_hz=None):
+    """The bench's figures, and the transfer at frequencies_hz (None when none are asked for)."""
     _, groups = pll_bench(setup)
     grid, per_avdd, operating = ac_transfers(setup, groups)
     sensitivity, cml_delay, centre, base = sensitivities(setup, groups, base_stop_s=check_stop_s())
@@ -740,7 +738,9 @@ def bench(setup):
         figures["dr7_vreg_v"] = vreg
         figures["dr7_rejection_1mhz_db"] = float(rejection_db(interpolate_complex(1e6, dr7_grid, ratio))[0])
         figures["dr7_rejection_worst_db"] = float(np.min(rejection_db(interpolate_complex(low, dr7_grid, ratio))))
-    return figures
+    if frequencies_hz is None:
+        return figures, None
+    return figures, transfer_at(frequencies_hz, grid, per_avdd, sensitivity, cml_delay, centre)
 
 
 def main(arguments=None):
@@ -752,7 +752,7 @@ def main(arguments=None):
         environment.setdefault("SIGNOFF_CORNER", options.corner)
     try:
         setup = setup_from_environment(environment, "supply")
-        figures = bench(setup)
+        figures, _ = bench(setup)
         lines = characterize.figure_lines({name: float(value) for name, value in figures.items()}
                                           | {"cpu_minutes": characterize.cpu_minutes()})
     except (BenchError, measure.MeasureError, OSError) as error:

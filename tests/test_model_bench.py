@@ -325,10 +325,13 @@ def test_supply_transfer_checks_its_frequencies(monkeypatch):
         total = np.full(f.shape, 0.5e6 + 0.2e6j)
         cml_delay_s_per_v = -4e-12
 
-    monkeypatch.setattr(model_bench.supply, "transfer", lambda setup, frequencies: Result)
-    transfer, delay = model_bench.supply_transfer(None, f)
-    assert np.allclose(transfer, 0.5e6 + 0.2e6j) and delay == -4e-12
+    monkeypatch.setattr(model_bench.supply, "bench", lambda setup, frequencies: ({"worst_mhz_per_v": 1.5}, Result))
+    transfer, delay, figures = model_bench.supply_transfer(None, f)
+    assert np.allclose(transfer, 0.5e6 + 0.2e6j) and delay == -4e-12 and figures == {"worst_mhz_per_v": 1.5}
     Result.frequencies_hz = f * 1.1
+    with pytest.raises(BenchError, match="other frequencies"):
+        model_bench.supply_transfer(None, f)
+    monkeypatch.setattr(model_bench.supply, "bench", lambda setup, frequencies: ({}, None))
     with pytest.raises(BenchError, match="other frequencies"):
         model_bench.supply_transfer(None, f)
 
@@ -390,7 +393,8 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "oscillator_points", lambda setup: (7, [(v, (v, curve(v, bend_hz=0))) for v in levels]))
     monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6, 1e-5, 10) for v in FILTERS})
     monkeypatch.setattr(model_bench, "measure_filter", lambda setup, band: FILTERS)
-    monkeypatch.setattr(model_bench, "supply_transfer", lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12))
+    monkeypatch.setattr(model_bench, "supply_transfer",
+                        lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12, {"worst_mhz_per_v": 1.25, "band": 7}))
     monkeypatch.setattr(model_bench.budget, "run", lambda setup, band, points, code, loops: [("rj_ps", 1.0)])
     monkeypatch.setattr(model_bench.spread, "run_spread", lambda folder, parameters: {"spread_depth_pct": 0.5})
     setup = model_bench.Setup("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
@@ -415,6 +419,9 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     assert values["bandwidth_low_0p80_mhz"] == pytest.approx(1.62, abs=0.01)
     assert values["ripple_cml_pp_ps"] == pytest.approx(0.2)
     assert values["ripple_with_cml_pp_ps"] == pytest.approx(values["ripple_jitter_pp_ps"] + 0.2)
+    # The supply bench's figures come out once each, under their own prefix
+    assert values["supply_worst_mhz_per_v"] == 1.25 and values["supply_band"] == 7
+    assert names.count("supply_worst_mhz_per_v") == names.count("supply_band") == 1
     assert loop.read_parameters(tmp_path / "loop_low_0p50.txt").kvco_hz_per_v == pytest.approx(80e6)
 
 

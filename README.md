@@ -32,7 +32,7 @@ The capacitor bank and both varactor pairs are simulated from their extracted la
 | vco_switch_oxide (own) | at most 1.98 V | 1.596 | 1.545 | 1.621 | vco |
 | vco_tcomp_oxide, compensation pair's gate minus vtc (own) | at most 1.98 V | 1.691 | 1.723 | 1.695 | vco |
 | vco_band_margin (own) | at least 0 MHz | 8.72 | 2.31 | 9.97 | vco, drift read in bands 6 to 8, 8 to 10 and 2 to 5 |
-| supply_worst (own) | at most 0.7 MHz/V | **1.77** | **3.56** | **1.19** | supply |
+| supply_worst (own) | at most 0.7 MHz/V | **1.77** | **3.56** | **1.19** | model, supply runs |
 | bandwidth, 12 or 13 operating points | 1.2 to 3.2 MHz | **0.91** to 1.72 | **0.88** to 1.64 | **0.95** to 1.71 | model, loop.py on measured blocks |
 | phase_margin, lowest operating point | at least 50 deg | 57.6 | 52.4 | 62.3 | model, loop.py on measured blocks |
 | random_jitter, worst operating point | at most 2 ps | 1.77 | 1.85 | 1.95 | model, budget.py (estimate) |
@@ -128,8 +128,7 @@ The configurations are signoff/sigtide.toml (kind models: every row of the speci
 | bench | what it runs | rows |
 |---|---|---|
 | vco | model/oscillator.py: the oscillator with its LDO, bias, vbias, vtc and real next stages, 16 bands of 7 points, and the drift from -40 to 125 C at 0.80 V in every band that reaches 2.75 to 2.85 GHz at its slope code | range_low, range_high, band_overlap, kvco_flatness, vco_varactor_oxide, vco_switch_oxide, vco_tcomp_oxide, vco_band_margin |
-| supply | model/supply.py: avdd to frequency through every path, from measured sensitivities and .ac transfers | supply_worst |
-| model | model/characterize.py model: Icp at the calibrated trim, Kvco in the lock band, the control node, the supply transfer, the linear loop of model/loop.py, the noise budget of model/budget.py, and the real-number model with the logic from cold start with the spread on (model/spread.py) | bandwidth, phase_margin, random_jitter, ripple_jitter, spread_depth, spread_tracking |
+| model | model/characterize.py model: Icp at the calibrated trim, Kvco in the lock band, the control node, the supply transfer (model/supply.py: avdd to frequency through every path, from measured sensitivities and .ac transfers, checked by a direct run with 50 MHz of ripple), the linear loop of model/loop.py, the noise budget of model/budget.py, and the real-number model with the logic from cold start with the spread on (model/spread.py) | bandwidth, phase_margin, random_jitter, ripple_jitter, supply_worst, spread_depth, spread_tracking |
 | spur | model/spur.py: PFD, pump and filter at lock with their static offset, Kvco from a short run, ten mismatch samples | ref_spur, ref_spur_mismatch |
 | loop | model/characterize.py loop: calibration, settling run, ten cycles in lock, and the model's step response from the same start (model/step.py) | lock rows, power, loop_preset, model_agreement |
 | retime | benches/retime_tb.sp at -40 and 125 C and 1.71 and 1.89 V | retime_setup, retime_hold, retime_clear_before |

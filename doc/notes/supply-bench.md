@@ -1,6 +1,6 @@
 # Supply-to-frequency bench
 
-The supply bench (`model/supply.py`, bench supply in signoff/sigtide.toml) gives the oscillator's frequency deviation per volt of avdd ripple, path by path, at each corner. The model bench imports its `transfer(setup, frequencies_hz)` to compute the ripple jitter.
+The supply bench (`model/supply.py`) gives the oscillator's frequency deviation per volt of avdd ripple, path by path, at each corner. It runs inside the model bench, which prints its figures under `supply_` (the row supply_worst reads `model.supply_worst_mhz_per_v`) and takes the total transfer from the same runs for the ripple jitter. It ran as a bench of its own until the two benches were found to make the same runs, about 5 CPU minutes a corner each. `python model/supply.py --corner C` still runs it alone.
 
 ## Circuit
 
