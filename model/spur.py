@@ -140,9 +140,13 @@ TUNE_STOP_S = 20e-9
 TUNE_WINDOW_S = 10e-9
 TUNE_VECTORS = {"out_p": "v(clk_out_p)", "out_n": "v(clk_out_n)", "vctrl": "v(vctrl)"}
 TAPS_V = (0.55, 0.80, 1.05)
+CENTRE_TAP = 1
+# A band's taps lie at most about 22 MHz from its centre (90 MHz/V over 0.25 V), so a band whose
+# centre is further than this from the target cannot hold it, and its other taps are not run.
+OUTSIDE_HZ = 30e6
 
 
-def oscillator_deck(setup, band):
+def oscillator_deck(setup, band, taps=range(len(TAPS_V))):
     standard = "" if "sky130_fd_sc_hd.spice" in setup.header.read_text() else f".include {characterize.STANDARD_CELLS}"
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)} | {"en": 1, "p_tspc": 1, "mod_tspc": 0, "d_retime": 0}
     slope = characterize.read_trims()[band]
@@ -151,7 +155,8 @@ def oscillator_deck(setup, band):
     vco = ROOT / "circuits" / "sigtide_vco.spice"
     saved = " ".join(TUNE_VECTORS.values())
     runs = []
-    for index, volts in enumerate(TAPS_V):
+    for index in taps:
+        volts = TAPS_V[index]
         runs.append(f"""alterparam vtune = {volts}
 reset
 tran {characterize.MAX_STEP_S:.3g} {TUNE_STOP_S:.4g} 0 {characterize.MAX_STEP_S:.3g}
@@ -218,13 +223,14 @@ set numdgt=12
 """
 
 
-def tuning_points(setup, band):
-    name = f"tune_band{band}"
+def tuning_points(setup, band, taps=range(len(TAPS_V))):
+    taps = list(taps)
+    name = f"tune_band{band}" + "".join(f"_tap{index}" for index in taps)
     deck_path = setup.folder / f"{name}.sp"
-    files = [setup.folder / f"tune{index}.txt" for index in range(len(TAPS_V))]
+    files = [setup.folder / f"tune{index}.txt" for index in taps]
     for path in files:
         path.unlink(missing_ok=True)
-    characterize.simulate(setup, name, oscillator_deck(setup, band), files[-1].name, TUNE_VECTORS)
+    characterize.simulate(setup, name, oscillator_deck(setup, band, taps), files[-1].name, TUNE_VECTORS)
     points = []
     for path in files:
         waves = characterize.rename(measure.read_waves(path, list(TUNE_VECTORS.values())), TUNE_VECTORS)
@@ -245,12 +251,14 @@ def oscillator_gain(setup):
     band = FIRST_BAND
     tried = []
     for _ in range(BAND_TRIES):
-        points = tuning_points(setup, band)
         tried.append(band)
-        found = lock_point(points)
-        if found is not None:
-            return band, *found
-        centre = points[1][1]
+        middle = tuning_points(setup, band, [CENTRE_TAP])[0]
+        centre = middle[1]
+        if abs(centre - characterize.TARGET_HZ) <= OUTSIDE_HZ:
+            ends = tuning_points(setup, band, [index for index in range(len(TAPS_V)) if index != CENTRE_TAP])
+            found = lock_point(sorted(ends + [middle]))
+            if found is not None:
+                return band, *found
         move = round((characterize.TARGET_HZ - centre) / BAND_STEP_HZ) or (1 if centre < characterize.TARGET_HZ else -1)
         band = min(15, max(0, band + move))
         if band in tried:

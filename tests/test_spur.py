@@ -215,3 +215,46 @@ def test_read_figures_missing_raises():
 def test_read_figures_garbled_raises(value):
     with pytest.raises(MeasureError):
         spur.read_figures(LOG + f"q_lock = {value}\n", ("q_zero", "q_lock"))
+
+
+# OSCILLATOR GAIN
+
+def fake_bands(centres_hz, slope_hz_per_v=80e6):
+    """tuning_points on bands whose frequency is linear in vctrl about each band's centre at 0.80 V,
+    recording the taps each band was run at."""
+    runs = []
+
+    def tuning_points(setup, band, taps=range(3)):
+        taps = list(taps)
+        runs.append((band, taps))
+        return [(spur.TAPS_V[tap], centres_hz[band] + slope_hz_per_v * (spur.TAPS_V[tap] - 0.80)) for tap in taps]
+    return tuning_points, runs
+
+
+def test_oscillator_gain_skips_the_ends_of_a_band_far_from_the_target(monkeypatch):
+    # Band 8 is 43 MHz above the target, band 6 holds it 13 MHz below its centre
+    centres = {band: TARGET_HZ + 43e6 + 30e6 * (band - 8) for band in range(16)}
+    tuning_points, runs = fake_bands(centres)
+    monkeypatch.setattr(spur, "tuning_points", tuning_points)
+    band, vctrl, slope = spur.oscillator_gain(None)
+    assert band == 7 and runs == [(8, [1]), (7, [1]), (7, [0, 2])]
+    assert vctrl == pytest.approx(0.80 - 13e6 / 80e6, abs=1e-6) and slope == pytest.approx(80e6, rel=1e-6)
+
+
+def test_oscillator_gain_runs_the_ends_near_the_target_in_either_direction(monkeypatch):
+    for offset in (-25e6, 25e6):
+        centres = {band: TARGET_HZ + offset + 30e6 * (band - 8) for band in range(16)}
+        tuning_points, runs = fake_bands(centres, slope_hz_per_v=120e6)
+        monkeypatch.setattr(spur, "tuning_points", tuning_points)
+        band, vctrl, _ = spur.oscillator_gain(None)
+        # 25 MHz is past the taps at 120 MHz/V (30 MHz over 0.25 V reaches it), so band 8 holds it
+        assert band == 8 and runs == [(8, [1]), (8, [0, 2])]
+        assert vctrl == pytest.approx(0.80 - offset / 120e6, abs=1e-6)
+
+
+def test_oscillator_gain_fails_when_no_band_holds_the_target(monkeypatch):
+    centres = {band: TARGET_HZ + 500e6 + 30e6 * band for band in range(16)}
+    tuning_points, _ = fake_bands(centres)
+    monkeypatch.setattr(spur, "tuning_points", tuning_points)
+    with pytest.raises(BenchError, match="no band reaches"):
+        spur.oscillator_gain(None)
