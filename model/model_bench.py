@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 import budget
+import logic_bench
 import loop
 import measure
 import oscillator
@@ -372,11 +373,22 @@ def kvco_volts():
     return sorted(volts)
 
 
+def fitted_band(corner, target_hz, fits=characterize.FITS):
+    """Band nearest the target at 0.80 V in the committed oscillator fit of the corner."""
+    path = Path(fits) / f"{corner}.txt"
+    if not path.is_file():
+        raise BenchError(f"missing oscillator fit {path}")
+    fit = logic_bench.oscillator_of(step.read_parameters(path), path)
+    return oscillator.band_holding({band: float(fit.frequency_hz(band, 0.80)) for band in range(oscillator.BANDS)},
+                                   target_hz)
+
+
 def oscillator_points(setup):
     # The lock band read at every level in a run of its own, each on the same schedule from start-up,
     # so the start-up creep and the gate's start-up charge are the same in every reading and drop out
-    # of each slope. A long sweep instead lifts vbias with every step and bends its top down.
-    band, _ = oscillator.find_band(setup, loop.OUTPUT_HZ)
+    # of each slope. A long sweep instead lifts vbias with every step and bends its top down. The
+    # search starts at the fit's band, so that it usually needs that band and one neighbour only.
+    band, _ = oscillator.find_band(setup, loop.OUTPUT_HZ, first_band=fitted_band(setup.corner, loop.OUTPUT_HZ))
     volts = kvco_volts()
     readings = []
     for level in volts:

@@ -225,10 +225,16 @@ def test_oscillator_points_read_each_level_in_a_run_of_its_own(monkeypatch):
     def run_band(setup, band, targets, name):
         runs.append((band, list(targets), name))
         return SimpleNamespace(readings=[SimpleNamespace(vctrl_v=v + 0.002, frequency_hz=curve(v + 0.002)) for v in targets])
-    monkeypatch.setattr(model_bench.oscillator, "find_band", lambda setup, target: (7, {7: target}))
+    searches = []
+
+    def find_band(setup, target, first_band):
+        searches.append(first_band)
+        return 7, {7: target}
+    monkeypatch.setattr(model_bench.oscillator, "find_band", find_band)
     monkeypatch.setattr(model_bench.oscillator, "run_band", run_band)
-    band, points = model_bench.oscillator_points(None)
-    assert band == 7
+    setup = SimpleNamespace(corner="ss_hot")
+    band, points = model_bench.oscillator_points(setup)
+    assert band == 7 and searches == [model_bench.fitted_band("ss_hot", model_bench.loop.OUTPUT_HZ)]
     assert [level for level, _ in points] == model_bench.kvco_volts()
     assert [targets for _, targets, _ in runs] == [[v] for v in model_bench.kvco_volts()]
     assert len({name for _, _, name in runs}) == len(runs)
@@ -236,7 +242,7 @@ def test_oscillator_points_read_each_level_in_a_run_of_its_own(monkeypatch):
     monkeypatch.setattr(model_bench.oscillator, "run_band",
                         lambda setup, band, targets, name: SimpleNamespace(readings=[]))
     with pytest.raises(BenchError, match="readings"):
-        model_bench.oscillator_points(None)
+        model_bench.oscillator_points(setup)
 
 
 # LOOP FIGURES
@@ -480,3 +486,15 @@ def test_ripple_table_refuses_a_missing_value(tmp_path):
     f = np.array([100e3, 1e6])
     with pytest.raises(BenchError):
         model_bench.write_ripple(tmp_path / "ripple.txt", f, np.array([1e6, np.nan]), np.array([1e-12, 1e-12]))
+
+
+def test_fitted_band_is_the_nearest_band_of_the_fit(tmp_path):
+    fits = Path(__file__).resolve().parents[1] / "model" / "fits"
+    path = fits / "tt.txt"
+    fit = model_bench.logic_bench.oscillator_of(model_bench.step.read_parameters(path), path)
+    for band in (3, 12):
+        for offset in (-5e6, 5e6):
+            target = float(fit.frequency_hz(band, 0.80)) + offset
+            assert model_bench.fitted_band("tt", target, fits) == band
+    with pytest.raises(BenchError, match="missing oscillator fit"):
+        model_bench.fitted_band("tt", 2.793e9, tmp_path)
