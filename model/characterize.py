@@ -722,7 +722,7 @@ def model_step(setup, points, vctrl_v, waves):
     # reference period, since within a cycle vctrl follows the pump pulse's own shape.
     import model_bench
 
-    pump = model_bench.measure_pump(setup, TRIM_CODE)
+    pump = model_bench.measure_pump(setup, TRIM_CODE, model_bench.bracketing_points(vctrl_v))
     levels = sorted(pump)
     icp = float(np.interp(vctrl_v, levels, [pump[level][0] for level in levels]))
     r, c1, c2, node_error = model_bench.measure_node(setup, vctrl_v)

@@ -319,9 +319,22 @@ def pump_current(waves, cycles, lead_s=PUMP_LEAD_S):
     return later, drift
 
 
-def measure_pump(setup, trim_code):
+def bracketing_points(vctrl_v, points=VCTRL_POINTS_V):
+    """The points that linear interpolation at vctrl_v reads: its two neighbours, or the nearer end."""
+    points = sorted(points)
+    if vctrl_v <= points[0]:
+        return [points[0]]
+    if vctrl_v >= points[-1]:
+        return [points[-1]]
+    upper = next(index for index, point in enumerate(points) if point >= vctrl_v)
+    return points[upper - 1:upper + 1]
+
+
+def measure_pump(setup, trim_code, levels=VCTRL_POINTS_V):
     results = {}
     for index, vctrl in enumerate(VCTRL_POINTS_V):
+        if vctrl not in levels:
+            continue
         for cycles in PUMP_CYCLES:
             name = PUMP_WAVES.format(index=index)
             deck = pump_deck(setup, trim_code, vctrl, name, cycles)

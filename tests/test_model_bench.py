@@ -135,9 +135,26 @@ def test_pump_falls_back_to_the_long_run_and_then_fails(monkeypatch, tmp_path):
     results = model_bench.measure_pump(setup, 6)
     assert runs == [f"pump_{index}_{cycles}" for index in range(3) for cycles in model_bench.PUMP_CYCLES]
     assert all(value[0] == pytest.approx(135e-6, rel=2e-3) and value[2] == model_bench.PUMP_CYCLES[-1] for value in results.values())
+    runs.clear()
+    results = model_bench.measure_pump(setup, 6, [0.80, 1.20])
+    assert sorted(results) == [0.80, 1.20] and runs == [f"pump_{index}_{cycles}" for index in (1, 2)
+                                                         for cycles in model_bench.PUMP_CYCLES]
     failing = True
     with pytest.raises(model_bench.PumpNotSettled):
         model_bench.measure_pump(setup, 6)
+
+
+def test_bracketing_points_are_what_interpolation_reads():
+    points = (0.40, 0.80, 1.20)
+    assert model_bench.bracketing_points(0.675, points) == [0.40, 0.80]
+    assert model_bench.bracketing_points(0.95, points) == [0.80, 1.20]
+    assert model_bench.bracketing_points(0.80, points) == [0.40, 0.80]
+    assert model_bench.bracketing_points(0.30, points) == [0.40]
+    assert model_bench.bracketing_points(1.30, (1.20, 0.80, 0.40)) == [1.20]
+    values = {0.40: 1.0, 0.80: 3.0, 1.20: 9.0}
+    for vctrl in (0.30, 0.55, 0.80, 1.0, 1.25):
+        kept = model_bench.bracketing_points(vctrl, points)
+        assert np.interp(vctrl, kept, [values[v] for v in kept]) == np.interp(vctrl, points, [values[v] for v in points])
 
 
 def test_pump_windows_lie_inside_the_run_and_between_pulses():
