@@ -49,9 +49,9 @@ CAL_TAPS = {0: 0.55, 1: 0.80, 2: 1.05}
 SEARCH_TAP = 1
 BANDS = 16
 # The band search only compares bands 30 MHz apart, so it reads early. The three points of the chosen
-# band are read after the varactor gate bias settles, about three of its 35 ns time constants.
+# band are read after the varactor gate bias settles, about three of its 9 to 13 ns time constants.
 SEARCH_READ_S = (20e-9, 25e-9)
-TAP_READ_S = (80e-9, 90e-9)
+TAP_READ_S = (40e-9, 50e-9)
 VCTRL_RANGE_V = (0.45, 1.15)
 
 # WAVE FILES
