@@ -634,13 +634,19 @@ def tuning_point(setup, band, tap, read_s):
     return vctrl, output_frequency(waves, t_start, t_stop), vreg
 
 
-def search_band(frequency_of):
+def search_band(frequency_of, guess=None):
     # Binary search from the top bit for the highest band at or below the target, then the nearer of
-    # that band and the one above.
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if frequency_of(code | bit) <= TARGET_HZ:
-            code |= bit
+    # that band and the one above. A guess at that band (from the corner's fit) is read first with
+    # the band above it, and where the two bracket the target the search stops there, since the bands
+    # rise with their code and the binary search would reach the same band.
+    if guess is not None and 0 <= guess < BANDS and frequency_of(guess) <= TARGET_HZ and (
+            guess == BANDS - 1 or frequency_of(guess + 1) > TARGET_HZ):
+        code = guess
+    else:
+        code = 0
+        for bit in (8, 4, 2, 1):
+            if frequency_of(code | bit) <= TARGET_HZ:
+                code |= bit
     candidates = [band for band in (code, code + 1) if band < BANDS]
     return min(candidates, key=lambda band: abs(frequency_of(band) - TARGET_HZ))
 
@@ -655,7 +661,20 @@ def preset_vctrl(points):
     return min(inside, key=lambda root: abs(root - 0.8)) if inside else None
 
 
-def calibrate(setup, point_of=None):
+def fitted_code(corner, fits=FITS):
+    """Highest band whose frequency at the search tap lies at or below the target in the corner's
+    committed oscillator fit, or None where no band does."""
+    import logic_bench
+
+    path = Path(fits) / f"{corner}.txt"
+    if not path.is_file():
+        raise BenchError(f"missing oscillator fit {path}")
+    fit = logic_bench.oscillator_of(step.read_parameters(path), path)
+    below = [band for band in range(BANDS) if fit.frequency_hz(band, CAL_TAPS[SEARCH_TAP]) <= TARGET_HZ]
+    return max(below) if below else None
+
+
+def calibrate(setup, point_of=None, guess=None):
     point_of = point_of or (lambda band, tap, read_s: tuning_point(setup, band, tap, read_s))
     searched = {}
 
@@ -664,7 +683,7 @@ def calibrate(setup, point_of=None):
             searched[band] = point_of(band, SEARCH_TAP, SEARCH_READ_S)
         return searched[band]
 
-    band = search_band(lambda code: search_point(code)[1])
+    band = search_band(lambda code: search_point(code)[1], guess)
     taps = [point_of(band, tap, TAP_READ_S) for tap in sorted(CAL_TAPS)]
     points = [(vctrl, hertz) for vctrl, hertz, _ in taps]
     vctrl = preset_vctrl(points)
@@ -681,7 +700,7 @@ def run_loop(setup, plot=None):
     # d_cosim runs on with dead outputs when its vvp file is missing, so look first.
     if not COSIM.is_file():
         raise BenchError(f"{COSIM} is missing: run make cosim")
-    chosen, points, kvco, vreg = calibrate(setup)
+    chosen, points, kvco, vreg = calibrate(setup, guess=fitted_code(setup.corner))
 
     deck = settling_deck(setup, points=points, vctrl_v=chosen.vctrl_v, vreg_v=vreg, stop_s=SETTLE_STOP_S,
                          wave_file=SETTLE_WAVES, vectors=SETTLE_VECTORS, start_s=SETTLE_START_S)

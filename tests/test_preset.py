@@ -72,6 +72,42 @@ def test_search_follows_binary_order():
     assert asked[:4] == [8, 12, 10, 11]
 
 
+@pytest.mark.parametrize("above_hz", [-18e6, -12e6, 12e6, 18e6])
+def test_search_from_a_right_guess_reads_two_bands_and_ends_where_the_binary_search_does(above_hz):
+    frequencies = band_frequencies(TARGET_HZ + above_hz - 7 * BAND_STEP_HZ)
+    expected = characterize.search_band(frequencies.__getitem__)
+    code = max(band for band, hertz in frequencies.items() if hertz <= TARGET_HZ)
+    asked = []
+    assert characterize.search_band(lambda band: asked.append(band) or frequencies[band], guess=code) == expected
+    assert sorted(set(asked)) == [code, code + 1]
+
+
+@pytest.mark.parametrize("guess", [None, 0, 3, 9, 15, 16, -1])
+def test_search_from_a_wrong_or_missing_guess_ends_where_the_binary_search_does(guess):
+    for offset_hz in (-600e6, -12e6, 18e6, 600e6):
+        frequencies = band_frequencies(TARGET_HZ + offset_hz - 7 * BAND_STEP_HZ)
+        assert characterize.search_band(frequencies.__getitem__, guess) == characterize.search_band(frequencies.__getitem__)
+
+
+def test_search_from_the_top_band_needs_no_band_above():
+    frequencies = band_frequencies(TARGET_HZ - 600e6)
+    asked = []
+    assert characterize.search_band(lambda band: asked.append(band) or frequencies[band], guess=15) == 15
+    assert sorted(set(asked)) == [15]
+
+
+def test_fitted_code_is_the_highest_band_below_the_target(tmp_path):
+    import logic_bench
+    import step
+    fits = Path(characterize.FITS)
+    fit = logic_bench.oscillator_of(step.read_parameters(fits / "tt.txt"), fits / "tt.txt")
+    below = [band for band in range(16) if fit.frequency_hz(band, 0.80) <= TARGET_HZ]
+    assert characterize.fitted_code("tt") == max(below)
+    assert fit.frequency_hz(characterize.fitted_code("tt") + 1, 0.80) > TARGET_HZ
+    with pytest.raises(BenchError, match="missing oscillator fit"):
+        characterize.fitted_code("tt", tmp_path)
+
+
 # CALIBRATION
 
 def fake_oscillator(band_at_target, kvco_hz=85e6, early_hz=-2e6):
