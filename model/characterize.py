@@ -661,16 +661,22 @@ def preset_vctrl(points):
     return min(inside, key=lambda root: abs(root - 0.8)) if inside else None
 
 
-def fitted_code(corner, fits=FITS):
-    """Highest band whose frequency at the search tap lies at or below the target in the corner's
-    committed oscillator fit, or None where no band does."""
+def fitted_frequencies(corner, vctrl_v, fits=FITS):
+    """{band: frequency at vctrl_v} of the corner's committed oscillator fit."""
     import logic_bench
 
     path = Path(fits) / f"{corner}.txt"
     if not path.is_file():
         raise BenchError(f"missing oscillator fit {path}")
     fit = logic_bench.oscillator_of(step.read_parameters(path), path)
-    below = [band for band in range(BANDS) if fit.frequency_hz(band, CAL_TAPS[SEARCH_TAP]) <= TARGET_HZ]
+    return {band: float(fit.frequency_hz(band, vctrl_v)) for band in range(BANDS)}
+
+
+def fitted_code(corner, fits=FITS):
+    """Highest band whose frequency at the search tap lies at or below the target in the corner's
+    committed oscillator fit, or None where no band does."""
+    frequencies = fitted_frequencies(corner, CAL_TAPS[SEARCH_TAP], fits)
+    below = [band for band, hertz in frequencies.items() if hertz <= TARGET_HZ]
     return max(below) if below else None
 
 

@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 import budget
-import logic_bench
 import loop
 import measure
 import oscillator
@@ -388,12 +387,7 @@ def kvco_volts():
 
 def fitted_band(corner, target_hz, fits=characterize.FITS):
     """Band nearest the target at 0.80 V in the committed oscillator fit of the corner."""
-    path = Path(fits) / f"{corner}.txt"
-    if not path.is_file():
-        raise BenchError(f"missing oscillator fit {path}")
-    fit = logic_bench.oscillator_of(step.read_parameters(path), path)
-    return oscillator.band_holding({band: float(fit.frequency_hz(band, 0.80)) for band in range(oscillator.BANDS)},
-                                   target_hz)
+    return oscillator.band_holding(characterize.fitted_frequencies(corner, 0.80, fits), target_hz)
 
 
 def oscillator_points(setup):

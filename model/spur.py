@@ -11,11 +11,11 @@ import numpy as np
 import characterize
 import loop
 import measure
+import oscillator
 from characterize import BenchError
 
 ROOT = characterize.ROOT
 REFERENCE_HZ = characterize.REFERENCE_HZ
-FIRST_BAND = 8
 BAND_STEP_HZ = 30e6          # frequency change for one band code up
 BAND_TRIES = 4
 
@@ -245,10 +245,12 @@ def tuning_points(setup, band, taps=range(len(TAPS_V))):
     return points
 
 
-def oscillator_gain(setup):
-    # Start in the middle band and move by the measured offset over one band step, so two or three
-    # runs find the band that holds the target.
-    band = FIRST_BAND
+def oscillator_gain(setup, first_band=None):
+    # Start in the band that the corner's committed fit puts nearest the target at 0.80 V and move by
+    # the measured offset over one band step, so one or two runs find the band that holds the target.
+    if first_band is None:
+        first_band = oscillator.band_holding(characterize.fitted_frequencies(setup.corner, 0.80), characterize.TARGET_HZ)
+    band = first_band
     tried = []
     for _ in range(BAND_TRIES):
         tried.append(band)

@@ -508,7 +508,8 @@ def test_ripple_table_refuses_a_missing_value(tmp_path):
 def test_fitted_band_is_the_nearest_band_of_the_fit(tmp_path):
     fits = Path(__file__).resolve().parents[1] / "model" / "fits"
     path = fits / "tt.txt"
-    fit = model_bench.logic_bench.oscillator_of(model_bench.step.read_parameters(path), path)
+    import logic_bench
+    fit = logic_bench.oscillator_of(model_bench.step.read_parameters(path), path)
     for band in (3, 12):
         for offset in (-5e6, 5e6):
             target = float(fit.frequency_hz(band, 0.80)) + offset

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 import sys
 from pathlib import Path
 
@@ -236,7 +237,7 @@ def test_oscillator_gain_skips_the_ends_of_a_band_far_from_the_target(monkeypatc
     centres = {band: TARGET_HZ + 43e6 + 30e6 * (band - 8) for band in range(16)}
     tuning_points, runs = fake_bands(centres)
     monkeypatch.setattr(spur, "tuning_points", tuning_points)
-    band, vctrl, slope = spur.oscillator_gain(None)
+    band, vctrl, slope = spur.oscillator_gain(None, first_band=8)
     assert band == 7 and runs == [(8, [1]), (7, [1]), (7, [0, 2])]
     assert vctrl == pytest.approx(0.80 - 13e6 / 80e6, abs=1e-6) and slope == pytest.approx(80e6, rel=1e-6)
 
@@ -246,7 +247,7 @@ def test_oscillator_gain_runs_the_ends_near_the_target_in_either_direction(monke
         centres = {band: TARGET_HZ + offset + 30e6 * (band - 8) for band in range(16)}
         tuning_points, runs = fake_bands(centres, slope_hz_per_v=120e6)
         monkeypatch.setattr(spur, "tuning_points", tuning_points)
-        band, vctrl, _ = spur.oscillator_gain(None)
+        band, vctrl, _ = spur.oscillator_gain(None, first_band=8)
         # 25 MHz is past the taps at 120 MHz/V (30 MHz over 0.25 V reaches it), so band 8 holds it
         assert band == 8 and runs == [(8, [1]), (8, [0, 2])]
         assert vctrl == pytest.approx(0.80 - offset / 120e6, abs=1e-6)
@@ -257,4 +258,13 @@ def test_oscillator_gain_fails_when_no_band_holds_the_target(monkeypatch):
     tuning_points, _ = fake_bands(centres)
     monkeypatch.setattr(spur, "tuning_points", tuning_points)
     with pytest.raises(BenchError, match="no band reaches"):
-        spur.oscillator_gain(None)
+        spur.oscillator_gain(None, first_band=8)
+
+
+def test_oscillator_gain_starts_at_the_fit_band(monkeypatch):
+    centres = {band: TARGET_HZ + 43e6 + 30e6 * (band - 8) for band in range(16)}
+    tuning_points, runs = fake_bands(centres)
+    monkeypatch.setattr(spur, "tuning_points", tuning_points)
+    monkeypatch.setattr(spur.characterize, "fitted_frequencies", lambda corner, vctrl: centres)
+    band, _, _ = spur.oscillator_gain(SimpleNamespace(corner="tt"))
+    assert band == 7 and runs == [(7, [1]), (7, [0, 2])]
