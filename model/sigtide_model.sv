@@ -313,8 +313,11 @@ module sigtide_model #(
         end
 
     // Divided against reference frequency over the last ERROR_CYCLES divided cycles
-    real div_times[ERROR_CYCLES + 1];
-    int  moduli[ERROR_CYCLES];
+    // Edge times and moduli are kept in rings with a running sum, so a divided edge costs the same
+    // whatever ERROR_CYCLES is.
+    real div_times[ERROR_CYCLES + 1];   // ring, newest at div_newest
+    int  moduli[ERROR_CYCLES];          // ring, oldest at moduli_oldest
+    int  div_newest = ERROR_CYCLES, moduli_oldest = 0, moduli_sum = 0;
     int  div_seen = 0, ref_seen = 0;
     real ref_first_ps, ref_last_ps;
 
@@ -326,22 +329,18 @@ module sigtide_model #(
     end
 
     always @(posedge div_clk) begin
-        int sum;
-        for (int index = 0; index < ERROR_CYCLES; index++) begin
-            div_times[index] = div_times[index + 1];
-            if (index < ERROR_CYCLES - 1)
-                moduli[index] = moduli[index + 1];
-        end
-        div_times[ERROR_CYCLES] = $realtime;
-        moduli[ERROR_CYCLES - 1] = modulus;
+        int div_oldest;
+        div_newest = div_newest == ERROR_CYCLES ? 0 : div_newest + 1;
+        div_oldest = div_newest == ERROR_CYCLES ? 0 : div_newest + 1;
+        div_times[div_newest] = $realtime;
+        moduli_sum += modulus - moduli[moduli_oldest];
+        moduli[moduli_oldest] = modulus;
+        moduli_oldest = moduli_oldest == ERROR_CYCLES - 1 ? 0 : moduli_oldest + 1;
         div_seen++;
         if (div_seen > ERROR_CYCLES && ref_seen > 2) begin
-            sum = 0;
-            for (int index = 0; index < ERROR_CYCLES; index++)
-                sum += moduli[index];
-            ratio_mean = real'(sum) / ERROR_CYCLES;
+            ratio_mean = real'(moduli_sum) / ERROR_CYCLES;
             divided_error_ppm = ((ref_last_ps - ref_first_ps) / (ref_seen - 1)
-                                 / ((div_times[ERROR_CYCLES] - div_times[0]) / ERROR_CYCLES) - 1.0) * 1e6;
+                                 / ((div_times[div_newest] - div_times[div_oldest]) / ERROR_CYCLES) - 1.0) * 1e6;
             if (lock === 1'b1)
                 assert (divided_error_ppm < LOCK_ERROR_PPM && divided_error_ppm > -LOCK_ERROR_PPM)
                 else begin
