@@ -128,29 +128,35 @@ module sigtide_model_oscillator (
         return t_min / 2.0 + t_min / PI * $asin(d / a_max) + t_max / 2.0 - t_max / PI * $asin(d / a_high);
     endfunction
 
-    // The tank's frequency is kept until the band or vctrl moves, because the two-ellipse period is
-    // most of the cost of a cycle and vctrl holds still for many cycles.
-    int  tank_band = -1;
-    real tank_vctrl, tank_hz;
+    // PER-BAND TERMS
+    // The parts of the period that depend on the band alone, taken once when the parameters are
+    // loaded. The cycle loop evaluates the same expressions as period_s from them.
+    real t_max_s[BANDS], t_min_s[BANDS], a_max_v[BANDS], high_over_low[BANDS], low_over_high[BANDS];
+    bit  tables_ready = 1'b0;
 
-    function automatic real frequency_now();
-        int code;
-        code = band;
-        if (code != tank_band || vctrl != tank_vctrl) begin
-            tank_hz = 1.0 / period_s(inductance_h, c_fixed_f[code] + c_var_max_f, c_fixed_f[code] + c_var_min_f,
-                                     amplitude_v[code], vctrl - centre_v[code]);
-            tank_band = code;
-            tank_vctrl = vctrl;
+    initial begin
+        real c_high, c_low;
+        wait (ready);
+        for (int index = 0; index < BANDS; index++) begin
+            c_high = c_fixed_f[index] + c_var_max_f;
+            c_low  = c_fixed_f[index] + c_var_min_f;
+            t_max_s[index]       = 2.0 * PI * $sqrt(inductance_h * c_high);
+            t_min_s[index]       = 2.0 * PI * $sqrt(inductance_h * c_low);
+            a_max_v[index]       = amplitude_v[index] * $sqrt(c_high / c_low);
+            high_over_low[index] = c_high / c_low;
+            low_over_high[index] = c_low / c_high;
         end
-        return tank_hz + band_drift_hz_per_c[code] * (temperature_c - temperature_fit_c)
-                       + vtc_now_hz
-                       + pushing_hz_per_v * (vreg - vreg_nominal_v);
-    endfunction
+        tables_ready = 1'b1;
+    end
 
     // CLOCK
     // Each cycle takes its period from the inputs at its start. Edges are placed against the summed
-    // cycle times, so the 1 fs rounding of each delay never accumulates into phase.
-    real next_ps;
+    // cycle times, so the 1 fs rounding of each delay never accumulates into phase. The tank's
+    // frequency is kept until the band or vctrl moves. The cycle is written out in this loop,
+    // because a function call costs vvp more than the arithmetic it holds.
+    int  code, tank_band = -1;
+    real tank_vctrl, tank_hz, next_ps, half_ps;
+    real d, d_squared, a_min, a_max, t_max, t_min, tank_s;
 
     initial begin
         clk = 1'b0;
@@ -158,17 +164,44 @@ module sigtide_model_oscillator (
     end
 
     always begin
-        wait (ready && enable === 1'b1);
+        wait (tables_ready && enable === 1'b1);
         next_ps = $realtime;
         while (enable === 1'b1) begin
-            frequency_hz = frequency_now();
+            code = band;
+            if (code != tank_band || vctrl != tank_vctrl) begin
+                tank_band  = code;
+                tank_vctrl = vctrl;
+                d       = tank_vctrl - centre_v[code];
+                a_min   = amplitude_v[code];
+                a_max   = a_max_v[code];
+                t_max   = t_max_s[code];
+                t_min   = t_min_s[code];
+                if (d <= -a_min)
+                    tank_s = t_max;
+                else if (d >= a_max)
+                    tank_s = t_min;
+                else if (d <= 0.0) begin
+                    d_squared = d * d;
+                    tank_s = t_max / 2.0 + t_max / PI * $asin(-d / a_min) + t_min / 2.0
+                           - t_min / PI * $asin(-d / $sqrt(d_squared + high_over_low[code] * (a_min * a_min - d_squared)));
+                end else begin
+                    d_squared = d * d;
+                    tank_s = t_min / 2.0 + t_min / PI * $asin(d / a_max) + t_max / 2.0
+                           - t_max / PI * $asin(d / $sqrt(d_squared + low_over_high[code] * (a_max * a_max - d_squared)));
+                end
+                tank_hz = 1.0 / tank_s;
+            end
+            frequency_hz = tank_hz + band_drift_hz_per_c[code] * (temperature_c - temperature_fit_c)
+                         + vtc_now_hz
+                         + pushing_hz_per_v * (vreg - vreg_nominal_v);
             if (!(frequency_hz > 1e6))
                 $fatal(1, "sigtide_model_oscillator: frequency %g Hz in band %0d at vctrl %g V",
                        frequency_hz, band, vctrl);
             clk = 1'b0;
-            next_ps += 0.5e12 / frequency_hz;
+            half_ps = 0.5e12 / frequency_hz;
+            next_ps += half_ps;
             #(next_ps - $realtime) clk = 1'b1;
-            next_ps += 0.5e12 / frequency_hz;
+            next_ps += half_ps;
             #(next_ps - $realtime);
         end
         clk = 1'b0;
