@@ -14,12 +14,22 @@ module sigtide_model_filter (
 
     real r_ohm, c1_f, c2_f, tap_v[3], tap_ohm, rail_v;
 
-    // STATE
-    // Inputs as applied since last_ps, so that an input change is first integrated at its old value
-    real last_ps, applied_a, applied_tap_v;
-    bit  applied_cal;
+    // STEP VALUES
+    // Everything a step reads is an array word, because vvp reads an array word directly but a
+    // real variable through a VPI call that costs some thirty times as much, and the filter takes
+    // a step every oscillator cycle. The terms fixed by R, C1, C2 and the tap are taken once.
+    localparam int VCTRL = 0, C1 = 1;
+    localparam int T = 0, LAST_PS = 1, RAIL_V = 2, C_SUM = 3, TAU = 4, C1_SHARE = 5, C2_SHARE = 6,
+                   CURRENT_A = 7, TAP_S = 8, D_END = 9, X_END = 10, MEAN_V = 11, D = 12, L_GAP = 13, K0 = 14,
+                   K1 = 15, STEP_TERMS = 16;
+    real node_v[2];          // vctrl and the top plate of C1
+    real c_f[2];             // capacitance on each node, C2 and C1
+    real a[2][2];            // node equations with a tap, x' = A x + b
+    real l[2], e[2], u[2];   // eigenvalues of A, their exponentials over the step, nodes less their end
+    real step[STEP_TERMS];
 
     initial begin
+        real g, gt, half_trace, root;
         load();
         r_ohm    = get("filter_r_ohm");
         c1_f     = get("filter_c1_f");
@@ -31,12 +41,38 @@ module sigtide_model_filter (
         rail_v   = get("avdd_v");
         if (r_ohm <= 0 || c1_f <= 0 || c2_f <= 0 || tap_ohm <= 0)
             $fatal(1, "sigtide_model_filter: R, C1, C2 and the tap resistance must be positive");
+
+        // Without a tap
+        c_f[VCTRL]     = c2_f;
+        c_f[C1]        = c1_f;
+        step[RAIL_V]   = rail_v;
+        step[C_SUM]    = c1_f + c2_f;
+        step[TAU]      = r_ohm * c1_f * c2_f / step[C_SUM];
+        step[C1_SHARE] = c1_f / step[C_SUM];
+        step[C2_SHARE] = c2_f / step[C_SUM];
+
+        // With a tap
+        g  = 1.0 / r_ohm;
+        gt = 1.0 / tap_ohm;
+        a[VCTRL][VCTRL] = -(g + gt) / c2_f;
+        a[VCTRL][C1]    = g / c2_f;
+        a[C1][VCTRL]    = g / c1_f;
+        a[C1][C1]       = -g / c1_f;
+        half_trace = (a[VCTRL][VCTRL] + a[C1][C1]) / 2.0;
+        root = $sqrt(half_trace * half_trace - (a[VCTRL][VCTRL] * a[C1][C1] - a[VCTRL][C1] * a[C1][VCTRL]));
+        l[0] = half_trace + root;
+        l[1] = half_trace - root;
+        step[L_GAP] = l[0] - l[1];
+
         vctrl = 0.0;
         c1_v = 0.0;
-        last_ps = 0.0;
-        applied_a = 0.0;
-        applied_cal = 1'b0;
-        applied_tap_v = 0.0;
+        node_v[VCTRL] = 0.0;
+        node_v[C1] = 0.0;
+        step[LAST_PS] = 0.0;
+        step[CURRENT_A] = 0.0;
+        step[TAP_S] = 0.0;
+        step[D_END] = 0.0;
+        step[X_END] = 0.0;
     end
 
     // EXACT STEP
@@ -44,54 +80,46 @@ module sigtide_model_filter (
     // d = vctrl - c1_v relaxes to I R C1 / (C1 + C2) with tau = R C1 C2 / (C1 + C2). With a tap of
     // conductance gt on vctrl the two nodes follow x' = A x + b, solved by Sylvester's formula
     // exp(A t) = ((l1 exp(l2 t) - l2 exp(l1 t)) I + (exp(l1 t) - exp(l2 t)) A) / (l1 - l2).
-    task automatic advance(input real now_ps);
-        real t, c_sum, mean_v, d, d_end, tau;
-        real g, gt, a11, a12, a21, a22, half_trace, root, l1, l2, e1, e2, k0, k1, x_end, u2, u1;
-        t = (now_ps - last_ps) * 1e-12;
-        last_ps = now_ps;
-        if (t <= 0.0)
+    // The inputs are those applied since the last step, so that an input change is first
+    // integrated at its old value.
+    task advance(input real now_ps);
+        step[T] = (now_ps - step[LAST_PS]) * 1e-12;
+        step[LAST_PS] = now_ps;
+        if (step[T] <= 0.0)
             return;
-        if (!applied_cal) begin
-            c_sum  = c1_f + c2_f;
-            tau    = r_ohm * c1_f * c2_f / c_sum;
-            mean_v = (c1_f * c1_v + c2_f * vctrl) / c_sum + applied_a * t / c_sum;
-            d_end  = applied_a * r_ohm * c1_f / c_sum;
-            d      = d_end + (vctrl - c1_v - d_end) * $exp(-t / tau);
-            vctrl  = mean_v + c1_f / c_sum * d;
-            c1_v   = mean_v - c2_f / c_sum * d;
+        if (step[TAP_S] == 0.0) begin
+            step[MEAN_V] = (c_f[C1] * node_v[C1] + c_f[VCTRL] * node_v[VCTRL]) / step[C_SUM]
+                         + step[CURRENT_A] * step[T] / step[C_SUM];
+            step[D] = step[D_END] + (node_v[VCTRL] - node_v[C1] - step[D_END]) * $exp(-step[T] / step[TAU]);
+            node_v[VCTRL] = step[MEAN_V] + step[C1_SHARE] * step[D];
+            node_v[C1]    = step[MEAN_V] - step[C2_SHARE] * step[D];
         end else begin
-            g  = 1.0 / r_ohm;
-            gt = 1.0 / tap_ohm;
-            a11 = -(g + gt) / c2_f;
-            a12 = g / c2_f;
-            a21 = g / c1_f;
-            a22 = -g / c1_f;
-            half_trace = (a11 + a22) / 2.0;
-            root = $sqrt(half_trace * half_trace - (a11 * a22 - a12 * a21));
-            l1 = half_trace + root;
-            l2 = half_trace - root;
-            e1 = $exp(l1 * t);
-            e2 = $exp(l2 * t);
-            k0 = (l1 * e2 - l2 * e1) / (l1 - l2);
-            k1 = (e1 - e2) / (l1 - l2);
-            x_end = applied_tap_v + applied_a / gt;
-            u2 = vctrl - x_end;
-            u1 = c1_v - x_end;
-            vctrl = x_end + k0 * u2 + k1 * (a11 * u2 + a12 * u1);
-            c1_v  = x_end + k0 * u1 + k1 * (a21 * u2 + a22 * u1);
+            e[0] = $exp(l[0] * step[T]);
+            e[1] = $exp(l[1] * step[T]);
+            step[K0] = (l[0] * e[1] - l[1] * e[0]) / step[L_GAP];
+            step[K1] = (e[0] - e[1]) / step[L_GAP];
+            u[VCTRL] = node_v[VCTRL] - step[X_END];
+            u[C1]    = node_v[C1] - step[X_END];
+            node_v[VCTRL] = step[X_END] + step[K0] * u[VCTRL] + step[K1] * (a[VCTRL][VCTRL] * u[VCTRL] + a[VCTRL][C1] * u[C1]);
+            node_v[C1]    = step[X_END] + step[K0] * u[C1] + step[K1] * (a[C1][VCTRL] * u[VCTRL] + a[C1][C1] * u[C1]);
         end
 
         // The pump cannot drive its output past either rail.
-        if (vctrl < 0.0)
-            vctrl = 0.0;
-        else if (vctrl > rail_v)
-            vctrl = rail_v;
+        if (node_v[VCTRL] < 0.0)
+            node_v[VCTRL] = 0.0;
+        else if (node_v[VCTRL] > step[RAIL_V])
+            node_v[VCTRL] = step[RAIL_V];
+        vctrl = node_v[VCTRL];
+        c1_v = node_v[C1];
     endtask
 
-    task automatic apply_inputs();
-        applied_a     = current_a;
-        applied_cal   = cal_en === 1'b1;
-        applied_tap_v = cal_sel <= 2'd2 ? tap_v[cal_sel] : tap_v[2];
+    task apply_inputs();
+        real applied_tap_v;
+        step[CURRENT_A] = current_a;
+        step[TAP_S]     = cal_en === 1'b1 ? 1.0 / tap_ohm : 0.0;
+        applied_tap_v   = cal_sel <= 2'd2 ? tap_v[cal_sel] : tap_v[2];
+        step[D_END]     = step[CURRENT_A] * r_ohm * c1_f / step[C_SUM];
+        step[X_END]     = applied_tap_v + step[CURRENT_A] / (1.0 / tap_ohm);
     endtask
 
     always @(current_a, cal_en, cal_sel) begin
@@ -103,8 +131,10 @@ module sigtide_model_filter (
         advance($realtime);
 
     // Start both nodes at one voltage, as a preset does
-    task automatic preset(input real volts);
+    task preset(input real volts);
         advance($realtime);
+        node_v[VCTRL] = volts;
+        node_v[C1] = volts;
         vctrl = volts;
         c1_v = volts;
     endtask
