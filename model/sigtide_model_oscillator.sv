@@ -152,11 +152,17 @@ module sigtide_model_oscillator (
     // CLOCK
     // Each cycle takes its period from the inputs at its start. Edges are placed against the summed
     // cycle times, so the 1 fs rounding of each delay never accumulates into phase. The tank's
-    // frequency is kept until the band or vctrl moves. The cycle is written out in this loop,
-    // because a function call costs vvp more than the arithmetic it holds.
-    int  code, tank_band = -1;
-    real tank_vctrl, tank_hz, next_ps, half_ps;
-    real d, d_squared, a_min, a_max, t_max, t_min, tank_s;
+    // frequency is kept until the band or vctrl moves.
+    // The cycle is written out in the loop and its values are words of one array, because vvp
+    // reads an array word directly but a real variable through a VPI call that costs some thirty
+    // times as much, and a function call more than the arithmetic it holds.
+    localparam int TANK_VCTRL = 0, TANK_HZ = 1, D = 2, D_SQUARED = 3, TANK_S = 4, FREQUENCY_HZ = 5,
+                   HALF_PS = 6, NEXT_PS = 7, CENTRE_V = 8, A_MIN = 9, A_MAX = 10, T_MAX = 11, T_MIN = 12,
+                   HIGH_OVER_LOW = 13, LOW_OVER_HIGH = 14, DRIFT_HZ_PER_C = 15, TEMPERATURE_FIT_C = 16,
+                   PUSHING_HZ_PER_V = 17, VREG_NOMINAL_V = 18, CYCLE_VALUES = 19;
+    real cycle[CYCLE_VALUES];
+    int  tank_band;
+    bit  band_moved;
 
     initial begin
         clk = 1'b0;
@@ -165,44 +171,59 @@ module sigtide_model_oscillator (
 
     always begin
         wait (tables_ready && enable === 1'b1);
-        next_ps = $realtime;
+        cycle[TEMPERATURE_FIT_C] = temperature_fit_c;
+        cycle[PUSHING_HZ_PER_V]  = pushing_hz_per_v;
+        cycle[VREG_NOMINAL_V]    = vreg_nominal_v;
+        tank_band = -1;
+        cycle[NEXT_PS] = $realtime;
         while (enable === 1'b1) begin
-            code = band;
-            if (code != tank_band || vctrl != tank_vctrl) begin
-                tank_band  = code;
-                tank_vctrl = vctrl;
-                d       = tank_vctrl - centre_v[code];
-                a_min   = amplitude_v[code];
-                a_max   = a_max_v[code];
-                t_max   = t_max_s[code];
-                t_min   = t_min_s[code];
-                if (d <= -a_min)
-                    tank_s = t_max;
-                else if (d >= a_max)
-                    tank_s = t_min;
-                else if (d <= 0.0) begin
-                    d_squared = d * d;
-                    tank_s = t_max / 2.0 + t_max / PI * $asin(-d / a_min) + t_min / 2.0
-                           - t_min / PI * $asin(-d / $sqrt(d_squared + high_over_low[code] * (a_min * a_min - d_squared)));
-                end else begin
-                    d_squared = d * d;
-                    tank_s = t_min / 2.0 + t_min / PI * $asin(d / a_max) + t_max / 2.0
-                           - t_max / PI * $asin(d / $sqrt(d_squared + low_over_high[code] * (a_max * a_max - d_squared)));
-                end
-                tank_hz = 1.0 / tank_s;
+            band_moved = int'(band) != tank_band;   // an unknown band reads as 0, as an int does
+            if (band_moved) begin
+                tank_band = band;
+                cycle[CENTRE_V]       = centre_v[tank_band];
+                cycle[A_MIN]          = amplitude_v[tank_band];
+                cycle[A_MAX]          = a_max_v[tank_band];
+                cycle[T_MAX]          = t_max_s[tank_band];
+                cycle[T_MIN]          = t_min_s[tank_band];
+                cycle[HIGH_OVER_LOW]  = high_over_low[tank_band];
+                cycle[LOW_OVER_HIGH]  = low_over_high[tank_band];
+                cycle[DRIFT_HZ_PER_C] = band_drift_hz_per_c[tank_band];
             end
-            frequency_hz = tank_hz + band_drift_hz_per_c[code] * (temperature_c - temperature_fit_c)
-                         + vtc_now_hz
-                         + pushing_hz_per_v * (vreg - vreg_nominal_v);
-            if (!(frequency_hz > 1e6))
+            if (band_moved || vctrl != cycle[TANK_VCTRL]) begin
+                cycle[TANK_VCTRL] = vctrl;
+                cycle[D] = cycle[TANK_VCTRL] - cycle[CENTRE_V];
+                if (cycle[D] <= -cycle[A_MIN])
+                    cycle[TANK_S] = cycle[T_MAX];
+                else if (cycle[D] >= cycle[A_MAX])
+                    cycle[TANK_S] = cycle[T_MIN];
+                else if (cycle[D] <= 0.0) begin
+                    cycle[D_SQUARED] = cycle[D] * cycle[D];
+                    cycle[TANK_S] = cycle[T_MAX] / 2.0 + cycle[T_MAX] / PI * $asin(-cycle[D] / cycle[A_MIN])
+                                  + cycle[T_MIN] / 2.0
+                                  - cycle[T_MIN] / PI * $asin(-cycle[D] / $sqrt(cycle[D_SQUARED] + cycle[HIGH_OVER_LOW]
+                                                                * (cycle[A_MIN] * cycle[A_MIN] - cycle[D_SQUARED])));
+                end else begin
+                    cycle[D_SQUARED] = cycle[D] * cycle[D];
+                    cycle[TANK_S] = cycle[T_MIN] / 2.0 + cycle[T_MIN] / PI * $asin(cycle[D] / cycle[A_MAX])
+                                  + cycle[T_MAX] / 2.0
+                                  - cycle[T_MAX] / PI * $asin(cycle[D] / $sqrt(cycle[D_SQUARED] + cycle[LOW_OVER_HIGH]
+                                                                * (cycle[A_MAX] * cycle[A_MAX] - cycle[D_SQUARED])));
+                end
+                cycle[TANK_HZ] = 1.0 / cycle[TANK_S];
+            end
+            cycle[FREQUENCY_HZ] = cycle[TANK_HZ] + cycle[DRIFT_HZ_PER_C] * (temperature_c - cycle[TEMPERATURE_FIT_C])
+                                + vtc_now_hz
+                                + cycle[PUSHING_HZ_PER_V] * (vreg - cycle[VREG_NOMINAL_V]);
+            if (!(cycle[FREQUENCY_HZ] > 1e6))
                 $fatal(1, "sigtide_model_oscillator: frequency %g Hz in band %0d at vctrl %g V",
-                       frequency_hz, band, vctrl);
+                       cycle[FREQUENCY_HZ], band, vctrl);
+            frequency_hz = cycle[FREQUENCY_HZ];
             clk = 1'b0;
-            half_ps = 0.5e12 / frequency_hz;
-            next_ps += half_ps;
-            #(next_ps - $realtime) clk = 1'b1;
-            next_ps += half_ps;
-            #(next_ps - $realtime);
+            cycle[HALF_PS] = 0.5e12 / cycle[FREQUENCY_HZ];
+            cycle[NEXT_PS] += cycle[HALF_PS];
+            #(cycle[NEXT_PS] - $realtime) clk = 1'b1;
+            cycle[NEXT_PS] += cycle[HALF_PS];
+            #(cycle[NEXT_PS] - $realtime);
         end
         clk = 1'b0;
         frequency_hz = 0.0;
