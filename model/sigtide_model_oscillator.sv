@@ -156,13 +156,12 @@ module sigtide_model_oscillator (
     // The cycle is written out in the loop and its values are words of one array, because vvp
     // reads an array word directly but a real variable through a VPI call that costs some thirty
     // times as much, and a function call more than the arithmetic it holds.
-    localparam int TANK_VCTRL = 0, TANK_HZ = 1, D = 2, D_SQUARED = 3, TANK_S = 4, FREQUENCY_HZ = 5,
-                   HALF_PS = 6, NEXT_PS = 7, CENTRE_V = 8, A_MIN = 9, A_MAX = 10, T_MAX = 11, T_MIN = 12,
-                   HIGH_OVER_LOW = 13, LOW_OVER_HIGH = 14, DRIFT_HZ_PER_C = 15, TEMPERATURE_FIT_C = 16,
-                   PUSHING_HZ_PER_V = 17, VREG_NOMINAL_V = 18, CYCLE_VALUES = 19;
+    localparam int VCTRL = 0, TANK_VCTRL = 1, TANK_HZ = 2, D = 3, D_SQUARED = 4, TANK_S = 5,
+                   FREQUENCY_HZ = 6, HALF_PS = 7, NEXT_PS = 8, CENTRE_V = 9, A_MIN = 10, A_MAX = 11,
+                   T_MAX = 12, T_MIN = 13, HIGH_OVER_LOW = 14, LOW_OVER_HIGH = 15, DRIFT_HZ_PER_C = 16,
+                   TEMPERATURE_FIT_C = 17, PUSHING_HZ_PER_V = 18, VREG_NOMINAL_V = 19, CYCLE_VALUES = 20;
     real cycle[CYCLE_VALUES];
     int  tank_band;
-    bit  band_moved;
 
     initial begin
         clk = 1'b0;
@@ -177,20 +176,21 @@ module sigtide_model_oscillator (
         tank_band = -1;
         cycle[NEXT_PS] = $realtime;
         while (enable === 1'b1) begin
-            band_moved = int'(band) != tank_band;   // an unknown band reads as 0, as an int does
-            if (band_moved) begin
-                tank_band = band;
-                cycle[CENTRE_V]       = centre_v[tank_band];
-                cycle[A_MIN]          = amplitude_v[tank_band];
-                cycle[A_MAX]          = a_max_v[tank_band];
-                cycle[T_MAX]          = t_max_s[tank_band];
-                cycle[T_MIN]          = t_min_s[tank_band];
-                cycle[HIGH_OVER_LOW]  = high_over_low[tank_band];
-                cycle[LOW_OVER_HIGH]  = low_over_high[tank_band];
-                cycle[DRIFT_HZ_PER_C] = band_drift_hz_per_c[tank_band];
-            end
-            if (band_moved || vctrl != cycle[TANK_VCTRL]) begin
-                cycle[TANK_VCTRL] = vctrl;
+            cycle[VCTRL] = vctrl;
+            if (int'(band) != tank_band || cycle[VCTRL] != cycle[TANK_VCTRL]) begin
+                // an unknown band reads as 0, as an int does
+                if (int'(band) != tank_band) begin
+                    tank_band = band;
+                    cycle[CENTRE_V]       = centre_v[tank_band];
+                    cycle[A_MIN]          = amplitude_v[tank_band];
+                    cycle[A_MAX]          = a_max_v[tank_band];
+                    cycle[T_MAX]          = t_max_s[tank_band];
+                    cycle[T_MIN]          = t_min_s[tank_band];
+                    cycle[HIGH_OVER_LOW]  = high_over_low[tank_band];
+                    cycle[LOW_OVER_HIGH]  = low_over_high[tank_band];
+                    cycle[DRIFT_HZ_PER_C] = band_drift_hz_per_c[tank_band];
+                end
+                cycle[TANK_VCTRL] = cycle[VCTRL];
                 cycle[D] = cycle[TANK_VCTRL] - cycle[CENTRE_V];
                 if (cycle[D] <= -cycle[A_MIN])
                     cycle[TANK_S] = cycle[T_MAX];
