@@ -15,8 +15,8 @@ module sigtide_model_filter (
     real r_ohm, c1_f, c2_f, tap_v[3], tap_ohm, rail_v;
 
     // STEP VALUES
-    // Everything a step reads is an array word, because vvp reads an array word directly but a
-    // real variable through a VPI call that costs some thirty times as much, and the filter takes
+    // The values a step reads are array words, because vvp reads an array word directly but a
+    // real variable through a VPI call that costs about eight times as much, and the filter takes
     // a step every oscillator cycle. The terms fixed by R, C1, C2 and the tap are taken once.
     localparam int VCTRL = 0, C1 = 1;
     localparam int T = 0, LAST_PS = 1, RAIL_V = 2, C_SUM = 3, TAU = 4, C1_SHARE = 5, C2_SHARE = 6,
@@ -26,7 +26,7 @@ module sigtide_model_filter (
     real c_f[2];             // capacitance on each node, C2 and C1
     real a[2][2];            // node equations with a tap, x' = A x + b
     real l[2], e[2], u[2];   // eigenvalues of A, their exponentials over the step, nodes less their end
-    real step[STEP_TERMS];
+    real step[STEP_TERMS];   // TAP_S is the conductance of the tap applied, 0 with none
 
     initial begin
         real g, gt, half_trace, root;

@@ -154,7 +154,7 @@ module sigtide_model_oscillator (
     // cycle times, so the 1 fs rounding of each delay never accumulates into phase. The tank's
     // frequency is kept until the band or vctrl moves.
     // The cycle is written out in the loop and its values are words of one array, because vvp
-    // reads an array word directly but a real variable through a VPI call that costs some thirty
+    // reads an array word directly but a real variable through a VPI call that costs about eight
     // times as much, and a function call more than the arithmetic it holds.
     localparam int VCTRL = 0, TANK_VCTRL = 1, TANK_HZ = 2, D = 3, D_SQUARED = 4, TANK_S = 5,
                    FREQUENCY_HZ = 6, HALF_PS = 7, NEXT_PS = 8, CENTRE_V = 9, A_MIN = 10, A_MAX = 11,
