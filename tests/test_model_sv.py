@@ -198,6 +198,19 @@ def test_mmd_divides_by_the_launched_word(tmp_path):
     assert {expected for _, expected, _ in cycles} == set(range(16, 32))
 
 
+
+def test_mmd_refuses_a_first_cycle_it_cannot_count(tmp_path):
+    setting = tmp_path / "first_edges.sv"
+    setting.write_text("module first_edges;\n    defparam model_mmd_tb.mmd.FIRST_EDGES = 29;\nendmodule\n")
+    vvp = tmp_path / "model_mmd_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "model_mmd_tb", "-s", "first_edges", "-o", str(vvp),
+                           str(PACKAGE), str(MODEL["mmd"]), str(CASES / "model_mmd_tb.sv"), str(setting)],
+                          capture_output=True, text=True, timeout=TIMEOUT_S)
+    assert done.returncode == 0, done.stderr
+    done = run(vvp, check=False)
+    assert done.returncode != 0 and "FIRST_EDGES 29 is outside 1 to 28" in done.stdout + done.stderr
+
+
 # DETECTOR, PUMP AND FILTER
 
 ICP_A = 110e-6 * (40 + 10) / 52 * 1.2      # trim 10, factor 1.2
