@@ -128,29 +128,40 @@ module sigtide_model_oscillator (
         return t_min / 2.0 + t_min / PI * $asin(d / a_max) + t_max / 2.0 - t_max / PI * $asin(d / a_high);
     endfunction
 
-    // The tank's frequency is kept until the band or vctrl moves, because the two-ellipse period is
-    // most of the cost of a cycle and vctrl holds still for many cycles.
-    int  tank_band = -1;
-    real tank_vctrl, tank_hz;
+    // PER-BAND TERMS
+    // The parts of the period that depend on the band alone, taken once when the parameters are
+    // loaded. The cycle loop evaluates the same expressions as period_s from them.
+    real t_max_s[BANDS], t_min_s[BANDS], a_max_v[BANDS], high_over_low[BANDS], low_over_high[BANDS];
+    bit  tables_ready = 1'b0;
 
-    function automatic real frequency_now();
-        int code;
-        code = band;
-        if (code != tank_band || vctrl != tank_vctrl) begin
-            tank_hz = 1.0 / period_s(inductance_h, c_fixed_f[code] + c_var_max_f, c_fixed_f[code] + c_var_min_f,
-                                     amplitude_v[code], vctrl - centre_v[code]);
-            tank_band = code;
-            tank_vctrl = vctrl;
+    initial begin
+        real c_high, c_low;
+        wait (ready);
+        for (int index = 0; index < BANDS; index++) begin
+            c_high = c_fixed_f[index] + c_var_max_f;
+            c_low  = c_fixed_f[index] + c_var_min_f;
+            t_max_s[index]       = 2.0 * PI * $sqrt(inductance_h * c_high);
+            t_min_s[index]       = 2.0 * PI * $sqrt(inductance_h * c_low);
+            a_max_v[index]       = amplitude_v[index] * $sqrt(c_high / c_low);
+            high_over_low[index] = c_high / c_low;
+            low_over_high[index] = c_low / c_high;
         end
-        return tank_hz + band_drift_hz_per_c[code] * (temperature_c - temperature_fit_c)
-                       + vtc_now_hz
-                       + pushing_hz_per_v * (vreg - vreg_nominal_v);
-    endfunction
+        tables_ready = 1'b1;
+    end
 
     // CLOCK
     // Each cycle takes its period from the inputs at its start. Edges are placed against the summed
-    // cycle times, so the 1 fs rounding of each delay never accumulates into phase.
-    real next_ps;
+    // cycle times, so the 1 fs rounding of each delay never accumulates into phase. The tank's
+    // frequency is kept until the band or vctrl moves.
+    // The cycle is written out in the loop and its values are words of one array, because vvp
+    // reads an array word directly but a real variable through a VPI call that costs about eight
+    // times as much, and a function call more than the arithmetic it holds.
+    localparam int VCTRL = 0, TANK_VCTRL = 1, TANK_HZ = 2, D = 3, D_SQUARED = 4, TANK_S = 5,
+                   FREQUENCY_HZ = 6, HALF_PS = 7, NEXT_PS = 8, CENTRE_V = 9, A_MIN = 10, A_MAX = 11,
+                   T_MAX = 12, T_MIN = 13, HIGH_OVER_LOW = 14, LOW_OVER_HIGH = 15, DRIFT_HZ_PER_C = 16,
+                   TEMPERATURE_FIT_C = 17, PUSHING_HZ_PER_V = 18, VREG_NOMINAL_V = 19, CYCLE_VALUES = 20;
+    real cycle[CYCLE_VALUES];
+    int  tank_band;
 
     initial begin
         clk = 1'b0;
@@ -158,18 +169,61 @@ module sigtide_model_oscillator (
     end
 
     always begin
-        wait (ready && enable === 1'b1);
-        next_ps = $realtime;
+        wait (tables_ready && enable === 1'b1);
+        cycle[TEMPERATURE_FIT_C] = temperature_fit_c;
+        cycle[PUSHING_HZ_PER_V]  = pushing_hz_per_v;
+        cycle[VREG_NOMINAL_V]    = vreg_nominal_v;
+        tank_band = -1;
+        cycle[NEXT_PS] = $realtime;
         while (enable === 1'b1) begin
-            frequency_hz = frequency_now();
-            if (!(frequency_hz > 1e6))
+            cycle[VCTRL] = vctrl;
+            if (int'(band) != tank_band || cycle[VCTRL] != cycle[TANK_VCTRL]) begin
+                // an unknown band reads as 0, as an int does
+                if (int'(band) != tank_band) begin
+                    tank_band = band;
+                    cycle[CENTRE_V]       = centre_v[tank_band];
+                    cycle[A_MIN]          = amplitude_v[tank_band];
+                    cycle[A_MAX]          = a_max_v[tank_band];
+                    cycle[T_MAX]          = t_max_s[tank_band];
+                    cycle[T_MIN]          = t_min_s[tank_band];
+                    cycle[HIGH_OVER_LOW]  = high_over_low[tank_band];
+                    cycle[LOW_OVER_HIGH]  = low_over_high[tank_band];
+                    cycle[DRIFT_HZ_PER_C] = band_drift_hz_per_c[tank_band];
+                end
+                cycle[TANK_VCTRL] = cycle[VCTRL];
+                cycle[D] = cycle[TANK_VCTRL] - cycle[CENTRE_V];
+                if (cycle[D] <= -cycle[A_MIN])
+                    cycle[TANK_S] = cycle[T_MAX];
+                else if (cycle[D] >= cycle[A_MAX])
+                    cycle[TANK_S] = cycle[T_MIN];
+                else if (cycle[D] <= 0.0) begin
+                    cycle[D_SQUARED] = cycle[D] * cycle[D];
+                    cycle[TANK_S] = cycle[T_MAX] / 2.0 + cycle[T_MAX] / PI * $asin(-cycle[D] / cycle[A_MIN])
+                                  + cycle[T_MIN] / 2.0
+                                  - cycle[T_MIN] / PI * $asin(-cycle[D] / $sqrt(cycle[D_SQUARED] + cycle[HIGH_OVER_LOW]
+                                                                * (cycle[A_MIN] * cycle[A_MIN] - cycle[D_SQUARED])));
+                end else begin
+                    cycle[D_SQUARED] = cycle[D] * cycle[D];
+                    cycle[TANK_S] = cycle[T_MIN] / 2.0 + cycle[T_MIN] / PI * $asin(cycle[D] / cycle[A_MAX])
+                                  + cycle[T_MAX] / 2.0
+                                  - cycle[T_MAX] / PI * $asin(cycle[D] / $sqrt(cycle[D_SQUARED] + cycle[LOW_OVER_HIGH]
+                                                                * (cycle[A_MAX] * cycle[A_MAX] - cycle[D_SQUARED])));
+                end
+                cycle[TANK_HZ] = 1.0 / cycle[TANK_S];
+            end
+            cycle[FREQUENCY_HZ] = cycle[TANK_HZ] + cycle[DRIFT_HZ_PER_C] * (temperature_c - cycle[TEMPERATURE_FIT_C])
+                                + vtc_now_hz
+                                + cycle[PUSHING_HZ_PER_V] * (vreg - cycle[VREG_NOMINAL_V]);
+            if (!(cycle[FREQUENCY_HZ] > 1e6))
                 $fatal(1, "sigtide_model_oscillator: frequency %g Hz in band %0d at vctrl %g V",
-                       frequency_hz, band, vctrl);
+                       cycle[FREQUENCY_HZ], band, vctrl);
+            frequency_hz = cycle[FREQUENCY_HZ];
             clk = 1'b0;
-            next_ps += 0.5e12 / frequency_hz;
-            #(next_ps - $realtime) clk = 1'b1;
-            next_ps += 0.5e12 / frequency_hz;
-            #(next_ps - $realtime);
+            cycle[HALF_PS] = 0.5e12 / cycle[FREQUENCY_HZ];
+            cycle[NEXT_PS] += cycle[HALF_PS];
+            #(cycle[NEXT_PS] - $realtime) clk = 1'b1;
+            cycle[NEXT_PS] += cycle[HALF_PS];
+            #(cycle[NEXT_PS] - $realtime);
         end
         clk = 1'b0;
         frequency_hz = 0.0;
