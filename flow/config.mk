@@ -28,6 +28,20 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # GLOBAL ROUTING
 export FASTROUTE_TCL = $(SIGTIDE_FLOW)/fastroute.tcl
 
+# ANTENNAS
+# Both repairs are replaced by the hooks. The one after global routing
+# inserts diodes only, with a margin, and the one after detailed routing runs
+# pin access again for each further pass (see DETAILED ROUTING).
+export MAX_REPAIR_ANTENNAS_ITER_GRT =
+export MAX_REPAIR_ANTENNAS_ITER_DRT =
+export POST_GLOBAL_ROUTE_TCL = $(SIGTIDE_FLOW)/grt_antennas.tcl
+export POST_DETAIL_ROUTE_TCL = $(SIGTIDE_FLOW)/drt_antennas.tcl
+
+# DETAILED ROUTING
+# The platform's arguments, with the router taking the access points that
+# global routing stored, since pin access took 75 s in each stage.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 # REPAIR
 # The repair after global routing stops OpenROAD here with DRT-9419 (an
 # instance missing from the router's set during a parasitic update), so
