@@ -61,4 +61,29 @@ With met1 and met2 derated in global routing (efdceff), detailed routing starts 
 
 The same floorplan without the free site took 2.9 min of pin access in global routing and 3.0 min in each detailed routing pass, and its detailed routing needed an antenna repair and a second pass. It took 22.9 CPU minutes in all, so the free site is what shortens pin access.
 
-The bench is still above the 8 CPU minutes that we aim at, since CI's last clean-clone runs took 161.3 and 146.6 of its 180 core-minutes without it. Cutting the routing iterations is not an option while they are needed to reach zero violations. The next steps are to find what the 1,816 first-pass violations are and to avoid the antenna repair, whose second pass repeats pin access.
+### Pin access and antenna repair
+
+CI's run on commit 0a5e873 (same flow and RTL as 6c2487a) took 16.3 CPU minutes. Detailed routing took 705 s of them: 74 s of pin access, five iterations from 2,116 violations (442 s), and a second pass of 155 s, with its own pin access, after three antenna diodes were inserted. Global routing took 108 s, 77 s of it pin access.
+
+We changed three things, each measured with `bash flow/run.sh`:
+- Detailed routing takes the access points that pin access in global routing stored (`-no_pin_access`), which saves about 80 s. A diode inserted after detailed routing has no access point, and the router stopped on an assertion in its guide processing when it met one. The antenna passes after detailed routing therefore run in flow/drt_antennas.tcl, where each further pass runs pin access again.
+- Global routing takes 0.8 of met1 and 0.5 of met2 (was 0.6 and 0.4). The first detailed routing pass starts from 1,383 violations instead of 2,125 and took 337 s instead of 425 s without pin access. At 0.9 and 0.6 it started from 1,593 and took 461 s.
+- The antenna repair after global routing inserts diodes only, with a 35% margin (flow/grt_antennas.tcl). Two of the three nets that failed after detailed routing in the CI run had a layer jump from global routing that the detailed router had not kept.
+
+Antenna violations are still found after detailed routing, one to three nets in every run, so the second pass stays. The failing nets are long nets from a placement buffer to mux and nand inputs, and every one failed the met3 side-area ratio (498 and 583 against 400 on two of them). The check after global routing saw the met3 piece at the failing input still joined to the driver's diffusion, which raises the limit to 2,778, while the detailed route reached the driver only through met4. A ratio margin does not cover this change of topology. With margins of 20%, 35% and 50%, 2, 1 and 1 nets were left.
+
+Pin access takes 75 to 90 s on the same input, and the time goes to the 246 unique cell and orientation pairs, not to the 8,762 instance groups. Allowing vias in pins on met1 only cut it to 72 s but left 5 pins with no access point, so it was not kept.
+
+| run | first pass | second pass | flow CPU | setup, slow | hold, fast |
+|---|---|---|---|---|---|
+| CI, commit 0a5e873 | 525 s | 155 s | 16.3 min | | |
+| utilisation 40%, density 0.55 | 513 s | yes | 17.4 min | 0.131 ns | 0.085 ns |
+| met1 and met2 0.9 and 0.6, 20% margin | 461 s | 219 s | 16.0 min | 0.070 ns | 0.099 ns |
+| 0.8 and 0.5, 50% margin | 536 s | 190 s | 17.1 min | 0.181 ns | 0.094 ns |
+| 0.8 and 0.5, 50% margin, two free sites | 382 s | 186 s | 14.6 min | 0.122 ns | 0.089 ns |
+| 0.8 and 0.5, 20% margin | 369 s | 235 s | 14.9 min | 0.174 ns | 0.094 ns |
+| 0.8 and 0.5, 35% margin (kept) | 340 s | 196 s | 14.0 min | 0.189 ns | 0.094 ns |
+
+Every run in the table routed with 0 violations and left no antenna violation. The first and second pass columns are the detailed routing times without the first pin access. Note that the CPU time of a stage varied by 10 to 15% between runs on the same input with the load on the machine, and the late routing iterations differ a lot between settings (a stubborn-tile iteration took 173 s in the 50% run), so differences under a minute are not significant.
+
+The bench is still well above the 9 CPU minutes that CI's budget needs. The three full routing iterations cost about 100 s each whatever the violation count, and the antenna pass after detailed routing adds 190 to 235 s, 85 s of it pin access. Cutting iterations or skipping that repair is not an option. Avoiding the second pass needs a repair before detailed routing that does not rely on the driver's diffusion for long nets.
