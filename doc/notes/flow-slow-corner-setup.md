@@ -76,8 +76,8 @@ Pin access takes 75 to 90 s on the same input, and the time goes to the 246 uniq
 
 | run | first pass | second pass | flow CPU | setup, slow | hold, fast |
 |---|---|---|---|---|---|
-| CI, commit 0a5e873 | 525 s | 155 s | 16.3 min | | |
-| utilisation 40%, density 0.55 | 513 s | yes | 17.4 min | 0.131 ns | 0.085 ns |
+| CI, commit 0a5e873 | 451 s | 155 s | 16.3 min | | |
+| utilisation 40%, density 0.55 | 438 s | yes | 17.4 min | 0.131 ns | 0.085 ns |
 | met1 and met2 0.9 and 0.6, 20% margin | 461 s | 219 s | 16.0 min | 0.070 ns | 0.099 ns |
 | 0.8 and 0.5, 50% margin | 536 s | 190 s | 17.1 min | 0.181 ns | 0.094 ns |
 | 0.8 and 0.5, 50% margin, two free sites | 382 s | 186 s | 14.6 min | 0.122 ns | 0.089 ns |
