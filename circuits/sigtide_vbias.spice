@@ -24,9 +24,9 @@ xcc zero source sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * Same finger and length as the varactor, with its p-well on its own source and its
 * deep n-well on avdd. The p-well junction is left out of the schematic, because the
 * kit diode on this loop-driven node stalls Newton and it only adds capacitance here.
-* It runs at 0.1 uA/um, so vbias sits about 30 mV above the varactor's small-signal threshold.
-* That offset centres the varactor's large-signal window between 0.40 and 1.20 V.
-xrep vraw vraw source source sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
+* At 0.31 uA/um vbias sits about 50 mV higher than at 0.1 uA/um, which puts the peak of the
+* large-signal slope at the 0.80 V tap rather than near 0.76 V, so both tap halves fall alike.
+xrep vraw vraw source source sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xddnw avss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 
 * OUTPUT FILTER
