@@ -26,7 +26,7 @@ TARGET_HZ = 2.793e9          # centre of the spread at ratio 27.93
 SPREAD_BAND_HZ = (2.75e9, 2.85e9)
 SPREAD_HZ = 14e6             # 0.5% down-spread
 COUNT_ERROR_HZ = 1.4e6       # one count of the 2048-cycle band comparison
-NOMINAL_STEP_HZ = 30e6
+NOMINAL_STEP_HZ = 21e6
 
 # RUN
 MAX_STEP_S = 7e-12           # about 50 steps a cycle at 2.8 GHz

@@ -16,7 +16,7 @@ from characterize import BenchError
 
 ROOT = characterize.ROOT
 REFERENCE_HZ = characterize.REFERENCE_HZ
-BAND_STEP_HZ = 30e6          # frequency change for one band code up
+BAND_STEP_HZ = 21e6          # frequency change for one band code up
 BAND_TRIES = 4
 
 # PHASE SEARCH
