@@ -3,7 +3,8 @@
 * FIXED
 * About 110 fF below the schematic's first 20.3 um, which is what the drawn bank and varactor pair add
 * across the tank in their wiring, and about 90 fF less again for the compensation pair's mean
-* capacitance, so the bands sit where the schematic put them.
+* capacitance, so the bands sit where the schematic put them. That was set with the first drawn bank's unit and
+* has not been redone for the finer bank, whose code 0 is about 190 fF lower (tt), so every band now sits higher.
 xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.65 l=17.65
 
 * HOLD LEVEL
@@ -56,36 +57,38 @@ xh3n hold3 on3 avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xh3p hold3 on3 hold hold sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SWITCHED PAIRS
-* Sides are binary in area once the kit's 0.15 um edge growth is added. A switch gate reaches only vreg,
-* so the switches are 16 um a weight, which keeps code 0 at the Q it had with its gates on avdd.
+* Sides are binary in area once the kit's 0.15 um edge growth is added. Every pair has 0.7 of the first drawn
+* bank's capacitance, so that the band step suits the varactor's span. The switches shrink with it to 11.2 um a
+* weight in 2.8 um fingers, which holds each bit's Q. The first bank's 16 um a weight had kept code 0 at the Q it
+* had with its gates on avdd, since a switch gate reaches only vreg.
 * Both MIMs of a pair face the tank with their top plate. The bottom plate's substrate capacitance then sits on
 * the switch node, which a closed switch grounds, and p and n are loaded alike.
 
 * BIT 0
-xcleft0 p left0 sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
-xcright0 n right0 sky130_fd_pr__cap_mim_m3_1 w=6.24 l=6.24
-xsw0 left0 on0 right0 avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcleft0 p left0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcright0 n right0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xsw0 left0 on0 right0 avss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 xrleft0 left0 hold0 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright0 right0 hold0 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 1
-xcleft1 p left1 sky130_fd_pr__cap_mim_m3_1 w=8.89 l=8.89
-xcright1 n right1 sky130_fd_pr__cap_mim_m3_1 w=8.89 l=8.89
-xsw1 left1 on1 right1 avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xcleft1 p left1 sky130_fd_pr__cap_mim_m3_1 w=7.42 l=7.42
+xcright1 n right1 sky130_fd_pr__cap_mim_m3_1 w=7.42 l=7.42
+xsw1 left1 on1 right1 avss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=8 ad=3.248 as=4.06 pd=24.72 ps=30.9
 xrleft1 left1 hold1 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright1 right1 hold1 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 2
-xcleft2 p left2 sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63
-xcright2 n right2 sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63
-xsw2 left2 on2 right2 avss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xcleft2 p left2 sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
+xcright2 n right2 sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
+xsw2 left2 on2 right2 avss sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 nf=16 ad=6.496 as=7.308 pd=49.44 ps=55.62
 xrleft2 left2 hold2 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright2 right2 hold2 avss sky130_fd_pr__res_high_po_0p35 l=19
 
 * BIT 3
-xcleft3 p left3 sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92
-xcright3 n right3 sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92
-xsw3 left3 on3 right3 avss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xcleft3 p left3 sky130_fd_pr__cap_mim_m3_1 w=14.98 l=14.98
+xcright3 n right3 sky130_fd_pr__cap_mim_m3_1 w=14.98 l=14.98
+xsw3 left3 on3 right3 avss sky130_fd_pr__nfet_01v8 w=89.6 l=0.15 nf=32 ad=12.992 as=13.804 pd=98.88 ps=105.06
 xrleft3 left3 hold3 avss sky130_fd_pr__res_high_po_0p35 l=19
 xrright3 right3 hold3 avss sky130_fd_pr__res_high_po_0p35 l=19
 

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import klayout.db as db
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import sky130 as kit  # noqa: E402
@@ -9,9 +11,9 @@ from sky130 import Box  # noqa: E402
 OUTPUT = "build/gds/sigtide_capbank.gds"
 
 # SCHEMATIC SIZES
-BIT_SIDES = [6.24, 8.89, 12.63, 17.92]  # each MIM of a pair, w = l
-BIT_FINGERS = [4, 8, 16, 32]  # switch fingers of 4 um
-FINGER_WIDTH = 4.0
+BIT_SIDES = [5.2, 7.42, 10.55, 14.98]  # each MIM of a pair, w = l
+BIT_FINGERS = [4, 8, 16, 32]  # switch fingers of 2.8 um
+FINGER_WIDTH = 2.8
 FIXED_SIDE = 17.65
 FILTER_SIDE = 44.6
 BIAS_LENGTH = 19.0
@@ -25,6 +27,7 @@ CAP_INNER = 5.6  # inner edge of every bit's capm, close to its switch
 BUS_INNER = 28.5
 BUS_OUTER = 32.5
 SWITCH_BUS = (4.0, 4.8)  # met2 joining one side's strips
+TAP_RAIL = (-3.75, -3.25)  # met2 from the switch taps to the drivers' ground rail, between holds and buses
 BIAS_START = 6.5  # inner end of a bias resistor's body
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
@@ -58,7 +61,7 @@ def draw_fixed(canvas, left):
     return cap.bottom.right
 
 
-def draw_column(canvas, left, bit, track_starts):
+def draw_column(canvas, left, bit, track_starts, taps):
     side = BIT_SIDES[bit]
     fingers = BIT_FINGERS[bit]
     switch_width = fingers * (GATE_LENGTH + 0.33) + 0.29
@@ -72,7 +75,12 @@ def draw_column(canvas, left, bit, track_starts):
     switch = kit.mosfet(canvas, "nfet", switch_left, -FINGER_WIDTH / 2, FINGER_WIDTH * fingers,
                         GATE_LENGTH, fingers, gate_side="top")
     switch_right = switch.diffusion.right
-    kit.tap(canvas, Box(switch_left - 0.9, -2.0, switch_left - 0.4, 2.0), "p", top="li")
+    # The body tap reaches the ground rail in metal. Through the substrate it would be 20 um or more from the
+    # drivers' tap, and LVS would not see it, since Magic takes the substrate as one node.
+    tap = kit.tap(canvas, Box(switch_left - 0.9, -2.0, switch_left - 0.4, 2.0), "p", top="met1")
+    canvas.rect("met1", tap.left, TAP_RAIL[0], tap.right, tap.top)
+    kit.stack(canvas, Box(tap.left, TAP_RAIL[0], tap.right, TAP_RAIL[1]), "met1", "met2")
+    taps.append(tap)
 
     # STRIPS TO THE SIDE BUSES
     for lower, strips in ((False, switch.sources), (True, switch.drains)):
@@ -228,15 +236,68 @@ def draw_dividers(canvas, left, labels):
     return resistors, drive_head, hold_head, avss_head
 
 
+# METAL-ONLY CONNECTIVITY
+# Conductors joined through their cuts alone, with the substrate and wells left out. A via3 inside capm lands
+# on the MIM's top plate, not on the met3 below it.
+CONDUCTORS = ["tap", "li", "met1", "met2", "met3", "met4"]
+CONTACTS = [
+    ("licon", "tap", "li"),
+    ("mcon", "li", "met1"),
+    ("via", "met1", "met2"),
+    ("via2", "met2", "met3"),
+    ("via3", "met3", "met4"),
+]
+
+
+class Trace:
+    """Nets of the drawn conductors of one canvas."""
+
+    def __init__(self, canvas):
+        layout = canvas.layout
+        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, canvas.cell, []))
+        regions = {}
+        for name in CONDUCTORS + [cut for cut, _, _ in CONTACTS] + ["capm"]:
+            regions[name] = self.extractor.make_layer(layout.layer(*kit.LAYERS[name]), name)
+        regions["via3"] = regions["via3"] - regions["capm"]
+        self.extractor.register(regions["via3"], "via3_outside_capm")
+        for name in CONDUCTORS:
+            self.extractor.connect(regions[name])
+        for cut, lower, upper in CONTACTS:
+            self.extractor.connect(regions[cut], regions[lower])
+            self.extractor.connect(regions[cut], regions[upper])
+        self.extractor.extract_netlist()
+        self.regions = regions
+
+        p_taps = (db.Region(canvas.cell.begin_shapes_rec(layout.layer(*kit.LAYERS["tap"])))
+                  & db.Region(canvas.cell.begin_shapes_rec(layout.layer(*kit.LAYERS["psdm"]))))
+        boxes = (polygon.bbox().to_dtype(layout.dbu) for polygon in p_taps.merged().each())
+        self.p_taps = [Box(box.left, box.bottom, box.right, box.top) for box in boxes]
+
+    def net(self, layer, x, y):
+        net = self.extractor.probe_net(self.regions[layer], db.DPoint(x, y))
+        if net is None:
+            raise ValueError(f"no {layer} at {x:g}, {y:g}")
+        return net.cluster_id
+
+    def joined(self, first, second):
+        """True when two points, each (layer, x, y), are on one net."""
+        return self.net(*first) == self.net(*second)
+
+    def loose_taps(self, ground):
+        """Substrate taps that are not on the net of ground, a point (layer, x, y)."""
+        return [box for box in self.p_taps if not self.joined(("tap",) + box.center, ground)]
+
+
 def build(output):
     canvas = kit.Canvas("sigtide_capbank")
     labels = []
     track_starts = {}
+    taps = []
 
     # BANK
     left = draw_fixed(canvas, 0.0) + CLEARANCE - kit.MIM_METAL3 + 0.2
     for bit in range(4):
-        left = draw_column(canvas, left, bit, track_starts)
+        left = draw_column(canvas, left, bit, track_starts, taps)
     bank_right = left
     for lower in (False, True):
         bus = canvas.box("met4", mirror(Box(0.0, BUS_INNER, bank_right, BUS_OUTER), lower))
@@ -248,6 +309,12 @@ def build(output):
     for (net, bit), start in track_starts.items():
         y = track_y(net, bit)
         canvas.rect("met3", start, y - TRACK_WIDTH / 2, driver_right - 0.5, y + TRACK_WIDTH / 2)
+
+    # Switch taps along their rail, then down the gap before the drivers to the ground rail
+    canvas.rect("met2", taps[0].left, TAP_RAIL[0], bank_right + 0.25, TAP_RAIL[1])
+    kit.stack(canvas, Box(bank_right - 0.25, TAP_RAIL[0], bank_right + 0.25, TAP_RAIL[1]), "met1", "met2")
+    canvas.rect("met1", bank_right - 0.25, AVSS_RAIL[0], bank_right + 0.25, TAP_RAIL[1])
+    canvas.rect("met1", bank_right - 0.25, AVSS_RAIL[0], driver_left + 0.5, AVSS_RAIL[1])
 
     # DIVIDERS
     array_left = driver_right + 3.0
@@ -302,9 +369,17 @@ def build(output):
     kit.stack(canvas, rail_pad, "met1", "met3")
     canvas.rect("met3", rail_pad.left, rail_pad.bottom, drive_cap.bottom.left + 0.5, rail_pad.top)
 
-    # PORTS AND OUTLINE
+    # PORTS
     for metal, text, box in labels:
         canvas.label(metal, text, box)
+
+    # SUBSTRATE TAPS ON AVSS IN METAL
+    ground = next(("met3",) + box.center for metal, text, box in labels if text == "avss")
+    loose = Trace(canvas).loose_taps(ground)
+    if loose:
+        raise SystemExit(f"substrate taps not joined to avss in metal: {loose}")
+
+    # OUTLINE
     canvas.boundary()
     os.makedirs(os.path.dirname(output), exist_ok=True)
     canvas.write(output)
