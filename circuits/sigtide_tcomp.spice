@@ -10,8 +10,8 @@ xrn vbias gn avss sky130_fd_pr__res_high_po_0p35 l=12
 
 * VARACTORS
 * source, drain and p-well all on vtc, in deep n-well
-xvarp vtc gp vtc vtc sky130_fd_pr__nfet_01v8 w=56.8 l=0.5 nf=16 ad=8.236 as=9.2655 pd=61.44 ps=69.12
-xvarn vtc gn vtc vtc sky130_fd_pr__nfet_01v8 w=56.8 l=0.5 nf=16 ad=8.236 as=9.2655 pd=61.44 ps=69.12
+xvarp vtc gp vtc vtc sky130_fd_pr__nfet_01v8 w=56.8 l=0.5 nf=40 ad=8.236 as=8.6478 pd=68.4 ps=71.82
+xvarn vtc gn vtc vtc sky130_fd_pr__nfet_01v8 w=56.8 l=0.5 nf=40 ad=8.236 as=8.6478 pd=68.4 ps=71.82
 
 * WELL JUNCTIONS
 * As in sigtide_varactor, both well junctions are left to the parent as estimated parasitics,

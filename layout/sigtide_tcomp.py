@@ -7,7 +7,7 @@ from sigtide_varactor import varactor_pair, write
 # SIZES (um), as in circuits/sigtide_tcomp.spice
 VARACTOR_WIDTH = 56.8
 VARACTOR_LENGTH = 0.5
-VARACTOR_FINGERS = 16
+VARACTOR_FINGERS = 40
 CAP_SIZE = 35  # coupling MIM, square
 RES_LENGTH = 12
 

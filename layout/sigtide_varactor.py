@@ -9,8 +9,10 @@ from sky130 import Box
 
 # CLEARANCES (um)
 DEVICE_GAP = 1.0  # between the two varactors, across the centre line
-TAP_HEIGHT = 0.5  # the p-well tap under the varactors, tall enough for a via
-TAP_DIFF_SPACE = 0.4
+TAP_HEIGHT = 0.5  # the p-well taps around the varactors, tall enough for a via
+TAP_DIFF_SPACE = 0.3  # implants 0.05 apart
+TAP_BAR_SPACE = 0.25  # top tap over the gate bar, implants abutting
+TIE_WIDTH = 0.3  # metal 1 on the centre line from the lower p-well tap to the upper one
 WELL_CLEAR = 0.6  # p-well contents to the inner edge of the n-well ring
 RING_INSIDE = 1.2  # n-well over the deep n-well, inside its edge
 RING_OUTSIDE = 0.5  # n-well beyond the deep n-well edge
@@ -20,6 +22,7 @@ ROW_GAP = 1.0  # rings, resistors and capacitors apart
 RESISTOR_CENTRE_GAP = 2.0  # between the two vbias heads
 PLATE_GAP = 2.0  # between the two bottom plates
 STRAP = 0.6  # gate strap and via landings
+PAD_HEIGHT = 0.38  # the strap's landing on the gate bar
 RPM_HALF = kit.RES_WIDTH / 2 + 0.46
 
 
@@ -80,12 +83,20 @@ def varactor_pair(name, control, width, length, fingers, cap_size, res_length):
     bar = device.gate
     gate_metal = canvas.box("met1", bar.grown(0.06, 0.03))
     kit.cut_array(canvas, "mcon", Box(bar.left + 0.03, bar.bottom, bar.right - 0.03, bar.top), 0.17, 0.19, 0.0)
-    poly_top = bar.top + kit.POLY_LICON
 
+    # P-WELL TAPS ON THE CONTROL NET, LEFT HALF
+    # The p-well in deep n-well is about 3.8 kohm per square and the kit's model holds only 50 ohm of
+    # body network per device, so every finger is tapped at both ends: below its diffusion and above
+    # the gate bar, with a tap down the outer side joining the two.
     tap_top = -TAP_DIFF_SPACE
     tap_bottom = tap_top - TAP_HEIGHT
     for source in device.strips:
         canvas.rect("met1", source.left, tap_bottom + kit.DIFF_LICON, source.right, source.bottom)
+    upper_bottom = kit.snap(bar.top + kit.POLY_LICON + TAP_BAR_SPACE)
+    upper_top = upper_bottom + TAP_HEIGHT
+    side_right = device_left - TAP_DIFF_SPACE
+    side_left = side_right - TAP_HEIGHT
+    kit.tap(canvas, Box(side_left, tap_top, side_right, upper_bottom), "p")
 
     # GATE RESISTOR, LEFT
     # The gate end lies outward and the vbias end near the centre line.
@@ -93,10 +104,10 @@ def varactor_pair(name, control, width, length, fingers, cap_size, res_length):
     res_x = kit.snap(-RESISTOR_CENTRE_GAP / 2 - kit.RES_HEAD - body)
     strap_x = kit.snap(res_x - kit.RES_CONTACT[1] / 2)
     if strap_x - STRAP / 2 < gate_metal.left:
-        gate_metal = canvas.rect("met1", strap_x - STRAP / 2, gate_metal.bottom, gate_metal.right, gate_metal.top)
+        raise ValueError(f"the gate strap at x = {strap_x} lies outside a {width} um varactor's gate bar")
 
     # WELLS AND RINGS
-    core = Box(min(device_left, gate_metal.left), tap_bottom, -min(device_left, gate_metal.left), poly_top)
+    core = Box(side_left, tap_bottom, -side_left, upper_top)
     well_inner = core.grown(WELL_CLEAR)
     dnwell = well_inner.grown(RING_INSIDE)
     well_outer = dnwell.grown(RING_OUTSIDE)
@@ -117,7 +128,8 @@ def varactor_pair(name, control, width, length, fingers, cap_size, res_length):
     # GATE STRAP
     # The gate node takes every fF of the strap off the tuning ratio, so it runs straight up in
     # metal 3 from the gate bar through the resistor head into the bottom plate.
-    gate_pad = Box(strap_x - STRAP / 2, gate_metal.bottom, strap_x + STRAP / 2, gate_metal.bottom + STRAP)
+    # The pad is only as tall as its via2 needs, so that the upper tap can sit close over it.
+    gate_pad = Box(strap_x - STRAP / 2, gate_metal.bottom, strap_x + STRAP / 2, gate_metal.bottom + PAD_HEIGHT)
     kit.stack(canvas, gate_pad, "met1", "met3")
     head_pad = Box(strap_x - STRAP / 2, res_y - STRAP / 2, strap_x + STRAP / 2, res_y + STRAP / 2)
     kit.stack(canvas, head_pad, "met1", "met3")
@@ -125,8 +137,10 @@ def varactor_pair(name, control, width, length, fingers, cap_size, res_length):
 
     mirror(canvas)
 
-    # P-WELL TAP ON VCTRL
-    tap = kit.tap(canvas, Box(device_left, tap_bottom, -device_left, tap_top), "p")
+    # P-WELL TAPS ACROSS BOTH HALVES
+    tap = kit.tap(canvas, Box(side_left, tap_bottom, -side_left, tap_top), "p")
+    upper = kit.tap(canvas, Box(side_left, upper_bottom, -side_left, upper_top), "p")
+    canvas.rect("met1", -TIE_WIDTH / 2, tap.top, TIE_WIDTH / 2, upper.bottom)
 
     # DEEP N-WELL AND ITS RING ON VREG
     canvas.box("dnwell", dnwell)
@@ -162,7 +176,8 @@ def write(canvas, ports, output):
 
 
 def main(output):
-    canvas, ports = varactor_pair("sigtide_varactor", "vctrl", width=92, length=0.5, fingers=23, cap_size=45, res_length=9)
+    canvas, ports = varactor_pair("sigtide_varactor", "vctrl", width=115, length=0.5, fingers=50, cap_size=50.33,
+                                  res_length=7)
     write(canvas, ports, output)
 
 
