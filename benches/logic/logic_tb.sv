@@ -366,7 +366,7 @@ module logic_tb;
         logic [31:0] patterns [4];
         logic [31:0] masks [REGISTERS];
 
-        // STATUS at reset: vtc_trim 1, icp_trim 12 (110 uA), band 8
+        // STATUS at reset: vtc_trim 1, icp_trim 12 (84 uA), band 8
         reset_values = '{32'h2, 32'h02C8_0000, 32'd15602811, 32'd1468, 32'd8192, 32'd256, 32'd16384,
                          32'd13, 32'h0000_9856, 32'h0, 32'h0, 32'hAAA5_5555};
         masks        = '{32'h7, 32'h0, 32'hFF_FFFF, 32'h1FFF, 32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h3F,

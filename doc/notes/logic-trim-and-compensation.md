@@ -4,7 +4,7 @@ The loop gain ratio over every operating point and corner must stay within 1.4, 
 
 ## Design
 
-The pump trim is icp_trim[4:0], with Icp = 110 uA x (40 + icp_trim) / 52. The reset code is 12 (110 uA), and one code is 1.9 to 2.5% of the current, so no step exceeds 2.5%. The trim reaches 0.77 to 1.37 times the reset current.
+The pump trim is icp_trim[4:0], with Icp = 83.8 uA x (40 + icp_trim) / 52. The reset code is 12 (84 uA), and one code is 1.9 to 2.5% of the current, so no step exceeds 2.5%. The trim reaches 0.77 to 1.37 times the reset current.
 
 Kvco is counted at the 0.55, 0.80 and 1.05 V taps over 8192 reference cycles, so one count is 0.34 MHz and the outer taps are about 117 counts apart at 80 MHz/V (29 over the old 2048 cycles). The divided-cycle counter stays 12 bits wide. A Kvco window is four 2048-cycle windows back to back, summed in 14 bits, and every part must count, so a dead oscillator still ends in cause 1 although 8192 counts wrap to zero in 12 bits. The band search keeps its 256 and 2048-cycle windows. Every ratio in the sequencer is now in units of 2^-13, so the target of a fraction f is the concatenation of 27 and f[23:11], and a 2048-cycle count is scaled by four before the compare.
 
@@ -12,7 +12,7 @@ The trim is taken from the tap half that holds the lock point. The lock point is
 
 | constant | value | where |
 |---|---|---|
-| Icp law | 110 uA x (40 + code) / 52 | sigtide_model_pfd_cp.sv, the pump |
+| Icp law | 83.8 uA x (40 + code) / 52 | sigtide_model_pfd_cp.sv, the pump |
 | reset code | 12 | sigtide_sequencer.sv |
 | nominal Kvco for the trim | 80 MHz/V, 117.03 counts over 0.5 V and 8192 cycles | TRIM_LIMIT = 12171 = 104 x 117.03 |
 | Kvco window | 8192 reference cycles, 4 x 2048 | sigtide_sequencer.sv |

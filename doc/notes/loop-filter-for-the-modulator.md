@@ -7,13 +7,13 @@ The filter and pump are sized for the MASH 1-1-1's kick on vctrl. Each reference
 | R | 22 kohm | five 4.4 kohm segments of res_high_po_1p41, l = 17.83 um |
 | C1 | 150 pF | 25 units of cap_mim_m3_1, 54.77 um square |
 | C2 | 3.2 pF of MIM | one 40 um square unit, about 4.0 pF at vctrl with the varactors, well and wiring |
-| Icp | 110 uA x (40 + icp_trim) / 52 | 5 bits on t0 to t4, reset code 12, steps of 1.4 to 2.5%, 84.6 to 150 uA |
+| Icp | 83.8 uA x (40 + icp_trim) / 52 | 5 bits on t0 to t4, reset code 12, steps of 1.4 to 2.5%, 64.5 to 114 uA |
 
 The zero is at 48 kHz and the pole at 1.85 MHz (tt, fitted at 0.80 V). C2 is set by the kick, R by the phase margin at the highest-gain point at ss_hot, where RC is 1.27 times nominal and the pole moves toward the unity gain, and C1 puts the zero far enough below the lowest unity gain that it costs little margin.
 
 ## Pump trim
 
-The trim DAC is the half-scale copy of the output current that the first pump already had, now with 40 fixed units and five binary-weighted bits. A unit is one 6.25 um finger of pfet_01v8_lvt at 2 um, beside the reference mirror's 20 um fingers, so it carries 1.05 uA and the output 2.11 uA. The mirrors and output sources are unchanged, so the up/dn mismatch and headroom are those of the first pump, and the largest DAC current falls from 98 to 75 uA. Icp at code 12 is 4.8% over 110 uA at tt, where the first pump's code 6 was 0.2% over 135 uA, so the 6.25 um fingers carry more current per micron than the reference's 20 um ones. The benches measure it and the model takes it as its pump factor.
+The trim DAC is the half-scale copy of the output current that the first pump already had, now with 40 fixed units and five binary-weighted bits. A unit is one 6.25 um finger of pfet_01v8_lvt at 2 um, beside the reference mirror's 20 um fingers, so it carries 1.05 uA and the output 2.11 uA. The mirrors and output sources are unchanged, so the up/dn mismatch and headroom are those of the first pump, and the largest DAC current falls from 98 to 75 uA. Icp at code 12 is 4.8% over 110 uA at tt, where the first pump's code 6 was 0.2% over 135 uA, so the 6.25 um fingers carry more current per micron than the reference's 20 um ones. The benches measure it and the model takes it as its pump factor. The output sources were later narrowed to 0.762 of this width for the stronger varactor, with the DAC unchanged (see the note on pump current for the stronger varactor), so the figures below are those of the 110 uA pump.
 
 From benches/pfd_cp_tb.sp at 1.71 V, schematic:
 

@@ -33,7 +33,7 @@ A plain text file of `name value` lines, given by `+params=FILE`. A '#' starts a
 | osc_drift_hz_per_c_B | Hz/C | drift of band B with the compensation, all sixteen or none; it replaces the figure above where given |
 | osc_pushing_hz_per_v | Hz/V | frequency per volt of vreg |
 | pfd_reset_delay_s | s | detector reset delay |
-| cp_current_factor | | Icp over 110 uA (40 + icp_trim) / 52 |
+| cp_current_factor | | Icp over 83.8 uA (40 + icp_trim) / 52 |
 | cp_mismatch | | up over down current, less one |
 | cal_tap_0_v, cal_tap_1_v, cal_tap_2_v | V | calibration taps |
 | cal_resistance_ohm | ohm | source resistance of the selected tap |
