@@ -59,7 +59,7 @@ xmp_enon en_on en_off avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 
 * TRIM DAC
 * The trim is applied once, in a copy of two thirds of the output current, so the output sources are fixed.
-* A unit is a 6.25 um finger beside the reference's 20 um ones, 1.05 uA, so the output is 1.61 uA a unit
+* A unit is a 6.25 um finger beside the reference's 20 um ones, 1.05 uA, so the output is 1.63 uA a unit
 * and 84 uA at code 12. Each bit switch sits near 0.7 V, so a single nfet with the bit on its gate passes it.
 xmp_dac0 dac_s0 vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=40 ad=36.25 as=38.0625 pd=261.6 ps=274.68  $ 40 units
 xmp_dacc0 vbn_t vbpc dac_s0 avdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=40 ad=18.125 as=19.0312 pd=136.6 ps=143.43
@@ -82,7 +82,7 @@ xmn_dacsw5 vbn_t t4 dac_d5 avss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.7
 * TRIMMED MIRRORS
 * Wide-swing diodes hold the same drain voltages as the output sources.
 xmn_tdc vbn_t vbnc tdn_s avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xmn_td tdn_s vbn_t avss avss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  $ 0.66 of the output
+xmn_td tdn_s vbn_t avss avss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  $ 0.65 of the output
 xc_vbnt vbn_t avss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xmn_tpc vbp_t vbnc tp_s avss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xmn_tp tp_s vbn_t avss avss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48  $ a third of the output
@@ -91,12 +91,13 @@ xmp_tpdc vbp_t vbpc tpd_s avdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=14
 xc_vbpt vbp_t avdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * OUTPUT SOURCES
-* Fingers are narrowed, not removed, to keep the current density and cascode headroom of the mirrors.
-* The n cascode has 30 fingers so that they stay at 5 um, in the model bin of the mirror's cascode.
-xmp_up up_s vbp_t avdd avdd sky130_fd_pr__pfet_01v8_lvt w=609.6 l=2 nf=40 ad=88.392 as=92.8116 pd=621.2 ps=652.26  $ 84 uA at code 12
-xmp_upc sp vbpc up_s avdd sky130_fd_pr__pfet_01v8_lvt w=304.8 l=1 nf=40 ad=44.196 as=46.4058 pd=316.4 ps=332.22
-xmn_dnc sn vbnc dn_s avss sky130_fd_pr__nfet_01v8 w=152.4 l=1 nf=30 ad=22.098 as=23.5712 pd=161.1 ps=171.84
-xmn_dn dn_s vbn_t avss avss sky130_fd_pr__nfet_01v8 w=304.8 l=2 nf=40 ad=44.196 as=46.4058 pd=316.4 ps=332.22
+* The sources keep the mirrors' finger widths in 31 fingers, so they match the mirrors by construction.
+* Narrower fingers carry less current per micron, n more than p, and 40 fingers narrowed to 0.762 moved
+* up/dn by 0.2 to 0.35%. 31 of 40 gives 84 uA at tt, where 40 fingers gave 108 uA rather than 110 uA.
+xmp_up up_s vbp_t avdd avdd sky130_fd_pr__pfet_01v8_lvt w=620 l=2 nf=31 ad=92.8 as=92.8 pd=649.28 ps=649.28  $ 84 uA at code 12
+xmp_upc sp vbpc up_s avdd sky130_fd_pr__pfet_01v8_lvt w=310 l=1 nf=31 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xmn_dnc sn vbnc dn_s avss sky130_fd_pr__nfet_01v8 w=155 l=1 nf=31 ad=23.2 as=23.2 pd=169.28 ps=169.28
+xmn_dn dn_s vbn_t avss avss sky130_fd_pr__nfet_01v8 w=310 l=2 nf=31 ad=46.4 as=46.4 pd=329.28 ps=329.28
 
 * SWITCH DRIVERS
 * The first gates run on avdd from vreg-level inputs. A 1.45 V high still leaves their p devices off.

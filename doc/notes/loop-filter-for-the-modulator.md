@@ -13,7 +13,7 @@ The zero is at 48 kHz and the pole at 1.85 MHz (tt, fitted at 0.80 V). C2 is set
 
 ## Pump trim
 
-The trim DAC is the half-scale copy of the output current that the first pump already had, now with 40 fixed units and five binary-weighted bits. A unit is one 6.25 um finger of pfet_01v8_lvt at 2 um, beside the reference mirror's 20 um fingers, so it carries 1.05 uA and the output 2.11 uA. The mirrors and output sources are unchanged, so the up/dn mismatch and headroom are those of the first pump, and the largest DAC current falls from 98 to 75 uA. Icp at code 12 is 4.8% over 110 uA at tt, where the first pump's code 6 was 0.2% over 135 uA, so the 6.25 um fingers carry more current per micron than the reference's 20 um ones. The benches measure it and the model takes it as its pump factor. The output sources were later narrowed to 0.762 of this width for the stronger varactor, with the DAC unchanged (see the note on pump current for the stronger varactor), so the figures below are those of the 110 uA pump.
+The trim DAC is the half-scale copy of the output current that the first pump already had, now with 40 fixed units and five binary-weighted bits. A unit is one 6.25 um finger of pfet_01v8_lvt at 2 um, beside the reference mirror's 20 um fingers, so it carries 1.05 uA and the output 2.11 uA. The mirrors and output sources are unchanged, so the up/dn mismatch and headroom are those of the first pump, and the largest DAC current falls from 98 to 75 uA. Icp at code 12 is 4.8% over 110 uA at tt, where the first pump's code 6 was 0.2% over 135 uA, so the 6.25 um fingers carry more current per micron than the reference's 20 um ones. The benches measure it and the model takes it as its pump factor. The output sources later went from 40 to 31 fingers for the stronger varactor, with the DAC unchanged (see the note on pump current for the stronger varactor), so the figures below are those of the 110 uA pump.
 
 From benches/pfd_cp_tb.sp at 1.71 V, schematic:
 
