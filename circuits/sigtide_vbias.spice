@@ -26,7 +26,7 @@ xcc zero source sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * kit diode on this loop-driven node stalls Newton and it only adds capacitance here.
 * At 0.31 uA/um vbias sits about 50 mV higher than at 0.1 uA/um, which puts the peak of the
 * large-signal slope at the 0.80 V tap rather than near 0.76 V, so both tap halves fall alike.
-xrep vraw vraw source source sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xrep vraw vraw source source sky130_fd_pr__nfet_01v8 w=64.4 l=0.5 nf=28 ad=9.338 as=10.005 pd=72.52 ps=77.7
 xddnw avss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 
 * OUTPUT FILTER
