@@ -34,7 +34,7 @@ rn n_source n 25
 
 xdut p n vtc vbias vreg 0 sigtide_tcomp
 * p-well junction of the pair, as in the oscillator
-cw_tcomp_pwell vtc vreg 60f
+cw_tcomp_pwell vtc vreg 94f
 
 .option abstol=1e-9
 

@@ -16,16 +16,17 @@ cw_ib ib avss 5f
 * ESTIMATED PARASITICS
 * The kit's junction diodes of the varactors' deep n-well are left out of the drawn cell, which
 * extracts only their linear capacitance, so the rest of each junction's capacitance at bias is
-* carried here. The p-well to deep n-well junction (271 um2, 95 um of edge) is about 109 fF at
-* 0.65 V of reverse bias (vreg 1.45 V, vctrl 0.80 V), of which the extraction holds 37.5 fF; the kit's
+* carried here. The p-well to deep n-well junction (484 um2, 186 um of edge) is about 201 fF at
+* 0.65 V of reverse bias (vreg 1.45 V, vctrl 0.80 V), of which the extraction holds 73 fF; the kit's
 * pw2dn diode itself misbehaves on vctrl (see sigtide_varactor). The deep n-well to substrate junction
-* (391 um2, 105 um) is about 83 fF at 1.45 V, of which the extraction holds 47 fF.
-cw_pwell vctrl vreg 72f
-cw_dnwell vreg avss 36f
+* (713 um2, 195 um) is about 152 fF at 1.45 V, of which the extraction holds 86 fF.
+cw_pwell vctrl vreg 129f
+cw_dnwell vreg avss 66f
 * The compensation pair's wells are left out of its drawn cell in the same way. Its p-well junction
-* (209 um2, 80 um) is about 76 to 97 fF over vtc 0.20 to 1.20 V, of which the extraction holds 29 fF,
-* and its deep n-well (311 um2, 90 um) is about 67 fF, of which the extraction holds 37 fF.
-cw_tcomp_pwell vtc vreg 60f
-cw_tcomp_dnwell vreg avss 31f
+* (330 um2, 151 um) is about 128 to 163 fF over vtc 0.20 to 1.20 V, of which the extraction holds
+* 51 fF, and its deep n-well (517 um2, 161 um) is about 122 fF, of which the extraction holds 62 fF.
+* The p-well figure is the middle of its range.
+cw_tcomp_pwell vtc vreg 94f
+cw_tcomp_dnwell vreg avss 60f
 
 .ends sigtide_vco

@@ -210,9 +210,9 @@ def test_every_oscillator_leaf_on_vreg_gets_its_own_node():
 
 def test_junction_estimate_in_the_oscillator_is_kept_and_not_doubled():
     text = (ROOT / "circuits" / "sigtide_vco.spice").read_text()
-    assert text.count("cw_pwell vctrl vreg 72f") == 1
+    assert text.count("cw_pwell vctrl vreg 129f") == 1
     split, _ = supply.split_vco(text, {}, True)
-    assert "cw_pwell vctrl_in vreg_xvaractor 72f" in split
+    assert "cw_pwell vctrl_in vreg_xvaractor 129f" in split
     assert split.count("cw_pwell") == 1 and "0.25" not in split and "2.5e-13" not in split
 
 
