@@ -57,3 +57,7 @@ Magic extracts no diode for either well junction, only linear capacitance: 29.1 
 | p-well to deep n-well (pw2dn) | 208.5 um2 | 80.2 um | 1.25 V to 0.25 V (vtc 0.20 to 1.20 V) | about 76 to 97 fF |
 
 With the extracted leaf, the p-well junction adds about 47 to 68 fF on vtc over its range and the deep n-well about 30 fF on vreg (its area at 0.12 fF/um2 is 37.3 fF of the extracted 50.5 fF). The parent carries 60 fF and 31 fF.
+
+## Short fingers
+
+The sections above describe the drawing with one tap row. The pair keeps its width but is now drawn in 40 fingers of 1.42 um, with tap rows below the diffusions and above the gate bar (see the note on the varactor p-well path). `signoff run signoff/sigtide_tcomp.toml` on commit 963cf9d ends SIGNOFF PASS with a cell of 3753 um2, and tcomp_q with the kit's body network is 28.21 at worst (ff_cold, vtc 1.10 V). The wells are 329.8 um2 of p-well with 150.9 um of edge, 128 to 163 fF over vtc 0.20 to 1.20 V against 51.4 fF extracted, and 516.7 um2 of deep n-well with 160.5 um of edge, 121.8 fF at 1.45 V against 62.0 fF for its area.

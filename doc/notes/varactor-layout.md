@@ -51,3 +51,7 @@ Magic extracts no diode for either well junction, only linear capacitance at 0.1
 | p-well to deep n-well (pw2dn) | 271.0 um2 | 95.4 um | 0.65 V | 109.0 fF | 37.5 fF |
 
 Both junctions belong in sigtide_vco as estimated parasitics. With the schematic leaf it should carry 82.7 fF from vreg to avss for the deep n-well and 109 fF from vctrl to vreg for the p-well, in place of its present 174 fF, which was estimated for 490 um2 and 90 um. With the extracted leaf, which already holds the linear parts above, the additions are about 36 fF and 72 fF.
+
+## Short fingers
+
+The sections above describe the drawing with one tap row. The pair is now 115/0.5 um a side in 50 fingers of 2.3 um, with tap rows below the diffusions and above the gate bar, 50.33 um MIMs and l = 7 um resistors (see the note on the varactor p-well path). `signoff run signoff/sigtide_varactor.toml` on commit 963cf9d ends SIGNOFF PASS with a cell of 6783 um2 and 768.4 fF of wiring capacitance. On the extraction the ratio is 1.852 at worst (ss_hot) and the lowest Q with the kit's body network is 32.09 (ff_cold, vctrl 1.10 V). The wells are 484.1 um2 of p-well with 185.8 um of edge, where the kit model gives 201.5 fF at 0.65 V against 72.6 fF extracted, and 712.9 um2 of deep n-well with 195.4 um of edge, 151.8 fF at 1.45 V against 85.5 fF for its area.
