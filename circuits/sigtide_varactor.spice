@@ -13,6 +13,9 @@ xrn vbias gn avss sky130_fd_pr__res_high_po_0p35 l=7
 
 * VARACTORS
 * source, drain and p-well all on vctrl, in deep n-well
+* The p-well path to the tap rows above and below every finger is not in this netlist. The kit's
+* subcircuit passes no body resistance and an ideal resistor here would fail LVS, so
+* benches/varactor_body.py sets each device's body resistors to the estimated path.
 xvarp vctrl gp vctrl vctrl sky130_fd_pr__nfet_01v8 w=115 l=0.5 nf=50 ad=16.675 as=17.342 pd=129.5 ps=134.68
 xvarn vctrl gn vctrl vctrl sky130_fd_pr__nfet_01v8 w=115 l=0.5 nf=50 ad=16.675 as=17.342 pd=129.5 ps=134.68
 
