@@ -296,7 +296,7 @@ def test_vctrl_for_target():
 
 
 def test_find_band_searches_from_the_first_guess(monkeypatch):
-    centres = {band: 2.56e9 + 31e6 * band for band in range(16)}
+    centres = {band: 2.625e9 + 21e6 * band for band in range(16)}
     asked = []
 
     def fake_run(setup, band, targets, name=None):

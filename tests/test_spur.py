@@ -233,13 +233,13 @@ def fake_bands(centres_hz, slope_hz_per_v=80e6):
 
 
 def test_oscillator_gain_skips_the_ends_of_a_band_far_from_the_target(monkeypatch):
-    # Band 8 is 43 MHz above the target, band 6 holds it 13 MHz below its centre
-    centres = {band: TARGET_HZ + 43e6 + 30e6 * (band - 8) for band in range(16)}
+    # Band 8 is 31 MHz above the target, band 7 holds it 10 MHz below its centre
+    centres = {band: TARGET_HZ + 31e6 + 21e6 * (band - 8) for band in range(16)}
     tuning_points, runs = fake_bands(centres)
     monkeypatch.setattr(spur, "tuning_points", tuning_points)
     band, vctrl, slope = spur.oscillator_gain(None, first_band=8)
     assert band == 7 and runs == [(8, [1]), (7, [1]), (7, [0, 2])]
-    assert vctrl == pytest.approx(0.80 - 13e6 / 80e6, abs=1e-6) and slope == pytest.approx(80e6, rel=1e-6)
+    assert vctrl == pytest.approx(0.80 - 10e6 / 80e6, abs=1e-6) and slope == pytest.approx(80e6, rel=1e-6)
 
 
 def test_oscillator_gain_runs_the_ends_near_the_target_in_either_direction(monkeypatch):
