@@ -8,7 +8,7 @@ SIGTIDE_RTL  := $(abspath $(SIGTIDE_FLOW)/../rtl)
 # SOURCES
 export VERILOG_FILES = $(addprefix $(SIGTIDE_RTL)/, \
     sigtide_sync.sv sigtide_adder.sv sigtide_mash.sv sigtide_spread_centre.sv sigtide_profile.sv sigtide_divctl.sv \
-    sigtide_lock_detect.sv sigtide_registers.sv sigtide_sequencer.sv sigtide_logic.sv)
+    sigtide_calibration_pkg.sv sigtide_lock_detect.sv sigtide_registers.sv sigtide_sequencer.sv sigtide_logic.sv)
 export SDC_FILE           = $(SIGTIDE_FLOW)/sigtide.sdc
 export SYNTH_HDL_FRONTEND = slang
 

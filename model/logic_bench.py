@@ -19,8 +19,8 @@ CASE_FILES = ROOT / "tests" / "cases"
 MODEL_FILES = ["sigtide_model.sv", "sigtide_model_oscillator.sv", "sigtide_model_mmd.sv",
                "sigtide_model_pfd_cp.sv", "sigtide_model_filter.sv", "sigtide_model_supply.sv"]
 LOGIC_FILES = ["sigtide_adder.sv", "sigtide_mash.sv", "sigtide_spread_centre.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
-               "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv", "sigtide_sequencer.sv",
-               "sigtide_logic.sv"]
+               "sigtide_calibration_pkg.sv", "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv",
+               "sigtide_sequencer.sv", "sigtide_logic.sv"]
 
 # CASES
 # Each runs on its own, from reset, with the fitted parameter file of one corner, or a copy of it

@@ -1,6 +1,6 @@
 # RTL SOURCES AND TOOLS
 RTL_SOURCES   := rtl/sigtide_adder.sv rtl/sigtide_mash.sv rtl/sigtide_spread_centre.sv rtl/sigtide_profile.sv rtl/sigtide_divctl.sv
-LOGIC_SOURCES := $(RTL_SOURCES) rtl/sigtide_sync.sv rtl/sigtide_lock_detect.sv \
+LOGIC_SOURCES := $(RTL_SOURCES) rtl/sigtide_calibration_pkg.sv rtl/sigtide_sync.sv rtl/sigtide_lock_detect.sv \
                  rtl/sigtide_registers.sv rtl/sigtide_sequencer.sv rtl/sigtide_logic.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/sigtide_loop_cosim.sv
 BENCH_SOURCES := $(LOGIC_SOURCES) rtl/sigtide_loop_cosim.sv
@@ -28,10 +28,13 @@ $(COSIM_DIR)/sigtide_loop_cosim.vvp: $(COSIM_SOURCES) $(COSIM_DIR)/timescale.f
 	$(IVERILOG) -g2012 -Wall -f $(COSIM_DIR)/timescale.f -s sigtide_loop_cosim -o $@ $(COSIM_SOURCES)
 
 # ICARUS TESTBENCHES
-# Every bench prints one VERDICT line and a MISS line for each failed check.
+# Every bench prints one VERDICT line and a MISS line for each failed check. The package goes
+# ahead of the bench, because Icarus resolves a package name only after its declaration.
+PACKAGES := $(filter %_pkg.sv,$(BENCH_SOURCES))
+
 $(RTL_TEST_DIR)/%.vvp: tests/rtl/%.sv tests/rtl/bench_checks.svh $(BENCH_SOURCES)
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -I tests/rtl -s $* -o $@ $< $(BENCH_SOURCES)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I tests/rtl -s $* -o $@ $(PACKAGES) $< $(filter-out $(PACKAGES),$(BENCH_SOURCES))
 
 rtl-test: $(RTL_BENCHES:tests/rtl/%.sv=$(RTL_TEST_DIR)/%.vvp)
 	@status=0; \

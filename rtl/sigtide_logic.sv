@@ -12,7 +12,7 @@ module sigtide_logic (
     output logic        lol,          // sticky loss of lock, ref_clk domain
     output logic [3:0]  band,         // capacitor bank code; a higher code is a higher frequency
     output logic [3:0]  p,            // MMD modulus = 16 + p, div_clk domain
-    output logic [4:0]  icp_trim,     // Icp = 110 uA x (40 + icp_trim) / 52
+    output logic [4:0]  icp_trim,     // Icp = 83.8 uA x (40 + icp_trim) / 52
     output logic [1:0]  vtc_trim,     // slope of vtc, from the calibrated band's entry of VTC_TABLE
     output logic        cal_en,       // pump off, vctrl driven to the tap that cal_sel picks
     output logic [1:0]  cal_sel,      // 0: 0.55 V, 1: 0.80 V, 2: 1.05 V

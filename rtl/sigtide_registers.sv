@@ -36,6 +36,8 @@ module sigtide_registers (
     input  logic [13:0] count_high
 );
 
+    import sigtide_calibration_pkg::*;
+
     // ADDRESSES
     localparam logic [5:0] CTRL         = 6'h00;
     localparam logic [5:0] STATUS       = 6'h04;
@@ -56,9 +58,14 @@ module sigtide_registers (
     localparam logic [15:0] BIAS_WAIT_RESET    = 16'd8192;      // five 10 kHz filter time constants
     localparam logic [15:0] SETTLE_WAIT_RESET  = 16'd256;
     localparam logic [15:0] LOCK_WAIT_RESET    = 16'd16384;
-    localparam logic [7:0]  KVCO_MIN_RESET     = 8'd86;         // the trim's reach, 117.03 x 52 / 71
-    localparam logic [7:0]  KVCO_MAX_RESET     = 8'd152;        // 117.03 x 52 / 40
     localparam logic [31:0] VTC_TABLE_RESET    = 32'hAAA5_5555; // code 1 in bands 0 to 9, 2 in 10 to 15
+
+    // The Kvco limits are the spans that the trim can still correct, the
+    // nominal count times 52/71 (code 31) rounded up and times 52/40 (code 0)
+    // rounded down.
+    localparam logic [7:0]  KVCO_MIN_RESET = 8'((52 * NOMINAL_COUNTS_NUMERATOR + 71 * NOMINAL_COUNTS_DENOMINATOR - 1)
+                                                / (71 * NOMINAL_COUNTS_DENOMINATOR));
+    localparam logic [7:0]  KVCO_MAX_RESET = 8'(52 * NOMINAL_COUNTS_NUMERATOR / (40 * NOMINAL_COUNTS_DENOMINATOR));
 
     // Drift after calibration (3 MHz) plus the band search's count error
     // (1.4 MHz) is 12.9 counts of the 8192-cycle Kvco window, rounded up.

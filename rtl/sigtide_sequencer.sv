@@ -53,6 +53,8 @@ module sigtide_sequencer (
     output logic [13:0] count_high
 );
 
+    import sigtide_calibration_pkg::*;
+
     typedef enum logic [4:0] {
         IDLE, BIAS, LDO, VCO, OPEN, REQUEST, RELEASE, EDGES_START, EDGES,
         SETTLE, COUNT, SEARCH_STEP, SEARCH_JUDGE, COMPARE_STEP, COMPARE_JUDGE,
@@ -79,7 +81,7 @@ module sigtide_sequencer (
     localparam logic [15:0] LONG_WINDOW_LAST   = 16'd2047;
     localparam logic [1:0]  KVCO_PARTS_LAST    = 2'd3;       // four long windows, 8192 cycles
     localparam logic [23:0] TOP_FRACTION       = 24'hFFFFFF;
-    localparam logic [4:0]  ICP_TRIM_RESET     = 5'd12;      // 110 uA
+    localparam logic [4:0]  ICP_TRIM_RESET     = 5'd12;      // 83.8 uA
     localparam logic [4:0]  TRIM_STEPS_LAST    = 5'd30;
 
     // vtc's output filter has a 23 us time constant, and a slope code step
@@ -87,10 +89,12 @@ module sigtide_sequencer (
     // constants, which leaves less than one count of a Kvco window.
     localparam logic [13:0] VTC_WAIT           = 14'd8192;
 
-    // Icp is 110 uA x (40 + n) / 52. Code n counts while 52 Knominal / K
-    // >= 40 + n - 0.5, with Knominal = 117.03 counts a 0.5 V (80 MHz/V over
-    // 8192 cycles), so 12171 >= K (79 + 2 n).
-    localparam logic [23:0] TRIM_LIMIT = 24'd12171;
+    // Icp is 83.8 uA x (40 + n) / 52. Code n counts while 52 Knominal / K
+    // >= 40 + n - 0.5, that is while 104 Knominal >= K (79 + 2 n), with K
+    // the half's slope and Knominal the nominal Kvco, both in counts over
+    // 0.5 V. K (79 + 2 n) is a whole number, so the limit is rounded down.
+    localparam logic [23:0] TRIM_LIMIT =
+        24'(104 * NOMINAL_COUNTS_NUMERATOR / NOMINAL_COUNTS_DENOMINATOR);
 
     state_t      state, resume;
     logic [15:0] timer;
@@ -167,13 +171,16 @@ module sigtide_sequencer (
     assign has_neighbour = above_mid ? chosen != 4'd15 : chosen != 4'd0;
 
     // RANGE OF THE BAND
-    // The counts at 0.55 and 1.05 V are extended by 0.3 of their spacing on
-    // each side (0.40 to 1.20 V), taking 19/64 so that the range errs short.
-    // The counts hold still from ACCEPT_SPAN to ACCEPT, so the sums are
-    // registered over those states, in 16 bits.
+    // The band's range is the span of the counts at 0.55 and 1.05 V, widened
+    // on each side by RANGE_EXTENSION 64ths of that span and rounded down, so
+    // that the range errs short. The window then ends where the oscillator's
+    // gain is still about 0.8 of its peak. The counts hold still from
+    // ACCEPT_SPAN to ACCEPT, so the sums are registered over those states, in
+    // 16 bits.
     logic signed [15:0] span, low_half, high_half, extension, low_edge, high_edge;
     logic [15:0]        span_next, low_half_next, high_half_next;
-    logic [15:0]        span_times18, span_times19, below_min, above_max;
+    logic [16*7-1:0]    extension_terms;
+    logic [15:0]        below_min, above_max;
     logic [15:0]        low_edge_partial, high_edge_partial, low_edge_next, high_edge_next;
     logic [23:0]        low_edge_ratio, high_edge_ratio;
     logic [24:0]        low_room, high_room;
@@ -192,13 +199,20 @@ module sigtide_sequencer (
         .sum(high_half_next), .carry_out()
     );
 
-    sigtide_adder #(.WIDTH(16)) span18_adder (
-        .a({span[11:0], 4'd0}), .b({span[14:0], 1'b0}), .carry_in(1'b0),
-        .sum(span_times18), .carry_out()
-    );
-    sigtide_adder #(.WIDTH(16)) span19_adder (
-        .a(span_times18), .b(span), .carry_in(1'b0), .sum(span_times19), .carry_out()
-    );
+    // Span times RANGE_EXTENSION, a shifted copy for each set bit
+    assign extension_terms[15:0] = '0;
+    for (genvar power = 0; power < 6; power++) begin : extension_sum
+        localparam int SHIFT = power;
+        if (RANGE_EXTENSION[SHIFT]) begin : term
+            sigtide_adder #(.WIDTH(16)) adder (
+                .a(extension_terms[16*SHIFT +: 16]), .b(span << SHIFT), .carry_in(1'b0),
+                .sum(extension_terms[16*(SHIFT+1) +: 16]), .carry_out()
+            );
+        end else begin : skip
+            assign extension_terms[16*(SHIFT+1) +: 16] = extension_terms[16*SHIFT +: 16];
+        end
+    end
+
     sigtide_adder #(.WIDTH(16)) kvco_min_adder (
         .a(span), .b(~{8'd0, kvco_min}), .carry_in(1'b1), .sum(below_min), .carry_out()
     );
@@ -607,7 +621,7 @@ module sigtide_sequencer (
                 end
 
                 ACCEPT_EXTEND: begin
-                    extension  <= $signed(span_times19) >>> 6;
+                    extension  <= $signed(extension_terms[16*6 +: 16]) >>> 6;
                     kvco_ok    <= low_half > 16'sd0 && high_half > 16'sd0
                                && !below_min[15] && !above_max[15];
                     trim_slope <= above_mid ? {high_half[14:0], 1'b0} : {low_half[14:0], 1'b0};

@@ -11,9 +11,10 @@ COSIM_RTL = [ROOT / "rtl" / name for name in
               "sigtide_loop_cosim.sv")]
 LOGIC_RTL = [ROOT / "rtl" / name for name in
              ("sigtide_adder.sv", "sigtide_mash.sv", "sigtide_spread_centre.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
-              "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv",
+              "sigtide_calibration_pkg.sv", "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv",
               "sigtide_sequencer.sv", "sigtide_logic.sv")]
 RTL = [*LOGIC_RTL, ROOT / "rtl" / "sigtide_loop_cosim.sv"]
+PACKAGES = [path for path in LOGIC_RTL if path.name.endswith("_pkg.sv")]
 BENCHES = sorted((ROOT / "tests" / "rtl").glob("tb_*.sv"))
 
 
@@ -43,7 +44,9 @@ def test_benches_found():
 @pytest.mark.parametrize("bench", BENCHES, ids=lambda bench: bench.stem)
 def test_bench_passes(bench, tmp_path):
     image = tmp_path / f"{bench.stem}.vvp"
-    compile_icarus(image, bench.stem, [bench, *RTL], "-Wno-timescale", "-I", str(bench.parent))
+    # Icarus finds a package only after its declaration, so the package goes ahead of the bench
+    sources = [*PACKAGES, bench, *(path for path in RTL if path not in PACKAGES)]
+    compile_icarus(image, bench.stem, sources, "-Wno-timescale", "-I", str(bench.parent))
     result = subprocess.run([tool("vvp"), "-n", str(image)], cwd=ROOT,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -78,7 +78,8 @@ module tb_registers;
         expect_read(6'h14, 32'd256, "reset_settle_wait");
         expect_read(6'h18, 32'd16384, "reset_lock_wait");
         expect_read(6'h1C, 32'd13, "reset_drift_margin");
-        expect_read(6'h20, 32'h0000_9856, "reset_kvco_limits");
+        // 153.6 counts nominal (105 MHz/V) times 52/71 up and 52/40 down: 113 and 199
+        expect_read(6'h20, {16'd0, 8'd199, 8'd113}, "reset_kvco_limits");
         expect_read(6'h2C, 32'hAAA5_5555, "reset_vtc_table");
         check(vtc_table == 32'hAAA5_5555, "reset_vtc_table_output", $sformatf("0x%08h", vtc_table));
 

@@ -19,10 +19,10 @@ module tb_sequencer;
     logic        pfd_en, cp_en, ldo_en, vco_en;
 
     // OSCILLATOR AND LOOP MODEL
-    real band_base  = 2560.0;   // MHz at 0.80 V in band 0
-    real band_step  = 30.0;     // MHz a code
-    real kvco_low   = 80.0;     // MHz/V below 0.80 V
-    real kvco_high  = 80.0;     // MHz/V above 0.80 V
+    real band_base  = 2632.0;   // MHz at 0.80 V in band 0
+    real band_step  = 21.0;     // MHz a code
+    real kvco_low   = 105.0;    // MHz/V below 0.80 V
+    real kvco_high  = 105.0;    // MHz/V above 0.80 V
     bit  dead       = 1'b0;
     bit  skip_edge  = 1'b0;     // one divided edge lost in lock
     bit  never_lock = 1'b0;     // closed loop runs 1% fast
@@ -163,13 +163,14 @@ module tb_sequencer;
                  cycles);
     endtask
 
-    // Code of the trim rule for a half's count difference, 52 x 117.03 / (2 d) - 40, rounded and clipped
+    // Code of the trim rule for a half's count difference, 52 Knominal / (2 d) - 40, rounded and
+    // clipped. Knominal is 105 MHz/V over 0.5 V and 8192 cycles at ratio 28, 153.6 counts.
     function automatic int trim_for(input int half);
-        real rule = 52.0 * 117.03 / (2.0 * half) - 40.0;
+        real rule = 52.0 * 153.6 / (2.0 * half) - 40.0;
         return rule < 0.0 ? 0 : rule > 31.0 ? 31 : int'($floor(rule + 0.5));
     endfunction
 
-    int half_counts;
+    int half_counts, span_counts;
 
     task automatic expect_vctrl_range(input real low_ratio, input real high_ratio, input string name);
         real low = vctrl_for(low_ratio), high = vctrl_for(high_ratio);
@@ -193,13 +194,30 @@ module tb_sequencer;
         fixed_ratio  = 27.0 + 15602811.0 / 16777216.0;
         centre_ratio = 27.0 + (16777215.0 - 800.0 * 1468.0) / 16777216.0;
 
+        // TRIM LIMIT
+        // 104 x 153.6 counts, rounded down
+        check(dut.sequencer.TRIM_LIMIT == 24'd15974, "trim_limit", $sformatf("%0d", dut.sequencer.TRIM_LIMIT));
+
         // NOMINAL, SPREAD ON
         start(1'b1, 1'b1);
         expect_lock("nominal");
         check(band == 8, "nominal_band", $sformatf("band %0d", band));
-        check(icp_trim >= 11 && icp_trim <= 13, "nominal_trim", $sformatf("icp_trim %0d", icp_trim));
+        half_counts = dut.sequencer.count_mid - dut.sequencer.count_low;
+        check(half_counts >= 76 && half_counts <= 77 && icp_trim == trim_for(half_counts)
+              && icp_trim >= 12 && icp_trim <= 13, "nominal_trim",
+              $sformatf("icp_trim %0d, half counts %0d", icp_trim, half_counts));
         check(vtc_trim == 2'd1, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "nominal");
+
+        // ACCEPTANCE WINDOW
+        // 105 MHz/V puts 153.6 counts between the outer taps, so 153 or 154. Either way 4/64 of
+        // that widens the range by 9 counts a side, and the 13-count drift margin narrows it again.
+        span_counts = dut.sequencer.count_high - dut.sequencer.count_low;
+        check(span_counts >= 153 && span_counts <= 154
+              && dut.sequencer.low_edge == dut.sequencer.count_low - 9 + 13
+              && dut.sequencer.high_edge == dut.sequencer.count_high + 9 - 13, "nominal_window",
+              $sformatf("tap counts %0d to %0d, window %0d to %0d", dut.sequencer.count_low,
+                        dut.sequencer.count_high, dut.sequencer.low_edge, dut.sequencer.high_edge));
         repeat (200) @(posedge ref_clk);
         check(dut.divctl.spread_en, "nominal_spread_running", "profile not enabled in lock");
         mean_ratio(3 * 3200, ratio);
@@ -228,39 +246,58 @@ module tb_sequencer;
               $sformatf("band %0d vtc_trim %0d", band, vtc_trim));
 
         // TARGET MIDWAY BETWEEN TWO BANDS
-        band_base = 2808.0 - 8 * 30.0;
+        band_base = 2803.5 - 8 * 21.0;
         start(1'b1, 1'b1);
         expect_lock("midway");
         check(band == 7 || band == 8, "midway_band", $sformatf("band %0d", band));
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "midway");
 
+        // SPREAD TOP NEAR THE BAND'S UPPER TAP
+        // Bands 60 MHz apart, so no neighbour holds the spread. The high edge is the 1.05 V tap
+        // plus 9 counts less 13, 1.4 MHz below the tap. With the tap 5.2 MHz above the spread's
+        // top the band is accepted, and with it 3.8 MHz below the band is refused, which 19/64 of
+        // the span (45 counts) would still have accepted.
+        band_base = 2779.0 - 8 * 60.0;
+        band_step = 60.0;
+        start(1'b1, 1'b1);
+        expect_lock("window_inside");
+        check(band == 8, "window_inside_band", $sformatf("band %0d", band));
+        band_base = 2770.0 - 8 * 60.0;
+        start(1'b1, 1'b1);
+        expect_fail(4'd3, "window_outside");
+        check(dut.sequencer.tried_neighbour, "window_outside_neighbour_tried", "neighbour not tried");
+        band_step = 21.0;
+
         // TRIM FOR THE HALF THAT HOLDS THE SPREAD, BOTH ORDERS
-        // At 60 MHz/V a half counts 43.9, so 43 or 44 by the window's phase,
-        // which gives code 31 or 29. The other half would give 2.
-        band_base = 2785.0 - 8 * 30.0;
-        kvco_low  = 100.0;
-        kvco_high = 60.0;
+        // At 80 MHz/V a half counts 58.5, so 58 or 59 by the window's phase,
+        // which gives code 29 or 28. The other half, at 130 MHz/V, would give 2.
+        band_base = 2785.0 - 8 * 21.0;
+        kvco_low  = 130.0;
+        kvco_high = 80.0;
         start(1'b1, 1'b1);
         expect_lock("upper_half");
         half_counts = dut.sequencer.count_high - dut.sequencer.count_mid;
-        check(band == 8 && half_counts >= 43 && half_counts <= 44 && icp_trim == trim_for(half_counts),
+        check(band == 8 && half_counts >= 58 && half_counts <= 59 && icp_trim == trim_for(half_counts),
               "upper_half_trim", $sformatf("band %0d icp_trim %0d, half counts %0d", band, icp_trim, half_counts));
-        band_base = 2801.0 - 8 * 30.0;
-        kvco_low  = 60.0;
-        kvco_high = 100.0;
+        band_base = 2801.0 - 8 * 21.0;
+        kvco_low  = 80.0;
+        kvco_high = 130.0;
         start(1'b1, 1'b1);
         expect_lock("lower_half");
         half_counts = dut.sequencer.count_mid - dut.sequencer.count_low;
-        check(band == 8 && half_counts >= 43 && half_counts <= 44 && icp_trim == trim_for(half_counts),
+        check(band == 8 && half_counts >= 58 && half_counts <= 59 && icp_trim == trim_for(half_counts),
               "lower_half_trim", $sformatf("band %0d icp_trim %0d, half counts %0d", band, icp_trim, half_counts));
-        kvco_low  = 103.0;
-        kvco_high = 103.0;
+        // Near 52/40 of the nominal a half counts 98.0, so 97 to 99, which gives code 1 or 0.
+        kvco_low  = 134.0;
+        kvco_high = 134.0;
         start(1'b1, 1'b1);
         expect_lock("high_kvco");
-        check(icp_trim <= 1, "high_kvco_trim", $sformatf("icp_trim %0d", icp_trim));
-        band_base = 2560.0;
-        kvco_low  = 80.0;
-        kvco_high = 80.0;
+        half_counts = dut.sequencer.count_mid - dut.sequencer.count_low;
+        check(half_counts >= 97 && half_counts <= 99 && icp_trim == trim_for(half_counts) && icp_trim <= 1,
+              "high_kvco_trim", $sformatf("icp_trim %0d, half counts %0d", icp_trim, half_counts));
+        band_base = 2632.0;
+        kvco_low  = 105.0;
+        kvco_high = 105.0;
 
         // DEAD OSCILLATOR
         dead = 1'b1;
@@ -274,8 +311,8 @@ module tb_sequencer;
         kvco_high = 30.0;
         start(1'b1, 1'b1);
         expect_fail(4'd4, "low_kvco");
-        kvco_low  = 80.0;
-        kvco_high = 80.0;
+        kvco_low  = 105.0;
+        kvco_high = 105.0;
 
         // NO BAND FITS: ALL BANDS SLOW, THEN TARGET BETWEEN WIDE STEPS
         band_base = 2000.0;
@@ -284,15 +321,11 @@ module tb_sequencer;
         check(band == 15, "all_slow_band", $sformatf("band %0d", band));
         band_base = 2793.0 - 60.0 - 7 * 120.0;
         band_step = 120.0;
-        kvco_low  = 60.0;
-        kvco_high = 60.0;
         start(1'b1, 1'b1);
         expect_fail(4'd3, "wide_steps");
         check(dut.sequencer.tried_neighbour, "wide_steps_neighbour_tried", "neighbour not tried");
-        band_base = 2560.0;
-        band_step = 30.0;
-        kvco_low  = 80.0;
-        kvco_high = 80.0;
+        band_base = 2632.0;
+        band_step = 21.0;
 
         // HANDSHAKE TIME-OUT
         start(1'b1, 1'b1);
