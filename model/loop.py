@@ -13,8 +13,9 @@ RATIO = 27.93
 OUTPUT_HZ = RATIO * REFERENCE_HZ
 
 # CALIBRATION
-NOMINAL_ICP_A = 110e-6       # at the reset code
-NOMINAL_KVCO_HZ_PER_V = 80e6
+NOMINAL_ICP_A = 83.8e-6      # at the reset code
+NOMINAL_KVCO_HZ_PER_V = 105e6
+NOMINAL_PRODUCT = 110e-6 * 80e6   # Icp Kvco that the filter is set for, A Hz/V
 TRIM_UNITS = 40              # units at code 0, so a step is at most 1/40 of the current
 TRIM_RESET = 12
 TRIM_BITS = 5
@@ -22,13 +23,20 @@ TRIM_CODES = 1 << TRIM_BITS
 CAL_TAPS_V = (0.55, 1.05)    # Kvco is counted between these two taps
 
 # BAND ACCEPTANCE
-# The sequencer extends the outer tap counts by 19/64 of their span to judge the band's range at
-# 0.40 and 1.20 V, and accepts a band whose spread ends, each moved in by the drift margin, fit inside.
-COUNT_HZ = REFERENCE_HZ / 2048 * 28    # one count of the 2048-cycle window at ratio 28
-RANGE_EXTENSION = 19 / 64
-DRIFT_MARGIN_HZ = 4 * COUNT_HZ         # reset value of the drift margin register
+# The sequencer extends the outer tap counts by 4/64 of their span on each side, rounded so that the
+# range errs short, and accepts a band whose spread ends, each moved in by the drift margin, fit inside.
+COUNT_HZ = REFERENCE_HZ / 2048 * 28         # one count of the 2048-cycle compare window at ratio 28
+KVCO_COUNT_HZ = REFERENCE_HZ / 8192 * 28    # one count of the 8192-cycle Kvco window
+RANGE_EXTENSION = 4 / 64
+DRIFT_MARGIN_COUNTS = 13                    # reset value of the drift margin register
+DRIFT_MARGIN_HZ = DRIFT_MARGIN_COUNTS * KVCO_COUNT_HZ
 RESIDUAL_DRIFT_HZ = 3e6                # after calibration, from the band placement budget
 HALF_SPREAD_HZ = 7e6
+
+# GAIN RATIO
+# Icp is vref across a resistor, so vref's spread at 3 sigma of the kit's mismatch moves the loop gain
+# and the trim, which sees only Kvco, leaves it in.
+VREF_SPREAD = 0.03
 
 # SEARCH GRID
 GRID_LOW_HZ = 1e3
@@ -98,7 +106,7 @@ class Loop:
 
     def gain(self):
         # Icp Kvco against the product the trim aims at
-        return self.icp_a * self.kvco_hz_per_v / (NOMINAL_ICP_A * NOMINAL_KVCO_HZ_PER_V)
+        return self.icp_a * self.kvco_hz_per_v / NOMINAL_PRODUCT
 
     def scaled(self, gain):
         return replace(self, icp_a=self.icp_a * gain)
@@ -163,14 +171,27 @@ def half_kvco(f_low_hz, f_mid_hz, f_high_hz, f_target_hz):
     return (f_mid_hz - f_low_hz) / (mid_v - CAL_TAPS_V[0])
 
 
+def extension_counts(span_counts):
+    # Whole counts added on each side, rounded down as the sequencer's shift does
+    if not (math.isfinite(span_counts) and span_counts > 0):
+        raise LoopError(f"tap span of {span_counts!r} counts is not positive")
+    return math.floor(RANGE_EXTENSION * span_counts)
+
+
+def window_counts(count_low, count_high, drift_margin=DRIFT_MARGIN_COUNTS):
+    # Lowest and highest count of the Kvco window that a spread end may reach in an accepted band
+    extension = extension_counts(count_high - count_low)
+    return count_low - extension + drift_margin, count_high + extension - drift_margin
+
+
 def reach_hz(f_low_hz, f_mid_hz, f_high_hz):
     # Lowest and highest frequency at which an accepted band can hold the locked loop: the band's
     # judged range less the drift margin, widened again by the residual drift and a count's error
     if not (math.isfinite(f_low_hz) and f_low_hz < f_mid_hz < f_high_hz and math.isfinite(f_high_hz)):
         raise LoopError(f"tap frequencies {f_low_hz!r}, {f_mid_hz!r}, {f_high_hz!r} do not rise")
-    span = f_high_hz - f_low_hz
+    extension = extension_counts((f_high_hz - f_low_hz) / KVCO_COUNT_HZ) * KVCO_COUNT_HZ
     slack = DRIFT_MARGIN_HZ - RESIDUAL_DRIFT_HZ - COUNT_HZ
-    return f_low_hz - RANGE_EXTENSION * span + slack, f_high_hz + RANGE_EXTENSION * span - slack
+    return f_low_hz - extension + slack, f_high_hz + extension - slack
 
 
 def half_reach_hz(f_low_hz, f_mid_hz, f_high_hz):
@@ -179,6 +200,28 @@ def half_reach_hz(f_low_hz, f_mid_hz, f_high_hz):
     lowest, highest = reach_hz(f_low_hz, f_mid_hz, f_high_hz)
     beyond = HALF_SPREAD_HZ + RESIDUAL_DRIFT_HZ + COUNT_HZ
     return {"low": (lowest, min(highest, f_mid_hz + beyond)), "high": (max(lowest, f_mid_hz - beyond), highest)}
+
+
+def half_counts(f_low_hz, f_mid_hz, f_high_hz):
+    # Count differences of the two tap halves over the 8192-cycle Kvco window
+    if not (math.isfinite(f_low_hz) and f_low_hz < f_mid_hz < f_high_hz and math.isfinite(f_high_hz)):
+        raise LoopError(f"tap frequencies {f_low_hz!r}, {f_mid_hz!r}, {f_high_hz!r} do not rise")
+    return (f_mid_hz - f_low_hz) / KVCO_COUNT_HZ, (f_high_hz - f_mid_hz) / KVCO_COUNT_HZ
+
+
+def carried_factors(codes, counts):
+    # What the operating points leave out of the gain ratio, each as a factor on it: half a trim step at
+    # the coarsest code in use, one count's error on the smaller half, and vref's spread
+    codes, counts = list(codes), [float(count) for count in counts]
+    if not codes or not counts:
+        raise LoopError("carried factors need the trim codes and the half counts")
+    for code in codes:
+        trim_factor(code)
+    if not all(math.isfinite(count) and count >= 1 for count in counts):
+        raise LoopError(f"half counts {counts!r} are not one count or more")
+    return {"trim_step": 1 + max(0.5 / (TRIM_UNITS + int(code)) for code in codes),
+            "count": 1 + 1 / min(counts),
+            "vref": 1 + VREF_SPREAD}
 
 
 def tap_kvco(f_low_hz, f_high_hz):

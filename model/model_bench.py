@@ -484,7 +484,8 @@ def operating_points(points, code, pump, filters):
         target = taps[1] + (loop.COUNT_HZ if half == "high" else -loop.COUNT_HZ)
         half_code = loop.trim_code(loop.half_kvco(*taps, target))
         v_from, v_to = vctrl_at(points, f_from), vctrl_at(points, f_to)
-        figures += [(f"reach_{half}_from_v", v_from), (f"reach_{half}_to_v", v_to), (f"icp_trim_{half}", half_code)]
+        figures += [(f"reach_{half}_from_mhz", f_from / 1e6), (f"reach_{half}_to_mhz", f_to / 1e6),
+                    (f"reach_{half}_from_v", v_from), (f"reach_{half}_to_v", v_to), (f"icp_trim_{half}", half_code)]
         for vctrl in sorted({v_from, v_to} | {float(level) for level in centres if v_from < level < v_to}):
             name = f"{half}_{point_name(vctrl)}"
             if name in loops:
@@ -494,6 +495,42 @@ def operating_points(points, code, pump, filters):
             r, c1, c2 = filters[min(VCTRL_POINTS_V, key=lambda level: abs(level - vctrl))][:3]
             loops[name] = loop.Loop(icp, float(np.interp(vctrl, centres, slopes)), r, c1, c2)
     return loops, figures
+
+
+def acceptance_figures(points):
+    # How the operating points follow from the acceptance rule: the tap counts' range widened by the
+    # extension, the edges that the spread ends must fall inside (less the drift margin), and the lock
+    # point range once the residual drift and a compare count are added back
+    f_low, f_mid, f_high = tap_frequencies(points)
+    low_hz, high_hz = loop.reach_hz(f_low, f_mid, f_high)
+    extension = loop.extension_counts((f_high - f_low) / loop.KVCO_COUNT_HZ) * loop.KVCO_COUNT_HZ
+    counts = loop.half_counts(f_low, f_mid, f_high)
+    return [("accept_tap_low_mhz", f_low / 1e6), ("accept_tap_mid_mhz", f_mid / 1e6), ("accept_tap_high_mhz", f_high / 1e6),
+            ("accept_half_count_low", counts[0]), ("accept_half_count_high", counts[1]),
+            ("accept_extension_mhz", extension / 1e6),
+            ("accept_window_low_mhz", (f_low - extension) / 1e6), ("accept_window_high_mhz", (f_high + extension) / 1e6),
+            ("accept_edge_low_mhz", (f_low - extension + loop.DRIFT_MARGIN_HZ) / 1e6),
+            ("accept_edge_high_mhz", (f_high + extension - loop.DRIFT_MARGIN_HZ) / 1e6),
+            ("accept_drift_margin_mhz", loop.DRIFT_MARGIN_HZ / 1e6), ("accept_residual_drift_mhz", loop.RESIDUAL_DRIFT_HZ / 1e6),
+            ("accept_reach_low_mhz", low_hz / 1e6), ("accept_reach_high_mhz", high_hz / 1e6),
+            ("lock_point_low_v", vctrl_at(points, low_hz)), ("lock_point_high_v", vctrl_at(points, high_hz))]
+
+
+def gain_ratio_figures(loops, figures, points):
+    # The operating points' ratio with the carried factors on it, each printed beside it
+    gains = [case.gain() for case in loops.values()]
+    if not gains:
+        raise BenchError("no operating points for the gain ratio")
+    values = dict(figures)
+    missing = [name for name in ("icp_trim_low", "icp_trim_high") if name not in values]
+    if missing:
+        raise BenchError(f"no {' or '.join(missing)} for the carried trim step")
+    codes = [int(values["icp_trim_low"]), int(values["icp_trim_high"])]
+    factors = loop.carried_factors(codes, loop.half_counts(*tap_frequencies(points)))
+    ratio = max(gains) / min(gains)
+    carried = math.prod(factors.values())
+    return ([(f"gain_carried_{name}", value) for name, value in factors.items()]
+            + [("gain_carried", carried), ("gain_ratio_points", ratio), ("gain_ratio", ratio * carried)])
 
 
 def spread_loops(points, pump, filters):
@@ -512,7 +549,8 @@ def spread_loops(points, pump, filters):
 def budget_loop(filters):
     # Loop gain 20% under the product that calibration aims at, with the filter at the band centre
     r, c1, c2 = filters[VCTRL_POINTS_V[1]][:3]
-    return loop.Loop(BUDGET_GAIN * loop.NOMINAL_ICP_A, loop.NOMINAL_KVCO_HZ_PER_V, r, c1, c2)
+    icp = BUDGET_GAIN * loop.NOMINAL_PRODUCT / loop.NOMINAL_KVCO_HZ_PER_V
+    return loop.Loop(icp, loop.NOMINAL_KVCO_HZ_PER_V, r, c1, c2)
 
 
 def ripple_frequencies():
@@ -618,9 +656,7 @@ def run(setup):
     figures = [("lock_band", band), ("kvco_average_mhz_per_v", kvco_average / 1e6),
                ("kvco_trim_mhz_per_v", kvco_trim / 1e6), ("icp_trim", code)]
     figures += [(f"vctrl_{name}_v", vctrl) for name, (vctrl, _) in ends.items()]
-    low_hz, high_hz = loop.reach_hz(*tap_frequencies(points))
-    figures += [("accept_reach_low_mhz", low_hz / 1e6), ("accept_reach_high_mhz", high_hz / 1e6),
-                ("accept_drift_margin_mhz", loop.DRIFT_MARGIN_HZ / 1e6), ("accept_residual_drift_mhz", loop.RESIDUAL_DRIFT_HZ / 1e6)]
+    figures += acceptance_figures(points)
     # The reach takes the placement budget's residual drift. The fit's drift over the whole temperature
     # range at fixed vctrl is printed beside it, since the compensation that must bring it down is not in.
     fitted_drift = step.read_parameters(characterize.FITS / f"{setup.corner}.txt")["osc_drift_hz_per_c"]
@@ -642,6 +678,7 @@ def run(setup):
     centre = loop.Loop(loop.NOMINAL_ICP_A, loop.NOMINAL_KVCO_HZ_PER_V, *filters[VCTRL_POINTS_V[1]][:3])
     figures += [("zero_mhz", centre.zero_hz / 1e6), ("pole_mhz", centre.pole_hz / 1e6)]
     figures += loop_figures(loops)
+    figures += gain_ratio_figures(loops, reach, points)
     for f, transfer_value, value in zip(f_hz, transfer, jitter):
         name = f"{f / 1e3:.0f}khz"
         figures += [(f"supply_{name}_mhz_per_v", abs(transfer_value) / 1e6), (f"ripple_{name}_pp_ps", value * 1e12)]

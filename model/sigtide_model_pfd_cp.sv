@@ -15,8 +15,8 @@ module sigtide_model_pfd_cp (
 
     import sigtide_model_pkg::*;
 
-    // Icp = 110 uA x (40 + icp_trim) / 52, so the reset code 12 gives 110 uA.
-    localparam real ICP_NOMINAL_A = 110e-6;
+    // Icp = 83.8 uA x (40 + icp_trim) / 52, so the reset code 12 gives 83.8 uA.
+    localparam real ICP_NOMINAL_A = 83.8e-6;
     localparam real TRIM_OFFSET   = 40.0;
     localparam real TRIM_DIVISOR  = 52.0;
 

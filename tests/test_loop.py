@@ -101,36 +101,45 @@ def test_loop_rejects_unphysical_values(field, value):
 # TRIM RULE
 
 @pytest.mark.parametrize("kvco_mhz, code", [
-    (80, 12),     # nominal, 52/52
-    (100, 2),     # high gain, 42/52
-    (64, 25),     # low gain, 65/52
-    (72.7, 17),   # 57/52
-    (88.9, 7),    # 47/52
+    (105, 12),    # nominal, 52/52
+    (136.5, 0),   # 52/40 of nominal
+    (130, 2),     # high gain, 42/52
+    (84, 25),     # low gain, 65/52
+    (95.8, 17),   # 57/52
+    (116.2, 7),   # 47/52
 ])
 def test_trim_code_keeps_the_product(kvco_mhz, code):
     assert loop.trim_code(kvco_mhz * 1e6) == code
     factor = loop.trim_factor(code)
     # Within half a step, 1/(2 (40 + code)), of the product the trim aims at
-    assert 110e-6 * factor * kvco_mhz * 1e6 == pytest.approx(110e-6 * 80e6, rel=0.5 / (40 + code) + 1e-3)
+    assert 83.8e-6 * factor * kvco_mhz * 1e6 == pytest.approx(83.8e-6 * 105e6, rel=0.5 / (40 + code) + 1e-3)
+
+
+def test_nominal_product_is_that_of_the_filter():
+    # 83.8 uA at 105 MHz/V is 110 uA at 80 MHz/V to 0.02%
+    assert loop.NOMINAL_ICP_A == pytest.approx(83.8e-6, abs=1e-12)
+    assert loop.NOMINAL_KVCO_HZ_PER_V == pytest.approx(105e6, abs=1.0)
+    assert loop.NOMINAL_ICP_A * loop.NOMINAL_KVCO_HZ_PER_V / loop.NOMINAL_PRODUCT == pytest.approx(1.0, abs=2e-4)
+    assert Loop(83.8e-6, 105e6, 22e3, 150e-12, 4e-12).gain() == pytest.approx(0.99989, abs=1e-5)
 
 
 def test_trim_law_and_its_reset_code():
     assert loop.trim_factor(12) == pytest.approx(1.0, abs=1e-12)
-    assert loop.NOMINAL_ICP_A * loop.trim_factor(0) == pytest.approx(84.615e-6, abs=1e-9)
-    assert loop.NOMINAL_ICP_A * loop.trim_factor(31) == pytest.approx(150.19e-6, abs=1e-8)
+    assert loop.NOMINAL_ICP_A * loop.trim_factor(0) == pytest.approx(64.4615e-6, abs=1e-9)
+    assert loop.NOMINAL_ICP_A * loop.trim_factor(31) == pytest.approx(114.4192e-6, abs=1e-9)
     steps = [loop.trim_factor(code + 1) / loop.trim_factor(code) - 1 for code in range(31)]
     assert max(steps) == pytest.approx(0.025, abs=1e-9)
     assert min(steps) == pytest.approx(1 / 70, abs=1e-9)
 
 
 def test_trim_code_clamps_at_both_ends():
-    assert loop.trim_code(200e6) == 0
-    assert loop.trim_code(106e6) == 0
-    assert loop.trim_code(103e6) == 0
-    assert loop.trim_code(101e6) == 1
-    assert loop.trim_code(40e6) == 31
-    assert loop.trim_code(58.2e6) == 31
-    assert loop.trim_code(59.5e6) == 30
+    assert loop.trim_code(250e6) == 0
+    assert loop.trim_code(136.5e6) == 0
+    assert loop.trim_code(135e6) == 0
+    assert loop.trim_code(134e6) == 1
+    assert loop.trim_code(50e6) == 31
+    assert loop.trim_code(76.9e6) == 31
+    assert loop.trim_code(77.5e6) == 30
 
 
 @pytest.mark.parametrize("kvco", [0.0, -80e6, math.nan, math.inf])
@@ -164,14 +173,39 @@ def test_gain_is_against_the_trimmed_product():
 
 # BAND ACCEPTANCE REACH
 
+# BAND ACCEPTANCE WINDOW
+
+@pytest.mark.parametrize("counts, window", [
+    ((8115, 8268), (8119, 8264)),    # 153 counts, 105 MHz/V: 9 a side, less the 13 of the margin
+    ((8100, 8260), (8103, 8257)),    # 160 counts: exactly 10
+    ((8100, 8259), (8104, 8255)),    # 159 counts: 9.94, rounded down
+    ((8100, 8117), (8112, 8105)),    # 17 counts: 1, and the margin closes the window
+])
+def test_window_of_known_tap_counts(counts, window):
+    assert loop.window_counts(*counts) == window
+
+
+def test_window_extension_is_four_64ths():
+    assert loop.RANGE_EXTENSION == 4 / 64
+    assert loop.extension_counts(117.03) == 7
+    assert loop.extension_counts(15.99) == 0
+    assert loop.window_counts(8115, 8268, drift_margin=0) == (8106, 8277)
+    with pytest.raises(LoopError):
+        loop.window_counts(8268, 8115)
+    with pytest.raises(LoopError):
+        loop.extension_counts(math.nan)
+
+
 def test_reach_is_the_judged_range_less_the_margin_plus_the_drift():
-    # Taps 40 MHz apart: range judged 11.875 MHz beyond each, margin 5.469, drift 3 and a count 1.367
+    # Taps 40 MHz apart are 117.03 counts of 0.3418 MHz, so the range is judged 7 counts (2.393 MHz)
+    # beyond each. The margin of 13 counts (4.443 MHz) less the drift of 3 and a compare count of
+    # 1.367 MHz leaves 0.076 MHz inside.
     low, high = loop.reach_hz(2.78e9, 2.80e9, 2.82e9)
-    assert low == pytest.approx(2769.2266e6, abs=1e3)
-    assert high == pytest.approx(2830.7734e6, abs=1e3)
+    assert low == pytest.approx(2777.6836e6, abs=1e3)
+    assert high == pytest.approx(2822.3164e6, abs=1e3)
     halves = loop.half_reach_hz(2.78e9, 2.80e9, 2.82e9)
-    assert halves["low"] == pytest.approx((2769.2266e6, 2811.3672e6), abs=1e3)
-    assert halves["high"] == pytest.approx((2788.6328e6, 2830.7734e6), abs=1e3)
+    assert halves["low"] == pytest.approx((2777.6836e6, 2811.3672e6), abs=1e3)
+    assert halves["high"] == pytest.approx((2788.6328e6, 2822.3164e6), abs=1e3)
 
 
 def test_reach_of_a_short_band_is_held_inside_its_range():
@@ -278,3 +312,31 @@ def test_half_kvco_takes_the_half_that_holds_the_target():
     assert loop.half_kvco(low, mid, high, 2.795e9) == pytest.approx(40e6)
 
 
+
+
+# CARRIED GAIN FACTORS
+
+def test_half_counts_over_the_kvco_window():
+    # 105 MHz/V over 0.25 V is 26.25 MHz, 76.8 counts of 0.3418 MHz
+    assert loop.half_counts(2766.75e6, 2793e6, 2819.25e6) == pytest.approx((76.8, 76.8), abs=1e-9)
+    assert loop.half_counts(2770e6, 2790e6, 2800e6) == pytest.approx((58.514, 29.257), abs=1e-3)
+    with pytest.raises(LoopError):
+        loop.half_counts(2800e6, 2790e6, 2770e6)
+
+
+def test_carried_factors_take_the_coarsest_step_and_the_smaller_half():
+    for codes, counts in (((12, 28), (76.8, 58.5)), ((28, 12), (58.5, 76.8))):
+        factors = loop.carried_factors(codes, counts)
+        assert factors["trim_step"] == pytest.approx(1 + 0.5 / 52, abs=1e-12)
+        assert factors["count"] == pytest.approx(1 + 1 / 58.5, abs=1e-12)
+        assert factors["vref"] == pytest.approx(1.03, abs=1e-12)
+    # Code 12 at 76.8 counts: 0.96%, 1.30% and 3%, 5.35% in all
+    product = math.prod(loop.carried_factors([12, 12], [76.8, 76.8]).values())
+    assert product == pytest.approx(1.0535, abs=1e-4)
+
+
+@pytest.mark.parametrize("codes, counts", [([], [76.8]), ([12], []), ([32], [76.8]), ([12], [0.0]),
+                                           ([12], [math.nan]), ([12.5], [76.8])])
+def test_carried_factors_refuse_garbled_input(codes, counts):
+    with pytest.raises(LoopError):
+        loop.carried_factors(codes, counts)

@@ -291,27 +291,73 @@ def test_vctrl_at_is_held_inside_the_compliance_range():
 
 
 def test_operating_points_cover_each_half_under_its_own_trim():
-    points = kinked_band(model_bench.kvco_volts())
+    points = kinked_band(model_bench.kvco_volts(), 78.75e6, 131.25e6)
     pump = {0.40: 100e-6, 0.80: 110e-6, 1.20: 120e-6}
     loops, figures = model_bench.operating_points(points, 12, pump, FILTERS)
     values = dict(figures)
-    # The middle tap reads 2.794 GHz between the 0.75 and 0.85 V readings, so the halves count 64 and
-    # 96 MHz/V and trim to codes 25 and 3. The band's range is judged 11.875 MHz beyond each outer tap,
-    # which is past 0.40 V at 60 MHz/V and short of 1.20 V at 100 MHz/V.
+    # The middle tap reads 2.7943125 GHz between the 0.75 and 0.85 V readings, so the halves count 84
+    # and 126 MHz/V and trim to codes 25 and 3. The taps are 153.6 counts apart, so the range is judged
+    # 9 counts (3.076 MHz) beyond each, and the margin less the drift and a compare count leaves the
+    # reach 3.000 MHz beyond each outer tap.
     assert values["icp_trim_low"] == 25 and values["icp_trim_high"] == 3
-    assert values["reach_low_from_v"] == pytest.approx(0.40, abs=1e-12)
-    assert values["reach_high_to_v"] == pytest.approx(1.05 + 10.7734e6 / 100e6, abs=1e-5)
-    # Low half up to 11.367 MHz above the middle tap at 100 MHz/V, high half down to 11.367 MHz below at 60 MHz/V
-    assert values["reach_low_to_v"] == pytest.approx(0.80 + 12.3672e6 / 100e6, abs=1e-5)
-    assert values["reach_high_from_v"] == pytest.approx(0.80 - 10.3672e6 / 60e6, abs=1e-5)
-    low = loops["low_0p40"]
-    assert low.kvco_hz_per_v == pytest.approx(60e6, rel=1e-9)
-    assert low.icp_a == pytest.approx(100e-6 * 65 / 52, rel=1e-9)
-    high = loops["high_1p10"]
-    assert high.kvco_hz_per_v == pytest.approx(100e6, rel=1e-9)
-    assert high.icp_a == pytest.approx(117.5e-6 * 43 / 52, rel=1e-9)
-    assert "low_1p20" not in loops and "high_0p40" not in loops
-    assert loops["high_0p80"].kvco_hz_per_v == pytest.approx(80e6, rel=1e-9)
+    assert values["reach_low_from_mhz"] == pytest.approx(2793 - 19.6875 - 3.0, abs=1e-6)
+    assert values["reach_high_to_mhz"] == pytest.approx(2793 + 32.8125 + 3.0, abs=1e-6)
+    assert values["reach_low_from_v"] == pytest.approx(0.55 - 3.0 / 78.75, abs=1e-6)
+    assert values["reach_high_to_v"] == pytest.approx(1.05 + 3.0 / 131.25, abs=1e-6)
+    # Low half up to 11.367 MHz above the middle tap at 131.25 MHz/V, high half down to 11.367 MHz
+    # below it at 78.75 MHz/V
+    assert values["reach_low_to_v"] == pytest.approx(0.80 + 12.6797e6 / 131.25e6, abs=1e-5)
+    assert values["reach_high_from_v"] == pytest.approx(0.80 - 10.0547e6 / 78.75e6, abs=1e-5)
+    assert sorted(loops) == ["high_0p67", "high_0p80", "high_0p95", "high_1p07",
+                             "low_0p51", "low_0p65", "low_0p80", "low_0p90"]
+    low = loops["low_0p51"]
+    assert low.kvco_hz_per_v == pytest.approx(78.75e6, rel=1e-9)
+    assert low.icp_a == pytest.approx((100e-6 + 10e-6 * (values["reach_low_from_v"] - 0.40) / 0.40) * 65 / 52, rel=1e-9)
+    high = loops["high_1p07"]
+    assert high.kvco_hz_per_v == pytest.approx(131.25e6, rel=1e-9)
+    assert high.icp_a == pytest.approx((110e-6 + 10e-6 * (values["reach_high_to_v"] - 0.80) / 0.40) * 43 / 52, rel=1e-9)
+    assert loops["high_0p80"].kvco_hz_per_v == pytest.approx(105e6, rel=1e-9)
+
+
+def test_acceptance_figures_of_a_straight_band():
+    # 105 MHz/V throughout: taps 26.25 MHz either side of 2.793 GHz, 153.6 counts apart, 76.8 a half
+    values = dict(model_bench.acceptance_figures(kinked_band(model_bench.kvco_volts(), 105e6, 105e6)))
+    assert values["accept_tap_low_mhz"] == pytest.approx(2766.75, abs=1e-6)
+    assert values["accept_tap_high_mhz"] == pytest.approx(2819.25, abs=1e-6)
+    assert values["accept_half_count_low"] == pytest.approx(76.8, abs=1e-9)
+    assert values["accept_half_count_high"] == pytest.approx(76.8, abs=1e-9)
+    assert values["accept_extension_mhz"] == pytest.approx(3.076172, abs=1e-6)
+    assert values["accept_window_low_mhz"] == pytest.approx(2766.75 - 3.076172, abs=1e-6)
+    assert values["accept_window_high_mhz"] == pytest.approx(2819.25 + 3.076172, abs=1e-6)
+    assert values["accept_edge_low_mhz"] == pytest.approx(2766.75 - 3.076172 + 4.443359, abs=1e-6)
+    assert values["accept_edge_high_mhz"] == pytest.approx(2819.25 + 3.076172 - 4.443359, abs=1e-6)
+    assert values["accept_reach_low_mhz"] == pytest.approx(2763.75, abs=1e-6)
+    assert values["accept_reach_high_mhz"] == pytest.approx(2822.25, abs=1e-6)
+    assert values["lock_point_low_v"] == pytest.approx(0.80 - 29.25 / 105, abs=1e-9)
+    assert values["lock_point_high_v"] == pytest.approx(0.80 + 29.25 / 105, abs=1e-9)
+
+
+def test_gain_ratio_carries_its_factors_in_either_order():
+    points = kinked_band(model_bench.kvco_volts(), 105e6, 105e6)
+    cases = {"a": loop.Loop(110e-6, 80e6, 22e3, 150e-12, 4e-12), "b": loop.Loop(100e-6, 80e6, 22e3, 150e-12, 4e-12)}
+    for order in (["a", "b"], ["b", "a"]):
+        for codes in ((12, 3), (3, 12)):
+            figures = [("icp_trim_low", codes[0]), ("icp_trim_high", codes[1])]
+            values = dict(model_bench.gain_ratio_figures({name: cases[name] for name in order}, figures, points))
+            # Half a step at code 3 is 1/86, a count of 76.8 is 1/76.8, and vref 3%
+            assert values["gain_carried_trim_step"] == pytest.approx(1 + 1 / 86, abs=1e-12)
+            assert values["gain_carried_count"] == pytest.approx(1 + 1 / 76.8, abs=1e-12)
+            assert values["gain_carried_vref"] == pytest.approx(1.03, abs=1e-12)
+            carried = (1 + 1 / 86) * (1 + 1 / 76.8) * 1.03
+            assert values["gain_carried"] == pytest.approx(carried, abs=1e-12)
+            assert values["gain_ratio_points"] == pytest.approx(1.1, abs=1e-12)
+            assert values["gain_ratio"] == pytest.approx(1.1 * carried, abs=1e-12)
+    with pytest.raises(BenchError, match="icp_trim_high"):
+        model_bench.gain_ratio_figures(cases, [("icp_trim_low", 12)], points)
+    with pytest.raises(BenchError, match="no operating points"):
+        model_bench.gain_ratio_figures({}, [("icp_trim_low", 12), ("icp_trim_high", 12)], points)
+    with pytest.raises(loop.LoopError):
+        model_bench.gain_ratio_figures(cases, [("icp_trim_low", 12), ("icp_trim_high", 32)], points)
 
 
 def test_loop_figures_print_gain_ratio_and_kick_in_either_order():
@@ -413,8 +459,10 @@ def test_bench_exits_non_zero_without_a_header(tmp_path, capsys):
 
 def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     levels = model_bench.kvco_volts()
-    monkeypatch.setattr(model_bench, "oscillator_points", lambda setup: (7, [(v, (v, curve(v, bend_hz=0))) for v in levels]))
-    monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6, 1e-5, 10) for v in FILTERS})
+    monkeypatch.setattr(model_bench, "oscillator_points",
+                        lambda setup: (7, [(v, (v, curve(v, kvco_hz=105e6, bend_hz=0))) for v in levels]))
+    # 135 uA at 80 MHz/V, the loop of the architecture's first filter
+    monkeypatch.setattr(model_bench, "measure_pump", lambda setup, code: {v: (135e-6 * 80 / 105, 1e-5, 10) for v in FILTERS})
     monkeypatch.setattr(model_bench, "measure_filter", lambda setup, band: FILTERS)
     monkeypatch.setattr(model_bench, "supply_transfer",
                         lambda setup, f: (np.full(f.shape, 0.7e6), 5e-12, {"worst_mhz_per_v": 1.25, "band": 7}))
@@ -424,8 +472,13 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     figures = model_bench.run(setup)
     names = [name for name, _ in figures]
     values = dict(figures)
-    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 12
+    # Four points a half, from 29.25 MHz beyond each outer tap to 11.37 MHz past the middle one, and
+    # both spread ends
+    assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 10
     assert values["loop_gain_ratio"] == pytest.approx(1.0, abs=1e-9)
+    assert values["lock_point_low_v"] == pytest.approx(0.80 - 29.25 / 105, abs=1e-9)
+    assert values["gain_ratio"] == pytest.approx((1 + 1 / 104) * (1 + 1 / 76.8) * 1.03, abs=1e-9)
+    assert names.count("gain_ratio") == 1
     # The tt fit's drift from -40 to 125 C at fixed vctrl (its worst band), beside the 3 MHz that the reach takes
     fit = Path(__file__).resolve().parents[1] / "model" / "fits" / "tt.txt"
     fitted = next(float(line.split()[1]) for line in fit.read_text().splitlines()
@@ -445,7 +498,7 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     # The supply bench's figures come out once each, under their own prefix
     assert values["supply_worst_mhz_per_v"] == 1.25 and values["supply_band"] == 7
     assert names.count("supply_worst_mhz_per_v") == names.count("supply_band") == 1
-    assert loop.read_parameters(tmp_path / "loop_low_0p50.txt").kvco_hz_per_v == pytest.approx(80e6)
+    assert loop.read_parameters(tmp_path / "loop_low_0p52.txt").kvco_hz_per_v == pytest.approx(105e6)
 
 
 def linear_band(levels, slope_hz_per_v=80e6):

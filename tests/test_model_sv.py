@@ -213,7 +213,7 @@ def test_mmd_refuses_a_first_cycle_it_cannot_count(tmp_path):
 
 # DETECTOR, PUMP AND FILTER
 
-ICP_A = 110e-6 * (40 + 10) / 52 * 1.2      # trim 10, factor 1.2
+ICP_A = 83.8e-6 * (40 + 10) / 52 * 1.2     # trim 10, factor 1.2
 MISMATCH = 0.04
 R_OHM, C1_F, C2_F, TAP_OHM = 27e3, 18e-12, 0.8e-12, 3e3
 
@@ -267,17 +267,17 @@ def test_filter_charge_steps_and_tap(tmp_path):
 
     # Reference ahead by 1 ns: 1.2 ns of up, 0.2 ns of down. The charge ends on C1 + C2 (18.8 pF).
     charge_up = ICP_A * ((1 + MISMATCH / 2) * 1.2e-9 - (1 - MISMATCH / 2) * 0.2e-9)
-    assert charge_up * 1e15 == pytest.approx(130.477, abs=0.01)
+    assert charge_up * 1e15 == pytest.approx(99.400, abs=0.01)
     settled = (t_s > 390e-9) & (t_s < 400e-9)
-    assert (vctrl[settled] - 0.8) * 1e3 == pytest.approx(6.940, abs=0.005)
-    assert (c1[settled] - 0.8) * 1e3 == pytest.approx(6.940, abs=0.005)
+    assert (vctrl[settled] - 0.8) * 1e3 == pytest.approx(5.287, abs=0.005)
+    assert (c1[settled] - 0.8) * 1e3 == pytest.approx(5.287, abs=0.005)
     # Just after the pulse the charge sits on C2 (0.8 pF), less what R has passed to C1 since.
     just_after = np.argmin(abs(t_s - 11.5e-9))
     assert 0.8 + 0.9 * charge_up / C2_F < vctrl[just_after] < 0.8 + charge_up / C2_F
 
-    # Divider ahead by 1 ns pulls the other way: 6.56 mV down from the last level.
+    # Divider ahead by 1 ns pulls the other way: 5.00 mV down from the last level.
     settled = (t_s > 790e-9) & (t_s <= 800e-9)
-    assert (vctrl[settled] - 0.8) * 1e3 == pytest.approx(6.940 - 6.562, abs=0.005)
+    assert (vctrl[settled] - 0.8) * 1e3 == pytest.approx(5.287 - 4.999, abs=0.005)
 
     # The whole wave, against an independent solution of the same circuit
     assert vctrl[1:] == pytest.approx(filter_reference(t_s[1:]), abs=20e-6)
