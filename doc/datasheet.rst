@@ -100,9 +100,10 @@ cycles for the bias, turns on the regulator with vctrl held at the 0.80 V calibr
 SETTLE_WAIT, enables the oscillator and waits BIAS_WAIT again while the swing references settle. The
 divider runs at 28 with the modulator off while a binary search over 256-cycle windows and a compare
 of the best band and both neighbours over 2048 cycles pick the band closest to the target. The band
-is counted over 8192 cycles at the 0.55, 0.80 and 1.05 V taps, and it is accepted only if both ends
-of the spread, moved inward by DRIFT_MARGIN, fall inside its range. icp_trim is set from the slope of
-the tap half that holds the lock point, so that Icp times that slope matches 110 uA at 80 MHz/V.
+is counted over 8192 cycles at the 0.55, 0.80 and 1.05 V taps. Its range is the span of the outer
+tap counts widened by 4/64 of that span on each side, and it is accepted only if both ends of the
+spread, moved inward by DRIFT_MARGIN, fall inside that range. icp_trim is set from the slope of the
+tap half that holds the lock point, so that Icp times that slope matches 83.8 uA at 105 MHz/V.
 From the compare on, vtc_trim holds the entry of VTC_TABLE for the band being counted, and a count
 window starts no sooner than 8192 reference cycles after vtc_trim changes, because vtc settles with
 a 23 us time constant. The code of the calibrated band is therefore in force through its tap counts
@@ -225,7 +226,7 @@ Registers
      - 24:20
      - 12
      - RO
-     - pump trim, Icp = 110 uA x (40 + icp_trim) / 52
+     - pump trim, Icp = 83.8 uA x (40 + icp_trim) / 52
    * -
      -
      - vtc_trim
@@ -279,14 +280,14 @@ Registers
      - 0x20
      - min
      - 7:0
-     - 86
+     - 113
      - RW
      - lowest 0.55-to-1.05 V count difference over 8192 cycles
    * -
      -
      - max
      - 15:8
-     - 152
+     - 199
      - RW
      - highest count difference
    * - TAP_COUNTS
@@ -324,7 +325,7 @@ Performance
 .. include:: datasheet_rows.rst
 
 The filter is set for the modulator's kick on vctrl (22 kOhm, 150 pF and 3.2 pF of MIM, with Icp =
-110 uA x (40 + icp_trim) / 52), so random jitter and spread tracking are met at every corner. The
+83.8 uA x (40 + icp_trim) / 52), so random jitter and spread tracking are met at every corner. The
 bandwidth misses its floor only at the operating points at 0.40 and 1.20 V, where the oscillator's
 gain is 0.55 to 0.70 of its peak and band acceptance still lets the loop sit. Supply ripple misses at
 tt and ss_hot, where the core's pushing from vreg (about -120 MHz/V) meets the regulator's weakest

@@ -128,7 +128,7 @@ def test_parameter_file_is_complete_with_the_corner_node(tmp_path):
     assert values["filter_r_ohm"] == pytest.approx(26.29e3, abs=1e-3)
     assert values["filter_c1_f"] * 1e12 == pytest.approx(167.76, abs=1e-6)
     assert values["filter_c2_f"] * 1e12 == pytest.approx(4.413, abs=1e-6)
-    assert values["cp_current_factor"] == pytest.approx(95.6 / 110.0, abs=1e-9)
+    assert values["cp_current_factor"] == pytest.approx(95.6 / 83.8, abs=1e-8)
     assert values["osc_temperature_c"] == 125
 
 

@@ -140,7 +140,7 @@ def test_net_charge_zero_flat_raises():
         spur.net_charge_zero(0, 1e-15, 20, 1e-15)
 
 
-def search(offset_ps=-7.0, current_a=110e-6, bend=0.0, lock=None, early=1.0):
+def search(offset_ps=-7.0, current_a=83.8e-6, bend=0.0, lock=None, early=1.0):
     # Net charge in the window, linear in phase with a small square term
     cycles = (spur.CHARGE_WINDOW_S[1] - spur.CHARGE_WINDOW_S[0]) * F_REF
 
@@ -159,7 +159,7 @@ def search(offset_ps=-7.0, current_a=110e-6, bend=0.0, lock=None, early=1.0):
 
 def test_search_checks_figures():
     checks = spur.search_checks(search())
-    assert checks["detector_gain_ua"] == pytest.approx(110.0, rel=1e-9)
+    assert checks["detector_gain_ua"] == pytest.approx(83.8, rel=1e-9)
     assert checks["static_offset_ps"] == pytest.approx(-7.0, abs=1e-9)
     assert abs(checks["residual_offset_ps"]) < 1e-9
 
@@ -175,15 +175,15 @@ def test_search_checks_large_offset_with_a_bend(offset_ps, bend):
 
 def test_step_phase_lies_beyond_the_guess():
     cycles = 2
-    assert spur.step_phase(-cycles * 110e-6 * 1e-12 * 50, cycles) == pytest.approx(70.0)
-    assert spur.step_phase(cycles * 110e-6 * 1e-12 * 50, cycles) == pytest.approx(-70.0)
+    assert spur.step_phase(-cycles * 83.8e-6 * 1e-12 * 50, cycles) == pytest.approx(70.0)
+    assert spur.step_phase(cycles * 83.8e-6 * 1e-12 * 50, cycles) == pytest.approx(-70.0)
     assert spur.step_phase(0.0, cycles) == pytest.approx(20.0)
 
 
 @pytest.mark.parametrize("figures, message", [
-    (search(current_a=-110e-6), "reversed"),
-    (search(lock=2 * 110e-6 * 6e-12), "net charge at the found phase"),
-    (search(lock=-2 * 110e-6 * 6e-12), "net charge at the found phase"),
+    (search(current_a=-83.8e-6), "reversed"),
+    (search(lock=2 * 83.8e-6 * 6e-12), "net charge at the found phase"),
+    (search(lock=-2 * 83.8e-6 * 6e-12), "net charge at the found phase"),
     (search(early=1.2), "moved"),
     (search() | {"phase_lock_ps": 9.0}, "placed the divider"),
     (search() | {"phase_step_ps": 9.0}, "placed the divider"),

@@ -32,7 +32,7 @@ module logic_tb;
     localparam int    TOP_FRACTION = 24'hFFFFFF;
     localparam int    RAMP_STEPS   = 1600;
     localparam real   WINDOW_CYCLES = 8192.0;
-    localparam real   TRIM_NOMINAL = 117.03;  // counts a 0.5 V at 80 MHz/V
+    localparam real   TRIM_NOMINAL = 153.6;   // counts a 0.5 V at 105 MHz/V
     localparam int    TRIM_LAST    = 31;
 
     // The model has no bias filters, so a short bias wait defeats nothing in it; lock_tt keeps
@@ -233,7 +233,7 @@ module logic_tb;
     bit  upper_half;
     real trim_rule;
 
-    // Code for a half's count difference, by Icp = 110 uA x (40 + code) / 52 against 80 MHz/V
+    // Code for a half's count difference, by Icp = 83.8 uA x (40 + code) / 52 against 105 MHz/V
     function automatic real rule_for(input int half);
         return half > 0 ? 52.0 * TRIM_NOMINAL / (2.0 * half) - 40.0 : 99.0;
     endfunction
@@ -366,9 +366,9 @@ module logic_tb;
         logic [31:0] patterns [4];
         logic [31:0] masks [REGISTERS];
 
-        // STATUS at reset: vtc_trim 1, icp_trim 12 (110 uA), band 8
+        // STATUS at reset: vtc_trim 1, icp_trim 12 (83.8 uA), band 8. KVCO_LIMITS 113 to 199.
         reset_values = '{32'h2, 32'h02C8_0000, 32'd15602811, 32'd1468, 32'd8192, 32'd256, 32'd16384,
-                         32'd13, 32'h0000_9856, 32'h0, 32'h0, 32'hAAA5_5555};
+                         32'd13, 32'h0000_C771, 32'h0, 32'h0, 32'hAAA5_5555};
         masks        = '{32'h7, 32'h0, 32'hFF_FFFF, 32'h1FFF, 32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h3F,
                          32'hFFFF, 32'h0, 32'h0, 32'hFFFF_FFFF};
         patterns     = '{32'hA5A5_A5A6, 32'h5A5A_5A5A, 32'hFFFF_FFFE, 32'h0000_0000};
@@ -631,9 +631,12 @@ module logic_tb;
 
     // Every band is far below the target: the bench runs it on a parameter file whose fixed bank
     // capacitance is raised, written by logic_bench.py.
+    // The extra fixed capacitance also lowers Kvco about 20%, which can put the tap span under the
+    // KVCO_LIMITS reset, so the limits are opened and only the fit is judged.
     task automatic case_no_band();
         bit done;
         power_on(27.0);
+        apb_write(KVCO_LIMITS, 32'h0000_FF01);
         configure(SHORT_BIAS_WAIT, 1'b1, 0);
         wait_calibration(CAL_CYCLES, done);
         check(done && status_fail(status) && !status_done(status), "cal_fail",

@@ -62,7 +62,7 @@ The capacitor bank and both varactor pairs are simulated from their extracted la
 | lock time from enable, both bias waits included |  | 516 us | 674 us | 516 us | model, real-number model with the logic |
 | vctrl when calibrated at -40 C and run at 125 C |  | 0.59 to 0.77 V | 0.73 to 0.92 V | 0.55 to 0.74 V | model (DR2 case) |
 
-The bandwidth and phase margin rows take every place the locked loop can sit: the lock point anywhere in the band acceptance window after the trim, under each tap half's trim code, each end of the spread, and the residual drift after calibration, with the gain measured at each point on the transistor oscillator. The model bench prints how the set follows from the acceptance rule and the drift, and the gain, kick and MASH term at each point.
+The bandwidth and phase margin rows take every place the locked loop can sit: the lock point anywhere in the band acceptance window after the trim, under each tap half's trim code, each end of the spread, and the residual drift after calibration, with the gain measured at each point on the transistor oscillator. The model bench prints how the set follows from the acceptance rule and the drift, and the gain, kick and MASH term at each point. Its gain_ratio row is the loop gain ratio over those points with three factors carried on it, each printed beside it: half a trim step at the coarser code in use, one count's error on the smaller tap half, and vref's 3% at 3 sigma, since Icp is vref across a resistor and the trim sees only Kvco.
 
 Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
 - The bandwidth floor at the operating points at 0.40 and 1.20 V. The oscillator's gain there is 0.55 to 0.70 of its peak and band acceptance lets the loop sit there, so the loop gain spans 1.65 to 1.95 against the 1.4 the architecture allows, and a filter that lifts those points breaks the kick and MASH budgets (doc/notes/loop-filter-for-the-modulator.md, nine filters). A finer bank, which lets the reach end near 0.50 and 1.10 V, is the fix.
@@ -176,18 +176,18 @@ sigtide_logic (rtl/sigtide_logic.sv) holds the reference-clock logic (sequencer,
 | lol | out | 1 | ref_clk | sticky loss of lock |
 | band | out | 4 | ref_clk | capacitor bank code, a higher code is a higher frequency |
 | p | out | 4 | div_clk | MMD modulus 16 + p |
-| icp_trim | out | 5 | ref_clk | Icp = 110 uA x (40 + icp_trim) / 52 |
+| icp_trim | out | 5 | ref_clk | Icp = 83.8 uA x (40 + icp_trim) / 52 |
 | vtc_trim | out | 2 | ref_clk | slope trim of vtc, the calibrated band's entry of VTC_TABLE |
 | cal_en, cal_sel | out | 1, 2 | ref_clk | pump off and vctrl on a tap (0: 0.55 V, 1: 0.80 V, 2: 1.05 V) |
 | pfd_en, cp_en, ldo_en, vco_en | out | 1 each | ref_clk | block enables |
 
-Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted over 8192 cycles at the three taps, as four 2048-cycle windows back to back, each of which must count. Its range over 0.40 to 1.20 V is extrapolated from the 0.55 and 1.05 V counts, and it is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside it. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the lock point, which is the target's count against the 0.80 V count. The code is the nearest to 52 x 117.03 / slope - 40, clipped to 0 to 31, with the slope in counts over 0.5 V, so Icp times the half's Kvco matches 110 uA at 80 MHz/V. From the compare on, vtc_trim is set to the entry of VTC_TABLE for the band being counted, and after a change the next count window waits 8192 reference cycles, because vtc settles with a 23 us time constant and a slope code step moves the oscillator by up to 9 MHz at 125 C. The chosen band's code is thus in force through its tap counts and while the loop runs. A write to VTC_TABLE while running reaches vtc_trim at once. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
+Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted over 8192 cycles at the three taps, as four 2048-cycle windows back to back, each of which must count. Its range is the span of the 0.55 and 1.05 V counts widened on each side by 4/64 of that span, rounded down so that the range errs short, which ends it where the oscillator's gain is still about 0.8 of its peak. The band is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside that range. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the lock point, which is the target's count against the 0.80 V count. The code is the nearest to 52 x 153.6 / slope - 40, clipped to 0 to 31, with the slope in counts over 0.5 V. 153.6 counts is the nominal 105 MHz/V, so Icp times the half's Kvco matches 83.8 uA at 105 MHz/V, the loop product of 110 uA at 80 MHz/V that the filter is set for. From the compare on, vtc_trim is set to the entry of VTC_TABLE for the band being counted, and after a change the next count window waits 8192 reference cycles, because vtc settles with a 23 us time constant and a slope code step moves the oscillator by up to 9 MHz at 125 C. The chosen band's code is thus in force through its tap counts and while the loop runs. A write to VTC_TABLE while running reaches vtc_trim at once. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
 
-Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that the half slope spans about 58 counts, so one count of error in either tap moves icp_trim by less than one code.
+Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that a tap half spans about 77 counts at 105 MHz/V, so one count of error in either tap moves icp_trim by less than one code.
 
 The cause codes, the registers and their reset values are in the datasheet.
 
-One count of the 8192-cycle window is 0.34 MHz at the oscillator. The DRIFT_MARGIN reset is the drift after calibration (3 MHz) plus the band search's count error (1.4 MHz), 12.9 counts rounded up. That margin holds only with the temperature compensation, since the uncompensated oscillator drifts about 40 MHz from -40 to 125 C. KVCO_LIMITS reset to the range the trim can correct (117.03 counts nominal, times 52/71 and 52/40).
+One count of the 8192-cycle window is 0.34 MHz at the oscillator. The DRIFT_MARGIN reset is the drift after calibration (3 MHz) plus the band search's count error (1.4 MHz), 12.9 counts rounded up. That margin holds only with the temperature compensation, since the uncompensated oscillator drifts about 40 MHz from -40 to 125 C. KVCO_LIMITS reset to the range the trim can correct, 113 to 199 counts (153.6 counts nominal, times 52/71 rounded up and 52/40 rounded down).
 
 ## Stock OpenROAD flow
 

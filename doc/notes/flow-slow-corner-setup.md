@@ -19,7 +19,7 @@ Sequencer. The acceptance arithmetic is spread over three new states that regist
 | state | STATUS.state | registers |
 |---|---|---|
 | ACCEPT_SPAN | 26 | count_high, span, both halves, above_mid |
-| ACCEPT_EXTEND | 27 | extension (19/64 of span), kvco_ok, the trim slope |
+| ACCEPT_EXTEND | 27 | extension (RANGE_EXTENSION 64ths of span), kvco_ok, the trim slope |
 | ACCEPT_EDGES | 28 | both band edges, 135 x slope and 10 x slope |
 | ACCEPT | 18 | decision, with the edge ratios and the spread compares |
 

@@ -4,19 +4,20 @@ The loop gain ratio over every operating point and corner must stay within 1.4, 
 
 ## Design
 
-The pump trim is icp_trim[4:0], with Icp = 110 uA x (40 + icp_trim) / 52. The reset code is 12 (110 uA), and one code is 1.9 to 2.5% of the current, so no step exceeds 2.5%. The trim reaches 0.77 to 1.37 times the reset current.
+The pump trim is icp_trim[4:0], with Icp = 83.8 uA x (40 + icp_trim) / 52. The reset code is 12 (83.8 uA), and one code is 1.4 to 2.5% of the current, so no step exceeds 2.5%. The trim reaches 0.77 to 1.37 times the reset current. With the stronger main varactor the nominal Kvco is 105 MHz/V, and 83.8 uA at 105 MHz/V keeps the loop product of 110 uA at 80 MHz/V that the filter is set for.
 
-Kvco is counted at the 0.55, 0.80 and 1.05 V taps over 8192 reference cycles, so one count is 0.34 MHz and the outer taps are about 117 counts apart at 80 MHz/V (29 over the old 2048 cycles). The divided-cycle counter stays 12 bits wide. A Kvco window is four 2048-cycle windows back to back, summed in 14 bits, and every part must count, so a dead oscillator still ends in cause 1 although 8192 counts wrap to zero in 12 bits. The band search keeps its 256 and 2048-cycle windows. Every ratio in the sequencer is now in units of 2^-13, so the target of a fraction f is the concatenation of 27 and f[23:11], and a 2048-cycle count is scaled by four before the compare.
+Kvco is counted at the 0.55, 0.80 and 1.05 V taps over 8192 reference cycles, so one count is 0.34 MHz and the outer taps are about 154 counts apart at 105 MHz/V. The divided-cycle counter stays 12 bits wide. A Kvco window is four 2048-cycle windows back to back, summed in 14 bits, and every part must count, so a dead oscillator still ends in cause 1 although 8192 counts wrap to zero in 12 bits. The band search keeps its 256 and 2048-cycle windows. Every ratio in the sequencer is now in units of 2^-13, so the target of a fraction f is the concatenation of 27 and f[23:11], and a 2048-cycle count is scaled by four before the compare.
 
-The trim is taken from the tap half that holds the lock point. The lock point is above 0.80 V when the target's count exceeds the 0.80 V count. With that half's count difference d, the slope over 0.5 V is 2d, and the code is the nearest to 52 x 117.03 / (2d) - 40, clipped to 0 to 31. 117.03 counts is 80 MHz/V over 0.5 V and 8192 cycles, so Icp times the half's Kvco matches 110 uA at 80 MHz/V. The sequencer counts the code up while 12171 >= 2d (79 + 2 n), in 31 steps.
+The trim is taken from the tap half that holds the lock point. The lock point is above 0.80 V when the target's count exceeds the 0.80 V count. With that half's count difference d, the slope over 0.5 V is 2d, and the code is the nearest to 52 x 153.6 / (2d) - 40, clipped to 0 to 31. 153.6 counts is 105 MHz/V over 0.5 V and 8192 cycles, so Icp times the half's Kvco matches 83.8 uA at 105 MHz/V. The sequencer counts the code up while 15974 >= 2d (79 + 2 n), in 31 steps. The nominal is kept in sigtide_calibration_pkg as the fraction 105 x 4096 / 2800, so that TRIM_LIMIT and the KVCO_LIMITS reset values are exact integer quotients of it.
 
 | constant | value | where |
 |---|---|---|
-| Icp law | 110 uA x (40 + code) / 52 | sigtide_model_pfd_cp.sv, the pump |
+| Icp law | 83.8 uA x (40 + code) / 52 | sigtide_model_pfd_cp.sv, the pump |
 | reset code | 12 | sigtide_sequencer.sv |
-| nominal Kvco for the trim | 80 MHz/V, 117.03 counts over 0.5 V and 8192 cycles | TRIM_LIMIT = 12171 = 104 x 117.03 |
+| nominal Kvco for the trim | 105 MHz/V, 153.6 counts over 0.5 V and 8192 cycles | TRIM_LIMIT = 15974, 104 x 153.6 rounded down |
 | Kvco window | 8192 reference cycles, 4 x 2048 | sigtide_sequencer.sv |
-| KVCO_LIMITS reset | 86 to 152 counts over 0.55 to 1.05 V | 117.03 x 52/71 and x 52/40 |
+| KVCO_LIMITS reset | 113 to 199 counts over 0.55 to 1.05 V | 153.6 x 52/71 rounded up and x 52/40 rounded down |
+| range extension | 4/64 of the tap span a side, rounded down | RANGE_EXTENSION in sigtide_calibration_pkg |
 | DRIFT_MARGIN reset | 13 counts (4.4 MHz) | 3 MHz of drift and 1.4 MHz of count error |
 | VTC_TABLE reset | 0xAAA55555: code 1 in bands 0 to 9, 2 in 10 to 15 | the measured table of the compensation pair sizing (settled reads) |
 | VTC_WAIT | 8192 reference cycles | sigtide_sequencer.sv, 3.5 time constants of vtc's filter |

@@ -38,6 +38,17 @@ Bandwidth and phase margin are printed under bandwidth_mhz and phase_margin_deg 
 
 The ripple jitter is the worst over frequency and over four loops: the three measured points and the budget's reading, 0.8 times 135 uA times 80 MHz/V with the filter at 0.80 V. The worst frequency and the figure at each frequency are printed as well. The CML buffer's delay per volt of avdd moves the output outside the loop, and its share (ripple_cml_pp_ps) and the sum with it (ripple_with_cml_pp_ps) are printed beside the row, not in it.
 
+## Acceptance and gain ratio
+
+The operating points now follow the sequencer's acceptance rule, and the bench prints each step of it:
+- accept_tap_*_mhz and accept_half_count_*: the lock band at the three taps, and each half's count difference over the 8192-cycle window;
+- accept_extension_mhz, accept_window_*_mhz: the tap span widened by 4/64 of itself a side, rounded down to whole counts as the sequencer does;
+- accept_edge_*_mhz: the window less DRIFT_MARGIN (13 counts), where both spread ends must fall;
+- accept_reach_*_mhz and lock_point_*_v: the edges widened again by the 3 MHz of residual drift and a compare count, the range where the locked loop can sit;
+- reach_low_* and reach_high_*: the part of that range each half's trim code can hold, in MHz and V.
+
+gain_ratio is the largest over the smallest Icp Kvco of all operating points, multiplied by three carried factors that the points themselves do not hold, each printed beside it: gain_carried_trim_step (half a step at the coarser of the two halves' codes, 0.5/(40 + code)), gain_carried_count (one count over the smaller half's count difference) and gain_carried_vref (1.03, vref's spread at 3 sigma, since Icp is vref across a resistor and the trim sees only Kvco). gain_ratio_points is the ratio before the factors.
+
 ## Results
 
 Figures from `signoff sim signoff/sigtide.toml model` at each corner, with the oscillator, bank and supply bench as merged at that time. Every figure is from the model fed by schematic block runs with estimated wire loads.
