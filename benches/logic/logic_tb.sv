@@ -631,8 +631,8 @@ module logic_tb;
 
     // Every band is far below the target: the bench runs it on a parameter file whose fixed bank
     // capacitance is raised, written by logic_bench.py.
-    // The extra fixed capacitance also lowers Kvco about 20%, which can put the tap span under the
-    // KVCO_LIMITS reset, so the limits are opened and only the fit is judged.
+    // The extra fixed capacitance also lowers Kvco by about a quarter, which can put the tap span
+    // under the KVCO_LIMITS reset, so the limits are opened and only the fit is judged.
     task automatic case_no_band();
         bit done;
         power_on(27.0);

@@ -4,7 +4,7 @@ The logic bench runs on the committed oscillator fits (model/fits), which are st
 
 ## no_band (fixed)
 
-- Cause: the case adds 0.6 pF to every band, which lowers the highest band to about 2.59 GHz and its Kvco by about 20%. Its tap span (about 92 counts) fell under the new KVCO_LIMITS reset minimum of 113, so calibration ended in cause 4 (Kvco) before the band fit was judged, and the check for cause 3 failed.
+- Cause: the case adds 0.6 pF to every band, which lowers the highest band to about 2.56 GHz at 0.80 V and its Kvco by about a quarter. Its tap span (about 88 counts in the model) fell under the new KVCO_LIMITS reset minimum of 113, so calibration ended in cause 4 (Kvco) before the band fit was judged, and the check for cause 3 failed.
 - Fix: the case writes KVCO_LIMITS to 1 to 255 before enable, as the trim end cases do, so that only the fit is judged. It then passes, and so does lock_tt, on the same fits (`model/logic_bench.py --case no_band --case lock_tt --strict`).
 
 ## midway_tt, midway_ss_hot, midway_ff_cold (open until the fits are regenerated)
