@@ -19,8 +19,8 @@ CASE_FILES = ROOT / "tests" / "cases"
 MODEL_FILES = ["sigtide_model.sv", "sigtide_model_oscillator.sv", "sigtide_model_mmd.sv",
                "sigtide_model_pfd_cp.sv", "sigtide_model_filter.sv", "sigtide_model_supply.sv"]
 LOGIC_FILES = ["sigtide_adder.sv", "sigtide_mash.sv", "sigtide_spread_centre.sv", "sigtide_profile.sv", "sigtide_divctl.sv",
-               "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv", "sigtide_sequencer.sv",
-               "sigtide_logic.sv"]
+               "sigtide_calibration_pkg.sv", "sigtide_sync.sv", "sigtide_lock_detect.sv", "sigtide_registers.sv",
+               "sigtide_sequencer.sv", "sigtide_logic.sv"]
 
 # CASES
 # Each runs on its own, from reset, with the fitted parameter file of one corner, or a copy of it
@@ -56,8 +56,8 @@ EXPECTED_TO_FAIL = {"cold_then_hot_uncompensated"}
 NO_BAND_EXTRA_F = 0.6e-12
 
 # The trim end cases scale the varactor's span about its middle, which scales Kvco nearly alike:
-# 1.8 times takes the half slopes past the 105 MHz/V where code 0 starts, 0.6 times below the
-# 58 MHz/V where code 31 ends.
+# 1.8 times takes the half slopes past the 135 MHz/V where code 0 starts, 0.6 times below the
+# 77 MHz/V where code 31 ends.
 KVCO_SCALE = {"kvco_high": 1.8, "kvco_low": 0.6}
 
 # Per-band drift files for the cold-then-hot cases, merged into a copy of the tt fit
