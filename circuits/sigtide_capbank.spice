@@ -1,11 +1,10 @@
 .subckt sigtide_capbank p n b0 b1 b2 b3 vreg avss
 
 * FIXED
-* About 110 fF below the schematic's first 20.3 um, which is what the drawn bank and varactor pair add
-* across the tank in their wiring, and about 90 fF less again for the compensation pair's mean
-* capacitance, so the bands sit where the schematic put them. That was set with the first drawn bank's unit and
-* has not been redone for the finer bank, whose code 0 is about 190 fF lower (tt), so every band now sits higher.
-xcfix p n sky130_fd_pr__cap_mim_m3_1 w=17.65 l=17.65
+* Set from the extracted oscillator runs so that the bands reach about 60 MHz beyond 2.85 GHz at ss_hot
+* and below 2.75 GHz at ff_cold. At 19.5 um the range was 2.491 to 2.876 GHz at ss_hot and 2.659 to
+* 3.025 GHz at ff_cold, and each fF across the tank moves the ends by 0.74 to 0.96 MHz.
+xcfix p n sky130_fd_pr__cap_mim_m3_1 w=19.0 l=19.0
 
 * HOLD LEVEL
 * 9/13 of vreg, 1.00 V at 1.45 V, so an open switch's terminals swing about 0.35 to 1.75 V with the tank on them.

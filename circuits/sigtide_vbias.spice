@@ -24,9 +24,10 @@ xcc zero source sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * Same finger and length as the varactor, with its p-well on its own source and its
 * deep n-well on avdd. The p-well junction is left out of the schematic, because the
 * kit diode on this loop-driven node stalls Newton and it only adds capacitance here.
-* At 0.31 uA/um vbias sits about 50 mV higher than at 0.1 uA/um, which puts the peak of the
-* large-signal slope at the 0.80 V tap rather than near 0.76 V, so both tap halves fall alike.
-xrep vraw vraw source source sky130_fd_pr__nfet_01v8 w=64.4 l=0.5 nf=28 ad=9.338 as=10.005 pd=72.52 ps=77.7
+* At 0.14 uA/um, in the varactor's own 2.3 um fingers, the slope's low and high ends fall alike at
+* ss_hot, where the window sits highest. At 0.31 uA/um vbias was about 35 mV higher, and band 0's
+* slope at 0.40 V fell to 0.67 of its mean there (note on the oscillator window's centre).
+xrep vraw vraw source source sky130_fd_pr__nfet_01v8 w=147.2 l=0.5 nf=64 ad=21.344 as=22.011 pd=165.76 ps=170.94
 xddnw avss avdd sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
 
 * OUTPUT FILTER

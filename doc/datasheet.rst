@@ -315,9 +315,9 @@ Registers
      - 0x2C
      - code of band n
      - 2n+1:2n
-     - 0xAAA55555
+     - 0xAAAA9555
      - RW
-     - vtc slope trim for each band, the measured table: code 1 in bands 0 to 9 and 2 in 10 to 15
+     - vtc slope trim for each band, the measured table: code 1 in bands 0 to 6 and 2 in 7 to 15
 
 Performance
 -----------

@@ -14,7 +14,7 @@ OUTPUT = "build/gds/sigtide_capbank.gds"
 BIT_SIDES = [5.2, 7.42, 10.55, 14.98]  # each MIM of a pair, w = l
 BIT_FINGERS = [4, 8, 16, 32]  # switch fingers of 2.8 um
 FINGER_WIDTH = 2.8
-FIXED_SIDE = 17.65
+FIXED_SIDE = 19.0
 FILTER_SIDE = 44.6
 BIAS_LENGTH = 19.0
 DIVIDER_LENGTH = 80.0

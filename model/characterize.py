@@ -363,6 +363,76 @@ adac [d_p3 d_p2 d_p1 d_p0] [pl3 pl2 pl1 pl0] dac_logic
 """
 
 
+# PARALLEL FINGERS
+# Magic extracts every finger of a drawn transistor as a device of its own, and the varactor pairs
+# alone give 180 of them. Fingers with the same terminals, model and size become one instance with
+# m equal to their count and the mean of their junction areas and perimeters, which is the same
+# circuit, since the kit's device and its body network scale with m. Anything else is left as read.
+
+FINGER_AREAS = ("ad", "as", "pd", "ps")
+
+
+def merge_parallel_fingers(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    # Fingers gather at their first finger's line, within one subcircuit
+    out, groups = [], {}
+    for line in lines:
+        if line.lstrip().lower().startswith((".subckt", ".ends")):
+            groups = {}
+        key, name = finger_key(line)
+        if key is None:
+            out.append(line)
+        elif key in groups:
+            groups[key].append(line)
+        else:
+            groups[key] = [line]
+            out.append((key, name, groups[key]))
+    return "\n".join(item if isinstance(item, str) else merged_line(*item) for item in out) + "\n"
+
+
+def merged_line(key, name, fingers):
+    if len(fingers) == 1:
+        return fingers[0]
+    terminals, sizes = key
+    totals = [0.0] * len(FINGER_AREAS)
+    for line in fingers:
+        parameters = dict(token.lower().split("=", 1) for token in line.split()[6:])
+        totals = [total + float(parameters[area]) for total, area in zip(totals, FINGER_AREAS)]
+    count = len(fingers)
+    areas = " ".join(f"{area}={total / count:.12g}" for area, total in zip(FINGER_AREAS, totals))
+    size_text = " ".join(f"{parameter}={value}" for parameter, value in sizes)
+    return f"{name} {' '.join(terminals)} {size_text} {areas} m={count}"
+
+
+def finger_key(line):
+    tokens = line.split()
+    if len(tokens) < 6 or tokens[0][:1] not in "xX":
+        return None, None
+    model = tokens[5]
+    if not re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+        return None, None
+    parameters = {}
+    for token in tokens[6:]:
+        name, equals, value = token.partition("=")
+        if not equals or not value:
+            return None, None
+        parameters[name.lower()] = value
+    if "m" in parameters or "mult" in parameters or any(name not in parameters for name in FINGER_AREAS):
+        return None, None
+    try:
+        [float(parameters[name]) for name in FINGER_AREAS]
+    except ValueError:
+        return None, None
+    sizes = tuple(sorted((name, value) for name, value in parameters.items() if name not in FINGER_AREAS))
+    return (tuple(tokens[1:6]), sizes), tokens[0]
+
+
 # SETUP
 
 def setup_from_environment(environment, bench="loop"):
@@ -386,6 +456,9 @@ def setup_from_environment(environment, bench="loop"):
         netlist.write_text(leaf_netlist(ROOT / "circuits"))
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} does not exist")
+    merged = folder / "cells_merged.spice"
+    merged.write_text(merge_parallel_fingers(netlist.read_text()))
+    netlist = merged
     return Setup(corner, folder.resolve(), header.resolve(), netlist.resolve(), corner_vdd(environment, header))
 
 

@@ -42,7 +42,7 @@ module sigtide_model_oscillator (
 
     // code of a band in the measured table
     function automatic logic [1:0] fit_code(input int code);
-        return code < 10 ? 2'd1 : 2'd2;
+        return code < 7 ? 2'd1 : 2'd2;
     endfunction
 
     function automatic real vtc_v(input real ratio, input real degrees);

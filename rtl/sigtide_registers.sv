@@ -58,7 +58,7 @@ module sigtide_registers (
     localparam logic [15:0] BIAS_WAIT_RESET    = 16'd8192;      // five 10 kHz filter time constants
     localparam logic [15:0] SETTLE_WAIT_RESET  = 16'd256;
     localparam logic [15:0] LOCK_WAIT_RESET    = 16'd16384;
-    localparam logic [31:0] VTC_TABLE_RESET    = 32'hAAA5_5555; // code 1 in bands 0 to 9, 2 in 10 to 15
+    localparam logic [31:0] VTC_TABLE_RESET    = 32'hAAAA_9555; // code 1 in bands 0 to 6, 2 in 7 to 15
 
     // The Kvco limits are the spans that the trim can still correct, the
     // nominal count times 52/71 (code 31) rounded up and times 52/40 (code 0)

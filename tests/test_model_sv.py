@@ -121,7 +121,7 @@ def test_per_band_drift_must_cover_every_band(oscillator_bench, tmp_path):
 
 def test_vtc_code_moves_the_frequency_from_the_band_table_code(tmp_path):
     # vtc is 0.596 V at 27 C and rises 4.55 mV/K times 0.85, 1.00, 1.15 or 1.30, and the pair gives
-    # 50 MHz/V. Bands 0 to 9 are fitted at code 1 and bands 10 to 15 at code 2, so band 10 at code 1 is
+    # 50 MHz/V. Bands 0 to 6 are fitted at code 1 and bands 7 to 15 at code 2, so band 7 at code 1 is
     # 0.15 x 4.55 mV/K x 98 K x 50 MHz/V = 3.344 MHz low at 125 C and 2.287 MHz high at -40 C.
     vvp = build(tmp_path, "model_vtc_tb", [PACKAGE, MODEL["oscillator"], CASES / "model_vtc_tb.sv"])
     done = run(vvp, f"+params={CHECK_PARAMS}")
@@ -131,17 +131,17 @@ def test_vtc_code_moves_the_frequency_from_the_band_table_code(tmp_path):
            for band, code, degrees, wait, hertz in rows}
     step = 0.15 * 4.55e-3 * 50e6 / 1e6
     for degrees in (-40.0, 27.0, 125.0):
-        fitted = mhz[10, 2, degrees, 300]
-        assert mhz[10, 1, degrees, 300] - fitted == pytest.approx(-step * (degrees - 27), abs=0.01)
-        assert mhz[9, 1, degrees, 0] == pytest.approx(fitted, abs=0.01)
-        assert mhz[9, 2, degrees, 0] - fitted == pytest.approx(step * (degrees - 27), abs=0.01)
-        assert mhz[10, 3, degrees, 300] - fitted == pytest.approx(step * (degrees - 27), abs=0.01)
-    assert mhz[10, 3, 125.0, 300] - mhz[10, 1, 125.0, 300] == pytest.approx(6.688, abs=0.01)
+        fitted = mhz[7, 2, degrees, 300]
+        assert mhz[7, 1, degrees, 300] - fitted == pytest.approx(-step * (degrees - 27), abs=0.01)
+        assert mhz[6, 1, degrees, 0] == pytest.approx(fitted, abs=0.01)
+        assert mhz[6, 2, degrees, 0] - fitted == pytest.approx(step * (degrees - 27), abs=0.01)
+        assert mhz[7, 3, degrees, 300] - fitted == pytest.approx(step * (degrees - 27), abs=0.01)
+    assert mhz[7, 3, 125.0, 300] - mhz[7, 1, 125.0, 300] == pytest.approx(6.688, abs=0.01)
 
     # the step from code 2 to 3 through the 23 us filter: none at once, 1 - 1/e after 23 us
-    start, final = mhz[10, 2, 125.0, 300], mhz[10, 3, 125.0, 300]
-    assert (mhz[10, 3, 125.0, 0] - start) / (final - start) == pytest.approx(0.0, abs=0.01)
-    assert (mhz[10, 3, 125.0, 23] - start) / (final - start) == pytest.approx(1 - math.exp(-1), abs=0.01)
+    start, final = mhz[7, 2, 125.0, 300], mhz[7, 3, 125.0, 300]
+    assert (mhz[7, 3, 125.0, 0] - start) / (final - start) == pytest.approx(0.0, abs=0.01)
+    assert (mhz[7, 3, 125.0, 23] - start) / (final - start) == pytest.approx(1 - math.exp(-1), abs=0.01)
 
 
 # PARAMETER FILE

@@ -368,7 +368,7 @@ module logic_tb;
 
         // STATUS at reset: vtc_trim 1, icp_trim 12 (83.8 uA), band 8. KVCO_LIMITS 113 to 199.
         reset_values = '{32'h2, 32'h02C8_0000, 32'd15602811, 32'd1468, 32'd8192, 32'd256, 32'd16384,
-                         32'd13, 32'h0000_C771, 32'h0, 32'h0, 32'hAAA5_5555};
+                         32'd13, 32'h0000_C771, 32'h0, 32'h0, 32'hAAAA_9555};
         masks        = '{32'h7, 32'h0, 32'hFF_FFFF, 32'h1FFF, 32'hFFFF, 32'hFFFF, 32'hFFFF, 32'h3F,
                          32'hFFFF, 32'h0, 32'h0, 32'hFFFF_FFFF};
         patterns     = '{32'hA5A5_A5A6, 32'h5A5A_5A5A, 32'hFFFF_FFFE, 32'h0000_0000};

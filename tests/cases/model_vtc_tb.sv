@@ -4,7 +4,7 @@
 module model_vtc_tb;
 
     logic       enable = 1'b0;
-    logic [3:0] band = 4'd10;
+    logic [3:0] band = 4'd7;
     logic [1:0] vtc_trim = 2'd1;
     real        vctrl = 0.8, vreg = 1.45, temperature_c = 27.0;
     logic       clk;
@@ -44,15 +44,15 @@ module model_vtc_tb;
         foreach (degrees_list[index]) begin
             // settled at code 1, then code 2, then the step to 3 read at 0, 23 and 300 us
             vtc_trim = 2'd1;
-            reading(10, degrees_list[index], 300);
-            reading(9, degrees_list[index], 0);
+            reading(7, degrees_list[index], 300);
+            reading(6, degrees_list[index], 0);
             vtc_trim = 2'd2;
-            reading(10, degrees_list[index], 300);
-            reading(9, degrees_list[index], 0);
+            reading(7, degrees_list[index], 300);
+            reading(6, degrees_list[index], 0);
             vtc_trim = 2'd3;
-            reading(10, degrees_list[index], 0);
-            reading(10, degrees_list[index], 23);
-            reading(10, degrees_list[index], 300);
+            reading(7, degrees_list[index], 0);
+            reading(7, degrees_list[index], 23);
+            reading(7, degrees_list[index], 300);
         end
         $display("DONE");
         $finish;

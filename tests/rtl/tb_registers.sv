@@ -80,8 +80,8 @@ module tb_registers;
         expect_read(6'h1C, 32'd13, "reset_drift_margin");
         // 153.6 counts nominal (105 MHz/V) times 52/71 up and 52/40 down: 113 and 199
         expect_read(6'h20, {16'd0, 8'd199, 8'd113}, "reset_kvco_limits");
-        expect_read(6'h2C, 32'hAAA5_5555, "reset_vtc_table");
-        check(vtc_table == 32'hAAA5_5555, "reset_vtc_table_output", $sformatf("0x%08h", vtc_table));
+        expect_read(6'h2C, 32'hAAAA_9555, "reset_vtc_table");
+        check(vtc_table == 32'hAAAA_9555, "reset_vtc_table_output", $sformatf("0x%08h", vtc_table));
 
         // STATUS AND COUNTS
         expect_read(6'h04, {5'd0, 2'd2, 5'd21, 4'd9, 3'd0, 5'd22, 4'd3, 1'b1, 1'b0, 1'b1, 1'b1}, "status");

@@ -19,14 +19,14 @@ The trim is taken from the tap half that holds the lock point. The lock point is
 | KVCO_LIMITS reset | 113 to 199 counts over 0.55 to 1.05 V | 153.6 x 52/71 rounded up and x 52/40 rounded down |
 | range extension | 4/64 of the tap span a side, rounded down | RANGE_EXTENSION in sigtide_calibration_pkg |
 | DRIFT_MARGIN reset | 13 counts (4.4 MHz) | 3 MHz of drift and 1.4 MHz of count error |
-| VTC_TABLE reset | 0xAAA55555: code 1 in bands 0 to 9, 2 in 10 to 15 | the measured table of the compensation pair sizing (settled reads) |
+| VTC_TABLE reset | 0xAAAA9555: code 1 in bands 0 to 6, 2 in 7 to 15 | the measured table of the compensation pair sizing (settled reads) |
 | VTC_WAIT | 8192 reference cycles | sigtide_sequencer.sv, 3.5 time constants of vtc's filter |
 
 vtc_trim[1:0] sets the slope of vtc. VTC_TABLE (0x2C) holds two bits a band, band n in bits 2n+1:2n. vtc is a PTAT voltage whose slope pivots at 27 C, so every code gives 0.596 V there, and at 125 C codes 0 to 3 give 0.990 to 1.191 V. The compensation pair moves the oscillator about 50 MHz/V, so at 125 C one code step moves it about 3.4 MHz and codes 0 to 3 span 8.9 MHz. The code must therefore be the band's own while that band is counted, or the lock point leaves the counted one.
 
 The sequencer sets vtc_trim from the table at the start of every count window of the compare and of the Kvco counts, for the band that window counts, and it is never changed during a window. After a change, the next window starts no sooner than VTC_WAIT = 8192 reference cycles later. vtc's output filter has its pole near 7 kHz (23 us), so 82 us is 3.5 time constants and leaves 3% of the step, which is 0.25 MHz for the widest step and under one count of 0.342 MHz. The wait runs beside the settle wait of the window, so it adds nothing when the code holds. The binary search keeps the code in force before it. The chosen band's code is thus in force through its tap counts, the acceptance and the closed loop. While running, vtc_trim follows the entry of the running band, so a write to the table takes effect at once. STATUS reads icp_trim in bits 24:20 and vtc_trim in bits 26:25. TAP_COUNTS and MID_COUNT hold 14-bit counts.
 
-With the measured table and vtc_trim at its reset code 1, a lock in bands 10 to 15 takes one wait. The runs below were made with an earlier table (0xFFEAA555, from drift read 40 ns after start-up), under which a lock in bands 6 to 10 took one wait. A compare that spans a table boundary takes up to three, one at each code change in the compare and one back to the chosen band's code for the Kvco counts. Each wait makes the calibration 7,936 reference cycles longer, so lock_tt is now done after 59,596 cycles (596 us).
+With the measured table and vtc_trim at its reset code 1, a lock in bands 7 to 15 takes one wait. The runs below were made with an earlier table (0xFFEAA555, from drift read 40 ns after start-up), under which a lock in bands 6 to 10 took one wait. A compare that spans a table boundary takes up to three, one at each code change in the compare and one back to the chosen band's code for the Kvco counts. Each wait makes the calibration 7,936 reference cycles longer, so lock_tt is now done after 59,596 cycles (596 us).
 
 The spread centre (0xFFFFFF less 800 steps) and bottom are made by one module, sigtide_spread_centre, which the profile and the sequencer both use, so the logic's band target and the triangle cannot part.
 

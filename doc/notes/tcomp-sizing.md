@@ -13,9 +13,9 @@ The pair is sized so that with the band's code, at most 3 MHz is left in every b
 
 ## Slope code per band
 
-The table is committed as model/fits/vtc_trim.txt, one line of band and code each, and the benches read it from there. Bands 0 and 12 to 15 reach the spread range in no corner and take the code of their neighbours.
+The table is committed as model/fits/vtc_trim.txt, one line of band and code each, and the benches read it from there. The finer bank and the stronger varactor renumbered the bands and moved the drift, so the table was set again from the oscillator bench's drift runs (note on the finer bank). Bands 0, 1 and 14, 15 reach the spread range in no corner and take the code of their neighbours. The sections below describe the sizing on the first drawn bank and varactor, with its own band numbers.
 
-| band | 0 to 9 | 10 to 15 |
+| band | 0 to 6 | 7 to 15 |
 |---|---|---|
 | vtc_trim code | 1 | 2 |
 

@@ -8,9 +8,9 @@ The oscillator is a complementary cross-coupled LC oscillator on vreg. It has a 
 |---|---|---|
 | sigtide_coil | p n sub | 2 nH in series with 3.199 ohm (tc1 1.153e-3, tc2 -1.352e-6 from 27 C), 30 fF from each side to sub. Q is 12, 11 and 10 at -40, 27 and 125 C at 2.8 GHz |
 | sigtide_vco_core | vreg avss ib p n | nfet_01v8_lvt pair 40/0.15 um, pfet_01v8_lvt pair 120/0.35 um, nfet_01v8 tail 2000/0.5 um mirrored from a 4/0.5 um diode on ib, with a 50 kohm gate resistor |
-| sigtide_varactor | p n vctrl vbias vreg avss | 4.05 pF coupling MIM (45 um square) and an 8.4 kohm gate resistor a side, nfet_01v8 92/0.5 um varactor a side, in deep n-well with both well junctions left to the parent (note on the drawn varactor pair) |
+| sigtide_varactor | p n vctrl vbias vreg avss | 5.1 pF coupling MIM (50.33 um square) and a 7.9 kohm gate resistor a side, nfet_01v8 115/0.5 um varactor a side in 50 fingers tapped on both sides, in deep n-well with both well junctions left to the parent (note on the drawn varactor pair) |
 | sigtide_capbank | p n b0 b1 b2 b3 vreg avss | fixed MIM across the tank and four binary bits of series MIMs around an nfet_01v8 switch, driven from vreg |
-| sigtide_vbias | avdd avss ib vcal_mid vbias | replica nfet_01v8 200/0.5 um fed 20 uA from a PMOS mirror, source buffer (pfet_01v8_lvt pair, NMOS sink, Miller compensation), 625 kohm and 20.6 pF output filter (12 kHz at tt) |
+| sigtide_vbias | avdd avss ib vcal_mid vbias | replica nfet_01v8 64.4/0.5 um in 28 fingers of the varactor's 2.3 um, fed 20 uA from a PMOS mirror, source buffer (pfet_01v8_lvt pair, NMOS sink, Miller compensation), 625 kohm and 20.6 pF output filter (12 kHz at tt) |
 | sigtide_vco | avdd avss vreg vctrl vbias ib b0 b1 b2 b3 p n | coil, core, varactor and bank, with cw_* wire loads of 15 fF on p and n, 10 fF on vctrl and vbias, 5 fF on ib, and the estimated p-well junction cw_pwell of 174 fF from vctrl to vreg |
 
 vcal_mid only drives a gate. The replica's source is held at vcal_mid by the buffer, which sinks the replica's 20 uA, so no current is drawn from the LDO tap.
@@ -23,7 +23,7 @@ Every deck holding sigtide_varactor needs `.option abstol=1e-9`, because the kit
 
 The tank is voltage-limited. Its swing is what the pair can drive between vreg and the tail, 0.61 to 0.70 V single-ended at tt. The tail sits near 0.1 V in triode, so its width sets the core current (2.9 mA at ss_cold to 4.2 mA at ff_hot), not the mirror ratio. The choice of a voltage-limited tank over a current-limited one or an amplitude loop is explained in the note on how the oscillator swing is held.
 
-The gate sees 0.94 of the tank swing through 4.05 pF. The varactor is 92 um wide so that Kvco stays near 80 MHz/V at 2.8 GHz with that coupling. The replica runs at 0.1 uA/um, which puts vbias about 30 mV above the varactor's small-signal threshold. That offset centres the large-signal window, whose slope otherwise peaked near 0.65 V.
+The gate sees 0.94 of the tank swing through 5.1 pF. The varactor is 115 um wide, so Kvco peaks near 105 MHz/V at 2.8 GHz with that coupling and the bank's 21 MHz step sits well inside its span (note on the finer bank). The replica runs at 0.31 uA/um in the varactor's own finger width, which puts the large-signal window's slope peak at the 0.80 V tap (note on the oscillator window's centre); at the first drawing's 0.1 uA/um it peaked near 0.72 V.
 
 In the lowest bands at ss_hot the tank is current-limited instead, because its parallel resistance falls with the frequency and the loss of the closed bank switches. The tail was widened from 800 to 2000 um for those bands, which raised the swing in band 0 at ss_hot from 0.38 to 0.45 V and brought its Kvco deviation from 39% to 28%. Widening the bank switches by half gave only 0.41 V.
 
