@@ -20,7 +20,7 @@ CIRCUITS = ROOT / "circuits"
 
 # OPERATING POINT
 VCTRL_V = 0.80               # lock band centre, held by the loop at DC
-LOCK_BANDS = {"tt": 7, "ss_hot": 11, "ff_cold": 3}   # nearest 2.793 GHz at 0.80 V, from the oscillator bench
+LOCK_BANDS = {"tt": 8, "ss_hot": 11, "ff_cold": 4}   # nearest 2.793 GHz at 0.80 V, from the oscillator bench
 RATIO_CODE = 12              # static ratio 28
 P_SET_S = 0.5e-9
 HOLD_HENRY = 100.0           # stands in for the loop at DC only, above 2 kHz it is open against the filter
