@@ -101,7 +101,7 @@ SETTLE_WAIT, enables the oscillator and waits BIAS_WAIT again while the swing re
 divider runs at 28 with the modulator off while a binary search over 256-cycle windows and a compare
 of the best band and both neighbours over 2048 cycles pick the band closest to the target. The band
 is counted over 8192 cycles at the 0.55, 0.80 and 1.05 V taps. Its range is the span of the outer
-tap counts widened by 4/64 of that span on each side, and it is accepted only if both ends of the
+tap counts, and it is accepted only if both ends of the
 spread, moved inward by DRIFT_MARGIN, fall inside that range. icp_trim is set from the slope of the
 tap half that holds the lock point, so that Icp times that slope matches 83.8 uA at 105 MHz/V.
 From the compare on, vtc_trim holds the entry of VTC_TABLE for the band being counted, and a count

@@ -7,7 +7,7 @@ cases (R1 to R3 below). The first transistor loop was then reviewed, which gave 
 block work that followed found F1 to F6. The calibrated loop with its logic, model and budget was
 reviewed in turn (DR26 to DR35), and the change that answered it (the compensation pair and vtc, the
 5-bit pump trim, the filter for the modulator and the 8192-cycle Kvco counts) was read by one more
-reviewer who had only the specification, the architecture and a description of the change (C1 to C12). Each finding keeps its failing case, its severity, the fix taken and the test or run
+reviewer who had only the specification, the architecture and a description of the change (C1 to C12). The drawn oscillator's proportions were then reviewed (DR36 to DR43), with one fresh reviewer's reading of the change. Each finding keeps its failing case, its severity, the fix taken and the test or run
 that covers it. A test that is not built yet stands in ``signoff/pending`` under the key given here.
 
 .. list-table::
@@ -411,6 +411,65 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
        1.04 and 1.11 MHz at tt against 1.06, 0.72 and 0.93 against 0.77 at ss_hot, and 1.31 and 1.46
        against 1.37 at ff_cold, above the 1.2 MHz budget there because that node has no varactor share
        (pending ``loop_kick_ff_cold``).
+   * - DR36
+     - The first drawn oscillator steps 25 to 38 MHz between bands near 2.8 GHz, and its gain falls to 0.55 to
+       0.70 of its peak at 0.40 and 1.20 V. Band placement needs the whole of that range, so the loop gain spans
+       1.65 to 1.95 over the operating points, and no filter meets the bandwidth floor with the kick and MASH
+       budgets.
+     - high
+     - Bank unit capacitors 0.7 of the first, the main varactor 1.25 times as strong, the acceptance window the
+       tap counts plus RANGE_EXTENSION 64ths of their span (one constant in the sequencer and in
+       model/loop.py, which the model bench and the logic bench use), set to 0 from the measured curves, the
+       trim's nominal Kvco 105 MHz/V and 83.8 uA at code 12 (note on the finer bank).
+     - Model bench at every corner: ``gain_ratio`` (at most 1.35, with the trim step, a count and vref's 3
+       sigma carried) and ``bandwidth`` at every operating point, with the window ends and lock points printed.
+       ``tests/rtl/tb_sequencer.sv`` and ``tests/test_loop.py`` give the window's ends for known counts.
+   * - DR37
+     - The kit's device gives each instance a fixed 50 ohm body network, and Magic extracts each finger with its
+       own, so the pairs' extracted Q ignores the p-well in deep n-well (about 3.8 kohm per square) under
+       fingers 3.55 to 4 um long, tapped on one edge.
+     - high
+     - Both pairs in short fingers (2.3 and 1.42 um) with taps on both sides. The p-well path is estimated from
+       the kit's sheet resistance and the drawn geometry (note on the varactor body).
+     - Rows ``varactor_body_q`` and ``tcomp_body_q`` (Q at least 10 from 0.40 to 1.20 V at every corner, the
+       estimate set on every finger's body resistors, ``benches/varactor_body.py``). The oscillator decks still
+       use the kit's network (pending ``vco_varactor_body``).
+   * - DR38
+     - The bank's four switch taps have no contact to metal, so the switch bodies reach avss only through the
+       substrate, which LVS cannot see.
+     - medium
+     - Each tap is contacted and tied to the drivers' avss rail in met1 and met2.
+     - ``tests/test_capbank_trace.py`` traces every substrate tap of the drawn bank to avss in metal, and
+       ``signoff run signoff/sigtide_capbank.toml`` on the extraction.
+   * - DR39
+     - The bandgap's level-shift resistors turn the core mirror's current error into offset, so vref spreads
+       about 13% with the kit's mismatch.
+     - high
+     - Not built yet.
+     - Pending ``vref_mismatch``.
+   * - DR40
+     - At ss_hot supply ripple reaches the oscillator through the LDO's core path and the pump in anti-phase.
+     - high
+     - Not built yet.
+     - Pending ``sigtide:spec:ripple_jitter`` and ``sigtide:spec:supply_worst``.
+   * - DR41
+     - A native follower LDO has no gate headroom at a 1.71 V supply.
+     - high
+     - Not built yet.
+     - Pending ``ldo_pass_headroom``.
+   * - DR42
+     - Icp is vref across a resistor and the trim sees only Kvco, so vref's spread is in the loop gain.
+     - medium
+     - The gain ratio carries vref's 3 sigma of 3%, with the trim's half step and one count.
+     - Model bench ``gain_ratio`` with each carried factor printed beside it. The vref rows over samples come
+       with the bandgap's redesign (pending ``vref_mismatch``).
+   * - DR43
+     - With the finer bank the best centring leaves about 60 MHz of coverage on each side, and a fixed MIM
+       centred on tt would leave ff_cold's lowest band above 2.75 GHz by 23 MHz.
+     - low
+     - The fixed MIM set on extracted runs to centre the bands between ss_hot and ff_cold (19.0 um).
+     - ``range_low`` and ``range_high`` at every corner: 61 MHz below 2.75 GHz at ff_cold and 74 MHz above
+       2.85 GHz at ss_hot (oscillator bench, circuits of 7e98399).
    * - C1
      - With a gain that falls toward 0.40 and 1.20 V, the trim from one tap half sets Icp for that half's
        mean slope, and a loop that acceptance lets sit at a window end runs at a gain 1.66 times that of one
@@ -485,8 +544,10 @@ that covers it. A test that is not built yet stands in ``signoff/pending`` under
      - The pair's extracted Q (at least 21) is above its schematic's (12.4 at ff_cold), so the two
        netlists differ.
      - low
-     - None yet. Magic extracts each finger as its own device, and the difference has not been traced.
-     - ``tcomp_q`` on the extracted pair (pending ``tcomp_q_schematic``).
+     - Traced (note on the varactor body): on the first drawing at ff_cold the schematic's 13.9 becomes 20.5
+       with the extraction's lossless wiring capacitance and 25.2 with one kit body network per finger, which is
+       the extracted figure. Neither netlist carried the p-well path, which DR37 now adds.
+     - ``tcomp_q`` on the extracted pair and ``tcomp_body_q`` with the p-well path.
    * - C11
      - The logic's ports still had a 4-bit pump trim and no slope code.
      - low

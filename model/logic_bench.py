@@ -58,7 +58,7 @@ NO_BAND_EXTRA_F = 0.6e-12
 # The trim end cases scale the varactor's span about its middle, which scales Kvco nearly alike:
 # 1.8 times takes the half slopes past the 135 MHz/V where code 0 starts, 0.6 times below the
 # 77 MHz/V where code 31 ends.
-KVCO_SCALE = {"kvco_high": 1.8, "kvco_low": 0.6}
+KVCO_SCALE = {"kvco_high": 1.5, "kvco_low": 0.6}
 
 # Per-band drift files for the cold-then-hot cases, merged into a copy of the tt fit
 DRIFT_FILES = {"drift_budget": CASE_FILES / "logic_drift_budget.txt",

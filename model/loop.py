@@ -23,11 +23,11 @@ TRIM_CODES = 1 << TRIM_BITS
 CAL_TAPS_V = (0.55, 1.05)    # Kvco is counted between these two taps
 
 # BAND ACCEPTANCE
-# The sequencer extends the outer tap counts by 4/64 of their span on each side, rounded so that the
+# The sequencer extends the outer tap counts by RANGE_EXTENSION of their span on each side, rounded so that the
 # range errs short, and accepts a band whose spread ends, each moved in by the drift margin, fit inside.
 COUNT_HZ = REFERENCE_HZ / 2048 * 28         # one count of the 2048-cycle compare window at ratio 28
 KVCO_COUNT_HZ = REFERENCE_HZ / 8192 * 28    # one count of the 8192-cycle Kvco window
-RANGE_EXTENSION = 4 / 64
+RANGE_EXTENSION = 0 / 64
 DRIFT_MARGIN_COUNTS = 13                    # reset value of the drift margin register
 DRIFT_MARGIN_HZ = DRIFT_MARGIN_COUNTS * KVCO_COUNT_HZ
 RESIDUAL_DRIFT_HZ = 3e6                # after calibration, from the band placement budget

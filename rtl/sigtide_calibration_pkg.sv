@@ -10,6 +10,8 @@ package sigtide_calibration_pkg;
     localparam int NOMINAL_COUNTS_DENOMINATOR = 2800;
 
     // BAND ACCEPTANCE
-    localparam logic [5:0] RANGE_EXTENSION = 6'd4;  // 64ths of the tap span, added on each side
+    // The drawn oscillator's gain at the outer taps is already 0.74 to 0.80 of its peak at ss_hot, so
+    // the range ends at the taps. The nearest band holds the spread without an extension.
+    localparam logic [5:0] RANGE_EXTENSION = 6'd0;  // 64ths of the tap span, added on each side
 
 endpackage

@@ -173,8 +173,8 @@ module sigtide_sequencer (
     // RANGE OF THE BAND
     // The band's range is the span of the counts at 0.55 and 1.05 V, widened
     // on each side by RANGE_EXTENSION 64ths of that span and rounded down, so
-    // that the range errs short. The window then ends where the oscillator's
-    // gain is still about 0.8 of its peak. The counts hold still from
+    // that the range errs short. The window must end where the oscillator's
+    // gain is still near 0.8 of its peak. The counts hold still from
     // ACCEPT_SPAN to ACCEPT, so the sums are registered over those states, in
     // 16 bits.
     logic signed [15:0] span, low_half, high_half, extension, low_edge, high_edge;

@@ -176,20 +176,18 @@ def test_gain_is_against_the_trimmed_product():
 # BAND ACCEPTANCE WINDOW
 
 @pytest.mark.parametrize("counts, window", [
-    ((8115, 8268), (8119, 8264)),    # 153 counts, 105 MHz/V: 9 a side, less the 13 of the margin
-    ((8100, 8260), (8103, 8257)),    # 160 counts: exactly 10
-    ((8100, 8259), (8104, 8255)),    # 159 counts: 9.94, rounded down
-    ((8100, 8117), (8112, 8105)),    # 17 counts: 1, and the margin closes the window
+    ((8115, 8268), (8128, 8255)),    # 153 counts, 105 MHz/V: the taps less the 13 of the margin
+    ((8100, 8292), (8113, 8279)),    # 192 counts
+    ((8100, 8117), (8113, 8104)),    # 17 counts: the margin closes the window
 ])
 def test_window_of_known_tap_counts(counts, window):
     assert loop.window_counts(*counts) == window
 
 
-def test_window_extension_is_four_64ths():
-    assert loop.RANGE_EXTENSION == 4 / 64
-    assert loop.extension_counts(117.03) == 7
-    assert loop.extension_counts(15.99) == 0
-    assert loop.window_counts(8115, 8268, drift_margin=0) == (8106, 8277)
+def test_window_ends_at_the_taps():
+    assert loop.RANGE_EXTENSION == 0
+    assert loop.extension_counts(153.6) == 0
+    assert loop.window_counts(8115, 8268, drift_margin=0) == (8115, 8268)
     with pytest.raises(LoopError):
         loop.window_counts(8268, 8115)
     with pytest.raises(LoopError):
@@ -197,15 +195,14 @@ def test_window_extension_is_four_64ths():
 
 
 def test_reach_is_the_judged_range_less_the_margin_plus_the_drift():
-    # Taps 40 MHz apart are 117.03 counts of 0.3418 MHz, so the range is judged 7 counts (2.393 MHz)
-    # beyond each. The margin of 13 counts (4.443 MHz) less the drift of 3 and a compare count of
+    # Taps 40 MHz apart are judged at the taps themselves. The margin of 13 counts (4.443 MHz) less the drift of 3 and a compare count of
     # 1.367 MHz leaves 0.076 MHz inside.
     low, high = loop.reach_hz(2.78e9, 2.80e9, 2.82e9)
-    assert low == pytest.approx(2777.6836e6, abs=1e3)
-    assert high == pytest.approx(2822.3164e6, abs=1e3)
+    assert low == pytest.approx(2780.0762e6, abs=1e3)
+    assert high == pytest.approx(2819.9238e6, abs=1e3)
     halves = loop.half_reach_hz(2.78e9, 2.80e9, 2.82e9)
-    assert halves["low"] == pytest.approx((2777.6836e6, 2811.3672e6), abs=1e3)
-    assert halves["high"] == pytest.approx((2788.6328e6, 2822.3164e6), abs=1e3)
+    assert halves["low"] == pytest.approx((2780.0762e6, 2811.3672e6), abs=1e3)
+    assert halves["high"] == pytest.approx((2788.6328e6, 2819.9238e6), abs=1e3)
 
 
 def test_reach_of_a_short_band_is_held_inside_its_range():

@@ -296,24 +296,23 @@ def test_operating_points_cover_each_half_under_its_own_trim():
     loops, figures = model_bench.operating_points(points, 12, pump, FILTERS)
     values = dict(figures)
     # The middle tap reads 2.7943125 GHz between the 0.75 and 0.85 V readings, so the halves count 84
-    # and 126 MHz/V and trim to codes 25 and 3. The taps are 153.6 counts apart, so the range is judged
-    # 9 counts (3.076 MHz) beyond each, and the margin less the drift and a compare count leaves the
-    # reach 3.000 MHz beyond each outer tap.
+    # and 126 MHz/V and trim to codes 25 and 3. The range is judged at the outer taps, and the margin
+    # less the drift and a compare count leaves the reach 0.076 MHz inside each.
     assert values["icp_trim_low"] == 25 and values["icp_trim_high"] == 3
-    assert values["reach_low_from_mhz"] == pytest.approx(2793 - 19.6875 - 3.0, abs=1e-6)
-    assert values["reach_high_to_mhz"] == pytest.approx(2793 + 32.8125 + 3.0, abs=1e-6)
-    assert values["reach_low_from_v"] == pytest.approx(0.55 - 3.0 / 78.75, abs=1e-6)
-    assert values["reach_high_to_v"] == pytest.approx(1.05 + 3.0 / 131.25, abs=1e-6)
+    assert values["reach_low_from_mhz"] == pytest.approx(2793 - 19.6875 + 0.076172, abs=1e-6)
+    assert values["reach_high_to_mhz"] == pytest.approx(2793 + 32.8125 - 0.076172, abs=1e-6)
+    assert values["reach_low_from_v"] == pytest.approx(0.55 + 0.076172 / 78.75, abs=1e-6)
+    assert values["reach_high_to_v"] == pytest.approx(1.05 - 0.076172 / 131.25, abs=1e-6)
     # Low half up to 11.367 MHz above the middle tap at 131.25 MHz/V, high half down to 11.367 MHz
     # below it at 78.75 MHz/V
     assert values["reach_low_to_v"] == pytest.approx(0.80 + 12.6797e6 / 131.25e6, abs=1e-5)
     assert values["reach_high_from_v"] == pytest.approx(0.80 - 10.0547e6 / 78.75e6, abs=1e-5)
-    assert sorted(loops) == ["high_0p67", "high_0p80", "high_0p95", "high_1p07",
-                             "low_0p51", "low_0p65", "low_0p80", "low_0p90"]
-    low = loops["low_0p51"]
+    assert sorted(loops) == ["high_0p67", "high_0p80", "high_0p95", "high_1p05",
+                             "low_0p55", "low_0p65", "low_0p80", "low_0p90"]
+    low = loops["low_0p55"]
     assert low.kvco_hz_per_v == pytest.approx(78.75e6, rel=1e-9)
     assert low.icp_a == pytest.approx((100e-6 + 10e-6 * (values["reach_low_from_v"] - 0.40) / 0.40) * 65 / 52, rel=1e-9)
-    high = loops["high_1p07"]
+    high = loops["high_1p05"]
     assert high.kvco_hz_per_v == pytest.approx(131.25e6, rel=1e-9)
     assert high.icp_a == pytest.approx((110e-6 + 10e-6 * (values["reach_high_to_v"] - 0.80) / 0.40) * 43 / 52, rel=1e-9)
     assert loops["high_0p80"].kvco_hz_per_v == pytest.approx(105e6, rel=1e-9)
@@ -326,15 +325,15 @@ def test_acceptance_figures_of_a_straight_band():
     assert values["accept_tap_high_mhz"] == pytest.approx(2819.25, abs=1e-6)
     assert values["accept_half_count_low"] == pytest.approx(76.8, abs=1e-9)
     assert values["accept_half_count_high"] == pytest.approx(76.8, abs=1e-9)
-    assert values["accept_extension_mhz"] == pytest.approx(3.076172, abs=1e-6)
-    assert values["accept_window_low_mhz"] == pytest.approx(2766.75 - 3.076172, abs=1e-6)
-    assert values["accept_window_high_mhz"] == pytest.approx(2819.25 + 3.076172, abs=1e-6)
-    assert values["accept_edge_low_mhz"] == pytest.approx(2766.75 - 3.076172 + 4.443359, abs=1e-6)
-    assert values["accept_edge_high_mhz"] == pytest.approx(2819.25 + 3.076172 - 4.443359, abs=1e-6)
-    assert values["accept_reach_low_mhz"] == pytest.approx(2763.75, abs=1e-6)
-    assert values["accept_reach_high_mhz"] == pytest.approx(2822.25, abs=1e-6)
-    assert values["lock_point_low_v"] == pytest.approx(0.80 - 29.25 / 105, abs=1e-9)
-    assert values["lock_point_high_v"] == pytest.approx(0.80 + 29.25 / 105, abs=1e-9)
+    assert values["accept_extension_mhz"] == pytest.approx(0.0, abs=1e-9)
+    assert values["accept_window_low_mhz"] == pytest.approx(2766.75, abs=1e-6)
+    assert values["accept_window_high_mhz"] == pytest.approx(2819.25, abs=1e-6)
+    assert values["accept_edge_low_mhz"] == pytest.approx(2766.75 + 4.443359, abs=1e-6)
+    assert values["accept_edge_high_mhz"] == pytest.approx(2819.25 - 4.443359, abs=1e-6)
+    assert values["accept_reach_low_mhz"] == pytest.approx(2766.826172, abs=1e-6)
+    assert values["accept_reach_high_mhz"] == pytest.approx(2819.173828, abs=1e-6)
+    assert values["lock_point_low_v"] == pytest.approx(0.80 - 26.173828125 / 105, abs=1e-9)
+    assert values["lock_point_high_v"] == pytest.approx(0.80 + 26.173828125 / 105, abs=1e-9)
 
 
 def test_gain_ratio_carries_its_factors_in_either_order():
@@ -472,11 +471,11 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     figures = model_bench.run(setup)
     names = [name for name, _ in figures]
     values = dict(figures)
-    # Four points a half, from 29.25 MHz beyond each outer tap to 11.37 MHz past the middle one, and
+    # Four points a half, from 0.076 MHz inside each outer tap to 11.37 MHz past the middle one, and
     # both spread ends
     assert names.count("bandwidth_mhz") == names.count("phase_margin_deg") == 10
     assert values["loop_gain_ratio"] == pytest.approx(1.0, abs=1e-9)
-    assert values["lock_point_low_v"] == pytest.approx(0.80 - 29.25 / 105, abs=1e-9)
+    assert values["lock_point_low_v"] == pytest.approx(0.80 - 26.173828125 / 105, abs=1e-9)
     assert values["gain_ratio"] == pytest.approx((1 + 1 / 104) * (1 + 1 / 76.8) * 1.03, abs=1e-9)
     assert names.count("gain_ratio") == 1
     # The tt fit's drift from -40 to 125 C at fixed vctrl (its worst band), beside the 3 MHz that the reach takes
@@ -498,7 +497,7 @@ def test_run_prints_every_row_figure(monkeypatch, tmp_path):
     # The supply bench's figures come out once each, under their own prefix
     assert values["supply_worst_mhz_per_v"] == 1.25 and values["supply_band"] == 7
     assert names.count("supply_worst_mhz_per_v") == names.count("supply_band") == 1
-    assert loop.read_parameters(tmp_path / "loop_low_0p52.txt").kvco_hz_per_v == pytest.approx(105e6)
+    assert loop.read_parameters(tmp_path / "loop_low_0p55.txt").kvco_hz_per_v == pytest.approx(105e6)
 
 
 def linear_band(levels, slope_hz_per_v=80e6):

@@ -712,9 +712,9 @@ module logic_tb;
                  || case_name == "cold_then_hot_uncompensated")
             case_cold_then_hot();
         else if (case_name == "half_low")
-            case_half(0.66, 1'b0);
+            case_half(0.73, 1'b0);
         else if (case_name == "half_high")
-            case_half(0.94, 1'b1);
+            case_half(0.87, 1'b1);
         else if (case_name == "trim_low_end")
             case_trim_end(0);
         else if (case_name == "trim_high_end")

@@ -206,16 +206,16 @@ module tb_sequencer;
         check(half_counts >= 76 && half_counts <= 77 && icp_trim == trim_for(half_counts)
               && icp_trim >= 12 && icp_trim <= 13, "nominal_trim",
               $sformatf("icp_trim %0d, half counts %0d", icp_trim, half_counts));
-        check(vtc_trim == 2'd1, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
+        check(vtc_trim == 2'd2, "nominal_vtc_trim", $sformatf("vtc_trim %0d", vtc_trim));
         expect_vctrl_range(centre_ratio - 0.07, 28.0, "nominal");
 
         // ACCEPTANCE WINDOW
-        // 105 MHz/V puts 153.6 counts between the outer taps, so 153 or 154. Either way 4/64 of
-        // that widens the range by 9 counts a side, and the 13-count drift margin narrows it again.
+        // 105 MHz/V puts 153.6 counts between the outer taps, so 153 or 154. The range ends at the
+        // taps, and the 13-count drift margin narrows it.
         span_counts = dut.sequencer.count_high - dut.sequencer.count_low;
         check(span_counts >= 153 && span_counts <= 154
-              && dut.sequencer.low_edge == dut.sequencer.count_low - 9 + 13
-              && dut.sequencer.high_edge == dut.sequencer.count_high + 9 - 13, "nominal_window",
+              && dut.sequencer.low_edge == dut.sequencer.count_low + 13
+              && dut.sequencer.high_edge == dut.sequencer.count_high - 13, "nominal_window",
               $sformatf("tap counts %0d to %0d, window %0d to %0d", dut.sequencer.count_low,
                         dut.sequencer.count_high, dut.sequencer.low_edge, dut.sequencer.high_edge));
         repeat (200) @(posedge ref_clk);
@@ -254,7 +254,7 @@ module tb_sequencer;
 
         // SPREAD TOP NEAR THE BAND'S UPPER TAP
         // Bands 60 MHz apart, so no neighbour holds the spread. The high edge is the 1.05 V tap
-        // plus 9 counts less 13, 1.4 MHz below the tap. With the tap 5.2 MHz above the spread's
+        // less 13 counts, 4.4 MHz below the tap. With the tap 5.2 MHz above the spread's
         // top the band is accepted, and with it 3.8 MHz below the band is refused, which 19/64 of
         // the span (45 counts) would still have accepted.
         band_base = 2779.0 - 8 * 60.0;

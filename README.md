@@ -65,11 +65,10 @@ The capacitor bank and both varactor pairs are simulated from their extracted la
 The bandwidth and phase margin rows take every place the locked loop can sit: the lock point anywhere in the band acceptance window after the trim, under each tap half's trim code, each end of the spread, and the residual drift after calibration, with the gain measured at each point on the transistor oscillator. The model bench prints how the set follows from the acceptance rule and the drift, and the gain, kick and MASH term at each point. Its gain_ratio row is the loop gain ratio over those points with three factors carried on it, each printed beside it: half a trim step at the coarser code in use, one count's error on the smaller tap half, and vref's 3% at 3 sigma, since Icp is vref across a resistor and the trim sees only Kvco.
 
 Rows still missed stand in `signoff/pending` with their best figure and reason. The main ones are:
-- The bandwidth floor at the operating points at 0.40 and 1.20 V. The oscillator's gain there is 0.55 to 0.70 of its peak and band acceptance lets the loop sit there, so the loop gain spans 1.65 to 1.95 against the 1.4 the architecture allows, and a filter that lifts those points breaks the kick and MASH budgets (doc/notes/loop-filter-for-the-modulator.md, nine filters). A finer bank, which lets the reach end near 0.50 and 1.10 V, is the fix.
 - Ripple jitter at tt and ss_hot, and the supply row. The oscillator's frequency falls 120 to 151 MHz for each volt of vreg, because the cross-coupled pair's capacitance grows with the voltage-limited swing, the LDO rejects 30 dB at 1 MHz and 21 dB at 3 MHz at ss_hot, and the narrower loop rejects less of it. vtc adds a path of its own through the bandgap's supply dependence at ss_hot (doc/notes/vco-swing-options.md, doc/notes/bias-vtc.md).
-- The CI total, estimated at about 200 core-minutes against 180, and the oscillator bench's 18 to 23 CPU minutes a corner.
+- The oscillator decks carry the kit's 50 ohm body network on every varactor finger rather than the p-well path that the varactor pairs' own body rows hold (doc/notes/varactor-body.md), and the filter's 52 deg phase-margin budget is 51.4 deg at ss_hot.
 
-The oscillator's drift at fixed vctrl from -40 to 125 C was 31 to 45 MHz, a capacitance effect of the tank rather than of the swing. The compensation pair with vtc's slope code for each band leaves at most 2.3 MHz in every band that holds the spread (doc/notes/tcomp-sizing.md), so a part calibrated cold stays in the compliance range when hot, and random jitter and spread tracking are met since the filter was set for the modulator.
+The oscillator's drift at fixed vctrl from -40 to 125 C was 31 to 45 MHz, a capacitance effect of the tank rather than of the swing. The compensation pair with vtc's slope code for each band leaves at most 1.6 MHz in every band that holds the spread (doc/notes/finer-bank.md), so a part calibrated cold stays in the compliance range when hot, and random jitter and spread tracking are met since the filter was set for the modulator.
 
 The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
 
@@ -181,7 +180,7 @@ sigtide_logic (rtl/sigtide_logic.sv) holds the reference-clock logic (sequencer,
 | cal_en, cal_sel | out | 1, 2 | ref_clk | pump off and vctrl on a tap (0: 0.55 V, 1: 0.80 V, 2: 1.05 V) |
 | pfd_en, cp_en, ldo_en, vco_en | out | 1 each | ref_clk | block enables |
 
-Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted over 8192 cycles at the three taps, as four 2048-cycle windows back to back, each of which must count. Its range is the span of the 0.55 and 1.05 V counts widened on each side by 4/64 of that span, rounded down so that the range errs short, which ends it where the oscillator's gain is still about 0.8 of its peak. The band is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside that range. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the lock point, which is the target's count against the 0.80 V count. The code is the nearest to 52 x 153.6 / slope - 40, clipped to 0 to 31, with the slope in counts over 0.5 V. 153.6 counts is the nominal 105 MHz/V, so Icp times the half's Kvco matches 83.8 uA at 105 MHz/V, the loop product of 110 uA at 80 MHz/V that the filter is set for. From the compare on, vtc_trim is set to the entry of VTC_TABLE for the band being counted, and after a change the next count window waits 8192 reference cycles, because vtc settles with a 23 us time constant and a slope code step moves the oscillator by up to 9 MHz at 125 C. The chosen band's code is thus in force through its tap counts and while the loop runs. A write to VTC_TABLE while running reaches vtc_trim at once. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
+Software sets the configuration and then writes CTRL.enable = 1. The sequencer waits BIAS_WAIT reference cycles, turns on the LDO with vctrl at the 0.80 V tap, waits SETTLE_WAIT and turns on the oscillator. It then waits BIAS_WAIT once more, because the oscillator's swing references are filtered on vreg. The divider is set to ratio 28 with the modulator off, and the first 16 divided cycles are skipped. A binary search over 256-cycle windows at 0.80 V is followed by a compare of the best band and both neighbours over 2048 cycles against the target, which is the spread centre (0xFFFFFF less 800 steps) with the spread on and FRACTION with it off. The chosen band is counted over 8192 cycles at the three taps, as four 2048-cycle windows back to back, each of which must count. Its range is the span of the 0.55 and 1.05 V counts, widened on each side by RANGE_EXTENSION 64ths of that span and rounded down. RANGE_EXTENSION is 0, because on the measured curves the oscillator's gain at the taps is already 0.74 to 0.80 of its peak at ss_hot, and the nearest band still holds the spread with the taps alone (note on the finer bank). The band is accepted only if both ends of the spread, each moved inward by DRIFT_MARGIN, fall inside that range. Otherwise the neighbour toward the target is tried once. icp_trim comes from the slope of the tap half (0.55 to 0.80 V or 0.80 to 1.05 V) that holds the lock point, which is the target's count against the 0.80 V count. The code is the nearest to 52 x 153.6 / slope - 40, clipped to 0 to 31, with the slope in counts over 0.5 V. 153.6 counts is the nominal 105 MHz/V, so Icp times the half's Kvco matches 83.8 uA at 105 MHz/V, the loop product of 110 uA at 80 MHz/V that the filter is set for. From the compare on, vtc_trim is set to the entry of VTC_TABLE for the band being counted, and after a change the next count window waits 8192 reference cycles, because vtc settles with a 23 us time constant and a slope code step moves the oscillator by up to 9 MHz at 125 C. The chosen band's code is thus in force through its tap counts and while the loop runs. A write to VTC_TABLE while running reaches vtc_trim at once. The loop is then closed at the centre ratio with the modulator on, and once lock is declared the triangle profile starts if CTRL.spread_en is set.
 
 Every wait has a time-out, and a failure sets STATUS.cal_fail with a cause, opens the loop and holds until CTRL.enable is cleared. A loss of lock sets lol and drops lock. With CTRL.auto_cal set the sequencer opens the loop and starts again from the ratio-28 step, without either bias wait. Note that a tap half spans about 77 counts at 105 MHz/V, so one count of error in either tap moves icp_trim by less than one code.
 

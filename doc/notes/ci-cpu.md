@@ -1,4 +1,20 @@
-# CI CPU with the compensation pair
+# CI CPU
+
+## With the finer bank and merged fingers
+
+The redrawn varactor pairs have 180 extracted fingers against 78, and on the first extracted runs they made the oscillator bench take 25 to 31 CPU minutes a corner. The benches now simulate fingers with the same terminals, model and size as one instance with m set to their count, which is the same circuit (note on the finer bank). In `signoff run signoff/sigtide.toml` on the circuits of 7e98399 (one run on this machine, before the clean-clone CI run) the benches took:
+
+| bench | tt | ss_hot | ff_cold | total |
+|---|---|---|---|---|
+| vco | 12.6 | 11.7 | 14.3 | 38.6 |
+| loop | 7.7 | 7.2 | 8.7 | 23.6 |
+| model, with the supply runs | 6.3 | 6.0 | 6.6 | 18.9 |
+| spur, nominal | 0.9 | 0.9 | 1.0 | 2.9 |
+| spur, ten mismatch samples at tt | 10.2 | | | 10.2 |
+
+The README gives the total of the clean-clone CI run.
+
+## With the compensation pair
 
 The clean-clone run of `.ci/run` on commit 0a5e873 took 229.5 core-minutes against the 180 that CI allows, where the run on dd2bfe9 took 178.0. Each bench prints its own CPU, and the figures below are from that run's folders (build/signoff/sigtide/spec/BENCH/CORNER/command.log).
 

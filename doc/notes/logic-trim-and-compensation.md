@@ -17,7 +17,7 @@ The trim is taken from the tap half that holds the lock point. The lock point is
 | nominal Kvco for the trim | 105 MHz/V, 153.6 counts over 0.5 V and 8192 cycles | TRIM_LIMIT = 15974, 104 x 153.6 rounded down |
 | Kvco window | 8192 reference cycles, 4 x 2048 | sigtide_sequencer.sv |
 | KVCO_LIMITS reset | 113 to 199 counts over 0.55 to 1.05 V | 153.6 x 52/71 rounded up and x 52/40 rounded down |
-| range extension | 4/64 of the tap span a side, rounded down | RANGE_EXTENSION in sigtide_calibration_pkg |
+| range extension | 0 (64ths of the tap span a side, rounded down) | RANGE_EXTENSION in sigtide_calibration_pkg |
 | DRIFT_MARGIN reset | 13 counts (4.4 MHz) | 3 MHz of drift and 1.4 MHz of count error |
 | VTC_TABLE reset | 0xAAAA9555: code 1 in bands 0 to 6, 2 in 7 to 15 | the measured table of the compensation pair sizing (settled reads) |
 | VTC_WAIT | 8192 reference cycles | sigtide_sequencer.sv, 3.5 time constants of vtc's filter |

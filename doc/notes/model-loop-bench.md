@@ -42,7 +42,7 @@ The ripple jitter is the worst over frequency and over four loops: the three mea
 
 The operating points now follow the sequencer's acceptance rule, and the bench prints each step of it:
 - accept_tap_*_mhz and accept_half_count_*: the lock band at the three taps, and each half's count difference over the 8192-cycle window;
-- accept_extension_mhz, accept_window_*_mhz: the tap span widened by 4/64 of itself a side, rounded down to whole counts as the sequencer does;
+- accept_extension_mhz, accept_window_*_mhz: the tap span widened by RANGE_EXTENSION 64ths of itself a side (now 0), rounded down to whole counts as the sequencer does;
 - accept_edge_*_mhz: the window less DRIFT_MARGIN (13 counts), where both spread ends must fall;
 - accept_reach_*_mhz and lock_point_*_v: the edges widened again by the 3 MHz of residual drift and a compare count, the range where the locked loop can sit;
 - reach_low_* and reach_high_*: the part of that range each half's trim code can hold, in MHz and V.
