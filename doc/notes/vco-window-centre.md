@@ -16,3 +16,7 @@ One band run of 11 vctrl levels in band 7 at tt, through `signoff sim` with a sc
 The peak slope is unchanged and now sits at the middle tap, and the band's frequencies fall by 5 to 7 MHz, which the bank's fixed capacitor takes back. The gate-to-channel peak rises by about 50 mV, well inside the oxide rating at every corner (row vco_varactor_oxide).
 
 Worked on the committed tuning curves scaled to the finer bank and the stronger varactor, the gain ratio over the operating points fell from 1.31 to 1.23 at ss_hot with a 4/64 acceptance extension, and from 1.26 to 1.19 with 2/64 (model/loop.py's rules, estimate outside the benches).
+
+## Second setting, on the drawn finer bank
+
+On the extracted runs of the finer bank and the stronger varactor, the 0.31 uA/um replica left band 0 at ss_hot with a slope from 0.40 to 0.53 V of 0.67 of its band mean, and kvco_flatness read 33.2% there against 30 (29.1% before). The window sits highest at ss_hot, so we moved it down again: the replica is now 147.2/0.5 um in 64 fingers of the varactor's 2.3 um, 0.14 uA/um at 20 uA. kvco_flatness then read 21.1, 23.9 and 17.2% at tt, ss_hot and ff_cold (oscillator bench, circuits of 7e98399), and the slope's peak sits near 0.75 V in the lock bands (note on the finer bank).
