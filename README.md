@@ -20,47 +20,48 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-The capacitor bank and both varactor pairs are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from the schematic with estimated wire loads. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit 0a5e873, and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. The datasheet has every row with its worst corner, and the drawn blocks' own rows.
+The capacitor bank and both varactor pairs are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from the schematic with estimated wire loads. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit 455f291 (629 tests, 124.1 CPU core-minutes, about 31 minutes on 8 cores), and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. The datasheet has every row with its worst corner, and the drawn blocks' own rows.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.582 | 2.499 | 2.673 | vco |
-| range_high (highest band at 1.20 V) | at least 2.85 GHz | 3.127 | 3.058 | 3.198 | vco |
-| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 29.4 | 24.9 | 31.4 | vco |
-| kvco_flatness, worst band | at most 30% | 25.6 | 29.1 | 21.6 | vco |
-| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.552 | 1.427 | 1.631 | vco |
-| vco_switch_oxide (own) | at most 1.98 V | 1.596 | 1.545 | 1.621 | vco |
-| vco_tcomp_oxide, compensation pair's gate minus vtc (own) | at most 1.98 V | 1.691 | 1.723 | 1.695 | vco |
-| vco_band_margin (own) | at least 0 MHz | 8.72 | 2.31 | 9.97 | vco, drift read in bands 6 to 8, 8 to 10 and 2 to 5 |
-| supply_worst (own) | at most 0.7 MHz/V | **1.77** | **3.56** | **1.19** | model, supply runs |
-| bandwidth, 12 or 13 operating points | 1.2 to 3.2 MHz | **0.91** to 1.72 | **0.88** to 1.64 | **0.95** to 1.71 | model, loop.py on measured blocks |
-| phase_margin, lowest operating point | at least 50 deg | 57.6 | 52.4 | 62.3 | model, loop.py on measured blocks |
-| random_jitter, worst operating point | at most 2 ps | 1.77 | 1.85 | 1.95 | model, budget.py (estimate) |
-| ripple_jitter, worst of 24 frequencies | at most 4 ps | **5.11** | **11.39** | 3.71 | model, loop.py with the supply transfer |
-| spread_depth | 0.45 to 0.55% | 0.507 | 0.507 | 0.506 | model, real-number model with the logic |
-| spread_tracking, read over each reference cycle | at most 10% | 6.0 | 4.9 | 7.7 | model, real-number model with the logic |
-| ref_spur | at most -42 dBc | -107.6 | -96.9 | -97.0 | spur |
-| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -85.0 | | | spur |
-| lock frequency error, last 1 us | 100 ppm | 7.7 | 0.7 | 13.8 | loop, settling run |
-| lock phase offset, last 32 cycles | 100 ps | 10.0 | 32.2 | 1.1 | loop, settling run |
-| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.22 | 0.43 | 0.02 | loop, settling run |
-| model_agreement, step response averaged over a reference period | at most 20% | 6.7 | 8.4 | 6.6 | loop, settling run and model |
-| loop_preset, preset against locked vctrl (own) | 30 mV | 2.0 | 0.7 | 2.2 | loop, calibration and settling |
-| power at lock | 50 mW (tt) | 15.8 | 13.6 | 18.3 | loop, run in lock |
+| range_low (lowest band at 0.40 V) | at most 2.75 GHz | 2.602 | 2.523 | 2.689 | vco |
+| range_high (highest band at 1.20 V) | at least 2.85 GHz | 2.994 | 2.924 | 3.068 | vco |
+| band_overlap, pairs in 2.75 to 2.85 GHz | at least 14 MHz | 50.7 | 48.8 | 52.4 | vco |
+| kvco_flatness, worst band | at most 30% | 21.0 | 23.9 | 17.2 | vco |
+| vco_varactor_oxide, gate minus vctrl (own) | at most 1.98 V | 1.556 | 1.425 | 1.637 | vco |
+| vco_switch_oxide (own) | at most 1.98 V | 1.577 | 1.520 | 1.605 | vco |
+| vco_tcomp_oxide, compensation pair's gate minus vtc (own) | at most 1.98 V | 1.753 | 1.743 | 1.709 | vco |
+| vco_band_margin (own) | at least 0 MHz | 28.12 | 24.00 | 31.87 | vco, drift read in bands 7 to 10, 10 to 13 and 2 to 6 |
+| supply_worst (own) | at most 0.7 MHz/V | **1.68** | **3.36** | **1.19** | model, supply runs |
+| bandwidth, 10 operating points | 1.2 to 3.2 MHz | 1.44 to 1.70 | 1.35 to 1.61 | 1.47 to 1.72 | model, loop.py on measured blocks |
+| phase_margin, lowest operating point | at least 50 deg | 56.3 | 51.4 | 61.2 | model, loop.py on measured blocks |
+| gain_ratio, with the trim step, a count and vref's 3 sigma carried (own) | at most 1.35 | 1.291 | 1.339 | 1.241 | model, loop.py on measured blocks |
+| random_jitter, worst operating point | at most 2 ps | 1.46 | 1.54 | 1.69 | model, budget.py (estimate) |
+| ripple_jitter, worst of 24 frequencies | at most 4 ps | **4.98** | **10.93** | 3.80 | model, loop.py with the supply transfer |
+| spread_depth | 0.45 to 0.55% | 0.506 | 0.507 | 0.506 | model, real-number model with the logic |
+| spread_tracking, read over each reference cycle | at most 10% | 5.6 | 4.7 | 7.4 | model, real-number model with the logic |
+| ref_spur | at most -42 dBc | -110.8 | -99.6 | -97.9 | spur |
+| ref_spur_mismatch, worst of 10 samples at tt | at most -42 dBc | -80.4 | | | spur |
+| lock frequency error, last 1 us | 100 ppm | 7.9 | 1.5 | 13.8 | loop, settling run |
+| lock phase offset, last 32 cycles | 100 ps | 9.2 | 34.5 | 2.3 | loop, settling run |
+| lock vctrl drift, last two 0.5 us windows | 5 mV | 0.03 | 0.26 | 0.00 | loop, settling run |
+| model_agreement, step response averaged over a reference period | at most 20% | 4.5 | 8.6 | 4.5 | loop, settling run and model |
+| loop_preset, preset against locked vctrl (own) | 30 mV | 0.3 | 0.5 | 0.9 | loop, calibration and settling |
+| power at lock | 50 mW (tt) | 15.7 | 13.5 | 18.2 | loop, run in lock |
 | filter_pole (own) | 1.35 to 2.55 MHz | 1.85 | 1.41 | 2.44 | filter |
 | vtc_filter (own) | at most 10 kHz | 7.19 | 5.51 | 9.42 | vtc |
-| tcomp_fall, pair's capacitance fall from -40 to 125 C (own) | 40 to 80 fF | 52.2 | 53.2 | 51.5 | tcomp_temp |
+| tcomp_fall, pair's capacitance fall from -40 to 125 C (own) | 40 to 80 fF | 51.1 | 52.5 | 50.1 | tcomp_temp |
 | logic_bench, failed checks | 0 | 0 | | | logic, 20 cases |
 | logic_cases | at least 5 | 20 | | | logic |
 | reset_known, unknown outputs after reset | 0 | 0 | | | reset |
 | route_violations | 0 | 0 | | | flow |
-| setup_slack, slow and fast corners, 5% derate | at least 0 ns | 0.147 | | | flow |
-| hold_slack, slow and fast corners, 5% derate | at least 0 ns | 0.108 | | | flow |
-| preset band, vctrl |  | 7, 0.675 V | 9, 0.835 V | 4, 0.655 V | loop, calibration |
-| transistor oscillator against the preset, in lock |  | 5.8 mV | 8.8 mV | -69.5 mV | loop, run in lock |
-| kick per oscillator period, median and largest, against Kvco Icp T0 / C2 |  | 1.04, 1.11 against 1.06 MHz | 0.72, 0.93 against 0.77 MHz | 1.31, 1.46 against 1.37 MHz | loop, settling run |
-| lock time from enable, both bias waits included |  | 516 us | 674 us | 516 us | model, real-number model with the logic |
-| vctrl when calibrated at -40 C and run at 125 C |  | 0.59 to 0.77 V | 0.73 to 0.92 V | 0.55 to 0.74 V | model (DR2 case) |
+| setup_slack, slow and fast corners, 5% derate | at least 0 ns | 0.192 | | | flow |
+| hold_slack, slow and fast corners, 5% derate | at least 0 ns | 0.093 | | | flow |
+| preset band, vctrl |  | 8, 0.806 V | 11, 0.882 V | 4, 0.770 V | loop, calibration |
+| transistor oscillator against the preset, in lock |  | 8.1 mV | 13.7 mV | -54.2 mV | loop, run in lock |
+| kick per oscillator period, median and largest, against Kvco Icp T0 / C2 |  | 0.93, 1.00 against 0.94 MHz | 0.67, 0.88 against 0.72 MHz | 1.23, 1.36 against 1.28 MHz | loop, settling run |
+| lock time from enable, both bias waits included |  | 595 us | 595 us | 516 us | model, real-number model with the logic |
+| vctrl when calibrated at -40 C and run at 125 C |  | 0.73 to 0.88 V | 0.79 to 0.94 V | 0.70 to 0.87 V | model (DR2 case) |
 
 The bandwidth and phase margin rows take every place the locked loop can sit: the lock point anywhere in the band acceptance window after the trim, under each tap half's trim code, each end of the spread, and the residual drift after calibration, with the gain measured at each point on the transistor oscillator. The model bench prints how the set follows from the acceptance rule and the drift, and the gain, kick and MASH term at each point. Its gain_ratio row is the loop gain ratio over those points with three factors carried on it, each printed beside it: half a trim step at the coarser code in use, one count's error on the smaller tap half, and vref's 3% at 3 sigma, since Icp is vref across a resistor and the trim sees only Kvco.
 
@@ -72,17 +73,17 @@ The oscillator's drift at fixed vctrl from -40 to 125 C was 31 to 45 MHz, a capa
 
 The lock rows come from the specification's two-run method (doc/notes/loop-two-run.md). Calibration runs on the whole transistor PLL through the pump's calibration path pick the band by binary search at the 0.80 V tap and read the 0.55, 0.80 and 1.05 V taps. A 2 us settling run with the transistor bias, LDO, vbias, PFD, pump and filter and a behavioural oscillator and divider, fitted to those calibration points, closes the loop with 0.3 ns of phase error and gives the lock rows. Ten reference cycles of the whole transistor PLL, started at the locked vctrl, must show one divided edge a cycle and a pump correction of the right sign, and give the power row. A single transistor run that meets the drift row needs about 1.6 us of loop, since the transistor oscillator still drifts after start-up, and does not fit the CPU plan.
 
-The loop bench then runs the real-number model's loop from the same start (the preset vctrl, the same 0.3 ns phase lead, the same modulator sequence from the RTL, the oscillator curve through the same three points) with the pump current and the control node that it measures at the corner, and compares the two vctrl responses. Within each reference cycle vctrl follows the pump pulse's own shape, so the row compares the responses averaged over one reference period. Sample by sample the difference is 26.1, 27.9 and 27.3% at tt, ss_hot and ff_cold.
+The loop bench then runs the real-number model's loop from the same start (the preset vctrl, the same 0.3 ns phase lead, the same modulator sequence from the RTL, the oscillator curve through the same three points) with the pump current and the control node that it measures at the corner, and compares the two vctrl responses. Within each reference cycle vctrl follows the pump pulse's own shape, so the row compares the responses averaged over one reference period. Sample by sample the difference is 10.7, 11.9 and 11.8% at tt, ss_hot and ff_cold.
 
 ### Model beside the transistors
 
 | figure | model | transistors | runs |
 |---|---|---|---|
-| lock band at tt, ss_hot, ff_cold | 7, 9, 4 | 7, 9, 4 | logic bench lock cases (committed fits); loop bench calibration |
-| vctrl in lock at tt, ss_hot, ff_cold | 0.683, 0.832, 0.669 V | 0.677, 0.836, 0.657 V | logic bench lock cases; loop bench settling run |
-| icp_trim at tt, ss_hot, ff_cold | 8, 9, 10 | 8, 10, 10 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
-| oscillator curve, worst error of the fit | 0.13, 0.33, 0.11 MHz | 16 bands of 7 points | model/fits from the vco bench with the drawn cells extracted (commit 9723705) |
-| vctrl step response, normalised rms difference | 6.7, 8.4, 6.6% | | loop bench, row model_agreement |
+| lock band at tt, ss_hot, ff_cold | 8, 11, 4 | 8, 11, 4 | logic bench lock cases (committed fits); loop bench calibration |
+| vctrl in lock at tt, ss_hot, ff_cold | 0.797 to 0.819, 0.862 to 0.879, 0.764 to 0.792 V | 0.807, 0.883, 0.771 V | logic bench lock cases; loop bench settling run |
+| icp_trim at tt, ss_hot, ff_cold | 15, 14, 15 | 15, 14, 15 | logic bench (counts of the model's curve); model bench (the same rule on the transistor oscillator's readings) |
+| oscillator curve, worst error of the fit | 0.12, 0.26, 0.14 MHz | 16 bands of 7 points | model/fits from the vco bench with the drawn cells extracted (circuits of commit 7e98399) |
+| vctrl step response, normalised rms difference | 4.5, 8.6, 4.5% | | loop bench, row model_agreement |
 
 Block testbench figures, schematic, from runs before the bank and varactor were drawn (the pump and vtc from the runs of their own notes), with the project's .spiceinit (the kit's ngspice settings, as signoff uses them):
 
@@ -95,7 +96,7 @@ Block testbench figures, schematic, from runs before the bank and varactor were 
 | oscillator | core current from vreg | 3.45 mA | 3.15 mA | 3.56 mA | benches/vco_tb.sp |
 | LDO | rejection at 1 MHz, 3 and 7 mA, with the reference filter | 35.6, 33.6 dB | 29.9, 24.9 dB | 38.9, 38.0 dB | benches/bias_ldo_tb.sp |
 | LDO | phase margin at 3 and 7 mA | 51.8, 54.7 deg | 58.3, 72.4 deg | 48.0, 47.5 deg | benches/bias_ldo_tb.sp |
-| pump | Icp at code 12 of the 5-bit trim, worst Up/Dn mismatch at 1.71 V (filter for the modulator) | 115.3 uA, 1.21% | 95.6 uA, 2.23% | 138.2 uA, 1.43% | benches/pfd_cp_tb.sp |
+| pump | Icp at code 12 of the 5-bit trim, worst Up/Dn mismatch at 1.71 V (84 uA nominal, doc/notes/pump-current-for-the-stronger-varactor.md) | 84.0 uA, 1.16% | 70.4 uA, 2.20% | 100.0 uA, 1.26% | benches/pfd_cp_tb.sp |
 | vtc | vtc at -40, 27 and 125 C, code 1 (with the slope at codes 0 to 3) | 0.305, 0.604, 1.060 V (3.89 to 5.94 mV/K) | 0.303, 0.598, 1.048 V (3.84 to 5.87 mV/K) | 0.307, 0.612, 1.078 V (3.98 to 6.05 mV/K) | benches/vtc_tb.sp |
 | divider | retimer setup and hold | 275, 155 ps | 214, 211 ps | 312, 118 ps | benches/div_tb.sp |
 | CML | single-ended swing into 100 fF at 2.85 GHz | 404 mV | 407 mV | 398 mV | benches/cml_tb.sp |
@@ -156,7 +157,7 @@ Nine faults are planted by signoff in a copy of the project, each a patch whose 
 | tests/faults/vtc_code_after_counts.patch | vtc_trim set from the table only as the loop closes, after the Kvco counts | the logic bench's hot_code_change case, run as a command fault |
 | tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
-The last clean-clone run of `.ci/run`, on commit 0a5e873 with nothing beside the clone but the shared specification, passed its 573 tests, ended SIGNOFF OPEN on sigtide and SIGNOFF PASS on sigtide_capbank, sigtide_varactor and sigtide_tcomp, caught all nine faults, and exited 0, but took 229.5 CPU minutes in all against the 180 that CI allows (row ci_cpu in `signoff/pending`). The oscillator bench with its drift runs and the compensation pair's extracted fingers, the loop and model benches and the flow take most of it.
+The last clean-clone run of `.ci/run`, on commit 455f291 with nothing beside the clone but the shared specification and an empty HOME, passed its 629 tests, ended SIGNOFF OPEN on sigtide and SIGNOFF PASS on sigtide_capbank, sigtide_varactor and sigtide_tcomp, caught all eight faults of sigtide and the bank's own, and exited 0 in 124.1 CPU minutes against the 180 that CI allows. The oscillator bench (12 to 14 minutes a corner), the loop and model benches and the flow take most of it. The benches simulate the extracted pairs' parallel fingers as one instance each (doc/notes/finer-bank.md).
 
 ## Logic
 
