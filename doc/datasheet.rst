@@ -325,9 +325,10 @@ Performance
 .. include:: datasheet_rows.rst
 
 The filter is set for the modulator's kick on vctrl (22 kOhm, 150 pF and 3.2 pF of MIM, with Icp =
-83.8 uA x (40 + icp_trim) / 52), so random jitter and spread tracking are met at every corner. The
-bandwidth misses its floor only at the operating points at 0.40 and 1.20 V, where the oscillator's
-gain is 0.55 to 0.70 of its peak and band acceptance still lets the loop sit. Supply ripple misses at
+83.8 uA x (40 + icp_trim) / 52), so random jitter and spread tracking are met at every corner. With
+the finer bank the band acceptance window ends at the outer taps, the loop gain ratio is at most 1.34
+with the trim step, a count and vref's spread carried, and the bandwidth is at least 1.35 MHz at every
+operating point. Supply ripple misses at
 tt and ss_hot, where the core's pushing from vreg (about -120 MHz/V) meets the regulator's weakest
 rejection and the narrower loop rejects less of it. A part calibrated at -40 C and warmed to 125 C now
 keeps vctrl inside 0.55 to 0.92 V in the model, since the compensation pair holds the drift. Each miss
@@ -392,29 +393,32 @@ blocks' layout notes.
      - DRC, LVS
    * - sigtide_capbank
      - layout/sigtide_capbank.py
-     - 15,543 um2
-     - 778 fF
+     - 14,971 um2
+     - 725 fF
      - no error, match
    * - sigtide_varactor
      - layout/sigtide_varactor.py
-     - 5,687 um2
-     - 552 fF
+     - 6,783 um2
+     - 768 fF
      - no error, match
    * - sigtide_tcomp
      - layout/sigtide_tcomp.py
-     - 3,700 um2
-     - 362 fF
+     - 3,753 um2
+     - 440 fF
      - no error, match
 
 The drawn cells add about 110 fF across the tank, most of it the bank's wiring and the metal beside
 each MIM, so the bank's fixed capacitor was cut from 20.3 to 18.9 um a side to keep the bands where the
 schematic placed them. It was then cut to 17.65 um to give up the compensation pair's mean
-capacitance. Kvco flatness stays about 1% worse than on the schematic, because the coupling MIM's
+capacitance. With the finer bank (0.7 of the first unit) and the main varactor 1.25 times as strong it
+was set again on extracted oscillator runs, to 19.0 um, which centres the bands between ss_hot and
+ff_cold with 61 to 74 MHz of coverage beyond 2.75 and 2.85 GHz. Kvco flatness stays about 1% worse than on the schematic, because the coupling MIM's
 bottom plate on the varactor gate takes about 1% of the gate swing.
 
 The compensation pair is drawn by the varactor pair's own drawing function with its channel on vtc
-(nfet_01v8, 56.8 um in 16 fingers at 0.5 um, with 35 um coupling MIMs). Its row tcomp_q is 25.2 at
-worst on the extracted pair.
+(nfet_01v8, 56.8 um in 40 fingers at 0.5 um, with 35 um coupling MIMs). Both pairs are drawn in short
+fingers with p-well taps on both sides, so the p-well path stays near 40 to 74 ohm a side, and rows
+varactor_body_q and tcomp_body_q hold their Q with that path on every finger.
 
 Logic implementation
 --------------------
