@@ -331,7 +331,7 @@ with the trim step, a count and vref's spread carried, and the bandwidth is at l
 operating point. Supply ripple misses at
 tt and ss_hot, where the core's pushing from vreg (about -120 MHz/V) meets the regulator's weakest
 rejection and the narrower loop rejects less of it. A part calibrated at -40 C and warmed to 125 C now
-keeps vctrl inside 0.55 to 0.92 V in the model, since the compensation pair holds the drift. Each miss
+keeps vctrl inside 0.70 to 0.94 V in the model, since the compensation pair holds the drift. Each miss
 is listed in ``signoff/pending`` with its figures and the attempts so far.
 
 Plots
