@@ -385,52 +385,47 @@ def merge_parallel_fingers(text):
     for line in lines:
         if line.lstrip().lower().startswith((".subckt", ".ends")):
             groups = {}
-        key, name = finger_key(line)
-        if key is None:
+        finger = finger_key(line)
+        if finger is None:
             out.append(line)
-        elif key in groups:
-            groups[key].append(line)
+        elif finger[0] in groups:
+            groups[finger[0]][2].append(finger[1])
         else:
-            groups[key] = [line]
-            out.append((key, name, groups[key]))
+            groups[finger[0]] = [line, finger[0], [finger[1]]]
+            out.append(groups[finger[0]])
     return "\n".join(item if isinstance(item, str) else merged_line(*item) for item in out) + "\n"
 
 
-def merged_line(key, name, fingers):
-    if len(fingers) == 1:
-        return fingers[0]
+def merged_line(first, key, areas):
+    if len(areas) == 1:
+        return first
     terminals, sizes = key
-    totals = [0.0] * len(FINGER_AREAS)
-    for line in fingers:
-        parameters = dict(token.lower().split("=", 1) for token in line.split()[6:])
-        totals = [total + float(parameters[area]) for total, area in zip(totals, FINGER_AREAS)]
-    count = len(fingers)
-    areas = " ".join(f"{area}={total / count:.12g}" for area, total in zip(FINGER_AREAS, totals))
+    count = len(areas)
+    means = " ".join(f"{area}={sum(values) / count:.12g}" for area, values in zip(FINGER_AREAS, zip(*areas)))
     size_text = " ".join(f"{parameter}={value}" for parameter, value in sizes)
-    return f"{name} {' '.join(terminals)} {size_text} {areas} m={count}"
+    return f"{first.split()[0]} {' '.join(terminals)} {size_text} {means} m={count}"
 
 
 def finger_key(line):
+    # Terminals and sizes that a parallel finger must share, and its junction areas, or None for a
+    # line that is no kit transistor the merge can read
     tokens = line.split()
-    if len(tokens) < 6 or tokens[0][:1] not in "xX":
-        return None, None
-    model = tokens[5]
-    if not re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
-        return None, None
+    if len(tokens) < 6 or tokens[0][:1] not in "xX" or not re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", tokens[5]):
+        return None
     parameters = {}
     for token in tokens[6:]:
         name, equals, value = token.partition("=")
         if not equals or not value:
-            return None, None
+            return None
         parameters[name.lower()] = value
     if "m" in parameters or "mult" in parameters or any(name not in parameters for name in FINGER_AREAS):
-        return None, None
+        return None
     try:
-        [float(parameters[name]) for name in FINGER_AREAS]
+        areas = tuple(float(parameters[name]) for name in FINGER_AREAS)
     except ValueError:
-        return None, None
+        return None
     sizes = tuple(sorted((name, value) for name, value in parameters.items() if name not in FINGER_AREAS))
-    return (tuple(tokens[1:6]), sizes), tokens[0]
+    return (tuple(tokens[1:6]), sizes), areas
 
 
 # SETUP

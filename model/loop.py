@@ -184,12 +184,21 @@ def window_counts(count_low, count_high, drift_margin=DRIFT_MARGIN_COUNTS):
     return count_low - extension + drift_margin, count_high + extension - drift_margin
 
 
+def extension_hz(f_low_hz, f_high_hz):
+    # The extension in hertz, in whole counts of the Kvco window as the sequencer takes it
+    return extension_counts((f_high_hz - f_low_hz) / KVCO_COUNT_HZ) * KVCO_COUNT_HZ
+
+
+def check_taps(f_low_hz, f_mid_hz, f_high_hz):
+    if not (math.isfinite(f_low_hz) and f_low_hz < f_mid_hz < f_high_hz and math.isfinite(f_high_hz)):
+        raise LoopError(f"tap frequencies {f_low_hz!r}, {f_mid_hz!r}, {f_high_hz!r} do not rise")
+
+
 def reach_hz(f_low_hz, f_mid_hz, f_high_hz):
     # Lowest and highest frequency at which an accepted band can hold the locked loop: the band's
     # judged range less the drift margin, widened again by the residual drift and a count's error
-    if not (math.isfinite(f_low_hz) and f_low_hz < f_mid_hz < f_high_hz and math.isfinite(f_high_hz)):
-        raise LoopError(f"tap frequencies {f_low_hz!r}, {f_mid_hz!r}, {f_high_hz!r} do not rise")
-    extension = extension_counts((f_high_hz - f_low_hz) / KVCO_COUNT_HZ) * KVCO_COUNT_HZ
+    check_taps(f_low_hz, f_mid_hz, f_high_hz)
+    extension = extension_hz(f_low_hz, f_high_hz)
     slack = DRIFT_MARGIN_HZ - RESIDUAL_DRIFT_HZ - COUNT_HZ
     return f_low_hz - extension + slack, f_high_hz + extension - slack
 
@@ -204,8 +213,7 @@ def half_reach_hz(f_low_hz, f_mid_hz, f_high_hz):
 
 def half_counts(f_low_hz, f_mid_hz, f_high_hz):
     # Count differences of the two tap halves over the 8192-cycle Kvco window
-    if not (math.isfinite(f_low_hz) and f_low_hz < f_mid_hz < f_high_hz and math.isfinite(f_high_hz)):
-        raise LoopError(f"tap frequencies {f_low_hz!r}, {f_mid_hz!r}, {f_high_hz!r} do not rise")
+    check_taps(f_low_hz, f_mid_hz, f_high_hz)
     return (f_mid_hz - f_low_hz) / KVCO_COUNT_HZ, (f_high_hz - f_mid_hz) / KVCO_COUNT_HZ
 
 

@@ -503,7 +503,7 @@ def acceptance_figures(points):
     # point range once the residual drift and a compare count are added back
     f_low, f_mid, f_high = tap_frequencies(points)
     low_hz, high_hz = loop.reach_hz(f_low, f_mid, f_high)
-    extension = loop.extension_counts((f_high - f_low) / loop.KVCO_COUNT_HZ) * loop.KVCO_COUNT_HZ
+    extension = loop.extension_hz(f_low, f_high)
     counts = loop.half_counts(f_low, f_mid, f_high)
     return [("accept_tap_low_mhz", f_low / 1e6), ("accept_tap_mid_mhz", f_mid / 1e6), ("accept_tap_high_mhz", f_high / 1e6),
             ("accept_half_count_low", counts[0]), ("accept_half_count_high", counts[1]),
