@@ -145,7 +145,45 @@ class Canvas:
         return outline
 
     def write(self, path):
+        """Write the GDS, refusing a layout with an implant fault (implant_faults)."""
+        faults = implant_faults(self.layout, self.cell)
+        if faults:
+            raise SystemExit(f"{self.name}: implant faults, not written: {faults}")
         self.layout.write(path)
+
+
+# IMPLANT AROUND DIFFUSION AND TAP
+# The kit's KLayout deck has no rule for the implant around diffusion or tap (psd.5a, psd.5b, nsd.5a, nsd.5b
+# of the kit's periphery rules), and Magic makes its own implants, so the drawing scripts check it themselves.
+
+def implant_faults(layout, cell):
+    """Faults of diffusion and tap against their implants, each (rule, x, y) in um.
+
+    'bare': a diffusion or tap with no psdm or nsdm over part of it; 'partly psdm' or 'partly nsdm': one that an
+    implant covers only in part; 'psdm 0.125' or 'nsdm 0.125': one inside its implant by less than 0.125 um,
+    placed at the middle of the edge pair. Butted junctions are not drawn here, so no edge is exempt.
+    """
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    def middle(box):
+        box = box.to_dtype(layout.dbu)
+        return round(box.center().x, 4), round(box.center().y, 4)
+
+    margin = round(IMPLANT_DIFF / layout.dbu)
+    implants = {name: region(name) for name in ("psdm", "nsdm")}
+    faults = []
+    for active in ("diff", "tap"):
+        shapes = region(active)
+        for polygon in (shapes - (implants["psdm"] + implants["nsdm"])).each():
+            faults.append(("bare",) + middle(polygon.bbox()))
+        for name, implant in implants.items():
+            inside = shapes.interacting(implant)
+            for polygon in (inside - implant).each():
+                faults.append((f"partly {name}",) + middle(polygon.bbox()))
+            for pair in inside.enclosed_check(implant, margin).each():
+                faults.append((f"{name} {IMPLANT_DIFF}",) + middle(pair.bbox()))
+    return sorted(faults)
 
 
 # CONTACTS AND VIAS
@@ -185,8 +223,9 @@ def stack(canvas, box, bottom, top):
 
 def tap(canvas, box, kind="p", top="met1"):
     """Substrate (p) or well (n) tap with contacts up to top."""
-    canvas.box("tap", box)
-    canvas.box("psdm" if kind == "p" else "nsdm", box.grown(IMPLANT_DIFF))
+    drawn = canvas.box("tap", box)
+    # The implant grows from the tap as drawn on the grid, so that rounding never takes it under 0.125
+    canvas.box("psdm" if kind == "p" else "nsdm", drawn.grown(IMPLANT_DIFF))
     cut_array(canvas, "licon", box, LICON, LICON_SPACE, 0.12)
     stack(canvas, box, "li", top)
     return box
@@ -252,13 +291,16 @@ def mosfet(canvas, kind, x, y, w, l, nf, gate_side="top"):
     bar_left = min(first_gate, centers[0] - 0.165)
     bar_right = max(last_gate, centers[0] + 0.165)
     bar = Box(bar_left, bar_bottom, bar_right, bar_top)
-    canvas.box("poly", bar)
+    drawn_bar = canvas.box("poly", bar)
     canvas.box("npc", bar.grown(0.02))  # 0.1 around the contacts
     cut_array(canvas, "licon", bar, LICON, LICON_SPACE, (0.1, POLY_LICON))
     gate = canvas.rect("li", bar.left, bar.bottom + POLY_LICON, bar.right, bar.top - POLY_LICON)
 
     # IMPLANT AND WELL
-    canvas.box(implant, Box(x, min(y, bar_bottom), x + width, max(y + finger, bar_top)).grown(IMPLANT_DIFF))
+    # grown from the diffusion and the bar as drawn on the grid
+    covered = Box(diffusion.left, min(diffusion.bottom, drawn_bar.bottom), diffusion.right,
+                  max(diffusion.top, drawn_bar.top))
+    canvas.box(implant, covered.grown(IMPLANT_DIFF))
     if kind == "pfet":
         canvas.box("nwell", diffusion.grown(NWELL_DIFF))
     return Mosfet(strips, gate, diffusion)

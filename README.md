@@ -125,6 +125,8 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 The configurations are signoff/sigtide.toml (kind models: every row of the specification and our own rows, with the bank and both varactor pairs simulated from their extracted layouts), and signoff/sigtide_capbank.toml, signoff/sigtide_varactor.toml and signoff/sigtide_tcomp.toml (kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the drawn blocks' own rows on the extracted netlist). Each includes its limits file, copied unchanged from the specification. CI prints its total CPU time, which is held to 180 core-minutes.
 
+The kit's KLayout deck that signoff runs has no rule for the implant around diffusion and tap (psd.5a, psd.5b, nsd.5a and nsd.5b of the kit's periphery rules), and Magic's rules in the same run did not report a tap of the bank drawn with 0.12 um of psdm below it (`signoff run signoff/sigtide_capbank.toml --only drc` on the layout scripts of 8ebfd08). The layout scripts check it themselves: `Canvas.write` in layout/sky130.py refuses to write a cell in which a diffusion or tap lacks its implant, is covered only in part, or sits inside it by less than 0.125 um. tests/test_implant.py holds its known answers and applies a deliberate off-grid tap (tests/cases/tap_implant_off_grid.patch) to a copy of the layout scripts.
+
 | bench | what it runs | rows |
 |---|---|---|
 | vco | model/oscillator.py: the oscillator with its LDO, bias, vbias, vtc and real next stages, 16 bands of 7 points, and the drift from -40 to 125 C at 0.80 V in every band that reaches 2.75 to 2.85 GHz at its slope code | range_low, range_high, band_overlap, kvco_flatness, vco_varactor_oxide, vco_switch_oxide, vco_tcomp_oxide, vco_band_margin |

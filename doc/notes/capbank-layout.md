@@ -20,6 +20,10 @@ The first placement aligned every MIM's outer edge at the bus. The small bits th
 
 Magic also reports met4 over met3 inside a capm area as wiring capacitance, about 0.09 fF/um2 in parallel with each MIM. This is 36.7 fF across p and n at the fixed capacitor and about 184 fF on each filter capacitor. The extracted netlist keeps it, so the figures below include it.
 
+## Implant on the grid
+
+The kit's periphery rules ask for 0.125 um of psdm or nsdm around every diffusion and tap (psd.5a, psd.5b, nsd.5a and nsd.5b). layout/sky130.py grows a tap's implant from the tap as drawn on the 5 nm grid, and a transistor's from its diffusion and gate bar as drawn. A box given between grid points, such as the ground tap beside the divider, whose lower edge is asked at -43.6975 um, would otherwise round one way for the tap and the other for its implant and leave 0.12 um. The kit's KLayout deck has no such rule and Magic's rules did not report it, so `Canvas.write` refuses a layout in which a diffusion or tap lacks its implant, is covered only in part, or sits inside it by less than 0.125 um (tests/test_implant.py, with the off-grid tap planted by tests/cases/tap_implant_off_grid.patch).
+
 ## Results
 
 `signoff run signoff/sigtide_capbank.toml` with the first 20.3 um fixed capacitor, differential at 2.8 GHz, extracted layout against the schematic:
