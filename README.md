@@ -20,7 +20,7 @@ ref_clk -> PFD -> up/dn -> pump -> loop filter -> vctrl -> VCO (coil, core, vara
 
 ## Results
 
-The capacitor bank and both varactor pairs are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from the schematic with estimated wire loads. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit 455f291 (629 tests, 124.1 CPU core-minutes, about 31 minutes on 8 cores), and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. The datasheet has every row with its worst corner, and the drawn blocks' own rows.
+The capacitor bank and both varactor pairs are simulated from their extracted layouts (capacitance only) in every bench, and the other blocks from the schematic with estimated wire loads. The model figures come from the real-number model (model/sigtide_model*.sv) and from model/loop.py and model/budget.py, each fed with what its bench measured on the transistor blocks at that corner. The rows are judged by `signoff run` on the configurations in signoff/. The figures are from one run of `.ci/run` on a clean clone of commit 9afea9c (632 tests, 160.9 CPU core-minutes, about 31 minutes on 8 cores), and the last column names the bench (and, for the loop, the run) that made each. A figure in bold misses its limit and stands in `signoff/pending`. The datasheet has every row with its worst corner, and the drawn blocks' own rows.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -159,7 +159,7 @@ Nine faults are planted by signoff in a copy of the project, each a patch whose 
 | tests/faults/vtc_code_after_counts.patch | vtc_trim set from the table only as the loop closes, after the Kvco counts | the logic bench's hot_code_change case, run as a command fault |
 | tests/faults/capbank_fixed_plate_via.patch | the via3 that joins the fixed capacitor's bottom plate to the n bus is left out of layout/sigtide_capbank.py | lvs of sigtide_capbank |
 
-The last clean-clone run of `.ci/run`, on commit 455f291 with nothing beside the clone but the shared specification and an empty HOME, passed its 629 tests, ended SIGNOFF OPEN on sigtide and SIGNOFF PASS on sigtide_capbank, sigtide_varactor and sigtide_tcomp, caught all eight faults of sigtide and the bank's own, and exited 0 in 124.1 CPU minutes against the 180 that CI allows. The oscillator bench (12 to 14 minutes a corner), the loop and model benches and the flow take most of it. The benches simulate the extracted pairs' parallel fingers as one instance each (doc/notes/finer-bank.md).
+The last clean-clone run of `.ci/run`, on commit 9afea9c with nothing beside the clone but the shared specification and an empty HOME, passed its 632 tests, ended SIGNOFF OPEN on sigtide and SIGNOFF PASS on sigtide_capbank, sigtide_varactor and sigtide_tcomp, caught all eight faults of sigtide and the bank's own, and exited 0 in 160.9 CPU minutes against the 180 that CI allows. The datasheet rows drawn from it are the same, but for the commit they name, as those drawn from the run of 455f291 in an earlier session, which took 124.1 CPU minutes in the same 31 minutes of wall time; the cause of the difference in CPU time was not looked into. The oscillator bench (12 to 14 minutes a corner), the loop and model benches and the flow take most of it. The benches simulate the extracted pairs' parallel fingers as one instance each (doc/notes/finer-bank.md).
 
 ## Logic
 
