@@ -154,7 +154,8 @@ class Canvas:
 
 # IMPLANT AROUND DIFFUSION AND TAP
 # The kit's KLayout deck has no rule for the implant around diffusion or tap (psd.5a, psd.5b, nsd.5a, nsd.5b
-# of the kit's periphery rules), and Magic makes its own implants, so the drawing scripts check it themselves.
+# of the kit's periphery rules), and Magic's rules in signoff's DRC did not report a tap with 0.12 um of psdm,
+# so the drawing scripts check it themselves.
 
 def implant_faults(layout, cell):
     """Faults of diffusion and tap against their implants, each (rule, x, y) in um.

@@ -13,8 +13,6 @@ CASES = r"""
 import json
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, "layout")
 import sky130 as kit
 from sky130 import Box
